@@ -1,0 +1,1 @@
+"""WHIRL: wire models for long top-metal routes."""
