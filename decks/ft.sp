@@ -1,0 +1,12 @@
+WHIRL unity current gain of ${device} at W = ${width_um} um, L = ${length_um} um
+${models}
+vd d 0 dc ${vdd}
+vg g 0 dc ${vdd} ac 1
+xm d g 0 0 ${device} w=${width} l=${length}
+.control
+ac dec 40 1e8 1e12
+let h21 = abs(i(vd) / i(vg))
+meas ac ft when h21=1 fall=1
+print ft
+.endc
+.end

@@ -1,0 +1,3 @@
+render probe $label
+R1 a 0 $resistance
+.end

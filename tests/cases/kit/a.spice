@@ -1,0 +1,2 @@
+* test kit top level
+.lib sub/b.spice typical

@@ -1,0 +1,337 @@
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+from pathlib import Path
+
+import numpy
+import pytest
+
+from whirl import spice
+
+CASES = Path(__file__).parent / "cases"
+RC = dict(label="tiny", resistance="1k", capacitance="1p")
+
+
+def rc_deck(name="rc", **values):
+    text = spice.render(CASES / "rc_ac.sp", **{**RC, **values})
+    return spice.Deck(text, measures=("gain_mid", "f_corner"),
+                      raw=(("rc_ac.raw", ("frequency", "v(out)", "v(in)")),), name=name)
+
+
+def entries(root):
+    return sorted(path.name for path in root.iterdir() if re.fullmatch(r"[0-9a-f]{64}", path.name))
+
+
+def refuse(folder):
+    raise AssertionError("ngspice was started for a cached deck")
+
+
+# templates
+
+def test_render_fills_template_and_keeps_title_first():
+    text = spice.render(CASES / "rc_ac.sp", **RC)
+    assert text.splitlines()[0] == "rc low-pass tiny"
+    assert "R1 in out 1k" in text
+
+
+def test_render_finds_bare_name_in_decks():
+    assert spice.render("test_render.sp", label="a", resistance="2k").splitlines() == [
+        "render probe a", "R1 a 0 2k", ".end"]
+
+
+def test_render_missing_parameter_raises():
+    with pytest.raises(KeyError, match="capacitance"):
+        spice.render(CASES / "rc_ac.sp", label="x", resistance="1k")
+
+
+# header
+
+def test_stamp_puts_hashes_after_title():
+    lines = spice.stamp(rc_deck()).splitlines()
+    assert lines[0] == "rc low-pass tiny"
+    assert re.fullmatch(r"\* whirl: ngspice [0-9a-f]{64} includes [0-9a-f]{64}", lines[1])
+    assert lines[2] == "V1 in 0 DC 0 AC 1"
+
+
+def test_stamp_refuses_card_as_title():
+    with pytest.raises(spice.SpiceError, match="title"):
+        spice.stamp(spice.Deck(".include x.spice\n.end\n"))
+
+
+def test_stamp_changes_with_init_lines():
+    plain = spice.stamp(rc_deck())
+    assert spice.stamp(spice.Deck(rc_deck().text, init=("set ngbehavior=hsa",))) != plain
+
+
+def test_init_may_not_set_threads():
+    with pytest.raises(ValueError, match="num_threads"):
+        spice.stamp(spice.Deck(rc_deck().text, init=("set num_threads=4",)))
+
+
+# cache
+
+def test_second_run_is_cache_hit(tmp_path, monkeypatch):
+    first = spice.run_one(rc_deck(), root=tmp_path)
+    [key] = entries(tmp_path)
+    results = tmp_path / key / "results.json"
+    written = results.stat().st_mtime_ns
+    assert sorted(path.name for path in (tmp_path / key).iterdir()) == ["deck.sp", "ngspice.log", "results.json"]
+
+    monkeypatch.setattr(spice, "_simulate", refuse)
+    second = spice.run_one(rc_deck(), root=tmp_path)
+    assert second == first
+    assert results.stat().st_mtime_ns == written
+    assert entries(tmp_path) == [key]
+
+
+def test_entry_key_is_hash_of_stamped_deck(tmp_path):
+    spice.run_one(rc_deck(), root=tmp_path)
+    [key] = entries(tmp_path)
+    stored = (tmp_path / key / "deck.sp").read_text()
+    assert stored == spice.stamp(rc_deck())
+    assert key == hashlib.sha256(stored.encode()).hexdigest()
+
+
+def test_runs_root_from_environment_or_working_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("WHIRL_RUNS", str(tmp_path / "elsewhere"))
+    spice.run_one(rc_deck())
+    assert len(entries(tmp_path / "elsewhere")) == 1
+
+    monkeypatch.delenv("WHIRL_RUNS")
+    spice.run_one(rc_deck())
+    assert len(entries(tmp_path / "build" / "runs")) == 1
+
+
+def test_pool_needs_a_worker(tmp_path):
+    with pytest.raises(ValueError, match="jobs"):
+        spice.run([rc_deck()], jobs=0, root=tmp_path)
+
+
+def test_garbled_entry_raises(tmp_path):
+    spice.run_one(rc_deck(), root=tmp_path)
+    [key] = entries(tmp_path)
+    (tmp_path / key / "results.json").write_text('{"measures": ')
+    with pytest.raises(spice.SpiceError, match="not valid JSON"):
+        spice.run_one(rc_deck(), root=tmp_path)
+
+
+# include tree
+
+def copied_kit(tmp_path):
+    kit = tmp_path / "kit"
+    shutil.copytree(CASES / "kit", kit)
+    text = spice.render(CASES / "kit_op.sp", kit=kit)
+    return kit, spice.Deck(text, measures=("vdivider",), name="kit")
+
+
+def test_nested_include_change_gives_miss(tmp_path):
+    kit, deck = copied_kit(tmp_path)
+    runs = tmp_path / "runs"
+    tree = spice.include_tree(deck)
+    assert sorted(tree) == [str(kit / "a.spice"), str(kit / "sub" / "b.spice")]
+    before = spice.stamp(deck)
+    assert spice.run_one(deck, root=runs)["measures"]["vdivider"] == pytest.approx(0.5, rel=1e-9)
+
+    nested = kit / "sub" / "b.spice"
+    nested.write_text(nested.read_text().replace("rload=1k", "rload=3000"))
+    assert spice.stamp(deck) != before
+    assert spice.run_one(deck, root=runs)["measures"]["vdivider"] == pytest.approx(0.75, rel=1e-9)
+    assert len(entries(runs)) == 2
+
+
+def test_section_not_selected_is_still_read_for_include(tmp_path):
+    # ngspice reads every .include of a library file, in any section
+    kit, deck = copied_kit(tmp_path)
+    nested = kit / "sub" / "b.spice"
+    nested.write_text(nested.read_text() + ".lib broken\n.include gone.spice\n.endl broken\n")
+    with pytest.raises(spice.SpiceError, match="gone.spice"):
+        spice.stamp(deck)
+
+
+def test_section_not_selected_skips_nested_lib(tmp_path):
+    kit, deck = copied_kit(tmp_path)
+    nested = kit / "sub" / "b.spice"
+    nested.write_text(nested.read_text() + ".lib broken\n.lib gone.lib any\n.endl broken\n")
+    assert len(spice.include_tree(deck)) == 2
+    nested.write_text(nested.read_text().replace(".param rload=1k", ".param rload=1k\n.lib gone.lib any"))
+    with pytest.raises(spice.SpiceError, match="gone.lib"):
+        spice.stamp(deck)
+
+
+def test_missing_include_raises_naming_it(tmp_path):
+    deck = spice.Deck(f"missing include\n.include {tmp_path}/nothere.spice\n.end\n", name="lost")
+    with pytest.raises(spice.SpiceError, match="nothere.spice") as error:
+        spice.run_one(deck, root=tmp_path / "runs")
+    assert "lost" in str(error.value)
+    assert not (tmp_path / "runs").exists()
+
+
+def test_include_found_through_sourcepath(tmp_path):
+    kit, _ = copied_kit(tmp_path)
+    deck = spice.Deck("sourcepath probe\n.include a.spice\n.end\n",
+                      init=(f"setcs sourcepath = ( $sourcepath {kit} )",))
+    assert str(kit / "sub" / "b.spice") in spice.include_tree(deck)
+    with pytest.raises(spice.SpiceError, match="a.spice"):
+        spice.stamp(spice.Deck(deck.text))
+
+
+def test_osdi_file_is_hashed(tmp_path):
+    model = tmp_path / "model.osdi"
+    model.write_bytes(b"first")
+    deck = spice.Deck(rc_deck().text, init=(f"osdi '{model}'",))
+    before = spice.stamp(deck)
+    model.write_bytes(b"second build")
+    assert spice.stamp(deck) != before
+    with pytest.raises(spice.SpiceError, match="absent.osdi"):
+        spice.stamp(spice.Deck(rc_deck().text, init=(f"osdi {tmp_path}/absent.osdi",)))
+
+
+def test_sky130_tree_reaches_nested_model_files():
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    deck = spice.Deck(f"sky130 models\n.lib {library} tt\n.end\n")
+    tree = spice.include_tree(deck)
+    named = set(re.findall(r"^\s*\.include\s+\"?([^\"\s]+)", library.read_text(), re.M | re.I))
+    direct = {os.path.abspath(library.parent / name) for name in named} | {str(library)}
+    deeper = set(tree) - direct
+    assert len(tree) > 10
+    assert len(deeper) > 10
+    assert any("/libs.ref/sky130_fd_pr/spice/" in path for path in deeper)
+
+
+# failures
+
+def test_syntax_error_raises_and_leaves_no_entry(tmp_path):
+    text = rc_deck().text.replace("C1 out 0 1p", "C1 out 0 1p\nQ1 out in")
+    with pytest.raises(spice.SpiceError, match="deck broken") as error:
+        spice.run_one(spice.Deck(text, measures=("gain_mid",), name="broken"), root=tmp_path)
+    message = str(error.value)
+    assert "q1 out in" in message.lower()
+    assert len(message.split("log:\n", 1)[1].splitlines()) <= spice.LOG_TAIL
+    assert entries(tmp_path) == []
+    assert [path.name for path in tmp_path.iterdir()] == ["failed"]
+    assert len(list((tmp_path / "failed").glob("*.log"))) == 1
+
+
+def test_measure_that_cannot_trigger_raises(tmp_path):
+    text = rc_deck().text.replace(".control", ".meas ac never when vm(out)=2\n.control")
+    with pytest.raises(spice.SpiceError, match="failed"):
+        spice.run_one(spice.Deck(text, measures=("gain_mid",), name="never"), root=tmp_path)
+    assert entries(tmp_path) == []
+
+
+def test_missing_measure_raises(tmp_path):
+    deck = spice.Deck(rc_deck().text, measures=("gain_mid", "absent"), name="short")
+    with pytest.raises(spice.SpiceError, match="measure absent was not printed"):
+        spice.run_one(deck, root=tmp_path)
+    assert entries(tmp_path) == []
+
+
+def test_missing_raw_vector_raises(tmp_path):
+    deck = spice.Deck(rc_deck().text, raw=(("rc_ac.raw", ("v(nowhere)",)),))
+    with pytest.raises(spice.SpiceError, match="no vector v\\(nowhere\\)"):
+        spice.run_one(deck, root=tmp_path)
+    assert entries(tmp_path) == []
+
+
+def test_missing_raw_file_raises(tmp_path):
+    deck = spice.Deck(rc_deck().text, raw=(("other.raw", ("v(out)",)),))
+    with pytest.raises(spice.SpiceError, match="other.raw was not written"):
+        spice.run_one(deck, root=tmp_path)
+
+
+def test_pool_failure_keeps_other_entries(tmp_path, monkeypatch):
+    good = [rc_deck("low", resistance="1k"), rc_deck("high", resistance="2k")]
+    broken = spice.Deck(good[0].text.replace("R1 in out 1k", "R1 in out"), name="broken")
+    with pytest.raises(spice.SpiceError, match="1 of 3 decks failed") as error:
+        spice.run([good[0], broken, good[1]], jobs=2, root=tmp_path)
+    assert "deck broken" in str(error.value)
+    assert len(entries(tmp_path)) == 2
+
+    monkeypatch.setattr(spice, "_simulate", refuse)
+    low, high = spice.run(good, jobs=2, root=tmp_path)
+    assert low["measures"]["f_corner"] > high["measures"]["f_corner"]
+
+
+# results
+
+def test_pool_returns_results_in_order(tmp_path):
+    resistances = ["4k", "1k", "2k", "1k"]
+    decks = [rc_deck(f"r{value}", resistance=value) for value in resistances]
+    results = spice.run(decks, jobs=3, root=tmp_path)
+    corners = [result["measures"]["f_corner"] for result in results]
+    for value, corner in zip(resistances, corners):
+        expected = 1 / (2 * math.pi * float(value[:-1]) * 1e3 * 1e-12)
+        assert corner == pytest.approx(expected, rel=0.01)
+    assert corners[1] == corners[3]
+    assert len(entries(tmp_path)) == 3
+
+
+def test_raw_vectors_round_trip_exactly(tmp_path):
+    fresh = spice.run_one(rc_deck(), root=tmp_path)
+    cached = spice.run_one(rc_deck(), root=tmp_path)
+    output = cached["raw"]["rc_ac.raw"]["v(out)"]
+    assert output == fresh["raw"]["rc_ac.raw"]["v(out)"]
+    assert all(len(point) == 2 for point in output)
+    assert any(point[1] != 0.0 for point in output)
+    frequency = cached["raw"]["rc_ac.raw"]["frequency"]
+    assert all(isinstance(point, float) for point in frequency)
+    assert frequency[0] == 1e6 and len(frequency) == 41
+    [key] = entries(tmp_path)
+    assert not list((tmp_path / key).glob("*.raw"))
+    assert json.loads((tmp_path / key / "results.json").read_text()) == cached
+
+
+def test_user_time_stays_within_wall_time(tmp_path):
+    # BSIM4 loading is where ngspice spreads work over its OpenMP threads
+    lines = ["inverter chain into rc ladder", "vin in 0 pulse(0 1 0 10p 10p 0.5n 1n)", "vdd vdd 0 1",
+             ".model nch nmos level=54 version=4.8", ".model pch pmos level=54 version=4.8"]
+    node = "in"
+    for stage in range(100):
+        lines += [f"mn{stage} s{stage} {node} 0 0 nch w=1u l=0.1u",
+                  f"mp{stage} s{stage} {node} vdd vdd pch w=2u l=0.1u",
+                  f"cs{stage} s{stage} 0 1f"]
+        node = f"s{stage}"
+    for section in range(200):
+        lines += [f"r{section} {node} l{section} 10", f"c{section} l{section} 0 1f"]
+        node = f"l{section}"
+    lines += [".tran 1p 2n", f".meas tran far find v({node}) at=2n", ".end"]
+    deck = spice.Deck("\n".join(lines) + "\n", measures=("far",), name="threads")
+
+    seconds = spice.run_one(deck, root=tmp_path)["seconds"]
+    assert seconds["user"] > 0.5
+    assert seconds["user"] <= 1.1 * seconds["wall"]
+
+
+def test_gmin_warning_before_source_stepping_is_not_a_failure(tmp_path):
+    deck = spice.Deck((CASES / "gmin_recovers.sp").read_text(), measures=("vsolved",), name="recovers")
+    solved = spice.run_one(deck, root=tmp_path)["measures"]["vsolved"]
+    assert "gmin stepping failed" in (tmp_path / entries(tmp_path)[0] / "ngspice.log").read_text()
+    # node equation v/1k + v^3 - 2 v + 2 = 0, within the default reltol of 1e-3
+    [root] = [value.real for value in numpy.roots([1, 0, -2 + 1e-3, 2]) if value.imag == 0]
+    assert solved == pytest.approx(root, rel=1e-3)
+
+
+def test_operating_point_without_solution_raises(tmp_path):
+    deck = spice.Deck((CASES / "no_solution.sp").read_text(), name="unsolvable")
+    with pytest.raises(spice.SpiceError, match="deck unsolvable"):
+        spice.run_one(deck, root=tmp_path)
+    assert entries(tmp_path) == []
+
+
+def test_pool_runs_others_when_one_deck_cannot_be_stamped(tmp_path):
+    lost = spice.Deck(f"missing include\n.include {tmp_path}/nothere.spice\n.end\n", name="lost")
+    with pytest.raises(spice.SpiceError, match="1 of 2 decks failed") as error:
+        spice.run([lost, rc_deck()], jobs=2, root=tmp_path)
+    assert "deck lost: include file" in str(error.value)
+    assert len(entries(tmp_path)) == 1
+
+
+def test_lib_card_without_name_raises(tmp_path):
+    kit, deck = copied_kit(tmp_path)
+    (kit / "a.spice").write_text("* garbled\n.lib\n")
+    with pytest.raises(spice.SpiceError, match="a.spice: .lib card without a name"):
+        spice.stamp(deck)

@@ -1,0 +1,164 @@
+"""AC proof of a synthesized line: per-unit-length R, L, C and G recovered from ngspice."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import ladder, spice
+from .targets import CASES, RESISTIVITIES_OHM_CM, Targets, build_targets
+
+PROOF_WAVELENGTHS = 0.4
+RAW_FILES = ("proof_low.raw", "proof_middle.raw", "proof_high.raw")
+CURRENTS = ("i(va1)", "i(va2)", "i(vb1)", "i(vb2)")
+GRID_TOLERANCE = 1e-9
+
+
+class ProofError(RuntimeError):
+    pass
+
+
+@dataclass
+class ProofLine:
+    kit: str
+    case: str
+    resistivity_ohm_cm: float
+    f_top: float
+    targets: Targets
+    choice: ladder.Choice
+    length_m: float
+    sections: int
+    name: str
+
+    def subcircuit(self):
+        return ladder.line_subcircuit(self.name, self.choice.z, self.choice.y, self.length_m, self.sections)
+
+
+def proof_line(stack, case: str, resistivity_ohm_cm: float, f_top: float) -> ProofLine:
+    """A 0.4-wavelength line at the band top, with the rule's sections and the chosen orders."""
+    targets = build_targets(stack, case, resistivity_ohm_cm)
+    choice = ladder.choose_orders(targets, f_top)
+    length = PROOF_WAVELENGTHS * float(targets.wavelength(f_top))
+    sections = ladder.rule_sections(targets, length, f_top)
+    name = f"line_{case}_{resistivity_ohm_cm:g}".replace(".", "p")
+    return ProofLine(stack.kit, case, resistivity_ohm_cm, f_top, targets, choice, length, sections, name)
+
+
+def proof_deck(line: ProofLine) -> spice.Deck:
+    grid = ladder.proof_grid(line.f_top)
+    middle = grid[1:-1]
+    text = spice.render(
+        "ac_proof.sp",
+        name=line.name,
+        sections=line.sections,
+        length_um=f"{line.length_m * 1e6:.6g}",
+        subcircuit=line.subcircuit().rstrip("\n"),
+        points_per_decade=ladder.POINTS_PER_DECADE,
+        f_first=repr(float(middle[0])),
+        f_last=repr(float(middle[-1])),
+        f_low=repr(float(grid[0])),
+        f_high=repr(float(grid[-1])),
+    )
+    raw = tuple((file, ("frequency",) + CURRENTS) for file in RAW_FILES)
+    return spice.Deck(text=text, raw=raw, name=f"ac_proof-{line.kit}-{line.name}")
+
+
+def _complex(values):
+    array = np.asarray(values, dtype=float)
+    if array.ndim == 2:
+        return array[:, 0] + 1j * array[:, 1]
+    return array.astype(complex)
+
+
+def two_port(results: dict):
+    """Frequencies and the Y parameters of the two copies."""
+    frequency, columns = [], {name: [] for name in CURRENTS}
+    for file in RAW_FILES:
+        vectors = results["raw"][file]
+        frequency.append(_complex(vectors["frequency"]).real)
+        for name in CURRENTS:
+            columns[name].append(_complex(vectors[name]))
+    frequency = np.concatenate(frequency)
+    current = {name: np.concatenate(parts) for name, parts in columns.items()}
+
+    # a source's branch current flows into its positive node, so the port current is its negative
+    y11, y21 = -current["i(va1)"], -current["i(va2)"]
+    y12, y22 = -current["i(vb1)"], -current["i(vb2)"]
+    return frequency, np.array([[y11, y12], [y21, y22]])
+
+
+def section_parameters(y_matrix, length_m: float, sections: int):
+    """Per-unit-length Z and Y of one section from the N-th root of the line's ABCD, plus the distributed reading."""
+    y11, y12 = y_matrix[0]
+    y21, y22 = y_matrix[1]
+    a = -y22 / y21
+    b = -1 / y21
+    c = -(y11 * y22 - y12 * y21) / y21
+    d = -y11 / y21
+
+    # principal root: the proof line holds less than half a wavelength, so no phase passes pi
+    theta = np.arccosh((a + d) / 2)
+    if np.any(np.abs(theta.imag) >= np.pi):
+        raise ProofError("line phase reached pi, so the matrix root is ambiguous")
+    ratio = np.sinh(theta / sections) / np.sinh(theta)
+    a_section = np.cosh(theta / sections)
+    b_section = b * ratio
+    c_section = c * ratio
+    step = length_m / sections
+    z = b_section / step
+    # Y/2-Z-Y/2 gives C = Y (1 + ZY/4) and A = 1 + ZY/2, so Y = 2C / (1 + A) without cancellation
+    y = 2 * c_section / (1 + a_section) / step
+
+    gamma = theta / length_m
+    impedance = np.sqrt(b / c)
+    return z, y, gamma * impedance, gamma / impedance
+
+
+def check_grid(frequency, f_top):
+    planned = ladder.proof_grid(f_top)
+    if frequency.size != planned.size or np.any(np.abs(frequency / planned - 1) > GRID_TOLERANCE):
+        raise ProofError(f"ngspice ran {frequency.size} frequencies that are not the {planned.size} of the proof grid")
+
+
+def errors(targets: Targets, frequency, z, y) -> dict:
+    """Signed relative errors of R, L, C and G against the targets at each frequency."""
+    omega = 2 * np.pi * frequency
+    z_t, y_t = targets.z(frequency), targets.y(frequency)
+    return {
+        "r": z.real / z_t.real - 1,
+        "l": z.imag / z_t.imag - 1,
+        "c": y.imag / y_t.imag - 1,
+        "g": y.real / y_t.real - 1,
+        "omega": omega,
+    }
+
+
+@dataclass
+class ProofResult:
+    line: ProofLine
+    frequency: np.ndarray
+    errors: dict
+    distributed_errors: dict
+
+    def worst(self, quantity):
+        return float(np.max(np.abs(self.errors[quantity])))
+
+
+def run_proof(stack, f_top: float, cases=CASES, resistivities=RESISTIVITIES_OHM_CM, jobs=None) -> list[ProofResult]:
+    lines = [proof_line(stack, case, rho, f_top) for case in cases for rho in resistivities]
+    results = spice.run([proof_deck(line) for line in lines], jobs=jobs)
+    out = []
+    for line, result in zip(lines, results):
+        frequency, y_matrix = two_port(result)
+        check_grid(frequency, f_top)
+        z, y, z_distributed, y_distributed = section_parameters(y_matrix, line.length_m, line.sections)
+        out.append(
+            ProofResult(
+                line=line,
+                frequency=frequency,
+                errors=errors(line.targets, frequency, z, y),
+                distributed_errors=errors(line.targets, frequency, z_distributed, y_distributed),
+            )
+        )
+    return out

@@ -1,0 +1,451 @@
+"""ngspice runner and its result cache."""
+
+import copy
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import string
+import subprocess
+import tempfile
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import joblib
+from spicelib import RawRead
+from spicelib.raw.raw_classes import Axis
+
+DECKS = Path(__file__).parent.parent / "decks"
+
+# ngspice 45 reports a failed .meas as "Error: ..." on stderr and "... failed!" on
+# stdout, and still exits with 0 when the .control block ends with quit. Lines
+# starting with "Warning:" are skipped because a gmin stepping that failed before
+# source stepping converged is reported as "Warning: ... failed".
+ERROR_PATTERN = re.compile(r"Error|ERROR|error:|failed|aborted|Timestep too small")
+WARNING = re.compile(r"\s*Warning:")
+LOG_TAIL = 20
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Deck:
+    text: str
+    measures: tuple[str, ...] = ()
+    raw: tuple[tuple[str, tuple[str, ...]], ...] = ()
+    init: tuple[str, ...] = ()
+    name: str = "deck"
+
+
+def render(template: str | Path, **params) -> str:
+    """Fill a deck template; a bare file name is looked up in decks/."""
+    if isinstance(template, str) and "/" not in template:
+        path = DECKS / template
+    else:
+        path = Path(template)
+    return string.Template(path.read_text()).substitute(params)
+
+
+# file digests
+
+_parsed_files: dict[str, tuple[tuple[int, ...], str, tuple]] = {}
+
+
+def _tokens(text: str) -> list[str]:
+    tokens = []
+    position = 0
+    while position < len(text):
+        if text[position].isspace():
+            position += 1
+            continue
+        quote = text[position]
+        if quote in "\"'":
+            end = text.find(quote, position + 1)
+            if end < 0:
+                end = len(text)
+            tokens.append(text[position + 1:end])
+            position = end + 1
+        else:
+            end = position
+            while end < len(text) and not text[end].isspace():
+                end += 1
+            tokens.append(text[position:end])
+            position = end
+    return tokens
+
+
+def _references(lines: list[str], source: str) -> tuple:
+    """Include cards of one file as (name, .lib section or None, enclosing section)."""
+    references = []
+    enclosing = None
+    for line in lines:
+        words = line.split(None, 1)
+        if not words:
+            continue
+        card = words[0].lower()
+        if card.startswith(".inc"):
+            arguments = _tokens(words[1]) if len(words) > 1 else []
+            if not arguments:
+                raise SpiceError(f"{source}: include card without a file: {line.strip()}")
+            references.append((arguments[0], None, enclosing))
+        elif card == ".lib":
+            arguments = _tokens(words[1]) if len(words) > 1 else []
+            if len(arguments) == 1:
+                enclosing = arguments[0].lower()
+            elif len(arguments) >= 2:
+                references.append((arguments[0], arguments[1].lower(), enclosing))
+            else:
+                raise SpiceError(f"{source}: .lib card without a name: {line.strip()}")
+        elif card == ".endl":
+            enclosing = None
+    return tuple(references)
+
+
+def _parsed(path: str) -> tuple[str, tuple]:
+    status = os.stat(path)
+    signature = (status.st_ino, status.st_size, status.st_mtime_ns, status.st_ctime_ns)
+    cached = _parsed_files.get(path)
+    if cached is not None and cached[0] == signature:
+        return cached[1], cached[2]
+    data = Path(path).read_bytes()
+    digest = hashlib.sha256(data).hexdigest()
+    references = _references(data.decode("latin-1").splitlines(), path)
+    _parsed_files[path] = (signature, digest, references)
+    return digest, references
+
+
+_digests: dict[str, tuple[tuple[int, ...], str]] = {}
+
+
+def _file_digest(path: str) -> str:
+    status = os.stat(path)
+    signature = (status.st_ino, status.st_size, status.st_mtime_ns, status.st_ctime_ns)
+    cached = _digests.get(path)
+    if cached is not None and cached[0] == signature:
+        return cached[1]
+    digest = hashlib.sha256()
+    with open(path, "rb") as stream:
+        for block in iter(lambda: stream.read(1 << 20), b""):
+            digest.update(block)
+    _digests[path] = (signature, digest.hexdigest())
+    return _digests[path][1]
+
+
+def ngspice() -> str:
+    found = shutil.which("ngspice")
+    if found is None:
+        raise SpiceError("ngspice is not on PATH")
+    return found
+
+
+# include tree
+
+def _expand(word: str) -> str:
+    return os.path.expanduser(os.path.expandvars(word))
+
+
+def _sourcepath(init: tuple[str, ...]) -> list[str]:
+    folders: list[str] = []
+    for line in init:
+        match = re.match(r"\s*setcs\s+sourcepath\s*=\s*(.*)|\s*set\s+sourcepath\s*=\s*(.*)", line, re.I)
+        if not match:
+            continue
+        value = (match.group(1) if match.group(1) is not None else match.group(2)).strip()
+        if value.startswith("("):
+            value = value[1:value.rfind(")")] if ")" in value else value[1:]
+        listed: list[str] = []
+        for word in _tokens(value):
+            if word.lower() == "$sourcepath":
+                listed.extend(folders)
+            else:
+                listed.append(_expand(word))
+        folders = listed
+    return folders
+
+
+def _osdi(lines) -> list[str]:
+    files = []
+    for line in lines:
+        words = line.split(None, 1)
+        if words and words[0].lower() in ("osdi", "pre_osdi") and len(words) > 1:
+            files.extend(_expand(word) for word in _tokens(words[1]))
+    return files
+
+
+def _locate(name: str, folder: str | None, sourcepath: list[str]) -> str | None:
+    # ngspice tries the run folder, then sourcepath, then the folder of the
+    # including file; the run folder holds nothing but the deck and .spiceinit.
+    name = os.path.expanduser(name)
+    if os.path.isabs(name):
+        candidates = [name]
+    else:
+        candidates = [os.path.join(entry, name) for entry in sourcepath if entry != "."]
+        if folder is not None:
+            candidates.append(os.path.join(folder, name))
+    for candidate in candidates:
+        if os.path.isfile(candidate):
+            return os.path.abspath(candidate)
+    return None
+
+
+def spiceinit(deck: Deck) -> str:
+    for line in deck.init:
+        if re.search(r"\bnum_threads\b", line, re.I):
+            raise ValueError(f"{deck.name}: init may not set num_threads: {line.strip()}")
+    return "".join(line + "\n" for line in ("set num_threads=1", *deck.init))
+
+
+def include_tree(deck: Deck) -> dict[str, str]:
+    """SHA-256 of every file the deck makes ngspice read, by absolute path."""
+    sourcepath = _sourcepath(deck.init)
+    lines = deck.text.splitlines()[1:]
+    tree: dict[str, str] = {}
+    visited: set[tuple[str, str | None]] = set()
+    pending = [(reference, None, None, "the deck") for reference in _references(lines, f"deck {deck.name}")]
+
+    # .include is read wherever it stands, even in a .lib section nobody selects,
+    # while a nested .lib FILE SECTION is only read from the selected section.
+    while pending:
+        (name, section, enclosing), folder, selected, origin = pending.pop()
+        if section is not None and enclosing != selected:
+            continue
+        path = _locate(name, folder, sourcepath)
+        if path is None:
+            raise SpiceError(f"deck {deck.name}: include file {name} named in {origin} not found")
+        if (path, section) in visited:
+            continue
+        visited.add((path, section))
+        digest, references = _parsed(path)
+        tree[path] = digest
+        pending.extend((reference, os.path.dirname(path), section, path) for reference in references)
+
+    for name in _osdi(deck.init) + _osdi(lines):
+        if not os.path.isabs(name) or not os.path.isfile(name):
+            raise SpiceError(f"deck {deck.name}: osdi file {name} not found (an absolute path is needed)")
+        tree[os.path.abspath(name)] = _file_digest(os.path.abspath(name))
+    return tree
+
+
+def stamp(deck: Deck) -> str:
+    """Deck text with the hash comment placed right after the title line."""
+    title, _, body = deck.text.partition("\n")
+    if not title.strip() or title.lstrip().startswith("."):
+        raise SpiceError(f"deck {deck.name}: the first line must be a title, not {title!r}")
+
+    tree = include_tree(deck)
+    pairs = sorted(tree.items())
+    pairs.append((".spiceinit", hashlib.sha256(spiceinit(deck).encode()).hexdigest()))
+    summary = hashlib.sha256("".join(f"{path}\t{digest}\n" for path, digest in pairs).encode())
+
+    binary = _file_digest(os.path.realpath(ngspice()))
+    header = f"* whirl: ngspice {binary} includes {summary.hexdigest()}"
+    return f"{title}\n{header}\n{body}"
+
+
+# cache
+
+def runs_root(root=None) -> Path:
+    if root is not None:
+        return Path(root).absolute()
+    if os.environ.get("WHIRL_RUNS"):
+        return Path(os.environ["WHIRL_RUNS"]).absolute()
+    return Path.cwd() / "build" / "runs"
+
+
+def _key(text: str) -> str:
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def _load(root: Path, key: str) -> dict | None:
+    path = root / key / "results.json"
+    if not path.is_file():
+        return None
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SpiceError(f"cache entry {path} is not valid JSON: {error}") from None
+
+
+# one run
+
+def _simulate(folder: Path) -> tuple[int, float, float]:
+    start = time.perf_counter()
+    with open(folder / "stdout.txt", "wb") as stdout, open(folder / "stderr.txt", "wb") as stderr:
+        process = subprocess.Popen(
+            [ngspice(), "-b", "deck.sp"], cwd=folder,
+            stdin=subprocess.DEVNULL, stdout=stdout, stderr=stderr)
+        _, status, usage = os.wait4(process.pid, 0)
+    wall = time.perf_counter() - start
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, wall, usage.ru_utime
+
+
+def _measure_lines(deck: Deck, stdout: list[str]) -> dict[str, list[tuple[int, str]]]:
+    wanted = {name.lower() for name in deck.measures}
+    found: dict[str, list[tuple[int, str]]] = {}
+    for number, line in enumerate(stdout):
+        match = re.match(r"\s*([^\s=]+)\s*=\s*(\S+)", line)
+        if match and match.group(1).lower() in wanted:
+            found.setdefault(match.group(1).lower(), []).append((number, match.group(2)))
+    return found
+
+
+def _measures(deck: Deck, found: dict[str, list[tuple[int, str]]]) -> dict[str, float]:
+    values = {}
+    for name in deck.measures:
+        hits = found.get(name.lower(), [])
+        if not hits:
+            raise SpiceError(f"measure {name} was not printed")
+
+        # a meas command followed by print shows the same value twice
+        printed = []
+        for _, text in hits:
+            try:
+                printed.append(float(text))
+            except ValueError:
+                raise SpiceError(f"measure {name} printed {text!r}, not a number") from None
+        if not math.isfinite(printed[0]):
+            raise SpiceError(f"measure {name} printed {hits[0][1]!r}")
+        if any(value != printed[0] for value in printed):
+            raise SpiceError(f"measure {name} was printed with different values {printed}")
+        values[name] = printed[0]
+    return values
+
+
+def _vectors(path: Path, vectors: tuple[str, ...]) -> dict[str, list]:
+    if not path.is_file():
+        raise SpiceError(f"raw file {path.name} was not written")
+    try:
+        raw = RawRead(path, dialect="ngspice", verbose=False)
+    except Exception as error:
+        raise SpiceError(f"raw file {path.name} could not be read: {error}") from None
+    if raw.get_nr_plots() != 1:
+        raise SpiceError(f"raw file {path.name} holds {raw.get_nr_plots()} plots, one is expected")
+
+    values = {}
+    for name in vectors:
+        try:
+            trace = raw.get_trace(name)
+        except IndexError:
+            raise SpiceError(f"raw file {path.name} has no vector {name} "
+                             f"(it has {', '.join(raw.get_trace_names())})") from None
+        wave = trace.get_wave(0)
+        # ngspice stores the frequency scale of an AC plot as complex with a zero imaginary part
+        if wave.dtype.kind == "c" and isinstance(trace, Axis) and not wave.imag.any():
+            wave = wave.real
+        if wave.dtype.kind == "c":
+            values[name] = [[point.real, point.imag] for point in wave.tolist()]
+        else:
+            values[name] = wave.tolist()
+    return values
+
+
+def _execute(deck: Deck, text: str, key: str, root: Path) -> dict:
+    root.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f"tmp-{key}-{os.getpid()}-", dir=root))
+    try:
+        (folder / ".spiceinit").write_text(spiceinit(deck))
+        (folder / "deck.sp").write_text(text)
+        code, wall, user = _simulate(folder)
+
+        stdout = (folder / "stdout.txt").read_text(errors="replace").splitlines()
+        stderr = (folder / "stderr.txt").read_text(errors="replace").splitlines()
+        log = stdout + stderr
+        (folder / "ngspice.log").write_text("".join(line + "\n" for line in log))
+
+        try:
+            found = _measure_lines(deck, stdout)
+            measure_lines = {number for hits in found.values() for number, _ in hits}
+            for number, line in enumerate(log):
+                if number not in measure_lines and ERROR_PATTERN.search(line) and not WARNING.match(line):
+                    raise SpiceError(f"ngspice reported: {line.strip()}")
+            if code != 0:
+                raise SpiceError(f"ngspice exited with code {code}")
+            measures = _measures(deck, found)
+            raw = {file: _vectors(folder / file, vectors) for file, vectors in deck.raw}
+        except SpiceError as error:
+            failed = root / "failed"
+            failed.mkdir(exist_ok=True)
+            shutil.copyfile(folder / "ngspice.log", failed / f"{key}.log")
+            tail = "\n".join("    " + line for line in [line for line in log if line.strip()][-LOG_TAIL:])
+            raise SpiceError(f"deck {deck.name}: {error}\nlast lines of {failed / key}.log:\n{tail}") from None
+
+        results = {"measures": measures, "raw": raw, "seconds": {"wall": wall, "user": user}}
+        (folder / "results.json").write_text(json.dumps(results))
+        kept = {"deck.sp", "ngspice.log", "results.json"}
+        for item in folder.iterdir():
+            if item.name not in kept:
+                shutil.rmtree(item) if item.is_dir() and not item.is_symlink() else item.unlink()
+
+        # the rename publishes the entry in one step
+        folder.chmod(0o755)
+        try:
+            folder.rename(root / key)
+        except OSError:
+            if _load(root, key) is None:
+                raise
+        return results
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+def _attempt(deck: Deck, text: str, key: str, root: Path) -> dict | SpiceError:
+    try:
+        return _execute(deck, text, key, root)
+    except SpiceError as error:
+        return error
+
+
+# pool
+
+def run(decks: list[Deck], jobs: int | None = None, root=None) -> list[dict]:
+    """Results of every deck in order, from the cache or from ngspice."""
+    if jobs is None:
+        jobs = os.cpu_count() or 1
+    if jobs < 1:
+        raise ValueError(f"jobs must be at least 1, got {jobs}")
+    base = runs_root(root)
+
+    # stamps and cache hits
+    results: list[dict | None] = [None] * len(decks)
+    keys: list[str | None] = [None] * len(decks)
+    misses: dict[str, tuple[Deck, str]] = {}
+    failures = []
+    for index, deck in enumerate(decks):
+        try:
+            text = stamp(deck)
+            keys[index] = _key(text)
+            results[index] = _load(base, keys[index])
+        except SpiceError as error:
+            failures.append(str(error))
+            continue
+        if results[index] is None:
+            misses.setdefault(keys[index], (deck, text))
+
+    # misses
+    work = [(deck, text, key, base) for key, (deck, text) in misses.items()]
+    if jobs == 1 or len(work) <= 1:
+        outcomes = [_attempt(*item) for item in work]
+    else:
+        pool = joblib.Parallel(n_jobs=min(jobs, len(work)))
+        outcomes = pool(joblib.delayed(_attempt)(*item) for item in work)
+
+    for (_, _, key, _), outcome in zip(work, outcomes):
+        if isinstance(outcome, SpiceError):
+            failures.append(str(outcome))
+            continue
+        for index, other in enumerate(keys):
+            if other == key:
+                results[index] = copy.deepcopy(outcome)
+    if failures:
+        raise SpiceError(f"{len(failures)} of {len(decks)} decks failed\n" + "\n".join(failures))
+    return results
+
+
+def run_one(deck: Deck, root=None) -> dict:
+    return run([deck], jobs=1, root=root)[0]
