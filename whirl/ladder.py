@@ -26,10 +26,12 @@ class SynthesisError(ValueError):
 
 
 def fit_grid(f_top: float) -> np.ndarray:
-    """10 points a decade above 1 MHz, below the band top."""
+    """10 points a decade above 1 MHz, and one between the last proof point and the band top."""
     count = int(math.floor(POINTS_PER_DECADE * math.log10(f_top / BAND_START_HZ) + 1e-9))
     grid = BAND_START_HZ * 10 ** (np.arange(1, count + 1) / POINTS_PER_DECADE)
-    return grid[grid < f_top * (1 - 1e-9)]
+    grid = grid[grid < f_top * (1 - 1e-9)]
+    last_proof = proof_grid(f_top)[-2]
+    return np.append(grid, math.sqrt(last_proof * f_top)) if last_proof > grid[-1] else grid
 
 
 def proof_grid(f_top: float) -> np.ndarray:

@@ -11,7 +11,7 @@ from .targets import CASES, RESISTIVITIES_OHM_CM, Targets, build_targets
 
 PROOF_WAVELENGTHS = 0.4
 RAW_FILES = ("proof_low.raw", "proof_middle.raw", "proof_high.raw")
-CURRENTS = ("i(va1)", "i(va2)", "i(vb1)", "i(vb2)")
+CURRENTS = ("i(va1)", "i(va2)", "i(vga)", "i(vb1)", "i(vb2)", "i(vgb)")
 GRID_TOLERANCE = 1e-9
 
 
@@ -72,7 +72,7 @@ def _complex(values):
 
 
 def two_port(results: dict):
-    """Frequencies and the Y parameters of the two copies."""
+    """Frequencies, the Y parameters of the two copies and the shunt current of each."""
     frequency, columns = [], {name: [] for name in CURRENTS}
     for file in RAW_FILES:
         vectors = results["raw"][file]
@@ -82,36 +82,37 @@ def two_port(results: dict):
     frequency = np.concatenate(frequency)
     current = {name: np.concatenate(parts) for name, parts in columns.items()}
 
-    # a source's branch current flows into its positive node, so the port current is its negative
+    # a source's branch current flows into its positive node, so a port current is its negative
     y11, y21 = -current["i(va1)"], -current["i(va2)"]
     y12, y22 = -current["i(vb1)"], -current["i(vb2)"]
-    return frequency, np.array([[y11, y12], [y21, y22]])
+    # the current leaving the reference node equals Y11 + Y21 (copy a) and Y22 + Y12 (copy b)
+    shunt = np.array([current["i(vga)"], current["i(vgb)"]])
+    return frequency, np.array([[y11, y12], [y21, y22]]), shunt
 
 
-def section_parameters(y_matrix, length_m: float, sections: int):
-    """Per-unit-length Z and Y of one section from the N-th root of the line's ABCD, plus the distributed reading."""
+def section_parameters(y_matrix, shunt, length_m: float, sections: int):
+    """Per-unit-length Z and Y of one section from the N-th root of the line's ABCD, plus the distributed reading.
+
+    For a symmetric line the ABCD is [[cosh T, Zc sinh T], [sinh T / Zc, cosh T]], so its N-th root has T / N.
+    T and Zc are taken from Y11 + Y21 = tanh(T/2) / Zc and Y11 - Y21 = coth(T/2) / Zc, the first of which
+    ngspice gives directly as the shunt current. A symmetric pi section with T / N has Z = Zc sinh(T/N) and
+    Y = 2 tanh(T/2N) / Zc, so no difference of near-equal numbers is ever taken.
+    """
     y11, y12 = y_matrix[0]
     y21, y22 = y_matrix[1]
-    a = -y22 / y21
-    b = -1 / y21
-    c = -(y11 * y22 - y12 * y21) / y21
-    d = -y11 / y21
-
-    # principal root: the proof line holds less than half a wavelength, so no phase passes pi
-    theta = np.arccosh((a + d) / 2)
-    if np.any(np.abs(theta.imag) >= np.pi):
+    even = 0.5 * (shunt[0] + shunt[1])
+    odd = 0.5 * (y11 + y22) - 0.5 * (y21 + y12)
+    half = np.arctanh(np.sqrt(even / odd))
+    # principal root: the proof line holds less than half a wavelength, so T/2 stays inside (-pi/2, pi/2)
+    if np.any(np.abs(half.imag) >= np.pi / 2 * (1 - 1e-9)):
         raise ProofError("line phase reached pi, so the matrix root is ambiguous")
-    ratio = np.sinh(theta / sections) / np.sinh(theta)
-    a_section = np.cosh(theta / sections)
-    b_section = b * ratio
-    c_section = c * ratio
+    theta = 2 * half
+    impedance = 1 / np.sqrt(even * odd)
     step = length_m / sections
-    z = b_section / step
-    # Y/2-Z-Y/2 gives C = Y (1 + ZY/4) and A = 1 + ZY/2, so Y = 2C / (1 + A) without cancellation
-    y = 2 * c_section / (1 + a_section) / step
+    z = impedance * np.sinh(theta / sections) / step
+    y = 2 * np.tanh(theta / (2 * sections)) / impedance / step
 
     gamma = theta / length_m
-    impedance = np.sqrt(b / c)
     return z, y, gamma * impedance, gamma / impedance
 
 
@@ -150,9 +151,9 @@ def run_proof(stack, f_top: float, cases=CASES, resistivities=RESISTIVITIES_OHM_
     results = spice.run([proof_deck(line) for line in lines], jobs=jobs)
     out = []
     for line, result in zip(lines, results):
-        frequency, y_matrix = two_port(result)
+        frequency, y_matrix, shunt = two_port(result)
         check_grid(frequency, f_top)
-        z, y, z_distributed, y_distributed = section_parameters(y_matrix, line.length_m, line.sections)
+        z, y, z_distributed, y_distributed = section_parameters(y_matrix, shunt, line.length_m, line.sections)
         out.append(
             ProofResult(
                 line=line,

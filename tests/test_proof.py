@@ -1,0 +1,145 @@
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from whirl import ladder, proof, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# a uniform RLCG line near the sky130A narrow case, with G/wC = 7e-6 at 1 MHz
+R, L, C = 27.0e3, 0.41e-6, 115e-12
+G = 7e-6 * 2 * math.pi * 1e6 * C
+LENGTH = 1.0e-3
+SECTIONS = 8
+F_TOP = 60e9
+
+
+def uniform_line(name):
+    step = LENGTH / SECTIONS
+    lines = [f".subckt {name} in out ref"]
+    nodes = ["in"] + [f"n{k}" for k in range(1, SECTIONS)] + ["out"]
+    for k, node in enumerate(nodes):
+        share = 0.5 if k in (0, SECTIONS) else 1.0
+        lines.append(f"cy{k} {node} ref {C * step * share!r}")
+        lines.append(f"ry{k} {node} ref {1 / (G * step * share)!r}")
+    for k in range(SECTIONS):
+        lines.append(f"rz{k} {nodes[k]} m{k} {R * step!r}")
+        lines.append(f"lz{k} m{k} {nodes[k + 1]} {L * step!r}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines)
+
+
+def known_line_results(tmp_path):
+    grid = ladder.proof_grid(F_TOP)
+    text = spice.render(
+        "ac_proof.sp",
+        name="known",
+        sections=SECTIONS,
+        length_um="1000",
+        subcircuit=uniform_line("known"),
+        points_per_decade=ladder.POINTS_PER_DECADE,
+        f_first=repr(float(grid[1])),
+        f_last=repr(float(grid[-2])),
+        f_low=repr(float(grid[0])),
+        f_high=repr(float(grid[-1])),
+    )
+    raw = tuple((file, ("frequency",) + proof.CURRENTS) for file in proof.RAW_FILES)
+    return spice.run_one(spice.Deck(text=text, raw=raw, name="known-line"), root=tmp_path)
+
+
+def test_extractor_reads_known_rlcg_at_lowest_grid_point(tmp_path):
+    frequency, y_matrix, shunt = proof.two_port(known_line_results(tmp_path))
+    proof.check_grid(frequency, F_TOP)
+    z, y, _, _ = proof.section_parameters(y_matrix, shunt, LENGTH, SECTIONS)
+    omega = 2 * math.pi * frequency
+    assert frequency[0] == pytest.approx(1e6, rel=1e-12)
+    assert z[0].real == pytest.approx(R, rel=1e-6)
+    assert (z[0].imag / omega[0]) == pytest.approx(L, rel=1e-6)
+    assert (y[0].imag / omega[0]) == pytest.approx(C, rel=1e-6)
+    assert y[0].real == pytest.approx(G, rel=1e-4)
+    # every point, up to the band top
+    assert np.allclose(z.real, R, rtol=1e-6)
+    assert np.allclose(y.imag / omega, C, rtol=1e-6)
+    assert np.allclose(y.real, G, rtol=1e-4)
+
+
+def test_distributed_reading_differs_from_sections_at_band_top(tmp_path):
+    frequency, y_matrix, shunt = proof.two_port(known_line_results(tmp_path))
+    z, y, z_line, y_line = proof.section_parameters(y_matrix, shunt, LENGTH, SECTIONS)
+    # the lumped sections are exact and the distributed reading is not, more so at high frequency
+    assert abs(z_line[-1] / z[-1] - 1) > abs(z_line[0] / z[0] - 1)
+
+
+def test_grid_mismatch_fails():
+    planned = ladder.proof_grid(F_TOP)
+    with pytest.raises(proof.ProofError):
+        proof.check_grid(planned[:-1], F_TOP)
+    shifted = planned.copy()
+    shifted[3] *= 1 + 1e-6
+    with pytest.raises(proof.ProofError):
+        proof.check_grid(shifted, F_TOP)
+
+
+def test_missing_raw_vector_fails():
+    with pytest.raises(KeyError):
+        proof.two_port({"raw": {"proof_low.raw": {"frequency": [1e6]}}})
+
+
+def test_errors_are_signed_per_quantity():
+    class Flat:
+        def z(self, f):
+            return np.full(np.shape(f), R + 2j * np.pi * np.asarray(f) * L)
+
+        def y(self, f):
+            return np.full(np.shape(f), G + 2j * np.pi * np.asarray(f) * C)
+
+    frequency = np.array([1e6, 1e9])
+    omega = 2 * np.pi * frequency
+    z = 1.1 * R + 1j * omega * L * 0.9
+    y = G * 1.2 + 1j * omega * C
+    result = proof.errors(Flat(), frequency, z, y)
+    assert result["r"] == pytest.approx([0.1, 0.1])
+    assert result["l"] == pytest.approx([-0.1, -0.1])
+    assert result["c"] == pytest.approx([0.0, 0.0], abs=1e-12)
+    assert result["g"] == pytest.approx([0.2, 0.2])
+
+
+def bench(cwd, runs):
+    environment = dict(**__import__("os").environ, WHIRL_RUNS=str(runs), PYTHONPATH=str(cwd))
+    return subprocess.run(
+        [sys.executable, "-m", "whirl", "bench", "ac_proof", "--kit", "sky130A"],
+        cwd=cwd,
+        env=environment,
+        capture_output=True,
+        text=True,
+    )
+
+
+def figures(output):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M)}
+
+
+def test_bench_prints_four_figures_under_five_percent(tmp_path):
+    result = bench(ROOT, tmp_path / "runs")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert set(values) == {"r_err_pct", "l_err_pct", "c_err_pct", "g_err_pct"}
+    assert all(0 <= value < 5 for value in values.values()), values
+
+
+def test_g_without_2pi_fault_is_caught(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "whirl", copy / "whirl")
+    shutil.copytree(ROOT / "decks", copy / "decks")
+    patch = (ROOT / "tests/faults/g_without_2pi.patch").read_text()
+    assert patch.lower().startswith("deliberate test bug")
+    subprocess.run(["patch", "-p1"], input=patch, cwd=copy, text=True, check=True, capture_output=True)
+    result = bench(copy, tmp_path / "runs")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["g_err_pct"] > 5

@@ -1,0 +1,44 @@
+# WHIRL
+
+WHIRL (Wire Hierarchy Interconnect Reduced Ladders) tells a chip team how much wire model a long top-metal route needs before the timing of the cells at its ends stops changing. It works on the sky130A and ihp-sg13g2 kits under `$PDK_ROOT`.
+
+A route is modelled as the paper's single coplanar line (a signal between two grounded shields on the top metal, over lossy silicon). We read the metal stack from the kit's own technology files, compute closed-form per-unit-length targets R(f), L(f), C(f) and G(f), and synthesize a multisegment line. Each section holds the serial Z element (an RL ladder in Cauer form) between two halves of the parallel Y element (C_oxo plus GC lumps with G = 2 pi Frel C). ngspice AC runs of the synthesized line then recover R, L, C and G, which must lie within 5% of the targets at frequencies the synthesis never used.
+
+## Set-up and use
+
+On a fresh machine with the kits, ngspice 45 and `signoff` installed:
+
+```
+make study    # release-1 proof of every built kit, report in build/report/release1.md
+make test     # pytest, then signoff run on every configuration in signoff/, then the open items
+```
+
+Both install the Python packages of `pyproject.toml` (numpy, scipy, pandas, matplotlib, spicelib, joblib and pytest) first. A single bench can be run on its own, for example `python3 -m whirl bench ac_proof --kit sky130A`, which prints `r_err_pct`, `l_err_pct`, `c_err_pct` and `g_err_pct`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every simulation, one thread a run, through `whirl/spice.py` |
+| `signoff` | the project's sign-off; `make test` runs `signoff run` on each configuration in `signoff/` |
+| GNU make, patch | the two commands above and the fault tests |
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is still on the list of open items in `signoff/pending`, which `make test` prints.
+
+## Layout
+
+| path | holds |
+|---|---|
+| `whirl/kits.py` | stack readers (sky130A magic tech file and hd tech LEFs, ihp-sg13g2 ITF) |
+| `whirl/fields.py` | 2-D finite-difference solve of the cross-section (C_air, C_oxo, C_ox, C_inf and the current crowding) |
+| `whirl/targets.py` | closed-form targets Z_t and Y_t |
+| `whirl/ladder.py` | Z ladder and Y network synthesis, order search, frequency grids and the line subcircuit |
+| `whirl/spice.py` | deck rendering, the run cache in `build/runs/` and the joblib pool |
+| `whirl/devices.py` | kit simulation set-up and the fT run |
+| `whirl/proof.py` | the AC two-port proof |
+| `decks/` | SPICE deck templates |
+| `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `tests/` | pytest; `cases/` holds our own inputs, `fixtures/` files taken from elsewhere, `faults/` the planted test bugs |
+| `doc/` | method notes and the design review table |
+
+The run cache is keyed by the SHA-256 of the whole deck text, whose header holds the hashes of the ngspice binary and of every model file the deck reads, so a kit or simulator change re-runs the decks. Delete `build/runs/` to start cold.
