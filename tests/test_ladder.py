@@ -90,7 +90,7 @@ def test_fit_z_keeps_dc_exact(narrow):
         resistance, inductance = z.dc()
         assert resistance == pytest.approx(narrow.r_dc, rel=1e-9), order
         assert inductance == pytest.approx(narrow.l_0, rel=1e-9), order
-        assert z.l_inf == narrow.l_inf if order else z.l_inf == narrow.l_0
+        assert z.l_inf == (narrow.l_inf if order else narrow.l_0), order
         assert np.isfinite(residual)
 
 
@@ -242,6 +242,8 @@ def test_line_subcircuit(narrow):
     values = elements(text)
 
     # Y/2 at both ends and a whole Y at every inner node
+    lumps = sorted(name for name in values if name.startswith("cy") and name.endswith("_x1"))
+    assert lumps == sorted(f"cy{index}_x1" for index in range(sections + 1))
     outer = [name for name in values if name.startswith("cy") and name.endswith("_o")]
     assert sorted(outer) == sorted(f"cy{index}_o" for index in range(sections + 1))
     step = length / sections

@@ -99,7 +99,14 @@ def test_high_frequency_limits_below_low(stack, case):
 def test_inductance_ordering_is_checked(stack, monkeypatch):
     real = targets.statics(targets.cross_section(stack, "narrow"))
     # C_air a tenth of the field solve puts L_inf = mu0 eps0 / C_air far above L_0
-    small = StaticValues(real.c_air / 10, real.c_oxo, real.c_ox, real.c_inf, real.crowding_per_m)
+    small = StaticValues(
+        c_air=real.c_air / 10,
+        c_direct=real.c_direct,
+        c_oxo=real.c_oxo,
+        c_ox=real.c_ox,
+        c_inf=real.c_inf,
+        crowding_per_m=real.crowding_per_m,
+    )
     monkeypatch.setattr(targets, "statics", lambda section: small)
     with pytest.raises(TargetError, match="L_inf .* is not below L_0"):
         targets.build_targets(stack, "narrow", 1.0)

@@ -84,7 +84,7 @@ class Grid:
     """Node grid of the cross-section with a relative permittivity per cell."""
 
     def __init__(self, section: CrossSection, silicon: str, resolution: float = 1.0, silicon_permittivity=None):
-        if silicon not in ("ground", "dielectric", "none"):
+        if silicon not in ("ground", "dielectric", "insulator", "none"):
             raise FieldError(f"unknown silicon treatment {silicon!r}")
         self.section = section
         self.silicon = silicon
@@ -99,7 +99,8 @@ class Grid:
         x_keys = [edge for box in rectangles.values() for edge in box[:2]] + [0.0]
         z_keys = [section.height_um, top_of_metal, 0.0]
         z_keys += [layer[0] for layer in section.dielectrics] + [layer[1] for layer in section.dielectrics]
-        bottom = 0.0 if silicon == "ground" else -reach
+        # an insulating silicon of vanishing permittivity takes no flux, which is a Neumann wall at its surface
+        bottom = 0.0 if silicon in ("ground", "insulator") else -reach
         self.x = graded_axis(x_keys, -reach, reach, finest, coarsest) * 1e-6
         self.z = graded_axis(z_keys, bottom, top_of_metal + reach, finest, coarsest) * 1e-6
 
@@ -216,6 +217,7 @@ class StaticValues:
     """Per-unit-length capacitances in F/m and the high-frequency current crowding."""
 
     c_air: float
+    c_direct: float  # signal to shields with the silicon taking no flux
     c_oxo: float
     c_ox: float
     c_inf: float
@@ -227,7 +229,7 @@ class StaticValues:
 
 
 def solve_statics(section: CrossSection, resolution: float = 1.0) -> StaticValues:
-    """C_air, C_oxo, C_ox and C_inf of the section from three field solves."""
+    """C_air, C_direct, C_oxo, C_ox and C_inf of the section from four field solves."""
     vacuum = CrossSection(
         section.width_um, section.spacing_um, section.shield_um, section.thickness_um, section.height_um, dielectrics=()
     )
@@ -249,7 +251,10 @@ def solve_statics(section: CrossSection, resolution: float = 1.0) -> StaticValue
 
     lossless = Grid(section, silicon="dielectric", resolution=resolution).solve({"signal": 1.0})
     c_inf = lossless.charges["signal"]
-    return StaticValues(c_air=c_air, c_oxo=c_oxo, c_ox=c_ox, c_inf=c_inf, crowding_per_m=crowding)
+
+    excluded = Grid(section, silicon="insulator", resolution=resolution).solve({"signal": 1.0})
+    c_direct = excluded.charges["signal"]
+    return StaticValues(c_air=c_air, c_direct=c_direct, c_oxo=c_oxo, c_ox=c_ox, c_inf=c_inf, crowding_per_m=crowding)
 
 
 def complex_admittance(section: CrossSection, frequency_hz: float, conductivity: float, resolution: float = 1.0):

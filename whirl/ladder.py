@@ -254,12 +254,11 @@ def y_without_csi(targets) -> YNetwork:
 
 
 def _y_from_parameters(parameters, order, targets):
+    """A fitted network: the direct capacitance, and lumps scaled to meet C_0 at DC and C_inf at high frequency."""
     c_ox = np.exp(parameters[:order])
     c_si = np.exp(parameters[order:])
-    c_ox = c_ox * targets.c_ox / c_ox.sum()
-
-    # scale the silicon capacitances so the network meets C_inf
-    excess = targets.c_inf - targets.c_oxo
+    c_ox = c_ox * (targets.c_0 - targets.c_direct) / c_ox.sum()
+    excess = targets.c_inf - targets.c_direct
 
     def high_frequency(log_scale):
         scaled = c_si * math.exp(log_scale)
@@ -267,7 +266,7 @@ def _y_from_parameters(parameters, order, targets):
 
     log_scale = optimize.brentq(high_frequency, -80, 80, xtol=1e-14)
     c_si = c_si * math.exp(log_scale)
-    return YNetwork(targets.c_oxo, c_ox, c_si, relaxation_conductance(targets.f_rel, c_si))
+    return YNetwork(targets.c_direct, c_ox, c_si, relaxation_conductance(targets.f_rel, c_si))
 
 
 def _y_residual(network, targets, grid):

@@ -131,6 +131,7 @@ class Targets:
     f_delta: float
     f_half_skin: float
     c_air: float
+    c_direct: float
     c_oxo: float
     c_ox: float
     c_0: float
@@ -153,13 +154,13 @@ class Targets:
         return 1j * omega * self.l_inf + skin + crowd
 
     def y(self, frequency):
-        """Shunt admittance per unit length (S/m), C_oxo plus the flux tubes."""
+        """Shunt admittance per unit length (S/m), the direct capacitance plus the flux tubes."""
         frequency = np.asarray(frequency, dtype=float)
         omega = 2 * np.pi * frequency[..., None]
         silicon = self.tube_factor * (self.conductivity + 1j * omega * EPSILON_0 * SILICON_PERMITTIVITY)
         oxide = 1j * omega * self.tube_c_ox
         tubes = (oxide * silicon / (oxide + silicon)).sum(axis=-1)
-        return 1j * omega[..., 0] * self.c_oxo + tubes
+        return 1j * omega[..., 0] * self.c_direct + tubes
 
     def rlcg(self, frequency):
         frequency = np.asarray(frequency, dtype=float)
@@ -245,16 +246,20 @@ def build_targets(stack, case: str, resistivity_ohm_cm: float, tubes: int = TUBE
         raise TargetError(f"{case}: C_inf {fields.c_inf:.4g} F/m is not below C_0 {c_0:.4g} F/m")
     if fields.c_inf <= fields.c_oxo:
         raise TargetError(f"{case}: C_inf {fields.c_inf:.4g} F/m is not above C_oxo {fields.c_oxo:.4g} F/m")
+    if fields.c_inf <= fields.c_direct:
+        raise TargetError(f"{case}: C_inf {fields.c_inf:.4g} F/m is not above C_direct {fields.c_direct:.4g} F/m")
 
     conductivity = 100.0 / resistivity_ohm_cm
     f_rel = conductivity / (2 * np.pi * EPSILON_0 * SILICON_PERMITTIVITY)
+    # the tubes carry what the direct capacitance does not: all of C_0 - C_direct at DC and C_inf - C_direct at
+    # high frequency, with C_direct from a solve in which the silicon takes no flux
     oxide_shape, silicon_shape = _tube_shapes(section, tubes)
-    tube_c_ox = oxide_shape * fields.c_ox / oxide_shape.sum()
+    tube_c_ox = oxide_shape * (c_0 - fields.c_direct) / oxide_shape.sum()
     silicon_capacitance = EPSILON_0 * SILICON_PERMITTIVITY
 
     def high_frequency_excess(log_scale):
         silicon = silicon_capacitance * silicon_shape * np.exp(log_scale)
-        return np.sum(tube_c_ox * silicon / (tube_c_ox + silicon)) - (fields.c_inf - fields.c_oxo)
+        return np.sum(tube_c_ox * silicon / (tube_c_ox + silicon)) - (fields.c_inf - fields.c_direct)
 
     log_scale = optimize.brentq(high_frequency_excess, -60, 60, xtol=1e-14)
     tube_factor = silicon_shape * np.exp(log_scale)
@@ -270,6 +275,7 @@ def build_targets(stack, case: str, resistivity_ohm_cm: float, tubes: int = TUBE
         f_delta=f_delta,
         f_half_skin=f_half_skin,
         c_air=fields.c_air,
+        c_direct=fields.c_direct,
         c_oxo=fields.c_oxo,
         c_ox=fields.c_ox,
         c_0=c_0,
