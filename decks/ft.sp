@@ -7,6 +7,7 @@ xm d g 0 0 ${device} w=${width} l=${length}
 ac dec 40 1e8 1e12
 let h21 = abs(i(vd) / i(vg))
 meas ac ft when h21=1 fall=1
-print ft
+meas ac h21_1g find h21 at=1e9
+print ft h21_1g
 .endc
 .end

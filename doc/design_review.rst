@@ -21,7 +21,7 @@ This table keeps the faults that the review of the architecture found, with the 
      - Thin-strip conformal maps put C_air of sky130 met5 narrow at 20.8 aF/um against 37.2 from a field solve, so L_inf (0.534 nH/mm) came out above L_0 (0.411 nH/mm).
      - blocker
      - C_air, C_oxo, C_ox and C_inf come from our own finite-difference solve of the thick cross-section, and the targets refuse L_inf >= L_0 or C_inf >= C_0.
-     - ``tests/test_targets.py`` (refusal), ``tests/test_fields.py``, ``tests/test_hand_checks.py`` (C_0 against plate, fringe and sidewall terms and against the magic file).
+     - ``tests/test_targets.py`` (refusal), ``tests/test_fields.py``, ``tests/test_hand_checks.py`` (C_0 against plate, fringe and sidewall terms, and against the magic file, which misses and is listed in ``signoff/pending``). On both kits the second checks hold the targets' C and G to the field solve with complex silicon permittivity, and R and L to the filament solve (``tests/test_second.py``, release-1 report).
    * - O3
      - The far node of the moment-matched pi gives 0.4 RC of wire delay where the line gives 0.5 RC, so it misses the mark beyond about 2.3 mm of sky130 narrow.
      - serious
@@ -36,7 +36,7 @@ This table keeps the faults that the review of the architecture found, with the 
      - G read from the two-port was 4,100% off at 1 kHz and 246% at 10 kHz.
      - serious
      - Every grid starts at 1 MHz. The proof deck reads the shunt current of each copy through its own 0 V source, so Y11 + Y21 is measured and never formed as a difference of near-equal port currents.
-     - ``tests/test_proof.py::test_extractor_reads_known_rlcg_at_lowest_grid_point`` reads a known RLCG line with G/wC = 7e-6 at 1 MHz within 0.3% in G and 1e-6 in R, L and C.
+     - ``tests/test_proof.py::test_extractor_reads_known_rlcg_at_lowest_grid_point`` reads a known RLCG line with G/wC = 7e-6 at 1 MHz within 1e-4 in G and 1e-6 in R, L and C. The ac_proof bench of each kit (``signoff/whirl_sky130.toml``, ``signoff/whirl_sg13g2.toml``) judges G from 1 MHz up.
    * - B1
      - ngspice 45 ignores OMP_NUM_THREADS and starts two threads, which made two runs on 2 cores six times slower.
      - blocker
@@ -81,11 +81,66 @@ This table keeps the faults that the review of the architecture found, with the 
      - sky130 resistance and capacitance corners are grouped differently in the magic file, and a reader by position takes 5.56 aF/um2 for hrhc.
      - serious
      - Blocks are selected by their variants names, the permittivity follows each corner's area capacitance, and R is cross-read against the three hd tech LEFs.
-     - ``tests/test_kits.py``: lrlc < typical < hrhc on R, C and RC, a reordered copy in ``tests/cases/`` gives the same stack, a garbled copy fails.
+     - ``tests/test_kits.py``: lrlc < typical < hrhc on R, C and RC, a reordered copy in ``tests/cases/`` gives the same stack, a garbled copy fails. The hrhc and lrlc stacks each get their own AC proof (benches ac_proof_hrhc and ac_proof_lrlc of ``signoff/whirl_sky130.toml``). ihp-sg13g2 ships one typical ITF, whose garbled copies fail the same way.
    * - L5
      - Nested model files and OSDI files were not hashed, so the cache could go stale after a kit update.
      - serious
      - The deck header hashes the ngspice binary and the whole include tree with ``.spiceinit`` and the OSDI files it loads.
      - ``tests/test_spice.py``: a nested file edited in a copied kit gives a cache miss.
+
+Findings of the work
+--------------------
+
+These came up while building, and changed the design as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - W1
+     - With the static-matrix C_oxo as the direct term of the flux-tube target, the target's G on sky130A narrow at 13.5 ohm cm was 1.8 times below the field solve with complex silicon permittivity at 1 MHz and 1.8 times above it at fT (comparison run of both on 2026-12-20, before the fix). Grounded silicon steals flux from the shields, so C_oxo is too small for the part that never enters the silicon.
+     - serious
+     - The target's direct term is now C_direct, the signal capacitance with the silicon taking no flux, and the tubes carry C_0 - C_direct at DC and C_inf - C_direct at high frequency. The paper's first-order network keeps C_oxo and C_ox from the static matrix, and now misses the 2% fit residual, so the order search takes Y order 2.
+     - Second checks in ``tests/test_second.py`` and the release-1 report.
+   * - W2
+     - ngspice's port currents at 1 MHz differ from each other by about 1e-5 of their size, so Y11 + Y21 formed from them lost G on ihp-sg13g2 narrow: 8% off at 1.1 MHz on a network whose own G was within 0.2% (proof run of 2026-12-20, before the fix).
+     - serious
+     - The proof deck ties each copy's reference node to ground through its own 0 V source, which reads Y11 + Y21 directly, and the section is read from tanh and sinh of the line's propagation so no near-equal numbers are subtracted.
+     - ``tests/test_proof.py`` (known RLCG line, G within 1e-4 at 1 MHz).
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan raised three cases against the timing study. Each held for the plan, and none can be simulated yet because the study is not built. Their rules are in ``doc/timing_study.rst`` and each has a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P1
+     - With no short RC ladders in the plan, sky130 narrow at 10 mm (resistance-dominated) could only be passed by a (2, 1) ladder or the rule's RC line, so the study would name a costly model as cheapest.
+     - serious
+     - Plain RC ladders of 2, 4, 8 and 16 sections join the variants, run once for both resistivities.
+     - Not built yet (pending row whirl:study_rc_ladders).
+   * - P2
+     - An Elmore SPEF with C_0 l at each end agrees with its own transistor run, misses the pass mark, drops out of sta_path as a study result, and every row passes.
+     - serious
+     - sta_path judges both pi models at fixed points per kit whatever the verdict, and no SPEF is written outside a model's proven range.
+     - Not built yet (pending row whirl:sta_path_both_pi).
+   * - P3
+     - If every variant fails the training lengths of a CI group, no model is named and study_unseen judges nothing in that group.
+     - serious
+     - The (3, 2) ladder at the rule is always judged on the unseen lengths, and study_unseen fails on a group with no judged model.
+     - Not built yet (pending row whirl:study_unseen_judged).
 
 The review did not adopt two proposals. Writing the RC ladder as SPEF in place of the moment-matched pi was set aside, because each reduced pi is to be written as SPEF. Judging G only where G_t >= 1e-4 wC_t was set aside, because with every grid starting at 1 MHz G/wC stays above about 7e-6, where the extraction holds.

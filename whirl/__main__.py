@@ -5,16 +5,16 @@ from __future__ import annotations
 import argparse
 import sys
 
-from . import devices, kits, proof, report, spice
+from . import devices, kits, proof, spice
 
 BENCHES = ("ac_proof",)
 
 
-def bench_ac_proof(kit: str, jobs: int | None) -> int:
-    stack = kits.read_stack(kit)
+def bench_ac_proof(kit: str, corner: str, jobs: int | None) -> int:
+    stack = kits.read_stack(kit, corner)
     f_top = devices.cutoff_frequency(kit, jobs=jobs)
     results = proof.run_proof(stack, f_top, jobs=jobs)
-    print(f"# ac_proof on {kit}: fT {f_top / 1e9:.2f} GHz from our ngspice run")
+    print(f"# ac_proof on {kit}, {corner} interconnect: fT {f_top / 1e9:.2f} GHz from our ngspice run")
     for result in results:
         line = result.line
         worst = "  ".join(f"{q.upper()} {100 * result.worst(q):.3f}%" for q in ("r", "l", "c", "g"))
@@ -36,6 +36,7 @@ def main(argv=None) -> int:
     bench = commands.add_parser("bench", help="run one bench and print its figures as name = value")
     bench.add_argument("name", choices=BENCHES)
     bench.add_argument("--kit", required=True)
+    bench.add_argument("--corner", default="typical", help="interconnect corner of the stack (sky130A: typical, hrhc, lrlc)")
     bench.add_argument("--jobs", type=int, default=None)
     study = commands.add_parser("study", help="run the release-1 proof of every built kit and write the report")
     study.add_argument("--jobs", type=int, default=None)
@@ -44,7 +45,9 @@ def main(argv=None) -> int:
 
     try:
         if arguments.command == "bench":
-            return bench_ac_proof(arguments.kit, arguments.jobs)
+            return bench_ac_proof(arguments.kit, arguments.corner, arguments.jobs)
+        from . import report
+
         return report.release1(arguments.out, jobs=arguments.jobs)
     except spice.SpiceError as error:
         print(f"simulation failed: {error}", file=sys.stderr)

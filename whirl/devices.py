@@ -137,10 +137,15 @@ def ft_deck(kit: str) -> spice.Deck:
         width=_length(kit_setup, FT_WIDTH_UM),
         length=_length(kit_setup, length),
     )
-    return spice.Deck(text=text, measures=("ft",), init=init_lines(kit), name=f"ft-{kit}")
+    return spice.Deck(text=text, measures=("ft", "h21_1g"), init=init_lines(kit), name=f"ft-{kit}")
+
+
+def current_gain(kit: str, jobs: int | None = None) -> dict:
+    """fT (Hz) and the short-circuit current gain h21 at 1 GHz of the kit's core nmos."""
+    measures = spice.run([ft_deck(kit)], jobs=jobs)[0]["measures"]
+    return {"ft": float(measures["ft"]), "h21_1g": float(measures["h21_1g"])}
 
 
 def cutoff_frequency(kit: str, jobs: int | None = None) -> float:
     """fT of the kit's core nmos at minimum length, biased at the nominal supply (Hz)."""
-    result = spice.run([ft_deck(kit)], jobs=jobs)[0]
-    return float(result["measures"]["ft"])
+    return current_gain(kit, jobs)["ft"]

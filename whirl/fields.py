@@ -17,6 +17,11 @@ class FieldError(ValueError):
     pass
 
 
+def skin_depth_m(resistivity_ohm_m: float, frequency: float) -> float:
+    """Skin depth (m) of a conductor of the given resistivity (ohm m)."""
+    return float(np.sqrt(resistivity_ohm_m / (np.pi * frequency * MU_0)))
+
+
 @dataclass(frozen=True)
 class CrossSection:
     """Signal of width w between two shields of width ws at gap s, all on one layer (um)."""
@@ -228,6 +233,17 @@ class StaticValues:
         return self.c_oxo + self.c_ox
 
 
+def _crowding(solution):
+    """Sum of (q/Q)^2 / dl over every conductor surface, 1/m."""
+    total = solution.charges["signal"]
+    crowding = 0.0
+    for name in ("signal", "left", "right"):
+        charge, length = solution.surface[name]
+        used = length > 0
+        crowding += np.sum((charge[used] / total) ** 2 / length[used])
+    return crowding
+
+
 def solve_statics(section: CrossSection, resolution: float = 1.0) -> StaticValues:
     """C_air, C_direct, C_oxo, C_ox and C_inf of the section from four field solves."""
     vacuum = CrossSection(
@@ -236,13 +252,13 @@ def solve_statics(section: CrossSection, resolution: float = 1.0) -> StaticValue
     air = Grid(vacuum, silicon="none", resolution=resolution).solve({"signal": 1.0})
     c_air = air.charges["signal"]
 
-    # current at high frequency follows the charge of the air solve
-    total = air.charges["signal"]
-    crowding = 0.0
-    for name in ("signal", "left", "right"):
-        charge, length = air.surface[name]
-        used = length > 0
-        crowding += np.sum((charge[used] / total) ** 2 / length[used])
+    # The high-frequency current follows the charge of the air solve. The charge density at a square
+    # corner goes as r^(-1/3), so the sum of squares converges as h^(1/3) with the mesh step h: we take
+    # it on two meshes and extrapolate with that rate.
+    finer = Grid(vacuum, silicon="none", resolution=2 * resolution).solve({"signal": 1.0})
+    coarse_sum, fine_sum = _crowding(air), _crowding(finer)
+    rate = 2 ** (-1 / 3)
+    crowding = fine_sum + (fine_sum - coarse_sum) * rate / (1 - rate)
 
     grounded = Grid(section, silicon="ground", resolution=resolution).solve({"signal": 1.0})
     c_0 = grounded.charges["signal"]

@@ -13,6 +13,8 @@ PROOF_WAVELENGTHS = 0.4
 RAW_FILES = ("proof_low.raw", "proof_middle.raw", "proof_high.raw")
 CURRENTS = ("i(va1)", "i(va2)", "i(vga)", "i(vb1)", "i(vb2)", "i(vgb)")
 GRID_TOLERANCE = 1e-9
+PROOF_BOUND = 0.05
+QUANTITIES = ("r", "l", "c", "g")
 
 
 class ProofError(RuntimeError):
@@ -139,11 +141,16 @@ def errors(targets: Targets, frequency, z, y) -> dict:
 class ProofResult:
     line: ProofLine
     frequency: np.ndarray
+    y_matrix: np.ndarray
     errors: dict
     distributed_errors: dict
 
     def worst(self, quantity):
         return float(np.max(np.abs(self.errors[quantity])))
+
+    @property
+    def passed(self):
+        return all(self.worst(quantity) <= PROOF_BOUND for quantity in QUANTITIES)
 
 
 def run_proof(stack, f_top: float, cases=CASES, resistivities=RESISTIVITIES_OHM_CM, jobs=None) -> list[ProofResult]:
@@ -158,6 +165,7 @@ def run_proof(stack, f_top: float, cases=CASES, resistivities=RESISTIVITIES_OHM_
             ProofResult(
                 line=line,
                 frequency=frequency,
+                y_matrix=y_matrix,
                 errors=errors(line.targets, frequency, z, y),
                 distributed_errors=errors(line.targets, frequency, z_distributed, y_distributed),
             )

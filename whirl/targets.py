@@ -42,7 +42,7 @@ def statics(section: CrossSection):
 # loop inductance of rectangular bars
 
 
-def _bar_function(x, y):
+def log_antiderivative(x, y):
     """Fourth antiderivative of ln(r) over x and y, so that its mixed differences give the bar integrals."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
@@ -61,7 +61,7 @@ def log_distance_integral(first, second):
     total = 0.0
     for du, sign_x in ((a2 - b1, 1), (a2 - b2, -1), (a1 - b1, -1), (a1 - b2, 1)):
         for dv, sign_z in ((c2 - d1, 1), (c2 - d2, -1), (c1 - d1, -1), (c1 - d2, 1)):
-            total += sign_x * sign_z * _bar_function(du, dv)
+            total += sign_x * sign_z * log_antiderivative(du, dv)
     return float(total)
 
 

@@ -9,11 +9,13 @@ A route is modelled as the paper's single coplanar line (a signal between two gr
 On a fresh machine with the kits, ngspice 45 and `signoff` installed:
 
 ```
-make study    # release-1 proof of every built kit, report in build/report/release1.md
+make study    # release-1 proof of both kits, report in build/report/ and its short copy in report/
 make test     # pytest, then signoff run on every configuration in signoff/, then the open items
 ```
 
-Both install the Python packages of `pyproject.toml` (numpy, scipy, pandas, matplotlib, spicelib, joblib and pytest) first. A single bench can be run on its own, for example `python3 -m whirl bench ac_proof --kit sky130A`, which prints `r_err_pct`, `l_err_pct`, `c_err_pct` and `g_err_pct`.
+Both install the Python packages of `pyproject.toml` (numpy, scipy, pandas, matplotlib, spicelib, joblib and pytest) first. A single bench can be run on its own, for example `python3 -m whirl bench ac_proof --kit sky130A` (or `--kit ihp-sg13g2`, or `--corner hrhc` on sky130A), which prints `r_err_pct`, `l_err_pct`, `c_err_pct` and `g_err_pct`.
+
+The report gives, for each kit, the stack and the file and line each value came from, fT of the core nmos, the orders the synthesis chose, the worst proof errors, the segmentation error of the 20-per-wavelength rule, the transverse-ground cut-off of every case and resistivity, and the second checks of R and L (filament solve) and of C and G (field solve with complex silicon permittivity). PNG histograms of the signed errors and a Touchstone file (S parameters at 50 ohm) of each line that passes its proof go beside it in `build/report/`. The committed `report/release1.md` names on its first line the run that made it.
 
 ## Tools
 
@@ -36,9 +38,13 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last lin
 | `whirl/spice.py` | deck rendering, the run cache in `build/runs/` and the joblib pool |
 | `whirl/devices.py` | kit simulation set-up and the fT run |
 | `whirl/proof.py` | the AC two-port proof |
+| `whirl/cutoff.py` | the transverse-ground cut-off (method in `doc/cutoff.rst`) |
+| `whirl/filaments.py`, `whirl/second.py` | filament solve of R and L, and the second checks of the targets |
+| `whirl/report.py` | the release-1 report, histograms and Touchstone files |
 | `decks/` | SPICE deck templates |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest; `cases/` holds our own inputs, `fixtures/` files taken from elsewhere, `faults/` the planted test bugs |
-| `doc/` | method notes and the design review table |
+| `doc/` | method notes, the timing study plan and the design review table |
+| `report/` | the short committed copy of the release-1 report |
 
 The run cache is keyed by the SHA-256 of the whole deck text, whose header holds the hashes of the ngspice binary and of every model file the deck reads, so a kit or simulator change re-runs the decks. Delete `build/runs/` to start cold.
