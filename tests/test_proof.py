@@ -143,3 +143,25 @@ def test_g_without_2pi_fault_is_caught(tmp_path):
     result = bench(copy, tmp_path / "runs")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["g_err_pct"] > 5
+
+
+def fake_result(r, g):
+    errors = {"r": np.array(r), "l": np.array([0.0]), "c": np.array([0.0]), "g": np.array(g)}
+    return proof.ProofResult(line=None, frequency=np.array([1e6]), y_matrix=None, errors=errors, distributed_errors=errors)
+
+
+def test_worst_errors_in_both_orders():
+    first = fake_result([0.01, -0.03], [0.002])
+    second = fake_result([0.02], [-0.004, 0.001])
+    for results in ([first, second], [second, first]):
+        worst = proof.worst_errors(results)
+        assert worst["r"] == pytest.approx(0.03)
+        assert worst["g"] == pytest.approx(0.004)
+    with pytest.raises(proof.ProofError):
+        proof.worst_errors([])
+
+
+def test_proof_bound_just_past_five_percent():
+    assert fake_result([0.05], [0.0]).passed
+    assert not fake_result([0.0501], [0.0]).passed
+    assert not fake_result([0.0], [-0.0501]).passed

@@ -335,3 +335,17 @@ def test_lib_card_without_name_raises(tmp_path):
     (kit / "a.spice").write_text("* garbled\n.lib\n")
     with pytest.raises(spice.SpiceError, match="a.spice: .lib card without a name"):
         spice.stamp(deck)
+
+
+def test_simulator_digest_follows_code_models(tmp_path, monkeypatch):
+    prefix = tmp_path / "prefix"
+    (prefix / "bin").mkdir(parents=True)
+    (prefix / "lib" / "ngspice").mkdir(parents=True)
+    binary = prefix / "bin" / "ngspice"
+    binary.write_text("binary")
+    model = prefix / "lib" / "ngspice" / "analog.cm"
+    model.write_text("first")
+    monkeypatch.setattr(spice, "ngspice", lambda: str(binary))
+    first = spice.simulator_digest()
+    model.write_text("second")
+    assert spice.simulator_digest() != first

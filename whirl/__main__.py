@@ -24,8 +24,7 @@ def bench_ac_proof(kit: str, corner: str, jobs: int | None) -> int:
         )
         for note in line.choice.notes:
             print(f"#   {note}")
-    for quantity in ("r", "l", "c", "g"):
-        worst = max(result.worst(quantity) for result in results)
+    for quantity, worst in proof.worst_errors(results).items():
         print(f"{quantity}_err_pct = {100 * worst:.4f}")
     return 0
 

@@ -153,6 +153,13 @@ class ProofResult:
         return all(self.worst(quantity) <= PROOF_BOUND for quantity in QUANTITIES)
 
 
+def worst_errors(results) -> dict:
+    """Worst absolute error of each quantity over every result."""
+    if not results:
+        raise ProofError("no proof results to judge")
+    return {quantity: max(result.worst(quantity) for result in results) for quantity in QUANTITIES}
+
+
 def run_proof(stack, f_top: float, cases=CASES, resistivities=RESISTIVITIES_OHM_CM, jobs=None) -> list[ProofResult]:
     lines = [proof_line(stack, case, rho, f_top) for case in cases for rho in resistivities]
     results = spice.run([proof_deck(line) for line in lines], jobs=jobs)

@@ -143,6 +143,21 @@ def ngspice() -> str:
     return found
 
 
+def simulator_digest() -> str:
+    """SHA-256 over the ngspice binary, its code models and its own spinit, which it loads on every start."""
+    binary = os.path.realpath(ngspice())
+    prefix = os.path.dirname(os.path.dirname(binary))
+    files = [binary]
+    models = os.path.join(prefix, "lib", "ngspice")
+    if os.path.isdir(models):
+        files += sorted(os.path.join(models, name) for name in os.listdir(models) if name.endswith((".cm", ".so")))
+    spinit = os.path.join(prefix, "share", "ngspice", "scripts", "spinit")
+    if os.path.isfile(spinit):
+        files.append(spinit)
+    summary = hashlib.sha256("".join(f"{path}\t{_file_digest(path)}\n" for path in files).encode())
+    return summary.hexdigest()
+
+
 # include tree
 
 def _expand(word: str) -> str:
@@ -242,8 +257,7 @@ def stamp(deck: Deck) -> str:
     pairs.append((".spiceinit", hashlib.sha256(spiceinit(deck).encode()).hexdigest()))
     summary = hashlib.sha256("".join(f"{path}\t{digest}\n" for path, digest in pairs).encode())
 
-    binary = _file_digest(os.path.realpath(ngspice()))
-    header = f"* whirl: ngspice {binary} includes {summary.hexdigest()}"
+    header = f"* whirl: ngspice {simulator_digest()} includes {summary.hexdigest()}"
     return f"{title}\n{header}\n{body}"
 
 
