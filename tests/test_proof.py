@@ -165,3 +165,12 @@ def test_proof_bound_just_past_five_percent():
     assert fake_result([0.05], [0.0]).passed
     assert not fake_result([0.0501], [0.0]).passed
     assert not fake_result([0.0], [-0.0501]).passed
+
+
+def test_bench_names_an_unknown_kit():
+    result = subprocess.run(
+        [sys.executable, "-m", "whirl", "bench", "ac_proof", "--kit", "nokit"], cwd=ROOT, capture_output=True, text=True
+    )
+    assert result.returncode == 2
+    assert "nokit" in result.stderr
+    assert "_err_pct" not in result.stdout

@@ -38,8 +38,11 @@ def test_render_fills_template_and_keeps_title_first():
 
 
 def test_render_finds_bare_name_in_decks():
-    assert spice.render("test_render.sp", label="a", resistance="2k").splitlines() == [
-        "render probe a", "R1 a 0 2k", ".end"]
+    text = spice.render(
+        "ft.sp", device="nfet", width_um="5", length_um="0.15", models="* none", vdd="1.8", width="5", length="0.15"
+    )
+    assert text.splitlines()[0] == "WHIRL unity current gain of nfet at W = 5 um, L = 0.15 um"
+    assert "xm d g 0 0 nfet w=5 l=0.15" in text
 
 
 def test_render_missing_parameter_raises():

@@ -51,6 +51,9 @@ def main(argv=None) -> int:
     except spice.SpiceError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
+    except kits.KitError as error:
+        print(f"kit error: {error}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

@@ -1,3 +1,0 @@
-render probe $label
-R1 a 0 $resistance
-.end
