@@ -1,4 +1,4 @@
-Made by `make study` on 2026-12-20 at commit 62471a6f3101; generator `whirl/report.py`.
+Made by `make study` on 2026-12-20 at commit c63d37b3b5eb; generator `whirl/report.py`.
 
 # WHIRL release 1: synthesized lines against their targets
 
