@@ -6,12 +6,6 @@ import pytest
 from whirl import filaments, targets
 from whirl.fields import MU_0, skin_depth_m
 from whirl.filaments import FilamentError
-from whirl.kits import read_stack
-
-
-@pytest.fixture(scope="module")
-def stack():
-    return read_stack("sky130A")
 
 
 @pytest.fixture(scope="module")

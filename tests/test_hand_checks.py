@@ -4,16 +4,10 @@ import pytest
 from conftest import listed_miss
 
 from whirl import ladder, targets
-from whirl.kits import read_stack
 
 SPEED_OF_LIGHT = 299792458.0  # m/s
 VACUUM_PERMITTIVITY = 8.854e-12  # F/m, to 4 digits for the hand figures
 SILICON_RELATIVE = 11.7
-
-
-@pytest.fixture(scope="module")
-def stack():
-    return read_stack("sky130A")
 
 
 @pytest.fixture(scope="module")

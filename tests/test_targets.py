@@ -7,13 +7,7 @@ from scipy import integrate
 
 from whirl import targets
 from whirl.fields import MU_0, StaticValues
-from whirl.kits import read_stack
 from whirl.targets import TargetError
-
-
-@pytest.fixture(scope="module")
-def stack():
-    return read_stack("sky130A")
 
 
 @pytest.fixture(scope="module")
