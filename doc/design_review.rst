@@ -106,7 +106,7 @@ These came up while building, and changed the design as stated.
      - With the static-matrix C_oxo as the direct term of the flux-tube target, the target's G on sky130A narrow at 13.5 ohm cm was 1.8 times below the field solve with complex silicon permittivity at 1 MHz and 1.8 times above it at fT (comparison run of both on 2026-12-20, before the fix). Grounded silicon steals flux from the shields, so C_oxo is too small for the part that never enters the silicon.
      - serious
      - The target's direct term is now C_direct, the signal capacitance with the silicon taking no flux, and the tubes carry C_0 - C_direct at DC and C_inf - C_direct at high frequency. The paper's first-order network keeps C_oxo and C_ox from the static matrix, and now misses the 2% fit residual, so the order search takes Y order 2.
-     - Second checks in ``tests/test_second.py`` and the release-1 report.
+     - Second checks in ``tests/test_second.py`` on every case of both kits and in the release-1 report. The sky130A paper case still misses at 1 MHz (G ratio 0.671 in the test run of 2026-12-20) and stands in ``signoff/pending``.
    * - W2
      - ngspice's port currents at 1 MHz differ from each other by about 1e-5 of their size, so Y11 + Y21 formed from them lost G on ihp-sg13g2 narrow: 8% off at 1.1 MHz on a network whose own G was within 0.2% (proof run of 2026-12-20, before the fix).
      - serious

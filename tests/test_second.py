@@ -65,13 +65,16 @@ def test_no_resistivity():
         second_checks(read_stack("sky130A"), F_TOP, resistivities=())
 
 
+@pytest.mark.parametrize("case", ["narrow", "wide", "paper"])
 @pytest.mark.parametrize("kit", ["sky130A", "ihp-sg13g2"])
-def test_second_checks_of_each_kit_hold_or_are_listed(kit):
+def test_second_checks_of_each_kit_hold_or_are_listed(kit, case):
     from conftest import listed_miss
 
     from whirl import devices, kits
 
-    comparisons = second.second_checks(kits.read_stack(kit), devices.cutoff_frequency(kit))
+    comparisons = second.second_checks(kits.read_stack(kit), devices.cutoff_frequency(kit), case=case)
     missed = [c for c in comparisons if not c.passed]
-    figure = "; ".join(f"{c.quantity} at {c.frequency:.4g} Hz ratio {c.ratio:.3f}" for c in missed)
-    listed_miss(f"whirl:second_check_{kit}", not missed, figure or "every ratio within 30%")
+    figure = "; ".join(
+        f"{c.quantity} at {c.frequency:.4g} Hz and {c.resistivity_ohm_cm} ohm cm ratio {c.ratio:.3f}" for c in missed
+    )
+    listed_miss(f"whirl:second_check_{kit}_{case}", not missed, figure or "every ratio within 30%")
