@@ -8,8 +8,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import optimize
 
-from .fields import MU_0, CrossSection, skin_depth_m
-from .targets import log_distance_integral
+from .fields import CrossSection, skin_depth_m
+from .targets import partial_inductance
 
 SILICON_SHARE = 0.10
 LOWEST_HZ = 1e6
@@ -24,12 +24,6 @@ def silicon_path(section: CrossSection, depth_um: float):
     """The silicon return path: the line's footprint widened by its height on each side, one skin depth deep."""
     width = section.width_um + 2 * (section.height_um + section.thickness_um)
     return (-width / 2, width / 2, -depth_um, 0.0), width
-
-
-def _partial(first, second):
-    """Partial inductance per unit length (H/m) between two bars in um, up to a constant that loops cancel."""
-    area = (first[1] - first[0]) * (first[3] - first[2]) * (second[1] - second[0]) * (second[3] - second[2])
-    return -MU_0 / (2 * math.pi) * log_distance_integral(first, second) / area
 
 
 @dataclass(frozen=True)
@@ -55,11 +49,11 @@ def silicon_share(section: CrossSection, resistivity_ohm_cm: float, frequency: f
     signal, left, right = bars["signal"], bars["left"], bars["right"]
 
     # the two shields as one return carrying half the current each
-    l_gg = 0.25 * (_partial(left, left) + _partial(right, right) + 2 * _partial(left, right))
-    l_sg = 0.5 * (_partial(signal, left) + _partial(signal, right))
-    l_gi = 0.5 * (_partial(left, silicon) + _partial(right, silicon))
-    l_si = _partial(signal, silicon)
-    l_ii = _partial(silicon, silicon)
+    l_gg = 0.25 * (partial_inductance(left, left) + partial_inductance(right, right) + 2 * partial_inductance(left, right))
+    l_sg = 0.5 * (partial_inductance(signal, left) + partial_inductance(signal, right))
+    l_gi = 0.5 * (partial_inductance(left, silicon) + partial_inductance(right, silicon))
+    l_si = partial_inductance(signal, silicon)
+    l_ii = partial_inductance(silicon, silicon)
     shield_loop = l_gg - l_sg + l_si - l_gi
     total_loop = l_gg + l_ii - 2 * l_gi
 

@@ -9,6 +9,7 @@ import numpy as np
 from scipy import optimize
 
 from .fields import EPSILON_0, SILICON_PERMITTIVITY
+from .targets import scale_for_series
 
 FIT_RESIDUAL = 0.02
 LARGEST_Z_ORDER = 6
@@ -81,9 +82,6 @@ class ZLadder:
             resistance = resistor * branch_r / (resistor + branch_r)
             inductance = branch_l * (resistance / branch_r) ** 2
         return resistance, self.l_inf + inductance
-
-    def element_count(self):
-        return 1 + len(self.resistors) + len(self.inductors)
 
 
 def _foster_columns(frequency, poles):
@@ -220,9 +218,6 @@ class YNetwork:
             y = y + oxide * silicon / (oxide + silicon)
         return y
 
-    def element_count(self):
-        lumps = sum(1 + (c_si > 0) + (g_si > 0) for c_si, g_si in zip(self.c_si, self.g_si))
-        return int(self.c_oxo > 0) + lumps
 
 
 def relaxation_conductance(f_rel: float, c_si):
@@ -258,14 +253,7 @@ def _y_from_parameters(parameters, order, targets):
     c_ox = np.exp(parameters[:order])
     c_si = np.exp(parameters[order:])
     c_ox = c_ox * (targets.c_0 - targets.c_direct) / c_ox.sum()
-    excess = targets.c_inf - targets.c_direct
-
-    def high_frequency(log_scale):
-        scaled = c_si * math.exp(log_scale)
-        return np.sum(c_ox * scaled / (c_ox + scaled)) - excess
-
-    log_scale = optimize.brentq(high_frequency, -80, 80, xtol=1e-14)
-    c_si = c_si * math.exp(log_scale)
+    c_si = scale_for_series(c_ox, c_si, targets.c_inf - targets.c_direct)
     return YNetwork(targets.c_direct, c_ox, c_si, relaxation_conductance(targets.f_rel, c_si))
 
 
@@ -323,26 +311,21 @@ class Choice:
 
 
 def _search(fit, largest, targets, f_top, label):
-    best = None
+    """Lowest order under the fit residual; else the best order, with a note."""
+    best, notes = None, []
     for order in range(largest + 1):
         try:
             network, residual = fit(targets, order, f_top)
         except (SynthesisError, ValueError, np.linalg.LinAlgError, FloatingPointError) as error:
-            best_note = f"{label} order {order} failed to fit: {error}"
-            if best is None:
-                best = (None, math.inf, [best_note])
-            else:
-                best[2].append(best_note)
+            notes.append(f"{label} order {order} failed to fit: {error}")
             continue
         if residual < FIT_RESIDUAL:
-            notes = best[2] if best else []
             return network, residual, notes
         if best is None or residual < best[1]:
-            notes = best[2] if best else []
-            best = (network, residual, notes)
-    network, residual, notes = best
-    if network is None:
+            best = (network, residual)
+    if best is None:
         raise SynthesisError(f"no {label} order could be fitted: {'; '.join(notes)}")
+    network, residual = best
     notes.append(
         f"no {label} order up to {largest} reached {FIT_RESIDUAL:.0%} on the fit grid; "
         f"kept order {network.order} at {residual:.2%}"

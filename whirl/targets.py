@@ -54,6 +54,19 @@ def log_antiderivative(x, y):
     return (x * x * y * y / 8 - x**4 / 48 - y**4 / 48) * log_term + x_term + y_term - 25 * x * x * y * y / 48
 
 
+def scale_for_series(c_ox, c_si, total):
+    """c_si times the one factor that makes the sum of c_ox in series with c_si equal total."""
+    c_ox, c_si = np.asarray(c_ox, dtype=float), np.asarray(c_si, dtype=float)
+    if not 0 < total < c_ox.sum():
+        raise TargetError(f"no silicon scale gives {total:.4g} F/m in series with {c_ox.sum():.4g} F/m of oxide")
+
+    def excess(log_scale):
+        scaled = c_si * np.exp(log_scale)
+        return np.sum(c_ox * scaled / (c_ox + scaled)) - total
+
+    return c_si * np.exp(optimize.brentq(excess, -80, 80, xtol=1e-14))
+
+
 def log_distance_integral(first, second):
     """Integral of ln(distance) over two rectangles (x0, x1, z0, z1), both in the same unit."""
     a1, a2, c1, c2 = first
@@ -65,19 +78,21 @@ def log_distance_integral(first, second):
     return float(total)
 
 
+def partial_inductance(first, second):
+    """Partial inductance per unit length (H/m) of two bars in um, up to a constant that loops cancel."""
+    area = (first[1] - first[0]) * (first[3] - first[2]) * (second[1] - second[0]) * (second[3] - second[2])
+    return -MU_0 / (2 * np.pi) * log_distance_integral(first, second) / area
+
+
 def loop_inductance(section: CrossSection) -> float:
     """Low-frequency loop inductance (H/m) with uniform current, returning equally in both shields."""
     bars = section.conductors()
     currents = {"signal": 1.0, "left": -0.5, "right": -0.5}
-    total = 0.0
-    for first, current_first in currents.items():
-        for second, current_second in currents.items():
-            box_first, box_second = bars[first], bars[second]
-            area = (box_first[1] - box_first[0]) * (box_first[3] - box_first[2])
-            area *= (box_second[1] - box_second[0]) * (box_second[3] - box_second[2])
-            mean_log = log_distance_integral(box_first, box_second) / area
-            total += current_first * current_second * (-mean_log)
-    return MU_0 / (2 * np.pi) * total
+    return sum(
+        current_first * current_second * partial_inductance(bars[first], bars[second])
+        for first, current_first in currents.items()
+        for second, current_second in currents.items()
+    )
 
 
 def _u_coth_u(u):
@@ -162,12 +177,6 @@ class Targets:
         tubes = (oxide * silicon / (oxide + silicon)).sum(axis=-1)
         return 1j * omega[..., 0] * self.c_direct + tubes
 
-    def rlcg(self, frequency):
-        frequency = np.asarray(frequency, dtype=float)
-        omega = 2 * np.pi * frequency
-        z = self.z(frequency)
-        y = self.y(frequency)
-        return z.real, z.imag / omega, y.imag / omega, y.real
 
     def wavelength(self, frequency):
         gamma = np.sqrt(self.z(frequency) * self.y(frequency))
@@ -255,14 +264,8 @@ def build_targets(stack, case: str, resistivity_ohm_cm: float, tubes: int = TUBE
     # high frequency, with C_direct from a solve in which the silicon takes no flux
     oxide_shape, silicon_shape = _tube_shapes(section, tubes)
     tube_c_ox = oxide_shape * (c_0 - fields.c_direct) / oxide_shape.sum()
-    silicon_capacitance = EPSILON_0 * SILICON_PERMITTIVITY
-
-    def high_frequency_excess(log_scale):
-        silicon = silicon_capacitance * silicon_shape * np.exp(log_scale)
-        return np.sum(tube_c_ox * silicon / (tube_c_ox + silicon)) - (fields.c_inf - fields.c_direct)
-
-    log_scale = optimize.brentq(high_frequency_excess, -60, 60, xtol=1e-14)
-    tube_factor = silicon_shape * np.exp(log_scale)
+    silicon = scale_for_series(tube_c_ox, EPSILON_0 * SILICON_PERMITTIVITY * silicon_shape, fields.c_inf - fields.c_direct)
+    tube_factor = silicon / (EPSILON_0 * SILICON_PERMITTIVITY)
 
     return Targets(
         section=section,
