@@ -1,4 +1,4 @@
-Made by `make study` on 2026-12-20 at commit c63d37b3b5eb; generator `whirl/report.py`.
+Made by `make study` on 2026-12-20 at commit 003a51c25932; generator `whirl/report.py`.
 
 # WHIRL release 1: synthesized lines against their targets
 
@@ -20,6 +20,16 @@ fT of sky130_fd_pr__nfet_01v8 at minimum length: 61.84 GHz (our ngspice AC run, 
 | permittivity below the metal | 3.83382 | `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech:5311` |
 | minimum width (um) | 1.6 | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef:279` |
 | minimum spacing (um) | 1.6 | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef:283` |
+
+### Targets
+
+C_0 and C_inf do not depend on the substrate resistivity, nor does the Z side.
+
+| case | R_dc (ohm/mm) | L_0 (nH/mm) | L_inf (nH/mm) | C_0 (aF/um) | C_inf (aF/um) | f_delta (GHz) | skin depth t/2 (GHz) |
+|---|---|---|---|---|---|---|---|
+| narrow | 27.19 | 0.411 | 0.3037 | 114.6 | 111.6 | 34.69 | 23.32 |
+| wide | 9.062 | 0.4339 | 0.3377 | 118.2 | 99.42 | 14.08 | 23.32 |
+| paper | 7.25 | 0.5228 | 0.4334 | 99.95 | 77.56 | 13.13 | 23.32 |
 
 ### Proof
 
@@ -102,6 +112,16 @@ fT of sg13_lv_nmos at minimum length: 92.48 GHz (our ngspice AC run, h21 = 1).
 | minimum width (um) | 2 | `$PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf:25` |
 | minimum spacing (um) | 2 | `$PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf:25` |
 
+### Targets
+
+C_0 and C_inf do not depend on the substrate resistivity, nor does the Z side.
+
+| case | R_dc (ohm/mm) | L_0 (nH/mm) | L_inf (nH/mm) | C_0 (aF/um) | C_inf (aF/um) | f_delta (GHz) | skin depth t/2 (GHz) |
+|---|---|---|---|---|---|---|---|
+| narrow | 8.25 | 0.3227 | 0.2244 | 192.1 | 190.4 | 11.45 | 3.715 |
+| wide | 2.75 | 0.386 | 0.2802 | 149 | 139.9 | 3.538 | 3.715 |
+| paper | 2.75 | 0.4603 | 0.3559 | 114.3 | 106.4 | 3.723 | 3.715 |
+
 ### Proof
 
 | case | ohm cm | orders (Z, Y) | sections | length (um) | R % | L % | C % | G % | proof |
@@ -177,6 +197,8 @@ The paper gives about 0.05 ohm cm. This is a reported figure, not a pass mark.
 
 - `errors_sky130A.png`
 - `errors_ihp-sg13g2.png`
+- `models_sky130A.png`
+- `models_ihp-sg13g2.png`
 - `touchstone/sky130A_line_narrow_1.s2p`
 - `touchstone/sky130A_line_narrow_13p5.s2p`
 - `touchstone/sky130A_line_wide_1.s2p`
