@@ -79,6 +79,15 @@ def _group(result):
     return f"(Z {line.choice.z.order}, Y {line.choice.y.order}) at {line.resistivity_ohm_cm:g} ohm cm"
 
 
+def _save(figure, axes, title, path):
+    axes[0, 0].legend(fontsize=7)
+    figure.suptitle(title)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    return path
+
+
 def histograms(runs, out: Path) -> list[Path]:
     """One figure a kit: signed errors of R, L, C and G, split by order and resistivity."""
     paths = []
@@ -92,13 +101,7 @@ def histograms(runs, out: Path) -> list[Path]:
             axis.set_title(f"{quantity.upper()} signed error on the proof grid")
             axis.set_xlabel("error (%)")
             axis.set_ylabel("points")
-        axes[0, 0].legend(fontsize=7)
-        figure.suptitle(f"{run.kit}: synthesized line against targets, every case")
-        figure.tight_layout()
-        path = out / f"errors_{run.kit}.png"
-        figure.savefig(path, dpi=90)
-        plt.close(figure)
-        paths.append(path)
+        paths.append(_save(figure, axes, f"{run.kit}: synthesized line against targets, every case", out / f"errors_{run.kit}.png"))
     return paths
 
 
@@ -128,13 +131,7 @@ def model_plots(runs, out: Path) -> list[Path]:
                 axis.set_ylabel(name)
                 axis.set_xlabel("frequency (Hz)")
         axes[1, 1].set_yscale("log")
-        axes[0, 0].legend(fontsize=7)
-        figure.suptitle(f"{run.kit} narrow: targets and synthesized networks")
-        figure.tight_layout()
-        path = out / f"models_{run.kit}.png"
-        figure.savefig(path, dpi=90)
-        plt.close(figure)
-        paths.append(path)
+        paths.append(_save(figure, axes, f"{run.kit} narrow: targets and synthesized networks", out / f"models_{run.kit}.png"))
     return paths
 
 
