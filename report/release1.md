@@ -1,4 +1,4 @@
-Made by `make study` on 2026-12-20 at commit 003a51c25932; generator `whirl/report.py`.
+Made by `make study` on 2026-12-20 at commit 3b30b33a41e9; generator `whirl/report.py`.
 
 # WHIRL release 1: synthesized lines against their targets
 
