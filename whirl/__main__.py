@@ -6,8 +6,10 @@ import argparse
 import sys
 
 from . import devices, kits, proof, spice
+from .study import StudyError
+from .testbench import MeasureError
 
-BENCHES = ("ac_proof",)
+BENCHES = ("ac_proof", "timing", "pi_delay")
 
 
 def bench_ac_proof(kit: str, corner: str, jobs: int | None) -> int:
@@ -29,6 +31,42 @@ def bench_ac_proof(kit: str, corner: str, jobs: int | None) -> int:
     return 0
 
 
+def _print_figures(figures: dict, comments: list[str], missing: list[str]) -> int:
+    for line in comments:
+        print(f"# {line}")
+    for line in missing:
+        print(f"# not computed: {line}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 1 if missing else 0
+
+
+def bench_timing(kit: str, jobs: int | None) -> int:
+    from . import study
+
+    result = study.run_sample(kit, jobs=jobs)
+    figures, comments, missing = study.timing_figures(result)
+    return _print_figures(figures, comments, missing)
+
+
+def bench_pi_delay(kit: str, jobs: int | None) -> int:
+    from . import study
+
+    ratio, comments = study.pi_delay(kit, jobs=jobs)
+    return _print_figures({"err_ratio": ratio}, comments, [])
+
+
+def pi_search(kit: str, jobs: int | None) -> int:
+    from . import study
+
+    columns = ("kit", "driver", "case", "resistivity_ohm_cm", "length_mm", "elmore_ratio", "moment_matched_ratio", "swapped_ratio")
+    print(",".join(columns))
+    for row in study.pi_search(kit, jobs=jobs):
+        print(",".join(f"{row[name]:.4f}" if isinstance(row[name], float) and name.endswith("ratio") else f"{row[name]:g}"
+                       if isinstance(row[name], float) else str(row[name]) for name in columns))
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="whirl")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -37,12 +75,21 @@ def main(argv=None) -> int:
     bench.add_argument("--kit", required=True)
     bench.add_argument("--corner", default="typical", help="interconnect corner of the stack (sky130A: typical, hrhc, lrlc)")
     bench.add_argument("--jobs", type=int, default=None)
+    search = commands.add_parser("pi-search", help="both pi models, the swapped moment-matched pi and the reference over the search lengths")
+    search.add_argument("--kit", required=True)
+    search.add_argument("--jobs", type=int, default=None)
     study = commands.add_parser("study", help="run the release-1 proof of every built kit and write the report")
     study.add_argument("--jobs", type=int, default=None)
     study.add_argument("--out", default="build/report")
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.command == "pi-search":
+            return pi_search(arguments.kit, arguments.jobs)
+        if arguments.command == "bench" and arguments.name == "timing":
+            return bench_timing(arguments.kit, arguments.jobs)
+        if arguments.command == "bench" and arguments.name == "pi_delay":
+            return bench_pi_delay(arguments.kit, arguments.jobs)
         if arguments.command == "bench":
             return bench_ac_proof(arguments.kit, arguments.corner, arguments.jobs)
         from . import report
@@ -54,6 +101,9 @@ def main(argv=None) -> int:
     except kits.KitError as error:
         print(f"kit error: {error}", file=sys.stderr)
         return 2
+    except (StudyError, MeasureError) as error:
+        print(f"study failed: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ from __future__ import annotations
 import re
 from dataclasses import dataclass
 
-from . import spice
+from . import kits, spice
 from .kits import KitError, pdk_root
 
 FT_WIDTH_UM = 5.0
@@ -105,18 +105,12 @@ def minimum_length_um(kit: str) -> float:
     raise KitError(f"{path}: no {kit_setup.nmos} found in {kit_setup.inverter}")
 
 
+def liberty_header(kit: str) -> kits.LibertyHeader:
+    return kits.read_liberty_header(pdk_root() / setup(kit).liberty)
+
+
 def nominal_voltage(kit: str) -> float:
-    path = pdk_root() / setup(kit).liberty
-    if not path.is_file():
-        raise KitError(f"{path}: Liberty file is missing")
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        match = re.match(r"\s*nom_voltage\s*:\s*([^;]+);", line)
-        if match:
-            try:
-                return float(match.group(1))
-            except ValueError:
-                raise KitError(f"{path}:{number}: garbled nom_voltage") from None
-    raise KitError(f"{path}: no nom_voltage in the header")
+    return liberty_header(kit).nom_voltage
 
 
 def _length(kit_setup, value_um):

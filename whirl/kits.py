@@ -498,3 +498,300 @@ def _read_ihp(corner, paths):
         dielectrics=tuple(dielectrics),
         sources=sources,
     )
+
+
+# Liberty headers
+
+LIBERTY_THRESHOLDS = {
+    "input_threshold": ("input_threshold_pct_rise", "input_threshold_pct_fall"),
+    "output_threshold": ("output_threshold_pct_rise", "output_threshold_pct_fall"),
+    "slew_lower": ("slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"),
+    "slew_upper": ("slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"),
+}
+LIBERTY_PERCENTS = tuple(attribute for pair in LIBERTY_THRESHOLDS.values() for attribute in pair)
+LIBERTY_ATTRIBUTES = LIBERTY_PERCENTS + (
+    "slew_derate_from_library",
+    "time_unit",
+    "capacitive_load_unit",
+    "voltage_unit",
+    "nom_voltage",
+    "nom_temperature",
+)
+
+TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
+VOLTAGE_UNITS = {"mV": 1e-3, "V": 1.0}
+
+LIBERTY_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LIBERTY_PUNCTUATION = "(){}:;,"
+
+
+@dataclass(frozen=True)
+class LibertyHeader:
+    path: Path
+    input_threshold: dict[str, float]
+    output_threshold: dict[str, float]
+    slew_lower: dict[str, float]
+    slew_upper: dict[str, float]
+    slew_derate: float
+    time_unit_s: float
+    capacitance_unit_f: float
+    voltage_unit_v: float
+    nom_voltage: float
+    nom_temperature: float
+    sources: dict[str, str]
+
+
+def read_liberty_header(path) -> LibertyHeader:
+    """Read the library attributes of a Liberty file that come before its first cell group.
+
+    Thresholds are fractions of the swing, nom_voltage is in volts and
+    nom_temperature in degrees Celsius. `sources` maps each Liberty attribute
+    name to "path:line", with the path shown as in read_stack.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{_display(path)}: file not found")
+    with path.open(encoding="utf-8", errors="replace") as handle:
+        found, end_line = _liberty_library_attributes(_liberty_tokens(handle, path), path)
+    name = _display(path)
+    for attribute in LIBERTY_ATTRIBUTES:
+        if attribute not in found:
+            raise KitError(f"{name}:{end_line}: header has no {attribute}")
+
+    # thresholds in percent
+    percent = {}
+    for attribute in LIBERTY_PERCENTS:
+        text, line = _liberty_value(found[attribute], path, attribute)
+        value = _liberty_number(text, path, line, attribute)
+        if not 0.0 < value < 100.0:
+            raise KitError(f"{name}:{line}: {attribute} {text} is not between 0 and 100")
+        percent[attribute] = value
+    for edge in ("rise", "fall"):
+        lower = f"slew_lower_threshold_pct_{edge}"
+        upper = f"slew_upper_threshold_pct_{edge}"
+        if percent[lower] >= percent[upper]:
+            raise KitError(
+                f"{name}:{found[lower][2]}: {lower} {percent[lower]:g} is not below "
+                f"{upper} {percent[upper]:g} at line {found[upper][2]}"
+            )
+
+    # derate and units
+    text, line = _liberty_value(found["slew_derate_from_library"], path, "slew_derate_from_library")
+    slew_derate = _liberty_number(text, path, line, "slew_derate_from_library")
+    if slew_derate <= 0.0:
+        raise KitError(f"{name}:{line}: slew_derate_from_library {text} is not positive")
+    time_unit_s = _liberty_unit(found["time_unit"], path, "time_unit", TIME_UNITS)
+    voltage_unit_v = _liberty_unit(found["voltage_unit"], path, "voltage_unit", VOLTAGE_UNITS)
+    capacitance_unit_f = _liberty_capacitance_unit(found["capacitive_load_unit"], path)
+
+    # nominal corner
+    text, line = _liberty_value(found["nom_voltage"], path, "nom_voltage")
+    nom_voltage = _liberty_number(text, path, line, "nom_voltage")
+    if nom_voltage <= 0.0:
+        raise KitError(f"{name}:{line}: nom_voltage {text} is not positive")
+    text, line = _liberty_value(found["nom_temperature"], path, "nom_temperature")
+    nom_temperature = _liberty_number(text, path, line, "nom_temperature")
+
+    # Liberty gives nom_voltage in units of voltage_unit, so we scale it to volts
+    return LibertyHeader(
+        path=path,
+        slew_derate=slew_derate,
+        time_unit_s=time_unit_s,
+        capacitance_unit_f=capacitance_unit_f,
+        voltage_unit_v=voltage_unit_v,
+        nom_voltage=nom_voltage * voltage_unit_v,
+        nom_temperature=nom_temperature,
+        sources={attribute: f"{name}:{found[attribute][2]}" for attribute in LIBERTY_ATTRIBUTES},
+        **{
+            field: {"rise": percent[rise] / 100.0, "fall": percent[fall] / 100.0}
+            for field, (rise, fall) in LIBERTY_THRESHOLDS.items()
+        },
+    )
+
+
+def _liberty_tokens(handle, path):
+    # Tokens are (kind, text, line). The kinds are "word", "string",
+    # "newline", each character of LIBERTY_PUNCTUATION, and a final "end"
+    # that carries the last line number.
+    name = _display(path)
+    comment_line = None
+    string_line, string_text = None, ""
+    number = 0
+    for number, raw in enumerate(handle, 1):
+        line = raw.rstrip("\r\n")
+        continued = line.rstrip().endswith("\\")
+        if continued:
+            line = line.rstrip()[:-1]
+        i = 0
+        while i < len(line):
+            if comment_line is not None:
+                close = line.find("*/", i)
+                if close < 0:
+                    break
+                comment_line = None
+                i = close + 2
+                continue
+
+            char = line[i]
+            if string_line is not None:
+                if char == "\\" and i + 1 < len(line):
+                    string_text += line[i + 1]
+                    i += 2
+                elif char == '"':
+                    yield "string", string_text, string_line
+                    string_line, string_text = None, ""
+                    i += 1
+                else:
+                    string_text += char
+                    i += 1
+            elif line.startswith("/*", i):
+                comment_line = number
+                i += 2
+            elif char.isspace():
+                i += 1
+            elif char in LIBERTY_PUNCTUATION:
+                yield char, char, number
+                i += 1
+            elif char == '"':
+                string_line = number
+                i += 1
+            else:
+                start = i
+                while i < len(line) and not (
+                    line[i].isspace() or line[i] in LIBERTY_PUNCTUATION or line[i] == '"' or line.startswith("/*", i)
+                ):
+                    i += 1
+                yield "word", line[start:i], number
+
+        if string_line is not None and not continued:
+            raise KitError(f"{name}:{string_line}: string without a closing quote")
+        if comment_line is None and not continued:
+            yield "newline", "", number
+    if comment_line is not None:
+        raise KitError(f"{name}:{comment_line}: comment without a closing '*/'")
+    yield "end", "", number
+
+
+def _liberty_library_attributes(tokens, path):
+    # Gives the LIBERTY_ATTRIBUTES that sit directly in the library group,
+    # each as (form, value tokens, line), and the line where the header ends.
+    # We return on the first cell group so the cell bodies are never read.
+    name = _display(path)
+    ahead = []
+
+    def take():
+        return ahead.pop() if ahead else next(tokens)
+
+    def take_past_newlines():
+        token = take()
+        while token[0] == "newline":
+            token = take()
+        return token
+
+    depth = 0
+    library_line = None
+    found = {}
+    while True:
+        kind, text, line = take()
+        if kind in ("newline", ";"):
+            continue
+        if kind == "end":
+            if library_line is None:
+                raise KitError(f"{name}: no library group")
+            return found, line
+        if kind == "}":
+            if depth == 0:
+                raise KitError(f"{name}:{line}: '}}' closes no group")
+            depth -= 1
+            continue
+        if kind != "word":
+            raise KitError(f"{name}:{line}: expected an attribute or group name, found '{text}'")
+
+        # simple attribute, complex attribute or group
+        follow = take_past_newlines()
+        if follow[0] == ":":
+            form = "simple"
+            values = []
+            token = take()
+            while token[0] not in (";", "newline", "}", "end"):
+                values.append(token)
+                token = take()
+            if token[0] in ("}", "end"):
+                ahead.append(token)
+        elif follow[0] == "(":
+            if depth == 1 and text == "cell":
+                return found, line
+            form = "complex"
+            values = []
+            token = take_past_newlines()
+            while token[0] != ")":
+                if token[0] in ("{", "}", ";", "end"):
+                    raise KitError(f"{name}:{line}: {text} has no closing ')'")
+                values.append(token)
+                token = take_past_newlines()
+            token = take_past_newlines()
+            if token[0] == "{":
+                if depth == 0 and text == "library" and library_line is None:
+                    library_line = line
+                elif depth == 0:
+                    _outside_library(name, line, text, library_line)
+                depth += 1
+                continue
+            if token[0] != ";":
+                ahead.append(token)
+        else:
+            raise KitError(f"{name}:{line}: garbled statement at '{text}'")
+
+        if depth == 0:
+            _outside_library(name, line, text, library_line)
+        if depth > 1 or text not in LIBERTY_ATTRIBUTES:
+            continue
+        if text in found:
+            raise KitError(f"{name}:{line}: {text} given again, first at line {found[text][2]}")
+        found[text] = (form, values, line)
+
+
+def _outside_library(name, line, text, library_line):
+    if library_line is None:
+        raise KitError(f"{name}:{line}: no library group before {text}")
+    raise KitError(f"{name}:{line}: {text} after the library group that closed")
+
+
+def _liberty_value(entry, path, attribute):
+    form, values, line = entry
+    if form != "simple":
+        raise KitError(f"{_display(path)}:{line}: {attribute} is written as a complex attribute")
+    if len(values) != 1 or values[0][0] not in ("word", "string"):
+        written = " ".join(token[1] for token in values)
+        raise KitError(f"{_display(path)}:{line}: {attribute} needs one value, found '{written}'")
+    return values[0][1].strip(), line
+
+
+def _liberty_number(text, path, line, attribute):
+    if not re.fullmatch(LIBERTY_NUMBER, text):
+        raise KitError(f"{_display(path)}:{line}: {attribute} '{text}' is not a number")
+    return float(text)
+
+
+def _liberty_unit(entry, path, attribute, units):
+    text, line = _liberty_value(entry, path, attribute)
+    scales = {unit.lower(): scale for unit, scale in units.items()}
+    match = re.fullmatch(rf"({LIBERTY_NUMBER})\s*([a-zA-Z]+)", text)
+    if not match or match.group(2).lower() not in scales or float(match.group(1)) <= 0.0:
+        known = ", ".join(units)
+        raise KitError(f"{_display(path)}:{line}: {attribute} '{text}' is not a positive number of {known}")
+    return float(match.group(1)) * scales[match.group(2).lower()]
+
+
+def _liberty_capacitance_unit(entry, path):
+    form, values, line = entry
+    kinds = [token[0] for token in values]
+    if form != "complex" or len(kinds) != 3 or kinds[1] != "," or {kinds[0], kinds[2]} - {"word", "string"}:
+        raise KitError(f"{_display(path)}:{line}: garbled capacitive_load_unit, expected (number, unit)")
+    scale, unit = values[0][1].strip(), values[2][1].strip()
+    value = _liberty_number(scale, path, line, "capacitive_load_unit")
+    if unit.lower() not in CAPACITANCE_UNITS or value <= 0.0:
+        known = ", ".join(CAPACITANCE_UNITS)
+        raise KitError(f"{_display(path)}:{line}: capacitive_load_unit ({scale}, {unit}) is not a positive number of {known}")
+    return value * CAPACITANCE_UNITS[unit.lower()]

@@ -380,9 +380,15 @@ def line_subcircuit(name: str, z: ZLadder, y: YNetwork, length_m: float, section
         share = 0.5 if index in (0, sections) else 1.0
         shunt(node, f"y{index}_", share)
 
+    if z.l_inf < 0 or (z.l_inf == 0 and len(z.inductors)):
+        raise SynthesisError(f"a Z ladder with lumps needs a positive L_inf, got {z.l_inf}")
     for index in range(sections):
         left, right = nodes[index], nodes[index + 1]
         tag = f"z{index + 1}_"
+        if z.l_inf == 0:
+            # a plain RC section
+            lines.append(f"r{tag}1 {left} {right} {_value(z.resistors[0] * step)}")
+            continue
         inner = f"{tag}m0"
         lines.append(f"l{tag}inf {left} {inner} {_value(z.l_inf * step)}")
         chain = [f"{tag}m{k}" for k in range(len(z.inductors) + 1)]

@@ -28,6 +28,16 @@ ERROR_PATTERN = re.compile(r"Error|ERROR|error:|failed|aborted|Timestep too smal
 WARNING = re.compile(r"\s*Warning:")
 LOG_TAIL = 20
 
+# the two lines ngspice writes for a measure that found no crossing
+MEASURE_FAILED = (
+    re.compile(r"\s*meas(?:ure)?\s+\w+\s+(\S+)\s.*\bfailed!\s*$", re.I),
+    re.compile(r"\s*Error: measure\s+(\S+)\s+\S+\s*:\s*(.+)$"),
+)
+
+# the pool runs at most this many megabytes of estimated deck memory at once
+POOL_MEMORY_MB = 3000.0
+RUN_MEMORY_LIMIT_MB = 4000.0
+
 
 class SpiceError(RuntimeError):
     pass
@@ -40,6 +50,9 @@ class Deck:
     raw: tuple[tuple[str, tuple[str, ...]], ...] = ()
     init: tuple[str, ...] = ()
     name: str = "deck"
+    # measures that may fail to trigger without voiding the deck; their failures are returned by name
+    optional: tuple[str, ...] = ()
+    memory_mb: float = 200.0
 
 
 def render(template: str | Path, **params) -> str:
@@ -287,7 +300,7 @@ def _load(root: Path, key: str) -> dict | None:
 
 # one run
 
-def _simulate(folder: Path) -> tuple[int, float, float]:
+def _simulate(folder: Path) -> tuple[int, dict]:
     start = time.perf_counter()
     with open(folder / "stdout.txt", "wb") as stdout, open(folder / "stderr.txt", "wb") as stderr:
         process = subprocess.Popen(
@@ -296,11 +309,12 @@ def _simulate(folder: Path) -> tuple[int, float, float]:
         _, status, usage = os.wait4(process.pid, 0)
     wall = time.perf_counter() - start
     process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, wall, usage.ru_utime
+    # ru_maxrss is in kilobytes on Linux
+    return process.returncode, {"wall": wall, "user": usage.ru_utime, "peak_mb": usage.ru_maxrss / 1024}
 
 
 def _measure_lines(deck: Deck, stdout: list[str]) -> dict[str, list[tuple[int, str]]]:
-    wanted = {name.lower() for name in deck.measures}
+    wanted = {name.lower() for name in deck.measures + deck.optional}
     found: dict[str, list[tuple[int, str]]] = {}
     for number, line in enumerate(stdout):
         match = re.match(r"\s*([^\s=]+)\s*=\s*(\S+)", line)
@@ -309,10 +323,47 @@ def _measure_lines(deck: Deck, stdout: list[str]) -> dict[str, list[tuple[int, s
     return found
 
 
-def _measures(deck: Deck, found: dict[str, list[tuple[int, str]]]) -> dict[str, float]:
+def _crossings(deck: Deck, stdout: list[str]) -> dict[str, dict[str, float]]:
+    """Trigger and target times that a trig-targ measure prints after its value."""
+    wanted = {name.lower(): name for name in deck.measures + deck.optional}
+    times: dict[str, dict[str, float]] = {}
+    for line in stdout:
+        match = re.match(r"\s*([^\s=]+)\s*=\s*\S+\s+(targ\s*=.*)$", line)
+        if not match or match.group(1).lower() not in wanted:
+            continue
+        pairs = dict(re.findall(r"(targ|trig)\s*=\s*(\S+)", match.group(2)))
+        try:
+            times[wanted[match.group(1).lower()]] = {key: float(value) for key, value in pairs.items()}
+        except ValueError:
+            raise SpiceError(f"measure {match.group(1)} printed garbled crossing times: {line.strip()}") from None
+    return times
+
+
+def _failed_measures(deck: Deck, log: list[str]) -> tuple[dict[str, str], set[int]]:
+    """Optional measures that ngspice reported as failed, with its reason, and the log lines that say so."""
+    optional = {name.lower(): name for name in deck.optional}
+    failed: dict[str, str] = {}
+    lines: set[int] = set()
+    for number, line in enumerate(log):
+        for pattern in MEASURE_FAILED:
+            match = pattern.match(line)
+            if match and match.group(1).lower() in optional:
+                name = optional[match.group(1).lower()]
+                reason = match.group(2).strip() if match.lastindex == 2 else "no crossing found"
+                if failed.get(name, "no crossing found") == "no crossing found":
+                    failed[name] = reason
+                lines.add(number)
+    return failed, lines
+
+
+def _measures(deck: Deck, found: dict[str, list[tuple[int, str]]], failed=frozenset()) -> dict[str, float]:
     values = {}
-    for name in deck.measures:
+    for name in deck.measures + deck.optional:
         hits = found.get(name.lower(), [])
+        if name in failed:
+            if hits:
+                raise SpiceError(f"measure {name} was printed and also reported as failed")
+            continue
         if not hits:
             raise SpiceError(f"measure {name} was not printed")
 
@@ -365,7 +416,7 @@ def _execute(deck: Deck, text: str, key: str, root: Path) -> dict:
     try:
         (folder / ".spiceinit").write_text(spiceinit(deck))
         (folder / "deck.sp").write_text(text)
-        code, wall, user = _simulate(folder)
+        code, usage = _simulate(folder)
 
         stdout = (folder / "stdout.txt").read_text(errors="replace").splitlines()
         stderr = (folder / "stderr.txt").read_text(errors="replace").splitlines()
@@ -374,13 +425,15 @@ def _execute(deck: Deck, text: str, key: str, root: Path) -> dict:
 
         try:
             found = _measure_lines(deck, stdout)
-            measure_lines = {number for hits in found.values() for number, _ in hits}
+            failed, failure_lines = _failed_measures(deck, log)
+            measure_lines = {number for hits in found.values() for number, _ in hits} | failure_lines
             for number, line in enumerate(log):
                 if number not in measure_lines and ERROR_PATTERN.search(line) and not WARNING.match(line):
                     raise SpiceError(f"ngspice reported: {line.strip()}")
             if code != 0:
                 raise SpiceError(f"ngspice exited with code {code}")
-            measures = _measures(deck, found)
+            measures = _measures(deck, found, failed)
+            crossings = _crossings(deck, stdout)
             raw = {file: _vectors(folder / file, vectors) for file, vectors in deck.raw}
         except SpiceError as error:
             failed = root / "failed"
@@ -389,7 +442,7 @@ def _execute(deck: Deck, text: str, key: str, root: Path) -> dict:
             tail = "\n".join("    " + line for line in [line for line in log if line.strip()][-LOG_TAIL:])
             raise SpiceError(f"deck {deck.name}: {error}\nlast lines of {failed / key}.log:\n{tail}") from None
 
-        results = {"measures": measures, "raw": raw, "seconds": {"wall": wall, "user": user}}
+        results = {"measures": measures, "crossings": crossings, "failed": failed, "raw": raw, "seconds": usage}
         (folder / "results.json").write_text(json.dumps(results))
         kept = {"deck.sp", "ngspice.log", "results.json"}
         for item in folder.iterdir():
@@ -441,15 +494,23 @@ def run(decks: list[Deck], jobs: int | None = None, root=None) -> list[dict]:
         if results[index] is None:
             misses.setdefault(keys[index], (deck, text))
 
-    # misses
-    work = [(deck, text, key, base) for key, (deck, text) in misses.items()]
-    if jobs == 1 or len(work) <= 1:
-        outcomes = [_attempt(*item) for item in work]
-    else:
-        pool = joblib.Parallel(n_jobs=min(jobs, len(work)))
-        outcomes = pool(joblib.delayed(_attempt)(*item) for item in work)
+    # misses, in batches whose pool keeps the estimated memory under the budget
+    work = []
+    for key, (deck, text) in misses.items():
+        if deck.memory_mb > RUN_MEMORY_LIMIT_MB:
+            failures.append(f"deck {deck.name}: its memory estimate of {deck.memory_mb:.0f} MB passes "
+                            f"the limit of {RUN_MEMORY_LIMIT_MB:.0f} MB, so it is not run")
+            continue
+        work.append((deck, text, key, base))
+    outcomes = []
+    for workers, batch in _batches(work, jobs):
+        if workers == 1 or len(batch) == 1:
+            outcomes += [(item, _attempt(*item)) for item in batch]
+        else:
+            pool = joblib.Parallel(n_jobs=min(workers, len(batch)))
+            outcomes += zip(batch, pool(joblib.delayed(_attempt)(*item) for item in batch))
 
-    for (_, _, key, _), outcome in zip(work, outcomes):
+    for (_, _, key, _), outcome in outcomes:
         if isinstance(outcome, SpiceError):
             failures.append(str(outcome))
             continue
@@ -459,6 +520,19 @@ def run(decks: list[Deck], jobs: int | None = None, root=None) -> list[dict]:
     if failures:
         raise SpiceError(f"{len(failures)} of {len(decks)} decks failed\n" + "\n".join(failures))
     return results
+
+
+def pool_size(memory_mb: float, jobs: int) -> int:
+    """Workers that can run decks of this estimate side by side within the pool's memory budget."""
+    return max(1, min(jobs, int(POOL_MEMORY_MB // max(memory_mb, 1.0))))
+
+
+def _batches(work: list, jobs: int) -> list[tuple[int, list]]:
+    """Decks grouped by the pool size their memory allows, largest pools first."""
+    groups: dict[int, list] = {}
+    for item in work:
+        groups.setdefault(pool_size(item[0].memory_mb, jobs), []).append(item)
+    return sorted(groups.items(), reverse=True)
 
 
 def run_one(deck: Deck, root=None) -> dict:

@@ -1,0 +1,767 @@
+"""Timing study: kit drivers and loads through every line model, against a dense reference line."""
+
+from __future__ import annotations
+
+import math
+from pathlib import Path
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import cells, devices, kits, ladder, reduce, spice, testbench
+from .targets import Targets, build_targets
+
+CLASSES = {
+    "short": ((0.5, 1.0, 1.5), (0.7, 1.4)),
+    "medium": ((2.0, 3.0, 4.0), (2.5, 3.8)),
+    "long": ((5.0, 7.0, 10.0), (6.0, 9.0)),
+}
+
+# error ratios: a difference over the larger of a share of the reference and a floor
+PASS_SHARE, PASS_FLOOR_S = 0.05, 2e-12
+CONVERGED_SHARE, CONVERGED_FLOOR_S = 0.005, 0.2e-12
+PEER_SHARE, PEER_FLOOR_S = 0.01, 0.5e-12
+
+REFERENCE_ORDERS = (2, 1)  # added to the proof's orders
+REFERENCE_DENSITY = 4  # times the rule's sections
+TWIN_ORDERS = (1, 1)  # added again to the reference's
+TWIN_DENSITY = 2  # times the reference's sections
+
+# Window of each edge, a + b L in ns with L in mm, from the time the CLK pin took to come within
+# 0.1% of the supply after each 150 ps edge of the rc_16 line at 0.5, 2, 4 and 10 mm (settle
+# run of 2026-12-20), with a margin on top. The settle check of every window still applies.
+SETTLE_NS = {
+    ("sky130A", "buf_8"): {"rise": (0.22, 0.59), "fall": (0.27, 0.26)},
+    ("sky130A", "inv_4"): {"rise": (0.21, 0.764), "fall": (0.18, 0.684)},
+    ("ihp-sg13g2", "buf_8"): {"rise": (0.24, 0.382), "fall": (0.25, 0.255)},
+    ("ihp-sg13g2", "inv_4"): {"rise": (0.21, 0.728), "fall": (0.20, 0.477)},
+}
+WINDOW_MARGIN = 1.15
+
+# sky130A decks hold several benches because loading its models takes about 8 s
+BENCHES_PER_DECK = {"sky130A": 10, "ihp-sg13g2": 1}
+
+# deck memory estimate (MB): the kit's models, each driver and flip-flop, and the line's unknowns
+MEMORY_BASE_MB = {"sky130A": 90.0, "ihp-sg13g2": 25.0}
+MEMORY_BENCH_MB = {"sky130A": 40.0, "ihp-sg13g2": 10.0}
+MEMORY_UNKNOWN_KB = 4.0
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+# variants
+
+@dataclass(frozen=True)
+class Variant:
+    name: str
+    family: str
+    form: str  # elmore, moment_matched, rc, rlc, ladder, no_coxo, no_csi
+    orders: tuple[int, int] | None = None  # (Z, Y) of a ladder
+    sections: int | str = "rule"
+
+    @property
+    def substrate(self) -> bool:
+        """Does the network hold a silicon lump, so that it changes with the resistivity?"""
+        return self.form in ("ladder", "no_coxo", "no_csi") and self.orders[1] > 0
+
+
+PLAN = (
+    Variant("elmore_pi", "pi", "elmore", sections=1),
+    Variant("moment_matched_pi", "pi", "moment_matched", sections=1),
+    *(Variant(f"rc_{count}", "rc_ladder", "rc", (0, 0), count) for count in (2, 4, 8, 16)),
+    *(Variant(f"ladder_21_{count}", "section_sweep", "ladder", (2, 1), count) for count in (1, 2, 4, 8, 16)),
+    Variant("ladder_21_rule", "section_sweep", "ladder", (2, 1)),
+    Variant("rc_rule", "order_sweep", "rc", (0, 0)),
+    Variant("rlc_rule", "order_sweep", "rlc", (0, 0)),
+    Variant("ladder_11_rule", "order_sweep", "ladder", (1, 1)),
+    Variant("ladder_32_rule", "order_sweep", "ladder", (3, 2)),
+    Variant("first_order_y_rule", "simplification", "ladder", (2, 1)),
+    Variant("no_coxo_rule", "simplification", "no_coxo", (2, 1)),
+    Variant("no_csi_rule", "simplification", "no_csi", (2, 1)),
+)
+PLAN_ORDER = {variant.name: index for index, variant in enumerate(PLAN)}
+ALWAYS_JUDGED = "ladder_32_rule"
+
+
+def variant(name: str) -> Variant:
+    for item in PLAN:
+        if item.name == name:
+            return item
+    raise StudyError(f"no variant {name!r} in the plan")
+
+
+@dataclass(frozen=True)
+class Network:
+    """A line model ready for a deck: its subcircuit, its cost and what it holds."""
+
+    subcircuit: str
+    name: str
+    elements: int
+    orders: tuple[int, int] | None
+    sections: int
+    unknowns: int
+
+
+def _rc_z(targets: Targets) -> ladder.ZLadder:
+    return ladder.ZLadder(0.0, np.array([targets.r_dc]), np.array([]))
+
+
+def _unknowns(subcircuit: str) -> int:
+    """Nodes plus inductor currents, the size of the line's part of the matrix."""
+    nodes, inductors = set(), 0
+    for line in subcircuit.splitlines():
+        words = line.split()
+        if not words or words[0][0] in ".*+":
+            continue
+        nodes.update(words[1:3])
+        inductors += words[0][0].lower() == "l"
+    return len(nodes) + inductors
+
+
+def _network(name: str, subcircuit: str, orders, sections: int) -> Network:
+    return Network(subcircuit, name, reduce.element_count(subcircuit), orders, sections, _unknowns(subcircuit))
+
+
+def ladder_network(name: str, z: ladder.ZLadder, y: ladder.YNetwork, length_m: float, sections: int) -> Network:
+    subcircuit = ladder.line_subcircuit(name, z, y, length_m, sections)
+    return _network(name, subcircuit, (z.order, y.order), sections)
+
+
+def build_network(item: Variant, targets: Targets, length_m: float, f_top: float, c_pin: float, name: str) -> Network:
+    """The line model of a plan variant at one length."""
+    if item.form in ("elmore", "moment_matched"):
+        resistance, capacitance = targets.r_dc * length_m, targets.c_0 * length_m
+        pi = reduce.elmore_pi(resistance, capacitance) if item.form == "elmore" else \
+            reduce.moment_matched_pi(resistance, capacitance, c_pin)
+        return _network(name, reduce.pi_subcircuit(name, pi), None, 1)
+
+    sections = ladder.rule_sections(targets, length_m, f_top) if item.sections == "rule" else int(item.sections)
+    z_order, y_order = item.orders
+    if item.form == "rc":
+        z = _rc_z(targets)
+    else:
+        z, _ = ladder.fit_z(targets, z_order, f_top)
+    if item.form == "no_coxo":
+        y = ladder.y_without_coxo(targets)
+    elif item.form == "no_csi":
+        y = ladder.y_without_csi(targets)
+    else:
+        y, _ = ladder.fit_y(targets, y_order, f_top)
+    return ladder_network(name, z, y, length_m, sections)
+
+
+def reference_orders(proof_orders: tuple[int, int], twin: bool = False) -> tuple[int, int]:
+    extra = np.add(REFERENCE_ORDERS, TWIN_ORDERS) if twin else np.array(REFERENCE_ORDERS)
+    z, y = (int(value) for value in np.add(proof_orders, extra))
+    if z > ladder.LARGEST_Z_ORDER or y > ladder.LARGEST_Y_ORDER:
+        raise StudyError(f"reference orders ({z}, {y}) pass the largest fitted orders "
+                         f"({ladder.LARGEST_Z_ORDER}, {ladder.LARGEST_Y_ORDER})")
+    return z, y
+
+
+def reference_network(targets: Targets, length_m: float, f_top: float, proof_orders, name: str, twin: bool = False) -> Network:
+    z_order, y_order = reference_orders(proof_orders, twin)
+    z, _ = ladder.fit_z(targets, z_order, f_top)
+    y, _ = ladder.fit_y(targets, y_order, f_top)
+    sections = REFERENCE_DENSITY * ladder.rule_sections(targets, length_m, f_top) * (TWIN_DENSITY if twin else 1)
+    return ladder_network(name, z, y, length_m, sections)
+
+
+def peer_networks(targets: Targets, length_m: float, f_top: float, name: str) -> tuple[Network, Network]:
+    """ngspice's LTRA line with R_dc, L_0 and C_0, and a dense constant-RLC ladder of the same values."""
+    model = f"{name}_ltra"
+    subcircuit = (f".subckt {name}_ltra_line in out ref\n"
+                  f"o1 in ref out ref {model}\n"
+                  f".model {model} ltra r={targets.r_dc:.12g} l={targets.l_0:.12g} g=0 c={targets.c_0:.12g} "
+                  f"len={length_m:.12g}\n"
+                  f".ends {name}_ltra_line\n")
+    ltra = Network(subcircuit, f"{name}_ltra_line", 1, None, 0, 2)
+    z = ladder.ZLadder(targets.l_0, np.array([targets.r_dc]), np.array([]))
+    y = ladder.YNetwork(targets.c_0, np.array([]), np.array([]), np.array([]))
+    sections = REFERENCE_DENSITY * ladder.rule_sections(targets, length_m, f_top)
+    return ltra, ladder_network(f"{name}_rlc_line", z, y, length_m, sections)
+
+
+# benches and decks
+
+@dataclass(frozen=True)
+class Point:
+    """Where a bench stands: kit, driver, case, resistivity (None for a network without silicon) and length."""
+
+    kit: str
+    driver: str
+    case: str
+    resistivity: float | None
+    length_mm: float
+
+    def label(self) -> str:
+        where = "any ohm cm" if self.resistivity is None else f"{self.resistivity:g} ohm cm"
+        return f"{self.kit} {self.driver} {self.case} {where} {self.length_mm:g} mm"
+
+
+@dataclass(frozen=True)
+class Bench:
+    point: Point
+    model: str  # a plan variant, reference, twin, ltra or rlc_dense
+    network: Network
+
+
+@dataclass(frozen=True)
+class Setup:
+    """What every deck of a kit shares: the header, supply, temperature, fT and load pin capacitance."""
+
+    kit: str
+    header: kits.LibertyHeader
+    vdd: float
+    temperature: float
+    f_top: float
+    c_pin: float
+    stack: kits.Stack
+
+
+def kit_setup(kit: str, jobs: int | None = None) -> Setup:
+    header = devices.liberty_header(kit)
+    vdd, temperature = header.nom_voltage, header.nom_temperature
+    roles = cells.roles(kit)
+    tied = {"D": "0"}
+    if roles.reset:
+        tied[roles.reset] = "vdd"
+    c_pin = cells.pin_capacitance(kit, roles.load, "CLK", tied, temperature, vdd, jobs=jobs)
+    return Setup(kit, header, vdd, temperature, devices.cutoff_frequency(kit, jobs=jobs), c_pin, kits.read_stack(kit))
+
+
+def windows(kit: str, driver: str, length_mm: float, edges) -> tuple[float, ...]:
+    """Window of each edge in seconds; the last one is cut, as nothing has to settle after it."""
+    coefficients = SETTLE_NS[(kit, driver)]
+    out = []
+    for index, edge in enumerate(edges):
+        intercept, slope = coefficients[edge.clock]
+        window = WINDOW_MARGIN * (intercept + slope * length_mm) * 1e-9
+        out.append(window * (testbench.LAST_WINDOW_SHARE if index == len(edges) - 1 else 1.0))
+    return tuple(out)
+
+
+def stimulus(setup: Setup, driver: str, length_mm: float) -> testbench.Stimulus:
+    roles = cells.roles(setup.kit)
+    clear = roles.reset is not None
+    edges = testbench.edges_for(clear)
+    return testbench.Stimulus(setup.header, setup.vdd, cells.is_inverting(setup.kit, roles.drivers[driver]),
+                              windows(setup.kit, driver, length_mm, edges), clear=clear)
+
+
+@dataclass
+class DeckPlan:
+    deck: spice.Deck
+    benches: list[Bench]
+    measures: list[list[testbench.Measure]]
+    stimulus: testbench.Stimulus
+
+
+def _bench_lines(setup: Setup, driver: str, index: int, network: Network) -> tuple[str, testbench.Nodes]:
+    roles = cells.roles(setup.kit)
+    cell = roles.drivers[driver]
+    input_pin, output_pin = cells.driver_pins(cell)
+    prefix = f"b{index}"
+    nodes = testbench.Nodes(prefix, f"x{index}", f"clk{index}", f"q{index}")
+    load_pins = {"CLK": nodes.clock, "D": "d", "Q": nodes.q}
+    if "Q_N" in cells.ports(setup.kit, roles.load):
+        load_pins["Q_N"] = f"qn{index}"
+    if roles.reset:
+        load_pins[roles.reset] = "reset_b"
+    lines = [
+        cells.instance(setup.kit, cell, f"drive{index}", {input_pin: "a", output_pin: nodes.output}),
+        f"xline{index} {nodes.output} {nodes.clock} 0 {network.name}",
+        cells.instance(setup.kit, roles.load, f"load{index}", load_pins),
+    ]
+    return "\n".join(lines), nodes
+
+
+def memory_estimate(kit: str, benches: list[Bench]) -> float:
+    unknowns = sum(bench.network.unknowns for bench in benches)
+    return MEMORY_BASE_MB[kit] + MEMORY_BENCH_MB[kit] * len(benches) + unknowns * MEMORY_UNKNOWN_KB / 1024
+
+
+def plan_deck(setup: Setup, benches: list[Bench], title: str) -> DeckPlan:
+    shared = {(bench.point.driver, bench.point.length_mm) for bench in benches}
+    if len(shared) != 1:
+        raise StudyError(f"deck {title}: benches of one deck share one driver and length, got {sorted(shared)}")
+    driver, length_mm = shared.pop()
+    edges = stimulus(setup, driver, length_mm)
+    lines, nodes = [], []
+    for index, bench in enumerate(benches):
+        text, bench_nodes = _bench_lines(setup, driver, index, bench.network)
+        lines.append(text)
+        nodes.append(bench_nodes)
+    subcircuits = list(dict.fromkeys(bench.network.subcircuit for bench in benches))
+    text, per_bench = testbench.render(
+        title, edges, lines, subcircuits, nodes,
+        models=devices.models_line(setup.kit), netlist=cells.netlist_line(setup.kit), temperature=setup.temperature)
+    deck = spice.Deck(text=text, optional=testbench.optional_names(per_bench), init=devices.init_lines(setup.kit),
+                      name=f"timing-{title}", memory_mb=memory_estimate(setup.kit, benches))
+    return DeckPlan(deck, benches, per_bench, edges)
+
+
+@dataclass
+class Outcome:
+    bench: Bench
+    result: testbench.BenchResult
+
+
+def run_decks(plans: list[DeckPlan], jobs: int | None = None) -> list[Outcome]:
+    results = spice.run([plan.deck for plan in plans], jobs=jobs)
+    outcomes = []
+    for plan, result in zip(plans, results):
+        for bench, items in zip(plan.benches, plan.measures):
+            outcomes.append(Outcome(bench, testbench.read(result, items, plan.stimulus)))
+    return outcomes
+
+
+# error ratios and picks
+
+def error_ratio(model: float, reference: float, share: float = PASS_SHARE, floor: float = PASS_FLOOR_S) -> float:
+    return abs(model - reference) / max(share * abs(reference), floor)
+
+
+def worst_ratio(model: testbench.BenchResult, reference: testbench.BenchResult, share: float = PASS_SHARE,
+                floor: float = PASS_FLOOR_S) -> tuple[float, str]:
+    """Worst ratio over the reference's figures, with the figure it came from; a failed figure is infinite."""
+    if reference.failed:
+        raise StudyError(f"the reference failed: {'; '.join(f'{k}: {v}' for k, v in sorted(reference.failures.items()))}")
+    if not reference.figures:
+        raise StudyError("the reference has no figures")
+    worst, where = -1.0, ""
+    for figure in sorted(reference.figures):
+        if figure not in model.figures:
+            reason = model.failures.get(figure) or next(iter(model.failures.values()), "no value")
+            return math.inf, f"{figure} ({reason})"
+        ratio = error_ratio(model.figures[figure], reference.figures[figure], share, floor)
+        if ratio > worst:
+            worst, where = ratio, figure
+    if model.failed:
+        return math.inf, "; ".join(f"{key}: {value}" for key, value in sorted(model.failures.items()))
+    return worst, where
+
+
+@dataclass
+class Group:
+    """One kit, driver, case, resistivity and length class."""
+
+    kit: str
+    driver: str
+    case: str
+    resistivity: float
+    length_class: str
+    ratios: dict[str, dict[float, tuple[float, str]]] = field(default_factory=dict)  # variant, length -> ratio
+    costs: dict[str, int] = field(default_factory=dict)  # variant -> largest element count over the lengths
+    named: str | None = None
+    judged: dict[str, float] = field(default_factory=dict)
+    best_training: tuple[str, float] | None = None
+
+    def label(self) -> str:
+        return f"{self.kit} {self.driver} {self.case} {self.resistivity:g} ohm cm {self.length_class}"
+
+
+def worst_over(ratios: dict[float, tuple[float, str]], lengths) -> float:
+    """Worst ratio over the given lengths; a length with no ratio counts as infinite."""
+    if not lengths:
+        raise StudyError("no lengths to judge")
+    return max(ratios.get(length, (math.inf, ""))[0] for length in lengths)
+
+
+def cheapest_passing(group: Group, training) -> str | None:
+    """The passing variant of least element count on every training length, ties taken in plan order."""
+    passing = [name for name, ratios in group.ratios.items() if worst_over(ratios, training) <= 1.0]
+    if not passing:
+        return None
+    return min(passing, key=lambda name: (group.costs[name], PLAN_ORDER[name]))
+
+
+def best_on_training(group: Group, training) -> tuple[str, float]:
+    scores = {name: worst_over(ratios, training) for name, ratios in group.ratios.items()}
+    name = min(scores, key=lambda key: (scores[key], PLAN_ORDER[key]))
+    return name, scores[name]
+
+
+def unseen_ratio(groups: list[Group]) -> float:
+    """Worst unseen ratio over every judged model of every group; a group with nothing judged fails."""
+    if not groups:
+        raise StudyError("no groups to judge")
+    empty = [group.label() for group in groups if not group.judged]
+    if empty:
+        raise StudyError(f"no model is judged on the unseen lengths of {', '.join(empty)}")
+    return max(max(group.judged.values()) for group in groups)
+
+
+def largest_ratio(pairs, share: float, floor: float) -> tuple[float, str]:
+    """Largest ratio over (label, model, reference) triples of bench results."""
+    worst, where = -1.0, ""
+    for label, model, reference in pairs:
+        ratio, figure = worst_ratio(model, reference, share, floor)
+        if ratio > worst:
+            worst, where = ratio, f"{label}: {figure}"
+    if worst < 0:
+        raise StudyError("no pairs to compare")
+    return worst, where
+
+
+# the CI sample and the pi points
+
+@dataclass(frozen=True)
+class Sample:
+    case: str = "narrow"
+    driver: str = "buf_8"
+    resistivities: tuple[float, ...] = (1.0, 13.5)
+    length_class: str = "medium"
+
+
+CI_SAMPLE = Sample()
+
+
+def class_of(length_mm: float) -> str:
+    for name, (training, unseen) in CLASSES.items():
+        if length_mm in training or length_mm in unseen:
+            return name
+    raise StudyError(f"{length_mm:g} mm is in no length class")
+
+
+def _content_name(prefix: str, network_text: str) -> str:
+    import hashlib
+
+    return f"{prefix}_{hashlib.sha256(network_text.encode()).hexdigest()[:12]}"
+
+
+def _named(network: Network) -> Network:
+    """The same network under a name taken from its elements, so that equal networks share a deck entry."""
+    placeholder = network.name
+    body = network.subcircuit.replace(placeholder, "NAME")
+    name = _content_name("line", body)
+    return Network(body.replace("NAME", name), name, network.elements, network.orders, network.sections, network.unknowns)
+
+
+@dataclass
+class Study:
+    setup: Setup
+    targets: dict[float, Targets]
+    proof_orders: dict[float, tuple[int, int]]
+
+    def target(self, resistivity: float | None) -> Targets:
+        return self.targets[min(self.targets) if resistivity is None else resistivity]
+
+    def variant_bench(self, item: Variant, driver: str, case: str, resistivity: float | None, length_mm: float) -> Bench:
+        point = Point(self.setup.kit, driver, case, resistivity if item.substrate else None, length_mm)
+        network = build_network(item, self.target(point.resistivity), length_mm * 1e-3, self.setup.f_top,
+                                self.setup.c_pin, "NAME")
+        return Bench(point, item.name, _named(network))
+
+    def reference_bench(self, driver: str, case: str, resistivity: float, length_mm: float, twin: bool = False) -> Bench:
+        network = reference_network(self.target(resistivity), length_mm * 1e-3, self.setup.f_top,
+                                    self.proof_orders[resistivity], "NAME", twin)
+        return Bench(Point(self.setup.kit, driver, case, resistivity, length_mm), "twin" if twin else "reference", _named(network))
+
+    def peer_benches(self, driver: str, case: str, length_mm: float) -> list[Bench]:
+        point = Point(self.setup.kit, driver, case, None, length_mm)
+        ltra, dense = peer_networks(self.target(None), length_mm * 1e-3, self.setup.f_top, "NAME")
+        ltra_body = ltra.subcircuit.replace("NAME_ltra_line", "LINE").replace("NAME_ltra", "MODEL")
+        ltra_name = _content_name("ltra", ltra_body)
+        ltra = Network(ltra_body.replace("LINE", ltra_name).replace("MODEL", f"{ltra_name}_model"), ltra_name,
+                       ltra.elements, None, 0, ltra.unknowns)
+        dense = _named(Network(dense.subcircuit, "NAME_rlc_line", dense.elements, dense.orders, dense.sections, dense.unknowns))
+        return [Bench(point, "ltra", ltra), Bench(point, "rlc_dense", dense)]
+
+
+def prepare(kit: str, case: str, resistivities, jobs: int | None = None) -> Study:
+    from . import proof
+
+    setup = kit_setup(kit, jobs=jobs)
+    targets, orders = {}, {}
+    for resistivity in resistivities:
+        targets[resistivity] = build_targets(setup.stack, case, resistivity)
+        orders[resistivity] = ladder.choose_orders(targets[resistivity], setup.f_top).orders
+    return Study(setup, targets, orders)
+
+
+def _title(bench: Bench) -> str:
+    where = "free" if bench.point.resistivity is None else f"{bench.point.resistivity:g}ohmcm"
+    return f"{bench.point.kit}-{bench.point.driver}-{bench.point.case}-{where}-{bench.point.length_mm:g}mm-{bench.model}"
+
+
+def own_decks(study: Study, benches: list[Bench]) -> list[DeckPlan]:
+    return [plan_deck(study.setup, [bench], _title(bench)) for bench in benches]
+
+
+def shared_decks(study: Study, benches: list[Bench], title: str) -> list[DeckPlan]:
+    """Benches of one driver and length class in decks as full as the kit allows, of near-equal size."""
+    size = BENCHES_PER_DECK[study.setup.kit]
+    count = math.ceil(len(benches) / size)
+    plans = []
+    for index in range(count):
+        part = benches[index::count]
+        plans.append(plan_deck(study.setup, part, f"{title}-{index}"))
+    return plans
+
+
+@dataclass
+class SampleResult:
+    study: Study
+    groups: list[Group]
+    references: dict[tuple, testbench.BenchResult]
+    twins: dict[tuple, testbench.BenchResult]
+    peers: dict[float, tuple[testbench.BenchResult, testbench.BenchResult]]
+    failures: list[str]
+
+
+def _variant_decks(study: Study, benches: list[Bench], title: str) -> list[DeckPlan]:
+    """Each pi in a deck of its own, the other variants side by side; equal networks at a point run once."""
+    pis = [bench for bench in benches if variant(bench.model).family == "pi"]
+    others = list({(bench.point, bench.network.name): bench for bench in benches if bench not in pis}.values())
+    plans = own_decks(study, pis)
+    if others:
+        plans += shared_decks(study, others, title)
+    return plans
+
+
+def _run(plans: list[DeckPlan], jobs) -> dict[tuple, testbench.BenchResult]:
+    # the longest decks start first, so that the pool does not end on one of them alone
+    plans = sorted(plans, key=lambda plan: -plan.stimulus.stop * sum(1 + b.network.unknowns / 500 for b in plan.benches))
+    return {(outcome.bench.point, outcome.bench.network.name): outcome.result for outcome in run_decks(plans, jobs=jobs)}
+
+
+def run_sample(kit: str, sample: Sample = CI_SAMPLE, jobs: int | None = None) -> SampleResult:
+    """The CI sample of one kit, in two stages so that the unseen lengths play no part in the selection.
+
+    First every variant, reference and peer at the training lengths, and the convergence twins of
+    both drivers at the longest training length. Then, at the unseen lengths, the references and
+    only the models that each group judges there.
+    """
+    study = prepare(kit, sample.case, sample.resistivities, jobs=jobs)
+    training, unseen = CLASSES[sample.length_class]
+    longest = max(training)
+    driver, case = sample.driver, sample.case
+    benches: dict[tuple, Bench] = {}
+
+    def variant_benches(names, length, resistivities):
+        out = []
+        for name in names:
+            item = variant(name)
+            for resistivity in (resistivities if item.substrate else (None,)):
+                bench = benches.setdefault((name, resistivity, length),
+                                           study.variant_bench(item, driver, case, resistivity, length))
+                out.append(bench)
+        return out
+
+    # training lengths, twins and peers
+    plans, references, peers = [], {}, {}
+    for length in training:
+        plans += _variant_decks(study, variant_benches([item.name for item in PLAN], length, sample.resistivities),
+                                f"{kit}-{driver}-{case}-{length:g}mm-variants")
+        for resistivity in sample.resistivities:
+            references[(driver, resistivity, length)] = study.reference_bench(driver, case, resistivity, length)
+        peers[length] = study.peer_benches(driver, case, length)
+        plans += shared_decks(study, peers[length], f"{kit}-{driver}-{case}-{length:g}mm-peer")
+    twins = {}
+    for other in cells.roles(kit).drivers:
+        for resistivity in sample.resistivities:
+            twins[(other, resistivity, longest)] = study.reference_bench(other, case, resistivity, longest, twin=True)
+            references.setdefault((other, resistivity, longest), study.reference_bench(other, case, resistivity, longest))
+    plans += own_decks(study, list(references.values()) + list(twins.values()))
+    results = _run(plans, jobs)
+
+    def result_of(bench: Bench) -> testbench.BenchResult:
+        return results[(bench.point, bench.network.name)]
+
+    groups = []
+    for resistivity in sample.resistivities:
+        group = Group(kit, driver, case, resistivity, sample.length_class)
+        for item in PLAN:
+            for length in training:
+                bench = benches[(item.name, resistivity if item.substrate else None, length)]
+                reference = result_of(references[(driver, resistivity, length)])
+                group.ratios.setdefault(item.name, {})[length] = worst_ratio(result_of(bench), reference)
+                group.costs[item.name] = max(group.costs.get(item.name, 0), bench.network.elements)
+        groups.append(group)
+
+    # unseen lengths: the named model of each group and the finest ladder
+    plans = []
+    for group in groups:
+        group.named = cheapest_passing(group, training)
+        if group.named is None:
+            group.best_training = best_on_training(group, training)
+        for length in unseen:
+            references[(driver, group.resistivity, length)] = study.reference_bench(driver, case, group.resistivity, length)
+            names = [name for name in (group.named, ALWAYS_JUDGED) if name]
+            plans += _variant_decks(study, variant_benches(names, length, (group.resistivity,)),
+                                    f"{kit}-{driver}-{case}-{length:g}mm-judged-{group.resistivity:g}")
+    plans += own_decks(study, [references[(driver, resistivity, length)]
+                               for resistivity in sample.resistivities for length in unseen])
+    results.update(_run(list({plan.deck.text: plan for plan in plans}.values()), jobs))
+
+    for group in groups:
+        for name in dict.fromkeys(name for name in (group.named, ALWAYS_JUDGED) if name):
+            for length in unseen:
+                bench = benches[(name, group.resistivity if variant(name).substrate else None, length)]
+                reference = result_of(references[(driver, group.resistivity, length)])
+                group.ratios[name][length] = worst_ratio(result_of(bench), reference)
+            group.judged[name] = worst_over(group.ratios[name], unseen)
+
+    # every failed bench, by name
+    everything = list(benches.values()) + list(references.values()) + list(twins.values())
+    everything += [bench for pair in peers.values() for bench in pair]
+    failures = []
+    for bench in everything:
+        result = result_of(bench)
+        if result.failed:
+            failures.append(f"{bench.model} at {bench.point.label()}: " +
+                            "; ".join(f"{key}: {value}" for key, value in sorted(result.failures.items())))
+    return SampleResult(study, groups, {key: result_of(bench) for key, bench in references.items()},
+                        {key: result_of(bench) for key, bench in twins.items()},
+                        {length: (result_of(pair[0]), result_of(pair[1])) for length, pair in peers.items()},
+                        sorted(set(failures)))
+
+
+def reference_change(result: SampleResult) -> tuple[float, str]:
+    pairs = [(f"{driver} {resistivity:g} ohm cm {length:g} mm", twin, result.references[(driver, resistivity, length)])
+             for (driver, resistivity, length), twin in sorted(result.twins.items())]
+    return largest_ratio(pairs, CONVERGED_SHARE, CONVERGED_FLOOR_S)
+
+
+def peer_difference(result: SampleResult) -> tuple[float, str]:
+    pairs = [(f"{length:g} mm", ltra, dense) for length, (ltra, dense) in sorted(result.peers.items())]
+    return largest_ratio(pairs, PEER_SHARE, PEER_FLOOR_S)
+
+
+def timing_figures(result: SampleResult) -> tuple[dict[str, float], list[str], list[str]]:
+    """The three timing figures, the comment lines that explain them, and the figures that could not be computed."""
+    comments, figures, missing = [], {}, []
+    setup = result.study.setup
+    comments.append(f"timing on {setup.kit}: fT {setup.f_top / 1e9:.2f} GHz, load CLK pin {setup.c_pin * 1e15:.3f} fF "
+                    f"(charge over swing), proof orders (Z, Y) {result.study.proof_orders}")
+    for group in result.groups:
+        if group.named:
+            named = f"named {group.named} ({group.costs[group.named]} elements)"
+        else:
+            name, ratio = group.best_training
+            named = f"no variant passes the training lengths, the best is {name} at {ratio:.3f}"
+        judged = ", ".join(f"{name} {ratio:.3f}" for name, ratio in group.judged.items())
+        comments.append(f"group {group.label()}: {named}; worst unseen ratio {judged}")
+    for failure in result.failures:
+        comments.append(f"failed: {failure}")
+
+    for name, compute in (("unseen_err_ratio", lambda: (unseen_ratio(result.groups), "")),
+                          ("reference_change_ratio", lambda: reference_change(result)),
+                          ("peer_err_ratio", lambda: peer_difference(result))):
+        try:
+            figures[name], where = compute()
+        except StudyError as error:
+            missing.append(f"{name}: {error}")
+            continue
+        if where:
+            comments.append(f"{name} largest at {where}")
+    return figures, comments, missing
+
+
+# fixed pi points
+
+PI_POINTS = Path(__file__).parent / "pi_points.csv"
+PI_SEARCH_LENGTHS_MM = (1.0, 1.5, 2.0, 2.5, 3.0)
+PI_MODELS = ("elmore_pi", "moment_matched_pi")
+
+
+@dataclass(frozen=True)
+class PiPoint:
+    kit: str
+    driver: str
+    case: str
+    resistivity: float
+    length_mm: float
+
+
+def read_pi_points(kit: str, path=None) -> list[PiPoint]:
+    path = Path(path or PI_POINTS)
+    if not path.is_file():
+        raise StudyError(f"{path}: the list of pi points is missing")
+    points = []
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise StudyError(f"{path}: no header line")
+    header = [word.strip() for word in lines[0].split(",")]
+    needed = ("kit", "driver", "case", "resistivity_ohm_cm", "length_mm")
+    missing = [name for name in needed if name not in header]
+    if missing:
+        raise StudyError(f"{path}: header lacks {', '.join(missing)}")
+    for number, line in enumerate(lines[1:], start=2):
+        row = dict(zip(header, (word.strip() for word in line.split(","))))
+        if len(row) != len(header) or line.count(",") != len(header) - 1:
+            raise StudyError(f"{path}: row {number} has not {len(header)} fields: {line}")
+        try:
+            point = PiPoint(row["kit"], row["driver"], row["case"], float(row["resistivity_ohm_cm"]), float(row["length_mm"]))
+        except ValueError:
+            raise StudyError(f"{path}: row {number} is garbled: {line}") from None
+        if point.kit == kit:
+            points.append(point)
+    if not points:
+        raise StudyError(f"{path}: no pi point for {kit}")
+    return points
+
+
+def _swapped(bench: Bench) -> Bench:
+    """The moment-matched pi with its near and far capacitances swapped, for the search only."""
+    lines = bench.network.subcircuit.splitlines()
+    near = next(line for line in lines if line.startswith("cnear"))
+    far = next(line for line in lines if line.startswith("cfar"))
+    swapped = [f"cnear in ref {far.split()[-1]}" if line == near else f"cfar out ref {near.split()[-1]}" if line == far else line
+               for line in lines]
+    text = "\n".join(swapped).replace(bench.network.name, "NAME") + "\n"
+    name = _content_name("line", text)
+    network = Network(text.replace("NAME", name), name, bench.network.elements, None, 1, bench.network.unknowns)
+    return Bench(bench.point, "swapped_pi", network)
+
+
+def pi_benches(study: Study, point: PiPoint) -> tuple[list[Bench], Bench]:
+    pis = [study.variant_bench(variant(name), point.driver, point.case, None, point.length_mm) for name in PI_MODELS]
+    return pis, study.reference_bench(point.driver, point.case, point.resistivity, point.length_mm)
+
+
+def pi_search(kit: str, case: str = "narrow", jobs: int | None = None) -> list[dict]:
+    """Both pi models, the swapped moment-matched pi and the reference over the search lengths."""
+    study = prepare(kit, case, (1.0, 13.5), jobs=jobs)
+    rows, plans, wanted = [], [], {}
+    for driver in cells.roles(kit).drivers:
+        for length in PI_SEARCH_LENGTHS_MM:
+            for resistivity in (1.0, 13.5):
+                pis, reference = pi_benches(study, PiPoint(kit, driver, case, resistivity, length))
+                swapped = _swapped(pis[1])
+                wanted[(driver, resistivity, length)] = (pis, swapped, reference)
+                plans += own_decks(study, pis + [swapped, reference])
+    results = _run(list({plan.deck.text: plan for plan in plans}.values()), jobs)
+    for (driver, resistivity, length), (pis, swapped, reference) in wanted.items():
+        base = results[(reference.point, reference.network.name)]
+        ratios = [worst_ratio(results[(bench.point, bench.network.name)], base)[0] for bench in pis + [swapped]]
+        rows.append({"kit": kit, "driver": driver, "case": case, "resistivity_ohm_cm": resistivity, "length_mm": length,
+                     "elmore_ratio": ratios[0], "moment_matched_ratio": ratios[1], "swapped_ratio": ratios[2]})
+    return rows
+
+
+def pi_delay(kit: str, jobs: int | None = None, path=None) -> tuple[float, list[str]]:
+    """Worst ratio of both pi models against the reference at the kit's fixed points."""
+    points = read_pi_points(kit, path)
+    cases = {point.case for point in points}
+    if len(cases) != 1:
+        raise StudyError(f"pi points of {kit} span several cases: {sorted(cases)}")
+    study = prepare(kit, cases.pop(), tuple(sorted({point.resistivity for point in points})), jobs=jobs)
+    plans, wanted = [], []
+    for point in points:
+        pis, reference = pi_benches(study, point)
+        wanted.append((point, pis, reference))
+        plans += own_decks(study, pis + [reference])
+    results = _run(list({plan.deck.text: plan for plan in plans}.values()), jobs)
+    worst, comments = -1.0, []
+    for point, pis, reference in wanted:
+        base = results[(reference.point, reference.network.name)]
+        for bench in pis:
+            ratio, figure = worst_ratio(results[(bench.point, bench.network.name)], base)
+            comments.append(f"{bench.model} at {point.driver} {point.case} {point.resistivity:g} ohm cm "
+                            f"{point.length_mm:g} mm: {ratio:.3f} ({figure})")
+            worst = max(worst, ratio)
+    return worst, comments
