@@ -352,3 +352,124 @@ def test_simulator_digest_follows_code_models(tmp_path, monkeypatch):
     first = spice.simulator_digest()
     model.write_text("second")
     assert spice.simulator_digest() != first
+
+
+# optional measures
+
+RAMP = """rc ramp
+v1 a 0 pwl(0 0 1n 1)
+r1 a b 1k
+c1 b 0 1p
+.control
+tran 1p 3n 0 1p
+meas tran good trig v(a) val=0.5 rise=1 targ v(b) val=0.5 rise=1
+meas tran never trig v(a) val=0.5 td=2.5n rise=1 targ v(b) val=0.5 rise=1
+.endc
+.end
+"""
+
+# v(a) never reaches 2 V
+UNREACHABLE = "meas tran other trig v(a) val=2 rise=1 targ v(b) val=0.5 rise=1\n.endc"
+
+
+def ramp_deck(text=RAMP, **fields):
+    return spice.Deck(text, **{"measures": ("good",), "name": "ramp", **fields})
+
+
+def test_optional_measure_failure_is_returned_and_cached(tmp_path, monkeypatch):
+    first = spice.run_one(ramp_deck(optional=("never",)), root=tmp_path)
+    assert list(first["failed"]) == ["never"]
+    assert "out of interval" in first["failed"]["never"]
+    assert list(first["measures"]) == ["good"]
+    assert first["measures"]["good"] > 0
+    assert len(entries(tmp_path)) == 1
+
+    monkeypatch.setattr(spice, "_simulate", refuse)
+    second = spice.run_one(ramp_deck(optional=("never",)), root=tmp_path)
+    assert second["failed"] == first["failed"]
+    assert second == first
+
+
+def test_failing_required_measure_fails_deck(tmp_path):
+    with pytest.raises(spice.SpiceError, match="deck ramp: ngspice reported: .*never"):
+        spice.run_one(ramp_deck(measures=("good", "never")), root=tmp_path)
+    assert entries(tmp_path) == []
+
+
+def test_failing_measure_named_nowhere_fails_deck(tmp_path):
+    with pytest.raises(spice.SpiceError, match="deck ramp: ngspice reported: .*never"):
+        spice.run_one(ramp_deck(), root=tmp_path)
+    assert entries(tmp_path) == []
+
+
+def test_optional_measure_does_not_cover_other_failure(tmp_path):
+    deck = ramp_deck(RAMP.replace(".endc", UNREACHABLE), optional=("never",))
+    with pytest.raises(spice.SpiceError, match="ngspice reported: .*other"):
+        spice.run_one(deck, root=tmp_path)
+    assert entries(tmp_path) == []
+
+
+# crossings and usage
+
+def test_crossings_of_rc_ramp(tmp_path):
+    results = spice.run_one(ramp_deck(optional=("never",)), root=tmp_path)
+    tau, rise = 1e-9, 1e-9
+    # past the ramp v(t) = 1 - (tau / rise) (exp(rise / tau) - 1) exp(-t / tau)
+    target = tau * math.log(2 * (tau / rise) * (math.exp(rise / tau) - 1))
+    crossings = results["crossings"]
+    assert list(crossings) == ["good"]
+    assert crossings["good"]["trig"] == pytest.approx(0.5e-9, abs=2e-12)
+    assert crossings["good"]["targ"] == pytest.approx(target, abs=2e-12)
+    assert results["measures"]["good"] == pytest.approx(target - 0.5e-9, abs=2e-12)
+
+
+def test_garbled_crossing_time_raises():
+    line = "good                =  7.344721e-10 targ=  1.234472e-09 trig=  5.0000x0e-10"
+    with pytest.raises(spice.SpiceError, match="measure good printed garbled crossing times"):
+        spice._crossings(ramp_deck(), [line])
+
+
+def test_peak_memory_is_reported(tmp_path):
+    seconds = spice.run_one(rc_deck(), root=tmp_path)["seconds"]
+    assert 1 < seconds["peak_mb"] < 2000
+
+
+# memory-aware pool
+
+def test_pool_size_at_budget_edges():
+    assert spice.POOL_MEMORY_MB == 3000
+    assert spice.pool_size(1500, 4) == 2
+    assert spice.pool_size(1501, 4) == 1
+    assert spice.pool_size(3001, 4) == 1
+    assert spice.pool_size(1e6, 4) == 1
+    assert spice.pool_size(0.1, 4) == 4
+    assert spice.pool_size(0, 1) == 1
+
+
+def test_batches_largest_pool_first_in_any_order():
+    sizes = dict(small=200, big=2000, mid=1000, tiny=10)
+    work = [(spice.Deck(rc_deck().text, name=name, memory_mb=size), None, None, None) for name, size in sizes.items()]
+
+    expected = [(8, ["small", "tiny"]), (3, ["mid"]), (1, ["big"])]
+    for order in (work, work[::-1]):
+        batches = spice._batches(order, 8)
+        assert [(workers, sorted(item[0].name for item in batch)) for workers, batch in batches] == expected
+
+
+def test_deck_over_memory_limit_is_not_run(tmp_path, monkeypatch):
+    huge = spice.Deck(rc_deck().text, measures=("gain_mid",), name="huge", memory_mb=4001)
+    fits = rc_deck("fits", resistance="2k")
+    with pytest.raises(spice.SpiceError, match="1 of 2 decks failed") as error:
+        spice.run([huge, fits], jobs=2, root=tmp_path)
+    assert "deck huge" in str(error.value)
+    assert "limit of 4000 MB" in str(error.value)
+    assert len(entries(tmp_path)) == 1
+
+    monkeypatch.setattr(spice, "_simulate", refuse)
+    assert spice.run_one(fits, root=tmp_path)["measures"]["f_corner"] > 0
+
+
+def test_deck_at_memory_limit_is_run(tmp_path):
+    edge = spice.Deck(rc_deck().text, measures=("gain_mid",), name="edge", memory_mb=4000)
+    assert spice.run_one(edge, root=tmp_path)["measures"]["gain_mid"] > 0
+    assert len(entries(tmp_path)) == 1

@@ -37,6 +37,7 @@ MEASURE_FAILED = (
 # the pool runs at most this many megabytes of estimated deck memory at once
 POOL_MEMORY_MB = 3000.0
 RUN_MEMORY_LIMIT_MB = 4000.0
+PEAK_SAMPLE_S = 0.05
 
 
 class SpiceError(RuntimeError):
@@ -300,17 +301,43 @@ def _load(root: Path, key: str) -> dict | None:
 
 # one run
 
+def _high_water_kb(pid: int) -> int | None:
+    """VmHWM of a process once it runs ngspice, or None before its exec and after its exit."""
+    fields = {}
+    try:
+        with open(f"/proc/{pid}/status") as status:
+            for line in status:
+                key, _, value = line.partition(":")
+                fields[key] = value.split()
+        if not fields.get("Name", [""])[0].startswith("ngspice"):
+            return None
+        return int(fields["VmHWM"][0])
+    except (OSError, ValueError, IndexError, KeyError):
+        return None
+
+
 def _simulate(folder: Path) -> tuple[int, dict]:
     start = time.perf_counter()
+    peak_kb = None
     with open(folder / "stdout.txt", "wb") as stdout, open(folder / "stderr.txt", "wb") as stderr:
         process = subprocess.Popen(
             [ngspice(), "-b", "deck.sp"], cwd=folder,
             stdin=subprocess.DEVNULL, stdout=stdout, stderr=stderr)
-        _, status, usage = os.wait4(process.pid, 0)
+        # The child's ru_maxrss also counts the memory of this process at the fork, so we sample the
+        # high-water mark of ngspice itself while it runs and keep ru_maxrss only for runs too short
+        # to be sampled.
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            sample = _high_water_kb(process.pid)
+            if sample is not None:
+                peak_kb = max(peak_kb or 0, sample)
+            time.sleep(PEAK_SAMPLE_S)
     wall = time.perf_counter() - start
     process.returncode = os.waitstatus_to_exitcode(status)
-    # ru_maxrss is in kilobytes on Linux
-    return process.returncode, {"wall": wall, "user": usage.ru_utime, "peak_mb": usage.ru_maxrss / 1024}
+    peak_kb = usage.ru_maxrss if peak_kb is None else peak_kb
+    return process.returncode, {"wall": wall, "user": usage.ru_utime, "peak_mb": peak_kb / 1024}
 
 
 def _measure_lines(deck: Deck, stdout: list[str]) -> dict[str, list[tuple[int, str]]]:

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import math
+import os
 from pathlib import Path
 from dataclasses import dataclass, field
 
@@ -41,11 +42,12 @@ WINDOW_MARGIN = 1.15
 # sky130A decks hold several benches because loading its models takes about 8 s
 BENCHES_PER_DECK = {"sky130A": 10, "ihp-sg13g2": 1}
 
-# deck memory estimate (MB): the kit's models, each driver and flip-flop, and the line's unknowns
-MEMORY_BASE_MB = {"sky130A": 90.0, "ihp-sg13g2": 25.0}
-MEMORY_BENCH_MB = {"sky130A": 40.0, "ihp-sg13g2": 10.0}
+# Deck memory estimate in MB: the kit's models, each driver with its flip-flop, the line's unknowns and
+# the saved vectors over the window.
+MEMORY_BASE_MB = {"sky130A": 120.0, "ihp-sg13g2": 60.0}
+MEMORY_BENCH_MB = {"sky130A": 40.0, "ihp-sg13g2": 40.0}
 MEMORY_UNKNOWN_KB = 4.0
-
+MEMORY_POINT_BYTES = 16
 
 class StudyError(RuntimeError):
     pass
@@ -221,8 +223,27 @@ class Setup:
     stack: kits.Stack
 
 
+def check_corner(header: kits.LibertyHeader, environment=None) -> None:
+    """The study runs the kit's typical corner; a sign-off run that asks for another one is refused."""
+    environment = os.environ if environment is None else environment
+    wanted = {"SIGNOFF_PROCESS": ("tt", str), "SIGNOFF_VDD": (header.nom_voltage, float),
+              "SIGNOFF_TEMP": (header.nom_temperature, float)}
+    for variable, (value, kind) in wanted.items():
+        given = environment.get(variable)
+        if given is None:
+            continue
+        try:
+            same = kind(given) == value
+        except ValueError:
+            raise StudyError(f"{variable} is {given!r}, not a {kind.__name__}") from None
+        if not same:
+            raise StudyError(f"{variable} is {given}, but the study runs the typical corner of "
+                             f"{header.path.name} ({value})")
+
+
 def kit_setup(kit: str, jobs: int | None = None) -> Setup:
     header = devices.liberty_header(kit)
+    check_corner(header)
     vdd, temperature = header.nom_voltage, header.nom_temperature
     roles = cells.roles(kit)
     tied = {"D": "0"}
@@ -278,9 +299,12 @@ def _bench_lines(setup: Setup, driver: str, index: int, network: Network) -> tup
     return "\n".join(lines), nodes
 
 
-def memory_estimate(kit: str, benches: list[Bench]) -> float:
+def memory_estimate(kit: str, benches: list[Bench], stop_s: float) -> float:
     unknowns = sum(bench.network.unknowns for bench in benches)
-    return MEMORY_BASE_MB[kit] + MEMORY_BENCH_MB[kit] * len(benches) + unknowns * MEMORY_UNKNOWN_KB / 1024
+    points = stop_s / testbench.MAX_STEP_S
+    saved = 1 + 3 * len(benches)
+    return (MEMORY_BASE_MB[kit] + MEMORY_BENCH_MB[kit] * len(benches) + unknowns * MEMORY_UNKNOWN_KB / 1024
+            + points * saved * MEMORY_POINT_BYTES / 2**20)
 
 
 def plan_deck(setup: Setup, benches: list[Bench], title: str) -> DeckPlan:
@@ -299,7 +323,7 @@ def plan_deck(setup: Setup, benches: list[Bench], title: str) -> DeckPlan:
         title, edges, lines, subcircuits, nodes,
         models=devices.models_line(setup.kit), netlist=cells.netlist_line(setup.kit), temperature=setup.temperature)
     deck = spice.Deck(text=text, optional=testbench.optional_names(per_bench), init=devices.init_lines(setup.kit),
-                      name=f"timing-{title}", memory_mb=memory_estimate(setup.kit, benches))
+                      name=f"timing-{title}", memory_mb=memory_estimate(setup.kit, benches, edges.stop))
     return DeckPlan(deck, benches, per_bench, edges)
 
 
@@ -313,6 +337,11 @@ def run_decks(plans: list[DeckPlan], jobs: int | None = None) -> list[Outcome]:
     results = spice.run([plan.deck for plan in plans], jobs=jobs)
     outcomes = []
     for plan, result in zip(plans, results):
+        # the pool sizes itself by the estimate, so an estimate below the real peak is a fault
+        peak = result["seconds"]["peak_mb"]
+        if peak > plan.deck.memory_mb:
+            raise StudyError(f"deck {plan.deck.name} peaked at {peak:.0f} MB, above its estimate of "
+                             f"{plan.deck.memory_mb:.0f} MB")
         for bench, items in zip(plan.benches, plan.measures):
             outcomes.append(Outcome(bench, testbench.read(result, items, plan.stimulus)))
     return outcomes
@@ -324,23 +353,30 @@ def error_ratio(model: float, reference: float, share: float = PASS_SHARE, floor
     return abs(model - reference) / max(share * abs(reference), floor)
 
 
+def _reasons(failures: dict[str, str]) -> str:
+    return "; ".join(f"{key}: {value}" for key, value in sorted(failures.items()))
+
+
 def worst_ratio(model: testbench.BenchResult, reference: testbench.BenchResult, share: float = PASS_SHARE,
                 floor: float = PASS_FLOOR_S) -> tuple[float, str]:
-    """Worst ratio over the reference's figures, with the figure it came from; a failed figure is infinite."""
+    """Worst ratio over every figure, with the figure it came from.
+
+    A failed model or a failed reference gives an infinite ratio, so the point fails and names why.
+    """
     if reference.failed:
-        raise StudyError(f"the reference failed: {'; '.join(f'{k}: {v}' for k, v in sorted(reference.failures.items()))}")
+        return math.inf, f"the reference failed: {_reasons(reference.failures)}"
+    if model.failed:
+        return math.inf, _reasons(model.failures)
     if not reference.figures:
         raise StudyError("the reference has no figures")
+    if set(model.figures) != set(reference.figures):
+        raise StudyError(f"model and reference differ in their figures: "
+                         f"{sorted(set(model.figures) ^ set(reference.figures))}")
     worst, where = -1.0, ""
     for figure in sorted(reference.figures):
-        if figure not in model.figures:
-            reason = model.failures.get(figure) or next(iter(model.failures.values()), "no value")
-            return math.inf, f"{figure} ({reason})"
         ratio = error_ratio(model.figures[figure], reference.figures[figure], share, floor)
         if ratio > worst:
             worst, where = ratio, figure
-    if model.failed:
-        return math.inf, "; ".join(f"{key}: {value}" for key, value in sorted(model.failures.items()))
     return worst, where
 
 
@@ -682,22 +718,24 @@ def read_pi_points(kit: str, path=None) -> list[PiPoint]:
     if not path.is_file():
         raise StudyError(f"{path}: the list of pi points is missing")
     points = []
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    lines = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1)
+             if line.strip() and not line.lstrip().startswith("#")]
     if not lines:
         raise StudyError(f"{path}: no header line")
-    header = [word.strip() for word in lines[0].split(",")]
+    header = [word.strip() for word in lines[0][1].split(",")]
     needed = ("kit", "driver", "case", "resistivity_ohm_cm", "length_mm")
     missing = [name for name in needed if name not in header]
     if missing:
-        raise StudyError(f"{path}: header lacks {', '.join(missing)}")
-    for number, line in enumerate(lines[1:], start=2):
-        row = dict(zip(header, (word.strip() for word in line.split(","))))
-        if len(row) != len(header) or line.count(",") != len(header) - 1:
-            raise StudyError(f"{path}: row {number} has not {len(header)} fields: {line}")
+        raise StudyError(f"{path}:{lines[0][0]}: header lacks {', '.join(missing)}")
+    for number, line in lines[1:]:
+        fields = [word.strip() for word in line.split(",")]
+        if len(fields) != len(header):
+            raise StudyError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}: {line}")
+        row = dict(zip(header, fields))
         try:
             point = PiPoint(row["kit"], row["driver"], row["case"], float(row["resistivity_ohm_cm"]), float(row["length_mm"]))
         except ValueError:
-            raise StudyError(f"{path}: row {number} is garbled: {line}") from None
+            raise StudyError(f"{path}:{number}: garbled row: {line}") from None
         if point.kit == kit:
             points.append(point)
     if not points:

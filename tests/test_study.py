@@ -1,0 +1,468 @@
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from whirl import ladder, study, testbench
+from whirl.study import Group, StudyError
+from whirl.testbench import BenchResult
+
+PS = 1e-12
+TRAINING = (2.0, 3.0, 4.0)
+
+
+def ratio(value):
+    return pytest.approx(value, rel=1e-9, abs=0)
+
+
+def figures(**values_ps):
+    return BenchResult(figures={name: value * PS for name, value in values_ps.items()})
+
+
+def group(ratios, costs, resistivity=1.0):
+    # ratios: variant -> worst ratio at each training length, or a dict of length -> ratio
+    out = Group("sky130A", "buf_8", "narrow", resistivity, "medium")
+    for name, values in ratios.items():
+        by_length = values if isinstance(values, dict) else dict(zip(TRAINING, values))
+        out.ratios[name] = {length: (value, "driver_delay_rise_30") for length, value in by_length.items()}
+    out.costs.update(costs)
+    return out
+
+
+# error ratios
+
+@pytest.mark.parametrize("model_ps, reference_ps, expected", [
+    # floor of 2 ps below 40 ps
+    (21.0, 20.0, 0.5),
+    (38.0, 39.0, 0.5),
+    # 5 % of the reference above
+    (103.0, 100.0, 0.6),
+    (40.0, 41.0, 1 / 2.05),
+    # both alike at 40 ps
+    (41.0, 40.0, 0.5),
+    (22.0002, 20.0, 1.0001),
+    (17.9998, 20.0, 1.0001),
+    (21.9998, 20.0, 0.9999),
+    (105.0005, 100.0, 1.0001),
+    (94.9995, 100.0, 1.0001),
+    (104.9995, 100.0, 0.9999),
+])
+def test_error_ratio(model_ps, reference_ps, expected):
+    assert study.error_ratio(model_ps * PS, reference_ps * PS) == ratio(expected)
+
+
+def test_error_ratio_bound():
+    assert study.error_ratio(22.0002 * PS, 20 * PS) > 1.0
+    assert study.error_ratio(21.9998 * PS, 20 * PS) < 1.0
+    assert study.error_ratio(105.0005 * PS, 100 * PS) > 1.0
+    assert study.error_ratio(104.9995 * PS, 100 * PS) < 1.0
+
+
+# worst ratio of a model
+
+REFERENCE = figures(driver_delay_rise_30=100.0, load_slew_rise_30=50.0)
+
+
+@pytest.mark.parametrize("model, expected, where", [
+    # 4 / 5 and 1 / 2.5
+    (figures(driver_delay_rise_30=104.0, load_slew_rise_30=51.0), 0.8, "driver_delay_rise_30"),
+    # 1 / 5 and 2.5 / 2.5
+    (figures(driver_delay_rise_30=101.0, load_slew_rise_30=52.5), 1.0, "load_slew_rise_30"),
+])
+def test_worst_ratio(model, expected, where):
+    worst, figure = study.worst_ratio(model, REFERENCE)
+    assert worst == ratio(expected)
+    assert figure == where
+
+
+def test_worst_ratio_failed_model():
+    model = BenchResult(figures={"load_slew_rise_30": 50 * PS},
+                        failures={"driver_delay_rise_30": "b0_driver_delay_rise_30 did not trigger: out of interval"})
+    assert study.worst_ratio(model, REFERENCE) == (
+        math.inf, "driver_delay_rise_30: b0_driver_delay_rise_30 did not trigger: out of interval")
+
+
+def test_worst_ratio_failed_reference():
+    reference = BenchResult(failures={"b0_settle_clock_1": "not settled at the end of window 1: 0.5 V against 0 V"})
+    model = BenchResult(failures={"wire_delay_fall_30": "outside"})
+    worst, reason = study.worst_ratio(model, reference)
+    assert worst == math.inf
+    assert reason == "the reference failed: b0_settle_clock_1: not settled at the end of window 1: 0.5 V against 0 V"
+    worst, reason = study.worst_ratio(REFERENCE, reference)
+    assert worst == math.inf
+    assert reason.startswith("the reference failed: ")
+
+
+@pytest.mark.parametrize("model", [
+    figures(driver_delay_rise_30=100.0),
+    figures(driver_delay_rise_30=100.0, load_slew_rise_30=50.0, wire_delay_rise_30=20.0),
+    figures(driver_delay_rise_30=100.0, load_slew_fall_30=50.0),
+])
+def test_worst_ratio_figure_sets(model):
+    with pytest.raises(StudyError, match="model and reference differ in their figures"):
+        study.worst_ratio(model, REFERENCE)
+
+
+def test_worst_ratio_empty_reference():
+    with pytest.raises(StudyError, match="the reference has no figures"):
+        study.worst_ratio(figures(driver_delay_rise_30=100.0), BenchResult())
+    with pytest.raises(StudyError, match="the reference has no figures"):
+        study.worst_ratio(BenchResult(), BenchResult())
+
+
+# worst over lengths and picks
+
+@pytest.mark.parametrize("values, expected", [
+    ({2.0: 0.3, 3.0: 1.2, 4.0: 0.7}, 1.2),
+    ({2.0: 1.2, 3.0: 0.3, 4.0: 0.7}, 1.2),
+    ({2.0: 0.3, 4.0: 0.7}, math.inf),
+])
+def test_worst_over(values, expected):
+    ratios = {length: (value, "wire_delay_fall_30") for length, value in values.items()}
+    assert study.worst_over(ratios, TRAINING) == expected
+
+
+def test_worst_over_no_lengths():
+    with pytest.raises(StudyError, match="no lengths"):
+        study.worst_over({2.0: (0.5, "")}, ())
+
+
+def test_cheapest_passing():
+    costs = {"elmore_pi": 3, "rc_rule": 40, "ladder_32_rule": 400}
+    passing = group({"elmore_pi": (1.5, 2.0, 3.0), "rc_rule": (0.9, 0.4, 0.2), "ladder_32_rule": (0.1, 0.1, 0.1)}, costs)
+    assert study.cheapest_passing(passing, TRAINING) == "rc_rule"
+
+
+@pytest.mark.parametrize("worst, named", [(1.0001, "rc_rule"), (0.9999, "elmore_pi"), (1.0, "elmore_pi")])
+def test_cheapest_passing_bound(worst, named):
+    costs = {"elmore_pi": 3, "rc_rule": 40}
+    item = group({"elmore_pi": (0.2, worst, 0.5), "rc_rule": (0.9, 0.4, 0.2)}, costs)
+    assert study.cheapest_passing(item, TRAINING) == named
+
+
+def test_cheapest_passing_missing_length():
+    costs = {"elmore_pi": 3, "rc_rule": 40}
+    item = group({"elmore_pi": {2.0: 0.1, 4.0: 0.1}, "rc_rule": (0.9, 0.4, 0.2)}, costs)
+    assert study.cheapest_passing(item, TRAINING) == "rc_rule"
+
+
+@pytest.mark.parametrize("order", [("rc_rule", "ladder_11_rule"), ("ladder_11_rule", "rc_rule")])
+def test_cheapest_passing_tie(order):
+    # rc_rule comes first in the plan though not by name
+    costs = {"rc_rule": 40, "ladder_11_rule": 40, "ladder_32_rule": 400}
+    ratios = {"rc_rule": (0.5, 0.5, 0.5), "ladder_11_rule": (0.2, 0.2, 0.2), "ladder_32_rule": (0.1, 0.1, 0.1)}
+    item = group({name: ratios[name] for name in (*order, "ladder_32_rule")}, costs)
+    assert study.cheapest_passing(item, TRAINING) == "rc_rule"
+
+
+@pytest.mark.parametrize("order", [("rlc_rule", "rc_8"), ("rc_8", "rlc_rule")])
+def test_cheapest_passing_tie_sweep(order):
+    costs = {"rc_8": 17, "rlc_rule": 17}
+    item = group({name: (0.5, 0.5, 0.5) for name in order}, costs)
+    assert study.cheapest_passing(item, TRAINING) == "rc_8"
+
+
+def test_cheapest_passing_none():
+    item = group({"elmore_pi": (1.5, 0.2, 0.2), "rc_rule": (0.2, 0.2, 1.0001)}, {"elmore_pi": 3, "rc_rule": 40})
+    assert study.cheapest_passing(item, TRAINING) is None
+
+
+@pytest.mark.parametrize("order", [("rc_rule", "elmore_pi"), ("elmore_pi", "rc_rule")])
+def test_best_on_training(order):
+    ratios = {"rc_rule": (1.1, 1.3, 1.2), "elmore_pi": (1.05, 1.4, 1.0)}
+    item = group({name: ratios[name] for name in order}, {"rc_rule": 40, "elmore_pi": 3})
+    name, worst = study.best_on_training(item, TRAINING)
+    assert name == "rc_rule"
+    assert worst == 1.3
+
+
+@pytest.mark.parametrize("order", [("rc_rule", "elmore_pi"), ("elmore_pi", "rc_rule")])
+def test_best_on_training_other(order):
+    ratios = {"rc_rule": (1.1, 1.5, 1.2), "elmore_pi": (1.05, 1.4, 1.0)}
+    item = group({name: ratios[name] for name in order}, {"rc_rule": 40, "elmore_pi": 3})
+    assert study.best_on_training(item, TRAINING) == ("elmore_pi", 1.4)
+
+
+# unseen ratio
+
+def judged(resistivity, **ratios):
+    item = group({}, {}, resistivity)
+    item.judged.update(ratios)
+    return item
+
+
+@pytest.mark.parametrize("first_worse", [False, True])
+def test_unseen_ratio(first_worse):
+    low = judged(1.0, rc_rule=0.8, ladder_32_rule=0.3)
+    high = judged(13.5, ladder_32_rule=1.7)
+    if first_worse:
+        low, high = judged(1.0, rc_rule=0.4, ladder_32_rule=1.9), judged(13.5, ladder_32_rule=0.6)
+    expected = 1.9 if first_worse else 1.7
+    assert study.unseen_ratio([low, high]) == expected
+    assert study.unseen_ratio([high, low]) == expected
+
+
+def test_unseen_ratio_nothing_judged():
+    with pytest.raises(StudyError, match="sky130A buf_8 narrow 13.5 ohm cm medium"):
+        study.unseen_ratio([judged(1.0, ladder_32_rule=0.3), judged(13.5)])
+
+
+def test_unseen_ratio_no_groups():
+    with pytest.raises(StudyError, match="no groups"):
+        study.unseen_ratio([])
+
+
+# converged and peer ratios
+
+@pytest.mark.parametrize("share, floor, model_ps, reference_ps, expected", [
+    # 0.5 % or 0.2 ps, alike at 40 ps
+    (study.CONVERGED_SHARE, study.CONVERGED_FLOOR_S, 10.20002, 10.0, 1.0001),
+    (study.CONVERGED_SHARE, study.CONVERGED_FLOOR_S, 10.19998, 10.0, 0.9999),
+    (study.CONVERGED_SHARE, study.CONVERGED_FLOOR_S, 100.50005, 100.0, 1.0001),
+    (study.CONVERGED_SHARE, study.CONVERGED_FLOOR_S, 99.50005, 100.0, 0.9999),
+    # 1 % or 0.5 ps, alike at 50 ps
+    (study.PEER_SHARE, study.PEER_FLOOR_S, 20.50005, 20.0, 1.0001),
+    (study.PEER_SHARE, study.PEER_FLOOR_S, 19.50005, 20.0, 0.9999),
+    (study.PEER_SHARE, study.PEER_FLOOR_S, 202.0002, 200.0, 1.0001),
+    (study.PEER_SHARE, study.PEER_FLOOR_S, 198.0002, 200.0, 0.9999),
+])
+def test_largest_ratio_bounds(share, floor, model_ps, reference_ps, expected):
+    pairs = [("2 mm", figures(wire_delay_rise_30=model_ps), figures(wire_delay_rise_30=reference_ps))]
+    worst, where = study.largest_ratio(pairs, share, floor)
+    assert worst == ratio(expected)
+    assert (worst > 1.0) == (expected > 1.0)
+    assert where == "2 mm: wire_delay_rise_30"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_largest_ratio_worst_pair(reverse):
+    reference = figures(driver_delay_rise_30=100.0, wire_delay_fall_30=10.0)
+    pairs = [
+        ("2 mm", figures(driver_delay_rise_30=100.3, wire_delay_fall_30=10.1), reference),
+        ("3 mm", figures(driver_delay_rise_30=100.1, wire_delay_fall_30=10.15), reference),
+        ("4 mm", figures(driver_delay_rise_30=100.2, wire_delay_fall_30=10.0), reference),
+    ]
+    if reverse:
+        pairs.reverse()
+    worst, where = study.largest_ratio(pairs, study.CONVERGED_SHARE, study.CONVERGED_FLOOR_S)
+    # 0.3 / 0.5, 0.15 / 0.2 and 0.2 / 0.5
+    assert worst == ratio(0.75)
+    assert where == "3 mm: wire_delay_fall_30"
+
+
+def test_largest_ratio_failed_pair():
+    failed = BenchResult(failures={"load_slew_fall_30": "outside"})
+    pairs = [("2 mm", figures(driver_delay_rise_30=100.3), figures(driver_delay_rise_30=100.0)),
+             ("3 mm", failed, figures(driver_delay_rise_30=100.0))]
+    assert study.largest_ratio(pairs, study.PEER_SHARE, study.PEER_FLOOR_S) == (math.inf, "3 mm: load_slew_fall_30: outside")
+
+
+def test_largest_ratio_no_pairs():
+    with pytest.raises(StudyError, match="no pairs"):
+        study.largest_ratio([], study.PEER_SHARE, study.PEER_FLOOR_S)
+
+
+def test_reference_change():
+    # 0.21 ps on 10 ps against the converged floor of 0.2 ps
+    twins = {("buf_8", 1.0, 4.0): figures(driver_delay_rise_30=10.21), ("inv_4", 1.0, 4.0): figures(driver_delay_rise_30=10.1)}
+    references = {key: figures(driver_delay_rise_30=10.0) for key in twins}
+    worst, where = study.reference_change(SimpleNamespace(twins=twins, references=references))
+    assert worst == ratio(1.05)
+    assert where == "buf_8 1 ohm cm 4 mm: driver_delay_rise_30"
+
+
+def test_peer_difference():
+    # 2.1 ps on 200 ps against 1 % of it
+    peers = {2.0: (figures(load_slew_fall_30=202.1), figures(load_slew_fall_30=200.0)),
+             3.0: (figures(load_slew_fall_30=20.1), figures(load_slew_fall_30=20.0))}
+    worst, where = study.peer_difference(SimpleNamespace(peers=peers))
+    assert worst == ratio(1.05)
+    assert where == "2 mm: load_slew_fall_30"
+
+
+# reference orders
+
+@pytest.mark.parametrize("proof, twin, expected", [
+    ((2, 1), False, (4, 2)),
+    ((2, 1), True, (5, 3)),
+    ((0, 0), False, (2, 1)),
+    ((0, 0), True, (3, 2)),
+    ((ladder.LARGEST_Z_ORDER - 2, ladder.LARGEST_Y_ORDER - 1), False, (ladder.LARGEST_Z_ORDER, ladder.LARGEST_Y_ORDER)),
+    ((ladder.LARGEST_Z_ORDER - 3, ladder.LARGEST_Y_ORDER - 2), True, (ladder.LARGEST_Z_ORDER, ladder.LARGEST_Y_ORDER)),
+])
+def test_reference_orders(proof, twin, expected):
+    orders = study.reference_orders(proof, twin)
+    assert orders == expected
+    assert all(type(order) is int for order in orders)
+
+
+@pytest.mark.parametrize("proof, twin", [
+    ((ladder.LARGEST_Z_ORDER - 1, 0), False),
+    ((0, ladder.LARGEST_Y_ORDER), False),
+    ((ladder.LARGEST_Z_ORDER - 2, 0), True),
+    ((0, ladder.LARGEST_Y_ORDER - 1), True),
+])
+def test_reference_orders_too_large(proof, twin):
+    with pytest.raises(StudyError, match="pass the largest fitted orders"):
+        study.reference_orders(proof, twin)
+
+
+# windows
+
+def test_windows(monkeypatch):
+    monkeypatch.setitem(study.SETTLE_NS, ("sky130A", "buf_8"), {"rise": (0.2, 0.5), "fall": (0.3, 0.25)})
+    # 0.2 + 0.5 x 2 and 0.3 + 0.25 x 2 ns
+    rise, fall = study.WINDOW_MARGIN * 1.2, study.WINDOW_MARGIN * 0.8
+    last = testbench.LAST_WINDOW_SHARE
+    clocked = study.windows("sky130A", "buf_8", 2.0, testbench.EDGES_CLOCKED)
+    assert [window * 1e9 for window in clocked] == pytest.approx([rise, fall, rise, fall, last * rise], rel=1e-12, abs=0)
+    with_clear = study.windows("sky130A", "buf_8", 2.0, testbench.EDGES_WITH_CLEAR)
+    assert [window * 1e9 for window in with_clear] == pytest.approx([rise, fall, rise, last * fall], rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("kit, driver", sorted(study.SETTLE_NS))
+def test_windows_of_kit(kit, driver):
+    clocked = study.windows(kit, driver, 3.0, testbench.EDGES_CLOCKED)
+    assert clocked[0] != clocked[1]
+    assert clocked[0] == clocked[2]
+    assert clocked[4] == pytest.approx(testbench.LAST_WINDOW_SHARE * clocked[0], rel=1e-12, abs=0)
+    with_clear = study.windows(kit, driver, 3.0, testbench.EDGES_WITH_CLEAR)
+    assert with_clear[3] == pytest.approx(testbench.LAST_WINDOW_SHARE * with_clear[1], rel=1e-12, abs=0)
+
+    lengths = sorted(length for training, unseen in study.CLASSES.values() for length in training + unseen)
+    for index in range(len(testbench.EDGES_CLOCKED)):
+        series = [study.windows(kit, driver, length, testbench.EDGES_CLOCKED)[index] for length in lengths]
+        assert all(later > earlier for earlier, later in zip(series, series[1:])), (index, series)
+
+
+def test_windows_both_kits():
+    assert {kit for kit, _ in study.SETTLE_NS} == {"sky130A", "ihp-sg13g2"}
+
+
+# pi points
+
+HEADER_LINE = "kit,driver,case,resistivity_ohm_cm,length_mm"
+
+
+def pi_file(tmp_path, *rows, header=HEADER_LINE):
+    path = tmp_path / "pi_points.csv"
+    path.write_text("\n".join((header, *rows)) + "\n")
+    return path
+
+
+def test_pi_points(tmp_path):
+    path = tmp_path / "pi_points.csv"
+    path.write_text(
+        "# fixed pi points\n"
+        f"{HEADER_LINE}\n"
+        "sky130A,buf_8,narrow,1,2.5\n"
+        "\n"
+        "ihp-sg13g2, buf_8, narrow, 13.5, 1.5\n"
+        "sky130A,inv_4,narrow,13.5,3\n"
+    )
+    assert study.read_pi_points("sky130A", path) == [
+        study.PiPoint("sky130A", "buf_8", "narrow", 1.0, 2.5),
+        study.PiPoint("sky130A", "inv_4", "narrow", 13.5, 3.0),
+    ]
+    assert study.read_pi_points("ihp-sg13g2", path) == [study.PiPoint("ihp-sg13g2", "buf_8", "narrow", 13.5, 1.5)]
+
+
+def test_pi_points_missing_file(tmp_path):
+    with pytest.raises(StudyError, match="absent.csv: the list of pi points is missing"):
+        study.read_pi_points("sky130A", tmp_path / "absent.csv")
+
+
+def test_pi_points_empty(tmp_path):
+    path = tmp_path / "pi_points.csv"
+    path.write_text("# nothing yet\n\n")
+    with pytest.raises(StudyError, match="no header line"):
+        study.read_pi_points("sky130A", path)
+
+
+@pytest.mark.parametrize("header, missing", [
+    ("kit,driver,case,resistivity_ohm_cm", "length_mm"),
+    ("kit,driver,resistivity,length_mm", "case, resistivity_ohm_cm"),
+])
+def test_pi_points_header(tmp_path, header, missing):
+    path = pi_file(tmp_path, "sky130A,buf_8,narrow,1,2.5", header=header)
+    with pytest.raises(StudyError, match=f"header lacks {missing}$"):
+        study.read_pi_points("sky130A", path)
+
+
+@pytest.mark.parametrize("row", ["sky130A,buf_8,narrow,1", "sky130A,buf_8,narrow,1,2.5,extra"])
+def test_pi_points_fields(tmp_path, row):
+    path = pi_file(tmp_path, "sky130A,buf_8,narrow,1,2.5", row)
+    with pytest.raises(StudyError, match=r"pi_points.csv:3: \d fields where the header has 5: "):
+        study.read_pi_points("sky130A", path)
+
+
+@pytest.mark.parametrize("row", ["sky130A,buf_8,narrow,1,2.5mm", "sky130A,buf_8,narrow,one,2.5", "sky130A,buf_8,narrow,,2.5"])
+def test_pi_points_garbled(tmp_path, row):
+    path = pi_file(tmp_path, row)
+    with pytest.raises(StudyError, match="pi_points.csv:2: garbled row: "):
+        study.read_pi_points("sky130A", path)
+
+
+def test_pi_points_other_kit(tmp_path):
+    path = pi_file(tmp_path, "ihp-sg13g2,buf_8,narrow,1,2.5")
+    with pytest.raises(StudyError, match="no pi point for sky130A"):
+        study.read_pi_points("sky130A", path)
+    with pytest.raises(StudyError, match="no pi point for nokit"):
+        study.read_pi_points("nokit", path)
+
+
+# plan and classes
+
+def test_plan():
+    names = [item.name for item in study.PLAN]
+    assert len(names) == 19
+    assert len(set(names)) == 19
+    assert study.PLAN_ORDER == {name: index for index, name in enumerate(names)}
+    assert study.variant(study.ALWAYS_JUDGED).name == "ladder_32_rule"
+    with pytest.raises(StudyError, match="no variant 'nokit_rule'"):
+        study.variant("nokit_rule")
+
+
+def test_substrate():
+    without = {"elmore_pi", "moment_matched_pi", "rc_2", "rc_4", "rc_8", "rc_16", "rc_rule", "rlc_rule"}
+    with_silicon = {"ladder_21_1", "ladder_21_2", "ladder_21_4", "ladder_21_8", "ladder_21_16", "ladder_21_rule",
+                    "ladder_11_rule", "ladder_32_rule", "first_order_y_rule", "no_coxo_rule", "no_csi_rule"}
+    assert {item.name for item in study.PLAN if not item.substrate} == without
+    assert {item.name for item in study.PLAN if item.substrate} == with_silicon
+
+
+@pytest.mark.parametrize("name, lengths", [
+    ("short", (0.5, 1.0, 1.5, 0.7, 1.4)),
+    ("medium", (2.0, 3.0, 4.0, 2.5, 3.8)),
+    ("long", (5.0, 7.0, 10.0, 6.0, 9.0)),
+])
+def test_class_of(name, lengths):
+    assert [study.class_of(length) for length in lengths] == [name] * len(lengths)
+    training, unseen = study.CLASSES[name]
+    assert set(training + unseen) == set(lengths)
+
+
+def test_class_of_unknown():
+    with pytest.raises(StudyError, match="1.23 mm is in no length class"):
+        study.class_of(1.23)
+
+
+# matrix size of a line
+
+def test_unknowns():
+    subcircuit = (
+        ".subckt line in out ref\n"
+        "* first section\n"
+        "cy0 in ref 1f\n"
+        "rz1 in n1 10\n"
+        "lz1 n1 n2 1n\n"
+        "+ ic=0\n"
+        "\n"
+        "  rz2 n2 out 10\n"
+        "Lz2 out m1 2n\n"
+        "rg1 m1 ref 100\n"
+        "cy1 out ref 1f\n"
+        ".ends line\n"
+    )
+    # in, ref, n1, n2, out and m1, and the currents of lz1 and Lz2
+    assert study._unknowns(subcircuit) == 8
