@@ -7,6 +7,7 @@ vdd vdd 0 ${vdd}
 vpin pin 0 pwl(${ramp})
 ${instance}
 .control
+save i(vpin)
 tran 1p ${stop} 0 2p
 meas tran charge_rise integ i(vpin) from=${rise_from} to=${rise_to}
 meas tran charge_fall integ i(vpin) from=${fall_from} to=${fall_to}

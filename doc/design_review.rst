@@ -16,7 +16,7 @@ This table keeps the faults that the review of the architecture found, with the 
      - The CI sample of every case, both resistivities, five lengths and 39 variants came to about 55 min on 2 cores for the pi models alone.
      - blocker
      - The CI sample is the narrow case with the buf_8 of each kit, and deck sizes follow measured costs.
-     - Not built yet: the timing study is release 2 (pending row whirl:timing_study).
+     - The timing bench of each sign-off configuration runs that sample (``python3 -m whirl bench timing``). Its measured cost is in ``doc/timing_study.rst``.
    * - O2
      - Thin-strip conformal maps put C_air of sky130 met5 narrow at 20.8 aF/um against 37.2 from a field solve, so L_inf (0.534 nH/mm) came out above L_0 (0.411 nH/mm).
      - blocker
@@ -26,12 +26,12 @@ This table keeps the faults that the review of the architecture found, with the 
      - The far node of the moment-matched pi gives 0.4 RC of wire delay where the line gives 0.5 RC, so it misses the mark beyond about 2.3 mm of sky130 narrow.
      - serious
      - Stated as a study result. The pi_delay points are chosen by measurement where the pi passes and the swap shows.
-     - Not built yet: release 2 (pending row whirl:spef_opensta).
+     - Bench ``pi_delay`` at the points of ``whirl/pi_points.csv`` and the sign-off fault ``pi_caps_swapped``, which must fail ``spec:pi_delay`` on both kits. The pi search of commit 2f44b45 found the moment-matched pi at ratio 0.91 at 2.5 mm and 1.32 at 3 mm of sky130A narrow with buf_8.
    * - O4
      - ``report_dcalc`` gives no wire figure and prints two digits.
      - serious
      - ``report_dcalc -digits 4`` for the driver arc and ``report_checks -unconstrained -through`` the load pin for wire delay and slew, with a parser that fails on missing rows.
-     - Not built yet: release 2 (pending row whirl:spef_opensta).
+     - Not built yet (pending row whirl:spef_opensta).
    * - O5
      - G read from the two-port was 4,100% off at 1 kHz and 246% at 10 kHz.
      - serious
@@ -46,27 +46,27 @@ This table keeps the faults that the review of the architecture found, with the 
      - Forty sky130 driver and flip-flop copies in one deck took 1,525 MB and ran slower per copy than ten.
      - blocker
      - sky130 decks hold up to 10 variants and IHP decks one, and the pool shrinks to stay under 3 GB.
-     - Not built yet: release 2 (pending row whirl:timing_study).
+     - ``whirl/study.py`` (10 benches a sky130A deck, one an ihp-sg13g2 deck), ``tests/test_spice.py`` (pool sizes and the memory limit). Each run's peak is sampled from the ngspice process, and a peak above the deck's estimate stops the bench.
    * - B3
      - The whole study needed about 103 min on 8 cores.
      - blocker
      - 15 variants, two cases, substrate-independent variants run once, stage times printed by ``.ci/run``.
-     - Not built yet: release 2. ``.ci/run`` prints the time of each stage now.
+     - Not built yet: the whole study is not run (pending row whirl:study_whole), so its budget is not measured. ``.ci/run`` prints the time of each stage.
    * - B4
      - The CI sample alone passed 60 min on 2 cores.
      - blocker
      - One case per kit in the timing sample (O1).
-     - Not built yet: release 2.
+     - One case per kit in the CI sample, as built. Its measured time on 2 cores is in ``doc/timing_study.rst``, and it is above the plan's figure.
    * - B5
      - The swapped-pi fault re-ran the whole timing sample and timed out.
      - blocker
      - The reference, its twin and each pi have decks of their own, and pi_delay has its own bench.
-     - Not built yet: release 2 (pending row whirl:fault_pi_caps_swapped).
+     - Each pi, reference and twin has a deck of its own and ``pi_delay`` is its own bench, so the fault copy re-runs the two moment-matched pi decks of each kit (31 s on one core for sky130A).
    * - L1
      - Clock-to-Q could not be measured on some edges, and one failed measure voided a whole deck.
      - blocker
      - The flip-flop state is set first, D toggles between active edges, and an untriggered measure fails its own variant only.
-     - Not built yet: release 2 (pending row whirl:timing_study).
+     - ``tests/test_testbench.py`` (edge sequences, Q after each edge, a failed measure fails only its figure), ``tests/test_spice.py`` (an optional measure that fails leaves the deck and the other measures).
    * - L2
      - G at the band's low edge, as O5.
      - serious
@@ -116,7 +116,7 @@ These came up while building, and changed the design as stated.
 Second review of the plan
 -------------------------
 
-A second reading of the plan raised three cases against the timing study. Each held for the plan, and none can be simulated yet because the study is not built. Their rules are in ``doc/timing_study.rst`` and each has a row in ``signoff/pending``.
+A second reading of the plan raised three cases against the timing study. Each held for the plan. Their rules are in ``doc/timing_study.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -131,16 +131,74 @@ A second reading of the plan raised three cases against the timing study. Each h
      - With no short RC ladders in the plan, sky130 narrow at 10 mm (resistance-dominated) could only be passed by a (2, 1) ladder or the rule's RC line, so the study would name a costly model as cheapest.
      - serious
      - Plain RC ladders of 2, 4, 8 and 16 sections join the variants, run once for both resistivities.
-     - Not built yet (pending row whirl:study_rc_ladders).
+     - Built: ``rc_2`` to ``rc_16`` in the plan of ``whirl/study.py``, run once for both resistivities (``tests/test_study.py``).
    * - P2
      - An Elmore SPEF with C_0 l at each end agrees with its own transistor run, misses the pass mark, drops out of sta_path as a study result, and every row passes.
      - serious
      - sta_path judges both pi models at fixed points per kit whatever the verdict, and no SPEF is written outside a model's proven range.
-     - Not built yet (pending row whirl:sta_path_both_pi).
+     - Not built yet (pending row whirl:sta_path_both_pi). The pi_delay row already judges both pi models at fixed points.
    * - P3
      - If every variant fails the training lengths of a CI group, no model is named and study_unseen judges nothing in that group.
      - serious
      - The (3, 2) ladder at the rule is always judged on the unseen lengths, and study_unseen fails on a group with no judged model.
-     - Not built yet (pending row whirl:study_unseen_judged).
+     - Built: ``ladder_32_rule`` is judged on the unseen lengths of every group, and ``timing.unseen_err_ratio`` is not computed for a group with no judged model (``tests/test_study.py``).
 
 The review did not adopt two proposals. Writing the RC ladder as SPEF in place of the moment-matched pi was set aside, because each reduced pi is to be written as SPEF. Judging G only where G_t >= 1e-4 wC_t was set aside, because with every grid starting at 1 MHz G/wC stays above about 7e-6, where the extraction holds.
+
+Review of release 2
+-------------------
+
+After release 1 landed, the release-2 plan was worked through with stand-in decks and Liberty subsets in ngspice 45, Yosys 0.69 and OpenSTA 3.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - S1
+     - Yosys cannot map a Johnson counter onto a three-cell library: ``abc -liberty`` refuses sky130A's ("only 2 cell classes") and warns on ihp-sg13g2.
+     - blocker
+     - ``dfflibmap -liberty``, then ``$_NOT_`` and ``$_BUF_`` mapped onto the library's own inverter and buffer with ``techmap``.
+     - Not built yet: it comes with the Liberty (pending row whirl:driver_load_liberty).
+   * - S2
+     - ``report_checks -through`` the load pin shows one path, often the flip-flop's own clock-to-Q path, so no wire delay is read.
+     - blocker
+     - ``report_checks -unconstrained -from`` the input port ``-rise_to`` and ``-fall_to`` the CLK pin, with a parser that checks start, end and both edges.
+     - Not built yet: it comes with the SPEF and OpenSTA correlation (pending row whirl:spef_opensta).
+   * - S3
+     - The dense reference and its twin were costed as ordinary runs, and a twin that kept every vector would need 2 to 3 GB.
+     - blocker
+     - The twin runs once per kit, case and resistivity at the longest training length of the class, with both drivers and both input transitions. Every deck saves only its measured nodes, and the pool's memory estimate counts each line's unknowns and the saved vectors over the window.
+     - Bench ``timing`` (``timing.reference_change_ratio``, spec row reference_converged). The sampled peak of every deck is held to its estimate in each run.
+   * - S4
+     - The LTRA peer shares the measure lines with the reference, so a swapped edge or a wrong slew threshold would pass unseen.
+     - serious
+     - The template's measurements are held to a single-pole hand bench, the same bench behind an inverting source, and a second clock-to-Q simulation whose measure lines are written in the test.
+     - ``tests/test_measurements.py`` and the sign-off faults ``output_edge_input_sense`` and ``slew_10_90``. The comparison with the sign-off's own CLK-to-Q simulation of our library is not built yet (pending row whirl:c2q_signoff_check).
+
+Findings of the timing work
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - W3
+     - With one fixed window per edge, the CLK pin of sky130A at 4 mm was still 1.3% short of the rail (``buf_8``) and 5% short (``clkinv_4``) when the next edge began, which moved the next falling driver delay by 4.2 ps and 69 ps (runs of 2026-12-20).
+     - serious
+     - Each window follows the settle time measured for its kit, driver, edge and length, and every node must be within 0.1% of the supply at the end of each window but the last.
+     - ``tests/test_testbench.py`` (the settle check, just inside and just past its bound), and every bench of the timing and pi_delay runs.
+   * - W4
+     - The peak memory that ``wait4`` reports for an ngspice run counted the Python process it was forked from: 236 MB for a one-bench sky130A deck run from pytest, against 80 MB from a small pool worker.
+     - serious
+     - The runner samples the high-water mark of the ngspice process itself while it runs.
+     - ``tests/test_spice.py``.

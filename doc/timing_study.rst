@@ -1,19 +1,152 @@
-Timing study plan
-=================
+Timing study
+============
 
-The timing study (release 2) is not built yet. This note keeps the rules that it must follow beyond the architecture, each taken from a case of the second review of the plan. Every rule has a row in ``signoff/pending`` until the part that it governs is built.
+The study drives each line model with a kit driver at transistor level and loads it with the CLK pin of a kit flip-flop, then compares the timing figures with those of a dense reference line. A model that stays within 5% or 2 ps of the reference on every figure is good enough for cell-level timing, and the cheapest such model answers the question WHIRL is for.
 
-Variants
---------
+Testbench
+---------
 
-Besides the 15 variants of the architecture, the plan runs plain RC ladders of order (0, 0) with 2, 4, 8 and 16 sections. They carry no substrate dependence, so each runs once for both resistivities. Without them the cheapest passing model is always a (2, 1) ladder or the rule's RC line. On sky130A narrow at 10 mm (R about 270 ohm, resistance-dominated) four RC sections bring the second admittance moment within about 2% of the line's, where the one-section pi is 25% off, so the study could otherwise name a costly ladder and imply that skin effect and silicon loss matter to timing.
+``decks/timing.sp`` holds one or more benches side by side. A bench is a driver (``sky130_fd_sc_hd__buf_8`` or ``sky130_fd_sc_hd__clkinv_4``, ``sg13g2_buf_8`` or ``sg13g2_inv_4``), the line model on its output and the load flip-flop (``sky130_fd_sc_hd__dfxtp_1`` or ``sg13g2_dfrbp_1``) with its CLK pin at the far end. The cells are instantiated from the kits' SPICE netlists with the kits' device models, and the port order is read from each ``.subckt`` line. The input ramp, D and RESET_B come from ideal sources shared by every bench of a deck, so the benches do not load each other. The transient runs at the header's nominal temperature with a maximum step of 1 ps, and the deck saves only the nodes it measures.
 
-Timed paths of both pi models
------------------------------
+Delay and slew thresholds, the slew derating, the nominal voltage and temperature are read from the kit's Liberty header and from nothing else in that file. The input edge is a straight ramp whose time between the header's slew thresholds equals the input transition times the derating, so a 30 ps edge on either kit (20% and 80%, derating 1) swings rail to rail in 50 ps. A slew is reported as the measured time between the thresholds divided by the derating.
 
-``sta_path`` judges the Elmore pi and the moment-matched pi at a fixed list of points for each kit, whatever the study's verdict on either model. A SPEF is written only for points inside the model's proven range. Otherwise a wrong Elmore SPEF (C_0 l at each end in place of C_0 l / 2) would agree with a transistor run of the same wrong pi, miss the study's pass mark, drop out of ``sta_path`` as a listed study result, and leave every row passing.
+Each deck runs a fixed sequence of edges, one window each.
 
-Unseen lengths with no named model
-----------------------------------
+.. list-table::
+   :header-rows: 1
 
-In every CI group (kit and resistivity over the medium class) the finest planned ladder, (3, 2) at the rule's sections, is always judged on the unseen lengths, and ``study_unseen`` fails when a group yields no judged model. A regression that spoils every variant on the training lengths must not leave the unseen-length gate with nothing to judge.
+   * - kit
+     - edges of the CLK pin
+     - how the flip-flop state is set
+   * - ihp-sg13g2
+     - rise 30 ps (Q rises), fall 30 ps, rise 150 ps (Q falls), fall 150 ps
+     - RESET_B is low at the operating point and rises at 20 to 50 ps
+   * - sky130A
+     - rise 30 ps (loads D = 0), fall 30 ps, rise 150 ps (Q rises), fall 150 ps, rise 30 ps (Q falls)
+     - the first rising edge clocks D = 0 in
+
+D changes half way through the falling-edge window before each rising edge that moves Q. With an inverting driver the input edges are the other way round, so a rising CLK edge comes from a falling input. Clock-to-Q is therefore measured once for each direction of Q, on rising CLK edges, at the input transition the table gives (Q rising at 30 ps and falling at 150 ps on ihp-sg13g2, Q rising at 150 ps and falling at 30 ps on sky130A).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - from
+     - to
+     - edges
+   * - ``driver_delay``
+     - driver input at the input threshold of its own edge
+     - driver output at the output threshold
+     - both CLK edges at 30 and 150 ps
+   * - ``wire_delay``
+     - driver output at the output threshold
+     - load CLK pin at the input threshold
+     - as above
+   * - ``load_slew``
+     - load CLK pin between the slew thresholds
+     -
+     - as above
+   * - ``clock_to_q``
+     - CLK pin at the rising input threshold
+     - Q at the output threshold
+     - one rising CLK edge for each direction of Q
+
+Each measure searches from the start of its own window, and both of its crossings must lie inside that window. Every node (driver output, CLK pin and Q) must also have settled to within 0.1% of the supply at the end of each window but the last, because a node still moving shifts the next edge: on sky130A at 4 mm a rising CLK pin 1.3% short of the rail moved the next falling driver delay by 4.2 ps with ``sky130_fd_sc_hd__buf_8`` and 69 ps with ``sky130_fd_sc_hd__clkinv_4``. A window is ``1.15 (a + b L)`` ns for a line of L mm, with a and b for each kit, driver and edge direction taken from the time the CLK pin of the rc_16 line took to settle at 0.5, 2, 4 and 10 mm. The last window is 0.6 times as long, because nothing has to settle after it. A measure that does not trigger, a crossing outside its window and a node that has not settled each fail their own bench, which is then listed by name with the reason. They never void the other benches of the deck and never get a value.
+
+Models
+------
+
+The plan holds 19 variants. Variants that hold no silicon lump are built once and run once for both resistivities. A variant's cost is the number of element lines in its subcircuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - family
+     - variants
+     - sections
+     - depends on the substrate
+   * - pi
+     - ``elmore_pi`` (C_0 l / 2, R_dc l, C_0 l / 2), ``moment_matched_pi``
+     - 1
+     - no
+   * - RC ladders
+     - ``rc_2``, ``rc_4``, ``rc_8``, ``rc_16`` (R_dc and C_0 only)
+     - 2 to 16
+     - no
+   * - section sweep
+     - ``ladder_21_1`` to ``ladder_21_16``, ``ladder_21_rule`` (Z order 2, first-order Y)
+     - 1, 2, 4, 8, 16 and the rule
+     - yes
+   * - order sweep
+     - ``rc_rule``, ``rlc_rule`` (R_dc, L_0 and C_0), ``ladder_11_rule``, ``ladder_32_rule``
+     - the rule
+     - only the last two
+   * - paper's simplifications
+     - ``first_order_y_rule``, ``no_coxo_rule``, ``no_csi_rule``
+     - the rule
+     - yes
+
+The moment-matched pi follows O'Brien and Savarino. The first three moments of the driving-point admittance of the RC line with the load pin capacitance C_L at its far end are y1 = C + C_L, y2 = -R (C^2/3 + C C_L + C_L^2) and y3 = R^2 (2C^3/15 + 2C^2 C_L/3 + 4C C_L^2/3 + C_L^3). The pi has C2 = y2^2/y3, R = -y3^2/y2^3 and C1 = y1 - C2, and C_L is taken back out of C2 because the testbench places the real pin at the far node. With no load this gives C/6, 12R/25 and 5C/6. C_L is the CLK pin's charge over swing, simulated with the other inputs at fixed levels (1.33 fF on ``sky130_fd_sc_hd__dfxtp_1`` and 3.75 fF on ``sg13g2_dfrbp_1``, runs of 2026-12-20). ``first_order_y_rule`` is the same network as ``ladder_21_rule``, so equal subcircuits at a point run once and serve both names.
+
+The reference is the ladder at the AC proof's orders plus two in Z and plus one in Y, at four times the rule's sections: (4, 3) on sky130A and (5, 3) on ihp-sg13g2. Its convergence twin doubles the sections and raises each order by one again. The twin runs at the longest training length of the class, with both drivers and both resistivities, and ``timing.reference_change_ratio`` is the largest change of any figure over max(0.5% of the figure, 0.2 ps). The peer is ngspice's LTRA element with R_dc, L_0 and C_0 (G = 0) next to a constant-RLC ladder of the same values at the reference's sections, run with ``buf_8`` at each training length. ``timing.peer_err_ratio`` is their largest difference over max(1% of the figure, 0.5 ps). Both sides share the measurements, so the peer checks the reference construction and not the measure lines.
+
+Selection
+---------
+
+The error ratio of a figure is \|model - reference\| / max(5% of the reference, 2 ps), and a model passes where every figure, edge and input transition stays at or below 1. A failed bench, of the model or of the reference, counts as an infinite ratio at its point. A group is one kit, driver, case and resistivity over one length class.
+
+The study runs in two stages, so the unseen lengths play no part in the selection. First every variant runs at the training lengths, and the passing variant with the fewest elements is named (ties go to the plan's order). Then, at the unseen lengths, only the named variant and ``ladder_32_rule`` run, the latter whatever the selection did, and ``timing.unseen_err_ratio`` is the worst ratio of any judged model over the unseen lengths of every group. A group with no judged model stops the bench, and a group where no variant passes the training lengths is a study result, printed with its best variant and that variant's ratio.
+
+.. list-table::
+   :header-rows: 1
+
+   * - class
+     - training lengths (mm)
+     - unseen lengths (mm)
+   * - short
+     - 0.5, 1.0, 1.5
+     - 0.7, 1.4
+   * - medium
+     - 2, 3, 4
+     - 2.5, 3.8
+   * - long
+     - 5, 7, 10
+     - 6, 9
+
+The CI sample is the narrow case with ``buf_8`` of each kit at 1 and 13.5 ohm cm over the medium class. ``python3 -m whirl bench timing --kit KIT`` runs it and prints the three figures, with each group's named model and its worst unseen ratio as comment lines. The whole study over both cases, both drivers and the three classes is not run yet.
+
+Pi points
+---------
+
+``pi_delay.err_ratio`` holds both pi models to the same mark against the reference at a fixed list of points per kit, whatever the study says of either model. The points lie where both pass and where the moment-matched pi's split of the capacitance matters, so that a pi with its near and far capacitances swapped misses. ``python3 -m whirl pi-search --kit KIT`` runs both pi models, the swapped pi and the reference for both drivers and resistivities at 1 to 3 mm, and ``whirl/pi_points.csv`` keeps the points chosen from its output with the ratios of that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - points (driver, resistivity, length)
+     - Elmore pi
+     - moment-matched pi
+     - swapped pi
+   * - sky130A
+     - buf_8, 1 ohm cm, 2 mm and inv_4, 13.5 ohm cm, 2 mm
+     - 0.082, 0.102
+     - 0.572, 0.607
+     - 2.580, 2.610
+   * - ihp-sg13g2
+     - buf_8, 1 ohm cm, 2.5 mm and inv_4, 13.5 ohm cm, 2.5 mm
+     - 0.200, 0.100
+     - 0.338, 0.422
+     - 1.935, 2.016
+
+The moment-matched pi gives a wire delay near 0.4 RC where the line gives 0.5 RC, so it passes only up to about 2.5 mm of sky130A narrow (ratio 0.91 at 2.5 mm and 1.32 at 3 mm with ``buf_8``). That is a study result.
+
+Checks of the measurements
+--------------------------
+
+The reference and the peer share the measure lines with every model, so the measurements are checked on their own in ``tests/test_measurements.py``. The template itself measures an ideal ramp through 2 kohm into a pi of 50 fF, 100 ohm and 50 fF, where the near node follows one pole of 200 ps and the far node lags it by R C_far = 5 ps. The driver delay must come within 6 ps and the slew within 3% of the single-pole forms, and the wire delay within 25% of R C_far, for every edge. The same bench behind an ideal inverting source checks the sense of each edge. Clock-to-Q of ``sky130_fd_sc_hd__buf_8`` driving the Elmore pi of 2 mm into ``sky130_fd_sc_hd__dfxtp_1`` is held within 0.5 ps of a second simulation of the same circuit whose edges and measure lines are written in the test. Two planted patches must each make these tests fail: ``output_edge_input_sense.patch`` (the driver output measured with the input's sense) and ``slew_10_90.patch`` (slews at 10% and 90%). The sign-off runs both as faults. The CLK pin capacitance is held within 5% of the small-signal capacitance integrated over 49 DC levels of the pin (``tests/test_cells.py``).
+
+Runs and memory
+---------------
+
+Each bench deck on sky130A holds up to 10 benches, because loading the kit's models takes about 8 s, while each pi, reference and twin has a deck of its own so that a change to one model re-runs only its own decks. ihp-sg13g2 decks hold one bench. The pool sizes itself by each deck's memory estimate (the kit's models, each bench, the line's unknowns and the saved vectors over the window) to stay under 3 GB, and a deck whose peak, sampled from the ngspice process itself, passes its estimate stops the bench.

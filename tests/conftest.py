@@ -1,5 +1,4 @@
 import os
-from pathlib import Path
 
 # one BLAS thread a process, as for ngspice; set before numpy is first imported
 for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
@@ -7,16 +6,11 @@ for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 
 import pytest  # noqa: E402
 
-PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
-
 
 def pending_rows():
-    rows = {}
-    for line in PENDING.read_text().splitlines():
-        if line.strip() and not line.lstrip().startswith("#"):
-            key, _, reason = line.strip().partition(" ")
-            rows[key] = reason.strip()
-    return rows
+    from whirl import pending
+
+    return pending.rows()
 
 
 def listed_miss(key: str, passed: bool, figure: str):

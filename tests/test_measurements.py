@@ -161,3 +161,37 @@ def test_clock_to_q_against_second_simulation():
     assert abs(ours["clock_to_q_fall_30"] - second["q_down"]) < C2Q_TOLERANCE, (ours, second)
     # rising and falling Q differ by far more than the tolerance, so a swapped direction shows
     assert abs(second["q_up"] - second["q_down"]) > 10 * C2Q_TOLERANCE
+
+
+# failures in a deck
+
+def two_bench_deck(stuck_second: bool, extra: str = ""):
+    header = devices.liberty_header("sky130A")
+    edges = testbench.edges_for(False)
+    stimulus = testbench.Stimulus(header, header.nom_voltage, False, (WINDOW,) * len(edges))
+    nodes = [testbench.Nodes("b0", "x0", "clk0"), testbench.Nodes("b1", "x1", "clk1")]
+    # the second bench's source is tied low when stuck, so its output never switches
+    second = "rsource1 0 x1" if stuck_second else "rsource1 src x1"
+    lines = ["esrc src 0 a 0 1", f"rsource0 src x0 {R_SOURCE!r}", "xpi0 x0 clk0 0 handpi",
+             f"{second} {R_SOURCE!r}", "xpi1 x1 clk1 0 handpi"]
+    subcircuit = (f".subckt handpi in out ref\ncnear in ref {C_NEAR!r}\nrpi in out {R_PI!r}\n"
+                  f"cfar out ref {C_FAR!r}\n.ends handpi\n")
+    text, per_bench = testbench.render("two benches", stimulus, lines, [subcircuit], nodes)
+    text = text.replace(".endc", f"{extra}\n.endc") if extra else text
+    deck = spice.Deck(text=text, optional=testbench.optional_names(per_bench), name=f"two-{stuck_second}")
+    return deck, per_bench, stimulus
+
+
+def test_untriggered_measure_fails_only_its_own_bench():
+    deck, per_bench, stimulus = two_bench_deck(stuck_second=True)
+    result = spice.run_one(deck)
+    first, second = (testbench.read(result, items, stimulus) for items in per_bench)
+    assert not first.failures and len(first.figures) == len(testbench.figure_names(stimulus.edges, flop=False))
+    assert second.failed and not second.figures
+    assert any("did not trigger" in reason for reason in second.failures.values()), second.failures
+
+
+def test_unparsed_measure_line_fails_the_deck():
+    deck, _, _ = two_bench_deck(stuck_second=False, extra="echo b0_wire_delay_rise_30 = nonsense")
+    with pytest.raises(spice.SpiceError, match="printed 'nonsense', not a number"):
+        spice.run_one(deck)

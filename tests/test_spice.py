@@ -4,6 +4,8 @@ import math
 import os
 import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy
@@ -473,3 +475,22 @@ def test_deck_at_memory_limit_is_run(tmp_path):
     edge = spice.Deck(rc_deck().text, measures=("gain_mid",), name="edge", memory_mb=4000)
     assert spice.run_one(edge, root=tmp_path)["measures"]["gain_mid"] > 0
     assert len(entries(tmp_path)) == 1
+
+
+def test_peak_memory_is_that_of_ngspice_not_of_its_parent(tmp_path):
+    # a large parent must not show in the run's peak, which the pool sizes itself by
+    ballast = numpy.ones(64 * 2**20)
+    lines = ["long rc ramp", "v1 a 0 pwl(0 0 1n 1)", "r1 a b 1k", "c1 b 0 1p", ".control",
+             "tran 1p 400n 0 1p", "meas tran far find v(b) at=300n", ".endc", ".end"]
+    deck = spice.Deck("\n".join(lines) + "\n", measures=("far",), name="long")
+    seconds = spice.run_one(deck, root=tmp_path)["seconds"]
+    assert ballast.nbytes > 400 * 2**20
+    assert seconds["wall"] > 4 * spice.PEAK_SAMPLE_S
+    assert 1 < seconds["peak_mb"] < 200, seconds
+
+
+def test_default_pool_follows_the_cores_this_process_may_use():
+    script = ("import os; os.sched_setaffinity(0, {sorted(os.sched_getaffinity(0))[0]}); "
+              "from whirl import spice; print(spice.available_cores())")
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True)
+    assert result.stdout.strip() == "1"

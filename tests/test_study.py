@@ -466,3 +466,80 @@ def test_unknowns():
     )
     # in, ref, n1, n2, out and m1, and the currents of lz1 and Lz2
     assert study._unknowns(subcircuit) == 8
+
+
+# corner, memory and the bench command
+
+def kit_header(kit):
+    from whirl import devices
+
+    return devices.liberty_header(kit)
+
+
+def test_corner_of_the_header_is_accepted():
+    header = kit_header("sky130A")
+    study.check_corner(header, {})
+    study.check_corner(header, {"SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25"})
+
+
+@pytest.mark.parametrize("variable, value, message", [
+    ("SIGNOFF_PROCESS", "ss", "SIGNOFF_PROCESS is ss"),
+    ("SIGNOFF_VDD", "1.62", "SIGNOFF_VDD is 1.62"),
+    ("SIGNOFF_TEMP", "125", "SIGNOFF_TEMP is 125"),
+    ("SIGNOFF_VDD", "high", "not a float"),
+])
+def test_other_corner_is_refused(variable, value, message):
+    with pytest.raises(StudyError, match=message):
+        study.check_corner(kit_header("sky130A"), {variable: value})
+
+
+def fake_bench(unknowns):
+    network = study.Network("", "line", 3, None, 1, unknowns)
+    return study.Bench(study.Point("sky130A", "buf_8", "narrow", None, 2.0), "rc_2", network)
+
+
+def test_memory_estimate_counts_benches_unknowns_and_window():
+    one = study.memory_estimate("sky130A", [fake_bench(10)], 10e-9)
+    assert study.memory_estimate("sky130A", [fake_bench(10)] * 2, 10e-9) > one
+    assert study.memory_estimate("sky130A", [fake_bench(5000)], 10e-9) > one + 5000 * 3 / 1024
+    assert study.memory_estimate("sky130A", [fake_bench(10)], 100e-9) > one
+    # a twin-sized line of 4,500 unknowns over a 16 ns window stays well inside a 2-core pool
+    assert study.memory_estimate("sky130A", [fake_bench(4500)], 16e-9) < spice_budget() / 2
+
+
+def spice_budget():
+    from whirl import spice
+
+    return spice.POOL_MEMORY_MB
+
+
+def test_peak_above_estimate_stops_the_bench(monkeypatch):
+    from whirl import spice
+
+    plan = SimpleNamespace(deck=spice.Deck("title\n.end\n", name="timing-x", memory_mb=100.0), benches=[], measures=[],
+                           stimulus=None)
+    monkeypatch.setattr(spice, "run", lambda decks, jobs=None: [{"seconds": {"peak_mb": 100.5}}])
+    with pytest.raises(StudyError, match="peaked at 100 MB, above its estimate of 100 MB"):
+        study.run_decks([plan])
+    monkeypatch.setattr(spice, "run", lambda decks, jobs=None: [{"seconds": {"peak_mb": 99.5}}])
+    assert study.run_decks([plan]) == []
+
+
+def test_bench_prints_figures_and_fails_on_a_missing_one(capsys):
+    from whirl.__main__ import _print_figures
+
+    assert _print_figures({"unseen_err_ratio": 0.25}, ["group x"], []) == 0
+    assert capsys.readouterr().out.splitlines() == ["# group x", "unseen_err_ratio = 0.2500"]
+    assert _print_figures({"peer_err_ratio": 0.5}, [], ["unseen_err_ratio: no model is judged"]) == 1
+    assert "# not computed: unseen_err_ratio" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("bench", ["timing", "pi_delay"])
+def test_bench_names_an_unknown_kit(bench):
+    import subprocess
+    import sys
+
+    result = subprocess.run([sys.executable, "-m", "whirl", "bench", bench, "--kit", "nokit"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "nokit" in result.stderr

@@ -500,7 +500,7 @@ def _attempt(deck: Deck, text: str, key: str, root: Path) -> dict | SpiceError:
 def run(decks: list[Deck], jobs: int | None = None, root=None) -> list[dict]:
     """Results of every deck in order, from the cache or from ngspice."""
     if jobs is None:
-        jobs = os.cpu_count() or 1
+        jobs = available_cores()
     if jobs < 1:
         raise ValueError(f"jobs must be at least 1, got {jobs}")
     base = runs_root(root)
@@ -547,6 +547,14 @@ def run(decks: list[Deck], jobs: int | None = None, root=None) -> list[dict]:
     if failures:
         raise SpiceError(f"{len(failures)} of {len(decks)} decks failed\n" + "\n".join(failures))
     return results
+
+
+def available_cores() -> int:
+    """Cores this process may run on, which taskset or a container can make fewer than the machine has."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return os.cpu_count() or 1
 
 
 def pool_size(memory_mb: float, jobs: int) -> int:

@@ -4,6 +4,8 @@ WHIRL (Wire Hierarchy Interconnect Reduced Ladders) tells a chip team how much w
 
 A route is modelled as the paper's single coplanar line (a signal between two grounded shields on the top metal, over lossy silicon). We read the metal stack from the kit's own technology files, compute closed-form per-unit-length targets R(f), L(f), C(f) and G(f), and synthesize a multisegment line. Each section holds the serial Z element (an RL ladder in Cauer form) between two halves of the parallel Y element (C_oxo plus GC lumps with G = 2 pi Frel C). ngspice AC runs of the synthesized line then recover R, L, C and G, which must lie within 5% of the targets at frequencies the synthesis never used.
 
+Release 2 ties the lines to timing. Each line model is driven by a kit driver at transistor level (sky130_fd_sc_hd__buf_8 or clkinv_4, sg13g2_buf_8 or inv_4) and loaded by the CLK pin of a kit flip-flop (sky130_fd_sc_hd__dfxtp_1, sg13g2_dfrbp_1), and its driver delay, wire delay, load slew and clock-to-Q are compared with those of a dense reference ladder. Of the 19 variants in the plan (two pi models, RC ladders and ladders swept in sections and in order), the cheapest that stays within 5% or 2 ps of the reference on the training lengths is named and then judged on lengths it never ran at. The method and its checks are in `doc/timing_study.rst`.
+
 ## Set-up and use
 
 On a fresh machine with the kits, ngspice 45 and `signoff` installed:
@@ -13,7 +15,16 @@ make study    # release-1 proof of both kits, report in build/report/ and its sh
 make test     # pytest, then signoff run on every configuration in signoff/, then the open items
 ```
 
-Both install the Python packages of `pyproject.toml` (numpy, scipy, pandas, matplotlib, spicelib, joblib and pytest) first. A single bench can be run on its own, for example `python3 -m whirl bench ac_proof --kit sky130A` (or `--kit ihp-sg13g2`, or `--corner hrhc` on sky130A), which prints `r_err_pct`, `l_err_pct`, `c_err_pct` and `g_err_pct`.
+Both install the Python packages of `pyproject.toml` (numpy, scipy, pandas, matplotlib, spicelib, joblib and pytest) first. A single bench can be run on its own, and each prints its figures as `name = value` with comment lines that explain them.
+
+| command | prints |
+|---|---|
+| `python3 -m whirl bench ac_proof --kit sky130A` (or `--kit ihp-sg13g2`, or `--corner hrhc` on sky130A) | `r_err_pct`, `l_err_pct`, `c_err_pct`, `g_err_pct` |
+| `python3 -m whirl bench timing --kit KIT` | the CI sample of the timing study: `unseen_err_ratio`, `reference_change_ratio`, `peer_err_ratio`, and each group's named model |
+| `python3 -m whirl bench pi_delay --kit KIT` | `err_ratio` of both pi models at the fixed points in `whirl/pi_points.csv` |
+| `python3 -m whirl pi-search --kit KIT` | both pi models, the swapped moment-matched pi and the reference over 1 to 3 mm, from which the fixed points were chosen |
+
+The timing benches run the transistors at the typical corner of the kit's Liberty header, and refuse a sign-off run whose `SIGNOFF_PROCESS`, `SIGNOFF_VDD` or `SIGNOFF_TEMP` asks for another corner. Every bench uses as many ngspice runs at a time as the cores it may use (`--jobs` sets the count).
 
 The report gives, for each kit, the stack and the file and line each value came from, fT of the core nmos, the orders the synthesis chose, the worst proof errors, the segmentation error of the 20-per-wavelength rule, the transverse-ground cut-off of every case and resistivity, and the second checks of R and L (filament solve) and of C and G (field solve with complex silicon permittivity). PNG histograms of the signed errors and a Touchstone file (S parameters at 50 ohm) of each line that passes its proof go beside it in `build/report/`. The committed `report/release1.md` names on its first line the run that made it.
 
@@ -41,6 +52,12 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last lin
 | `whirl/cutoff.py` | the transverse-ground cut-off (method in `doc/cutoff.rst`) |
 | `whirl/filaments.py`, `whirl/second.py` | filament solve of R and L, and the second checks of the targets |
 | `whirl/report.py` | the release-1 report, histograms and Touchstone files |
+| `whirl/cells.py` | the kit cells at transistor level: ports from the netlists, instance lines and pin capacitance |
+| `whirl/testbench.py` | input edges, measure lines and their reading, for `decks/timing.sp` |
+| `whirl/reduce.py` | the Elmore and the moment-matched pi |
+| `whirl/study.py` | the 19 variants, the reference, its twin and the LTRA peer, the CI sample, the selection and the pi points |
+| `whirl/pi_points.csv` | the fixed pi points of each kit, with the run that chose them |
+| `whirl/pending.py` | reader of `signoff/pending`, which a test holds free of accuracy gates |
 | `decks/` | SPICE deck templates |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest; `cases/` holds our own inputs, `fixtures/` files taken from elsewhere, `faults/` the planted test bugs |
