@@ -46,7 +46,7 @@ This table keeps the faults that the review of the architecture found, with the 
      - Forty sky130 driver and flip-flop copies in one deck took 1,525 MB and ran slower per copy than ten.
      - blocker
      - sky130 decks hold up to 10 variants and IHP decks one, and the pool shrinks to stay under 3 GB.
-     - ``whirl/study.py`` (10 benches a sky130A deck, one an ihp-sg13g2 deck), ``tests/test_spice.py`` (pool sizes and the memory limit). Each run's peak is sampled from the ngspice process, and a peak above the deck's estimate stops the bench.
+     - ``whirl/study.py`` (up to five benches a sky130A deck, which measured cheaper than ten, and one an ihp-sg13g2 deck), ``tests/test_spice.py`` (pool sizes and the memory limit). Each run's peak is sampled from the ngspice process, and a peak above the deck's estimate stops the bench.
    * - B3
      - The whole study needed about 103 min on 8 cores.
      - blocker

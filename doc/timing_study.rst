@@ -149,4 +149,4 @@ The reference and the peer share the measure lines with every model, so the meas
 Runs and memory
 ---------------
 
-Each bench deck on sky130A holds up to 10 benches, because loading the kit's models takes about 8 s, while each pi, reference and twin has a deck of its own so that a change to one model re-runs only its own decks. ihp-sg13g2 decks hold one bench. The pool sizes itself by each deck's memory estimate (the kit's models, each bench, the line's unknowns and the saved vectors over the window) to stay under 3 GB, and a deck whose peak, sampled from the ngspice process itself, passes its estimate stops the bench.
+A variant deck on sky130A holds up to five benches, because loading the kit's models takes about 8 s while a deck's transient grows faster than its bench count (the 3 mm variants took 6.2 CPU-s a bench five to a deck, 6.9 nine to a deck and 9.4 alone). Each pi, reference and twin has a deck of its own, so that a change to one model re-runs only its own decks. ihp-sg13g2 decks hold one bench. The pool sizes itself by each deck's memory estimate (the kit's models, each bench, the line's unknowns and the saved vectors over the window) to stay under 3 GB, and a deck whose peak, sampled from the ngspice process itself, passes its estimate stops the bench.

@@ -39,8 +39,10 @@ SETTLE_NS = {
 }
 WINDOW_MARGIN = 1.15
 
-# sky130A decks hold several benches because loading its models takes about 8 s
-BENCHES_PER_DECK = {"sky130A": 10, "ihp-sg13g2": 1}
+# sky130A decks hold up to five benches, because loading its models takes about 8 s while a deck's
+# transient grows faster than its bench count: the 3 mm variants took 6.2 CPU-s a bench five to a
+# deck, 6.9 nine to a deck and 9.4 alone (run of 2026-12-20)
+BENCHES_PER_DECK = {"sky130A": 5, "ihp-sg13g2": 1}
 
 # Deck memory estimate in MB: the kit's models, each driver with its flip-flop, the line's unknowns and
 # the saved vectors over the window.
