@@ -51,7 +51,7 @@ D changes half way through the falling-edge window before each rising edge that 
      - Q at the output threshold
      - one rising CLK edge for each direction of Q
 
-Each measure searches from the start of its own window, and both of its crossings must lie inside that window. Every node (driver output, CLK pin and Q) must also have settled to within 0.1% of the supply at the end of each window but the last, because a node still moving shifts the next edge: on sky130A at 4 mm a rising CLK pin 1.3% short of the rail moved the next falling driver delay by 4.2 ps with ``sky130_fd_sc_hd__buf_8`` and 69 ps with ``sky130_fd_sc_hd__clkinv_4``. A window is ``1.15 (a + b L)`` ns for a line of L mm, with a and b for each kit, driver and edge direction taken from the time the CLK pin of the rc_16 line took to settle at 0.5, 2, 4 and 10 mm. The last window is 0.6 times as long, because nothing has to settle after it. A measure that does not trigger, a crossing outside its window and a node that has not settled each fail their own bench, which is then listed by name with the reason. They never void the other benches of the deck and never get a value.
+Each measure searches from the start of its own window, and both of its crossings must lie inside that window. Every node (driver output, CLK pin and Q) must also have settled to within 0.1% of the supply at the end of each window but the last, because a node still moving shifts the next edge: with windows of 1.6 ns on sky130A at 4 mm, the rising CLK pin was 1.3% short of the rail with ``sky130_fd_sc_hd__buf_8`` and 5% short with ``sky130_fd_sc_hd__clkinv_4``, which moved the next falling driver delay by 4.2 ps and 69 ps against windows of 6 ns (period runs of 2026-12-20). A window is ``1.05 (a + b L)`` ns for a line of L mm, with a and b for each kit, driver and edge direction taken from the time the CLK pin of the rc_16 line took to settle at 0.5, 2, 4 and 10 mm. In the CI sample the node farthest from its rail at the end of a window was 0.051% of the supply away (the CLK pin of the ``sg13g2_inv_4`` twin at 4 mm and 13.5 ohm cm). The last window is 0.6 times as long, because nothing has to settle after it. A measure that does not trigger, a crossing outside its window and a node that has not settled each fail their own bench, which is then listed by name with the reason. They never void the other benches of the deck and never get a value.
 
 Models
 ------
@@ -86,7 +86,7 @@ The plan holds 19 variants. Variants that hold no silicon lump are built once an
      - the rule
      - yes
 
-The moment-matched pi follows O'Brien and Savarino. The first three moments of the driving-point admittance of the RC line with the load pin capacitance C_L at its far end are y1 = C + C_L, y2 = -R (C^2/3 + C C_L + C_L^2) and y3 = R^2 (2C^3/15 + 2C^2 C_L/3 + 4C C_L^2/3 + C_L^3). The pi has C2 = y2^2/y3, R = -y3^2/y2^3 and C1 = y1 - C2, and C_L is taken back out of C2 because the testbench places the real pin at the far node. With no load this gives C/6, 12R/25 and 5C/6. C_L is the CLK pin's charge over swing, simulated with the other inputs at fixed levels (1.33 fF on ``sky130_fd_sc_hd__dfxtp_1`` and 3.75 fF on ``sg13g2_dfrbp_1``, runs of 2026-12-20). ``first_order_y_rule`` is the same network as ``ladder_21_rule``, so equal subcircuits at a point run once and serve both names.
+The moment-matched pi follows "Modeling the Driving-Point Characteristic of Resistive Interconnect for Accurate Delay Estimation" by O'Brien and Savarino, in its reduction of the admittance to a pi. The first three moments of the driving-point admittance of the RC line with the load pin capacitance C_L at its far end are y1 = C + C_L, y2 = -R (C^2/3 + C C_L + C_L^2) and y3 = R^2 (2C^3/15 + 2C^2 C_L/3 + 4C C_L^2/3 + C_L^3). The pi has C2 = y2^2/y3, R = -y3^2/y2^3 and C1 = y1 - C2, and C_L is taken back out of C2 because the testbench places the real pin at the far node. With no load this gives C/6, 12R/25 and 5C/6. C_L is the CLK pin's charge over swing, simulated with the other inputs at fixed levels (1.33 fF on ``sky130_fd_sc_hd__dfxtp_1`` and 3.75 fF on ``sg13g2_dfrbp_1`` in the timing benches of 2026-12-20). ``first_order_y_rule`` is the same network as ``ladder_21_rule``, so equal subcircuits at a point run once and serve both names.
 
 The reference is the ladder at the AC proof's orders plus two in Z and plus one in Y, at four times the rule's sections: (4, 3) on sky130A and (5, 3) on ihp-sg13g2. Its convergence twin doubles the sections and raises each order by one again. The twin runs at the longest training length of the class, with both drivers and both resistivities, and ``timing.reference_change_ratio`` is the largest change of any figure over max(0.5% of the figure, 0.2 ps). The peer is ngspice's LTRA element with R_dc, L_0 and C_0 (G = 0) next to a constant-RLC ladder of the same values at the reference's sections, run with ``buf_8`` at each training length. ``timing.peer_err_ratio`` is their largest difference over max(1% of the figure, 0.5 ps). Both sides share the measurements, so the peer checks the reference construction and not the measure lines.
 
@@ -144,7 +144,7 @@ The moment-matched pi gives a wire delay near 0.4 RC where the line gives 0.5 RC
 Checks of the measurements
 --------------------------
 
-The reference and the peer share the measure lines with every model, so the measurements are checked on their own in ``tests/test_measurements.py``. The template itself measures an ideal ramp through 2 kohm into a pi of 50 fF, 100 ohm and 50 fF, where the near node follows one pole of 200 ps and the far node lags it by R C_far = 5 ps. The driver delay must come within 6 ps and the slew within 3% of the single-pole forms, and the wire delay within 25% of R C_far, for every edge. The same bench behind an ideal inverting source checks the sense of each edge. Clock-to-Q of ``sky130_fd_sc_hd__buf_8`` driving the Elmore pi of 2 mm into ``sky130_fd_sc_hd__dfxtp_1`` is held within 0.5 ps of a second simulation of the same circuit whose edges and measure lines are written in the test. Two planted patches must each make these tests fail: ``output_edge_input_sense.patch`` (the driver output measured with the input's sense) and ``slew_10_90.patch`` (slews at 10% and 90%). The sign-off runs both as faults. The CLK pin capacitance is held within 5% of the small-signal capacitance integrated over 49 DC levels of the pin (``tests/test_cells.py``).
+The reference and the peer share the measure lines with every model, so the measurements are checked on their own in ``tests/test_measurements.py``. The template itself measures an ideal ramp through 2 kohm into a pi of 50 fF, 100 ohm and 50 fF, where the near node follows one pole of 200 ps and the far node lags it by R C_far = 5 ps. The driver delay must come within 6 ps and the slew within 3% of the single-pole forms, and the wire delay within 25% of R C_far, for every edge. The same bench behind an ideal inverting source checks the sense of each edge. Clock-to-Q of ``sky130_fd_sc_hd__buf_8`` driving the Elmore pi of 2 mm into ``sky130_fd_sc_hd__dfxtp_1`` is held within 0.5 ps of a second simulation of the same circuit whose edges and measure lines are written in the test. Two planted patches must each make these tests fail: ``output_edge_input_sense.patch`` (the driver output measured with the input's sense) and ``slew_10_90.patch`` (slews at 10% and 90%). The sign-off configuration of sky130A runs both as faults, because both kits share that code. The CLK pin capacitance is held within 5% of the small-signal capacitance integrated over 49 DC levels of the pin (``tests/test_cells.py``).
 
 Runs and memory
 ---------------

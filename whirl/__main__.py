@@ -1,4 +1,4 @@
-"""Command line: python -m whirl bench NAME --kit KIT, python -m whirl study."""
+"""Command line: python -m whirl bench NAME --kit KIT, python -m whirl pi-search --kit KIT, python -m whirl study."""
 
 from __future__ import annotations
 

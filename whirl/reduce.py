@@ -101,7 +101,8 @@ def elmore_pi(resistance, capacitance) -> Pi:
 
 
 def moment_matched_pi(resistance, capacitance, c_load=0.0) -> Pi:
-    """O'Brien and Savarino pi, matched to the line loaded with c_load."""
+    """The pi of "Modeling the Driving-Point Characteristic of Resistive Interconnect for Accurate Delay
+    Estimation" (O'Brien and Savarino), matched to the line loaded with c_load."""
     y1, y2, y3 = admittance_moments(resistance, capacitance, c_load)
     c_two = y2**2 / y3
     pi_resistance = -(y3**2) / y2**3

@@ -2,10 +2,11 @@
 
 from __future__ import annotations
 
+import hashlib
 import math
 import os
-from pathlib import Path
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -37,7 +38,7 @@ SETTLE_NS = {
     ("ihp-sg13g2", "buf_8"): {"rise": (0.24, 0.382), "fall": (0.25, 0.255)},
     ("ihp-sg13g2", "inv_4"): {"rise": (0.21, 0.728), "fall": (0.20, 0.477)},
 }
-WINDOW_MARGIN = 1.15
+WINDOW_MARGIN = 1.05
 
 # sky130A decks hold up to five benches, because loading its models takes about 8 s while a deck's
 # transient grows faster than its bench count: the 3 mm variants took 6.2 CPU-s a bench five to a
@@ -50,6 +51,7 @@ MEMORY_BASE_MB = {"sky130A": 120.0, "ihp-sg13g2": 60.0}
 MEMORY_BENCH_MB = {"sky130A": 40.0, "ihp-sg13g2": 40.0}
 MEMORY_UNKNOWN_KB = 4.0
 MEMORY_POINT_BYTES = 16
+
 
 class StudyError(RuntimeError):
     pass
@@ -175,17 +177,16 @@ def reference_network(targets: Targets, length_m: float, f_top: float, proof_ord
 
 def peer_networks(targets: Targets, length_m: float, f_top: float, name: str) -> tuple[Network, Network]:
     """ngspice's LTRA line with R_dc, L_0 and C_0, and a dense constant-RLC ladder of the same values."""
-    model = f"{name}_ltra"
-    subcircuit = (f".subckt {name}_ltra_line in out ref\n"
-                  f"o1 in ref out ref {model}\n"
-                  f".model {model} ltra r={targets.r_dc:.12g} l={targets.l_0:.12g} g=0 c={targets.c_0:.12g} "
+    subcircuit = (f".subckt {name} in out ref\n"
+                  f"o1 in ref out ref {name}_model\n"
+                  f".model {name}_model ltra r={targets.r_dc:.12g} l={targets.l_0:.12g} g=0 c={targets.c_0:.12g} "
                   f"len={length_m:.12g}\n"
-                  f".ends {name}_ltra_line\n")
-    ltra = Network(subcircuit, f"{name}_ltra_line", 1, None, 0, 2)
+                  f".ends {name}\n")
+    ltra = _network(name, subcircuit, None, 0)
     z = ladder.ZLadder(targets.l_0, np.array([targets.r_dc]), np.array([]))
     y = ladder.YNetwork(targets.c_0, np.array([]), np.array([]), np.array([]))
     sections = REFERENCE_DENSITY * ladder.rule_sections(targets, length_m, f_top)
-    return ltra, ladder_network(f"{name}_rlc_line", z, y, length_m, sections)
+    return ltra, ladder_network(name, z, y, length_m, sections)
 
 
 # benches and decks
@@ -464,18 +465,16 @@ def class_of(length_mm: float) -> str:
     raise StudyError(f"{length_mm:g} mm is in no length class")
 
 
-def _content_name(prefix: str, network_text: str) -> str:
-    import hashlib
-
-    return f"{prefix}_{hashlib.sha256(network_text.encode()).hexdigest()[:12]}"
-
-
 def _named(network: Network) -> Network:
-    """The same network under a name taken from its elements, so that equal networks share a deck entry."""
-    placeholder = network.name
-    body = network.subcircuit.replace(placeholder, "NAME")
-    name = _content_name("line", body)
-    return Network(body.replace("NAME", name), name, network.elements, network.orders, network.sections, network.unknowns)
+    """The same network under a name taken from its text, so that equal networks share a deck entry.
+
+    Networks are built under the placeholder name NAME, which no element or node name contains.
+    """
+    if network.name != "NAME":
+        raise StudyError(f"a network to be named must be built as NAME, not {network.name!r}")
+    name = "line_" + hashlib.sha256(network.subcircuit.encode()).hexdigest()[:12]
+    return Network(network.subcircuit.replace("NAME", name), name, network.elements, network.orders,
+                   network.sections, network.unknowns)
 
 
 @dataclass
@@ -501,12 +500,7 @@ class Study:
     def peer_benches(self, driver: str, case: str, length_mm: float) -> list[Bench]:
         point = Point(self.setup.kit, driver, case, None, length_mm)
         ltra, dense = peer_networks(self.target(None), length_mm * 1e-3, self.setup.f_top, "NAME")
-        ltra_body = ltra.subcircuit.replace("NAME_ltra_line", "LINE").replace("NAME_ltra", "MODEL")
-        ltra_name = _content_name("ltra", ltra_body)
-        ltra = Network(ltra_body.replace("LINE", ltra_name).replace("MODEL", f"{ltra_name}_model"), ltra_name,
-                       ltra.elements, None, 0, ltra.unknowns)
-        dense = _named(Network(dense.subcircuit, "NAME_rlc_line", dense.elements, dense.orders, dense.sections, dense.unknowns))
-        return [Bench(point, "ltra", ltra), Bench(point, "rlc_dense", dense)]
+        return [Bench(point, "ltra", _named(ltra)), Bench(point, "rlc_dense", _named(dense))]
 
 
 def prepare(kit: str, case: str, resistivities, jobs: int | None = None) -> Study:
@@ -745,17 +739,14 @@ def read_pi_points(kit: str, path=None) -> list[PiPoint]:
     return points
 
 
-def _swapped(bench: Bench) -> Bench:
+def _swapped(study: Study, point: PiPoint) -> Bench:
     """The moment-matched pi with its near and far capacitances swapped, for the search only."""
-    lines = bench.network.subcircuit.splitlines()
-    near = next(line for line in lines if line.startswith("cnear"))
-    far = next(line for line in lines if line.startswith("cfar"))
-    swapped = [f"cnear in ref {far.split()[-1]}" if line == near else f"cfar out ref {near.split()[-1]}" if line == far else line
-               for line in lines]
-    text = "\n".join(swapped).replace(bench.network.name, "NAME") + "\n"
-    name = _content_name("line", text)
-    network = Network(text.replace("NAME", name), name, bench.network.elements, None, 1, bench.network.unknowns)
-    return Bench(bench.point, "swapped_pi", network)
+    setup, target = study.setup, study.target(None)
+    length_m = point.length_mm * 1e-3
+    pi = reduce.moment_matched_pi(target.r_dc * length_m, target.c_0 * length_m, setup.c_pin)
+    swapped = reduce.Pi(pi.c_far, pi.resistance, pi.c_near, "swapped")
+    network = _network("NAME", reduce.pi_subcircuit("NAME", swapped), None, 1)
+    return Bench(Point(setup.kit, point.driver, point.case, None, point.length_mm), "swapped_pi", _named(network))
 
 
 def pi_benches(study: Study, point: PiPoint) -> tuple[list[Bench], Bench]:
@@ -770,8 +761,9 @@ def pi_search(kit: str, case: str = "narrow", jobs: int | None = None) -> list[d
     for driver in cells.roles(kit).drivers:
         for length in PI_SEARCH_LENGTHS_MM:
             for resistivity in (1.0, 13.5):
-                pis, reference = pi_benches(study, PiPoint(kit, driver, case, resistivity, length))
-                swapped = _swapped(pis[1])
+                point = PiPoint(kit, driver, case, resistivity, length)
+                pis, reference = pi_benches(study, point)
+                swapped = _swapped(study, point)
                 wanted[(driver, resistivity, length)] = (pis, swapped, reference)
                 plans += own_decks(study, pis + [swapped, reference])
     results = _run(list({plan.deck.text: plan for plan in plans}.values()), jobs)

@@ -14,7 +14,7 @@ DATA_RAMP_S = 20e-12
 RESET_RISE_S = (0.02e-9, 0.05e-9)
 
 # a node counts as settled at the end of its window within this share of the supply
-SETTLE_SHARE = 0.01
+SETTLE_SHARE = 0.001
 SETTLE_LEAD_S = 2e-12
 
 
