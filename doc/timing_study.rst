@@ -146,6 +146,64 @@ Checks of the measurements
 
 The reference and the peer share the measure lines with every model, so the measurements are checked on their own in ``tests/test_measurements.py``. The template itself measures an ideal ramp through 2 kohm into a pi of 50 fF, 100 ohm and 50 fF, where the near node follows one pole of 200 ps and the far node lags it by R C_far = 5 ps. The driver delay must come within 6 ps and the slew within 3% of the single-pole forms, and the wire delay within 25% of R C_far, for every edge. The same bench behind an ideal inverting source checks the sense of each edge. Clock-to-Q of ``sky130_fd_sc_hd__buf_8`` driving the Elmore pi of 2 mm into ``sky130_fd_sc_hd__dfxtp_1`` is held within 0.5 ps of a second simulation of the same circuit whose edges and measure lines are written in the test. Two planted patches must each make these tests fail: ``output_edge_input_sense.patch`` (the driver output measured with the input's sense) and ``slew_10_90.patch`` (slews at 10% and 90%). The sign-off configuration of sky130A runs both as faults, because both kits share that code. The CLK pin capacitance is held within 5% of the small-signal capacitance integrated over 49 DC levels of the pin (``tests/test_cells.py``).
 
+Results of the CI sample
+------------------------
+
+The figures below are those of the sign-off benches in ``.ci/run`` on a clean clone at commit 065494f, on 2 cores from an empty cache. Each ratio is the worst over every figure, edge and input transition, and "0.000" stands for a ratio below 0.0005.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - resistivity
+     - named model (elements)
+     - its worst unseen ratio
+     - ``ladder_32_rule`` unseen
+   * - sky130A
+     - 1 ohm cm
+     - ``elmore_pi`` (3)
+     - 0.224
+     - 0.000
+   * - sky130A
+     - 13.5 ohm cm
+     - ``elmore_pi`` (3)
+     - 0.272
+     - 0.000
+   * - ihp-sg13g2
+     - 1 ohm cm
+     - ``elmore_pi`` (3)
+     - 0.265
+     - 0.001
+   * - ihp-sg13g2
+     - 13.5 ohm cm
+     - ``elmore_pi`` (3)
+     - 0.265
+     - 0.001
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - ``timing.reference_change_ratio``
+     - ``timing.peer_err_ratio``
+     - ``pi_delay.err_ratio``
+     - swapped pi fault
+     - timing bench on 2 cores
+   * - sky130A
+     - 0.0007 (``inv_4``, 1 ohm cm, clock-to-Q of falling Q)
+     - 0.630 (4 mm, rising wire delay at 30 ps)
+     - 0.607
+     - caught at 2.610
+     - 836 s
+   * - ihp-sg13g2
+     - 0.0004 (``inv_4``, 13.5 ohm cm, rising load slew at 30 ps)
+     - 0.153 (3 mm, rising wire delay at 30 ps)
+     - 0.422
+     - caught at 2.016
+     - 434 s
+
+The narrow top-metal line of the medium class is short enough next to the drivers' own resistance that the Elmore pi, the cheapest model of the plan, passes every figure on both kits and both resistivities. No bench failed in this run.
+
 Runs and memory
 ---------------
 

@@ -38,7 +38,7 @@ def test_wide_plate_meets_parallel_plate_with_fringe():
     # C = eps w/h (1 + 2h/(pi w) (1 + ln(pi w/h))), 7.7 % above the plate at w/h = 50
     fringe = 2 * height / (math.pi * width) * (1 + math.log(math.pi * width / height))
     assert charge > plate
-    assert charge == pytest.approx(plate * (1 + fringe), rel=0.10)
+    assert charge == pytest.approx(plate * (1 + fringe), rel=0.10, abs=0)
 
 
 # symmetry and grid convergence
@@ -47,7 +47,7 @@ def test_wide_plate_meets_parallel_plate_with_fringe():
 def test_shield_charges_mirror(narrow):
     charges = Grid(narrow, silicon="ground").solve({"signal": 1.0}).charges
     assert charges["left"] < 0
-    assert charges["left"] == pytest.approx(charges["right"], rel=1e-6)
+    assert charges["left"] == pytest.approx(charges["right"], rel=1e-6, abs=0)
 
 
 def test_grid_refinement_moves_capacitance_little(narrow, narrow_statics):
@@ -116,7 +116,7 @@ def test_admittance_at_low_frequency_meets_c_0(narrow, narrow_statics):
     # 1 ohm cm is 100 S/m
     admittance = complex_admittance(narrow, frequency, conductivity=100.0)
     capacitance = admittance.imag / (2 * math.pi * frequency)
-    assert capacitance == pytest.approx(narrow_statics.c_0, rel=0.02)
+    assert capacitance == pytest.approx(narrow_statics.c_0, rel=0.02, abs=0)
     assert admittance.real > 0
 
 
@@ -124,4 +124,4 @@ def test_admittance_without_conduction_meets_c_inf(narrow, narrow_statics):
     frequency = 1e6
     admittance = complex_admittance(narrow, frequency, conductivity=1e-9)
     capacitance = admittance.imag / (2 * math.pi * frequency)
-    assert capacitance == pytest.approx(narrow_statics.c_inf, rel=0.02)
+    assert capacitance == pytest.approx(narrow_statics.c_inf, rel=0.02, abs=0)

@@ -44,7 +44,7 @@ def test_c_0_against_sakurai_tamaru(stack, narrow):
     ground = eps * (1.15 * w / h + 2.80 * (t / h) ** 0.222)
     couple = eps * (0.03 * w / h + 0.83 * t / h - 0.07 * (t / h) ** 0.222) * (s / h) ** -1.34
     hand = ground + 2 * couple
-    assert narrow.c_0 == pytest.approx(hand, rel=0.35), f"C_0 {narrow.c_0:.4g} F/m against hand {hand:.4g} F/m"
+    assert narrow.c_0 == pytest.approx(hand, rel=0.35, abs=0), f"C_0 {narrow.c_0:.4g} F/m against hand {hand:.4g} F/m"
 
 
 def test_c_0_against_magic_coefficients(stack, narrow):
@@ -71,7 +71,7 @@ def test_c_0_against_magic_coefficients(stack, narrow):
 @pytest.mark.parametrize("case", targets.CASES)
 def test_air_line_travels_at_light_speed(stack, case):
     values = targets.build_targets(stack, case, 1.0)
-    assert values.l_inf * values.c_air == pytest.approx(1 / SPEED_OF_LIGHT**2, rel=1e-6)
+    assert values.l_inf * values.c_air == pytest.approx(1 / SPEED_OF_LIGHT**2, rel=1e-6, abs=0)
 
 
 # Frel

@@ -118,15 +118,15 @@ def test_first_order_y_limits(narrow):
     y = ladder.first_order_y(narrow)
     assert y.c_oxo == narrow.c_oxo
     assert y.c_ox[0] == narrow.c_ox
-    assert capacitance(y, 1.0) == pytest.approx(narrow.c_0, rel=1e-9)
-    assert capacitance(y, 1e20) == pytest.approx(narrow.c_inf, rel=1e-9)
+    assert capacitance(y, 1.0) == pytest.approx(narrow.c_0, rel=1e-9, abs=0)
+    assert capacitance(y, 1e20) == pytest.approx(narrow.c_inf, rel=1e-9, abs=0)
 
 
 def test_y_without_coxo(narrow):
     y = ladder.y_without_coxo(narrow)
     assert y.c_oxo == 0.0
-    assert capacitance(y, 1.0) == pytest.approx(narrow.c_0, rel=1e-9)
-    assert capacitance(y, 1e20) == pytest.approx(narrow.c_inf, rel=1e-9)
+    assert capacitance(y, 1.0) == pytest.approx(narrow.c_0, rel=1e-9, abs=0)
+    assert capacitance(y, 1e20) == pytest.approx(narrow.c_inf, rel=1e-9, abs=0)
 
 
 def test_y_without_csi(narrow):
@@ -142,8 +142,8 @@ def test_y_without_csi(narrow):
 def test_fit_y_keeps_limits(narrow, order):
     y, residual = ladder.fit_y(narrow, order, F_TOP)
     assert y.order == order
-    assert capacitance(y, 1.0) == pytest.approx(narrow.c_0, rel=1e-9)
-    assert capacitance(y, 1e20) == pytest.approx(narrow.c_inf, rel=1e-9)
+    assert capacitance(y, 1.0) == pytest.approx(narrow.c_0, rel=1e-9, abs=0)
+    assert capacitance(y, 1e20) == pytest.approx(narrow.c_inf, rel=1e-9, abs=0)
     assert np.isfinite(residual)
 
 
@@ -247,14 +247,14 @@ def test_line_subcircuit(narrow):
     outer = [name for name in values if name.startswith("cy") and name.endswith("_o")]
     assert sorted(outer) == sorted(f"cy{index}_o" for index in range(sections + 1))
     step = length / sections
-    assert values["cy0_o"] == pytest.approx(0.5 * y.c_oxo * step, rel=1e-11)
-    assert values[f"cy{sections}_o"] == pytest.approx(0.5 * y.c_oxo * step, rel=1e-11)
-    assert values["cy4_o"] == pytest.approx(y.c_oxo * step, rel=1e-11)
-    assert sum(values[name] for name in outer) == pytest.approx(y.c_oxo * length, rel=1e-11)
+    assert values["cy0_o"] == pytest.approx(0.5 * y.c_oxo * step, rel=1e-11, abs=0)
+    assert values[f"cy{sections}_o"] == pytest.approx(0.5 * y.c_oxo * step, rel=1e-11, abs=0)
+    assert values["cy4_o"] == pytest.approx(y.c_oxo * step, rel=1e-11, abs=0)
+    assert sum(values[name] for name in outer) == pytest.approx(y.c_oxo * length, rel=1e-11, abs=0)
 
     series = [name for name in values if name.startswith("lz") and name.endswith("_inf")]
     assert len(series) == sections
-    assert sum(values[name] for name in series) == pytest.approx(z.l_inf * length, rel=1e-11)
+    assert sum(values[name] for name in series) == pytest.approx(z.l_inf * length, rel=1e-11, abs=0)
 
 
 @pytest.mark.parametrize("length, sections", [(1e-3, 0), (1e-3, -1), (0.0, 8), (-1e-3, 8), (float("nan"), 8)])
@@ -270,3 +270,23 @@ def test_line_subcircuit_rejects_lump_without_conductance(narrow):
     y = YNetwork(narrow.c_oxo, np.array([narrow.c_ox]), np.array([1e-10]), np.array([0.0]))
     with pytest.raises(SynthesisError, match="floating node"):
         ladder.line_subcircuit("wire", z, y, 1e-3, 1)
+
+
+def test_rc_line_has_no_inductor(narrow):
+    z = ZLadder(0.0, np.array([narrow.r_dc]), np.array([]))
+    y = YNetwork(narrow.c_0, np.array([]), np.array([]), np.array([]))
+    length, sections = 2e-3, 4
+    values = elements(ladder.line_subcircuit("wire", z, y, length, sections))
+    resistors = [name for name in values if name.startswith("r")]
+    capacitors = [name for name in values if name.startswith("c")]
+    assert not [name for name in values if name.startswith("l")]
+    assert len(resistors) == sections and len(capacitors) == sections + 1
+    assert sum(values[name] for name in resistors) == pytest.approx(narrow.r_dc * length, rel=1e-11, abs=0)
+    assert sum(values[name] for name in capacitors) == pytest.approx(narrow.c_0 * length, rel=1e-11, abs=0)
+
+
+def test_lumps_without_series_inductance_are_refused(narrow):
+    z, _ = ladder.fit_z(narrow, 2, F_TOP)
+    z.l_inf = 0.0
+    with pytest.raises(SynthesisError, match="positive L_inf"):
+        ladder.line_subcircuit("wire", z, ladder.first_order_y(narrow), 1e-3, 2)

@@ -543,3 +543,68 @@ def test_bench_names_an_unknown_kit(bench):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "nokit" in result.stderr
+
+
+# networks of the plan
+
+F_TOP = 62e9
+
+
+@pytest.fixture(scope="module")
+def narrow_targets():
+    from whirl import kits
+    from whirl.targets import build_targets
+
+    stack = kits.read_stack("sky130A")
+    return {resistivity: build_targets(stack, "narrow", resistivity) for resistivity in (1.0, 13.5)}
+
+
+def test_every_variant_builds_with_its_cost(narrow_targets):
+    length_m = 3e-3
+    rule = ladder.rule_sections(narrow_targets[1.0], length_m, F_TOP)
+    costs = {}
+    for item in study.PLAN:
+        network = study.build_network(item, narrow_targets[1.0], length_m, F_TOP, 1.3e-15, "wire")
+        costs[item.name] = network.elements
+        assert network.subcircuit.startswith(".subckt wire in out ref")
+        expected = 1 if item.family == "pi" else rule if item.sections == "rule" else item.sections
+        assert network.sections == expected, item.name
+    assert costs["elmore_pi"] == costs["moment_matched_pi"] == 3
+    assert [costs[f"rc_{count}"] for count in (2, 4, 8, 16)] == [5, 9, 17, 33]
+    assert costs["rc_rule"] == 2 * rule + 1
+    assert costs["first_order_y_rule"] == costs["ladder_21_rule"]
+    assert costs["ladder_21_1"] < costs["ladder_21_2"] < costs["ladder_21_rule"] < costs["ladder_32_rule"]
+
+
+def test_networks_without_silicon_do_not_change_with_resistivity(narrow_targets):
+    for item in study.PLAN:
+        low, high = (study.build_network(item, narrow_targets[rho], 2e-3, F_TOP, 1.3e-15, "wire").subcircuit
+                     for rho in (1.0, 13.5))
+        assert (low != high) == item.substrate, item.name
+
+
+def test_moment_matched_pi_of_the_plan_takes_the_load_pin(narrow_targets):
+    target = narrow_targets[1.0]
+    bare = study.build_network(study.variant("moment_matched_pi"), target, 2e-3, F_TOP, 0.0, "wire")
+    loaded = study.build_network(study.variant("moment_matched_pi"), target, 2e-3, F_TOP, 3e-15, "wire")
+    assert bare.subcircuit != loaded.subcircuit
+
+
+def test_reference_and_twin_orders_and_density(narrow_targets):
+    target = narrow_targets[1.0]
+    rule = ladder.rule_sections(target, 4e-3, F_TOP)
+    reference = study.reference_network(target, 4e-3, F_TOP, (2, 2), "wire")
+    twin = study.reference_network(target, 4e-3, F_TOP, (2, 2), "wire", twin=True)
+    assert reference.sections == 4 * rule and twin.sections == 8 * rule
+    assert reference.orders == (4, 3) and twin.orders == (5, 4)
+    assert twin.unknowns > 2 * reference.unknowns
+
+
+def test_peer_pair_holds_the_same_line(narrow_targets):
+    target = narrow_targets[1.0]
+    ltra, dense = study.peer_networks(target, 3e-3, F_TOP, "NAME")
+    assert f"r={target.r_dc:.12g} l={target.l_0:.12g} g=0 c={target.c_0:.12g} len=0.003" in ltra.subcircuit
+    values = [line.split() for line in dense.subcircuit.splitlines() if line[:1] in "rlc"]
+    assert sum(float(words[3]) for words in values if words[0].startswith("r")) == pytest.approx(target.r_dc * 3e-3, rel=1e-9, abs=0)
+    assert sum(float(words[3]) for words in values if words[0].startswith("c")) == pytest.approx(target.c_0 * 3e-3, rel=1e-9, abs=0)
+    assert sum(float(words[3]) for words in values if words[0].startswith("l")) == pytest.approx(target.l_0 * 3e-3, rel=1e-9, abs=0)

@@ -61,8 +61,8 @@ def test_admittance_limits(stack, resistivity):
     frequency = np.array([1e3, 1e6, 1e15])
     y = values.y(frequency)
     capacitance = y.imag / (2 * np.pi * frequency)
-    assert capacitance[0] == pytest.approx(values.c_0, rel=1e-6)
-    assert capacitance[2] == pytest.approx(values.c_inf, rel=1e-3)
+    assert capacitance[0] == pytest.approx(values.c_0, rel=1e-6, abs=0)
+    assert capacitance[2] == pytest.approx(values.c_inf, rel=1e-3, abs=0)
     loss = y[1].real / y[1].imag
     assert 0 < loss < 1e-3
 
