@@ -95,7 +95,7 @@ Selection
 
 The error ratio of a figure is \|model - reference\| / max(5% of the reference, 2 ps), and a model passes where every figure, edge and input transition stays at or below 1. A failed bench, of the model or of the reference, counts as an infinite ratio at its point. A group is one kit, driver, case and resistivity over one length class.
 
-The study runs in two stages, so the unseen lengths play no part in the selection. First every variant runs at the training lengths, and the passing variant with the fewest elements is named (ties go to the plan's order). Then, at the unseen lengths, only the named variant and ``ladder_32_rule`` run, the latter whatever the selection did, and ``timing.unseen_err_ratio`` is the worst ratio of any judged model over the unseen lengths of every group. A group with no judged model stops the bench, and a group where no variant passes the training lengths is a study result, printed with its best variant and that variant's ratio.
+The study runs in two stages, so the unseen lengths play no part in the selection. First every variant runs at the training lengths, and the passing variant with the fewest elements is named (ties go to the plan's order). Then, at the unseen lengths, only the named variant and ``ladder_32_rule`` run, the latter whatever the selection did, and ``timing.unseen_err_ratio`` is the worst ratio of any judged model over the unseen lengths of every group. A group with no judged model leaves ``timing.unseen_err_ratio`` uncomputed, and the bench then prints why and exits with 1. A group where no variant passes the training lengths is a study result, printed with its best variant and that variant's ratio.
 
 .. list-table::
    :header-rows: 1
