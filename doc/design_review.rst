@@ -46,7 +46,7 @@ This table keeps the faults that the review of the architecture found, with the 
      - Forty sky130 driver and flip-flop copies in one deck took 1,525 MB and ran slower per copy than ten.
      - blocker
      - sky130 decks hold up to 10 variants and IHP decks one, and the pool shrinks to stay under 3 GB.
-     - ``whirl/study.py`` (up to five benches a sky130A deck, which measured cheaper than ten, and one an ihp-sg13g2 deck), ``tests/test_spice.py`` (pool sizes and the memory limit). Each run's peak is sampled from the ngspice process, and a peak above the deck's estimate stops the bench.
+     - ``whirl/study.py`` (up to five benches a sky130A deck, which measured cheaper than ten, and one an ihp-sg13g2 deck), ``tests/test_spice.py`` (pool sizes and the memory limit). Each run's peak is measured on the ngspice process itself, and a peak above the deck's estimate stops the bench.
    * - B3
      - The whole study needed about 103 min on 8 cores.
      - blocker
@@ -173,7 +173,7 @@ After release 1 landed, the release-2 plan was worked through with stand-in deck
      - The dense reference and its twin were costed as ordinary runs, and a twin that kept every vector would need 2 to 3 GB.
      - blocker
      - The twin runs once per kit, case and resistivity at the longest training length of the class, with both drivers and both input transitions. Every deck saves only its measured nodes, and the pool's memory estimate counts each line's unknowns and the saved vectors over the window.
-     - Bench ``timing`` (``timing.reference_change_ratio``, spec row reference_converged). The sampled peak of every deck is held to its estimate in each run.
+     - Bench ``timing`` (``timing.reference_change_ratio``, spec row reference_converged). The measured peak of every deck is held to its estimate in each run.
    * - S4
      - The LTRA peer shares the measure lines with the reference, so a swapped edge or a wrong slew threshold would pass unseen.
      - serious
@@ -200,5 +200,5 @@ Findings of the timing work
    * - W4
      - The peak memory that ``wait4`` reports for an ngspice run counted the Python process it was forked from: 236 MB for a one-bench sky130A deck run from pytest, against 80 MB from a small pool worker.
      - serious
-     - The runner samples the high-water mark of the ngspice process itself while it runs.
+     - A bare Python interpreter forks each ngspice run and writes that child's own usage next to the deck, so the large process that runs the pool never shows in the figure.
      - ``tests/test_spice.py``.

@@ -207,4 +207,4 @@ The narrow top-metal line of the medium class is short enough next to the driver
 Runs and memory
 ---------------
 
-A variant deck on sky130A holds up to five benches, because loading the kit's models takes about 8 s while a deck's transient grows faster than its bench count (the 3 mm variants took 6.2 CPU-s a bench five to a deck, 6.9 nine to a deck and 9.4 alone). Each pi, reference and twin has a deck of its own, so that a change to one model re-runs only its own decks. ihp-sg13g2 decks hold one bench. The pool sizes itself by each deck's memory estimate (the kit's models, each bench, the line's unknowns and the saved vectors over the window) to stay under 3 GB, and a deck whose peak, sampled from the ngspice process itself, passes its estimate stops the bench.
+A variant deck on sky130A holds up to five benches, because loading the kit's models takes about 8 s while a deck's transient grows faster than its bench count (the 3 mm variants took 6.2 CPU-s a bench five to a deck, 6.9 nine to a deck and 9.4 alone). Each pi, reference and twin has a deck of its own, so that a change to one model re-runs only its own decks. ihp-sg13g2 decks hold one bench. The pool sizes itself by each deck's memory estimate (the kit's models, each bench, the line's unknowns and the saved vectors over the window) to stay under 3 GB, and a deck whose peak, measured on the ngspice process itself, passes its estimate stops the bench.

@@ -485,7 +485,6 @@ def test_peak_memory_is_that_of_ngspice_not_of_its_parent(tmp_path):
     deck = spice.Deck("\n".join(lines) + "\n", measures=("far",), name="long")
     seconds = spice.run_one(deck, root=tmp_path)["seconds"]
     assert ballast.nbytes > 400 * 2**20
-    assert seconds["wall"] > 4 * spice.PEAK_SAMPLE_S
     assert 1 < seconds["peak_mb"] < 200, seconds
 
 

@@ -9,6 +9,7 @@ import re
 import shutil
 import string
 import subprocess
+import sys
 import tempfile
 import time
 from dataclasses import dataclass
@@ -37,7 +38,6 @@ MEASURE_FAILED = (
 # the pool runs at most this many megabytes of estimated deck memory at once
 POOL_MEMORY_MB = 3000.0
 RUN_MEMORY_LIMIT_MB = 4000.0
-PEAK_SAMPLE_S = 0.05
 
 
 class SpiceError(RuntimeError):
@@ -301,43 +301,34 @@ def _load(root: Path, key: str) -> dict | None:
 
 # one run
 
-def _high_water_kb(pid: int) -> int | None:
-    """VmHWM of a process once it runs ngspice, or None before its exec and after its exit."""
-    fields = {}
-    try:
-        with open(f"/proc/{pid}/status") as status:
-            for line in status:
-                key, _, value = line.partition(":")
-                fields[key] = value.split()
-        if not fields.get("Name", [""])[0].startswith("ngspice"):
-            return None
-        return int(fields["VmHWM"][0])
-    except (OSError, ValueError, IndexError, KeyError):
-        return None
+# A child's ru_maxrss keeps the high-water mark of the process it was forked from, so a run
+# forked straight from a large Python process would report that process's size. A bare
+# interpreter therefore forks ngspice and writes the child's own usage next to the deck.
+LAUNCHER = """
+import os, sys
+pid = os.fork()
+if pid == 0:
+    os.execv(sys.argv[1], sys.argv[1:])
+_, status, usage = os.wait4(pid, 0)
+with open("usage.txt", "w") as stream:
+    stream.write(f"{usage.ru_utime!r} {usage.ru_maxrss}")
+sys.exit(os.waitstatus_to_exitcode(status))
+"""
 
 
 def _simulate(folder: Path) -> tuple[int, dict]:
     start = time.perf_counter()
-    peak_kb = None
     with open(folder / "stdout.txt", "wb") as stdout, open(folder / "stderr.txt", "wb") as stderr:
-        process = subprocess.Popen(
-            [ngspice(), "-b", "deck.sp"], cwd=folder,
+        process = subprocess.run(
+            [sys.executable, "-S", "-c", LAUNCHER, ngspice(), "-b", "deck.sp"], cwd=folder,
             stdin=subprocess.DEVNULL, stdout=stdout, stderr=stderr)
-        # The child's ru_maxrss also counts the memory of this process at the fork, so we sample the
-        # high-water mark of ngspice itself while it runs and keep ru_maxrss only for runs too short
-        # to be sampled.
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            sample = _high_water_kb(process.pid)
-            if sample is not None:
-                peak_kb = max(peak_kb or 0, sample)
-            time.sleep(PEAK_SAMPLE_S)
     wall = time.perf_counter() - start
-    process.returncode = os.waitstatus_to_exitcode(status)
-    peak_kb = usage.ru_maxrss if peak_kb is None else peak_kb
-    return process.returncode, {"wall": wall, "user": usage.ru_utime, "peak_mb": peak_kb / 1024}
+    try:
+        user, peak_kb = (folder / "usage.txt").read_text().split()
+        usage = {"wall": wall, "user": float(user), "peak_mb": int(peak_kb) / 1024}
+    except (OSError, ValueError) as error:
+        raise SpiceError(f"the usage of the ngspice run was not written: {error}") from None
+    return process.returncode, usage
 
 
 def _measure_lines(deck: Deck, stdout: list[str]) -> dict[str, list[tuple[int, str]]]:
