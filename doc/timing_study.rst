@@ -149,7 +149,7 @@ The reference and the peer share the measure lines with every model, so the meas
 Results of the CI sample
 ------------------------
 
-The figures below are those of the sign-off benches in ``.ci/run`` on a clean clone at commit 065494f, on 2 cores from an empty cache. Each ratio is the worst over every figure, edge and input transition, and "0.000" stands for a ratio below 0.0005.
+The figures below are those of the sign-off benches in ``.ci/run`` on a clean clone at commits 065494f and 58c83a6, which gave the same figures, on 2 cores from an empty cache. The times are those of 58c83a6. Each ratio is the worst over every figure, edge and input transition, and "0.000" stands for a ratio below 0.0005.
 
 .. list-table::
    :header-rows: 1
@@ -194,13 +194,13 @@ The figures below are those of the sign-off benches in ``.ci/run`` on a clean cl
      - 0.630 (4 mm, rising wire delay at 30 ps)
      - 0.607
      - caught at 2.610
-     - 836 s
+     - 740 s
    * - ihp-sg13g2
      - 0.0004 (``inv_4``, 13.5 ohm cm, rising load slew at 30 ps)
      - 0.153 (3 mm, rising wire delay at 30 ps)
      - 0.422
      - caught at 2.016
-     - 434 s
+     - 486 s
 
 The narrow top-metal line of the medium class is short enough next to the drivers' own resistance that the Elmore pi, the cheapest model of the plan, passes every figure on both kits and both resistivities. No bench failed in this run.
 
