@@ -431,22 +431,6 @@ def test_substrate():
     assert {item.name for item in study.PLAN if item.substrate} == with_silicon
 
 
-@pytest.mark.parametrize("name, lengths", [
-    ("short", (0.5, 1.0, 1.5, 0.7, 1.4)),
-    ("medium", (2.0, 3.0, 4.0, 2.5, 3.8)),
-    ("long", (5.0, 7.0, 10.0, 6.0, 9.0)),
-])
-def test_class_of(name, lengths):
-    assert [study.class_of(length) for length in lengths] == [name] * len(lengths)
-    training, unseen = study.CLASSES[name]
-    assert set(training + unseen) == set(lengths)
-
-
-def test_class_of_unknown():
-    with pytest.raises(StudyError, match="1.23 mm is in no length class"):
-        study.class_of(1.23)
-
-
 # matrix size of a line
 
 def test_unknowns():
@@ -608,3 +592,12 @@ def test_peer_pair_holds_the_same_line(narrow_targets):
     assert sum(float(words[3]) for words in values if words[0].startswith("r")) == pytest.approx(target.r_dc * 3e-3, rel=1e-9, abs=0)
     assert sum(float(words[3]) for words in values if words[0].startswith("c")) == pytest.approx(target.c_0 * 3e-3, rel=1e-9, abs=0)
     assert sum(float(words[3]) for words in values if words[0].startswith("l")) == pytest.approx(target.l_0 * 3e-3, rel=1e-9, abs=0)
+
+
+def test_length_classes():
+    assert study.CLASSES == {
+        "short": ((0.5, 1.0, 1.5), (0.7, 1.4)),
+        "medium": ((2.0, 3.0, 4.0), (2.5, 3.8)),
+        "long": ((5.0, 7.0, 10.0), (6.0, 9.0)),
+    }
+    assert study.CI_SAMPLE.length_class == "medium" and study.CI_SAMPLE.case == "narrow"

@@ -458,13 +458,6 @@ class Sample:
 CI_SAMPLE = Sample()
 
 
-def class_of(length_mm: float) -> str:
-    for name, (training, unseen) in CLASSES.items():
-        if length_mm in training or length_mm in unseen:
-            return name
-    raise StudyError(f"{length_mm:g} mm is in no length class")
-
-
 def _named(network: Network) -> Network:
     """The same network under a name taken from its text, so that equal networks share a deck entry.
 
@@ -504,8 +497,6 @@ class Study:
 
 
 def prepare(kit: str, case: str, resistivities, jobs: int | None = None) -> Study:
-    from . import proof
-
     setup = kit_setup(kit, jobs=jobs)
     targets, orders = {}, {}
     for resistivity in resistivities:
