@@ -4,7 +4,9 @@ JOBS ?=
 JOBS_FLAG = $(if $(JOBS),--jobs $(JOBS))
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: install study test pytest signoff pending
+KITS = sky130A ihp-sg13g2
+
+.PHONY: install study test pytest lib signoff clock-to-q pending
 
 build/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -19,7 +21,14 @@ pytest: build/.installed
 	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
 	echo "== stage pytest took $$(( $$(date +%s) - start )) s"; exit $$status
 
-signoff: build/.installed
+lib: build/.installed
+	@for kit in $(KITS); do \
+		start=$$(date +%s); echo "== characterize $$kit"; \
+		$(PYTHON) -m whirl lib --kit $$kit $(JOBS_FLAG) || exit $$?; \
+		echo "== stage lib $$kit took $$(( $$(date +%s) - start )) s"; \
+	done
+
+signoff: build/.installed lib
 	@for config in $(CONFIGS); do \
 		start=$$(date +%s); echo "== signoff run $$config"; \
 		signoff run $$config; status=$$?; \
@@ -31,4 +40,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pytest signoff pending
+clock-to-q: build/.installed
+	@for kit in $(KITS); do $(PYTHON) -m whirl clock-to-q --kit $$kit || exit $$?; done
+
+test: pytest signoff clock-to-q pending

@@ -163,7 +163,7 @@ After release 1 landed, the release-2 plan was worked through with stand-in deck
      - Yosys cannot map a Johnson counter onto a three-cell library: ``abc -liberty`` refuses sky130A's ("only 2 cell classes") and warns on ihp-sg13g2.
      - blocker
      - ``dfflibmap -liberty``, then ``$_NOT_`` and ``$_BUF_`` mapped onto the library's own inverter and buffer with ``techmap``.
-     - Not built yet: it comes with the Liberty (pending row whirl:driver_load_liberty).
+     - ``tests/test_mapping.py`` maps the counter onto both written libraries and times it with OpenSTA. It fails on any warning, an unmapped cell or a netlist without a flip-flop.
    * - S2
      - ``report_checks -through`` the load pin shows one path, often the flip-flop's own clock-to-Q path, so no wire delay is read.
      - blocker
@@ -178,7 +178,7 @@ After release 1 landed, the release-2 plan was worked through with stand-in deck
      - The LTRA peer shares the measure lines with the reference, so a swapped edge or a wrong slew threshold would pass unseen.
      - serious
      - The template's measurements are held to a single-pole hand bench, the same bench behind an inverting source, and a second clock-to-Q simulation whose measure lines are written in the test.
-     - ``tests/test_measurements.py`` and the sign-off faults ``output_edge_input_sense`` and ``slew_10_90``. The comparison with the sign-off's own CLK-to-Q simulation of our library is not built yet (pending row whirl:c2q_signoff_check).
+     - ``tests/test_measurements.py`` and the sign-off faults ``output_edge_input_sense`` and ``slew_10_90``. ``python3 -m whirl clock-to-q`` holds the study's clock-to-Q to the sign-off's own CLK-to-Q simulation of our library at the same slew and load, after every sign-off run in ``make test``. It also requires the other Q edge to lie outside the allowance. Its first run found that the study's first clock edge on sg13g2_dfrbp_1 came 107 ps after RESET_B rose, inside the recovery time, which pushed the clock-to-Q rise out to 363.9 ps where the sign-off read 324.0 ps. The first clock edge now waits 0.5 ns more, against a recovery time of at most 129 ps where RESET_B rises fast.
 
 Findings of the timing work
 ---------------------------

@@ -502,3 +502,13 @@ def test_default_pool_follows_the_cores_this_process_may_use():
               "from whirl import spice; print(spice.available_cores())")
     result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True)
     assert result.stdout.strip() == "1"
+
+
+def test_error_on_stderr_names_the_cause():
+    stdout = ["p0_d1 = 1e-10", " meas tran p0_s4_q find v(p0_q) at=2.4e-08 failed!"]
+    stderr = ["doAnalyses: TRAN:  Timestep too small; time = 1.8725e-08", "Error: measure  p0_s4_q  find(AT) : out of interval"]
+    assert spice.first_error(stdout, stderr).startswith("doAnalyses: TRAN:  Timestep too small")
+    # with nothing on stderr the first error of stdout stands, and skipped lines are passed over
+    assert spice.first_error(stdout, []) == "meas tran p0_s4_q find v(p0_q) at=2.4e-08 failed!"
+    assert spice.first_error(stdout, [], skipped={1}) is None
+    assert spice.first_error(stdout, ["Warning: gmin stepping failed"]) == "meas tran p0_s4_q find v(p0_q) at=2.4e-08 failed!"

@@ -121,7 +121,8 @@ def test_window_times():
     assert [ps(stimulus.start(index)) for index in range(5)] == [100, 1100, 1900, 3100, 4000]
     assert [ps(stimulus.end(index)) for index in range(5)] == [1100, 1900, 3100, 4000, 4500]
     assert ps(stimulus.stop) == 4500
-    assert ps(with_clear().stop) == 3700
+    # the first edge of a flip-flop with a clear waits out its recovery time
+    assert ps(with_clear().stop) == 4200
 
 
 def test_input_non_inverting():
@@ -149,10 +150,10 @@ def test_input_inverting():
 def test_input_with_clear():
     assert parsed(with_clear(inverting=True).input_pwl()) == [
         (0, VDD),
-        (100, VDD), (137.5, 0.0),
-        (1100, 0.0), (1125, VDD),
-        (1900, VDD), (2087.5, 0.0),
-        (3100, 0.0), (3225, VDD),
+        (600, VDD), (637.5, 0.0),
+        (1600, 0.0), (1625, VDD),
+        (2400, VDD), (2587.5, 0.0),
+        (3600, 0.0), (3725, VDD),
     ]
 
 
@@ -162,7 +163,7 @@ def test_data_clocked():
 
 
 def test_data_with_clear():
-    assert parsed(with_clear().data_pwl()) == [(0, VDD), (1500, VDD), (1520, 0.0)]
+    assert parsed(with_clear().data_pwl()) == [(0, VDD), (2000, VDD), (2020, 0.0)]
 
 
 @pytest.mark.parametrize("windows, match", [
@@ -236,11 +237,11 @@ def test_measures_inverting():
 
 def test_measures_with_clear():
     lines = lines_of(testbench.measures(NODES, with_clear(inverting=True)))
-    assert lines["b0_clock_to_q_rise_30"] == "trig v(clk0) val=0.9 td=1e-10 rise=1 targ v(q0) val=0.96 td=1e-10 rise=1"
+    assert lines["b0_clock_to_q_rise_30"] == "trig v(clk0) val=0.9 td=6e-10 rise=1 targ v(q0) val=0.96 td=6e-10 rise=1"
     assert lines["b0_clock_to_q_fall_150"] == \
-        "trig v(clk0) val=0.9 td=1.9e-09 rise=1 targ v(q0) val=1.04 td=1.9e-09 fall=1"
+        "trig v(clk0) val=0.9 td=2.4e-09 rise=1 targ v(q0) val=1.04 td=2.4e-09 fall=1"
     assert lines["b0_driver_delay_fall_150"] == \
-        "trig v(a) val=0.9 td=3.1e-09 rise=1 targ v(x0) val=1.04 td=3.1e-09 fall=1"
+        "trig v(a) val=0.9 td=3.6e-09 rise=1 targ v(x0) val=1.04 td=3.6e-09 fall=1"
 
 
 @pytest.mark.parametrize("inverting", [False, True])

@@ -1,11 +1,12 @@
-"""Command line: python -m whirl bench NAME --kit KIT, python -m whirl pi-search --kit KIT, python -m whirl study."""
+"""Command line: python -m whirl bench NAME --kit KIT, pi-search, lib, clock-to-q (each --kit KIT), study."""
 
 from __future__ import annotations
 
 import argparse
 import sys
 
-from . import devices, kits, proof, spice
+from . import cells, devices, kits, proof, spice
+from .clock_to_q import CheckError as ClockToQError
 from .study import StudyError
 from .testbench import MeasureError
 
@@ -67,6 +68,31 @@ def pi_search(kit: str, jobs: int | None) -> int:
     return 0
 
 
+def characterize(kit: str, out: str, jobs: int | None) -> int:
+    from . import cells, liberty
+
+    datas = liberty.characterize_library(kit, jobs=jobs)
+    for data in datas:
+        spec = data.spec
+        times = ", ".join(f"{part} {seconds:.0f} s" for part, seconds in data.times.items())
+        print(f"# {spec.name}: {len(data.arcs.xs)} transitions by {len(data.arcs.ys)} loads after "
+              f"{data.arcs.rounds} rounds, {len(data.arcs.known)} points simulated; parts done after {times}")
+        for figure, point, ratio in data.arcs.misses:
+            print(f"#   miss: {figure} at {point[0] * 1e12:.4g} ps and {point[1] * 1e15:.4g} fF, "
+                  f"{ratio:.3f} of its allowance with the axis full")
+    path = liberty.library_path(kit, out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(liberty.library_text(kit, datas, f"python3 -m whirl lib --kit {kit}"))
+    print(f"# wrote {path}")
+
+    from . import pending
+
+    problems = liberty.grid_rows(datas, pending.rows())
+    for problem in problems:
+        print(problem, file=sys.stderr)
+    return 1 if problems else 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="whirl")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -78,12 +104,26 @@ def main(argv=None) -> int:
     search = commands.add_parser("pi-search", help="both pi models, the swapped moment-matched pi and the reference over the search lengths")
     search.add_argument("--kit", required=True)
     search.add_argument("--jobs", type=int, default=None)
+    library = commands.add_parser("lib", help="characterize the kit's driver and load cells and write their Liberty")
+    library.add_argument("--kit", required=True)
+    library.add_argument("--jobs", type=int, default=None)
+    library.add_argument("--out", default="build/lib")
+    clock = commands.add_parser("clock-to-q", help="hold the study's clock-to-Q to the sign-off's own simulation of our library")
+    clock.add_argument("--kit", required=True)
+    clock.add_argument("--jobs", type=int, default=None)
+    clock.add_argument("--signoff", default="build/signoff", help="folder of the sign-off's run folders")
     study = commands.add_parser("study", help="run the release-1 proof of every built kit and write the report")
     study.add_argument("--jobs", type=int, default=None)
     study.add_argument("--out", default="build/report")
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.command == "clock-to-q":
+            from . import clock_to_q
+
+            return clock_to_q.run(arguments.kit, arguments.signoff, jobs=arguments.jobs)
+        if arguments.command == "lib":
+            return characterize(arguments.kit, arguments.out, arguments.jobs)
         if arguments.command == "pi-search":
             return pi_search(arguments.kit, arguments.jobs)
         if arguments.command == "bench" and arguments.name == "timing":
@@ -97,6 +137,12 @@ def main(argv=None) -> int:
         return report.release1(arguments.out, jobs=arguments.jobs)
     except spice.SpiceError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
+        return 1
+    except ClockToQError as error:
+        print(f"clock-to-Q check failed: {error}", file=sys.stderr)
+        return 1
+    except cells.CellError as error:
+        print(f"characterization failed: {error}", file=sys.stderr)
         return 1
     except kits.KitError as error:
         print(f"kit error: {error}", file=sys.stderr)

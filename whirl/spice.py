@@ -428,6 +428,19 @@ def _vectors(path: Path, vectors: tuple[str, ...]) -> dict[str, list]:
     return values
 
 
+def first_error(stdout: list[str], stderr: list[str], skipped=frozenset()) -> str | None:
+    """The error line that names the cause, or None; `skipped` holds line numbers of stdout and then stderr.
+
+    An aborted analysis makes every measure after it fail on stdout, so an error on stderr comes first.
+    """
+    log = stdout + stderr
+    errors = [number for number, line in enumerate(log)
+              if number not in skipped and ERROR_PATTERN.search(line) and not WARNING.match(line)]
+    if not errors:
+        return None
+    return log[next((number for number in errors if number >= len(stdout)), errors[0])].strip()
+
+
 def _execute(deck: Deck, text: str, key: str, root: Path) -> dict:
     root.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"tmp-{key}-{os.getpid()}-", dir=root))
@@ -445,9 +458,9 @@ def _execute(deck: Deck, text: str, key: str, root: Path) -> dict:
             found = _measure_lines(deck, stdout)
             failed, failure_lines = _failed_measures(deck, log)
             measure_lines = {number for hits in found.values() for number, _ in hits} | failure_lines
-            for number, line in enumerate(log):
-                if number not in measure_lines and ERROR_PATTERN.search(line) and not WARNING.match(line):
-                    raise SpiceError(f"ngspice reported: {line.strip()}")
+            error = first_error(stdout, stderr, measure_lines)
+            if error is not None:
+                raise SpiceError(f"ngspice reported: {error}")
             if code != 0:
                 raise SpiceError(f"ngspice exited with code {code}")
             measures = _measures(deck, found, failed)

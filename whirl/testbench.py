@@ -10,6 +10,10 @@ from .kits import LibertyHeader
 
 MAX_STEP_S = 1e-12
 LEAD_S = 0.1e-9
+# A flip-flop with a clear sees its first clock edge this much later, well past its recovery time
+# after RESET_B rises (sg13g2_dfrbp_1: 129 ps in our library where RESET_B rises in 10 ps, the
+# largest over its clock transitions).
+CLEAR_LEAD_S = 0.5e-9
 DATA_RAMP_S = 20e-12
 RESET_RISE_S = (0.02e-9, 0.05e-9)
 
@@ -105,6 +109,7 @@ class Stimulus:
     inverting: bool
     windows: tuple[float, ...]  # seconds, one for each edge
     clear: bool = False
+    custom: tuple[Edge, ...] | None = None  # edges in place of the study's own, for a check at one point
 
     def __post_init__(self):
         if len(self.windows) != len(self.edges):
@@ -114,10 +119,10 @@ class Stimulus:
 
     @property
     def edges(self) -> tuple[Edge, ...]:
-        return edges_for(self.clear)
+        return self.custom if self.custom is not None else edges_for(self.clear)
 
     def start(self, index: int) -> float:
-        return LEAD_S + sum(self.windows[:index])
+        return LEAD_S + (CLEAR_LEAD_S if self.clear else 0.0) + sum(self.windows[:index])
 
     def end(self, index: int) -> float:
         return self.start(index + 1)

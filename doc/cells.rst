@@ -1,0 +1,78 @@
+Liberty of the driver and load cells
+====================================
+
+OpenSTA times our reduced wires only with a Liberty view of the cells at their ends, so we characterize the study's drivers and loads ourselves, with ngspice, on the kits' own SPICE netlists and device models. These are the netlists that the sign-off simulates again.
+
+=========== ============================================================ =================
+kit         cells                                                        corner
+=========== ============================================================ =================
+sky130A     sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__clkinv_4,            tt, 1.8 V, 25 C
+            sky130_fd_sc_hd__dfxtp_1
+ihp-sg13g2  sg13g2_buf_8, sg13g2_inv_4, sg13g2_dfrbp_1                    typical, 1.2 V, 25 C
+=========== ============================================================ =================
+
+``python3 -m whirl lib --kit KIT`` writes ``build/lib/KIT_tt/``. The committed copy under ``lib/`` must equal it, which the sign-off's rebuilt check holds (Liberty figures within 1% or 0.5 ps). From each kit's Liberty we read only the header: the delay and slew thresholds, the slew derate, the units, and the nominal voltage and temperature. No cell group of a kit Liberty is read, and no table is copied. Areas are the SIZE of the cell's MACRO in the kit LEF. The code is in ``whirl/cells.py`` (decks, measurement, refinement and searches) and ``whirl/liberty.py`` (the library).
+
+Transients
+----------
+
+Every input edge is a straight ramp whose time between the header's slew thresholds is the index transition times the slew derate, which is also the sign-off's default driver waveform. Each point of a table is one instance of the cell with its own supply source, its own input sources and its own load capacitor, so many points share one deck (``decks/char_tran.sp``) without loading each other. A sky130A deck holds up to 16 points, because its models take 7.5 s to load, and an ihp-sg13g2 deck holds 4. The loads in one deck lie within a factor of 4, since a deck's windows follow its largest load and its step its smallest.
+
+The parts of a kit (each cell's arcs, the flip-flop's constraints, each cell's pins and leakage) run at once and hand their decks to one pool of ``--jobs`` ngspice processes, so that no core waits while one part runs the last decks of a round.
+
+A transient is a fixed sequence of segments, each started by one input edge. Every segment ends with a check that each output has settled within 2% of its rail, and a deck that fails it runs again with twice the settling time, at most three times in all. Delays run from the input threshold of the moving pin to the output threshold of the output, and transitions between the slew thresholds, divided by the slew derate. Both crossings of each measure must lie inside the segment.
+
+======================= ====================================== ===================================
+segment                 edge (indexed unless noted)            what it gives
+======================= ====================================== ===================================
+``a_rise``, ``a_fall``  A rises, A falls                       the buffer or inverter arc
+``load_zero``           CLK rises and falls, fast              Q = 0 from an unknown state
+``d_rise``              D rises                                energy of D with Q still
+``clock_q_rise``        CLK rises                              CLK to Q rise (Q_N fall)
+``clock_fall``          CLK falls                              energy of CLK with Q still
+``d_fall``              D falls                                energy of D
+``clock_q_fall``        CLK rises                              CLK to Q fall (Q_N rise)
+``clock_rise_quiet``    CLK rises after a fast fall, D = Q     energy of CLK with Q still
+``load_one``            D rises and CLK rises, fast            Q = 1 (sg13g2_dfrbp_1 only)
+``clear``               RESET_B falls                          the clear arcs of Q and Q_N
+``clear_release``       RESET_B rises                          energy of RESET_B
+======================= ====================================== ===================================
+
+Fast edges take 20 ps between the slew thresholds. The segments that give only the energy of an input whose edge moves no output (``clock_rise_quiet`` and ``clear_release``) run only in decks that hold the smallest load, because the library reads that energy there alone. On sg13g2_dfrbp_1 each point is run twice, once with the load on Q and once on Q_N, the other output left open. A load on Q_N moved the clock-to-Q rise of Q by 10 ps at 50 fF, so a shared load would not be the arc the table claims.
+
+ngspice runs with reltol 1e-4 and trtol 1, so that quiet stretches take long steps while edges take short ones. The largest step is 5 ps in the arc and pin decks, or 2% of the output's R C in a deck of large loads only, and 100 ps in the constraint searches, where the clock-to-Q of sky130_fd_sc_hd__dfxtp_1 into 5 fF moved by 1.3 ps at most against a 1 ps step. At a 100 ps largest step a slow input ramp into a small load gave output transitions 4 ps too long: the rise transition of sky130_fd_sc_hd__clkinv_4 at 600 ps and 0.5 fF read 65.8 ps in the library, where the sign-off's simulation gave 61.4 ps and a 1 ps step 61.1 ps. A deck that stops with "Timestep too small", as a sg13g2_dfrbp_1 deck did at trtol 1 on a fast clock edge, runs again at trtol 2 and then 7.
+
+Index grids
+-----------
+
+Each cell has one grid of input transition by output load, shared by all its arcs. The loads run past the total capacitance of the longest study line (about 1.2 pF on sky130A and 2 pF on ihp-sg13g2, the release-1 targets).
+
+=========== ======================================= ==============================================
+kit         start transitions (ps)                  start loads (fF)
+=========== ======================================= ==============================================
+sky130A     10, 50, 200, 600, 1500                  0.5, 5, 50, 200, 600, 1500
+ihp-sg13g2  10, 50, 200, 800, 2500                  0.5, 5, 50, 300, 1000, 2500
+=========== ======================================= ==============================================
+
+Every round simulates the midpoint of each interval of one axis at every point of the other axis. Where a delay or transition there differs from the linear interpolation of its two neighbours by more than 5% or 2 ps, whichever is larger, the midpoint joins the axis, the worst first, until the axis holds 10 points. The next round probes the new intervals. A midpoint that still misses when its axis is full is printed by the command as a miss and must stand on the list in ``signoff/pending`` as row ``whirl:grid_CELL``. The command fails when such a miss has no row, and when a row names a cell whose grid now meets the bound. The miss is not given a larger bound.
+
+Flip-flops
+----------
+
+Setup and hold of D against the rising CLK, and on sg13g2_dfrbp_1 recovery and removal of RESET_B against it, are found by bisection at each point of a 2 by 2 grid of constrained-pin and clock transitions (10 ps and the largest start transition), with Q loaded by 5 fF. The offset runs between the two 50% crossings. Each search first runs at both ends of its span, plus or minus the sum of both full ramps and 0.5 ns, and must work at the upper end and fail at the lower one. Ten halvings follow, so the result lies within about 1 ps at 10 ps edges, and within 11 ps (sky130A) or 17 ps (ihp-sg13g2) where both edges are slowest. The library takes the least offset that worked. The cell works where Q takes the value it should, crosses its output threshold no later than 10% past the clock-to-Q of the same search at its upper end, and ends within 10% of its rail. For removal it works where Q stays within 10% of its rail after the clock edge. Q that does not move counts as a failure. The sign-off re-simulates each constraint and expects the cell to work at it and to be disturbed 30% short of it.
+
+Pins and power
+--------------
+
+Input capacitance is charge over swing of a 100 ps ramp up and down, the mean of both, with every other input held at each of its levels, and the largest over those states. Leakage comes from a transient per input state and, for a flip-flop, per stored Q, set by a fast clock pulse. The clock then takes the level of the state, and only after it the other inputs, so that D never moves on a clock edge. The power is the supply's plus that of every input held high, which feeds gate leakage of its own (sg13g2_inv_4 with A high: 216 pW from the supply, 320 pW in all). ngspice's default gmin of 1e-12 S across every junction carried three quarters of the sky130A leakage (sky130_fd_sc_hd__buf_8 with A high: 45.6 pW, and 10.0 pW at 1e-15 S), so the leakage runs use 1e-15 S. The internal nodes of a flip-flop then take about a millisecond to settle (sky130_fd_sc_hd__dfxtp_1 with CLK low, D high and Q low read 30.5 pW at 10 us, 19.6 pW at 0.1 ms and 18.5 pW at 1 ms), so the current is averaged over the last 0.2 ms of a 1 ms quiet stretch. The library gives each state with its ``when`` and their mean as ``cell_leakage_power``.
+
+Internal power integrates the supply current over the segment in which the arc's output moves, less the mean leakage over that segment and, where the output rises, less the load's C V^2. The energy of a flip-flop event goes to the internal power of Q, measured with the load on Q. An input whose edge moves no output gets a pin internal power from its quiet segment at the smallest load.
+
+Checks of our own
+-----------------
+
+The sign-off checks the reading, logic, arcs on and off the grid, constraints, capacitance, leakage, energy and the comparison with the kits' tables, and we write no test of them. ``tests/test_characterize.py`` holds the refinement to cases just inside and just past 5% and 2 ps, the choice of the worst midpoint in both orders, the count limit, the bisection in both orders and at its ends, the pass criterion of a constraint trial, the retry on a too small step, and the interpolation off the grid in both axes and in the last interval on a table whose corners all differ.
+
+The clock-to-Q of the study's own measurement code is held at one point to the sign-off's CLK-to-Q simulation of our library, after each sign-off run (``python3 -m whirl clock-to-q --kit KIT``, run by ``make test``). It reads the ``ngspice_ps`` and the slew and load of the CLK-to-Q delay items in the sign-off's ``report.json``, drives the flip-flop's CLK through the study's stimulus with an ideal ramp of that slew, and must come within 5% or 2 ps. The other Q edge at the same point must lie outside that allowance, so each run shows that the check would catch a swapped edge.
+
+``sta/`` maps a 4-bit Johnson counter onto each written library with Yosys and times it with OpenSTA (``tests/test_mapping.py``).

@@ -1,0 +1,401 @@
+import math
+
+import pytest
+
+from whirl import cells, devices, kits, liberty
+
+# interpolation
+
+XS = (1.0, 2.0, 4.0)
+YS = (10.0, 20.0, 50.0, 100.0)
+# every entry differs, and no row or column is a shifted copy of another
+TABLE = [
+    [1.0, 2.5, 4.0, 9.0],
+    [1.5, 3.0, 6.5, 12.0],
+    [2.2, 5.1, 7.3, 20.0],
+]
+
+
+def hand_bilinear(x0, x1, y0, y1, f00, f01, f10, f11, x, y):
+    u = (x - x0) / (x1 - x0)
+    v = (y - y0) / (y1 - y0)
+    return f00 * (1 - u) * (1 - v) + f10 * u * (1 - v) + f01 * (1 - u) * v + f11 * u * v
+
+
+def test_interpolation_off_the_grid_in_both_axes():
+    # inside the first cell: x between 1 and 2, y between 10 and 20
+    expected = hand_bilinear(1, 2, 10, 20, 1.0, 2.5, 1.5, 3.0, 1.25, 17.0)
+    assert cells.interpolate(XS, YS, TABLE, 1.25, 17.0) == pytest.approx(expected, rel=1e-12)
+    assert expected == pytest.approx(0.75 * 0.3 * 1.0 + 0.25 * 0.3 * 1.5 + 0.75 * 0.7 * 2.5 + 0.25 * 0.7 * 3.0)
+
+
+def test_interpolation_in_the_last_interval_of_both_axes():
+    expected = hand_bilinear(2, 4, 50, 100, 6.5, 12.0, 7.3, 20.0, 3.5, 90.0)
+    assert cells.interpolate(XS, YS, TABLE, 3.5, 90.0) == pytest.approx(expected, rel=1e-12)
+
+
+def test_interpolation_on_the_grid_and_past_its_end():
+    assert cells.interpolate(XS, YS, TABLE, 2.0, 50.0) == 6.5
+    assert cells.interpolate(XS, YS, TABLE, 4.0, 100.0) == 20.0
+    # beyond the last point the end interval extends
+    expected = hand_bilinear(2, 4, 50, 100, 6.5, 12.0, 7.3, 20.0, 5.0, 120.0)
+    assert cells.interpolate(XS, YS, TABLE, 5.0, 120.0) == pytest.approx(expected, rel=1e-12)
+
+
+def test_interpolation_of_a_garbled_table_fails():
+    with pytest.raises(ValueError, match="rows of"):
+        cells.interpolate(XS, YS, TABLE[:2], 1.5, 15.0)
+    with pytest.raises(ValueError, match="rows of"):
+        cells.interpolate(XS, YS, [row[:3] for row in TABLE], 1.5, 15.0)
+    with pytest.raises(ValueError, match="two points"):
+        cells.interpolate((1.0,), YS, [TABLE[0]], 1.0, 15.0)
+
+
+# the refinement criterion
+
+@pytest.mark.parametrize("simulated, interpolated, miss", [
+    (100e-12, 105.01e-12, True),  # just past 5%
+    (100e-12, 104.99e-12, False),  # just inside
+    (100e-12, 94.99e-12, True),
+    (10e-12, 12.01e-12, True),  # just past 2 ps where 5% is less
+    (10e-12, 11.99e-12, False),
+    (10e-12, 7.99e-12, True),
+])
+def test_refinement_bound(simulated, interpolated, miss):
+    assert (cells.misses(simulated, interpolated) > 1) is miss
+
+
+def grid_simulator(function, calls=None):
+    def simulate(points):
+        if calls is not None:
+            calls.append(list(points))
+        return {point: {"time|a_x|cell_rise": function(*point)} for point in points}
+    return simulate
+
+
+def test_refine_leaves_a_linear_table_alone():
+    result = cells.refine([0.0, 1.0, 2.0], [0.0, 5.0], grid_simulator(lambda x, y: 1e-9 * (1 + x + 2 * y)), 6)
+    assert result.xs == (0.0, 1.0, 2.0) and result.ys == (0.0, 5.0)
+    assert result.misses == [] and result.rounds == 1
+
+
+def test_refine_adds_a_midpoint_just_past_the_bound_and_not_one_just_inside():
+    # a bend at x = 1.5: the midpoint of 1 and 2 sits off the chord by the chosen share of its value
+    def table(off):
+        return lambda x, y: 100e-12 * (1 + off * max(0.0, 1 - 2 * abs(x - 1.5)))
+    past = cells.refine([1.0, 2.0], [0.0, 1.0], grid_simulator(table(0.0527)), 6)
+    inside = cells.refine([1.0, 2.0], [0.0, 1.0], grid_simulator(table(0.0520)), 6)
+    assert 1.5 in past.xs and past.ys == (0.0, 1.0)
+    assert inside.xs == (1.0, 2.0)
+
+
+@pytest.mark.parametrize("first_worse", [True, False])
+def test_refine_takes_the_worst_midpoint_when_one_place_is_left(first_worse):
+    # bends at x = 0.5 and x = 1.5 of unequal height; with room for one point the worse one goes in
+    heights = (0.3, 0.1) if first_worse else (0.1, 0.3)
+
+    def table(x, y):
+        return 100e-12 * (1 + heights[0] * max(0.0, 1 - 2 * abs(x - 0.5)) + heights[1] * max(0.0, 1 - 2 * abs(x - 1.5)))
+    result = cells.refine([0.0, 1.0, 2.0], [0.0, 1.0], grid_simulator(table), 4)
+    assert len(result.xs) == 4
+    assert (0.5 in result.xs) is first_worse and (1.5 in result.xs) is not first_worse
+    # the other bend stays as a listed miss
+    left = [point for _, point, ratio in result.misses if ratio > 1]
+    assert any(point[0] == (1.5 if first_worse else 0.5) for point in left)
+
+
+def test_refine_stops_at_the_point_count_and_lists_the_miss():
+    result = cells.refine([0.0, 1.0], [0.0, 1.0], grid_simulator(lambda x, y: 1e-12 * (10 + 1000 * x ** 8)), 4)
+    assert len(result.xs) == 4
+    assert result.misses and all(ratio > 1 for _, _, ratio in result.misses)
+
+
+def test_refine_simulates_each_point_once():
+    calls = []
+    cells.refine([0.0, 1.0, 2.0], [0.0, 1.0], grid_simulator(lambda x, y: 1e-12 * (10 + 50 * x ** 3), calls), 6)
+    points = [point for call in calls for point in call]
+    assert len(points) == len(set(points))
+
+
+def test_refine_fails_on_a_point_the_simulator_left_out():
+    def simulate(points):
+        return {point: {"time|a_x|cell_rise": 1e-12} for point in points[1:]}
+    with pytest.raises(cells.CellError, match="not simulated"):
+        cells.refine([0.0, 1.0], [0.0, 1.0], simulate, 4)
+
+
+def test_refine_refuses_a_start_grid_past_the_count():
+    with pytest.raises(ValueError):
+        cells.refine([0.0, 1.0, 2.0], [0.0, 1.0], grid_simulator(lambda x, y: 1e-12), 2)
+
+
+# bisection
+
+def threshold_evaluator(thresholds, calls=None):
+    def evaluate(trials):
+        if calls is not None:
+            calls.append(len(trials))
+        return [cells.Trial(value >= thresholds[key], None, "") for key, value in trials]
+    return evaluate
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_bisection_finds_each_least_passing_value(order):
+    thresholds = {"a": 0.123, "b": -0.4567}
+    bounds = {key: (-1.0, 1.0) for key in order}
+    found = cells.bisect_least(threshold_evaluator(thresholds), bounds, 16)
+    for key in order:
+        assert thresholds[key] <= found[key] <= thresholds[key] + 2.0 / 2 ** 16
+
+
+def test_bisection_runs_a_fixed_count_of_steps():
+    calls = []
+    cells.bisect_least(threshold_evaluator({"a": 0.3}, calls), {"a": (0.0, 1.0)}, 7)
+    # the upper and the lower ends, then one call a step
+    assert calls == [1, 1] + [1] * 7
+
+
+@pytest.mark.parametrize("thresholds, bounds", [
+    ({"a": -2.0}, {"a": (-1.0, 1.0)}),  # works at the lower end already
+    ({"a": 2.0}, {"a": (-1.0, 1.0)}),  # fails at the upper end
+])
+def test_bisection_fails_where_the_ends_do_not_bracket(thresholds, bounds):
+    with pytest.raises(cells.CellError, match="must fail at"):
+        cells.bisect_least(threshold_evaluator(thresholds), bounds, 4)
+
+
+# the pass criterion of a constraint trial
+
+SETUP = cells.Search(cells.Check("D", "CLK", "setup_rising", ("rise", "fall")), "rise", 10e-12, 10e-12)
+REMOVAL = cells.Search(cells.Check("RESET_B", "CLK", "removal_rising", ("rise",)), "rise", 10e-12, 10e-12)
+OWN = {"c2q": "p0_c2q", "end": "p0_end", "before": "p0_before", "peak": "p0_peak"}
+
+
+def trial_result(c2q=200e-12, end=1.2, before=0.0, peak=1.2, failed=None):
+    measures = {"p0_end": end, "p0_before": before, "p0_peak": peak}
+    if c2q is not None:
+        measures["p0_c2q"] = c2q
+    return {"measures": measures, "failed": failed or {}}
+
+
+@pytest.mark.parametrize("delay, works", [(219.9e-12, True), (220.1e-12, False)])
+def test_push_out_just_inside_and_just_past(delay, works):
+    trial = cells.judge(SETUP, trial_result(c2q=delay), OWN, 1.2, 200e-12)
+    assert trial.works is works
+
+
+def test_q_that_never_crosses_fails():
+    trial = cells.judge(SETUP, trial_result(c2q=None, failed={"p0_c2q": "no crossing found"}), OWN, 1.2, 200e-12)
+    assert not trial.works and "does not cross" in trial.reason
+
+
+@pytest.mark.parametrize("end, works", [(1.2 * 0.901, True), (1.2 * 0.899, False)])
+def test_end_level_just_inside_and_just_past(end, works):
+    assert cells.judge(SETUP, trial_result(end=end), OWN, 1.2, 200e-12).works is works
+
+
+def test_wrong_start_level_is_an_error_not_a_failed_trial():
+    with pytest.raises(cells.CellError, match="before the clock edge"):
+        cells.judge(SETUP, trial_result(before=1.2), OWN, 1.2, 200e-12)
+
+
+@pytest.mark.parametrize("peak, works", [(0.119, True), (0.121, False)])
+def test_removal_works_while_q_stays_low(peak, works):
+    result = trial_result(c2q=None, end=0.0, peak=peak)
+    assert cells.judge(REMOVAL, result, {key: OWN[key] for key in ("end", "before", "peak")}, 1.2, None).works is works
+
+
+def test_missing_measure_fails():
+    result = trial_result()
+    del result["measures"]["p0_end"]
+    with pytest.raises(KeyError):
+        cells.judge(SETUP, result, OWN, 1.2, 200e-12)
+
+
+# edges, states and areas
+
+def test_ramp_follows_the_slew_thresholds_and_derate(tmp_path):
+    header = devices.liberty_header("sky130A")
+    assert cells.ramp_s(header, "rise", 60e-12) == pytest.approx(100e-12, rel=1e-12)
+    derated = kits.LibertyHeader(**{**header.__dict__, "slew_derate": 0.5})
+    assert cells.ramp_s(derated, "rise", 60e-12) == pytest.approx(50e-12, rel=1e-12)
+
+
+def test_flip_flop_program_moves_q_both_ways_on_the_clock():
+    spec = cells.cell_spec("ihp-sg13g2", "sg13g2_dfrbp_1")
+    plan = cells.program(spec)
+    levels, seen = plan.outputs, []
+    for segment in plan.segments:
+        for pin, edge in cells.changes(levels, segment).items():
+            seen.append((segment.pin, pin, edge, segment.fast))
+        levels = dict(segment.levels)
+    timed = [entry[:3] for entry in seen if not entry[3]]
+    for edge in ("rise", "fall"):
+        assert ("CLK", "Q", edge) in timed
+    assert ("RESET_B", "Q", "fall") in timed and ("RESET_B", "Q_N", "rise") in timed
+
+
+def test_leakage_states_of_a_flip_flop_with_a_clear():
+    spec = cells.cell_spec("ihp-sg13g2", "sg13g2_dfrbp_1")
+    states = cells.leakage_states(spec)
+    # RESET_B low leaves only Q = 0
+    assert len(states) == 4 * 2 + 4 * 1
+    assert all(state.q == 0 for state in states if dict(state.inputs)["RESET_B"] == 0)
+    assert states[0].when(spec) == "!CLK&!D&!RESET_B&!Q"
+
+
+def test_output_levels_follow_the_functions():
+    spec = cells.cell_spec("sky130A", "sky130_fd_sc_hd__clkinv_4")
+    assert cells.output_levels(spec, cells.State((("A", 1),))) == {"Y": 0}
+    flop = cells.cell_spec("ihp-sg13g2", "sg13g2_dfrbp_1")
+    state = cells.State((("CLK", 0), ("D", 1), ("RESET_B", 1)), q=1)
+    assert cells.output_levels(flop, state) == {"Q": 1, "Q_N": 0}
+
+
+def test_unknown_cell_and_kit():
+    with pytest.raises(cells.CellError, match="not characterized"):
+        cells.cell_spec("sky130A", "sky130_fd_sc_hd__buf_1")
+    with pytest.raises(cells.CellError):
+        cells.cell_specs("nokit")
+
+
+def test_area_from_the_kit_lef():
+    assert liberty.cell_area_um2("sky130A", "sky130_fd_sc_hd__dfxtp_1") == pytest.approx(7.36 * 2.72, rel=1e-12)
+    assert liberty.cell_area_um2("ihp-sg13g2", "sg13g2_inv_4") == pytest.approx(2.88 * 3.78, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, match", [
+    ("MACRO one\n  SIZE 1.0 BY 2.0 ;\nEND one\n", "no SIZE of MACRO two"),
+    ("MACRO two\n  SIZE 1.0 BY ;\nEND two\n", "is not 'SIZE w BY h ;'"),
+    ("MACRO two\n  SIZE -1.0 BY 2.0 ;\nEND two\n", "not positive"),
+])
+def test_garbled_lef_fails(tmp_path, text, match):
+    path = tmp_path / "cells.lef"
+    path.write_text(text)
+    with pytest.raises(cells.CellError, match=match):
+        liberty.cell_area_um2("sky130A", "two", path)
+
+
+# decks that stop on a too small time step
+
+def fake_runner(stops, calls):
+    """A stand-in for spice.run: a deck whose text is in `stops` fails as ngspice does on a too small step."""
+    def run(decks, jobs=None, root=None):
+        calls.append([deck.text for deck in decks])
+        failures = [deck.text for deck in decks if deck.text in stops]
+        if failures:
+            raise cells.spice.SpiceError(f"{len(failures)} of {len(decks)} decks failed\ndeck {failures[0]}: ngspice "
+                                         "reported: doAnalyses: TRAN:  Timestep too small; time = 1e-08")
+        return [{"measures": {"text": deck.text}} for deck in decks]
+    return run
+
+
+def make(item, trtol):
+    return cells.spice.Deck(text=f"{item} at {trtol:g}")
+
+
+def test_decks_that_run_need_one_run_each(monkeypatch):
+    calls = []
+    monkeypatch.setattr(cells.spice, "run", fake_runner(set(), calls))
+    ran = cells.run_decks(make, ["a", "b"], jobs=2)
+    assert [result["measures"]["text"] for result, _ in ran] == ["a at 1", "b at 1"]
+    assert sorted(calls) == [["a at 1"], ["b at 1"]]
+
+
+def test_a_stopped_deck_runs_again_looser_and_only_it(monkeypatch):
+    calls = []
+    monkeypatch.setattr(cells.spice, "run", fake_runner({"b at 1"}, calls))
+    ran = cells.run_decks(make, ["a", "b", "c"], jobs=2)
+    assert [result["measures"]["text"] for result, _ in ran] == ["a at 1", "b at 2", "c at 1"]
+    assert sorted(calls) == [["a at 1"], ["b at 1"], ["b at 2"], ["c at 1"]]
+
+
+def test_a_deck_that_stops_at_every_tolerance_fails(monkeypatch):
+    monkeypatch.setattr(cells.spice, "run", fake_runner({"a at 1", "a at 2", "a at 7"}, []))
+    with pytest.raises(cells.spice.SpiceError, match="Timestep too small"):
+        cells.run_decks(make, ["a"])
+
+
+def test_another_failure_is_not_retried(monkeypatch):
+    calls = []
+
+    def run(decks, jobs=None, root=None):
+        calls.append(decks)
+        raise cells.spice.SpiceError("deck a: measure p0_d1_x was not printed")
+    monkeypatch.setattr(cells.spice, "run", run)
+    with pytest.raises(cells.spice.SpiceError, match="was not printed"):
+        cells.run_decks(make, ["a"])
+    assert len(calls) == 1
+
+
+def test_shared_slots_serve_every_part_and_cannot_nest(monkeypatch):
+    calls = []
+    monkeypatch.setattr(cells.spice, "run", fake_runner(set(), calls))
+    with cells.shared_slots(2):
+        assert cells._slots is not None
+        cells.run_decks(make, ["a"])
+        with pytest.raises(cells.CellError, match="already shared"):
+            with cells.shared_slots(2):
+                pass
+    assert cells._slots is None and calls == [["a at 1"]]
+
+
+# which segment feeds each power table
+
+def test_power_segments_of_a_flip_flop_with_a_clear():
+    spec = cells.cell_spec("ihp-sg13g2", "sg13g2_dfrbp_1")
+    quiet = liberty.quiet_segments(spec)
+    assert quiet == {("D", "rise"): "d_rise", ("CLK", "fall"): "clock_fall", ("D", "fall"): "d_fall",
+                     ("CLK", "rise"): "clock_rise_quiet", ("RESET_B", "rise"): "clear_release"}
+    clock_q = spec.arc("Q", "CLK")
+    assert liberty.arc_segments(spec, clock_q) == {"rise": "clock_q_rise", "fall": "clock_q_fall"}
+    assert liberty.arc_segments(spec, spec.arc("Q_N", "RESET_B")) == {"rise": "clear"}
+
+
+def test_power_segments_of_an_inverter():
+    spec = cells.cell_spec("sky130A", "sky130_fd_sc_hd__clkinv_4")
+    assert liberty.quiet_segments(spec) == {}
+    assert liberty.arc_segments(spec, spec.arcs[0]) == {"fall": "a_rise", "rise": "a_fall"}
+
+
+def test_internal_energy_takes_off_leakage_and_the_charged_load():
+    spec = cells.cell_spec("sky130A", "sky130_fd_sc_hd__buf_8")
+    point = (100e-12, 10e-15)
+    known = {point: {"energy|X|a_rise": 100e-15, "length|X|a_rise": 10e-9}}
+    arcs = cells.Refined((100e-12,), (10e-15,), known, [], 1)
+    states = {cells.State((("A", 0),)): 0.5e-9, cells.State((("A", 1),)): 1.5e-9}
+    data = liberty.CellData(spec, 1.0, arcs, {}, states, {"A": 1e-15})
+    # 100 fJ less 1 nW over 10 ns, less 10 fF at 1.8 V squared where X rises
+    rising = liberty.internal_energy(data, 1.8, "X", "a_rise", True, *point)
+    falling = liberty.internal_energy(data, 1.8, "X", "a_rise", False, *point)
+    assert rising == pytest.approx(100e-15 - 0.01e-15 - 32.4e-15, rel=1e-12, abs=0)
+    assert falling == pytest.approx(100e-15 - 0.01e-15, rel=1e-12, abs=0)
+
+
+def test_deck_groups_keep_loads_together():
+    points = [cells.Point(transition, load, "X") for load in (0.5e-15, 1e-15, 5e-15, 600e-15)
+              for transition in (10e-12, 50e-12, 200e-12)]
+    groups = cells.deck_groups(points[::-1], 4)
+    assert [[(point.load, point.transition) for point in group] for group in groups] == [
+        [(0.5e-15, 10e-12), (0.5e-15, 50e-12), (0.5e-15, 200e-12), (1e-15, 10e-12)],
+        [(1e-15, 50e-12), (1e-15, 200e-12)],
+        [(5e-15, 10e-12), (5e-15, 50e-12), (5e-15, 200e-12)],
+        [(600e-15, 10e-12), (600e-15, 50e-12), (600e-15, 200e-12)],
+    ]
+
+
+def grid_data(name, missed):
+    spec = cells.CellSpec(name, ("A",), (("X", "A"),), ())
+    misses = [("time|a_x|cell_rise", (1e-9, 1e-14), 1.1)] if missed else []
+    return liberty.CellData(spec, 1.0, cells.Refined((), (), {}, misses, 1), {}, {}, {})
+
+
+@pytest.mark.parametrize("missed, rows, problem", [
+    (True, {}, "add row whirl:grid_one"),
+    (False, {"whirl:grid_one": "miss: ..."}, "remove the row"),
+    (True, {"whirl:grid_one": "miss: ..."}, None),
+    (False, {"whirl:grid_other": "miss: ..."}, None),  # a cell of another kit
+])
+def test_grid_misses_and_their_rows(missed, rows, problem):
+    found = liberty.grid_rows([grid_data("one", missed)], rows)
+    assert (found == []) if problem is None else (len(found) == 1 and problem in found[0])

@@ -1,0 +1,528 @@
+"""Yosys mapping and OpenSTA timing of the Johnson counter on our own Liberty."""
+
+import re
+import shlex
+import shutil
+import subprocess
+import tempfile
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from whirl.kits import KitError, _display, _liberty_tokens
+
+ROOT = Path(__file__).resolve().parents[1]
+STA = ROOT / "sta"
+DESIGN = STA / "johnson.v"
+TOP = "johnson"
+STA_SCRIPT = STA / "johnson.tcl"
+
+COMMITTED = {
+    "sky130A": ROOT / "lib" / "sky130A_tt" / "whirl_sky130A_tt.lib",
+    "ihp-sg13g2": ROOT / "lib" / "ihp-sg13g2_tt" / "whirl_sg13g2_tt.lib",
+}
+
+TOOL_TIMEOUT_S = 300
+
+DIRECTIONS = ("input", "output", "inout", "internal")
+
+# Yosys starts a message with "Warning:" or "ERROR:", after "file:line: " when it
+# has a source line, and ends with "Warnings: N unique messages". OpenSTA writes
+# "Warning NNN:", "Error:" and "Error NNN:" at the start of the line.
+TOOL_PROBLEM = re.compile(r"(?:^|:\s)\s*(?:warning|error)s?\b", re.IGNORECASE)
+
+
+class MappingError(KitError):
+    pass
+
+
+# Liberty cells
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    function: str | None
+    line: int
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    pins: dict[str, Pin]
+    flip_flop: bool
+    line: int
+
+    def of_direction(self, direction):
+        return [pin for pin in self.pins.values() if pin.direction == direction]
+
+
+@dataclass
+class _Group:
+    kind: str
+    args: list[str]
+    line: int
+    attributes: list[tuple[str, list[str], int]] = field(default_factory=list)
+    groups: list["_Group"] = field(default_factory=list)
+
+
+def read_cells(path) -> dict[str, Cell]:
+    """Cells of a Liberty file by name, with the pins, directions, functions and ff groups.
+
+    Only what the mapping needs is kept. Every group is parsed, so a garbled
+    statement anywhere in the file fails.
+    """
+    path = Path(path)
+    name = _display(path)
+    if not path.is_file():
+        raise MappingError(f"{name}: file not found")
+    try:
+        with path.open(encoding="utf-8", errors="replace") as handle:
+            tokens = list(_liberty_tokens(handle, path))
+    except KitError as error:
+        raise MappingError(str(error)) from None
+
+    top = _Group("", [], 1)
+    _parse_body(tokens, 0, top, name, outermost=True)
+    if top.attributes:
+        attribute, _, line = top.attributes[0]
+        raise MappingError(f"{name}:{line}: {attribute} outside the library group")
+    libraries = [group for group in top.groups if group.kind == "library"]
+    if len(top.groups) != 1 or len(libraries) != 1:
+        raise MappingError(f"{name}: expected exactly one library group, found {[group.kind for group in top.groups]}")
+
+    cells = {}
+    for group in libraries[0].groups:
+        if group.kind != "cell":
+            continue
+        cell = _cell(group, name)
+        if cell.name in cells:
+            raise MappingError(f"{name}:{group.line}: cell {cell.name} given again, first at line {cells[cell.name].line}")
+        cells[cell.name] = cell
+    if not cells:
+        raise MappingError(f"{name}: library has no cell")
+    return cells
+
+
+def _parse_body(tokens, position, group, name, outermost=False):
+    # Fills group from tokens[position:] up to its closing brace, or up to the
+    # end of the file for the outermost, and gives the position after it.
+    def skip_newlines(at):
+        while tokens[at][0] == "newline":
+            at += 1
+        return at
+
+    while True:
+        position = skip_newlines(position)
+        kind, text, line = tokens[position]
+        position += 1
+        if kind == ";":
+            continue
+        if kind == "}":
+            if outermost:
+                raise MappingError(f"{name}:{line}: '}}' closes no group")
+            return position
+        if kind == "end":
+            if not outermost:
+                raise MappingError(f"{name}:{line}: group {group.kind} of line {group.line} is not closed")
+            return position
+        if kind != "word":
+            raise MappingError(f"{name}:{line}: expected an attribute or group name, found '{text}'")
+
+        position = skip_newlines(position)
+        follow = tokens[position]
+        position += 1
+        if follow[0] == ":":
+            values = []
+            while tokens[position][0] not in (";", "newline", "}", "end"):
+                if tokens[position][0] in ("(", ")", "{", ":"):
+                    raise MappingError(f"{name}:{line}: garbled value of {text}")
+                values.append(tokens[position][1])
+                position += 1
+            if not values:
+                raise MappingError(f"{name}:{line}: {text} has no value")
+            group.attributes.append((text, values, line))
+        elif follow[0] == "(":
+            args = []
+            position = skip_newlines(position)
+            while tokens[position][0] != ")":
+                if tokens[position][0] in ("(", "{", "}", ";", ":", "end"):
+                    raise MappingError(f"{name}:{line}: {text} has no closing ')'")
+                if tokens[position][0] != ",":
+                    args.append(tokens[position][1])
+                position = skip_newlines(position + 1)
+            position = skip_newlines(position + 1)
+            if tokens[position][0] == "{":
+                inner = _Group(text, args, line)
+                position = _parse_body(tokens, position + 1, inner, name)
+                group.groups.append(inner)
+            else:
+                group.attributes.append((text, args, line))
+        else:
+            raise MappingError(f"{name}:{line}: garbled statement at '{text}'")
+
+
+def _single(group, attribute, name):
+    found = [(values, line) for key, values, line in group.attributes if key == attribute]
+    if len(found) > 1:
+        raise MappingError(f"{name}:{found[1][1]}: {attribute} given again, first at line {found[0][1]}")
+    if not found:
+        return None
+    return " ".join(found[0][0])
+
+
+def _cell(group, name):
+    if len(group.args) != 1:
+        raise MappingError(f"{name}:{group.line}: cell group needs one name, found {group.args}")
+    pins = {}
+    for inner in group.groups:
+        if inner.kind in ("bus", "bundle"):
+            raise MappingError(f"{name}:{inner.line}: {inner.kind} pins are not read by the mapping")
+        if inner.kind != "pin":
+            continue
+        if not inner.args:
+            raise MappingError(f"{name}:{inner.line}: pin group without a name")
+        direction = _single(inner, "direction", name)
+        if direction is None:
+            raise MappingError(f"{name}:{inner.line}: pin {' '.join(inner.args)} of {group.args[0]} has no direction")
+        if direction not in DIRECTIONS:
+            raise MappingError(f"{name}:{inner.line}: pin {' '.join(inner.args)} of {group.args[0]} has direction {direction}")
+        function = _single(inner, "function", name)
+        for pin_name in inner.args:
+            if pin_name in pins:
+                raise MappingError(f"{name}:{inner.line}: pin {pin_name} of {group.args[0]} given again")
+            pins[pin_name] = Pin(pin_name, direction, function, inner.line)
+    flip_flop = any(inner.kind in ("ff", "ff_bank") for inner in group.groups)
+    return Cell(group.args[0], pins, flip_flop, group.line)
+
+
+# one-input functions
+
+FUNCTION_TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|(.))")
+
+
+def unary_function(text: str) -> tuple[str, bool]:
+    """The pin and the inversion of a Liberty function of one pin, such as "A", "!A", "A'" or "(!A)".
+
+    Anything else, for example "A&B" or a constant, is refused with MappingError.
+    """
+    tokens = []
+    for match in FUNCTION_TOKEN.finditer(text.rstrip()):
+        tokens.append(("name", match.group(1)) if match.group(1) else ("op", match.group(2)))
+    position = 0
+
+    def expression():
+        nonlocal position
+        inverted = False
+        while position < len(tokens) and tokens[position] == ("op", "!"):
+            inverted = not inverted
+            position += 1
+        if position >= len(tokens):
+            raise MappingError(f"function '{text}' ends early")
+        kind, value = tokens[position]
+        position += 1
+        if kind == "name":
+            pin = value
+        elif value == "(":
+            pin, inner = expression()
+            inverted ^= inner
+            if position >= len(tokens) or tokens[position] != ("op", ")"):
+                raise MappingError(f"function '{text}' has no closing ')'")
+            position += 1
+        else:
+            raise MappingError(f"function '{text}' is not a function of one pin")
+        while position < len(tokens) and tokens[position] == ("op", "'"):
+            inverted = not inverted
+            position += 1
+        return pin, inverted
+
+    pin, inverted = expression()
+    if position != len(tokens):
+        raise MappingError(f"function '{text}' is not a function of one pin")
+    return pin, inverted
+
+
+def _one_input_cells(cells, inverted):
+    # one input, one output whose function is that input, or its negation
+    found = []
+    for cell in cells.values():
+        inputs, outputs = cell.of_direction("input"), cell.of_direction("output")
+        if cell.flip_flop or len(inputs) != 1 or len(outputs) != 1 or len(cell.pins) != 2:
+            continue
+        if outputs[0].function is None:
+            continue
+        try:
+            pin, negated = unary_function(outputs[0].function)
+        except MappingError:
+            continue
+        if pin == inputs[0].name and negated == inverted:
+            found.append((cell, inputs[0].name, outputs[0].name))
+    return found
+
+
+def techmap_verilog(cells: dict[str, Cell], library: str = "the library") -> str:
+    """Yosys techmap Verilog that puts $_NOT_ and $_BUF_ onto the library's own inverter and buffer."""
+    text = [f"// $_NOT_ and $_BUF_ onto {library}, generated from the cells' functions", ""]
+    for gate, inverted, what in (("$_NOT_", True, "inverter"), ("$_BUF_", False, "buffer")):
+        found = _one_input_cells(cells, inverted)
+        if not found:
+            raise MappingError(f"{library} has no {what} (a one-input cell whose function is {'!A' if inverted else 'A'})")
+        if len(found) > 1:
+            raise MappingError(f"{library} has {len(found)} {what}s ({', '.join(cell.name for cell, _, _ in found)}), the map takes one")
+        cell, input_pin, output_pin = found[0]
+        text += [
+            f"module {_verilog_name(gate)} (A, Y);",
+            "  input A;",
+            "  output Y;",
+            f"  {_verilog_name(cell.name)} _TECHMAP_REPLACE_ (.{_verilog_name(input_pin)}(A), .{_verilog_name(output_pin)}(Y));",
+            "endmodule",
+            "",
+        ]
+    return "\n".join(text)
+
+
+def _verilog_name(name):
+    if re.fullmatch(r"[A-Za-z_][\w$]*", name):
+        return name
+    return f"\\{name} "
+
+
+# mapped netlist
+
+NETLIST_TOKEN = re.compile(r"\s*(?:(\\\S+)|([A-Za-z_][\w$]*)|(\d*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+|\d+)|(\S))")
+DECLARATIONS = ("input", "output", "inout", "wire")
+# what a plain connection in an assign may hold
+CONNECTION = set("[]:{},=")
+
+
+@dataclass(frozen=True)
+class Instance:
+    cell: str
+    name: str
+    pins: tuple[str, ...]
+
+
+def read_netlist(text: str, top: str = TOP) -> list[Instance]:
+    """Instances of the one module of a netlist written by Yosys with write_verilog -noexpr.
+
+    Declarations, instances and plain assigns are read. An assign with an
+    operator, a process or a second module is unmapped logic and fails.
+    """
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    tokens = []
+    for match in NETLIST_TOKEN.finditer(text.rstrip()):
+        escaped, word, number, other = match.groups()
+        if escaped:
+            tokens.append(("name", escaped[1:]))
+        elif word:
+            tokens.append(("word", word))
+        elif number:
+            tokens.append(("number", number))
+        else:
+            tokens.append(("op", other))
+
+    def statement(at):
+        # tokens up to the next ';' and the position after it
+        end = at
+        while end < len(tokens) and tokens[end] != ("op", ";"):
+            end += 1
+        if end == len(tokens):
+            raise MappingError("netlist ends inside a statement")
+        return tokens[at:end], end + 1
+
+    modules = [index for index, token in enumerate(tokens) if token == ("word", "module")]
+    if len(modules) != 1:
+        raise MappingError(f"netlist holds {len(modules)} modules, expected exactly {top}")
+    header, position = statement(modules[0] + 1)
+    if not header or header[0][1] != top:
+        raise MappingError(f"netlist module is {header[0][1] if header else 'unnamed'}, expected {top}")
+
+    instances = []
+    while True:
+        if position >= len(tokens):
+            raise MappingError("netlist has no endmodule")
+        kind, value = tokens[position]
+        if (kind, value) == ("word", "endmodule"):
+            break
+        body, position = statement(position)
+        if kind == "word" and value in DECLARATIONS:
+            continue
+        if kind == "word" and value == "assign":
+            operators = {text for token_kind, text in body[1:] if token_kind == "op"} - CONNECTION
+            if operators:
+                raise MappingError(f"netlist assigns logic ({' '.join(text for _, text in body)})")
+            continue
+        if kind not in ("word", "name") or len(body) < 3 or body[2] != ("op", "("):
+            raise MappingError(f"netlist holds something other than a cell instance: {' '.join(text for _, text in body)}")
+        pins = tuple(body[index + 1][1] for index, token in enumerate(body[:-1]) if token == ("op", "."))
+        instances.append(Instance(value, body[1][1], pins))
+    if position + 1 != len(tokens):
+        raise MappingError("netlist goes on after endmodule")
+    return instances
+
+
+def check_netlist(text: str, cells: dict[str, Cell], top: str = TOP) -> dict[str, int]:
+    """Cell counts of a mapped netlist, which must hold only library cells and at least one flip-flop."""
+    counts = Counter()
+    for instance in read_netlist(text, top):
+        if instance.cell.startswith("$"):
+            raise MappingError(f"instance {instance.name} is an unmapped {instance.cell}")
+        if instance.cell not in cells:
+            raise MappingError(f"instance {instance.name} is a {instance.cell}, which is not in the library")
+        stray = [pin for pin in instance.pins if pin not in cells[instance.cell].pins]
+        if stray:
+            raise MappingError(f"instance {instance.name} of {instance.cell} connects {stray}, which the cell does not have")
+        counts[instance.cell] += 1
+    if not any(cells[name].flip_flop for name in counts):
+        raise MappingError(f"mapped netlist has no flip-flop (cells {dict(counts)})")
+    return dict(sorted(counts.items()))
+
+
+# tools
+
+def _tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise MappingError(f"{name} is not on the PATH, so the mapping check cannot run")
+    return path
+
+
+def _plain(path):
+    # paths go into Yosys and Tcl scripts unquoted
+    text = str(path)
+    if re.search(r"[\s\"'{}\[\]$;\\]", text):
+        raise MappingError(f"path {text} holds a character the tool scripts cannot take")
+    return text
+
+
+def _run(command, folder, log):
+    (folder / "command.txt").write_text(shlex.join(command) + "\n")
+    try:
+        process = subprocess.run(
+            command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+            errors="replace", timeout=TOOL_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise MappingError(f"{command[0]} took more than {TOOL_TIMEOUT_S} s in {folder}") from None
+    (folder / "stdout.txt").write_text(process.stdout)
+    (folder / "stderr.txt").write_text(process.stderr)
+    lines = process.stdout.splitlines() + process.stderr.splitlines()
+    if log is not None and (folder / log).is_file():
+        lines += (folder / log).read_text(errors="replace").splitlines()
+    problems = list(dict.fromkeys(line.strip() for line in lines if TOOL_PROBLEM.search(line)))
+    if problems:
+        raise MappingError(f"{Path(command[0]).name} in {folder} reported:\n" + "\n".join("    " + line for line in problems))
+    if process.returncode != 0:
+        raise MappingError(f"{Path(command[0]).name} in {folder} exited with code {process.returncode}")
+    return process.stdout
+
+
+def _folder(root, prefix):
+    root = Path(root) if root is not None else ROOT / "build" / "mapping"
+    root.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=f"{prefix}-", dir=root)).resolve()
+
+
+def synthesize(liberty, design=DESIGN, top=TOP, root=None) -> tuple[Path, dict[str, int]]:
+    """Map a design onto a library with Yosys, and give the netlist and its cell counts.
+
+    ABC is left out because on a three-cell library it stops with an error
+    (sky130A) or warns (ihp-sg13g2) in Yosys 0.69. The gates left after synth
+    are put onto the library's inverter and buffer by techmap instead.
+    """
+    liberty = Path(liberty).resolve()
+    cells = read_cells(liberty)
+    map_text = techmap_verilog(cells, _display(liberty))
+    folder = _folder(root, "yosys")
+    (folder / "techmap.v").write_text(map_text)
+
+    # read_liberty -lib gives Yosys the port directions of the library cells.
+    # Without them check takes every net that a library cell drives as
+    # undriven, and opt_clean keeps every library instance. The latter matters
+    # on sg13g2_dfrbp_1, where dfflibmap moves the loads of the counter's
+    # inverter onto Q_N and leaves the inverter driving nothing.
+    script = [
+        f"read_verilog {_plain(Path(design).resolve())}",
+        f"read_liberty -lib {_plain(liberty)}",
+        f"synth -top {top} -noabc",
+        f"dfflibmap -liberty {_plain(liberty)}",
+        "techmap -map techmap.v",
+        "opt_clean",
+        "check -mapped -assert",
+        f"write_verilog -noattr -noexpr {top}_mapped.v",
+    ]
+    (folder / f"{top}.ys").write_text("\n".join(script) + "\n")
+    _run([_tool("yosys"), "-q", "-l", "yosys.log", "-s", f"{top}.ys"], folder, "yosys.log")
+
+    netlist = folder / f"{top}_mapped.v"
+    if not netlist.is_file():
+        raise MappingError(f"yosys in {folder} wrote no netlist")
+    return netlist, check_netlist(netlist.read_text(), cells, top)
+
+
+REPORT_FIELDS = {
+    "startpoint": re.compile(r"^Startpoint:\s*(\S+)", re.M),
+    "endpoint": re.compile(r"^Endpoint:\s*(\S+)", re.M),
+    "slack": re.compile(r"^\s*(-?\d+\.\d+)\s+slack (\((?:MET|VIOLATED)\))\s*$", re.M),
+}
+# a path shows its arrival once in the path and once, negated, in the slack sum
+ARRIVAL = re.compile(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$", re.M)
+
+
+def read_report(text: str) -> dict[str, str]:
+    """Start, end, arrival and slack of the one path of a report_checks, as text."""
+    found = {}
+    for key, pattern in REPORT_FIELDS.items():
+        matches = pattern.findall(text)
+        if len(matches) != 1:
+            raise MappingError(f"OpenSTA report has {len(matches)} {key} lines, expected one path:\n{text}")
+        found[key] = " ".join(matches[0]) if isinstance(matches[0], tuple) else matches[0]
+    arrivals = ARRIVAL.findall(text)
+    if len(arrivals) != 2 or float(arrivals[0]) != -float(arrivals[1]):
+        raise MappingError(f"OpenSTA report has arrival lines {arrivals}, expected one path:\n{text}")
+    found["arrival"] = arrivals[0]
+
+    # A 4-bit counter on our cells needs far less than the 10 ns period, so a
+    # violation points at a broken library, such as a wrong time unit.
+    if found["slack"].endswith("(VIOLATED)"):
+        raise MappingError(f"OpenSTA path {found['startpoint']} to {found['endpoint']} violates: {found['slack']}")
+    return found
+
+
+def time_netlist(liberty, netlist, script=STA_SCRIPT, root=None) -> tuple[Path, dict[str, str]]:
+    """Time a mapped netlist with OpenSTA, and give its folder and the worst path's fields."""
+    folder = _folder(root, "sta")
+    (folder / "run.tcl").write_text(
+        f"set liberty {_plain(Path(liberty).resolve())}\n"
+        f"set netlist {_plain(Path(netlist).resolve())}\n"
+        f"source {_plain(Path(script).resolve())}\n")
+    stdout = _run([_tool("sta"), "-no_init", "-no_splash", "-threads", "1", "-exit", "run.tcl"], folder, None)
+    return folder, read_report(stdout)
+
+
+@dataclass(frozen=True)
+class Mapping:
+    liberty: Path
+    cells: dict[str, int]
+    flip_flops: int
+    startpoint: str
+    endpoint: str
+    arrival: str
+    slack: str
+    yosys_folder: Path
+    sta_folder: Path
+
+
+def map_design(liberty, design=DESIGN, top=TOP, script=STA_SCRIPT, root=None) -> Mapping:
+    """Map the counter onto a library with Yosys and time it with OpenSTA. Any tool warning fails."""
+    cells = read_cells(liberty)
+    netlist, counts = synthesize(liberty, design, top, root)
+    folder, report = time_netlist(liberty, netlist, script, root)
+    return Mapping(
+        liberty=Path(liberty),
+        cells=counts,
+        flip_flops=sum(count for name, count in counts.items() if cells[name].flip_flop),
+        yosys_folder=netlist.parent,
+        sta_folder=folder,
+        **report,
+    )

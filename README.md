@@ -8,13 +8,16 @@ ngspice AC runs of the synthesized line give its two-port, and the proof reads t
 
 Release 2 ties the lines to timing. Each line model is driven by a kit driver at transistor level (sky130_fd_sc_hd__buf_8 or clkinv_4, sg13g2_buf_8 or inv_4) and loaded by the CLK pin of a kit flip-flop (sky130_fd_sc_hd__dfxtp_1, sg13g2_dfrbp_1), and its driver delay, wire delay, load slew and clock-to-Q are compared with those of a dense reference ladder. Of the 19 variants in the plan (two pi models, RC ladders and ladders swept in sections and in order), the cheapest that stays within 5% or 2 ps of the reference on the training lengths is named and then judged on lengths it never ran at. The method and its checks are in `doc/timing_study.rst`.
 
+OpenSTA needs a Liberty view of those drivers and loads, so WHIRL characterizes the three cells of each kit with its own ngspice runs at the typical corner and writes one library per kit (`lib/sky130A_tt/`, `lib/ihp-sg13g2_tt/`). The tables run past the capacitance of the longest study line, and each axis gains points where a simulated midpoint differs from the interpolation by more than 5% or 2 ps. The flip-flops have clock-to-Q, setup and hold by bisection, and on sg13g2_dfrbp_1 the clear arcs with recovery and removal. The method is in `doc/cells.rst`. Yosys maps a 4-bit Johnson counter onto each library and OpenSTA times it (`sta/`).
+
 ## Set-up and use
 
 On a fresh machine with the kits, ngspice 45, magic and `signoff` installed:
 
 ```
 make study    # release-1 proof of both kits, report in build/report/ and its short copy in report/
-make test     # pytest, then signoff run on every configuration in signoff/, then the open items
+make lib      # characterize the cells of both kits into build/lib/
+make test     # pytest, make lib, signoff run on every configuration in signoff/, the clock-to-Q check, the open items
 ```
 
 Both install the Python packages of `pyproject.toml` (numpy, scipy, pandas, matplotlib, spicelib, joblib and pytest) first. A single bench can be run on its own, and each prints its figures as `name = value` with comment lines that explain them.
@@ -25,6 +28,8 @@ Both install the Python packages of `pyproject.toml` (numpy, scipy, pandas, matp
 | `python3 -m whirl bench timing --kit KIT` | the CI sample of the timing study: `unseen_err_ratio`, `reference_change_ratio`, `peer_err_ratio`, and each group's named model |
 | `python3 -m whirl bench pi_delay --kit KIT` | `err_ratio` of both pi models at the fixed points in `whirl/pi_points.csv` |
 | `python3 -m whirl pi-search --kit KIT` | both pi models, the swapped moment-matched pi and the reference over 1 to 3 mm, from which the fixed points were chosen |
+| `python3 -m whirl lib --kit KIT` | writes `build/lib/KIT_tt/`; comment lines give each cell's grid, the points simulated, the time of each part and any point the grid refinement left over its bound |
+| `python3 -m whirl clock-to-q --kit KIT` | after `signoff run`, the study's clock-to-Q at the sign-off's CLK-to-Q points against the sign-off's own simulation of our library |
 
 The timing benches run the transistors at the typical corner of the kit's Liberty header, and refuse a sign-off run whose `SIGNOFF_PROCESS`, `SIGNOFF_VDD` or `SIGNOFF_TEMP` asks for another corner. Every bench uses as many ngspice runs at a time as the cores it may use (`--jobs` sets the count).
 
@@ -36,7 +41,8 @@ The report gives, for each kit, the stack and the file and line each value came 
 |---|---|
 | ngspice 45 | every simulation, one thread a run, through `whirl/spice.py` |
 | magic 8.3 | `tests/test_hand_checks.py` extracts three coplanar lines on sky130A to hold the hand reading of its met5 coefficients |
-| `signoff` | the project's sign-off; `make test` runs `signoff run` on each configuration in `signoff/` |
+| Yosys 0.69 and OpenSTA 3.1 (`yosys`, `sta`) | mapping the Johnson counter onto our libraries and timing it (`tests/test_mapping.py`) |
+| `signoff` | the project's sign-off; `make test` runs `signoff run` on each configuration in `signoff/`, which reads, simulates again and compares our libraries with the kits' tables |
 | GNU make, patch | the two commands above and the fault tests |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is still on the list of open items in `signoff/pending`, which `make test` prints.
@@ -55,7 +61,10 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last lin
 | `whirl/cutoff.py` | the transverse-ground cut-off (method in `doc/cutoff.rst`) |
 | `whirl/filaments.py`, `whirl/second.py` | filament solve of R and L, and the second checks of the targets |
 | `whirl/report.py` | the release-1 report, histograms and Touchstone files |
-| `whirl/cells.py` | the kit cells at transistor level: ports from the netlists, instance lines and pin capacitance |
+| `whirl/cells.py` | the kit cells at transistor level: ports, instance lines, and the characterization decks, grid refinement and constraint searches (method in `doc/cells.rst`) |
+| `whirl/liberty.py` | the Liberty writer and the scheduling of a kit's characterization |
+| `whirl/clock_to_q.py` | the study's clock-to-Q against the sign-off's simulation of our library |
+| `whirl/mapping.py` | the Yosys mapping and OpenSTA run of `sta/johnson.v` |
 | `whirl/testbench.py` | input edges, measure lines and their reading, for `decks/timing.sp` |
 | `whirl/reduce.py` | the Elmore and the moment-matched pi |
 | `whirl/study.py` | the 19 variants, the reference, its twin and the LTRA peer, the CI sample, the selection and the pi points |
@@ -63,6 +72,8 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last lin
 | `whirl/pending.py` | reader of `signoff/pending`, which a test holds free of accuracy gates |
 | `decks/` | SPICE deck templates |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `lib/` | the committed copy of each written library, which the sign-off holds equal to the one just built |
+| `sta/` | the Johnson counter and its OpenSTA script |
 | `tests/` | pytest; `cases/` holds our own inputs, `fixtures/` files taken from elsewhere, `faults/` the planted test bugs |
 | `doc/` | method notes, the timing study plan and the design review table |
 | `report/` | the short committed copy of the release-1 report |
