@@ -259,3 +259,34 @@ Reading the release-1 code and probing it found eight faults in what it measured
      - ``tests/test_spice.py``.
 
 The same review found the sky130A C_0 check against the magic file summing area, perimeter and sidewall terms plainly (235.4 aF/um, ratio 0.49). magic's extractor shields the perimeter term of an edge that faces a near neighbour. "Magic Maintainer's Manual #2: The Technology File" (section "Extract section") does not give the shielding formula, so the check takes the reading of magic 8.3.629 itself, which the test holds to magic's own extraction of three coplanar lines. That gives 167.6 aF/um against our 114.6 aF/um, ratio 0.68, within the 35% bound, so the row left ``signoff/pending``.
+
+Mutants that survived the tests
+-------------------------------
+
+At the review, 24 single-line mutants were drawn at random (seed 2) from the 782 candidate operator changes in ``whirl/*.py``, each applied to a copy of the project with ``pytest -x`` run there. 18 were killed. The six survivors are below, each now killed by a test that fails with it applied to a scratch copy, except the last, which cannot change any result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - where
+     - mutant
+     - now
+   * - ``whirl/targets.py``, ``wavelength``
+     - ``2 / np.pi / gamma.imag`` for ``2 * np.pi / gamma.imag``
+     - Killed by ``test_wavelength_at_ft`` (within 2% of c / (f sqrt(eps_eff)) with eps_eff = c^2 L C of the target at fT, 3.824 on sky130A narrow at 1 ohm cm, a wavelength of 2453 um) and ``test_wavelength_in_the_high_frequency_limit`` (eps_eff = C_inf / C_air of the field solves at 1e15 Hz, within 0.5%).
+   * - ``whirl/ladder.py``, ``report_grid``
+     - ``40 / math.log10(...)`` for ``40 * math.log10(...)``
+     - Killed by ``test_report_grid_count_and_spacing``: 160 points for a band top of 10 GHz (the mutant gives 10), the first a quarter step above 1 MHz, 40 a decade.
+   * - ``whirl/report.py``, the C panel of the model plots
+     - ``/ 1e12`` for ``* 1e12``
+     - The panels moved into ``model_panels``. Killed by ``test_model_panels_units_and_tables``, which holds each panel to its unit and, at 1 MHz, to R_dc, L_0 and C_0 as the report's targets table prints them.
+   * - ``whirl/kits.py``, ``_read_lef_layer``
+     - ``start_line - 1`` for ``start_line + 1``
+     - Killed by ``test_lef_block_bounds``: via4 closes on the line just before ``LAYER met5``, and the mutant reads its width of 0.8 um as met5's 1.6 um.
+   * - ``whirl/ladder.py``, ``fit_z``
+     - onset ``1 / (2 / np.pi * tau)`` for ``1 / (2 * np.pi * tau)``
+     - The start moved into ``starting_poles``, with the same fits (42 fits over both kits, three cases and orders 0 to 6, equal to the bit). Killed by ``test_starting_poles``. The refinement does not hide it: the crowding corner is the lower onset in every case (23.18 GHz against f_delta 34.69 GHz on sky130A narrow), and with the mutant the worst Z residual of ihp-sg13g2 wide at order 2 grows from 6.07% to 10.45%.
+   * - ``whirl/targets.py``, ``_u_coth_u``
+     - ``np.abs(u) <= 1e-4`` for ``< 1e-4``
+     - Equivalent. The two differ only where abs(u) is exactly 1e-4, which for our slabs falls at one frequency between 35 Hz and 373 Hz, far below the 1 MHz where every grid starts (abs(u) of at least 5.2e-3 there). At that point the series and the closed form agree within 1.1e-16 relative, one unit in the last place, at every phase of u we tried (0, 45, 57 and 90 degrees).

@@ -250,6 +250,33 @@ def test_lef_without_layer(tmp_path):
         read_stack("sky130A", files={"lef_nom": target})
 
 
+# via4 closes on the line just before LAYER met5, and met5 opens and closes on keyed statements. A block
+# bound one line off either way then takes via4's WIDTH or loses a statement of met5.
+LEF_NEIGHBOURS = """\
+LAYER via4
+  TYPE CUT ;
+  WIDTH 0.8 ; END via4
+LAYER met5
+  WIDTH 1.6 ;
+  TYPE ROUTING ;
+  SPACINGTABLE
+     PARALLELRUNLENGTH 0
+     WIDTH 0 1.7 ;
+  RESISTANCE RPERSQ 0.0285 ;
+END met5
+"""
+
+
+def test_lef_block_bounds(tmp_path):
+    target = tmp_path / "neighbours.tlef"
+    target.write_text(LEF_NEIGHBOURS)
+    stack = read_stack("sky130A", files={"lef_nom": target})
+    assert (stack.min_width_um, stack.min_spacing_um) == (1.6, 1.7)
+    assert stack.sources["min_width_um"] == f"{target}:5"
+    assert stack.sources["min_spacing_um"] == f"{target}:9"
+    assert stack.sources["lef_sheet_ohm"] == f"{target}:10"
+
+
 def test_lef_missing(tmp_path):
     with pytest.raises(KitError, match=r"absent\.tlef: file not found"):
         lef_sheet_resistance(files={"lef_min": tmp_path / "absent.tlef"})

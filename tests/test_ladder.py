@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -64,7 +65,26 @@ def test_fit_grid_at_a_decade_edge():
     assert fit[-1] == pytest.approx(10**9.975, rel=1e-12)
 
 
+@pytest.mark.parametrize("f_top, count", [(1e10, 160), (F_TOP, 182)])
+def test_report_grid_count_and_spacing(f_top, count):
+    # 40 points a decade, a quarter step above the lattice of 1 MHz
+    grid = ladder.report_grid(f_top)
+    assert grid.size == count
+    assert grid[0] == pytest.approx(1e6 * 10 ** (0.25 / 40), rel=1e-12, abs=0)
+    assert np.allclose(np.diff(np.log10(grid)), 1 / 40, rtol=0, atol=1e-12)
+    assert grid[-1] < f_top
+
+
 # Z ladder
+
+
+@pytest.mark.parametrize("f_delta, crowd_corner", [(2e9, 5e9), (5e9, 2e9)])
+def test_starting_poles(f_delta, crowd_corner):
+    # the lower of the skin-effect onset and the crowding corner 1 / (2 pi tau) starts the poles, here 2 GHz
+    values = SimpleNamespace(f_delta=f_delta, crowd_time=1 / (2 * math.pi * crowd_corner))
+    poles = ladder.starting_poles(values, 4, 1e10)
+    hand = 2 * math.pi * np.array([2e9, 2e9 * 10 ** (1 / 3), 2e9 * 10 ** (2 / 3), 2e10])
+    assert poles == pytest.approx(hand, rel=1e-12, abs=0)
 
 
 def test_dc_against_impedance_at_one_hertz(narrow):

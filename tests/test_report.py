@@ -1,7 +1,9 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from whirl import devices, kits, proof, report
+from whirl import devices, kits, ladder, proof, report, targets
 
 
 def resistor_y(resistance, count=1):
@@ -86,3 +88,40 @@ def test_density_rows_name_the_fewest_or_more_than_the_largest():
     assert "| narrow | 1 | 40 |" in lines
     assert "| wide | 13.5 | 20 |" in lines
     assert "| paper | 1 | more than 80 |" in lines
+
+
+# model plots
+
+
+def test_model_panels_units_and_tables(stack):
+    values = targets.build_targets(stack, "narrow", 1.0)
+    # the order-0 ladder is exactly R_dc + s L_0
+    z = ladder.ZLadder(values.l_0, np.array([values.r_dc]), np.array([]))
+    y = ladder.first_order_y(values)
+    grid = np.array([1e6, 3e10])
+    omega = 2 * np.pi * grid
+    panels = report.model_panels(values, z, y, grid)
+    assert [name for name, _, _ in panels] == ["R (ohm/mm)", "L (nH/mm)", "C (aF/um)", "G (S/m)"]
+    (_, r_t, r_n), (_, l_t, l_n), (_, c_t, c_n), (_, g_t, g_n) = panels
+
+    # ohm/m to ohm/mm, H/m to nH/mm, F/m to aF/um
+    z_t, y_t = values.z(grid), values.y(grid)
+    assert r_t == pytest.approx(z_t.real * 1e-3, rel=1e-12, abs=0)
+    assert l_t == pytest.approx(z_t.imag / omega * 1e6, rel=1e-12, abs=0)
+    assert c_t == pytest.approx(y_t.imag / omega * 1e12, rel=1e-12, abs=0)
+    assert g_t == pytest.approx(y_t.real, rel=1e-12, abs=0)
+    assert r_n == pytest.approx([values.r_dc * 1e-3] * 2, rel=1e-12, abs=0)
+    assert l_n == pytest.approx([values.l_0 * 1e6] * 2, rel=1e-12, abs=0)
+    y_n = y.admittance(grid)
+    assert c_n == pytest.approx(y_n.imag / omega * 1e12, rel=1e-12, abs=0)
+    assert g_n == pytest.approx(y_n.real, rel=1e-12, abs=0)
+
+    # at 1 MHz the target panels read R_dc, L_0 and C_0 as the targets table prints them (4 digits)
+    result = SimpleNamespace(line=SimpleNamespace(case="narrow", resistivity_ohm_cm=1.0, targets=values))
+    header, _, row = report.targets_section(report.KitRun("sky130A", stack, 6e10, [result], [], {}, []))
+    names, cells = ([cell.strip() for cell in line.strip("|").split("|")] for line in (header, row))
+    assert [names[index] for index in (1, 2, 4)] == ["R_dc (ohm/mm)", "L_0 (nH/mm)", "C_0 (aF/um)"]
+    r_dc, l_0, c_0 = (float(cells[index]) for index in (1, 2, 4))
+    assert r_t[0] == pytest.approx(r_dc, rel=1e-3, abs=0)
+    assert l_t[0] == pytest.approx(l_0, rel=1e-3, abs=0)
+    assert c_t[0] == pytest.approx(c_0, rel=1e-3, abs=0)

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 from scipy import integrate
 
-from whirl import targets
-from whirl.fields import MU_0, StaticValues
+from whirl import devices, targets
+from whirl.fields import EPSILON_0, MU_0, StaticValues
 from whirl.targets import TargetError
 
 
@@ -78,6 +78,34 @@ def test_tube_conductance_is_sigma_times_factor(stack, resistivity):
     shorted = dataclasses.replace(values, c_oxo=0.0, tube_c_ox=values.tube_c_ox * 1e12)
     conductance = shorted.y(1e9).real
     assert conductance == pytest.approx(sigma * values.tube_factor.sum(), rel=1e-6)
+
+
+# wavelength
+
+LIGHT = 1 / math.sqrt(MU_0 * EPSILON_0)
+
+
+def test_wavelength_at_ft(narrow):
+    # Hand value c / (f sqrt(eps_eff)) with eps_eff = c^2 L C from the target's own L and C at fT. This low-loss
+    # form is long by about (R / wL - G / wC)^2 / 8, under 1% here. We cannot use C / C_air for eps_eff at fT,
+    # because it needs L at L_inf and the narrow line is still at 1.24 L_inf there.
+    frequency = devices.cutoff_frequency("sky130A")
+    omega = 2 * math.pi * frequency
+    z, y = narrow.z(frequency), narrow.y(frequency)
+    inductance, capacitance = z.imag / omega, y.imag / omega
+    assert (z.real / z.imag - y.real / y.imag) ** 2 / 8 < 0.01
+
+    eps_eff = LIGHT**2 * inductance * capacitance
+    hand = LIGHT / (frequency * math.sqrt(eps_eff))
+    assert float(narrow.wavelength(frequency)) == pytest.approx(hand, rel=0.02, abs=0)
+
+
+def test_wavelength_in_the_high_frequency_limit(narrow):
+    # far above the band L has settled to L_inf = mu0 eps0 / C_air and C to C_inf, so eps_eff = C_inf / C_air
+    # comes from the two field solves alone
+    frequency = 1e15
+    hand = LIGHT / (frequency * math.sqrt(narrow.c_inf / narrow.c_air))
+    assert float(narrow.wavelength(frequency)) == pytest.approx(hand, rel=0.005, abs=0)
 
 
 # ordering of the limits

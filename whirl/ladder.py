@@ -155,6 +155,12 @@ def _exact_dc(ladder, targets):
     return ladder
 
 
+def starting_poles(targets, order: int, f_top: float) -> np.ndarray:
+    """Foster poles (rad/s) to start the Z fit, geometric from the onset of crowding or skin effect to twice the band top."""
+    onset = min(targets.f_delta, 1 / (2 * np.pi * targets.crowd_time))
+    return 2 * np.pi * np.geomspace(onset, 2 * f_top, order)
+
+
 def fit_z(targets, order: int, f_top: float) -> tuple[ZLadder, float]:
     """Z ladder of the given order fitted on the fit grid; returns it with its worst relative error."""
     grid = fit_grid(f_top)
@@ -164,9 +170,7 @@ def fit_z(targets, order: int, f_top: float) -> tuple[ZLadder, float]:
     z_t = targets.z(grid)
     r_t, l_t = z_t.real, z_t.imag / (2 * np.pi * grid)
 
-    # Foster poles start geometric from the onset of crowding or skin effect to twice the band top
-    onset = min(targets.f_delta, 1 / (2 * np.pi * targets.crowd_time))
-    start = np.log(2 * np.pi * np.geomspace(onset, 2 * f_top, order))
+    start = np.log(starting_poles(targets, order, f_top))
     lower = np.full(order, np.log(2 * np.pi * BAND_START_HZ))
     upper = np.full(order, np.log(2 * np.pi * 20 * f_top))
 

@@ -113,6 +113,19 @@ def histograms(runs, out: Path) -> list[Path]:
     return paths
 
 
+def model_panels(targets, z, y, grid):
+    """Name, target and network values of the R, L, C and G panels, each in the unit its name gives."""
+    omega = 2 * np.pi * grid
+    z_t, y_t = targets.z(grid), targets.y(grid)
+    z_n, y_n = z.impedance(grid), y.admittance(grid)
+    return (
+        ("R (ohm/mm)", z_t.real * 1e-3, z_n.real * 1e-3),
+        ("L (nH/mm)", z_t.imag / omega * 1e6, z_n.imag / omega * 1e6),
+        ("C (aF/um)", y_t.imag / omega * 1e12, y_n.imag / omega * 1e12),
+        ("G (S/m)", y_t.real, y_n.real),
+    )
+
+
 def model_plots(runs, out: Path) -> list[Path]:
     """Targets against the chosen networks of the narrow case on the report grid, one figure a kit."""
     paths = []
@@ -123,15 +136,7 @@ def model_plots(runs, out: Path) -> list[Path]:
             if line.case != "narrow":
                 continue
             grid = ladder.report_grid(run.f_top)
-            omega = 2 * np.pi * grid
-            z_t, y_t = line.targets.z(grid), line.targets.y(grid)
-            z_n, y_n = line.choice.z.impedance(grid), line.choice.y.admittance(grid)
-            panels = (
-                ("R (ohm/mm)", z_t.real * 1e-3, z_n.real * 1e-3),
-                ("L (nH/mm)", z_t.imag / omega * 1e6, z_n.imag / omega * 1e6),
-                ("C (aF/um)", y_t.imag / omega * 1e12, y_n.imag / omega * 1e12),
-                ("G (S/m)", y_t.real, y_n.real),
-            )
+            panels = model_panels(line.targets, line.choice.z, line.choice.y, grid)
             label = f"{line.resistivity_ohm_cm:g} ohm cm"
             for axis, (name, target, network) in zip(axes.ravel(), panels):
                 axis.semilogx(grid, target, label=f"target, {label}")
