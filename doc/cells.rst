@@ -66,12 +66,14 @@ Pins and power
 
 Input capacitance is charge over swing of a 100 ps ramp up and down, the mean of both, with every other input held at each of its levels, and the largest over those states. Leakage comes from a transient per input state and, for a flip-flop, per stored Q, set by a fast clock pulse. The clock then takes the level of the state, and only after it the other inputs, so that D never moves on a clock edge. The power is the supply's plus that of every input held high, which feeds gate leakage of its own (sg13g2_inv_4 with A high: 216 pW from the supply, 320 pW in all). ngspice's default gmin of 1e-12 S across every junction carried three quarters of the sky130A leakage (sky130_fd_sc_hd__buf_8 with A high: 45.6 pW, and 10.0 pW at 1e-15 S), so the leakage runs use 1e-15 S. The internal nodes of a flip-flop then take about a millisecond to settle (sky130_fd_sc_hd__dfxtp_1 with CLK low, D high and Q low read 30.5 pW at 10 us, 19.6 pW at 0.1 ms and 18.5 pW at 1 ms), so the current is averaged over the last 0.2 ms of a 1 ms quiet stretch. The library gives each state with its ``when`` and their mean as ``cell_leakage_power``.
 
-Internal power integrates the supply current over the segment in which the arc's output moves, less the mean leakage over that segment and, where the output rises, less the load's C V^2. The energy of a flip-flop event goes to the internal power of Q, measured with the load on Q. An input whose edge moves no output gets a pin internal power from its quiet segment at the smallest load.
+Internal power integrates the supply current over the segment in which the arc's output moves, less the mean leakage over that segment and, where the output rises, less the load's C V^2. The energy of a flip-flop event goes to the internal power of Q, measured with the load on Q. An input whose edge moves no output gets a pin internal power from its quiet segment at the smallest load, in the state the sequence leaves there and without a ``when``. The release of RESET_B on sg13g2_dfrbp_1, for example, is taken with CLK and D high, where it returns 1.39 fJ to the supply at 50 ps, while with both low it returns 2.55 fJ.
 
 Checks of our own
 -----------------
 
 The sign-off checks the reading, logic, arcs on and off the grid, constraints, capacitance, leakage, energy and the comparison with the kits' tables, and we write no test of them. ``tests/test_characterize.py`` holds the refinement to cases just inside and just past 5% and 2 ps, the choice of the worst midpoint in both orders, the count limit, the bisection in both orders and at its ends, the pass criterion of a constraint trial, the retry on a too small step, and the interpolation off the grid in both axes and in the last interval on a table whose corners all differ.
+
+The sign-off does not simulate the release energy of RESET_B, as no input sequence of its own shows it, and it does not check ``max_capacitance`` or ``max_transition``. A second simulation written in the test holds the release energy at 50 ps to the library's within 10% or 0.1 fJ (-1.392 fJ against -1.415 fJ in the run of 2026-12-21), and a test holds both limits to the ends of each cell's grid.
 
 The clock-to-Q of the study's own measurement code is held at one point to the sign-off's CLK-to-Q simulation of our library, after each sign-off run (``python3 -m whirl clock-to-q --kit KIT``, run by ``make test``). It reads the ``ngspice_ps`` and the slew and load of the CLK-to-Q delay items in the sign-off's ``report.json``, drives the flip-flop's CLK through the study's stimulus with an ideal ramp of that slew, and must come within 5% or 2 ps. The other Q edge at the same point must lie outside that allowance, so each run shows that the check would catch a swapped edge.
 

@@ -1,8 +1,10 @@
 import math
+import re
+from pathlib import Path
 
 import pytest
 
-from whirl import cells, devices, kits, liberty
+from whirl import cells, devices, kits, liberty, spice
 
 # interpolation
 
@@ -216,9 +218,9 @@ def test_missing_measure_fails():
 
 def test_ramp_follows_the_slew_thresholds_and_derate(tmp_path):
     header = devices.liberty_header("sky130A")
-    assert cells.ramp_s(header, "rise", 60e-12) == pytest.approx(100e-12, rel=1e-12)
+    assert header.ramp_s("rise", 60e-12) == pytest.approx(100e-12, rel=1e-12)
     derated = kits.LibertyHeader(**{**header.__dict__, "slew_derate": 0.5})
-    assert cells.ramp_s(derated, "rise", 60e-12) == pytest.approx(50e-12, rel=1e-12)
+    assert derated.ramp_s("rise", 60e-12) == pytest.approx(50e-12, rel=1e-12)
 
 
 def test_flip_flop_program_moves_q_both_ways_on_the_clock():
@@ -399,3 +401,80 @@ def grid_data(name, missed):
 def test_grid_misses_and_their_rows(missed, rows, problem):
     found = liberty.grid_rows([grid_data("one", missed)], rows)
     assert (found == []) if problem is None else (len(found) == 1 and problem in found[0])
+
+
+# figures of the committed libraries that the sign-off does not simulate
+
+LIBRARIES = {
+    "sky130A": Path(__file__).parent.parent / "lib" / "sky130A_tt" / "whirl_sky130A_tt.lib",
+    "ihp-sg13g2": Path(__file__).parent.parent / "lib" / "ihp-sg13g2_tt" / "whirl_sg13g2_tt.lib",
+}
+
+
+def cell_text(kit, cell):
+    text = LIBRARIES[kit].read_text()
+    start = text.index(f"  cell ({cell}) {{")
+    end = text.find("\n  cell (", start + 1)
+    return text[start:end if end > 0 else len(text)]
+
+
+def index_values(kit, template, index):
+    text = LIBRARIES[kit].read_text()
+    block = text[text.index(f"({template}) {{"):]
+    found = re.search(rf'index_{index} \("([^"]*)"\);', block[:block.index("}")])
+    return [float(value) for value in found.group(1).split(",")]
+
+
+@pytest.mark.parametrize("kit", sorted(LIBRARIES))
+def test_limits_are_the_ends_of_each_grid(kit):
+    for spec in cells.cell_specs(kit):
+        text = cell_text(kit, spec.name)
+        loads = index_values(kit, f"{spec.name}_delay", 2)
+        transitions = index_values(kit, f"{spec.name}_delay", 1)
+        assert [float(value) for value in re.findall(r"max_capacitance : (\S+);", text)] == [loads[-1]] * len(spec.outputs)
+        assert [float(value) for value in re.findall(r"max_transition : (\S+);", text)] == [transitions[-1]] * len(spec.inputs)
+
+
+def test_reset_release_energy_against_a_second_simulation():
+    # The sign-off finds no input sequence that shows the energy of RESET_B, so a deck written here
+    # releases RESET_B with Q cleared, CLK and D high as in the characterization, and integrates the
+    # supply current over 2 ns, less the leakage just before. A fall of RESET_B clears Q and draws
+    # tens of fJ, so a swapped edge falls far outside.
+    kit, cell = "ihp-sg13g2", "sg13g2_dfrbp_1"
+    header = devices.liberty_header(kit)
+    vdd = header.nom_voltage
+    transition = 50e-12
+    ramp = header.ramp_s("rise", transition)
+    text = cell_text(kit, cell)
+    reset = text[text.index("    pin (RESET_B) {"):]
+    values = re.search(r'rise_power \(\S+\) \{\s*values \("([^"]*)"\);', reset).group(1)
+    index = index_values(kit, f"{cell}_pin_power", 1)
+    assert index[1] == pytest.approx(transition / 1e-9, rel=1e-9)
+    library = float(values.split(",")[1]) * 1e-12
+
+    pins = {"Q": "q", "Q_N": "qn", "CLK": "clk", "D": "d", "RESET_B": "rb"}
+    deck_text = "\n".join([
+        "second simulation of the RESET_B release energy",
+        devices.models_line(kit),
+        cells.netlist_line(kit),
+        f".temp {header.nom_temperature:g}",
+        f"vdd vdd 0 {vdd}",
+        f"vclk clk 0 {vdd}",
+        f"vd d 0 {vdd}",
+        f"vrb rb 0 pwl(0 0 2n 0 {2e-9 + ramp!r} {vdd})",
+        cells.instance(kit, cell, "flop", pins),
+        "cq q 0 0.5f",
+        ".control",
+        "tran 1p 4.2n 0 2p",
+        "meas tran charge integ i(vdd) from=2n to=4n",
+        "meas tran leak avg i(vdd) from=1.5n to=1.95n",
+        "meas tran q_end find v(q) at=4.1n",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    deck = spice.Deck(text=deck_text, measures=("charge", "leak", "q_end"), init=devices.init_lines(kit),
+                      name="second-reset-energy")
+    measured = spice.run_one(deck)["measures"]
+    assert measured["q_end"] < 0.01 * vdd
+    second = -vdd * (measured["charge"] - measured["leak"] * 2e-9)
+    assert library == pytest.approx(second, rel=0.1, abs=0.1e-15), (library, second)

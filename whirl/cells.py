@@ -361,8 +361,8 @@ SETTLE_SHARE = 0.02  # of the swing, at the end of each segment
 SETTLE_LEAD_S = 2e-12
 STEP_S = 1e-12
 # The largest step is 5 ps where an output edge can be fast. A slow input ramp into a small load
-# gave output transitions 4 ps long at a 100 ps largest step, where 5 ps came within 0.4 ps of
-# a 1 ps step. A deck of large loads only has slow output edges and steps up to 2% of R C.
+# gave output transitions 4 ps too long at a 100 ps largest step, where 5 ps came within 0.4 ps
+# of a 1 ps step. A deck of large loads only has slow output edges and steps up to 2% of R C.
 FINE_STEP_S = 5e-12
 MAX_STEP_S = 100e-12
 STEP_SHARE = 0.02
@@ -400,11 +400,6 @@ class Conditions:
 def conditions(kit: str) -> Conditions:
     header = devices.liberty_header(kit)
     return Conditions(header, header.nom_voltage, header.nom_temperature)
-
-
-def ramp_s(header: kits.LibertyHeader, edge: str, transition: float) -> float:
-    """Full swing time of a straight ramp whose time between the slew thresholds is the transition."""
-    return transition * header.slew_derate / (header.slew_upper[edge] - header.slew_lower[edge])
 
 
 # ngspice can stop with "Timestep too small" at a breakpoint where a fast edge starts, as it did
@@ -477,7 +472,7 @@ def segment_lengths(spec: CellSpec, plan: Program, header: kits.LibertyHeader,
                     transition: float, load: float, stretch: float = 1.0) -> list[float]:
     lengths, levels = [], plan.outputs
     for segment in plan.segments:
-        length = ramp_s(header, segment.edge, FAST_TRANSITION_S if segment.fast else transition) + QUIET_S
+        length = header.ramp_s(segment.edge, FAST_TRANSITION_S if segment.fast else transition) + QUIET_S
         if levels is None or changes(levels, segment):
             length += stretch * SETTLE_TAUS * spec.drive_kohm * 1e3 * load
         lengths.append(length)
@@ -519,7 +514,7 @@ def arc_deck(kit: str, spec: CellSpec, points: list[Point], at: Conditions, stre
                 if segment.pin != pin:
                     continue
                 target = vdd if segment.edge == "rise" else 0.0
-                ramp = ramp_s(header, segment.edge, FAST_TRANSITION_S if segment.fast else point.transition)
+                ramp = header.ramp_s(segment.edge, FAST_TRANSITION_S if segment.fast else point.transition)
                 wave += [(begin, level), (begin + ramp, target)]
                 level = target
             elements.append(f"v{prefix}_{pin.lower()} {nodes[pin]} 0 pwl({_pwl(wave)})")
@@ -838,7 +833,7 @@ class Search:
 
 
 def search_span(search: Search, header: kits.LibertyHeader) -> float:
-    return ramp_s(header, search.edge, search.data) + ramp_s(header, "rise", search.clock) + SEARCH_MARGIN_S
+    return header.ramp_s(search.edge, search.data) + header.ramp_s("rise", search.clock) + SEARCH_MARGIN_S
 
 
 def searches(kit: str, spec: CellSpec) -> list[Search]:
@@ -872,7 +867,7 @@ class ConstraintDeck:
 def constraint_deck(kit: str, spec: CellSpec, jobs: list[tuple[Search, float]], at: Conditions, title: str,
                     trtol: float = TRTOL) -> ConstraintDeck:
     header, vdd = at.header, at.vdd
-    fast = ramp_s(header, "rise", FAST_TRANSITION_S)
+    fast = header.ramp_s("rise", FAST_TRANSITION_S)
     pulse = QUIET_S
     init_end = LEAD_S + 2 * (fast + pulse)
     longest = max(search_span(search, header) for search, _ in jobs)
@@ -902,10 +897,10 @@ def constraint_deck(kit: str, spec: CellSpec, jobs: list[tuple[Search, float]], 
                 move(pin, LEAD_S + 2 * fast + 1.5 * pulse, fast, level)
 
         # the clock edge under test, and the constrained edge at the offset
-        clock_ramp = ramp_s(header, "rise", search.clock)
+        clock_ramp = header.ramp_s("rise", search.clock)
         clock_start = init_end + 2 * longest
         clock_cross = clock_start + header.input_threshold["rise"] * clock_ramp
-        data_ramp = ramp_s(header, search.edge, search.data)
+        data_ramp = header.ramp_s(search.edge, search.data)
         share = header.input_threshold[search.edge] if search.edge == "rise" else 1 - header.input_threshold[search.edge]
         data_cross = clock_cross - offset if search.before else clock_cross + offset
         move("CLK", clock_start, clock_ramp, 1)
@@ -1082,7 +1077,7 @@ def leakage_states(spec: CellSpec) -> list[State]:
 def leakage_deck(kit: str, spec: CellSpec, states: list[State], at: Conditions,
                  trtol: float = TRTOL) -> tuple[spice.Deck, list[dict]]:
     vdd = at.vdd
-    fast = ramp_s(at.header, "rise", FAST_TRANSITION_S)
+    fast = at.header.ramp_s("rise", FAST_TRANSITION_S)
     set_end = LEAD_S + 2 * (fast + QUIET_S)
     # the clock takes its level first, so that D moves only once the clock edge has loaded q
     data_at = set_end + fast + QUIET_S

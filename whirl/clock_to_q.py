@@ -106,7 +106,7 @@ def study_clock_to_q(kit: str, slew_s: float, load_f: float, delay_s: float, job
     roles = cells.roles(kit)
     clear = roles.reset is not None
     sequence = edges(slew_s, clear)
-    ramp = cells.ramp_s(header, "rise", slew_s)
+    ramp = header.ramp_s("rise", slew_s)
     window = WINDOW_S + 3 * ramp + SETTLE_DELAYS * delay_s
     stimulus = testbench.Stimulus(header, header.nom_voltage, False, (window,) * len(sequence), clear=clear,
                                   custom=sequence)

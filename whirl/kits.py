@@ -541,6 +541,10 @@ class LibertyHeader:
     nom_temperature: float
     sources: dict[str, str]
 
+    def ramp_s(self, edge: str, transition_s: float) -> float:
+        """Full swing time of a straight ramp whose time between the slew thresholds is the transition."""
+        return transition_s * self.slew_derate / (self.slew_upper[edge] - self.slew_lower[edge])
+
 
 def read_liberty_header(path) -> LibertyHeader:
     """Read the library attributes of a Liberty file that come before its first cell group.

@@ -135,10 +135,7 @@ class Stimulus:
         return flip(edge.clock) if self.inverting else edge.clock
 
     def ramp_s(self, edge: Edge) -> float:
-        """Full swing time of a straight ramp whose time between the slew thresholds is the transition."""
-        sense = self.input_sense(edge)
-        share = self.header.slew_upper[sense] - self.header.slew_lower[sense]
-        return edge.transition_ps * 1e-12 * self.header.slew_derate / share
+        return self.header.ramp_s(self.input_sense(edge), edge.transition_ps * 1e-12)
 
     def input_pwl(self) -> str:
         level = self.vdd if self.inverting else 0.0
