@@ -6,7 +6,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 KITS = sky130A ihp-sg13g2
 
-.PHONY: install study test pytest lib signoff clock-to-q pending
+.PHONY: install study test pytest lib signoff clock-to-q johnson-path pending
 
 build/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -43,4 +43,8 @@ pending:
 clock-to-q: build/.installed
 	@for kit in $(KITS); do $(PYTHON) -m whirl clock-to-q --kit $$kit || exit $$?; done
 
-test: pytest signoff clock-to-q pending
+johnson-path: build/.installed lib
+	$(PYTHON) -m whirl johnson-path --kit sky130A --lib build/lib/sky130A_tt/whirl_sky130A_tt.lib
+	$(PYTHON) -m whirl johnson-path --kit ihp-sg13g2 --lib build/lib/ihp-sg13g2_tt/whirl_sg13g2_tt.lib
+
+test: pytest signoff clock-to-q johnson-path pending

@@ -54,7 +54,9 @@ sky130A     10, 50, 200, 600, 1500                  0.5, 5, 50, 200, 600, 1500
 ihp-sg13g2  10, 50, 200, 800, 2500                  0.5, 5, 50, 300, 1000, 2500
 =========== ======================================= ==============================================
 
-Every round simulates the midpoint of each interval of one axis at every point of the other axis. Where a delay or transition there differs from the linear interpolation of its two neighbours by more than 5% or 2 ps, whichever is larger, the midpoint joins the axis, the worst first, until the axis holds 10 points. The next round probes the new intervals. A midpoint that still misses when its axis is full is printed by the command as a miss and must stand on the list in ``signoff/pending`` as row ``whirl:grid_CELL``. The command fails when such a miss has no row, and when a row names a cell whose grid now meets the bound. The miss is not given a larger bound.
+Every round simulates the midpoint of each interval of one axis at every point of the other axis. Where a delay or transition there differs from the table's bilinear interpolation, read as OpenSTA reads an NLDM table (``cells.interpolate``), by more than 5% or 2 ps, whichever is larger, the midpoint joins the axis, the worst first, until the axis holds 12 points. The next round probes the new intervals, and the command prints the worst midpoint of every table on the final grid.
+
+The refinement is an accuracy check of our own, so a miss never stands in ``signoff/pending`` and is never given a larger bound. A cell with a table that still misses when its axis is full is left out of the written library, the command names it with the table, the point and the ratio, and it exits with 1, which fails ``make lib`` and CI. The count was 10 until the cell_fall table of ``sky130_fd_sc_hd__clkinv_4`` missed with its load axis full (the midpoint at 1500 ps and 10.6 fF lay 1.107 times its allowance from the table).
 
 Flip-flops
 ----------
@@ -71,10 +73,19 @@ Internal power integrates the supply current over the segment in which the arc's
 Checks of our own
 -----------------
 
-The sign-off checks the reading, logic, arcs on and off the grid, constraints, capacitance, leakage, energy and the comparison with the kits' tables, and we write no test of them. ``tests/test_characterize.py`` holds the refinement to cases just inside and just past 5% and 2 ps, the choice of the worst midpoint in both orders, the count limit, the bisection in both orders and at its ends, the pass criterion of a constraint trial, the retry on a too small step, and the interpolation off the grid in both axes and in the last interval on a table whose corners all differ.
+The sign-off checks the reading, logic, arcs on and off the grid, constraints, capacitance, leakage, energy and the comparison with the kits' tables, and we write no test of them. ``tests/test_characterize.py`` holds the refinement to cases just inside and just past 5% and 2 ps, the choice of the worst midpoint in both orders along each axis, a table whose corners all differ with a bend in the last interval of each axis, the count limit, the worst midpoint it reports, a cell left out on a miss, the bisection in both orders and at its ends, the pass criterion of a constraint trial, the retry on a too small step, and the interpolation off the grid in both axes and in the last interval on a table whose corners all differ.
 
 The sign-off does not simulate the release energy of RESET_B, as no input sequence of its own shows it, and it does not check ``max_capacitance`` or ``max_transition``. A second simulation written in the test holds the release energy at 50 ps to the library's within 10% or 0.1 fJ (-1.392 fJ against -1.415 fJ in the run of 2026-12-21), and a test holds both limits to the ends of each cell's grid.
 
 The clock-to-Q of the study's own measurement code is held at one point to the sign-off's CLK-to-Q simulation of our library, after each sign-off run (``python3 -m whirl clock-to-q --kit KIT``, run by ``make test``). It reads the ``ngspice_ps`` and the slew and load of the CLK-to-Q delay items in the sign-off's ``report.json``, drives the flip-flop's CLK through the study's stimulus with an ideal ramp of that slew, and must come within 5% or 2 ps. The other Q edge at the same point must lie outside that allowance, so each run shows that the check would catch a swapped edge.
 
-``sta/`` maps a 4-bit Johnson counter onto each written library with Yosys and times it with OpenSTA (``tests/test_mapping.py``).
+``sta/`` maps a 4-bit Johnson counter onto each written library with Yosys and times it with OpenSTA (``tests/test_mapping.py``). One register-to-register path of the mapped counter is then held to transistor level (``python3 -m whirl johnson-path --kit KIT``, run by ``make test`` on the libraries just built). The path runs from the flip-flop of count[3] into D of the flip-flop of count[0], through sky130_fd_sc_hd__clkinv_4 on sky130A and straight from Q_N on ihp-sg13g2, where the inverter folds into sg13g2_dfrbp_1. ngspice runs the whole mapped netlist on the kit's cells, so every net carries the real pins of its fanout, while the output ports are left open as OpenSTA's port load is set to 0. An ideal clock with edges of 100 ps between the slew thresholds and a period of 5 ns runs the counter from its operating point for 10 cycles, and D is measured on edges after the first two. The arrival runs from the CLK crossing of 50% rising to the D crossing of 50% of its own edge, and OpenSTA's arrival at D with the same clock transition must lie within 10% of it on both edges. On the committed libraries it gave the figures below (runs of 2026-12-21). A largest step of 1 ps in place of 5 ps moved the ngspice arrivals by 0.3 ps at most. On ihp-sg13g2 the two ngspice arrivals lie only 8.2% apart, inside the bound, so there the check cannot show swapped rise and fall tables. The command prints a note, and the weakness stands in ``signoff/pending``.
+
+=========== ====== ============== ============== =======
+kit         D edge OpenSTA (ns)   ngspice (ns)   error
+=========== ====== ============== ============== =======
+sky130A     rise   0.2367         0.2327         1.7%
+sky130A     fall   0.2874         0.2959         2.9%
+ihp-sg13g2  rise   0.1574         0.1584         0.6%
+ihp-sg13g2  fall   0.1719         0.1726         0.4%
+=========== ====== ============== ============== =======

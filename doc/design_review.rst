@@ -260,6 +260,51 @@ Reading the release-1 code and probing it found eight faults in what it measured
 
 The same review found the sky130A C_0 check against the magic file summing area, perimeter and sidewall terms plainly (235.4 aF/um, ratio 0.49). magic's extractor shields the perimeter term of an edge that faces a near neighbour. "Magic Maintainer's Manual #2: The Technology File" (section "Extract section") does not give the shielding formula, so the check takes the reading of magic 8.3.629 itself, which the test holds to magic's own extraction of three coplanar lines. That gives 167.6 aF/um against our 114.6 aF/um, ratio 0.68, within the 35% bound, so the row left ``signoff/pending``.
 
+Third review
+------------
+
+A reading of the Liberty, the mapping and the study core, probes in a scratch copy and a mutation score (seed 3, 21 of 24 mutants killed) found six more faults. Each row's test was first seen to fail, on the code before the fix or with the mutant applied to a scratch copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R9
+     - The cell_fall table of ``sky130_fd_sc_hd__clkinv_4`` shipped with a midpoint at 1500 ps and 10.6 fF that lay 1.107 times its allowance from the interpolation (simulated 43.6, 98.8 and 143.1 ps at 5, 10.625 and 16.25 fF, interpolated 93.4 ps), because a grid miss could stand in ``signoff/pending`` and ``whirl lib`` then exited 0. The row called the delay there near zero. The pending check knew only the sign-off's accuracy keys.
+     - serious
+     - The count per axis is 12, and the load axis of that cell takes 11 points. A cell with a table that still misses is left out of the written library and ``whirl lib`` exits 1. ``pending.accuracy_rows`` flags keys of our own accuracy checks (``whirl:grid_*``, ``whirl:johnson_path*``), and the row is gone.
+     - ``tests/test_characterize.py`` (a cell left out on a miss in both orders, the command's exit), ``tests/test_pending.py``. ``python3 -m whirl lib`` of 2026-12-21 printed the worst midpoint of every table, at most 0.949 of its allowance on sky130A and 0.950 on ihp-sg13g2.
+   * - R10
+     - ``cells.interpolate`` was held off the grid in both axes by the tests, but nothing called it, and every refinement test bent along the transition axis only. A mutant that filed load midpoints under a transition value (``at = mid[0]``) passed every test.
+     - serious
+     - The refinement reads each midpoint from the table through ``cells.interpolate``, so the tested interpolation is the one that decides. Tests bend along the load axis, with unequal bends in both orders, and on a table whose four corners differ with a bend in the last interval of each axis.
+     - ``tests/test_characterize.py``. The ``at = mid[0]`` mutant fails five of the new tests, and an interpolation with u taken from the other axis now fails the refinement tests as well.
+   * - R11
+     - A mutant that named the first passing variant in plan order instead of the cheapest passed every test, because the cheaper variant also came first in each of them. The real plan has 16 to 21 such inversions a length (``rc_8`` with 17 elements comes before ``ladder_21_1`` with 14).
+     - serious
+     - A case where the cheaper passing variant comes later in the plan, with the ratios given in plan order and reversed.
+     - ``tests/test_study.py::test_cheapest_passing_later_in_plan``, which the mutant fails.
+   * - R12
+     - The Johnson counter's timing was held only to a met slack at 10 ns. With every table of the sky130A library scaled by 10 the arrival went from 0.257 to 2.42 ns and the test still passed.
+     - serious
+     - One register-to-register path of the mapped counter (the flip-flop of count[3], the inverter where the mapping keeps one, into D of the flip-flop of count[0]) is simulated in ngspice on the kit netlists with every real fanout pin, at CLK edges of 100 ps, and OpenSTA's arrival at that D pin must lie within 10% on both edges. On ihp-sg13g2 the two arrivals lie 8.2% apart, inside the bound, so there a swap of rise and fall tables would pass unseen. That weakness is listed.
+     - ``python3 -m whirl johnson-path`` in ``make test``, ``tests/test_johnson_path.py`` (the scaled library fails on both edges). Runs of 2026-12-21 on the committed libraries: sky130A 0.2367 against 0.2327 ns rising (1.7%) and 0.2874 against 0.2959 ns falling (2.9%), ihp-sg13g2 0.1574 against 0.1584 ns (0.6%) and 0.1719 against 0.1726 ns (0.4%). Pending row whirl:johnson_swap_ihp-sg13g2.
+   * - R13
+     - The swapped pi of the pi search was built from ``r_dc / length`` by a mutant that survived, although the search's swapped ratio chose the fixed points. A mutant that changed the least scan point count of ``cutoff._scan`` from 2 to 3 also survived, and so did ``pis - [reference]`` in the pi_delay bench, which raises a TypeError that only the sign-off's run of the bench would see.
+     - medium
+     - A test holds the swapped pi's elements to the moment-matched pi with its capacitances exchanged at 2 mm of sky130A narrow, and its resistance to the hand figure 12/25 R_dc l (1 + C_pin / C l). The pi_delay and pi_search benches run on a stub runner. The cutoff mutant is equivalent for every call the product makes: ``_scan`` serves only ``peak_share`` and ``cutoff_frequency``, which the report and ``resistivity_for`` call with the default scan of 1 MHz to 1e16 Hz, where the count term is 200. The two forms differ only for a scan narrower than a factor of 1.259 (3 points against 4), and a sweep of 1,824 such scans moved no result past the noise of the share itself (2e-13 relative in the cut-off, 8.6e-7 in the peak share), so no test was written for it.
+     - ``tests/test_study.py``: the swapped pi, ``test_pi_delay_on_a_stub_runner`` in both orders of the worst point, a failed reference, points of two cases, and ``test_pi_search_on_a_stub_runner``. Each of the first and third mutants fails them.
+   * - R14
+     - The README and the release-1 report gave R_dc (27.19 ohm/mm on sky130A narrow) without saying that it is the loop resistance, the signal in series with both shields in parallel, while the signal alone is 18.12 ohm/mm. A timing engineer comparing our pi or its SPEF with an extractor's, which holds the signal net alone, would read a third too much resistance as an error.
+     - minor
+     - The targets record gives the signal's own resistance beside R_dc. The report's targets table gives both per case with the formula of each, and the README and the timing study note say which one the models use, with both figures per case on both kits.
+     - ``tests/test_targets.py::test_signal_resistance_by_hand`` (18.125 and 27.1875 ohm/mm on sky130A narrow from the kit's 0.029 ohm/sq and 1.6 um) and ``tests/test_report.py`` (both columns, which fail when swapped). The release-1 report of ``make study`` of 2026-12-21.
+
 Mutants that survived the tests
 -------------------------------
 

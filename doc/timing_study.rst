@@ -86,6 +86,40 @@ The plan holds 19 variants. Variants that hold no silicon lump are built once an
      - the rule
      - yes
 
+R_dc in every model is the loop resistance of the coplanar line, the signal in series with both shields in parallel, because the shields carry the return current. An extractor's SPEF of the signal net holds the signal's resistance alone, so its R for the same route is lower than our R_dc l, by a third on the narrow and paper cases and by half on the wide case. The figures below are those of the release-1 report made by ``make study`` (``python3 -m whirl study --jobs 2``) on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - case
+     - loop R_dc (ohm/mm)
+     - signal alone (ohm/mm)
+   * - sky130A
+     - narrow
+     - 27.19
+     - 18.12
+   * - sky130A
+     - wide
+     - 9.062
+     - 4.531
+   * - sky130A
+     - paper
+     - 7.25
+     - 4.833
+   * - ihp-sg13g2
+     - narrow
+     - 8.25
+     - 5.5
+   * - ihp-sg13g2
+     - wide
+     - 2.75
+     - 1.375
+   * - ihp-sg13g2
+     - paper
+     - 2.75
+     - 1.833
+
 The moment-matched pi follows "Modeling the Driving-Point Characteristic of Resistive Interconnect for Accurate Delay Estimation" by O'Brien and Savarino, in its reduction of the admittance to a pi. The first three moments of the driving-point admittance of the RC line with the load pin capacitance C_L at its far end are y1 = C + C_L, y2 = -R (C^2/3 + C C_L + C_L^2) and y3 = R^2 (2C^3/15 + 2C^2 C_L/3 + 4C C_L^2/3 + C_L^3). The pi has C2 = y2^2/y3, R = -y3^2/y2^3 and C1 = y1 - C2, and C_L is taken back out of C2 because the testbench places the real pin at the far node. With no load this gives C/6, 12R/25 and 5C/6. C_L is the CLK pin's charge over swing, simulated with the other inputs at fixed levels (1.33 fF on ``sky130_fd_sc_hd__dfxtp_1`` and 3.75 fF on ``sg13g2_dfrbp_1`` in the timing benches of 2026-12-20). ``first_order_y_rule`` is the same network as ``ladder_21_rule``, so equal subcircuits at a point run once and serve both names.
 
 The reference is the ladder at the AC proof's orders plus two in Z and plus one in Y, at four times the rule's sections: (4, 3) on sky130A and (5, 3) on ihp-sg13g2. Its convergence twin doubles the sections and raises each order by one again. The twin runs at the longest training length of the class, with both drivers and both resistivities, and ``timing.reference_change_ratio`` is the largest change of any figure over max(0.5% of the figure, 0.2 ps). The peer is ngspice's LTRA element with R_dc, L_0 and C_0 (G = 0) next to a constant-RLC ladder of the same values at the reference's sections, run with ``buf_8`` at each training length. ``timing.peer_err_ratio`` is their largest difference over max(1% of the figure, 0.5 ps). Both sides share the measurements, so the peer checks the reference construction and not the measure lines.

@@ -388,19 +388,42 @@ def test_deck_groups_keep_loads_together():
 
 def grid_data(name, missed):
     spec = cells.CellSpec(name, ("A",), (("X", "A"),), ())
-    misses = [("time|a_x|cell_rise", (1e-9, 1e-14), 1.1)] if missed else []
-    return liberty.CellData(spec, 1.0, cells.Refined((), (), {}, misses, 1), {}, {}, {})
+    misses = [("time|a_x|cell_fall", (1.5e-9, 10.625e-15), 1.107)] if missed else []
+    return liberty.CellData(spec, 1.0, cells.Refined((1e-9, 2e-9), (1e-15, 2e-14), {}, misses, 1), {}, {}, {})
 
 
-@pytest.mark.parametrize("missed, rows, problem", [
-    (True, {}, "add row whirl:grid_one"),
-    (False, {"whirl:grid_one": "miss: ..."}, "remove the row"),
-    (True, {"whirl:grid_one": "miss: ..."}, None),
-    (False, {"whirl:grid_other": "miss: ..."}, None),  # a cell of another kit
-])
-def test_grid_misses_and_their_rows(missed, rows, problem):
-    found = liberty.grid_rows([grid_data("one", missed)], rows)
-    assert (found == []) if problem is None else (len(found) == 1 and problem in found[0])
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_cell_whose_grid_misses_is_left_out(order):
+    datas = [grid_data("kept", False), grid_data("missed", True)][::order]
+    kept, lines = liberty.split_misses(datas)
+    assert [data.spec.name for data in kept] == ["kept"]
+    assert len(lines) == 1
+    assert lines[0].startswith("missed left out of the library: time a_x cell_fall at 1500 ps and 10.62 fF lies 1.107")
+
+
+def test_the_lib_command_writes_the_cells_that_pass_and_fails(tmp_path, monkeypatch, capsys):
+    from whirl import __main__ as command
+
+    written = []
+
+    def library_text(kit, datas, text):
+        written.extend(data.spec.name for data in datas)
+        return "library\n"
+    monkeypatch.setattr(liberty, "characterize_library",
+                        lambda kit, jobs=None: [grid_data("kept", False), grid_data("missed", True)])
+    monkeypatch.setattr(liberty, "library_text", library_text)
+    assert command.main(["lib", "--kit", "sky130A", "--out", str(tmp_path)]) == 1
+    assert written == ["kept"]
+    assert "grid miss: missed left out of the library" in capsys.readouterr().err
+    assert liberty.library_path("sky130A", tmp_path).read_text() == "library\n"
+
+
+def test_the_lib_command_passes_where_every_grid_meets_its_bound(tmp_path, monkeypatch):
+    from whirl import __main__ as command
+
+    monkeypatch.setattr(liberty, "characterize_library", lambda kit, jobs=None: [grid_data("kept", False)])
+    monkeypatch.setattr(liberty, "library_text", lambda kit, datas, text: "library\n")
+    assert command.main(["lib", "--kit", "sky130A", "--out", str(tmp_path)]) == 0
 
 
 # figures of the committed libraries that the sign-off does not simulate
@@ -478,3 +501,80 @@ def test_reset_release_energy_against_a_second_simulation():
     assert measured["q_end"] < 0.01 * vdd
     second = -vdd * (measured["charge"] - measured["leak"] * 2e-9)
     assert library == pytest.approx(second, rel=0.1, abs=0.1e-15), (library, second)
+
+
+# refinement along the load axis, and on a table of both axes
+
+def load_bend(centre, height):
+    # a tent of the given share of 100 ps, centred on a load midpoint and zero at its neighbours
+    return lambda x, y: 100e-12 * height * max(0.0, 1 - abs(y - centre) / 5.0)
+
+
+def test_refine_adds_a_load_midpoint_where_only_the_load_axis_bends():
+    bend = load_bend(15.0, 0.2)
+    result = cells.refine([1.0, 2.0], [10.0, 20.0], grid_simulator(lambda x, y: 100e-12 + bend(x, y)), 6)
+    assert result.xs == (1.0, 2.0)
+    assert result.ys == (10.0, 15.0, 20.0)
+    assert result.misses == []
+
+
+@pytest.mark.parametrize("first_worse", [True, False])
+def test_refine_takes_the_worst_load_midpoint_when_one_place_is_left(first_worse):
+    # bends at loads 15 and 25 of unequal height; with room for one load the worse one goes in
+    heights = (0.3, 0.1) if first_worse else (0.1, 0.3)
+    low, high = load_bend(15.0, heights[0]), load_bend(25.0, heights[1])
+    result = cells.refine([1.0, 2.0], [10.0, 20.0, 30.0], grid_simulator(lambda x, y: 100e-12 + low(x, y) + high(x, y)), 4)
+    assert result.xs == (1.0, 2.0)
+    assert result.ys == ((10.0, 15.0, 20.0, 30.0) if first_worse else (10.0, 20.0, 25.0, 30.0))
+    left = {point[1] for _, point, ratio in result.misses if ratio > 1}
+    assert left == {25.0 if first_worse else 15.0}
+
+
+def corners_table(x, y):
+    # bilinear part with four unequal corners, which interpolation follows exactly, and a bend in the
+    # last interval of each axis, off the start grid
+    plain = 100e-12 * (1 + 0.1 * x + 0.01 * y + 0.003 * x * y)
+    bend_x = 100e-12 * 0.2 * max(0.0, 1 - 2 * abs(x - 1.5))
+    bend_y = 100e-12 * 0.3 * max(0.0, 1 - abs(y - 25.0) / 5.0)
+    return plain + bend_x + bend_y
+
+
+def test_corners_of_the_test_table_all_differ():
+    corners = [corners_table(x, y) for x in (0.0, 2.0) for y in (10.0, 30.0)]
+    assert len(set(corners)) == 4
+
+
+def test_refine_follows_bends_of_both_axes_in_their_last_intervals():
+    result = cells.refine([0.0, 1.0, 2.0], [10.0, 20.0, 30.0], grid_simulator(corners_table), 6)
+    assert result.xs == (0.0, 1.0, 1.5, 2.0)
+    assert result.ys == (10.0, 20.0, 25.0, 30.0)
+    assert result.misses == [] and result.rounds == 2
+
+
+def test_refine_probes_off_the_grid_in_both_axes_and_agrees_with_the_interpolation():
+    result = cells.refine([0.0, 1.0, 2.0], [10.0, 20.0, 30.0], grid_simulator(corners_table), 6)
+    name = "time|a_x|cell_rise"
+    table = [[result.known[(x, y)][name] for y in result.ys] for x in result.xs]
+    # every probed point off the final grid lies within the bound of the table's own interpolation
+    probes = [point for point in result.known if point[0] not in result.xs or point[1] not in result.ys]
+    assert {point[0] for point in probes} - set(result.xs) and {point[1] for point in probes} - set(result.ys)
+    for x, y in probes:
+        assert cells.misses(result.known[(x, y)][name], cells.interpolate(result.xs, result.ys, table, x, y)) <= 1
+
+
+@pytest.mark.parametrize("first_worse", [True, False])
+def test_refine_keeps_the_worst_midpoint_ratio_of_each_figure(first_worse):
+    # bumps inside the bound at loads 15 and 25, unequal, so nothing is added and the larger is kept
+    heights = (0.04, 0.02) if first_worse else (0.02, 0.04)
+    low, high = load_bend(15.0, heights[0]), load_bend(25.0, heights[1])
+
+    def simulate(points):
+        return {(x, y): {"time|a_x|cell_rise": 100e-12 + low(x, y) + high(x, y), "time|a_x|cell_fall": 100e-12 * (1 + x)}
+                for x, y in points}
+    result = cells.refine([1.0, 2.0], [10.0, 20.0, 30.0], simulate, 6)
+    assert result.ys == (10.0, 20.0, 30.0) and result.misses == []
+    ratio, point = result.worst["time|a_x|cell_rise"]
+    # the bump is 4 ps over 100 ps, and the allowance is 5% of the simulated 104 ps
+    assert ratio == pytest.approx(4.0 / 5.2, rel=1e-9)
+    assert point[1] == (15.0 if first_worse else 25.0)
+    assert result.worst["time|a_x|cell_fall"][0] == pytest.approx(0.0, abs=1e-9)

@@ -297,6 +297,17 @@ def test_stand_in_maps(tmp_path, monkeypatch, kit):
     assert "Warning" not in (result.yosys_folder / "yosys.log").read_text()
 
 
+@pytest.mark.parametrize("kit", KITS)
+def test_json_names_instances_as_verilog(tmp_path, kit):
+    # OpenSTA reads the Verilog and the ngspice deck is built from the JSON
+    netlist, _ = mapping.synthesize(STAND_INS[kit], root=tmp_path)
+    wiring = mapping.read_wiring(netlist.with_suffix(".json"), mapping.read_cells(STAND_INS[kit]))
+    from_json = sorted((placed.name, placed.cell, sorted(placed.nets)) for placed in wiring.instances)
+    from_verilog = sorted((instance.name, instance.cell, sorted(instance.pins))
+                          for instance in mapping.read_netlist(netlist.read_text()))
+    assert from_json == from_verilog
+
+
 def test_no_flip_flop_fails(tmp_path):
     path = without_cell(tmp_path, "sky130A", FLIP_FLOPS["sky130A"])
     with pytest.raises(MappingError, match=r"\$_DFF_P_"):

@@ -14,6 +14,10 @@ def test_no_accuracy_gate_stands_on_the_list():
     "whirl_sg13g2:spec:sta_path",
     "whirl_sky130:arcs:sky130_fd_sc_hd__buf_8/tt/cell_rise",
     "whirl_sg13g2:reference",
+    "whirl:grid_sky130_fd_sc_hd__clkinv_4",
+    "whirl:grid_sg13g2_dfrbp_1",
+    "whirl_sky130:grid_sky130_fd_sc_hd__buf_8",
+    "whirl:johnson_path_ihp-sg13g2",
 ])
 def test_accuracy_rows_are_flagged(tmp_path, key):
     path = tmp_path / "pending"
@@ -27,6 +31,8 @@ def test_accuracy_rows_are_flagged(tmp_path, key):
     "whirl_sky130:liberty:sky130_fd_sc_hd__buf_8/tt/present",
     "whirl:study_unseen_judged",
     "whirl:pi_delay",
+    "whirl:gridless",
+    "whirl:johnson_swap_ihp-sg13g2",
 ])
 def test_other_rows_pass(tmp_path, key):
     path = tmp_path / "pending"

@@ -120,8 +120,24 @@ def test_model_panels_units_and_tables(stack):
     result = SimpleNamespace(line=SimpleNamespace(case="narrow", resistivity_ohm_cm=1.0, targets=values))
     header, _, row = report.targets_section(report.KitRun("sky130A", stack, 6e10, [result], [], {}, []))
     names, cells = ([cell.strip() for cell in line.strip("|").split("|")] for line in (header, row))
-    assert [names[index] for index in (1, 2, 4)] == ["R_dc (ohm/mm)", "L_0 (nH/mm)", "C_0 (aF/um)"]
-    r_dc, l_0, c_0 = (float(cells[index]) for index in (1, 2, 4))
+    assert [names[index] for index in (1, 3, 5)] == ["R_dc loop, signal and shields (ohm/mm)", "L_0 (nH/mm)", "C_0 (aF/um)"]
+    r_dc, l_0, c_0 = (float(cells[index]) for index in (1, 3, 5))
     assert r_t[0] == pytest.approx(r_dc, rel=1e-3, abs=0)
     assert l_t[0] == pytest.approx(l_0, rel=1e-3, abs=0)
     assert c_t[0] == pytest.approx(c_0, rel=1e-3, abs=0)
+
+
+def test_targets_table_gives_loop_and_signal_resistance(stack):
+    # narrow by hand: 0.029 ohm/sq over 1.6 um is 18.125 ohm/mm alone and 27.19 ohm/mm with both shields
+    proofs = [
+        SimpleNamespace(line=SimpleNamespace(case=case, resistivity_ohm_cm=1.0, targets=targets.build_targets(stack, case, 1.0)))
+        for case in report.CASES
+    ]
+    header, _, *rows = report.targets_section(report.KitRun("sky130A", stack, 6e10, proofs, [], {}, []))
+    names = [cell.strip() for cell in header.strip("|").split("|")]
+    assert names[:3] == ["case", "R_dc loop, signal and shields (ohm/mm)", "R signal alone (ohm/mm)"]
+    cells = {row.strip("|").split("|")[0].strip(): [float(cell) for cell in row.strip("|").split("|")[1:3]] for row in rows}
+    assert cells["narrow"] == pytest.approx([18.125 * 1.5, 18.125], rel=1e-3, abs=0)
+
+    # the wide signal is 4 w wide and its shields 2 w, so there the loop is twice the signal
+    assert cells["wide"] == pytest.approx([18.125 / 2, 18.125 / 4], rel=1e-3, abs=0)

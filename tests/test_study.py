@@ -1,9 +1,10 @@
 import math
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from whirl import ladder, study, testbench
+from whirl import ladder, reduce, study, testbench
 from whirl.study import Group, StudyError
 from whirl.testbench import BenchResult
 
@@ -160,6 +161,18 @@ def test_cheapest_passing_tie_sweep(order):
     costs = {"rc_8": 17, "rlc_rule": 17}
     item = group({name: (0.5, 0.5, 0.5) for name in order}, costs)
     assert study.cheapest_passing(item, TRAINING) == "rc_8"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_cheapest_passing_later_in_plan(reverse):
+    # ladder_21_1 (14 elements at any length) comes after rc_8 (17) in the plan
+    costs = {"elmore_pi": 3, "rc_8": 17, "ladder_21_1": 14, "rlc_rule": 52, "ladder_32_rule": 262}
+    ratios = {"elmore_pi": (0.4, 1.2, 0.9), "rc_8": (0.3, 0.3, 0.3), "ladder_21_1": (0.8, 0.9, 0.7),
+              "rlc_rule": (0.2, 0.2, 0.2), "ladder_32_rule": (0.1, 0.1, 0.1)}
+    names = sorted(ratios, key=study.PLAN_ORDER.get, reverse=reverse)
+    item = group({name: ratios[name] for name in names}, costs)
+    assert study.PLAN_ORDER["rc_8"] < study.PLAN_ORDER["ladder_21_1"]
+    assert study.cheapest_passing(item, TRAINING) == "ladder_21_1"
 
 
 def test_cheapest_passing_none():
@@ -601,3 +614,145 @@ def test_length_classes():
         "long": ((5.0, 7.0, 10.0), (6.0, 9.0)),
     }
     assert study.CI_SAMPLE.length_class == "medium" and study.CI_SAMPLE.case == "narrow"
+
+
+# the swapped pi and the pi_delay bench, without ngspice
+
+C_PIN = 1.33e-15
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def pi_study(narrow_targets):
+    from whirl import devices, kits
+
+    header = devices.liberty_header("sky130A")
+    setup = study.Setup("sky130A", header, header.nom_voltage, header.nom_temperature, F_TOP, C_PIN,
+                        kits.read_stack("sky130A"))
+    orders = {resistivity: ladder.choose_orders(target, F_TOP).orders for resistivity, target in narrow_targets.items()}
+    return study.Study(setup, narrow_targets, orders)
+
+
+def element_values(subcircuit):
+    words = [line.split() for line in subcircuit.splitlines() if line[:1] in ("r", "c")]
+    return {item[0]: float(item[3]) for item in words}
+
+
+def test_swapped_pi_is_the_moment_matched_pi_turned_round(pi_study):
+    target = pi_study.target(None)
+    length_m = 2e-3
+    bench = study._swapped(pi_study, study.PiPoint("sky130A", "buf_8", "narrow", 13.5, 2.0))
+    assert bench.model == "swapped_pi"
+    assert bench.point == study.Point("sky130A", "buf_8", "narrow", None, 2.0)
+
+    matched = reduce.moment_matched_pi(target.r_dc * length_m, target.c_0 * length_m, C_PIN)
+    values = element_values(bench.network.subcircuit)
+    assert values == {"cnear": pytest.approx(matched.c_far, rel=1e-9, abs=0),
+                      "rwire": pytest.approx(matched.resistance, rel=1e-9, abs=0),
+                      "cfar": pytest.approx(matched.c_near, rel=1e-9, abs=0)}
+
+    # 29 mohm/sq over the 1.6 um signal and its two 1.6 um shields: 18.125 + 9.0625 = 27.19 ohm/mm.
+    # With the pin at q = C_pin / C_line, the pi takes R (12/25) (1 + q), C (5/6) (1 - q/5) far
+    # and the rest near, to first order in q; the swapped pi puts the larger part near.
+    line_c = target.c_0 * length_m
+    share = C_PIN / line_c
+    assert target.r_dc * 1e-3 == pytest.approx(27.19, rel=1e-3, abs=0)
+    assert values["rwire"] == pytest.approx(12 / 25 * 27.19 * 2 * (1 + share), rel=1e-3, abs=0)
+    assert values["cnear"] == pytest.approx(5 / 6 * line_c * (1 - share / 5), rel=1e-5, abs=0)
+    assert values["cnear"] + values["cfar"] == pytest.approx(line_c, rel=1e-9, abs=0)
+
+
+def stub_runner(shifts_ps, failed=(), decks=None):
+    """Every figure of a reference at 100 ps a mm, and each pi off it by its shift on one figure."""
+    def run(plans, jobs):
+        results = {}
+        for plan in plans:
+            if decks is not None:
+                decks.append([bench.model for bench in plan.benches])
+            for bench in plan.benches:
+                names = testbench.figure_names(plan.stimulus.edges)
+                values = {name: 100 * bench.point.length_mm * PS for name in names}
+                figure, shift = shifts_ps.get((bench.model, bench.point.driver), (None, 0.0))
+                if figure:
+                    values[figure] += shift * PS
+                failures = {"b0_settle_clock_1": "not settled"} if (bench.model, bench.point.driver) in failed else {}
+                results[(bench.point, bench.network.name)] = BenchResult(values, failures)
+        return results
+
+    return run
+
+
+@pytest.fixture
+def stub_prepare(monkeypatch, pi_study):
+    asked = []
+
+    def prepare(kit, case, resistivities, jobs=None):
+        asked.append((kit, case, resistivities))
+        return pi_study
+
+    monkeypatch.setattr(study, "prepare", prepare)
+    return asked
+
+
+PI_POINT_LABELS = {"buf_8": "buf_8 narrow 1 ohm cm 2 mm", "inv_4": "inv_4 narrow 13.5 ohm cm 2.5 mm"}
+
+
+@pytest.mark.parametrize("shifts_ps, worst", [
+    # shifts against 5 % of the references, 10 ps at buf_8 and 12.5 ps at inv_4
+    ({("elmore_pi", "buf_8"): ("driver_delay_rise_30", 8.0, 0.8),
+      ("moment_matched_pi", "buf_8"): ("wire_delay_fall_150", 2.0, 0.2),
+      ("elmore_pi", "inv_4"): ("load_slew_rise_30", -5.0, 0.4),
+      ("moment_matched_pi", "inv_4"): ("clock_to_q_fall_30", 7.5, 0.6)}, 0.8),
+    ({("elmore_pi", "buf_8"): ("driver_delay_rise_30", 6.0, 0.6),
+      ("moment_matched_pi", "buf_8"): ("wire_delay_fall_150", 4.0, 0.4),
+      ("elmore_pi", "inv_4"): ("load_slew_rise_30", -2.5, 0.2),
+      ("moment_matched_pi", "inv_4"): ("clock_to_q_fall_30", 11.25, 0.9)}, 0.9),
+], ids=["worst_first", "worst_last"])
+def test_pi_delay_on_a_stub_runner(monkeypatch, stub_prepare, shifts_ps, worst):
+    decks = []
+    monkeypatch.setattr(study, "_run", stub_runner({key: value[:2] for key, value in shifts_ps.items()}, decks=decks))
+    ratio_found, comments = study.pi_delay("sky130A", path=CASES / "pi_points_mixed_kits.csv")
+
+    assert stub_prepare == [("sky130A", "narrow", (1.0, 13.5))]
+    assert decks == [["elmore_pi"], ["moment_matched_pi"], ["reference"]] * 2
+    assert ratio_found == pytest.approx(worst, rel=1e-9, abs=0)
+    expected = [f"{model} at {PI_POINT_LABELS[driver]}: {ratio:.3f} ({figure})"
+                for (model, driver), (figure, _, ratio) in shifts_ps.items()]
+    assert comments == expected
+
+
+def test_pi_delay_failed_reference(monkeypatch, stub_prepare):
+    shifts_ps = {("elmore_pi", "buf_8"): ("driver_delay_rise_30", 8.0)}
+    monkeypatch.setattr(study, "_run", stub_runner(shifts_ps, failed={("reference", "inv_4")}))
+    ratio_found, comments = study.pi_delay("sky130A", path=CASES / "pi_points_mixed_kits.csv")
+    assert ratio_found == math.inf
+    assert comments[:2] == ["elmore_pi at buf_8 narrow 1 ohm cm 2 mm: 0.800 (driver_delay_rise_30)",
+                            "moment_matched_pi at buf_8 narrow 1 ohm cm 2 mm: 0.000 (clock_to_q_fall_30)"]
+    assert comments[2:] == [f"{model} at inv_4 narrow 13.5 ohm cm 2.5 mm: inf (the reference failed: "
+                            "b0_settle_clock_1: not settled)" for model in study.PI_MODELS]
+
+
+def test_pi_delay_points_of_two_cases(monkeypatch, stub_prepare):
+    monkeypatch.setattr(study, "_run", stub_runner({}))
+    with pytest.raises(StudyError, match=r"pi points of sky130A span several cases: \['narrow', 'wide'\]"):
+        study.pi_delay("sky130A", path=CASES / "pi_points_two_cases.csv")
+    assert stub_prepare == []
+
+
+def test_pi_search_on_a_stub_runner(monkeypatch, stub_prepare):
+    # each model off its reference on one figure by its own shift, so a column taken from
+    # another model or a bench left out of the run shows
+    shifts_ps = {("elmore_pi", "buf_8"): ("driver_delay_rise_30", 1.0),
+                 ("moment_matched_pi", "buf_8"): ("wire_delay_fall_150", 2.0),
+                 ("swapped_pi", "buf_8"): ("load_slew_rise_30", 3.0)}
+    monkeypatch.setattr(study, "_run", stub_runner(shifts_ps))
+    rows = study.pi_search("sky130A")
+
+    assert stub_prepare == [("sky130A", "narrow", (1.0, 13.5))]
+    assert len(rows) == 2 * len(study.PI_SEARCH_LENGTHS_MM) * 2
+    for row in rows:
+        # the allowance is 5% of 100 ps a mm, at least 2 ps
+        allowance = max(5.0 * row["length_mm"], 2.0)
+        shifts = (1.0, 2.0, 3.0) if row["driver"] == "buf_8" else (0.0, 0.0, 0.0)
+        found = (row["elmore_ratio"], row["moment_matched_ratio"], row["swapped_ratio"])
+        assert found == pytest.approx([shift / allowance for shift in shifts], rel=1e-9, abs=1e-12)

@@ -38,6 +38,13 @@ def test_too_few_tubes(stack):
 # series impedance
 
 
+def test_signal_resistance_by_hand(stack, narrow):
+    # met5 0.029 ohm/sq over 1.6 um is 18.125 ohm/mm, and each shield adds half of it in the loop
+    assert (stack.sheet_ohm, stack.min_width_um) == (0.029, 1.6)
+    assert narrow.r_signal * 1e-3 == pytest.approx(18.125, rel=1e-9, abs=0)
+    assert narrow.r_dc * 1e-3 == pytest.approx(18.125 + 18.125 / 2, rel=1e-9, abs=0)
+
+
 def test_impedance_at_low_frequency(narrow):
     frequency = 1e3
     z = narrow.z(frequency)

@@ -1,4 +1,4 @@
-"""Command line: python -m whirl bench NAME --kit KIT, pi-search, lib, clock-to-q (each --kit KIT), study."""
+"""Command line: python -m whirl bench NAME --kit KIT, pi-search, lib, clock-to-q, johnson-path (each --kit KIT), study."""
 
 from __future__ import annotations
 
@@ -69,7 +69,7 @@ def pi_search(kit: str, jobs: int | None) -> int:
 
 
 def characterize(kit: str, out: str, jobs: int | None) -> int:
-    from . import cells, liberty
+    from . import liberty
 
     datas = liberty.characterize_library(kit, jobs=jobs)
     for data in datas:
@@ -77,20 +77,29 @@ def characterize(kit: str, out: str, jobs: int | None) -> int:
         times = ", ".join(f"{part} {seconds:.0f} s" for part, seconds in data.times.items())
         print(f"# {spec.name}: {len(data.arcs.xs)} transitions by {len(data.arcs.ys)} loads after "
               f"{data.arcs.rounds} rounds, {len(data.arcs.known)} points simulated; parts done after {times}")
-        for figure, point, ratio in data.arcs.misses:
-            print(f"#   miss: {figure} at {point[0] * 1e12:.4g} ps and {point[1] * 1e15:.4g} fF, "
-                  f"{ratio:.3f} of its allowance with the axis full")
+        for figure, (ratio, point) in sorted(data.arcs.worst.items()):
+            _, label, table = figure.split("|")
+            print(f"#   {label} {table}: worst midpoint {ratio:.3f} of its allowance, at "
+                  f"{point[0] * 1e12:.4g} ps and {point[1] * 1e15:.4g} fF")
+    kept, misses = liberty.split_misses(datas)
     path = liberty.library_path(kit, out)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(liberty.library_text(kit, datas, f"python3 -m whirl lib --kit {kit}"))
-    print(f"# wrote {path}")
+    path.write_text(liberty.library_text(kit, kept, f"python3 -m whirl lib --kit {kit}"))
+    print(f"# wrote {path} with {len(kept)} of {len(datas)} cells")
+    for line in misses:
+        print(f"grid miss: {line}", file=sys.stderr)
+    return 1 if misses else 0
 
-    from . import pending
 
-    problems = liberty.grid_rows(datas, pending.rows())
-    for problem in problems:
-        print(problem, file=sys.stderr)
-    return 1 if problems else 0
+def johnson_path(kit: str, lib: str | None) -> int:
+    from . import johnson_path as path_check
+    from .mapping import MappingError
+
+    try:
+        return path_check.run(kit, lib)
+    except MappingError as error:
+        print(f"Johnson counter path check failed: {error}", file=sys.stderr)
+        return 1
 
 
 def main(argv=None) -> int:
@@ -112,6 +121,9 @@ def main(argv=None) -> int:
     clock.add_argument("--kit", required=True)
     clock.add_argument("--jobs", type=int, default=None)
     clock.add_argument("--signoff", default="build/signoff", help="folder of the sign-off's run folders")
+    path = commands.add_parser("johnson-path", help="hold OpenSTA's arrival at D of one Johnson counter path to ngspice")
+    path.add_argument("--kit", required=True)
+    path.add_argument("--lib", default=None, help="library to map onto (the kit's committed library by default)")
     study = commands.add_parser("study", help="run the release-1 proof of every built kit and write the report")
     study.add_argument("--jobs", type=int, default=None)
     study.add_argument("--out", default="build/report")
@@ -122,6 +134,8 @@ def main(argv=None) -> int:
             from . import clock_to_q
 
             return clock_to_q.run(arguments.kit, arguments.signoff, jobs=arguments.jobs)
+        if arguments.command == "johnson-path":
+            return johnson_path(arguments.kit, arguments.lib)
         if arguments.command == "lib":
             return characterize(arguments.kit, arguments.out, arguments.jobs)
         if arguments.command == "pi-search":

@@ -7,7 +7,7 @@ import contextlib
 import functools
 import itertools
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from . import devices, spice
 from . import kits
@@ -642,19 +642,17 @@ class Refined:
     known: dict[tuple[float, float], dict]  # every simulated point: figure name to value
     misses: list[tuple[str, tuple[float, float], float]]  # figure, midpoint and ratio left at the count limit
     rounds: int
-
-
-def _midpoints(axis):
-    return [0.5 * (low + high) for low, high in zip(axis, axis[1:])]
+    worst: dict[str, tuple[float, tuple[float, float]]] = field(default_factory=dict)  # figure: ratio and midpoint of the final grid
 
 
 def refine(xs, ys, simulate, max_points: int, figures=None, share: float = REFINE_SHARE,
            floor: float = REFINE_FLOOR_S) -> Refined:
-    """Add points to each axis where a simulated midpoint differs from the interpolation of its neighbours.
+    """Add points to each axis where a simulated midpoint differs from the table's interpolation there.
 
     `simulate` maps a list of (x, y) points to a dict of figure dicts. Each round simulates the
     midpoints of every interval along each axis, at every point of the other axis, and adds to
-    an axis the midpoints that miss, the worst first, until the axis holds `max_points`.
+    an axis the midpoints that miss, the worst first, until the axis holds `max_points`. The
+    result keeps the worst ratio of each figure over the midpoints of the final grid.
     """
     xs, ys = sorted(xs), sorted(ys)
     if len(xs) < 2 or len(ys) < 2 or len(xs) > max_points or len(ys) > max_points:
@@ -674,16 +672,20 @@ def refine(xs, ys, simulate, max_points: int, figures=None, share: float = REFIN
     while True:
         rounds += 1
         grid = [(x, y) for x in xs for y in ys]
-        along_x = [((low, y), (high, y), (0.5 * (low + high), y)) for low, high in zip(xs, xs[1:]) for y in ys]
-        along_y = [((x, low), (x, high), (x, 0.5 * (low + high))) for x in xs for low, high in zip(ys, ys[1:])]
-        fill(grid + [mid for *_, mid in along_x + along_y])
+        along_x = [(0.5 * (low + high), y) for low, high in zip(xs, xs[1:]) for y in ys]
+        along_y = [(x, 0.5 * (low + high)) for x in xs for low, high in zip(ys, ys[1:])]
+        fill(grid + along_x + along_y)
 
+        names = figures if figures is not None else list(known[grid[0]])
+        tables = {name: [[known[(x, y)][name] for y in ys] for x in xs] for name in names}
         worst: dict[str, dict[float, tuple]] = {"x": {}, "y": {}}
+        largest: dict[str, tuple[float, tuple[float, float]]] = {}
         for axis, probes in (("x", along_x), ("y", along_y)):
-            for low, high, mid in probes:
-                names = figures if figures is not None else known[mid].keys()
+            for mid in probes:
                 for name in names:
-                    ratio = misses(known[mid][name], 0.5 * (known[low][name] + known[high][name]), share, floor)
+                    ratio = misses(known[mid][name], interpolate(xs, ys, tables[name], *mid), share, floor)
+                    if ratio > largest.get(name, (-1.0,))[0]:
+                        largest[name] = (ratio, mid)
                     at = mid[0] if axis == "x" else mid[1]
                     if ratio > 1 and ratio > worst[axis].get(at, (0.0,))[0]:
                         worst[axis][at] = (ratio, name, mid)
@@ -698,7 +700,7 @@ def refine(xs, ys, simulate, max_points: int, figures=None, share: float = REFIN
                 current[:] = sorted(current + picks)
         if not added:
             left = [(name, mid, ratio) for axis in ("x", "y") for _, (ratio, name, mid) in sorted(worst[axis].items())]
-            return Refined(tuple(xs), tuple(ys), known, left, rounds)
+            return Refined(tuple(xs), tuple(ys), known, left, rounds, largest)
 
 
 # characterization: the delay, transition and energy tables of a cell
@@ -713,7 +715,9 @@ START_LOADS = {
     "sky130A": (0.5e-15, 5e-15, 50e-15, 200e-15, 600e-15, 1.5e-12),
     "ihp-sg13g2": (0.5e-15, 5e-15, 50e-15, 300e-15, 1e-12, 2.5e-12),
 }
-MAX_POINTS = 10
+# At 10 points the load axis of sky130_fd_sc_hd__clkinv_4 was full while the cell_fall midpoint at
+# 1.5 ns and 10.6 fF still lay 1.107 times its allowance from the table, so the count is 12.
+MAX_POINTS = 12
 # The sky130A models take 7.5 s to load, so its decks hold more points. Loads in a deck lie within
 # a factor of LOAD_SPREAD.
 POINTS_PER_DECK = {"sky130A": 16, "ihp-sg13g2": 4}

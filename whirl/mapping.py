@@ -1,5 +1,6 @@
 """Yosys mapping and OpenSTA timing of the Johnson counter on our own Liberty."""
 
+import json
 import re
 import shlex
 import shutil
@@ -52,6 +53,9 @@ class Cell:
     pins: dict[str, Pin]
     flip_flop: bool
     line: int
+    # clocked_on and next_state of the ff group, as written
+    clocked_on: str | None = None
+    next_state: str | None = None
 
     def of_direction(self, direction):
         return [pin for pin in self.pins.values() if pin.direction == direction]
@@ -192,8 +196,13 @@ def _cell(group, name):
             if pin_name in pins:
                 raise MappingError(f"{name}:{inner.line}: pin {pin_name} of {group.args[0]} given again")
             pins[pin_name] = Pin(pin_name, direction, function, inner.line)
-    flip_flop = any(inner.kind in ("ff", "ff_bank") for inner in group.groups)
-    return Cell(group.args[0], pins, flip_flop, group.line)
+    flops = [inner for inner in group.groups if inner.kind in ("ff", "ff_bank")]
+    if len(flops) > 1:
+        raise MappingError(f"{name}:{flops[1].line}: {group.args[0]} has a second {flops[1].kind} group")
+    if not flops:
+        return Cell(group.args[0], pins, False, group.line)
+    return Cell(group.args[0], pins, True, group.line,
+                _single(flops[0], "clocked_on", name), _single(flops[0], "next_state", name))
 
 
 # one-input functions
@@ -379,6 +388,171 @@ def check_netlist(text: str, cells: dict[str, Cell], top: str = TOP) -> dict[str
     return dict(sorted(counts.items()))
 
 
+# nets of a mapped netlist
+
+HIGH, LOW = "vdd", "0"
+LEVELS = {"1": HIGH, "0": LOW}
+
+
+@dataclass(frozen=True)
+class Placed:
+    cell: str
+    name: str
+    nets: dict[str, str | None]  # pin to net, vdd or 0 where tied, None for an open output
+
+
+@dataclass(frozen=True)
+class Wiring:
+    ports: dict[str, str]  # port bit to its net
+    directions: dict[str, str]  # port bit to input or output
+    instances: tuple[Placed, ...]
+    drivers: dict[str, tuple[str | None, str]]  # net to (instance, pin), or (None, port bit)
+
+    def instance(self, name: str) -> Placed:
+        return next(placed for placed in self.instances if placed.name == name)
+
+
+def _unique_keys(pairs):
+    keys = [key for key, _ in pairs]
+    twice = sorted({key for key in keys if keys.count(key) > 1})
+    if twice:
+        raise MappingError(f"netlist JSON gives {', '.join(twice)} twice in one object")
+    return dict(pairs)
+
+
+def _entry(record, key, kind, where):
+    value = record.get(key) if isinstance(record, dict) else None
+    if not isinstance(value, kind):
+        raise MappingError(f"netlist JSON: {where} has no {key} {kind.__name__}")
+    return value
+
+
+def _vector(bits, where):
+    # bit numbers, and "0", "1", "x" or "z" for constants
+    if not isinstance(bits, list):
+        raise MappingError(f"netlist JSON: {where} has no bit list")
+    for bit in bits:
+        if bit not in ("0", "1", "x", "z") and (isinstance(bit, bool) or not isinstance(bit, int)):
+            raise MappingError(f"netlist JSON: {where} holds the bit {bit!r}")
+    return bits
+
+
+def _named_bits(name, record, where):
+    # (bit, name of the bit) from the least significant bit up, as Verilog indexes it
+    bits = _vector(record.get("bits") if isinstance(record, dict) else None, where)
+    offset, upto = record.get("offset", 0), record.get("upto", 0)
+    if not isinstance(offset, int) or upto not in (0, 1):
+        raise MappingError(f"netlist JSON: {where} has offset {offset!r} and upto {upto!r}")
+    if len(bits) == 1 and not offset and not upto:
+        return [(bits[0], name)]
+    return [(bit, f"{name}[{offset + (len(bits) - 1 - index if upto else index)}]") for index, bit in enumerate(bits)]
+
+
+def read_wiring(source, cells: dict[str, Cell], top: str = TOP) -> Wiring:
+    """Net of every instance pin and port bit of a netlist written by Yosys with write_json.
+
+    source is the JSON text, or a Path to the file. The constants "1" and "0" become vdd and 0.
+    Anything that cannot be placed on a deck fails: an unknown cell or pin, a pin left out or of
+    more than one bit, an inout pin or port, an x or z, a net with two drivers, an input with
+    none, or a constant on an output.
+    """
+    if isinstance(source, Path):
+        if not source.is_file():
+            raise MappingError(f"{_display(source)}: file not found")
+        source = source.read_text()
+    try:
+        design = json.loads(source, object_pairs_hook=_unique_keys)
+    except json.JSONDecodeError as error:
+        raise MappingError(f"netlist JSON is garbled: {error}") from None
+
+    # one module besides the library cells
+    modules = _entry(design, "modules", dict, "the design")
+    others = sorted(name for name in modules if name != top and name not in cells)
+    if top not in modules or others:
+        raise MappingError(f"netlist JSON holds the modules {sorted(modules)}, expected {top} and library cells")
+    module = modules[top]
+    ports = _entry(module, "ports", dict, f"module {top}")
+    instances = _entry(module, "cells", dict, f"module {top}")
+    netnames = _entry(module, "netnames", dict, f"module {top}")
+
+    # a name for every bit, from a port, else from a shown net name, else from any
+    directions, port_bits, names = {}, {}, {}
+    for port, record in ports.items():
+        direction = _entry(record, "direction", str, f"port {port}")
+        if direction not in ("input", "output"):
+            raise MappingError(f"netlist port {port} is an {direction}, which cannot be placed")
+        for bit, name in _named_bits(port, record, f"port {port}"):
+            directions[name], port_bits[name] = direction, bit
+            names.setdefault(bit, name)
+    shown = sorted(netnames, key=lambda name: (_entry(netnames[name], "hide_name", int, f"net {name}") != 0, name))
+    for name in shown:
+        for bit, bit_name in _named_bits(name, netnames[name], f"net {name}"):
+            names.setdefault(bit, bit_name)
+    taken = {HIGH: "1", LOW: "0"}
+
+    def net(bit, where):
+        if bit in ("x", "z"):
+            raise MappingError(f"{where} is {bit}, which cannot be placed")
+        name = LEVELS.get(bit) or names.get(bit, f"n{bit}")
+        if taken.setdefault(name, bit) != bit:
+            raise MappingError(f"netlist has two nets named {name}")
+        return name
+
+    port_nets = {name: net(bit, f"netlist port {name}") for name, bit in port_bits.items()}
+    drivers = {}
+    for name, node in port_nets.items():
+        if directions[name] == "input":
+            if node in (HIGH, LOW) or node in drivers:
+                raise MappingError(f"netlist input {name} is on {node}, which is a constant or another input")
+            drivers[node] = (None, name)
+
+    # instances
+    placed = []
+    for name, record in instances.items():
+        cell_name = _entry(record, "type", str, f"instance {name}")
+        connections = _entry(record, "connections", dict, f"instance {name}")
+        where = f"instance {name} of {cell_name}"
+        if cell_name not in cells:
+            raise MappingError(f"{where}: the cell is not in the library")
+        cell = cells[cell_name]
+        unknown = [pin for pin in connections if pin not in cell.pins]
+        missing = [pin for pin in cell.pins if pin not in connections]
+        if unknown or missing:
+            raise MappingError(f"{where}: pins {unknown or missing} are {'not in the cell' if unknown else 'not connected'}")
+        nets = {}
+        for pin, bits in connections.items():
+            direction = cell.pins[pin].direction
+            if direction not in ("input", "output"):
+                raise MappingError(f"{where}: pin {pin} is {direction}, which cannot be placed")
+            bits = _vector(bits, f"{where}, pin {pin}")
+            if not bits and direction == "output":
+                nets[pin] = None
+                continue
+            if len(bits) != 1:
+                raise MappingError(f"{where}: pin {pin} connects {len(bits)} bits")
+            nets[pin] = net(bits[0], f"{where}: pin {pin}")
+            if direction == "output":
+                if nets[pin] in (HIGH, LOW):
+                    raise MappingError(f"{where}: output {pin} is tied to {nets[pin]}")
+                if nets[pin] in drivers:
+                    other, other_pin = drivers[nets[pin]]
+                    raise MappingError(f"{where}: output {pin} drives {nets[pin]}, which "
+                                       f"{'port' if other is None else other} {other_pin} drives too")
+                drivers[nets[pin]] = (name, pin)
+        placed.append(Placed(cell_name, name, nets))
+
+    # every input pin and output port driven
+    for item in placed:
+        for pin, node in item.nets.items():
+            if cells[item.cell].pins[pin].direction == "input" and node not in (HIGH, LOW) and node not in drivers:
+                raise MappingError(f"instance {item.name} of {item.cell}: input {pin} is on {node}, which nothing drives")
+    for name, node in port_nets.items():
+        if directions[name] == "output" and node not in drivers:
+            raise MappingError(f"netlist output {name} is "
+                               + (f"tied to {node}" if node in (HIGH, LOW) else f"on {node}, which nothing drives"))
+    return Wiring(port_nets, directions, tuple(placed), drivers)
+
+
 # tools
 
 def _tool(name):
@@ -424,7 +598,8 @@ def _folder(root, prefix):
 
 
 def synthesize(liberty, design=DESIGN, top=TOP, root=None) -> tuple[Path, dict[str, int]]:
-    """Map a design onto a library with Yosys, and give the netlist and its cell counts.
+    """Map a design onto a library with Yosys, and give the Verilog netlist, with the same netlist
+    as JSON beside it, and its cell counts.
 
     ABC is left out because on a three-cell library it stops with an error
     (sky130A) or warns (ihp-sg13g2) in Yosys 0.69. The gates left after synth
@@ -450,13 +625,21 @@ def synthesize(liberty, design=DESIGN, top=TOP, root=None) -> tuple[Path, dict[s
         "opt_clean",
         "check -mapped -assert",
         f"write_verilog -noattr -noexpr {top}_mapped.v",
+        # write_verilog gives the instances Yosys named, such as $auto$ff.cc:337:slice$76,
+        # short names like _1_, which OpenSTA then reports. The JSON is written from the
+        # Verilog read back, so that it names every instance and net as OpenSTA does.
+        "design -reset",
+        f"read_liberty -lib {_plain(liberty)}",
+        f"read_verilog {top}_mapped.v",
+        f"write_json {top}_mapped.json",
     ]
     (folder / f"{top}.ys").write_text("\n".join(script) + "\n")
     _run([_tool("yosys"), "-q", "-l", "yosys.log", "-s", f"{top}.ys"], folder, "yosys.log")
 
     netlist = folder / f"{top}_mapped.v"
-    if not netlist.is_file():
-        raise MappingError(f"yosys in {folder} wrote no netlist")
+    for path in (netlist, netlist.with_suffix(".json")):
+        if not path.is_file():
+            raise MappingError(f"yosys in {folder} wrote no {path.name}")
     return netlist, check_netlist(netlist.read_text(), cells, top)
 
 

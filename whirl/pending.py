@@ -10,6 +10,9 @@ PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
 # accuracy gates of the sign-off, which must never stand on the list
 ACCURACY_SPECS = ("study_unseen", "pi_delay", "sta_path")
 ACCURACY_CHECKS = ("arcs", "reference")
+# and our own: the grid refinement of every table (whirl:grid_CELL) and the timed path of the
+# Johnson counter against ngspice (whirl:johnson_path_KIT)
+OWN_ACCURACY_PREFIXES = ("grid_", "johnson_path")
 
 KEY = re.compile(r"[A-Za-z0-9_*.\-]+(:[A-Za-z0-9_*./\-]+)+")
 
@@ -39,13 +42,14 @@ def rows(path=None) -> dict[str, str]:
 
 
 def accuracy_rows(listed: dict[str, str]) -> list[str]:
-    """Keys that hold an accuracy gate: a spec row of ACCURACY_SPECS or an arcs or reference check."""
+    """Keys that hold an accuracy gate: a spec row of ACCURACY_SPECS, an arcs or reference check, or
+    one of our own accuracy checks."""
     flagged = []
     for key in listed:
         parts = key.split(":")
         check = parts[1] if len(parts) > 1 else ""
         if check == "spec" and len(parts) > 2 and parts[2] in ACCURACY_SPECS:
             flagged.append(key)
-        elif check in ACCURACY_CHECKS:
+        elif check in ACCURACY_CHECKS or check.startswith(OWN_ACCURACY_PREFIXES):
             flagged.append(key)
     return flagged

@@ -175,6 +175,7 @@ def targets_section(run: KitRun) -> list[str]:
             (
                 result.line.case,
                 f"{t.r_dc * 1e-3:.4g}",
+                f"{t.r_signal * 1e-3:.4g}",
                 f"{t.l_0 * 1e6:.4g}",
                 f"{t.l_inf * 1e6:.4g}",
                 f"{t.c_0 * 1e12:.4g}",
@@ -183,7 +184,7 @@ def targets_section(run: KitRun) -> list[str]:
                 f"{t.f_half_skin / 1e9:.4g}",
             )
         )
-    header = ("case", "R_dc (ohm/mm)", "L_0 (nH/mm)", "L_inf (nH/mm)", "C_0 (aF/um)", "C_inf (aF/um)", "f_delta (GHz)", "skin depth t/2 (GHz)")
+    header = ("case", "R_dc loop, signal and shields (ohm/mm)", "R signal alone (ohm/mm)", "L_0 (nH/mm)", "L_inf (nH/mm)", "C_0 (aF/um)", "C_inf (aF/um)", "f_delta (GHz)", "skin depth t/2 (GHz)")
     return _table(header, rows)
 
 
@@ -281,6 +282,13 @@ def render(runs, paper_resistivity, images, touchstones) -> str:
         text += ["### Stack", ""] + stack_section(run) + [""]
         text += ["### Targets", "", "C_0 and C_inf do not depend on the substrate resistivity, nor does the Z side.", ""]
         text += targets_section(run) + [""]
+        text += [
+            "R_dc loop is the signal in series with both shields in parallel, Rsh / w + Rsh / (2 ws), because the line",
+            "returns its current through the shields. It is the R_dc of the targets, the ladders and both pi models.",
+            "R signal alone is Rsh / w, the figure an extractor's SPEF of the signal net holds, so an extracted signal",
+            "resistance will read lower than R_dc by the shields' share.",
+            "",
+        ]
         text += ["### Proof (per-section reading)", ""] + proof_section(run) + [""]
         text += ["Order search notes:", ""] + notes_section(run) + [""]
         text += [

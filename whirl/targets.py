@@ -140,6 +140,7 @@ class Targets:
     sheet_ohm: float
     resistivity_ohm_cm: float
     r_dc: float
+    r_signal: float
     l_0: float
     l_inf: float
     k_s: float
@@ -231,7 +232,9 @@ def build_targets(stack, case: str, resistivity_ohm_cm: float, tubes: int = TUBE
 
     signal_slab = Slab.equivalent(section.width_um, section.thickness_um, sheet)
     shield_slab = Slab.equivalent(section.shield_um, section.thickness_um, sheet)
-    r_dc = sheet / (section.width_um * 1e-6) + sheet / (2 * section.shield_um * 1e-6)
+    # the shields carry the return current, so R_dc is the loop and an extractor's net holds r_signal alone
+    r_signal = sheet / (section.width_um * 1e-6)
+    r_dc = r_signal + sheet / (2 * section.shield_um * 1e-6)
     l_0 = loop_inductance(section)
     l_inf = MU_0 * EPSILON_0 / fields.c_air
     if l_inf >= l_0:
@@ -272,6 +275,7 @@ def build_targets(stack, case: str, resistivity_ohm_cm: float, tubes: int = TUBE
         sheet_ohm=sheet,
         resistivity_ohm_cm=resistivity_ohm_cm,
         r_dc=r_dc,
+        r_signal=r_signal,
         l_0=l_0,
         l_inf=l_inf,
         k_s=k_s,

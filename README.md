@@ -2,13 +2,13 @@
 
 WHIRL (Wire Hierarchy Interconnect Reduced Ladders) tells a chip team how much wire model a long top-metal route needs before the timing of the cells at its ends stops changing. It works on the sky130A and ihp-sg13g2 kits under `$PDK_ROOT`.
 
-A route is modelled as the single coplanar line of "Modeling Methodology for On-Chip Coplanar Transmission Lines over the Lossy Silicon Substrate" (Goren, Gordin and Zelikson), a signal between two grounded shields on the top metal, over lossy silicon. We read the metal stack from the kit's own technology files, compute closed-form per-unit-length targets R(f), L(f), C(f) and G(f), and synthesize a multisegment line with that paper's 20 sections a wavelength at fT. Each section holds the serial Z element (an RL ladder in Cauer form) between two halves of the parallel Y element (C_oxo plus GC lumps with G = 2 pi Frel C).
+A route is modelled as the single coplanar line of "Modeling Methodology for On-Chip Coplanar Transmission Lines over the Lossy Silicon Substrate" (Goren, Gordin and Zelikson), a signal between two grounded shields on the top metal, over lossy silicon. We read the metal stack from the kit's own technology files, compute closed-form per-unit-length targets R(f), L(f), C(f) and G(f), and synthesize a multisegment line with that paper's 20 sections a wavelength at fT. Each section holds the serial Z element (an RL ladder in Cauer form) between two halves of the parallel Y element (C_oxo plus GC lumps with G = 2 pi Frel C). The shields carry the return current, so R_dc is a loop resistance, the signal in series with both shields in parallel. On sky130A narrow it is 27.19 ohm/mm against 18.12 ohm/mm for the signal alone (release-1 report of `make study`, 2026-12-21), and an extractor's figure for the signal net will be the lower one.
 
 ngspice AC runs of the synthesized line give its two-port, and the proof reads the R, L, C and G of one section from it (the N-th root of the line's ABCD). These must lie within 5% of the targets at frequencies the synthesis never used. That per-section reading checks the synthesized networks and the netlist that carries them, whatever the section count. Read as a uniform distributed line, the same runs also carry the segmentation error of the rule, and at 20 sections a wavelength that reading misses 5% at fT (row whirl:proof_distributed_rule of `signoff/pending`). The report gives it at 20, 40 and 80 sections a wavelength. The method is in `doc/proof.rst`.
 
 Release 2 ties the lines to timing. Each line model is driven by a kit driver at transistor level (sky130_fd_sc_hd__buf_8 or clkinv_4, sg13g2_buf_8 or inv_4) and loaded by the CLK pin of a kit flip-flop (sky130_fd_sc_hd__dfxtp_1, sg13g2_dfrbp_1), and its driver delay, wire delay, load slew and clock-to-Q are compared with those of a dense reference ladder. Of the 19 variants in the plan (two pi models, RC ladders and ladders swept in sections and in order), the cheapest that stays within 5% or 2 ps of the reference on the training lengths is named and then judged on lengths it never ran at. The method and its checks are in `doc/timing_study.rst`.
 
-OpenSTA needs a Liberty view of those drivers and loads, so WHIRL characterizes the three cells of each kit with its own ngspice runs at the typical corner and writes one library per kit (`lib/sky130A_tt/`, `lib/ihp-sg13g2_tt/`). The tables run past the capacitance of the longest study line, and each axis gains points where a simulated midpoint differs from the interpolation by more than 5% or 2 ps. The flip-flops have clock-to-Q, setup and hold by bisection, and on sg13g2_dfrbp_1 the clear arcs with recovery and removal. The method is in `doc/cells.rst`. Yosys maps a 4-bit Johnson counter onto each library and OpenSTA times it (`sta/`).
+OpenSTA needs a Liberty view of those drivers and loads, so WHIRL characterizes the three cells of each kit with its own ngspice runs at the typical corner and writes one library per kit (`lib/sky130A_tt/`, `lib/ihp-sg13g2_tt/`). The tables run past the capacitance of the longest study line, and each axis gains points where a simulated midpoint differs from the interpolation by more than 5% or 2 ps, up to 12 points an axis. A cell whose table still misses is left out of the library and the build fails. The flip-flops have clock-to-Q, setup and hold by bisection, and on sg13g2_dfrbp_1 the clear arcs with recovery and removal. The method is in `doc/cells.rst`. Yosys maps a 4-bit Johnson counter onto each library and OpenSTA times it (`sta/`).
 
 ## Set-up and use
 
@@ -17,7 +17,7 @@ On a fresh machine with the kits, ngspice 45, magic and `signoff` installed:
 ```
 make study    # release-1 proof of both kits, report in build/report/ and its short copy in report/
 make lib      # characterize the cells of both kits into build/lib/
-make test     # pytest, make lib, signoff run on every configuration in signoff/, the clock-to-Q check, the open items
+make test     # pytest, make lib, signoff run on every configuration in signoff/, the clock-to-Q and Johnson path checks, the open items
 ```
 
 Both install the Python packages of `pyproject.toml` (numpy, scipy, pandas, matplotlib, spicelib, joblib and pytest) first. A single bench can be run on its own, and each prints its figures as `name = value` with comment lines that explain them.
@@ -28,12 +28,13 @@ Both install the Python packages of `pyproject.toml` (numpy, scipy, pandas, matp
 | `python3 -m whirl bench timing --kit KIT` | the CI sample of the timing study: `unseen_err_ratio`, `reference_change_ratio`, `peer_err_ratio`, and each group's named model |
 | `python3 -m whirl bench pi_delay --kit KIT` | `err_ratio` of both pi models at the fixed points in `whirl/pi_points.csv` |
 | `python3 -m whirl pi-search --kit KIT` | both pi models, the swapped moment-matched pi and the reference over 1 to 3 mm, from which the fixed points were chosen |
-| `python3 -m whirl lib --kit KIT` | writes `build/lib/KIT_tt/`; comment lines give each cell's grid, the points simulated, the time of each part and any point the grid refinement left over its bound |
+| `python3 -m whirl lib --kit KIT` | writes `build/lib/KIT_tt/`; comment lines give each cell's grid, the points simulated, the time of each part and the worst midpoint of every table. A cell whose table misses the bound between points with its axis full is left out, and the command fails |
 | `python3 -m whirl clock-to-q --kit KIT` | after `signoff run`, the study's clock-to-Q at the sign-off's CLK-to-Q points against the sign-off's own simulation of our library |
+| `python3 -m whirl johnson-path --kit KIT [--lib PATH]` | `sta_rise_ns`, `ngspice_rise_ns`, `rise_err_pct` and the same for fall, which hold OpenSTA's arrival at D of one Johnson counter path to ngspice on the kit netlists (on the committed library unless `--lib` names another) |
 
 The timing benches run the transistors at the typical corner of the kit's Liberty header, and refuse a sign-off run whose `SIGNOFF_PROCESS`, `SIGNOFF_VDD` or `SIGNOFF_TEMP` asks for another corner. Every bench uses as many ngspice runs at a time as the cores it may use (`--jobs` sets the count).
 
-The report gives, for each kit, the stack and the file and line each value came from, fT of the core nmos at the typical corner's temperature, the orders the synthesis chose, the worst proof errors, the distributed reading at 20, 40 and 80 sections a wavelength, the transverse-ground cut-off of every case and resistivity with the silicon's relaxation frequency and regime, and the second checks of R and L (filament solve) and of C and G (field solve with complex silicon permittivity) for every case. PNG histograms of the signed errors and a Touchstone file (S parameters at 50 ohm) of each line that passes its proof go beside it in `build/report/`. The committed `report/release1.md` names on its first line the run that made it.
+The report gives, for each kit, the stack and the file and line each value came from, the targets of each case (R_dc as the loop figure beside the signal's own resistance), fT of the core nmos at the typical corner's temperature, the orders the synthesis chose, the worst proof errors, the distributed reading at 20, 40 and 80 sections a wavelength, the transverse-ground cut-off of every case and resistivity with the silicon's relaxation frequency and regime, and the second checks of R and L (filament solve) and of C and G (field solve with complex silicon permittivity) for every case. PNG histograms of the signed errors and a Touchstone file (S parameters at 50 ohm) of each line that passes its proof go beside it in `build/report/`. The committed `report/release1.md` names on its first line the run that made it.
 
 ## Tools
 
@@ -41,7 +42,7 @@ The report gives, for each kit, the stack and the file and line each value came 
 |---|---|
 | ngspice 45 | every simulation, one thread a run, through `whirl/spice.py` |
 | magic 8.3 | `tests/test_hand_checks.py` extracts three coplanar lines on sky130A to hold the hand reading of its met5 coefficients |
-| Yosys 0.69 and OpenSTA 3.1 (`yosys`, `sta`) | mapping the Johnson counter onto our libraries and timing it (`tests/test_mapping.py`) |
+| Yosys 0.69 and OpenSTA 3.1 (`yosys`, `sta`) | mapping the Johnson counter onto our libraries and timing it, and the arrival of one of its paths against ngspice (`tests/test_mapping.py`, `tests/test_johnson_path.py`, `python3 -m whirl johnson-path`) |
 | `signoff` | the project's sign-off; `make test` runs `signoff run` on each configuration in `signoff/`, which reads, simulates again and compares our libraries with the kits' tables |
 | GNU make, patch | the two commands above and the fault tests |
 
@@ -65,6 +66,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last lin
 | `whirl/liberty.py` | the Liberty writer and the scheduling of a kit's characterization |
 | `whirl/clock_to_q.py` | the study's clock-to-Q against the sign-off's simulation of our library |
 | `whirl/mapping.py` | the Yosys mapping and OpenSTA run of `sta/johnson.v` |
+| `whirl/johnson_path.py`, `decks/johnson_path.sp` | one register-to-register path of the mapped counter in ngspice against OpenSTA (method in `doc/cells.rst`) |
 | `whirl/testbench.py` | input edges, measure lines and their reading, for `decks/timing.sp` |
 | `whirl/reduce.py` | the Elmore and the moment-matched pi |
 | `whirl/study.py` | the 19 variants, the reference, its twin and the LTRA peer, the CI sample, the selection and the pi points |
@@ -74,6 +76,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last lin
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `lib/` | the committed copy of each written library, which the sign-off holds equal to the one just built |
 | `sta/` | the Johnson counter and its OpenSTA script |
+| `sta/johnson_path.tcl` | OpenSTA's arrival at D of that path, both edges |
 | `tests/` | pytest; `cases/` holds our own inputs, `fixtures/` files taken from elsewhere, `faults/` the planted test bugs |
 | `doc/` | method notes, the timing study plan and the design review table |
 | `report/` | the short committed copy of the release-1 report |
