@@ -1,4 +1,4 @@
-Made by `make study` on 2026-12-20 at commit a569f12a9de7; generator `whirl/report.py`.
+Made by `make study` on 2026-12-21 at commit bc903a503a19; generator `whirl/report.py`.
 
 # WHIRL release 1: synthesized lines against their targets
 
@@ -29,11 +29,16 @@ fT of sky130_fd_pr__nfet_01v8 at minimum length and 25 C: 62.04 GHz (our ngspice
 
 C_0 and C_inf do not depend on the substrate resistivity, nor does the Z side.
 
-| case | R_dc (ohm/mm) | L_0 (nH/mm) | L_inf (nH/mm) | C_0 (aF/um) | C_inf (aF/um) | f_delta (GHz) | skin depth t/2 (GHz) |
-|---|---|---|---|---|---|---|---|
-| narrow | 27.19 | 0.411 | 0.3037 | 114.6 | 111.6 | 34.69 | 23.32 |
-| wide | 9.062 | 0.4339 | 0.3377 | 118.2 | 99.42 | 14.08 | 23.32 |
-| paper | 7.25 | 0.5228 | 0.4334 | 99.95 | 77.56 | 13.13 | 23.32 |
+| case | R_dc loop, signal and shields (ohm/mm) | R signal alone (ohm/mm) | L_0 (nH/mm) | L_inf (nH/mm) | C_0 (aF/um) | C_inf (aF/um) | f_delta (GHz) | skin depth t/2 (GHz) |
+|---|---|---|---|---|---|---|---|---|
+| narrow | 27.19 | 18.12 | 0.411 | 0.3037 | 114.6 | 111.6 | 34.69 | 23.32 |
+| wide | 9.062 | 4.531 | 0.4339 | 0.3377 | 118.2 | 99.42 | 14.08 | 23.32 |
+| paper | 7.25 | 4.833 | 0.5228 | 0.4334 | 99.95 | 77.56 | 13.13 | 23.32 |
+
+R_dc loop is the signal in series with both shields in parallel, Rsh / w + Rsh / (2 ws), because the line
+returns its current through the shields. It is the R_dc of the targets, the ladders and both pi models.
+R signal alone is Rsh / w, the figure an extractor's SPEF of the signal net holds, so an extracted signal
+resistance will read lower than R_dc by the shields' share.
 
 ### Proof (per-section reading)
 
@@ -190,11 +195,16 @@ fT of sg13_lv_nmos at minimum length and 25 C: 92.84 GHz (our ngspice AC run, h2
 
 C_0 and C_inf do not depend on the substrate resistivity, nor does the Z side.
 
-| case | R_dc (ohm/mm) | L_0 (nH/mm) | L_inf (nH/mm) | C_0 (aF/um) | C_inf (aF/um) | f_delta (GHz) | skin depth t/2 (GHz) |
-|---|---|---|---|---|---|---|---|
-| narrow | 8.25 | 0.3227 | 0.2244 | 192.1 | 190.4 | 11.45 | 3.715 |
-| wide | 2.75 | 0.386 | 0.2802 | 149 | 139.9 | 3.538 | 3.715 |
-| paper | 2.75 | 0.4603 | 0.3559 | 114.3 | 106.4 | 3.723 | 3.715 |
+| case | R_dc loop, signal and shields (ohm/mm) | R signal alone (ohm/mm) | L_0 (nH/mm) | L_inf (nH/mm) | C_0 (aF/um) | C_inf (aF/um) | f_delta (GHz) | skin depth t/2 (GHz) |
+|---|---|---|---|---|---|---|---|---|
+| narrow | 8.25 | 5.5 | 0.3227 | 0.2244 | 192.1 | 190.4 | 11.45 | 3.715 |
+| wide | 2.75 | 1.375 | 0.386 | 0.2802 | 149 | 139.9 | 3.538 | 3.715 |
+| paper | 2.75 | 1.833 | 0.4603 | 0.3559 | 114.3 | 106.4 | 3.723 | 3.715 |
+
+R_dc loop is the signal in series with both shields in parallel, Rsh / w + Rsh / (2 ws), because the line
+returns its current through the shields. It is the R_dc of the targets, the ladders and both pi models.
+R signal alone is Rsh / w, the figure an extractor's SPEF of the signal net holds, so an extracted signal
+resistance will read lower than R_dc by the shields' share.
 
 ### Proof (per-section reading)
 
