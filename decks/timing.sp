@@ -12,7 +12,7 @@ ${reset_source}
 ${benches}
 .control
 save ${saved}
-tran ${step} ${stop} 0 ${step}
+tran ${step} ${stop} 0 ${largest_step}
 ${measures}
 .endc
 .end

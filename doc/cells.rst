@@ -16,11 +16,11 @@ ihp-sg13g2  sg13g2_buf_8, sg13g2_inv_4, sg13g2_dfrbp_1                    typica
 Transients
 ----------
 
-Every input edge is a straight ramp whose time between the header's slew thresholds is the index transition times the slew derate, which is also the sign-off's default driver waveform. Each point of a table is one instance of the cell with its own supply source, its own input sources and its own load capacitor, so many points share one deck (``decks/char_tran.sp``) without loading each other. A sky130A deck holds up to 16 points, because its models take 7.5 s to load, and an ihp-sg13g2 deck holds 4. The loads in one deck lie within a factor of 4, since a deck's windows follow its largest load and its step its smallest.
+Every input edge is a straight ramp whose time between the header's slew thresholds is the index transition times the slew derate, which is also the sign-off's default driver waveform. Each point of a table is one instance of the cell with its own supply source, its own input sources and its own load capacitor, so many points share one deck (``decks/char_tran.sp``) without loading each other. A sky130A deck holds up to 16 points and an ihp-sg13g2 deck 4. The sizes date from when the sky130A models took 7.5 s a deck to load, where the model section (see the README) now takes 0.5 s. Decks of 2 points (with longer windows grouped apart) cut the arcs' CPU time by 43% on sky130A and 28% on ihp-sg13g2 but moved internal power at large loads past the rebuilt check's 1% (the Q rise_power of sky130_fd_sc_hd__dfxtp_1 at 1.5 ns and 600 fF went from 0.0199 to -0.0151 pJ, run of 2026-12-21), because that figure is a small difference of large energies, so the sizes stay. The loads in one deck lie within a factor of 4, since a deck's windows follow its largest load and its step its smallest.
 
 The parts of a kit (each cell's arcs, the flip-flop's constraints, each cell's pins and leakage) run at once and hand their decks to one pool of ``--jobs`` ngspice processes, so that no core waits while one part runs the last decks of a round.
 
-A transient is a fixed sequence of segments, each started by one input edge. Every segment ends with a check that each output has settled within 2% of its rail, and a deck that fails it runs again with twice the settling time, at most three times in all. Delays run from the input threshold of the moving pin to the output threshold of the output, and transitions between the slew thresholds, divided by the slew derate. Both crossings of each measure must lie inside the segment.
+A transient is a fixed sequence of segments, each started by one input edge. Every segment ends with a check that each output has settled within 2% of its rail, and a deck that fails it runs again with twice the settling time, at most three times in all. The decks of sky130_fd_sc_hd__dfxtp_1 whose largest load is 1 pF or more start at twice the settling time, since every such deck failed the check at the first. Delays run from the input threshold of the moving pin to the output threshold of the output, and transitions between the slew thresholds, divided by the slew derate. Both crossings of each measure must lie inside the segment.
 
 ======================= ====================================== ===================================
 segment                 edge (indexed unless noted)            what it gives
@@ -61,7 +61,7 @@ The refinement is an accuracy check of our own, so a miss never stands in ``sign
 Flip-flops
 ----------
 
-Setup and hold of D against the rising CLK, and on sg13g2_dfrbp_1 recovery and removal of RESET_B against it, are found by bisection at each point of a 2 by 2 grid of constrained-pin and clock transitions (10 ps and the largest start transition), with Q loaded by 5 fF. The offset runs between the two 50% crossings. Each search first runs at both ends of its span, plus or minus the sum of both full ramps and 0.5 ns, and must work at the upper end and fail at the lower one. Ten halvings follow, so the result lies within about 1 ps at 10 ps edges, and within 11 ps (sky130A) or 17 ps (ihp-sg13g2) where both edges are slowest. The library takes the least offset that worked. The cell works where Q takes the value it should, crosses its output threshold no later than 10% past the clock-to-Q of the same search at its upper end, and ends within 10% of its rail. For removal it works where Q stays within 10% of its rail after the clock edge. Q that does not move counts as a failure. The sign-off re-simulates each constraint and expects the cell to work at it and to be disturbed 30% short of it.
+Setup and hold of D against the rising CLK, and on sg13g2_dfrbp_1 recovery and removal of RESET_B against it, are found by bisection at each point of a 2 by 2 grid of constrained-pin and clock transitions (10 ps and the largest start transition), with Q loaded by 5 fF. The offset runs between the two 50% crossings. Each search first runs at the upper end of its span, the sum of both full ramps and 0.5 ns, where it must work. Ten halvings follow, so the result lies within about 1 ps at 10 ps edges, and within 11 ps (sky130A) or 17 ps (ihp-sg13g2) where both edges are slowest. A search that worked at every middle then runs at the lower end, minus the span, where it must fail; any other search has already failed inside the span, which is all the lower end would show. The library takes the least offset that worked. The cell works where Q takes the value it should, crosses its output threshold no later than 10% past the clock-to-Q of the same search at its upper end, and ends within 10% of its rail. For removal it works where Q stays within 10% of its rail after the clock edge. Q that does not move counts as a failure. The sign-off re-simulates each constraint and expects the cell to work at it and to be disturbed 30% short of it.
 
 Pins and power
 --------------

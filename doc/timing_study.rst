@@ -6,7 +6,7 @@ The study drives each line model with a kit driver at transistor level and loads
 Testbench
 ---------
 
-``decks/timing.sp`` holds one or more benches side by side. A bench is a driver (``sky130_fd_sc_hd__buf_8`` or ``sky130_fd_sc_hd__clkinv_4``, ``sg13g2_buf_8`` or ``sg13g2_inv_4``), the line model on its output and the load flip-flop (``sky130_fd_sc_hd__dfxtp_1`` or ``sg13g2_dfrbp_1``) with its CLK pin at the far end. The cells are instantiated from the kits' SPICE netlists with the kits' device models, and the port order is read from each ``.subckt`` line. The input ramp, D and RESET_B come from ideal sources shared by every bench of a deck, so the benches do not load each other. The transient runs at the header's nominal temperature with a maximum step of 1 ps, and the deck saves only the nodes it measures.
+``decks/timing.sp`` holds one or more benches side by side. A bench is a driver (``sky130_fd_sc_hd__buf_8`` or ``sky130_fd_sc_hd__clkinv_4``, ``sg13g2_buf_8`` or ``sg13g2_inv_4``), the line model on its output and the load flip-flop (``sky130_fd_sc_hd__dfxtp_1`` or ``sg13g2_dfrbp_1``) with its CLK pin at the far end. The cells are instantiated from the kits' SPICE netlists with the kits' device models, and the port order is read from each ``.subckt`` line. The input ramp, D and RESET_B come from ideal sources shared by every bench of a deck, so the benches do not load each other. The transient runs at the header's nominal temperature with a largest step of 5 ps on sky130A and 2 ps on ihp-sg13g2 (see "Step control" below), and the deck saves only the nodes it measures.
 
 Delay and slew thresholds, the slew derating, the nominal voltage and temperature are read from the kit's Liberty header and from nothing else in that file. The input edge is a straight ramp whose time between the header's slew thresholds equals the input transition times the derating, so a 30 ps edge on either kit (20% and 80%, derating 1) swings rail to rail in 50 ps. A slew is reported as the measured time between the thresholds divided by the derating.
 
@@ -180,10 +180,41 @@ Checks of the measurements
 
 The reference and the peer share the measure lines with every model, so the measurements are checked on their own in ``tests/test_measurements.py``. The template itself measures an ideal ramp through 2 kohm into a pi of 50 fF, 100 ohm and 50 fF, where the near node follows one pole of 200 ps and the far node lags it by R C_far = 5 ps. The driver delay must come within 6 ps and the slew within 3% of the single-pole forms, and the wire delay within 25% of R C_far, for every edge. The same bench behind an ideal inverting source checks the sense of each edge. Clock-to-Q of ``sky130_fd_sc_hd__buf_8`` driving the Elmore pi of 2 mm into ``sky130_fd_sc_hd__dfxtp_1`` is held within 0.5 ps of a second simulation of the same circuit whose edges and measure lines are written in the test. Two planted patches must each make these tests fail: ``output_edge_input_sense.patch`` (the driver output measured with the input's sense) and ``slew_10_90.patch`` (slews at 10% and 90%). The sign-off configuration of sky130A runs both as faults, because both kits share that code. The CLK pin capacitance is held within 5% of the small-signal capacitance integrated over 49 DC levels of the pin (``tests/test_cells.py``).
 
+Step control
+------------
+
+ngspice picks each step by its truncation-error control, up to a largest step that we set for each bench. It is 5 ps on sky130A and 2 ps on ihp-sg13g2 for lines of 2 mm and more, 3 ps on sky130A lines shorter than that, and 1 ps for the LTRA line on either kit. The print step stays at 1 ps. Every figure of the study was first taken at a largest step of 1 ps, and the larger steps are held to that run by the reference's own convergence bound, 0.5% or 0.2 ps of each figure. Each length class of the CI sample's driver, case and resistivities ran at both steps (runs of 2026-12-21, the 1 ps figures of the medium class being those of ``.ci/run`` at commit f0bc96e). The largest change of any figure, as a share of the bound:
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - short class
+     - medium class (the CI sample)
+     - long class
+   * - sky130A
+     - 0.460 (``rlc_rule`` at 0.5 mm, falling load slew at 30 ps, 43.03 ps to 43.13 ps)
+     - 0.236 (``rlc_dense`` at 2 mm, clock-to-Q of falling Q)
+     - 0.167 (``moment_matched_pi`` at 5 mm, clock-to-Q of rising Q at 150 ps, 264.77 ps to 264.99 ps)
+   * - ihp-sg13g2
+     - 0.725 (``rlc_rule`` at 1.5 mm, rising wire delay at 30 ps, 1.495 ps to 1.640 ps)
+     - 0.845 (``rlc_dense`` at 2 mm, rising wire delay at 30 ps, 3.217 ps to 3.386 ps)
+     - 0.127 (``rlc_rule`` at 7 mm, rising wire delay at 30 ps, 38.354 ps to 38.329 ps)
+
+Only the benches that ran at both steps are compared. Below 1.5 mm the ihp-sg13g2 benches fail their windows at 1 ps as well, and the sky130A long class at 1 ps stopped after its training lengths, with 16 decks stopped as described below, so 64 of its benches compare. Both stand in ``signoff/pending``. Every settle level of a bench that ran stayed within 0.03 mV of the 1 ps run.
+
+The kits differ because of their top metal. The narrow sky130A line has a loop resistance of 27.2 ohm/mm, which damps it, while the ihp-sg13g2 line has 8.25 ohm/mm. There the constant-RLC models ring, and the driver output and the CLK pin carry reflections a few ps wide, so a crossing inside one moves with the step. At a largest step of 3 ps a figure of the ihp-sg13g2 CI sample moved by 1.77 of the bound, and at 5 ps by 2.70, both on wire delays of 3 to 7 ps. A tighter error control did not help, as reltol 1e-4 at 5 ps still moved one by 2.49. On short sky130A lines the far-end slews fall to 43 ps, and 5 ps moved a load slew at 0.5 mm by 1.10 of the bound. The LTRA line convolves its history at each step, and at the kits' steps it moved a wire delay of 38 ps at 7 mm on ihp-sg13g2 by 1.71 of the bound, so it keeps 1 ps.
+
+``tests/test_step_control.py`` keeps the comparison on a fixed set of each kit, on the CI sample's driver and case: ``rlc_rule``, the reference at 1 ohm cm and ``rlc_dense`` at 2 mm, and ``rlc_dense`` on a short line (0.5 mm on sky130A, 1.5 mm on ihp-sg13g2). Every figure must stay within the bound of its 1 ps run. The set moved by 0.419 on sky130A (``rlc_dense`` at 0.5 mm, falling load slew at 30 ps) and 0.845 on ihp-sg13g2. With the steps set in a copy to 10 ps on sky130A and 3 ps on ihp-sg13g2, the test failed at 1.153 and 1.771, and with sky130A's short lines at 5 ps at 1.038.
+
+The twin and the reference now each carry the scatter of their own steps, so ``reference_change_ratio`` reads 0.108 on sky130A and 0.0061 on ihp-sg13g2 where it read 0.0007 and 0.0004 at 1 ps, both far inside its bound.
+
+In a quiet stretch ngspice takes the largest step over and over, and the sum can land a few zeptoseconds short of the next source breakpoint. The step it then takes to the breakpoint does not converge, and the run stops with "Timestep too small". In the sky130A long class this stopped 16 decks at 1 ps (every ``buf_8`` deck at 7 mm at one input edge, the four ``inv_4`` decks at 10 mm at a D edge, and a peer deck at 10 mm) and 5 decks at 5 ps (the ``inv_4`` decks at 10 mm, 1.5e-21 s short of the input edge at 23.956 ns, and the LTRA deck at 10 mm). No deck of the CI sample stopped at either step. A deck that stops this way runs again with every window 0.1 ps longer, which moves each edge against the steps before it, and then 0.2 ps longer. A third stop fails the bench with the simulator's message. Figures are read from the start of each window, so the longer windows change only how far each node has settled, which the settle check holds within 0.1% of the supply. ``tests/test_step_control.py`` runs the 10 mm ``inv_4`` deck with the Elmore pi, which stops at its first run and runs at its second. The LTRA deck at 10 mm on sky130A stops in the load flip-flop after the last CLK edge at every nudge and at 1 ps, which ``signoff/pending`` lists for the whole study.
+
 Results of the CI sample
 ------------------------
 
-The figures below are those of the sign-off benches in ``.ci/run`` on a clean clone at commits 065494f and 58c83a6, which gave the same figures, on 2 cores from an empty cache. The times are those of 58c83a6. Each ratio is the worst over every figure, edge and input transition, and "0.000" stands for a ratio below 0.0005.
+The figures below come from the CI sample at the steps above, run by ``study.run_sample`` as ``python3 -m whirl bench timing`` runs it, pinned to 2 cores from an empty cache, and from ``python3 -m whirl bench pi_delay --jobs 2`` from an empty cache (runs of 2026-12-21). The swapped pi fault is ``tests/faults/pi_caps_swapped.patch`` applied to a copy. Each ratio is the worst over every figure, edge and input transition.
 
 .. list-table::
    :header-rows: 1
@@ -197,22 +228,22 @@ The figures below are those of the sign-off benches in ``.ci/run`` on a clean cl
      - 1 ohm cm
      - ``elmore_pi`` (3)
      - 0.224
-     - 0.000
+     - 0.007
    * - sky130A
      - 13.5 ohm cm
      - ``elmore_pi`` (3)
      - 0.272
-     - 0.000
+     - 0.008
    * - ihp-sg13g2
      - 1 ohm cm
      - ``elmore_pi`` (3)
-     - 0.265
-     - 0.001
+     - 0.263
+     - 0.002
    * - ihp-sg13g2
      - 13.5 ohm cm
      - ``elmore_pi`` (3)
-     - 0.265
-     - 0.001
+     - 0.263
+     - 0.002
 
 .. list-table::
    :header-rows: 1
@@ -222,23 +253,86 @@ The figures below are those of the sign-off benches in ``.ci/run`` on a clean cl
      - ``timing.peer_err_ratio``
      - ``pi_delay.err_ratio``
      - swapped pi fault
-     - timing bench on 2 cores
+     - CI sample on 2 cores
    * - sky130A
-     - 0.0007 (``inv_4``, 1 ohm cm, clock-to-Q of falling Q)
-     - 0.630 (4 mm, rising wire delay at 30 ps)
-     - 0.607
-     - caught at 2.610
-     - 740 s
+     - 0.108 (``inv_4``, 13.5 ohm cm, 4 mm, rising wire delay at 30 ps)
+     - 0.580 (4 mm, rising wire delay at 30 ps)
+     - 0.604
+     - caught at 2.607
+     - 187 s
    * - ihp-sg13g2
-     - 0.0004 (``inv_4``, 13.5 ohm cm, rising load slew at 30 ps)
-     - 0.153 (3 mm, rising wire delay at 30 ps)
-     - 0.422
-     - caught at 2.016
-     - 486 s
+     - 0.0061 (``inv_4``, 13.5 ohm cm, 4 mm, falling wire delay at 30 ps)
+     - 0.449 (2 mm, rising wire delay at 30 ps)
+     - 0.418
+     - caught at 2.011
+     - 332 s
 
 The narrow top-metal line of the medium class is short enough next to the drivers' own resistance that the Elmore pi, the cheapest model of the plan, passes every figure on both kits and both resistivities. No bench failed in this run.
 
 Runs and memory
 ---------------
 
-A variant deck on sky130A holds up to five benches, because loading the kit's models takes about 8 s while a deck's transient grows faster than its bench count (the 3 mm variants took 6.2 CPU-s a bench five to a deck, 6.9 nine to a deck and 9.4 alone). Each pi, reference and twin has a deck of its own, so that a change to one model re-runs only its own decks. ihp-sg13g2 decks hold one bench. The pool sizes itself by each deck's memory estimate (the kit's models, each bench, the line's unknowns and the saved vectors over the window) to stay under 3 GB, and a deck whose peak, measured on the ngspice process itself, passes its estimate stops the bench.
+Each bench has a deck of its own, so that a change to one model re-runs only its own decks and no bench takes its steps from another. Five sky130A benches used to share a deck, because loading the kit's models through its ``.lib`` card took about 6 s. Through the model section (see the README) it takes 0.6 s, and at the largest step of 5 ps the 26 variant benches at 3 mm took 43.7 CPU-s in decks of their own against 50.9 five to a deck (run of 2026-12-21). Decks start costliest first, the twins ahead of the rest, by their window times their benches, each bench weighted by its line's unknowns, so that no core ends a round on a twin alone. The pool sizes itself by each deck's memory estimate (the kit's models, each bench, the line's unknowns and the saved vectors over the window) to stay under 3 GB, and a deck whose peak, measured on the ngspice process itself, passes its estimate stops the bench.
+
+The table gives the ngspice CPU-s a bench of each kind, at 1 ps through the ``.lib`` card (before) and at the steps above through the model section (after), over the benches of each length class of the CI sample's driver, case and resistivities that ran both ways. Each column is a class, and each cell reads before and then after. The medium class before is ``.ci/run`` at commit f0bc96e, and the other runs were pinned to 2 cores with other runs beside them on the machine's other cores (runs of 2026-12-21). The sky130A long class before stopped after its training lengths, so it holds 64 benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - kind
+     - short (0.5 to 1.5 mm)
+     - medium (2 to 4 mm)
+     - long (5 to 10 mm)
+   * - sky130A
+     - variant
+     - 6.44, 1.43
+     - 7.21, 1.90
+     - 20.75, 2.36
+   * - sky130A
+     - reference
+     - 14.88, 2.10
+     - 23.76, 5.03
+     - 105.42, 18.01
+   * - sky130A
+     - peer
+     - 8.80, 3.18
+     - 12.35, 7.96
+     - 27.95, 13.27
+   * - sky130A
+     - twin
+     - 33.26, 5.46
+     - 98.09, 21.56
+     - 622.15, 100.06
+   * - sky130A
+     - all benches, CPU-s
+     - 944, 195
+     - 1,401, 366
+     - 2,884, 431
+   * - ihp-sg13g2
+     - variant
+     - 3.48, 1.52
+     - 5.97, 2.38
+     - 13.75, 6.12
+   * - ihp-sg13g2
+     - reference
+     - 5.99, 2.48
+     - 18.84, 8.60
+     - 112.34, 67.64
+   * - ihp-sg13g2
+     - peer
+     - 4.32, 3.38
+     - 7.63, 5.60
+     - 21.28, 16.90
+   * - ihp-sg13g2
+     - twin
+     - 16.76, 5.80
+     - 83.52, 50.54
+     - 637.00, 368.87
+   * - ihp-sg13g2
+     - all benches, CPU-s
+     - 471, 207
+     - 1,143, 553
+     - 5,261, 2,939
+
+The CI sample itself, from an empty cache on 2 cores, took 186.8 s of wall time and 336 CPU-s on sky130A, and 331.5 s and 635 CPU-s on ihp-sg13g2, for the figures of the table under "Results of the CI sample" (runs of 2026-12-21). The peers gain least, as the LTRA line keeps 1 ps, and the ihp-sg13g2 twins and references least of the rest, as their transistors are evaluated at every step of 2 ps.

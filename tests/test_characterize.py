@@ -153,8 +153,15 @@ def test_bisection_finds_each_least_passing_value(order):
 def test_bisection_runs_a_fixed_count_of_steps():
     calls = []
     cells.bisect_least(threshold_evaluator({"a": 0.3}, calls), {"a": (0.0, 1.0)}, 7)
-    # the upper and the lower ends, then one call a step
-    assert calls == [1, 1] + [1] * 7
+    # the upper end, then one call a step; a middle failed, so the lower end never runs
+    assert calls == [1] + [1] * 7
+
+
+def test_bisection_runs_the_lower_end_last_where_every_middle_worked():
+    calls = []
+    found = cells.bisect_least(threshold_evaluator({"a": 0.01, "b": 0.3}, calls), {"a": (0.0, 1.0), "b": (0.0, 1.0)}, 4)
+    assert found == {"a": 0.0625, "b": 0.3125}
+    assert calls == [2] + [2] * 4 + [1]
 
 
 @pytest.mark.parametrize("thresholds, bounds", [

@@ -1,8 +1,9 @@
 import math
+from pathlib import Path
 
 import pytest
 
-from whirl import devices, spice
+from whirl import cells, devices, spice
 from whirl.kits import KitError
 
 KITS = ["sky130A", "ihp-sg13g2"]
@@ -143,3 +144,62 @@ def test_init_lines_write_out_pdk_paths(monkeypatch):
     lines = devices.init_lines("ihp-sg13g2")
     assert any(line.startswith("osdi") for line in lines)
     assert not any("$PDK" in line for line in lines)
+
+
+# model sections
+
+CASES = Path(__file__).parent / "cases" / "models"
+
+
+def test_model_section_makes_its_files_absolute():
+    lines = devices.library_section(CASES / "two_sections.lib", "SLOW")
+    assert lines == [".param speed=1", f".include {CASES / 'inner' / 'slow.spice'}", f".lib {CASES / 'other.lib'} deep"]
+
+
+def test_model_section_stops_at_its_own_end():
+    lines = devices.library_section(CASES / "two_sections.lib", "fast")
+    assert lines == [".param speed=2", f".include {CASES / 'inner' / 'fast.spice'}"]
+
+
+@pytest.mark.parametrize("section, message", [
+    ("typical", "no section typical"),
+    ("open", "section open has no .endl"),
+])
+def test_model_section_missing_or_open_fails(section, message):
+    with pytest.raises(KitError, match=message):
+        devices.library_section(CASES / "two_sections.lib", section)
+
+
+def test_model_section_with_a_missing_file_fails(tmp_path):
+    library = tmp_path / "models.lib"
+    library.write_text(".lib tt\n.include missing.spice\n.endl tt\n")
+    with pytest.raises(KitError, match="missing.spice is not found"):
+        devices.library_section(library, "tt")
+
+
+def test_model_section_inside_another_fails(tmp_path):
+    library = tmp_path / "models.lib"
+    library.write_text(".lib tt\n.param a=1\n.lib ss\n.endl ss\n.endl tt\n")
+    with pytest.raises(KitError, match="section ss starts inside section tt"):
+        devices.library_section(library, "tt")
+
+
+def test_model_library_missing_fails(tmp_path):
+    with pytest.raises(KitError, match="model library is missing"):
+        devices.library_section(tmp_path / "none.lib", "tt")
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_model_section_solves_as_the_lib_card(kit, tmp_path):
+    # the operating point of the kit's inverter, loaded through the .lib card and through its section
+    card = devices.setup(kit).models.replace("$PDK_ROOT", str(devices.pdk_root()))
+    vdd = devices.nominal_voltage(kit)
+    cell = devices.setup(kit).inverter
+    body = [cells.netlist_line(kit), f"vdd vdd 0 {vdd}", f"va a 0 {vdd / 2}",
+            cells.instance(kit, cell, "inv", {"A": "a", "Y": "y"}), ".control", "op", "print v(y) i(vdd)", ".endc", ".end"]
+    texts = ["\n".join([f"inverter at mid-rail, {name}", models, *body]) for name, models in
+             (("lib card", card), ("section", devices.models_line(kit)))]
+    results = [spice.run_one(spice.Deck(text=text, measures=("v(y)", "i(vdd)"), init=devices.init_lines(kit),
+                                        name=f"models-{kit}"), root=tmp_path) for text in texts]
+    assert results[0]["measures"] == results[1]["measures"]
+    assert 0 < results[0]["measures"]["v(y)"] < vdd

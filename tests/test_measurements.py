@@ -62,7 +62,8 @@ def hand_bench(inverting):
     lines = [source, f"rsource src x0 {R_SOURCE!r}", "xpi x0 clk0 0 handpi"]
     subcircuit = (f".subckt handpi in out ref\ncnear in ref {C_NEAR!r}\nrpi in out {R_PI!r}\n"
                   f"cfar out ref {C_FAR!r}\n.ends handpi\n")
-    text, per_bench = testbench.render("hand bench", stimulus, lines, [subcircuit], [nodes])
+    text, per_bench = testbench.render("hand bench", stimulus, lines, [subcircuit], [nodes],
+                                       largest_step=testbench.largest_step("sky130A"))
     deck = spice.Deck(text=text, optional=testbench.optional_names(per_bench), name=f"hand-{inverting}")
     result = spice.run_one(deck)
     return header, stimulus, testbench.read(result, per_bench[0], stimulus)
@@ -176,7 +177,8 @@ def two_bench_deck(stuck_second: bool, extra: str = ""):
              f"{second} {R_SOURCE!r}", "xpi1 x1 clk1 0 handpi"]
     subcircuit = (f".subckt handpi in out ref\ncnear in ref {C_NEAR!r}\nrpi in out {R_PI!r}\n"
                   f"cfar out ref {C_FAR!r}\n.ends handpi\n")
-    text, per_bench = testbench.render("two benches", stimulus, lines, [subcircuit], nodes)
+    text, per_bench = testbench.render("two benches", stimulus, lines, [subcircuit], nodes,
+                                       largest_step=testbench.REFERENCE_STEP_S)
     text = text.replace(".endc", f"{extra}\n.endc") if extra else text
     deck = spice.Deck(text=text, optional=testbench.optional_names(per_bench), name=f"two-{stuck_second}")
     return deck, per_bench, stimulus

@@ -515,10 +515,10 @@ def test_peak_above_estimate_stops_the_bench(monkeypatch):
 
     plan = SimpleNamespace(deck=spice.Deck("title\n.end\n", name="timing-x", memory_mb=100.0), benches=[], measures=[],
                            stimulus=None)
-    monkeypatch.setattr(spice, "run", lambda decks, jobs=None: [{"seconds": {"peak_mb": 100.5}}])
+    monkeypatch.setattr(spice, "run_each", lambda decks, jobs=None: [{"seconds": {"peak_mb": 100.5}}])
     with pytest.raises(StudyError, match="peaked at 100 MB, above its estimate of 100 MB"):
         study.run_decks([plan])
-    monkeypatch.setattr(spice, "run", lambda decks, jobs=None: [{"seconds": {"peak_mb": 99.5}}])
+    monkeypatch.setattr(spice, "run_each", lambda decks, jobs=None: [{"seconds": {"peak_mb": 99.5}}])
     assert study.run_decks([plan]) == []
 
 
@@ -756,3 +756,133 @@ def test_pi_search_on_a_stub_runner(monkeypatch, stub_prepare):
         shifts = (1.0, 2.0, 3.0) if row["driver"] == "buf_8" else (0.0, 0.0, 0.0)
         found = (row["elmore_ratio"], row["moment_matched_ratio"], row["swapped_ratio"])
         assert found == pytest.approx([shift / allowance for shift in shifts], rel=1e-9, abs=1e-12)
+
+
+# deck order and the step check
+
+def sized_plan(name, stop_ns, unknowns):
+    return SimpleNamespace(name=name, stimulus=SimpleNamespace(stop=stop_ns * 1e-9), benches=[fake_bench(unknowns)])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_deck_order_puts_the_costliest_first(reverse):
+    # a twin of 4,500 unknowns over 15 ns, a reference of 2,000 over 15 ns, a variant of 20 over
+    # 15 ns and one of 20 over 10 ns
+    plans = [sized_plan("twin", 15, 4500), sized_plan("reference", 15, 2000), sized_plan("variant", 15, 20),
+             sized_plan("short", 10, 20)]
+    ordered = study.deck_order(plans[::-1] if reverse else plans)
+    assert [plan.name for plan in ordered] == ["twin", "reference", "variant", "short"]
+
+
+def test_deck_cost_weighs_unknowns_against_a_bench():
+    one = study.deck_cost(sized_plan("a", 10, 0))
+    assert study.deck_cost(sized_plan("b", 10, study.UNKNOWNS_PER_BENCH)) == pytest.approx(2 * one, rel=1e-12, abs=0)
+    assert study.deck_cost(sized_plan("c", 20, 0)) == pytest.approx(2 * one, rel=1e-12, abs=0)
+
+
+def step_runner(moved_ps):
+    """Every figure at 100 ps, and each bench moved on one figure by its shift in the run at the larger step."""
+    def run(plans, jobs):
+        results = {}
+        for plan in plans:
+            larger = plan.deck.text.split("\ntran ")[1].split()[3] != "1e-12"
+            for bench in plan.benches:
+                values = {name: 100 * PS for name in testbench.figure_names(plan.stimulus.edges)}
+                figure, shift = moved_ps.get(bench.model, (None, 0.0))
+                if figure and larger:
+                    values[figure] += shift * PS
+                results[(bench.point, bench.network.name)] = BenchResult(values)
+        return results
+
+    return run
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 0.6), (0.6, 0.4)])
+def test_step_change_takes_the_largest_move(monkeypatch, pi_study, first, second):
+    # 0.5% of 100 ps is 0.5 ps, above the 0.2 ps floor
+    benches = [pi_study.variant_bench(study.variant("rlc_rule"), "buf_8", "narrow", None, 2.0),
+               pi_study.reference_bench("buf_8", "narrow", 1.0, 2.0)]
+    monkeypatch.setattr(study, "_run", step_runner({"rlc_rule": ("wire_delay_rise_30", first),
+                                                     "reference": ("load_slew_fall_150", second)}))
+    found, where = study.step_change(pi_study, benches)
+    assert found == ratio(max(first, second) / 0.5)
+    model, figure = ("rlc_rule", "wire_delay_rise_30") if first > second else ("reference", "load_slew_fall_150")
+    assert where.startswith(f"{model} at sky130A buf_8 narrow") and where.endswith(figure)
+
+
+def test_step_change_runs_both_steps(pi_study):
+    bench = pi_study.variant_bench(study.variant("rlc_rule"), "buf_8", "narrow", None, 2.0)
+    decks = [study.own_decks(pi_study, [bench], step)[0].deck.text for step in (testbench.REFERENCE_STEP_S, None)]
+    assert "\ntran 1e-12 " in decks[0] and decks[0].split("\ntran ")[1].split()[3] == "1e-12"
+    assert decks[1].split("\ntran ")[1].split()[3] == f"{testbench.largest_step('sky130A'):g}"
+
+
+# decks that stop with "Timestep too small"
+
+def stalling_runner(stalls, rounds, other_error=False):
+    """Each deck stops at its first `stalls` runs and runs after; the deck name counts the runs."""
+    from whirl import spice
+
+    def run_each(decks, jobs=None):
+        rounds.append([deck.name for deck in decks])
+        out = []
+        for deck in decks:
+            attempt = sum(deck.name in names for names in rounds[:-1])
+            if other_error:
+                out.append(spice.SpiceError(f"deck {deck.name}: measure b0_settle_q_1 was not printed"))
+            elif attempt < stalls:
+                out.append(spice.SpiceError(f"deck {deck.name}: ngspice reported: doAnalyses: TRAN:  Timestep too "
+                                            f"small; time = 2.3956e-08, timestep = 6.25e-24"))
+            else:
+                out.append({"seconds": {"peak_mb": 1.0}})
+        return out
+
+    return run_each
+
+
+@pytest.mark.parametrize("stalls", [0, 1, study.NUDGES - 1])
+def test_stalled_deck_runs_again_with_its_edges_later(monkeypatch, pi_study, stalls):
+    from whirl import spice
+
+    rounds = []
+    monkeypatch.setattr(spice, "run_each", stalling_runner(stalls, rounds))
+    monkeypatch.setattr(testbench, "read", lambda result, items, stimulus: BenchResult({"window": stimulus.windows[0]}))
+    benches = [pi_study.variant_bench(study.variant(name), "inv_4", "narrow", None, 10.0)
+               for name in ("elmore_pi", "rc_2")]
+    plans = study.own_decks(pi_study, benches)
+    outcomes = study.run_decks(plans)
+    assert len(rounds) == stalls + 1
+    assert [outcome.bench.model for outcome in outcomes] == ["elmore_pi", "rc_2"]
+    for outcome in outcomes:
+        assert outcome.result.figures["window"] == pytest.approx(plans[0].stimulus.windows[0] + stalls * study.NUDGE_S,
+                                                                 rel=1e-12, abs=0)
+
+
+def test_deck_that_stalls_at_every_nudge_fails(monkeypatch, pi_study):
+    from whirl import spice
+
+    rounds = []
+    monkeypatch.setattr(spice, "run_each", stalling_runner(study.NUDGES, rounds))
+    bench = pi_study.variant_bench(study.variant("elmore_pi"), "inv_4", "narrow", None, 10.0)
+    with pytest.raises(spice.SpiceError, match="1 of 1 decks failed\n.*Timestep too small"):
+        study.run_decks(study.own_decks(pi_study, [bench]))
+    assert len(rounds) == study.NUDGES
+
+
+def test_other_deck_errors_are_not_run_again(monkeypatch, pi_study):
+    from whirl import spice
+
+    rounds = []
+    monkeypatch.setattr(spice, "run_each", stalling_runner(0, rounds, other_error=True))
+    bench = pi_study.variant_bench(study.variant("elmore_pi"), "inv_4", "narrow", None, 10.0)
+    with pytest.raises(spice.SpiceError, match="was not printed"):
+        study.run_decks(study.own_decks(pi_study, [bench]))
+    assert len(rounds) == 1
+
+
+def test_nudge_lengthens_every_window_by_the_same_time(pi_study):
+    bench = pi_study.variant_bench(study.variant("elmore_pi"), "inv_4", "narrow", None, 10.0)
+    first, second = (study.plan_deck(pi_study.setup, [bench], "x", nudge=nudge).stimulus for nudge in (0, 2))
+    assert second.start(0) == first.start(0)
+    for index in range(len(first.edges)):
+        assert second.windows[index] - first.windows[index] == pytest.approx(2 * study.NUDGE_S, rel=1e-6, abs=0)

@@ -6,6 +6,7 @@ import bisect
 import contextlib
 import functools
 import itertools
+import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
@@ -718,12 +719,17 @@ START_LOADS = {
 # At 10 points the load axis of sky130_fd_sc_hd__clkinv_4 was full while the cell_fall midpoint at
 # 1.5 ns and 10.6 fF still lay 1.107 times its allowance from the table, so the count is 12.
 MAX_POINTS = 12
-# The sky130A models take 7.5 s to load, so its decks hold more points. Loads in a deck lie within
-# a factor of LOAD_SPREAD.
+# Loads in a deck lie within a factor of LOAD_SPREAD. The sizes date from when the sky130A models
+# took 7.5 s a deck to load (0.5 s through the model section). Decks of 2 points moved the internal
+# power at large loads past the rebuilt check's 1% (run of 2026-12-21), so the library keeps them.
 POINTS_PER_DECK = {"sky130A": 16, "ihp-sg13g2": 4}
 LOAD_SPREAD = 4.0
 # a deck whose nodes have not settled runs again with twice the settling time, this many times in all
 STRETCHES = 3
+# At the first settling time, Q of sky130_fd_sc_hd__dfxtp_1 rising into 1.05 to 1.5 pF ended 38 to 51 mV
+# short of 1.8 V, past the 2% settle check, and both decks that hold such loads ran again at twice the time.
+# Decks of the cell whose largest load reaches 1 pF start at twice the time, so each runs once.
+WIDE_WINDOW_LOAD_F = {"sky130_fd_sc_hd__dfxtp_1": 1e-12}
 
 
 def deck_groups(points: list[Point], size: int) -> list[list[Point]]:
@@ -758,26 +764,28 @@ def arc_simulator(kit: str, spec: CellSpec, at: Conditions, jobs: int | None = N
 
     def simulate(pairs):
         points = [Point(transition, load, loaded) for transition, load in pairs for loaded in spec.outputs]
-        groups = deck_groups(points, POINTS_PER_DECK[kit])
+        wide = WIDE_WINDOW_LOAD_F.get(spec.name, math.inf)
+        smallest = START_LOADS[kit][0]
         found: dict[tuple[float, float], dict] = {}
-        for attempt in range(STRETCHES):
-            stretch = 2.0 ** attempt
-            smallest = START_LOADS[kit][0]
-            ran = run_decks(lambda group, trtol: arc_deck(kit, spec, group, at, stretch=stretch, trtol=trtol,
-                                                          quiet=min(point.load for point in group) <= smallest),
-                            groups, jobs=jobs, root=root)
+        # each deck with its stretch of the settling time
+        items = [(group, 2.0 if max(point.load for point in group) >= wide else 1.0)
+                 for group in deck_groups(points, POINTS_PER_DECK[kit])]
+        for _ in range(STRETCHES):
+            ran = run_decks(lambda item, trtol: arc_deck(kit, spec, item[0], at, stretch=item[1], trtol=trtol,
+                                                         quiet=min(point.load for point in item[0]) <= smallest),
+                            items, jobs=jobs, root=root)
             reads, unsettled = [], []
-            for (result, plan), group in zip(ran, groups):
+            for (result, plan), (group, stretch) in zip(ran, items):
                 try:
                     reads.append((plan, read_arc_deck(plan, result, spec, at)))
                 except NotSettled as error:
-                    unsettled.append((group, error))
+                    unsettled.append((group, stretch, error))
             collect(found, reads)
             if not unsettled:
                 return found
-            groups = [group for group, _ in unsettled]
-        raise CellError(f"{len(unsettled)} decks of {spec.name} did not settle with windows {2 ** (STRETCHES - 1)} "
-                        f"times the first; {unsettled[0][1]}")
+            items = [(group, 2 * stretch) for group, stretch, _ in unsettled]
+        raise CellError(f"{len(unsettled)} decks of {spec.name} did not settle with windows up to "
+                        f"{max(stretch for _, stretch, _ in unsettled):g} times the first; {unsettled[0][2]}")
 
     def collect(found, reads):
         for plan, points_read in reads:
@@ -814,8 +822,8 @@ CONSTRAINT_TRANSITIONS = {
     "ihp-sg13g2": (10e-12, 2.5e-9),
 }
 SEARCH_MARGIN_S = 0.5e-9
-# The searches of one step are split over this many decks. A sky130A deck takes 7.5 s to load its
-# models, so there one deck holds them all, and the other slot serves the arcs meanwhile.
+# The searches of one step are split over this many decks. On sky130A one deck holds them all, a
+# split chosen when its models took 7.5 s a deck to load, and the other slot serves the arcs.
 CONSTRAINT_DECKS = {"sky130A": 1, "ihp-sg13g2": 2}
 
 
@@ -996,18 +1004,27 @@ def bisect_least(evaluate, bounds: dict, steps: int) -> dict:
     `evaluate` maps a list of (key, value) trials to a list of Trial, for many searches at once.
     The upper bound of every search runs first, as its clock-to-Q is the settled one. Each search
     must work at its upper bound and fail at its lower one.
+
+    A search that failed at any middle has failed below its upper bound, which is all the lower
+    bound shows under the bisection's own premise that a larger value never fails where a smaller
+    one works. So the lower bound runs only for a search in which every middle worked.
     """
     highs = evaluate([(key, high) for key, (_, high) in bounds.items()])
-    lows = evaluate([(key, low) for key, (low, _) in bounds.items()])
-    for (key, (low, high)), at_high, at_low in zip(bounds.items(), highs, lows):
-        if at_low.works or not at_high.works:
-            raise CellError(f"search {key}: the cell must fail at {low:.4g} and work at {high:.4g}; at the first "
-                            f"{at_low.reason}, and at the second {at_high.reason}")
+    for (key, (low, high)), at_high in zip(bounds.items(), highs):
+        if not at_high.works:
+            raise CellError(f"search {key}: the cell must fail at {low:.4g} and work at {high:.4g}; at the second "
+                            f"{at_high.reason}")
     state = {key: list(pair) for key, pair in bounds.items()}
     for _ in range(steps):
         middles = [(key, 0.5 * (low + high)) for key, (low, high) in state.items()]
         for (key, middle), trial in zip(middles, evaluate(middles)):
             state[key][1 if trial.works else 0] = middle
+    unbounded = [(key, low) for key, (low, _) in bounds.items() if state[key][0] == low]
+    if unbounded:
+        for (key, low), at_low in zip(unbounded, evaluate(unbounded)):
+            if at_low.works:
+                raise CellError(f"search {key}: the cell must fail at {low:.4g} and work at {bounds[key][1]:.4g}; "
+                                f"at the first {at_low.reason}")
     return {key: high for key, (_, high) in state.items()}
 
 

@@ -119,8 +119,8 @@ def study_clock_to_q(kit: str, slew_s: float, load_f: float, delay_s: float, job
     lines = ["ebuf x0 0 a 0 1", "rwire x0 clk0 1m", cells.instance(kit, roles.load, "load0", pins),
              f"cq q0 0 {load_f!r}"]
     text, per_bench = testbench.render(f"clock-to-Q at one point of {roles.load}", stimulus, lines, [], [nodes],
-                                       models=devices.models_line(kit), netlist=cells.netlist_line(kit),
-                                       temperature=header.nom_temperature)
+                                       largest_step=testbench.largest_step(kit), models=devices.models_line(kit),
+                                       netlist=cells.netlist_line(kit), temperature=header.nom_temperature)
     deck = spice.Deck(text=text, optional=testbench.optional_names(per_bench), init=devices.init_lines(kit),
                       name=f"clock-to-q-{kit}")
     result = spice.run([deck], jobs=jobs, root=root)[0]

@@ -5,6 +5,7 @@ from __future__ import annotations
 import math
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import kits, spice
 from .kits import KitError, pdk_root
@@ -69,7 +70,48 @@ def spice_number(text: str) -> float:
 
 
 def models_line(kit: str) -> str:
-    return setup(kit).models.replace("$PDK_ROOT", str(pdk_root()))
+    """The lines of the kit's model section, written into the deck in place of its .lib card.
+
+    ngspice reads every file that any section of a .lib file includes, whichever section is
+    selected. A sky130A deck that solves one buffer took 6.2 CPU-s through the card and 0.6 s
+    through its tt section (run of 2026-12-21), and both load the same models.
+    """
+    card = setup(kit).models.replace("$PDK_ROOT", str(pdk_root()))
+    words = card.split()
+    if len(words) != 3 or words[0].lower() != ".lib":
+        raise KitError(f"{kit}: the model card must be .lib FILE SECTION, got {card!r}")
+    return "\n".join([f"* section {words[2]} of {words[1]}", *library_section(Path(words[1]), words[2])])
+
+
+def library_section(path: Path, section: str) -> list[str]:
+    """Lines of one section of a .lib file, with the files it names made absolute."""
+    if not path.is_file():
+        raise KitError(f"{path}: the model library is missing")
+    lines, inside, ended = [], False, False
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.split()
+        card = words[0].lower() if words else ""
+        if not inside:
+            if card == ".lib" and len(words) == 2 and words[1].lower() == section.lower():
+                inside = True
+            continue
+        if card == ".endl":
+            ended = True
+            break
+        if card == ".lib" and len(words) == 2:
+            raise KitError(f"{path}:{number}: section {words[1]} starts inside section {section}")
+        if card in (".include", ".inc", ".lib") and len(words) >= 2:
+            name = words[1].strip("\"'")
+            target = Path(name) if Path(name).is_absolute() else path.parent / name
+            if not target.is_file():
+                raise KitError(f"{path}:{number}: {name} is not found beside the library")
+            line = " ".join([words[0], str(target), *words[2:]])
+        lines.append(line)
+    if not inside:
+        raise KitError(f"{path}: no section {section}")
+    if not ended:
+        raise KitError(f"{path}: section {section} has no .endl")
+    return lines
 
 
 def init_lines(kit: str) -> tuple[str, ...]:

@@ -10,9 +10,10 @@ PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
 # accuracy gates of the sign-off, which must never stand on the list
 ACCURACY_SPECS = ("study_unseen", "pi_delay", "sta_path")
 ACCURACY_CHECKS = ("arcs", "reference")
-# and our own: the grid refinement of every table (whirl:grid_CELL) and the timed path of the
-# Johnson counter against ngspice (whirl:johnson_path_KIT)
-OWN_ACCURACY_PREFIXES = ("grid_", "johnson_path")
+# and our own: the grid refinement of every table (whirl:grid_CELL), the timed path of the Johnson
+# counter against ngspice (whirl:johnson_path_KIT) and the timing benches' steps against 1 ps
+# (whirl:step_control_KIT)
+OWN_ACCURACY_PREFIXES = ("grid_", "johnson_path", "step_control")
 
 KEY = re.compile(r"[A-Za-z0-9_*.\-]+(:[A-Za-z0-9_*./\-]+)+")
 

@@ -502,7 +502,16 @@ def _attempt(deck: Deck, text: str, key: str, root: Path) -> dict | SpiceError:
 # pool
 
 def run(decks: list[Deck], jobs: int | None = None, root=None) -> list[dict]:
-    """Results of every deck in order, from the cache or from ngspice."""
+    """Results of every deck in order, from the cache or from ngspice; any failed deck fails the call."""
+    results = run_each(decks, jobs, root)
+    failures = [str(result) for result in results if isinstance(result, SpiceError)]
+    if failures:
+        raise SpiceError(f"{len(failures)} of {len(decks)} decks failed\n" + "\n".join(failures))
+    return results
+
+
+def run_each(decks: list[Deck], jobs: int | None = None, root=None) -> list[dict | SpiceError]:
+    """Result of every deck in order, or the error that stopped it."""
     if jobs is None:
         jobs = available_cores()
     if jobs < 1:
@@ -510,17 +519,16 @@ def run(decks: list[Deck], jobs: int | None = None, root=None) -> list[dict]:
     base = runs_root(root)
 
     # stamps and cache hits
-    results: list[dict | None] = [None] * len(decks)
+    results: list[dict | SpiceError | None] = [None] * len(decks)
     keys: list[str | None] = [None] * len(decks)
     misses: dict[str, tuple[Deck, str]] = {}
-    failures = []
     for index, deck in enumerate(decks):
         try:
             text = stamp(deck)
             keys[index] = _key(text)
             results[index] = _load(base, keys[index])
         except SpiceError as error:
-            failures.append(str(error))
+            results[index] = error
             continue
         if results[index] is None:
             misses.setdefault(keys[index], (deck, text))
@@ -529,8 +537,11 @@ def run(decks: list[Deck], jobs: int | None = None, root=None) -> list[dict]:
     work = []
     for key, (deck, text) in misses.items():
         if deck.memory_mb > RUN_MEMORY_LIMIT_MB:
-            failures.append(f"deck {deck.name}: its memory estimate of {deck.memory_mb:.0f} MB passes "
-                            f"the limit of {RUN_MEMORY_LIMIT_MB:.0f} MB, so it is not run")
+            error = SpiceError(f"deck {deck.name}: its memory estimate of {deck.memory_mb:.0f} MB passes "
+                               f"the limit of {RUN_MEMORY_LIMIT_MB:.0f} MB, so it is not run")
+            for index, other in enumerate(keys):
+                if other == key:
+                    results[index] = error
             continue
         work.append((deck, text, key, base))
     outcomes = []
@@ -542,14 +553,9 @@ def run(decks: list[Deck], jobs: int | None = None, root=None) -> list[dict]:
             outcomes += zip(batch, pool(joblib.delayed(_attempt)(*item) for item in batch))
 
     for (_, _, key, _), outcome in outcomes:
-        if isinstance(outcome, SpiceError):
-            failures.append(str(outcome))
-            continue
         for index, other in enumerate(keys):
             if other == key:
-                results[index] = copy.deepcopy(outcome)
-    if failures:
-        raise SpiceError(f"{len(failures)} of {len(decks)} decks failed\n" + "\n".join(failures))
+                results[index] = outcome if isinstance(outcome, SpiceError) else copy.deepcopy(outcome)
     return results
 
 

@@ -40,11 +40,6 @@ SETTLE_NS = {
 }
 WINDOW_MARGIN = 1.05
 
-# sky130A decks hold up to five benches, because loading its models takes about 8 s while a deck's
-# transient grows faster than its bench count: the 3 mm variants took 6.2 CPU-s a bench five to a
-# deck, 6.9 nine to a deck and 9.4 alone (run of 2026-12-20)
-BENCHES_PER_DECK = {"sky130A": 5, "ihp-sg13g2": 1}
-
 # Deck memory estimate in MB: the kit's models, each driver with its flip-flop, the line's unknowns and
 # the saved vectors over the window.
 MEMORY_BASE_MB = {"sky130A": 120.0, "ihp-sg13g2": 60.0}
@@ -267,12 +262,41 @@ def windows(kit: str, driver: str, length_mm: float, edges) -> tuple[float, ...]
     return tuple(out)
 
 
-def stimulus(setup: Setup, driver: str, length_mm: float) -> testbench.Stimulus:
+# Largest step of a bench: the kit's own from 2 mm up. Below 2 mm the far-end slews of sky130A fall
+# to 43 ps, where 5 ps moved a load slew at 0.5 mm by 0.24 ps, so those lines take 3 ps. The LTRA
+# line keeps 1 ps, because its convolution moved a wire delay of 38 ps at 7 mm on ihp-sg13g2 by
+# 0.34 ps at 2 ps (step-control runs of 2026-12-21).
+SHORT_LINE_MM = 2.0
+SHORT_LINE_STEP_S = {"sky130A": 3e-12, "ihp-sg13g2": 2e-12}
+
+
+def bench_step(kit: str, length_mm: float, model: str) -> float:
+    if model == "ltra":
+        return testbench.REFERENCE_STEP_S
+    if length_mm < SHORT_LINE_MM:
+        if kit not in SHORT_LINE_STEP_S:
+            raise StudyError(f"no largest step for short lines of kit {kit!r}")
+        return SHORT_LINE_STEP_S[kit]
+    return testbench.largest_step(kit)
+
+
+# In a quiet stretch ngspice takes the largest step over and over, and the sum can land a few
+# zeptoseconds short of the next source breakpoint. The step it then takes to the breakpoint does
+# not converge, and the run stops with "Timestep too small": the sky130A inv_4 decks at 10 mm
+# stopped 1.5e-21 s short of the edge at 23.956 ns at a 5 ps largest step. Such a deck runs again
+# with every window longer by NUDGE_S, which moves each edge against the steps before it, up to
+# NUDGES runs in all.
+NUDGE_S = 0.1e-12
+NUDGES = 3
+
+
+def stimulus(setup: Setup, driver: str, length_mm: float, nudge: int = 0) -> testbench.Stimulus:
     roles = cells.roles(setup.kit)
     clear = roles.reset is not None
     edges = testbench.edges_for(clear)
+    spans = windows(setup.kit, driver, length_mm, edges)
     return testbench.Stimulus(setup.header, setup.vdd, cells.is_inverting(setup.kit, roles.drivers[driver]),
-                              windows(setup.kit, driver, length_mm, edges), clear=clear)
+                              tuple(span + nudge * NUDGE_S for span in spans), clear=clear)
 
 
 @dataclass
@@ -281,6 +305,10 @@ class DeckPlan:
     benches: list[Bench]
     measures: list[list[testbench.Measure]]
     stimulus: testbench.Stimulus
+    setup: Setup
+    title: str
+    largest_step: float
+    nudge: int = 0
 
 
 def _bench_lines(setup: Setup, driver: str, index: int, network: Network) -> tuple[str, testbench.Nodes]:
@@ -304,30 +332,33 @@ def _bench_lines(setup: Setup, driver: str, index: int, network: Network) -> tup
 
 def memory_estimate(kit: str, benches: list[Bench], stop_s: float) -> float:
     unknowns = sum(bench.network.unknowns for bench in benches)
-    points = stop_s / testbench.MAX_STEP_S
+    points = stop_s / testbench.PRINT_STEP_S
     saved = 1 + 3 * len(benches)
     return (MEMORY_BASE_MB[kit] + MEMORY_BENCH_MB[kit] * len(benches) + unknowns * MEMORY_UNKNOWN_KB / 1024
             + points * saved * MEMORY_POINT_BYTES / 2**20)
 
 
-def plan_deck(setup: Setup, benches: list[Bench], title: str) -> DeckPlan:
+def plan_deck(setup: Setup, benches: list[Bench], title: str, largest_step: float | None = None,
+              nudge: int = 0) -> DeckPlan:
     shared = {(bench.point.driver, bench.point.length_mm) for bench in benches}
     if len(shared) != 1:
         raise StudyError(f"deck {title}: benches of one deck share one driver and length, got {sorted(shared)}")
     driver, length_mm = shared.pop()
-    edges = stimulus(setup, driver, length_mm)
+    edges = stimulus(setup, driver, length_mm, nudge)
     lines, nodes = [], []
     for index, bench in enumerate(benches):
         text, bench_nodes = _bench_lines(setup, driver, index, bench.network)
         lines.append(text)
         nodes.append(bench_nodes)
     subcircuits = list(dict.fromkeys(bench.network.subcircuit for bench in benches))
+    if largest_step is None:
+        largest_step = min(bench_step(setup.kit, bench.point.length_mm, bench.model) for bench in benches)
     text, per_bench = testbench.render(
-        title, edges, lines, subcircuits, nodes,
+        title, edges, lines, subcircuits, nodes, largest_step=largest_step,
         models=devices.models_line(setup.kit), netlist=cells.netlist_line(setup.kit), temperature=setup.temperature)
     deck = spice.Deck(text=text, optional=testbench.optional_names(per_bench), init=devices.init_lines(setup.kit),
                       name=f"timing-{title}", memory_mb=memory_estimate(setup.kit, benches, edges.stop))
-    return DeckPlan(deck, benches, per_bench, edges)
+    return DeckPlan(deck, benches, per_bench, edges, setup, title, largest_step, nudge)
 
 
 @dataclass
@@ -336,8 +367,26 @@ class Outcome:
     result: testbench.BenchResult
 
 
+def _stalled(result) -> bool:
+    return isinstance(result, spice.SpiceError) and "Timestep too small" in str(result)
+
+
 def run_decks(plans: list[DeckPlan], jobs: int | None = None) -> list[Outcome]:
-    results = spice.run([plan.deck for plan in plans], jobs=jobs)
+    plans = list(plans)
+    results = spice.run_each([plan.deck for plan in plans], jobs=jobs)
+    for _ in range(NUDGES - 1):
+        again = [index for index, result in enumerate(results) if _stalled(result)]
+        if not again:
+            break
+        for index in again:
+            plan = plans[index]
+            plans[index] = plan_deck(plan.setup, plan.benches, plan.title, plan.largest_step, plan.nudge + 1)
+        for index, result in zip(again, spice.run_each([plans[index].deck for index in again], jobs=jobs)):
+            results[index] = result
+    failures = [str(result) for result in results if isinstance(result, spice.SpiceError)]
+    if failures:
+        raise spice.SpiceError(f"{len(failures)} of {len(plans)} decks failed\n" + "\n".join(failures))
+
     outcomes = []
     for plan, result in zip(plans, results):
         # the pool sizes itself by the estimate, so an estimate below the real peak is a fault
@@ -510,19 +559,8 @@ def _title(bench: Bench) -> str:
     return f"{bench.point.kit}-{bench.point.driver}-{bench.point.case}-{where}-{bench.point.length_mm:g}mm-{bench.model}"
 
 
-def own_decks(study: Study, benches: list[Bench]) -> list[DeckPlan]:
-    return [plan_deck(study.setup, [bench], _title(bench)) for bench in benches]
-
-
-def shared_decks(study: Study, benches: list[Bench], title: str) -> list[DeckPlan]:
-    """Benches of one driver and length class in decks as full as the kit allows, of near-equal size."""
-    size = BENCHES_PER_DECK[study.setup.kit]
-    count = math.ceil(len(benches) / size)
-    plans = []
-    for index in range(count):
-        part = benches[index::count]
-        plans.append(plan_deck(study.setup, part, f"{title}-{index}"))
-    return plans
+def own_decks(study: Study, benches: list[Bench], largest_step: float | None = None) -> list[DeckPlan]:
+    return [plan_deck(study.setup, [bench], _title(bench), largest_step) for bench in benches]
 
 
 @dataclass
@@ -535,20 +573,29 @@ class SampleResult:
     failures: list[str]
 
 
-def _variant_decks(study: Study, benches: list[Bench], title: str) -> list[DeckPlan]:
-    """Each pi in a deck of its own, the other variants side by side; equal networks at a point run once."""
-    pis = [bench for bench in benches if variant(bench.model).family == "pi"]
-    others = list({(bench.point, bench.network.name): bench for bench in benches if bench not in pis}.values())
-    plans = own_decks(study, pis)
-    if others:
-        plans += shared_decks(study, others, title)
-    return plans
+def _variant_decks(study: Study, benches: list[Bench]) -> list[DeckPlan]:
+    """A deck for each bench; equal networks at a point run once."""
+    return own_decks(study, list({(bench.point, bench.network.name): bench for bench in benches}.values()))
+
+
+# A bench's transistors cost about as much as 400 (sky130A) to 900 (ihp-sg13g2) unknowns of its line
+# (fit over the decks of the CI sample at the kits' largest steps, 2026-12-21).
+UNKNOWNS_PER_BENCH = 500
+
+
+def deck_cost(plan: DeckPlan) -> float:
+    """Relative CPU time of a deck: its window times its benches, each weighted by its line's unknowns."""
+    return plan.stimulus.stop * sum(1 + bench.network.unknowns / UNKNOWNS_PER_BENCH for bench in plan.benches)
+
+
+def deck_order(plans: list[DeckPlan]) -> list[DeckPlan]:
+    """Costliest decks first (the twins), so that no core ends a round on one of them alone."""
+    return sorted(plans, key=lambda plan: -deck_cost(plan))
 
 
 def _run(plans: list[DeckPlan], jobs) -> dict[tuple, testbench.BenchResult]:
-    # the longest decks start first, so that the pool does not end on one of them alone
-    plans = sorted(plans, key=lambda plan: -plan.stimulus.stop * sum(1 + b.network.unknowns / 500 for b in plan.benches))
-    return {(outcome.bench.point, outcome.bench.network.name): outcome.result for outcome in run_decks(plans, jobs=jobs)}
+    return {(outcome.bench.point, outcome.bench.network.name): outcome.result
+            for outcome in run_decks(deck_order(plans), jobs=jobs)}
 
 
 def run_sample(kit: str, sample: Sample = CI_SAMPLE, jobs: int | None = None) -> SampleResult:
@@ -577,12 +624,11 @@ def run_sample(kit: str, sample: Sample = CI_SAMPLE, jobs: int | None = None) ->
     # training lengths, twins and peers
     plans, references, peers = [], {}, {}
     for length in training:
-        plans += _variant_decks(study, variant_benches([item.name for item in PLAN], length, sample.resistivities),
-                                f"{kit}-{driver}-{case}-{length:g}mm-variants")
+        plans += _variant_decks(study, variant_benches([item.name for item in PLAN], length, sample.resistivities))
         for resistivity in sample.resistivities:
             references[(driver, resistivity, length)] = study.reference_bench(driver, case, resistivity, length)
         peers[length] = study.peer_benches(driver, case, length)
-        plans += shared_decks(study, peers[length], f"{kit}-{driver}-{case}-{length:g}mm-peer")
+        plans += own_decks(study, peers[length])
     twins = {}
     for other in cells.roles(kit).drivers:
         for resistivity in sample.resistivities:
@@ -614,8 +660,7 @@ def run_sample(kit: str, sample: Sample = CI_SAMPLE, jobs: int | None = None) ->
         for length in unseen:
             references[(driver, group.resistivity, length)] = study.reference_bench(driver, case, group.resistivity, length)
             names = [name for name in (group.named, ALWAYS_JUDGED) if name]
-            plans += _variant_decks(study, variant_benches(names, length, (group.resistivity,)),
-                                    f"{kit}-{driver}-{case}-{length:g}mm-judged-{group.resistivity:g}")
+            plans += _variant_decks(study, variant_benches(names, length, (group.resistivity,)))
     plans += own_decks(study, [references[(driver, resistivity, length)]
                                for resistivity in sample.resistivities for length in unseen])
     results.update(_run(list({plan.deck.text: plan for plan in plans}.values()), jobs))
@@ -641,6 +686,16 @@ def run_sample(kit: str, sample: Sample = CI_SAMPLE, jobs: int | None = None) ->
                         {key: result_of(bench) for key, bench in twins.items()},
                         {length: (result_of(pair[0]), result_of(pair[1])) for length, pair in peers.items()},
                         sorted(set(failures)))
+
+
+def step_change(study: Study, benches: list[Bench], jobs: int | None = None) -> tuple[float, str]:
+    """Largest change of any figure from a run at the reference step of 1 ps to one at each bench's own step."""
+    results = [_run(own_decks(study, benches, step), jobs) for step in (testbench.REFERENCE_STEP_S, None)]
+    pairs = []
+    for bench in benches:
+        key = (bench.point, bench.network.name)
+        pairs.append((f"{bench.model} at {bench.point.label()}", results[1][key], results[0][key]))
+    return largest_ratio(pairs, CONVERGED_SHARE, CONVERGED_FLOOR_S)
 
 
 def reference_change(result: SampleResult) -> tuple[float, str]:

@@ -8,7 +8,13 @@ from dataclasses import dataclass, field
 from . import spice
 from .kits import LibertyHeader
 
-MAX_STEP_S = 1e-12
+PRINT_STEP_S = 1e-12
+# Largest step of the timing benches. Every figure of the CI sample came within 0.5% or 0.2 ps of
+# a run at 1 ps (step-control runs of 2026-12-21). sky130A's lines are damped by their
+# resistance, while ihp-sg13g2's low-resistance top metal rings, so its driver output and CLK
+# pin carry reflections a few ps wide: at 3 ps a wire delay of 7 ps moved by 0.35 ps.
+LARGEST_STEP_S = {"sky130A": 5e-12, "ihp-sg13g2": 2e-12}
+REFERENCE_STEP_S = 1e-12
 LEAD_S = 0.1e-9
 # A flip-flop with a clear sees its first clock edge this much later, well past its recovery time
 # after RESET_B rises (sg13g2_dfrbp_1: 129 ps in our library where RESET_B rises in 10 ps, the
@@ -292,9 +298,18 @@ def read(result: dict, items: list[Measure], stimulus: Stimulus) -> BenchResult:
     return bench
 
 
-def render(title: str, stimulus: Stimulus, benches: list[str], subcircuits: list[str], nodes: list[Nodes],
-           models: str = "", netlist: str = "", temperature: float = 25.0) -> tuple[str, list[list[Measure]]]:
+def largest_step(kit: str) -> float:
+    if kit not in LARGEST_STEP_S:
+        raise MeasureError(f"no largest step for kit {kit!r}; kits are {', '.join(LARGEST_STEP_S)}")
+    return LARGEST_STEP_S[kit]
+
+
+def render(title: str, stimulus: Stimulus, benches: list[str], subcircuits: list[str], nodes: list[Nodes], *,
+           largest_step: float, models: str = "", netlist: str = "",
+           temperature: float = 25.0) -> tuple[str, list[list[Measure]]]:
     """Deck text of benches side by side, and the measures of each bench."""
+    if not largest_step > 0:
+        raise MeasureError(f"the largest step must be positive, got {largest_step!r}")
     per_bench = [measures(bench_nodes, stimulus) for bench_nodes in nodes]
     saved = ["v(a)"] + [vector for bench_nodes in nodes for vector in bench_nodes.saved()]
     reset = f"vreset reset_b 0 pwl({stimulus.reset_pwl()})" if stimulus.clear else ""
@@ -311,7 +326,8 @@ def render(title: str, stimulus: Stimulus, benches: list[str], subcircuits: list
         reset_source=reset,
         benches="\n".join(benches),
         saved=" ".join(saved),
-        step=f"{MAX_STEP_S:g}",
+        step=f"{PRINT_STEP_S:g}",
+        largest_step=f"{largest_step:g}",
         stop=f"{stimulus.stop:.9g}",
         measures="\n".join(measure_lines(items) for items in per_bench),
     )

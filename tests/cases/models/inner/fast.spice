@@ -1,0 +1,2 @@
+* fast models
+.param corner_fast=1

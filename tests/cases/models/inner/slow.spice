@@ -1,0 +1,2 @@
+* slow models
+.param corner_slow=1

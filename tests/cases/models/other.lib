@@ -1,0 +1,4 @@
+* nested library
+.lib deep
+.param deep=1
+.endl deep

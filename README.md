@@ -32,7 +32,7 @@ Both install the Python packages of `pyproject.toml` (numpy, scipy, pandas, matp
 | `python3 -m whirl clock-to-q --kit KIT` | after `signoff run`, the study's clock-to-Q at the sign-off's CLK-to-Q points against the sign-off's own simulation of our library |
 | `python3 -m whirl johnson-path --kit KIT [--lib PATH]` | `sta_rise_ns`, `ngspice_rise_ns`, `rise_err_pct` and the same for fall, which hold OpenSTA's arrival at D of one Johnson counter path to ngspice on the kit netlists (on the committed library unless `--lib` names another) |
 
-The timing benches run the transistors at the typical corner of the kit's Liberty header, and refuse a sign-off run whose `SIGNOFF_PROCESS`, `SIGNOFF_VDD` or `SIGNOFF_TEMP` asks for another corner. Every bench uses as many ngspice runs at a time as the cores it may use (`--jobs` sets the count).
+The timing benches run the transistors at the typical corner of the kit's Liberty header, and refuse a sign-off run whose `SIGNOFF_PROCESS`, `SIGNOFF_VDD` or `SIGNOFF_TEMP` asks for another corner. Every bench uses as many ngspice runs at a time as the cores it may use (`--jobs` sets the count). Their largest steps (5 ps on sky130A and 2 ps on ihp-sg13g2, 3 ps on sky130A lines under 2 mm, 1 ps for the LTRA line) are held within 0.5% or 0.2 ps of a run at 1 ps by `tests/test_step_control.py`, and the CI sample takes about 3 min on sky130A and 6 min on ihp-sg13g2 on 2 cores (`doc/timing_study.rst`, "Step control" and "Runs and memory").
 
 The report gives, for each kit, the stack and the file and line each value came from, the targets of each case (R_dc as the loop figure beside the signal's own resistance), fT of the core nmos at the typical corner's temperature, the orders the synthesis chose, the worst proof errors, the distributed reading at 20, 40 and 80 sections a wavelength, the transverse-ground cut-off of every case and resistivity with the silicon's relaxation frequency and regime, and the second checks of R and L (filament solve) and of C and G (field solve with complex silicon permittivity) for every case. PNG histograms of the signed errors and a Touchstone file (S parameters at 50 ohm) of each line that passes its proof go beside it in `build/report/`. The committed `report/release1.md` names on its first line the run that made it.
 
@@ -82,3 +82,5 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last lin
 | `report/` | the short committed copy of the release-1 report |
 
 The run cache is keyed by the SHA-256 of the whole deck text, whose header holds the hashes of the ngspice binary and of every model file the deck reads, so a kit or simulator change re-runs the decks. Delete `build/runs/` to start cold.
+
+Each deck loads the kit's typical model section (`tt` of `sky130.lib.spice`, `mos_tt` of `cornerMOSlv.lib`) as its own lines, with the files it includes written as absolute paths, in place of the `.lib` card that names it. ngspice reads every file that any section of a `.lib` file includes, whichever section is selected, so on sky130A a deck that loads the models and the cell netlist and solves the operating point of one buffer took 6.2 CPU-s through the card and 0.6 s through the section (run of 2026-12-21). Both load the same models. Two timing decks and two characterization decks of the CI run gave every measure equal to the last digit through both, and `tests/test_devices.py` holds an operating point of each kit's inverter equal through both.
