@@ -56,7 +56,7 @@ This table keeps the faults that the review of the architecture found, with the 
      - The CI sample alone passed 60 min on 2 cores.
      - blocker
      - One case per kit in the timing sample (O1).
-     - One case per kit in the CI sample, as built. The timing benches took 740 s (sky130A) and 486 s (ihp-sg13g2) on 2 cores in ``.ci/run`` at commit 58c83a6, above the plan's 8 min for the sample (pending row whirl:ci_sample_budget), while the whole run took 1601 s.
+     - One case per kit in the CI sample, as built. The timing benches took 740 s (sky130A) and 486 s (ihp-sg13g2) on 2 cores in ``.ci/run`` at commit 58c83a6, above the plan's 8 min for the sample. With the model section, the larger steps and one bench a deck (``doc/timing_study.rst``, "Step control"), their command logs in ``.ci/run`` at commit 9a165ca span 237 s and 407 s, with the pi_delay bench beside them, and the whole run took 2005 s.
    * - B5
      - The swapped-pi fault re-ran the whole timing sample and timed out.
      - blocker
