@@ -194,14 +194,14 @@ ngspice picks each step by its truncation-error control, up to a largest step th
      - long class
    * - sky130A
      - 0.460 (``rlc_rule`` at 0.5 mm, falling load slew at 30 ps, 43.03 ps to 43.13 ps)
-     - 0.236 (``rlc_dense`` at 2 mm, clock-to-Q of falling Q)
+     - 0.236 (``rlc_dense`` at 2 mm, clock-to-Q of falling Q at 30 ps, 210.50 ps to 210.75 ps)
      - 0.167 (``moment_matched_pi`` at 5 mm, clock-to-Q of rising Q at 150 ps, 264.77 ps to 264.99 ps)
    * - ihp-sg13g2
      - 0.725 (``rlc_rule`` at 1.5 mm, rising wire delay at 30 ps, 1.495 ps to 1.640 ps)
      - 0.845 (``rlc_dense`` at 2 mm, rising wire delay at 30 ps, 3.217 ps to 3.386 ps)
      - 0.127 (``rlc_rule`` at 7 mm, rising wire delay at 30 ps, 38.354 ps to 38.329 ps)
 
-Only the benches that ran at both steps are compared. Below 1.5 mm the ihp-sg13g2 benches fail their windows at 1 ps as well, and the sky130A long class at 1 ps stopped after its training lengths, with 16 decks stopped as described below, so 64 of its benches compare. Both stand in ``signoff/pending``. Every settle level of a bench that ran stayed within 0.03 mV of the 1 ps run.
+Only the benches that ran at both steps are compared. Below 1.5 mm the ihp-sg13g2 benches fail their windows at 1 ps as well, and the sky130A long class at 1 ps stopped after its training lengths, with 16 decks stopped as described below, so 64 of its benches compare. The short ihp-sg13g2 windows stand in ``signoff/pending``. Every settle level of a bench that ran stayed within 0.03 mV of the 1 ps run.
 
 The kits differ because of their top metal. The narrow sky130A line has a loop resistance of 27.2 ohm/mm, which damps it, while the ihp-sg13g2 line has 8.25 ohm/mm. There the constant-RLC models ring, and the driver output and the CLK pin carry reflections a few ps wide, so a crossing inside one moves with the step. At a largest step of 3 ps a figure of the ihp-sg13g2 CI sample moved by 1.77 of the bound, and at 5 ps by 2.70, both on wire delays of 3 to 7 ps. A tighter error control did not help, as reltol 1e-4 at 5 ps still moved one by 2.49. On short sky130A lines the far-end slews fall to 43 ps, and 5 ps moved a load slew at 0.5 mm by 1.10 of the bound. The LTRA line convolves its history at each step, and at the kits' steps it moved a wire delay of 38 ps at 7 mm on ihp-sg13g2 by 1.71 of the bound, so it keeps 1 ps.
 
@@ -209,7 +209,7 @@ The kits differ because of their top metal. The narrow sky130A line has a loop r
 
 The twin and the reference now each carry the scatter of their own steps, so ``reference_change_ratio`` reads 0.108 on sky130A and 0.0061 on ihp-sg13g2 where it read 0.0007 and 0.0004 at 1 ps, both far inside its bound.
 
-In a quiet stretch ngspice takes the largest step over and over, and the sum can land a few zeptoseconds short of the next source breakpoint. The step it then takes to the breakpoint does not converge, and the run stops with "Timestep too small". In the sky130A long class this stopped 16 decks at 1 ps (every ``buf_8`` deck at 7 mm at one input edge, the four ``inv_4`` decks at 10 mm at a D edge, and a peer deck at 10 mm) and 5 decks at 5 ps (the ``inv_4`` decks at 10 mm, 1.5e-21 s short of the input edge at 23.956 ns, and the LTRA deck at 10 mm). No deck of the CI sample stopped at either step. A deck that stops this way runs again with every window 0.1 ps longer, which moves each edge against the steps before it, and then 0.2 ps longer. A third stop fails the bench with the simulator's message. Figures are read from the start of each window, so the longer windows change only how far each node has settled, which the settle check holds within 0.1% of the supply. ``tests/test_step_control.py`` runs the 10 mm ``inv_4`` deck with the Elmore pi, which stops at its first run and runs at its second. The LTRA deck at 10 mm on sky130A stops in the load flip-flop after the last CLK edge at every nudge and at 1 ps, which ``signoff/pending`` lists for the whole study.
+In a quiet stretch ngspice takes the largest step over and over, and the sum can land a few zeptoseconds short of the next source breakpoint. The step it then takes to the breakpoint does not converge, and the run stops with "Timestep too small". In the sky130A long class this stopped 16 decks at 1 ps (every ``buf_8`` deck at 7 mm at one input edge, the four ``inv_4`` decks at 10 mm at a D edge, and a peer deck at 10 mm) and 5 decks at 5 ps (the ``inv_4`` decks at 10 mm at the input edge at 23.956 ns, which the last step of the Elmore pi deck missed by 1.5e-21 s, and the LTRA deck at 10 mm). No deck of the CI sample stopped at either step. A deck that stops this way runs again with every window 0.1 ps longer, which moves each edge against the steps before it, and then 0.2 ps longer. A third stop fails the bench with the simulator's message. Figures are read from the start of each window, so the longer windows change only how far each node has settled, which the settle check holds within 0.1% of the supply. ``tests/test_step_control.py`` runs the 10 mm ``inv_4`` deck with the Elmore pi, which stops at its first run and runs at its second. The LTRA deck at 10 mm on sky130A stops near 21.45 ns, after the last rising CLK edge, at every nudge and at 1 ps, which ``signoff/pending`` lists for the whole study.
 
 Results of the CI sample
 ------------------------
@@ -272,7 +272,7 @@ The narrow top-metal line of the medium class is short enough next to the driver
 Runs and memory
 ---------------
 
-Each bench has a deck of its own, so that a change to one model re-runs only its own decks and no bench takes its steps from another. Five sky130A benches used to share a deck, because loading the kit's models through its ``.lib`` card took about 6 s. Through the model section (see the README) it takes 0.6 s, and at the largest step of 5 ps the 26 variant benches at 3 mm took 43.7 CPU-s in decks of their own against 50.9 five to a deck (run of 2026-12-21). Decks start costliest first, the twins ahead of the rest, by their window times their benches, each bench weighted by its line's unknowns, so that no core ends a round on a twin alone. The pool sizes itself by each deck's memory estimate (the kit's models, each bench, the line's unknowns and the saved vectors over the window) to stay under 3 GB, and a deck whose peak, measured on the ngspice process itself, passes its estimate stops the bench.
+Each bench has a deck of its own, so that a change to one model re-runs only its own decks and no bench takes its steps from another. Up to five sky130A benches used to share a deck, because loading the kit's models through its ``.lib`` card took about 6 s. Through the model section (see the README) it takes 0.6 s, and at the largest step of 5 ps the 26 variant benches at 3 mm took 43.7 CPU-s in decks of their own against 50.9 in six shared decks (run of 2026-12-21). Decks start costliest first, the twins ahead of the rest, by their window times their benches, each bench weighted by its line's unknowns, so that no core ends a round on a twin alone. The pool sizes itself by each deck's memory estimate (the kit's models, each bench, the line's unknowns and the saved vectors over the window) to stay under 3 GB, and a deck whose peak, measured on the ngspice process itself, passes its estimate stops the bench.
 
 The table gives the ngspice CPU-s a bench of each kind, at 1 ps through the ``.lib`` card (before) and at the steps above through the model section (after), over the benches of each length class of the CI sample's driver, case and resistivities that ran both ways. Each column is a class, and each cell reads before and then after. The medium class before is ``.ci/run`` at commit f0bc96e, and the other runs were pinned to 2 cores with other runs beside them on the machine's other cores (runs of 2026-12-21). The sky130A long class before stopped after its training lengths, so it holds 64 benches.
 
