@@ -512,3 +512,15 @@ def test_error_on_stderr_names_the_cause():
     assert spice.first_error(stdout, []) == "meas tran p0_s4_q find v(p0_q) at=2.4e-08 failed!"
     assert spice.first_error(stdout, [], skipped={1}) is None
     assert spice.first_error(stdout, ["Warning: gmin stepping failed"]) == "meas tran p0_s4_q find v(p0_q) at=2.4e-08 failed!"
+
+
+def test_stalled_deck_is_told_from_other_failures():
+    assert spice.stalled(spice.SpiceError("deck x: ngspice reported: doAnalyses: TRAN:  Timestep too small; time = 1e-08"))
+    assert not spice.stalled(spice.SpiceError("deck x: measure b0_settle_q_1 was not printed"))
+    assert not spice.stalled({"measures": {}})
+
+
+def test_failures_are_raised_together():
+    spice.raise_failures([{"measures": {}}])
+    with pytest.raises(spice.SpiceError, match="2 of 3 decks failed\ndeck a: one\ndeck c: two"):
+        spice.raise_failures([spice.SpiceError("deck a: one"), {"measures": {}}, spice.SpiceError("deck c: two")])

@@ -52,8 +52,8 @@ def test_deck_that_stops_at_a_breakpoint_runs_with_its_edges_later(tmp_path, mon
     # ngspice 45 stops this deck at the 23.956 ns edge at a 5 ps largest step
     from whirl import spice
 
-    monkeypatch.setenv("WHIRL_RUNS", str(tmp_path))
     sample = study.prepare("sky130A", study.CI_SAMPLE.case, (1.0,))
+    monkeypatch.setenv("WHIRL_RUNS", str(tmp_path))
     bench = sample.variant_bench(study.variant("elmore_pi"), "inv_4", "narrow", None, 10.0)
     plan = study.own_decks(sample, [bench])[0]
     assert "2.3956e-08" in plan.deck.text

@@ -444,7 +444,7 @@ def run_decks(make, items: list, jobs: int | None = None, root=None) -> list[tup
                 try:
                     done[index] = (future.result()[0], plans[index])
                 except spice.SpiceError as error:
-                    if "Timestep too small" not in str(error) or levels[index] + 1 == len(TRTOLS):
+                    if not spice.stalled(error) or levels[index] + 1 == len(TRTOLS):
                         raise
                     levels[index] += 1
         return done

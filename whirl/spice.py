@@ -504,10 +504,19 @@ def _attempt(deck: Deck, text: str, key: str, root: Path) -> dict | SpiceError:
 def run(decks: list[Deck], jobs: int | None = None, root=None) -> list[dict]:
     """Results of every deck in order, from the cache or from ngspice; any failed deck fails the call."""
     results = run_each(decks, jobs, root)
+    raise_failures(results)
+    return results
+
+
+def raise_failures(results: list) -> None:
     failures = [str(result) for result in results if isinstance(result, SpiceError)]
     if failures:
-        raise SpiceError(f"{len(failures)} of {len(decks)} decks failed\n" + "\n".join(failures))
-    return results
+        raise SpiceError(f"{len(failures)} of {len(results)} decks failed\n" + "\n".join(failures))
+
+
+def stalled(result) -> bool:
+    """Did ngspice stop this deck with "Timestep too small"?"""
+    return isinstance(result, SpiceError) and "Timestep too small" in str(result)
 
 
 def run_each(decks: list[Deck], jobs: int | None = None, root=None) -> list[dict | SpiceError]:
@@ -534,28 +543,24 @@ def run_each(decks: list[Deck], jobs: int | None = None, root=None) -> list[dict
             misses.setdefault(keys[index], (deck, text))
 
     # misses, in batches whose pool keeps the estimated memory under the budget
-    work = []
+    work, outcomes = [], {}
     for key, (deck, text) in misses.items():
         if deck.memory_mb > RUN_MEMORY_LIMIT_MB:
-            error = SpiceError(f"deck {deck.name}: its memory estimate of {deck.memory_mb:.0f} MB passes "
-                               f"the limit of {RUN_MEMORY_LIMIT_MB:.0f} MB, so it is not run")
-            for index, other in enumerate(keys):
-                if other == key:
-                    results[index] = error
+            outcomes[key] = SpiceError(f"deck {deck.name}: its memory estimate of {deck.memory_mb:.0f} MB passes "
+                                       f"the limit of {RUN_MEMORY_LIMIT_MB:.0f} MB, so it is not run")
             continue
         work.append((deck, text, key, base))
-    outcomes = []
     for workers, batch in _batches(work, jobs):
         if workers == 1 or len(batch) == 1:
-            outcomes += [(item, _attempt(*item)) for item in batch]
+            outcomes.update((item[2], _attempt(*item)) for item in batch)
         else:
             pool = joblib.Parallel(n_jobs=min(workers, len(batch)))
-            outcomes += zip(batch, pool(joblib.delayed(_attempt)(*item) for item in batch))
+            outcomes.update(zip((item[2] for item in batch), pool(joblib.delayed(_attempt)(*item) for item in batch)))
 
-    for (_, _, key, _), outcome in outcomes:
-        for index, other in enumerate(keys):
-            if other == key:
-                results[index] = outcome if isinstance(outcome, SpiceError) else copy.deepcopy(outcome)
+    for index, key in enumerate(keys):
+        if results[index] is None:
+            outcome = outcomes[key]
+            results[index] = outcome if isinstance(outcome, SpiceError) else copy.deepcopy(outcome)
     return results
 
 

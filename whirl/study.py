@@ -367,15 +367,11 @@ class Outcome:
     result: testbench.BenchResult
 
 
-def _stalled(result) -> bool:
-    return isinstance(result, spice.SpiceError) and "Timestep too small" in str(result)
-
-
 def run_decks(plans: list[DeckPlan], jobs: int | None = None) -> list[Outcome]:
     plans = list(plans)
     results = spice.run_each([plan.deck for plan in plans], jobs=jobs)
     for _ in range(NUDGES - 1):
-        again = [index for index, result in enumerate(results) if _stalled(result)]
+        again = [index for index, result in enumerate(results) if spice.stalled(result)]
         if not again:
             break
         for index in again:
@@ -383,9 +379,7 @@ def run_decks(plans: list[DeckPlan], jobs: int | None = None) -> list[Outcome]:
             plans[index] = plan_deck(plan.setup, plan.benches, plan.title, plan.largest_step, plan.nudge + 1)
         for index, result in zip(again, spice.run_each([plans[index].deck for index in again], jobs=jobs)):
             results[index] = result
-    failures = [str(result) for result in results if isinstance(result, spice.SpiceError)]
-    if failures:
-        raise spice.SpiceError(f"{len(failures)} of {len(plans)} decks failed\n" + "\n".join(failures))
+    spice.raise_failures(results)
 
     outcomes = []
     for plan, result in zip(plans, results):
