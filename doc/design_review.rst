@@ -168,7 +168,7 @@ After release 1 landed, the release-2 plan was worked through with stand-in deck
      - ``report_checks -through`` the load pin shows one path, often the flip-flop's own clock-to-Q path, so no wire delay is read.
      - blocker
      - ``report_checks -unconstrained -from`` the input port ``-rise_to`` and ``-fall_to`` the CLK pin, with a parser that checks start, end and both edges.
-     - Not built yet: it comes with the SPEF and OpenSTA correlation (pending row whirl:spef_opensta).
+     - ``sta/dcalc.tcl`` and its parser in ``whirl/dcalc.py``, run by bench ``sta`` (rows sta_dcalc, sta_path and sta_wire). ``tests/test_dcalc.py`` feeds the parser captured reports with a garbled line, a missing arc, a missing path, a missing row, and a path that starts or ends elsewhere or at the wrong edge, and each fails.
    * - S3
      - The dense reference and its twin were costed as ordinary runs, and a twin that kept every vector would need 2 to 3 GB.
      - blocker
@@ -179,6 +179,41 @@ After release 1 landed, the release-2 plan was worked through with stand-in deck
      - serious
      - The template's measurements are held to a single-pole hand bench, the same bench behind an inverting source, and a second clock-to-Q simulation whose measure lines are written in the test.
      - ``tests/test_measurements.py`` and the sign-off faults ``output_edge_input_sense`` and ``slew_10_90``. ``python3 -m whirl clock-to-q`` holds the study's clock-to-Q to the sign-off's own CLK-to-Q simulation of our library at the same slew and load, after every sign-off run in ``make test``. It also requires the other Q edge to lie outside the allowance. Its first run found that the study's first clock edge on sg13g2_dfrbp_1 came 107 ps after RESET_B rose, inside the recovery time, which pushed the clock-to-Q rise out to 363.9 ps where the sign-off read 324.0 ps. The first clock edge now waits 0.5 ns more, against a recovery time of at most 129 ps where RESET_B rises fast.
+
+Review of the release-2 completion
+----------------------------------
+
+After the study core and the Liberty landed, the rest of release 2 (SPEF and OpenSTA, the whole study, corners and budgets) was worked through with OpenSTA 3.1 on the committed libraries and hand-written SPEFs of the fixed pi points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - T1
+     - At every fixed pi point the wire is about 2% of the arrival, so the two 10% rows cannot see it. On ihp-sg13g2 ``buf_8``, 2.5 mm, moment-matched pi, a SPEF with the resistance a thousand times low and one with the capacitances on swapped nodes each passed them.
+     - major
+     - Row sta_wire holds OpenSTA's wire delay to the same pi's transistor-level wire delay within 5% or 2 ps, and a test holds it at that point to R_pi (C_far + C_pin) = 9.977 ohm times 0.4032 pF = 4.02 ps within 5%.
+     - ``test_wire_delay_against_the_hand_figure`` in ``tests/test_dcalc.py``. ``tests/faults/spef_r_low.patch`` and ``tests/faults/spef_caps_swapped.patch``, applied to a copy by ``test_planted_spef_faults_fail_the_hand_check``, each fail it. The same patches took sta.wire_err_ratio to 3.18 and 2.04 on sky130A and to 2.52 and 1.62 on ihp-sg13g2 (runs of 2026-12-21 in a patched copy).
+   * - T2
+     - The whole study was costed by the variant rate alone, 7% inside its budget, while references, peers and twins cost 3 to 12 times a variant.
+     - major
+     - The study is costed per kind of bench and length class, its budget restated from the first whole run, and the cost of a bench is the performance target.
+     - Belongs to the whole study (pending row whirl:study_whole). The largest step per bench and its test are in "Step control" of ``doc/timing_study.rst``.
+   * - T3
+     - Every kit header gives ``process : 1``, so a reader that took the process from it would run typical devices at the slow corner's voltage and temperature.
+     - medium
+     - A corner table in the code names the Liberty, the model section and the sign-off process, and only voltage and temperature come from the header.
+     - Belongs to the corner work, not built yet. The study and the libraries run the typical corner only, and the timing benches refuse a sign-off run that asks for another.
+   * - T4
+     - A SPEF check inside the bench would stop on the fF fault's total of 229.2 against 0.2292 before it printed a figure, and a crash is no catch.
+     - minor
+     - The checks of the file run in pytest, and the fault fails sta_dcalc by value.
+     - ``tests/test_spef.py``: OpenSTA reads every written SPEF with no warning, each ``*D_NET`` has ``*CONN``, ``*CAP`` and ``*RES``, and its total equals the pi's capacitance sum. Planted files without ``*RES`` or ``*CONN``, with a wrong total or with fF under pF each fail those checks. The sign-off fault ``spef_ff_units`` fails sta_dcalc on both kits.
 
 Findings of the timing work
 ---------------------------

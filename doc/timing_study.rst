@@ -50,6 +50,10 @@ D changes half way through the falling-edge window before each rising edge that 
      - CLK pin at the rising input threshold
      - Q at the output threshold
      - one rising CLK edge for each direction of Q
+   * - ``driver_slew``
+     - driver output between the slew thresholds
+     -
+     - as ``driver_delay``, on the benches of the two pi models only, for the OpenSTA bench
 
 Each measure searches from the start of its own window, and both of its crossings must lie inside that window. Every node (driver output, CLK pin and Q) must also have settled to within 0.1% of the supply at the end of each window but the last, because a node still moving shifts the next edge: with windows of 1.6 ns on sky130A at 4 mm, the rising CLK pin was 1.3% short of the rail with ``sky130_fd_sc_hd__buf_8`` and 5% short with ``sky130_fd_sc_hd__clkinv_4``, which moved the next falling driver delay by 4.2 ps and 69 ps against windows of 6 ns (period runs of 2026-12-20). A window is ``1.05 (a + b L)`` ns for a line of L mm, with a and b for each kit, driver and edge direction taken from the time the CLK pin of the rc_16 line took to settle at 0.5, 2, 4 and 10 mm. In the CI sample the node farthest from its rail at the end of a window was 0.051% of the supply away (the CLK pin of the ``sg13g2_inv_4`` twin at 4 mm and 13.5 ohm cm). The last window is 0.6 times as long, because nothing has to settle after it. A measure that does not trigger, a crossing outside its window and a node that has not settled each fail their own bench, which is then listed by name with the reason. They never void the other benches of the deck and never get a value.
 
@@ -127,7 +131,7 @@ The reference is the ladder at the AC proof's orders plus two in Z and plus one 
 Selection
 ---------
 
-The error ratio of a figure is \|model - reference\| / max(5% of the reference, 2 ps), and a model passes where every figure, edge and input transition stays at or below 1. A failed bench, of the model or of the reference, counts as an infinite ratio at its point. A group is one kit, driver, case and resistivity over one length class.
+The error ratio of a figure is \|model - reference\| / max(5% of the reference, 2 ps), and a model passes where every figure of the testbench but ``driver_slew``, at every edge and input transition, stays at or below 1. A failed bench, of the model or of the reference, counts as an infinite ratio at its point. A group is one kit, driver, case and resistivity over one length class.
 
 The study runs in two stages, so the unseen lengths play no part in the selection. First every variant runs at the training lengths, and the passing variant with the fewest elements is named (ties go to the plan's order). Then, at the unseen lengths, only the named variant and ``ladder_32_rule`` run, the latter whatever the selection did, and ``timing.unseen_err_ratio`` is the worst ratio of any judged model over the unseen lengths of every group. A group with no judged model leaves ``timing.unseen_err_ratio`` uncomputed, and the bench then prints why and exits with 1. A group where no variant passes the training lengths is a study result, printed with its best variant and that variant's ratio.
 
@@ -175,10 +179,71 @@ Pi points
 
 The moment-matched pi gives a wire delay near 0.4 RC where the line gives 0.5 RC, so it passes only up to about 2.5 mm of sky130A narrow (ratio 0.91 at 2.5 mm and 1.32 at 3 mm with ``buf_8``). That is a study result.
 
+OpenSTA on the pi points
+------------------------
+
+Each pi of the fixed points is written as SPEF and timed by OpenSTA with our committed library of the kit, so that the reduced wire is read by a timing tool and held to our own transistor-level runs. The transistor-level side is the pi_delay bench's own decks, whose text is the same, so the run cache serves both and ``python3 -m whirl bench sta --kit KIT`` adds only OpenSTA's runs after ``pi_delay``.
+
+The SPEF (IEEE 1481) holds one ``*D_NET route`` with its total capacitance, ``*CONN`` with the driver output (``*I u_drv:X O``, or ``:Y`` on an inverter) and the load pin (``*I u_ff:CLK I``), ``*CAP`` with the near capacitance on the driver pin and the far one on the load pin, and ``*RES`` between them. The units are ``*T_UNIT 1 NS``, ``*C_UNIT 1 PF``, ``*R_UNIT 1 OHM`` and ``*L_UNIT 1 HENRY``. The load pin's own capacitance stays out of the file (``*DESIGN_FLOW "PIN_CAP NONE"``), as OpenSTA takes it from the Liberty. A SPEF is written only where the pi_delay ratio of that pi at that point is at most 1, its proven range, and a pi outside it leaves all three figures uncomputed, so the bench fails. The files go to ``build/sta/KIT/``, and ``sta/`` keeps one written sample a kit (the moment-matched pi of ``buf_8``), which a test holds equal to what the writer gives now.
+
+``sta/dcalc.tcl`` reads the library, a Verilog netlist of the driver ``u_drv`` on port A and the load flip-flop ``u_ff`` on net ``route``, with D tied low and RESET_B high as the study ties them, and the SPEF. It sets the input transition of port A, once for 30 ps and once for 150 ps, and runs ``report_dcalc`` on the driver arc and ``report_checks -unconstrained -from [get_ports A]`` with ``-rise_to`` and then ``-fall_to`` the CLK pin, each with ``-fields {slew} -digits 4``. ``-through`` the load pin would show only the worst path, often the flip-flop's own clock-to-Q path. The parser in ``whirl/dcalc.py`` places every line of both reports. It checks the cell, arc sense and both arcs of ``report_dcalc``, and the start point, end point, rows, edges and input slew of each path. It fails on fewer rows or arcs than expected, on a line it cannot place, and where the two reports give different delays or slews at the driver pin. Any line of OpenSTA's output with a warning or an error fails the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - OpenSTA
+     - ngspice
+     - row and bound
+   * - ``sta.dcalc_err_pct``
+     - driver delay and driver-pin slew of ``report_dcalc``
+     - ``driver_delay`` and ``driver_slew`` of the same pi's bench
+     - sta_dcalc, 10%
+   * - ``sta.path_err_pct``
+     - arrival at the CLK pin from port A, and the slew there
+     - ``driver_delay + wire_delay`` and ``load_slew`` of the dense reference
+     - sta_path, 10%
+   * - ``sta.wire_err_ratio``
+     - the CLK pin's arrival less the driver pin's
+     - ``wire_delay`` of the same pi's bench
+     - sta_wire, over max(5%, 2 ps), 1
+
+Each figure is the worst over both points, both pi models, both input transitions and both edges of the CLK pin, and the bench prints one comment line for each of those 16 rows. OpenSTA's driver-pin slew is the ``Driver waveform slew`` of ``report_dcalc``, which equals the slew that ``report_checks`` gives at the driver pin. Where OpenSTA gives no such line (a net without resistance) it is the table's ``Slew``. A pi with real resistance shields the driver from part of its capacitance, so this slew is held to the slew at the driver output node of the same run (``driver_slew``, measured on the pi benches only and judged by no other bench), not to the slew at the far end. The load slew of both tools is at the CLK pin. OpenSTA rounds to 0.1 ps at 4 digits, which moves a wire delay of 4 to 6 ps by up to 2.5% of itself, far inside the 2 ps floor.
+
+At every fixed point the wire is about 2% of the arrival, so the two 10% rows cannot see it. The wire row can, and ``tests/test_dcalc.py`` holds OpenSTA's wire delay on ihp-sg13g2 ``buf_8``, 2.5 mm, moment-matched pi to the hand figure R_pi (C_far + C_pin) = 9.977 ohm times 0.4032 pF = 4.02 ps within 5%, at both edges and both transitions. A SPEF whose resistance is a thousand times low (``tests/faults/spef_r_low.patch``) or whose two capacitances sit on each other's node (``tests/faults/spef_caps_swapped.patch``) fails that test when applied to a copy. The checks of the file itself run in pytest (``tests/test_spef.py``) and not in the bench, because under the unit fault a bench that stopped on them would crash, and a crash is no catch. They hold that OpenSTA reads every written SPEF with no warning, that each ``*D_NET`` has its ``*CONN``, ``*CAP`` and ``*RES`` sections (OpenSTA reads a file without ``*RES`` with no warning and drops the far capacitance), that its total equals the pi's capacitance sum, and that OpenSTA's own reduction of the net (``Pi model`` of ``report_dcalc``) gives back the pi with the pin's capacitance on its far node.
+
+The sign-off fault ``spef_ff_units`` writes the capacitances in fF under ``*C_UNIT 1 PF``, which makes every wire a thousand times heavier with no warning from OpenSTA, and must fail sta_dcalc by value.
+
+The figures below are from ``python3 -m whirl bench sta --jobs 2`` and the sign-off runs of both configurations (runs of 2026-12-21). The fault's figures are from the sign-off's own run of ``spef_ff_units``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - ``dcalc_err_pct``
+     - ``path_err_pct``
+     - ``wire_err_ratio``
+     - largest where
+     - ``spef_ff_units``
+   * - sky130A
+     - 1.476
+     - 1.420
+     - 0.035
+     - driver slew of ``inv_4`` Elmore pi, falling at 150 ps (400.9 against 395.1 ps); load slew of ``inv_4`` moment-matched pi, falling at 150 ps; wire delay of ``buf_8`` moment-matched pi, rising at 150 ps (5.0 against 5.07 ps)
+     - sta.dcalc_err_pct 100660
+   * - ihp-sg13g2
+     - 2.007
+     - 2.095
+     - 0.036
+     - driver slew of ``buf_8`` moment-matched pi, rising at 150 ps (246.9 against 251.96 ps); load slew of ``buf_8`` Elmore pi, rising at 30 ps; wire delay of ``inv_4`` moment-matched pi, falling at 150 ps (4.1 against 4.03 ps)
+     - sta.dcalc_err_pct 100024
+
+OpenSTA's driver delays stand within 1% of ngspice at every row. Its slews at the driver pin come out 0.8% to 2.0% below ngspice on rising CLK edges, and between 0.4% below and 1.5% above on falling ones, and the load slews follow them. The wire delays agree within 0.07 ps (0.1 ps of rounding) on both pi models. From a cache that holds the pi_delay bench's runs, the sta bench took 6.3 s on sky130A and 7.6 s on ihp-sg13g2 on 2 cores, after 12.2 s and 24.3 s for ``pi_delay`` from an empty cache (runs of 2026-12-21).
+
 Checks of the measurements
 --------------------------
 
-The reference and the peer share the measure lines with every model, so the measurements are checked on their own in ``tests/test_measurements.py``. The template itself measures an ideal ramp through 2 kohm into a pi of 50 fF, 100 ohm and 50 fF, where the near node follows one pole of 200 ps and the far node lags it by R C_far = 5 ps. The driver delay must come within 6 ps and the slew within 3% of the single-pole forms, and the wire delay within 25% of R C_far, for every edge. The same bench behind an ideal inverting source checks the sense of each edge. Clock-to-Q of ``sky130_fd_sc_hd__buf_8`` driving the Elmore pi of 2 mm into ``sky130_fd_sc_hd__dfxtp_1`` is held within 0.5 ps of a second simulation of the same circuit whose edges and measure lines are written in the test. Two planted patches must each make these tests fail: ``output_edge_input_sense.patch`` (the driver output measured with the input's sense) and ``slew_10_90.patch`` (slews at 10% and 90%). The sign-off configuration of sky130A runs both as faults, because both kits share that code. The CLK pin capacitance is held within 5% of the small-signal capacitance integrated over 49 DC levels of the pin (``tests/test_cells.py``).
+The reference and the peer share the measure lines with every model, so the measurements are checked on their own in ``tests/test_measurements.py``. The template itself measures an ideal ramp through 2 kohm into a pi of 50 fF, 100 ohm and 50 fF, where the near node follows one pole of 200 ps and the far node lags it by R C_far = 5 ps. The driver delay must come within 6 ps, and the load slew and the driver slew within 3%, of the single-pole forms, and the wire delay within 25% of R C_far, for every edge. The same bench behind an ideal inverting source checks the sense of each edge. Clock-to-Q of ``sky130_fd_sc_hd__buf_8`` driving the Elmore pi of 2 mm into ``sky130_fd_sc_hd__dfxtp_1`` is held within 0.5 ps of a second simulation of the same circuit whose edges and measure lines are written in the test. Two planted patches must each make these tests fail: ``output_edge_input_sense.patch`` (the driver output measured with the input's sense) and ``slew_10_90.patch`` (slews at 10% and 90%). The sign-off configuration of sky130A runs both as faults, because both kits share that code. The CLK pin capacitance is held within 5% of the small-signal capacitance integrated over 49 DC levels of the pin (``tests/test_cells.py``).
 
 Step control
 ------------

@@ -57,7 +57,7 @@ def hand_bench(inverting):
     vdd = header.nom_voltage
     edges = testbench.edges_for(False)
     stimulus = testbench.Stimulus(header, vdd, inverting, (WINDOW,) * len(edges))
-    nodes = testbench.Nodes("b0", "x0", "clk0")
+    nodes = testbench.Nodes("b0", "x0", "clk0", driver_slew=True)
     source = "einv src 0 vdd a 1" if inverting else "esrc src 0 a 0 1"
     lines = [source, f"rsource src x0 {R_SOURCE!r}", "xpi x0 clk0 0 handpi"]
     subcircuit = (f".subckt handpi in out ref\ncnear in ref {C_NEAR!r}\nrpi in out {R_PI!r}\n"
@@ -83,6 +83,8 @@ def test_template_measures_single_pole_bench(inverting):
             f"driver delay {name} differs from the closed form: {measured[f'driver_delay_{name}']:.4g} s against {delay:.4g} s"
         assert measured[f"load_slew_{name}"] == pytest.approx(slew, rel=SLEW_SHARE, abs=0), \
             f"load slew {name} differs from the closed form: {measured[f'load_slew_{name}']:.4g} s against {slew:.4g} s"
+        assert measured[f"driver_slew_{name}"] == pytest.approx(slew, rel=SLEW_SHARE, abs=0), \
+            f"driver slew {name} differs from the closed form: {measured[f'driver_slew_{name}']:.4g} s against {slew:.4g} s"
         assert measured[f"wire_delay_{name}"] == pytest.approx(LAG, rel=LAG_SHARE, abs=0), \
             f"wire delay {name} differs from R C of the far end: {measured[f'wire_delay_{name}']:.4g} s against {LAG:.4g} s"
 

@@ -104,6 +104,12 @@ def test_worst_ratio_figure_sets(model):
         study.worst_ratio(model, REFERENCE)
 
 
+def test_worst_ratio_leaves_the_driver_slew_out():
+    # the pi's driver-pin slew is read by the OpenSTA bench only, and the reference has none
+    model = figures(driver_delay_rise_30=101.0, load_slew_rise_30=50.0, driver_slew_rise_30=500.0)
+    assert study.worst_ratio(model, REFERENCE) == (pytest.approx(0.2, rel=1e-9, abs=0), "driver_delay_rise_30")
+
+
 def test_worst_ratio_empty_reference():
     with pytest.raises(StudyError, match="the reference has no figures"):
         study.worst_ratio(figures(driver_delay_rise_30=100.0), BenchResult())
@@ -531,7 +537,7 @@ def test_bench_prints_figures_and_fails_on_a_missing_one(capsys):
     assert "# not computed: unseen_err_ratio" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("bench", ["timing", "pi_delay"])
+@pytest.mark.parametrize("bench", ["timing", "pi_delay", "sta"])
 def test_bench_names_an_unknown_kit(bench):
     import subprocess
     import sys

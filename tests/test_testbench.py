@@ -222,6 +222,21 @@ def test_measures_non_inverting():
     assert lines["b0_clock_to_q_fall_30"] == "trig v(clk0) val=0.9 td=4e-09 rise=1 targ v(q0) val=1.04 td=4e-09 fall=1"
 
 
+def test_driver_slew_only_where_asked():
+    plain = lines_of(testbench.measures(NODES, clocked()))
+    assert not any("driver_slew" in name for name in plain)
+    nodes = Nodes("b0", "x0", "clk0", "q0", driver_slew=True)
+    items = testbench.measures(nodes, clocked())
+    lines = lines_of(items)
+    # at the driver output, lower then upper on a rising edge, upper then lower on a falling one
+    assert lines["b0_driver_slew_rise_30"] == "trig v(x0) val=0.4 td=1e-10 rise=1 targ v(x0) val=1.6 td=1e-10 rise=1"
+    assert lines["b0_driver_slew_fall_150"] == \
+        "trig v(x0) val=1.4 td=3.1e-09 fall=1 targ v(x0) val=0.6 td=3.1e-09 fall=1"
+    figures = {item.figure for item in items} - {"settle"}
+    assert figures == set(testbench.figure_names(testbench.EDGES_CLOCKED, driver_slew=True))
+    assert testbench.judged(figures) == set(testbench.figure_names(testbench.EDGES_CLOCKED))
+
+
 def test_measures_inverting():
     lines = lines_of(testbench.measures(NODES, clocked(inverting=True)))
     # the input moves against the output, with its own edge's threshold

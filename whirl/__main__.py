@@ -10,7 +10,7 @@ from .clock_to_q import CheckError as ClockToQError
 from .study import StudyError
 from .testbench import MeasureError
 
-BENCHES = ("ac_proof", "timing", "pi_delay")
+BENCHES = ("ac_proof", "timing", "pi_delay", "sta")
 
 
 def bench_ac_proof(kit: str, corner: str, jobs: int | None) -> int:
@@ -55,6 +55,18 @@ def bench_pi_delay(kit: str, jobs: int | None) -> int:
 
     ratio, comments = study.pi_delay(kit, jobs=jobs)
     return _print_figures({"err_ratio": ratio}, comments, [])
+
+
+def bench_sta(kit: str, jobs: int | None) -> int:
+    from . import dcalc
+    from .mapping import MappingError
+
+    try:
+        figures, comments, missing = dcalc.run(kit, jobs=jobs)
+    except MappingError as error:
+        print(f"sta bench failed: {error}", file=sys.stderr)
+        return 1
+    return _print_figures(figures, comments, missing)
 
 
 def pi_search(kit: str, jobs: int | None) -> int:
@@ -144,6 +156,8 @@ def main(argv=None) -> int:
             return bench_timing(arguments.kit, arguments.jobs)
         if arguments.command == "bench" and arguments.name == "pi_delay":
             return bench_pi_delay(arguments.kit, arguments.jobs)
+        if arguments.command == "bench" and arguments.name == "sta":
+            return bench_sta(arguments.kit, arguments.jobs)
         if arguments.command == "bench":
             return bench_ac_proof(arguments.kit, arguments.corner, arguments.jobs)
         from . import report

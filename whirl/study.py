@@ -83,6 +83,8 @@ PLAN = (
     Variant("no_csi_rule", "simplification", "no_csi", (2, 1)),
 )
 PLAN_ORDER = {variant.name: index for index, variant in enumerate(PLAN)}
+# their benches measure the driver-pin slew too, which the OpenSTA bench reads
+PI_MODELS = ("elmore_pi", "moment_matched_pi")
 ALWAYS_JUDGED = "ladder_32_rule"
 
 
@@ -130,13 +132,19 @@ def ladder_network(name: str, z: ladder.ZLadder, y: ladder.YNetwork, length_m: f
     return _network(name, subcircuit, (z.order, y.order), sections)
 
 
+def pi_model(form: str, targets: Targets, length_m: float, c_pin: float) -> reduce.Pi:
+    resistance, capacitance = targets.r_dc * length_m, targets.c_0 * length_m
+    if form == "elmore":
+        return reduce.elmore_pi(resistance, capacitance)
+    if form == "moment_matched":
+        return reduce.moment_matched_pi(resistance, capacitance, c_pin)
+    raise StudyError(f"no pi of form {form!r}")
+
+
 def build_network(item: Variant, targets: Targets, length_m: float, f_top: float, c_pin: float, name: str) -> Network:
     """The line model of a plan variant at one length."""
     if item.form in ("elmore", "moment_matched"):
-        resistance, capacitance = targets.r_dc * length_m, targets.c_0 * length_m
-        pi = reduce.elmore_pi(resistance, capacitance) if item.form == "elmore" else \
-            reduce.moment_matched_pi(resistance, capacitance, c_pin)
-        return _network(name, reduce.pi_subcircuit(name, pi), None, 1)
+        return _network(name, reduce.pi_subcircuit(name, pi_model(item.form, targets, length_m, c_pin)), None, 1)
 
     sections = ladder.rule_sections(targets, length_m, f_top) if item.sections == "rule" else int(item.sections)
     z_order, y_order = item.orders
@@ -239,15 +247,21 @@ def check_corner(header: kits.LibertyHeader, environment=None) -> None:
                              f"{header.path.name} ({value})")
 
 
+def load_ties(kit: str) -> dict[str, str]:
+    """The load's inputs other than CLK, each tied to 0 or vdd: D low and the clear, if any, off."""
+    roles = cells.roles(kit)
+    tied = {"D": "0"}
+    if roles.reset:
+        tied[roles.reset] = "vdd"
+    return tied
+
+
 def kit_setup(kit: str, jobs: int | None = None) -> Setup:
     header = devices.liberty_header(kit)
     check_corner(header)
     vdd, temperature = header.nom_voltage, header.nom_temperature
     roles = cells.roles(kit)
-    tied = {"D": "0"}
-    if roles.reset:
-        tied[roles.reset] = "vdd"
-    c_pin = cells.pin_capacitance(kit, roles.load, "CLK", tied, temperature, vdd, jobs=jobs)
+    c_pin = cells.pin_capacitance(kit, roles.load, "CLK", load_ties(kit), temperature, vdd, jobs=jobs)
     return Setup(kit, header, vdd, temperature, devices.cutoff_frequency(kit, jobs=jobs), c_pin, kits.read_stack(kit))
 
 
@@ -311,12 +325,13 @@ class DeckPlan:
     nudge: int = 0
 
 
-def _bench_lines(setup: Setup, driver: str, index: int, network: Network) -> tuple[str, testbench.Nodes]:
+def _bench_lines(setup: Setup, driver: str, index: int, network: Network,
+                 driver_slew: bool = False) -> tuple[str, testbench.Nodes]:
     roles = cells.roles(setup.kit)
     cell = roles.drivers[driver]
     input_pin, output_pin = cells.driver_pins(cell)
     prefix = f"b{index}"
-    nodes = testbench.Nodes(prefix, f"x{index}", f"clk{index}", f"q{index}")
+    nodes = testbench.Nodes(prefix, f"x{index}", f"clk{index}", f"q{index}", driver_slew=driver_slew)
     load_pins = {"CLK": nodes.clock, "D": "d", "Q": nodes.q}
     if "Q_N" in cells.ports(setup.kit, roles.load):
         load_pins["Q_N"] = f"qn{index}"
@@ -347,7 +362,7 @@ def plan_deck(setup: Setup, benches: list[Bench], title: str, largest_step: floa
     edges = stimulus(setup, driver, length_mm, nudge)
     lines, nodes = [], []
     for index, bench in enumerate(benches):
-        text, bench_nodes = _bench_lines(setup, driver, index, bench.network)
+        text, bench_nodes = _bench_lines(setup, driver, index, bench.network, bench.model in PI_MODELS)
         lines.append(text)
         nodes.append(bench_nodes)
     subcircuits = list(dict.fromkeys(bench.network.subcircuit for bench in benches))
@@ -415,11 +430,12 @@ def worst_ratio(model: testbench.BenchResult, reference: testbench.BenchResult, 
         return math.inf, _reasons(model.failures)
     if not reference.figures:
         raise StudyError("the reference has no figures")
-    if set(model.figures) != set(reference.figures):
+    figures = testbench.judged(reference.figures)
+    if testbench.judged(model.figures) != figures:
         raise StudyError(f"model and reference differ in their figures: "
-                         f"{sorted(set(model.figures) ^ set(reference.figures))}")
+                         f"{sorted(testbench.judged(model.figures) ^ figures)}")
     worst, where = -1.0, ""
-    for figure in sorted(reference.figures):
+    for figure in sorted(figures):
         ratio = error_ratio(model.figures[figure], reference.figures[figure], share, floor)
         if ratio > worst:
             worst, where = ratio, figure
@@ -527,6 +543,12 @@ class Study:
         network = build_network(item, self.target(point.resistivity), length_mm * 1e-3, self.setup.f_top,
                                 self.setup.c_pin, "NAME")
         return Bench(point, item.name, _named(network))
+
+    def pi(self, model: str, length_mm: float) -> reduce.Pi:
+        """The pi of a pi variant, as its bench holds it."""
+        if model not in PI_MODELS:
+            raise StudyError(f"{model!r} is not one of the pi models {', '.join(PI_MODELS)}")
+        return pi_model(variant(model).form, self.target(None), length_mm * 1e-3, self.setup.c_pin)
 
     def reference_bench(self, driver: str, case: str, resistivity: float, length_mm: float, twin: bool = False) -> Bench:
         network = reference_network(self.target(resistivity), length_mm * 1e-3, self.setup.f_top,
@@ -737,7 +759,6 @@ def timing_figures(result: SampleResult) -> tuple[dict[str, float], list[str], l
 
 PI_POINTS = Path(__file__).parent / "pi_points.csv"
 PI_SEARCH_LENGTHS_MM = (1.0, 1.5, 2.0, 2.5, 3.0)
-PI_MODELS = ("elmore_pi", "moment_matched_pi")
 
 
 @dataclass(frozen=True)
@@ -815,8 +836,24 @@ def pi_search(kit: str, case: str = "narrow", jobs: int | None = None) -> list[d
     return rows
 
 
-def pi_delay(kit: str, jobs: int | None = None, path=None) -> tuple[float, list[str]]:
-    """Worst ratio of both pi models against the reference at the kit's fixed points."""
+@dataclass
+class PiRuns:
+    """Both pi models and the reference at each fixed point of a kit, with the results of their runs."""
+
+    study: Study
+    points: list[tuple[PiPoint, list[Bench], Bench]]  # point, its two pis, its reference
+    results: dict[tuple, testbench.BenchResult]
+
+    def result(self, bench: Bench) -> testbench.BenchResult:
+        return self.results[(bench.point, bench.network.name)]
+
+    def ratios(self) -> list[tuple[PiPoint, Bench, float, str]]:
+        """Each pi's worst ratio against its reference, with the figure it came from."""
+        return [(point, bench, *worst_ratio(self.result(bench), self.result(reference)))
+                for point, pis, reference in self.points for bench in pis]
+
+
+def pi_runs(kit: str, jobs: int | None = None, path=None) -> PiRuns:
     points = read_pi_points(kit, path)
     cases = {point.case for point in points}
     if len(cases) != 1:
@@ -827,13 +864,14 @@ def pi_delay(kit: str, jobs: int | None = None, path=None) -> tuple[float, list[
         pis, reference = pi_benches(study, point)
         wanted.append((point, pis, reference))
         plans += own_decks(study, pis + [reference])
-    results = _run(list({plan.deck.text: plan for plan in plans}.values()), jobs)
+    return PiRuns(study, wanted, _run(list({plan.deck.text: plan for plan in plans}.values()), jobs))
+
+
+def pi_delay(kit: str, jobs: int | None = None, path=None) -> tuple[float, list[str]]:
+    """Worst ratio of both pi models against the reference at the kit's fixed points."""
     worst, comments = -1.0, []
-    for point, pis, reference in wanted:
-        base = results[(reference.point, reference.network.name)]
-        for bench in pis:
-            ratio, figure = worst_ratio(results[(bench.point, bench.network.name)], base)
-            comments.append(f"{bench.model} at {point.driver} {point.case} {point.resistivity:g} ohm cm "
-                            f"{point.length_mm:g} mm: {ratio:.3f} ({figure})")
-            worst = max(worst, ratio)
+    for point, bench, ratio, figure in pi_runs(kit, jobs, path).ratios():
+        comments.append(f"{bench.model} at {point.driver} {point.case} {point.resistivity:g} ohm cm "
+                        f"{point.length_mm:g} mm: {ratio:.3f} ({figure})")
+        worst = max(worst, ratio)
     return worst, comments

@@ -96,14 +96,20 @@ def flip(sense: str) -> str:
     return "fall" if sense == "rise" else "rise"
 
 
-def figure_names(edges: tuple[Edge, ...], flop: bool = True) -> tuple[str, ...]:
+def figure_names(edges: tuple[Edge, ...], flop: bool = True, driver_slew: bool = False) -> tuple[str, ...]:
+    kinds = ("driver_delay", "wire_delay", "load_slew") + (("driver_slew",) if driver_slew else ())
     names = []
     for edge in edges:
         if edge.timed:
-            names += [f"{figure}_{edge.clock}_{edge.transition_ps:g}" for figure in ("driver_delay", "wire_delay", "load_slew")]
+            names += [f"{figure}_{edge.clock}_{edge.transition_ps:g}" for figure in kinds]
     if flop:
         names += [f"clock_to_q_{edge.clock_to_q}_{edge.transition_ps:g}" for edge in edges if edge.clock_to_q]
     return tuple(names)
+
+
+def judged(figures) -> set[str]:
+    """Figures that a model is judged on against a reference: all but the driver-pin slew."""
+    return {name for name in figures if not name.startswith("driver_slew_")}
 
 
 @dataclass(frozen=True)
@@ -174,13 +180,18 @@ def _pwl(points) -> str:
 
 @dataclass(frozen=True)
 class Nodes:
-    """Nodes of one bench: the shared input, the driver output, the load CLK pin and Q."""
+    """Nodes of one bench: the shared input, the driver output, the load CLK pin and Q.
+
+    With driver_slew, the slew at the driver output is measured too, for the OpenSTA bench, which
+    compares it with the slew that OpenSTA gives at the driver pin.
+    """
 
     prefix: str
     output: str
     clock: str
     q: str | None = None
     input: str = "a"
+    driver_slew: bool = False
 
     def saved(self) -> list[str]:
         return [f"v({node})" for node in (self.output, self.clock, self.q) if node]
@@ -223,11 +234,13 @@ def measures(nodes: Nodes, stimulus: Stimulus) -> list[Measure]:
                 f"wire_delay_{name}", index))
             first, second = ((header.slew_lower, header.slew_upper) if clock == "rise"
                              else (header.slew_upper, header.slew_lower))
-            out.append(Measure(
-                f"{nodes.prefix}_load_slew_{name}",
-                f"trig v({nodes.clock}) val={level(first[clock])} td={start} {clock}=1 "
-                f"targ v({nodes.clock}) val={level(second[clock])} td={start} {clock}=1",
-                f"load_slew_{name}", index))
+            slews = [("load_slew", nodes.clock)] + ([("driver_slew", nodes.output)] if nodes.driver_slew else [])
+            for figure, node in slews:
+                out.append(Measure(
+                    f"{nodes.prefix}_{figure}_{name}",
+                    f"trig v({node}) val={level(first[clock])} td={start} {clock}=1 "
+                    f"targ v({node}) val={level(second[clock])} td={start} {clock}=1",
+                    f"{figure}_{name}", index))
         if edge.clock_to_q and nodes.q:
             q = edge.clock_to_q
             out.append(Measure(
@@ -292,7 +305,7 @@ def read(result: dict, items: list[Measure], stimulus: Stimulus) -> BenchResult:
             bench.failures[item.figure] = (f"{item.name}: {', '.join(outside)} outside its window "
                                            f"{start * 1e9:.4f} to {end * 1e9:.4f} ns")
             continue
-        if item.figure.startswith("load_slew"):
+        if item.figure.startswith(("load_slew", "driver_slew")):
             value = value / stimulus.header.slew_derate
         bench.figures[item.figure] = value
     return bench

@@ -1,0 +1,141 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from whirl import dcalc, mapping, spef, study
+from whirl.reduce import Pi
+
+ROOT = Path(__file__).resolve().parents[1]
+KITS = ("sky130A", "ihp-sg13g2")
+ROUTE = spef.Route("pi_bench", "route", "u_drv:X", "u_ff:CLK")
+PI = Pi(38.4e-15, 26.25, 190.8e-15, "moment_matched")
+
+
+def file_problems(text: str, pi: Pi, route: spef.Route) -> list[str]:
+    """What is wrong with the SPEF of one pi: its sections, its total and each element against the pi."""
+    parsed = spef.read(text)
+    if list(parsed.nets) != [route.net]:
+        return [f"nets {list(parsed.nets)}, expected [{route.net!r}]"]
+    net = parsed.nets[route.net]
+    problems = [f"no {section}" for section in spef.SECTIONS if section not in net.sections]
+    total = pi.c_near + pi.c_far
+    if net.total_f != pytest.approx(total, rel=1e-6, abs=0):
+        problems.append(f"total {net.total_f!r} F against the pi's {total!r} F")
+    if sum(value for _, value in net.caps) != pytest.approx(net.total_f, rel=1e-6, abs=0):
+        problems.append(f"capacitances {net.caps} do not add up to the total {net.total_f!r} F")
+    if sorted(net.pins) != sorted([(route.driver, "O"), (route.load, "I")]):
+        problems.append(f"pins {net.pins}")
+    if dict(net.caps) != {route.driver: pytest.approx(pi.c_near, rel=1e-6, abs=0),
+                          route.load: pytest.approx(pi.c_far, rel=1e-6, abs=0)}:
+        problems.append(f"capacitances {net.caps} against near {pi.c_near!r} F and far {pi.c_far!r} F")
+    if net.resistors != [(route.driver, route.load, pytest.approx(pi.resistance, rel=1e-6, abs=0))]:
+        problems.append(f"resistors {net.resistors} against {pi.resistance!r} ohm")
+    return problems
+
+
+# the writer and the file checks
+
+def test_written_pi_passes_the_file_checks():
+    text = spef.pi_text(ROUTE, PI, "a test pi")
+    assert text.startswith("// a test pi\n*SPEF")
+    assert "*C_UNIT 1 PF" in text and "*R_UNIT 1 OHM" in text
+    assert file_problems(text, PI, ROUTE) == []
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("*RES\n1 u_drv:X u_ff:CLK 26.25\n", "", "no *RES"),
+    ("*CONN\n*I u_drv:X O\n*I u_ff:CLK I\n", "", "no *CONN"),
+    ("*D_NET route 0.2292", "*D_NET route 0.2293", "total"),
+    ("1 u_drv:X 0.0384", "1 u_drv:X 0.0385", "do not add up"),
+    ("2 u_ff:CLK 0.1908", "2 u_ff:CLK 190.8", "total"),
+    ("*C_UNIT 1 PF", "*C_UNIT 1 FF", "total"),
+    ("1 u_drv:X 0.0384\n2 u_ff:CLK 0.1908", "1 u_drv:X 0.1908\n2 u_ff:CLK 0.0384", "against near"),
+    ("u_ff:CLK 26.25", "u_ff:CLK 0.02625", "resistors"),
+])
+def test_file_checks_fail_on_a_planted_fault(old, new, problem):
+    text = spef.pi_text(ROUTE, PI, "a test pi")
+    assert old in text
+    problems = file_problems(text.replace(old, new), PI, ROUTE)
+    assert any(problem in line for line in problems), problems
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("*T_UNIT 1 NS\n", "", "before the header gave T_UNIT"),
+    ("*C_UNIT 1 PF", "*C_UNIT 1 PICO", "cannot read the unit"),
+    ("1 u_drv:X 0.0384", "1 u_drv:X 0.03x4", "is not a number"),
+    ("2 u_ff:CLK 0.1908", "2 u_ff:CLK u_drv:X 0.1908", "cannot place"),
+    ("*END\n", "", "has no *END"),
+    ("*CAP\n", "*CAP\n*CAP\n", "given twice"),
+    ("*SPEF \"IEEE 1481-1998\"\n", "", "no *SPEF"),
+])
+def test_reader_fails_on_a_garbled_file(old, new, message):
+    text = spef.pi_text(ROUTE, PI, "a test pi")
+    assert old in text
+    with pytest.raises(spef.SpefError, match=re.escape(message)):
+        spef.read(text.replace(old, new))
+
+
+def test_writer_refuses_a_pi_without_resistance():
+    with pytest.raises(spef.SpefError, match="ohm"):
+        spef.pi_text(ROUTE, Pi(1e-15, 0.0, 1e-15, "bad"), "a bad pi")
+
+
+# the SPEF of every fixed pi point, read by OpenSTA
+
+@pytest.fixture(scope="module")
+def pi_studies():
+    out = {}
+    for kit in KITS:
+        points = study.read_pi_points(kit)
+        out[kit] = (study.prepare(kit, "narrow", tuple(sorted({point.resistivity for point in points}))), points)
+    return out
+
+
+def test_each_written_spef_is_read_with_no_warning(pi_studies, tmp_path):
+    for kit, (prepared, points) in pi_studies.items():
+        library = mapping.read_cells(mapping.COMMITTED[kit])
+        for point in points:
+            bench = dcalc.bench_of(kit, point.driver)
+            netlist = tmp_path / f"{kit}_{point.driver}.v"
+            netlist.write_text(dcalc.netlist_text(bench, library))
+            for model in study.PI_MODELS:
+                text = dcalc.spef_text(prepared, point, model)
+                assert file_problems(text, prepared.pi(model, point.length_mm), bench.route) == [], (kit, point, model)
+                path = tmp_path / dcalc.spef_name(point, model)
+                path.write_text(text)
+                report = dcalc.run_sta(mapping.COMMITTED[kit], netlist, path, bench, 30e-12,
+                                       tmp_path / f"{path.stem}_run")
+                arcs, paths = dcalc.read_report(report, bench, 0.03)
+                # OpenSTA's own reduction of the net holds our pi with the load pin's capacitance on the far node
+                pi = prepared.pi(model, point.length_mm)
+                for arc in arcs.values():
+                    assert arc.pi[0] == pytest.approx(pi.c_near * 1e12, abs=6e-5)
+                    assert arc.pi[1] == pytest.approx(pi.resistance * 1e-3, abs=6e-5)
+                    assert arc.pi[2] - pi.c_far * 1e12 == pytest.approx(prepared.setup.c_pin * 1e12, abs=0.5e-3)
+
+
+def test_opensta_warning_fails_the_run(pi_studies, tmp_path):
+    prepared, points = pi_studies["sky130A"]
+    point = points[0]
+    bench = dcalc.bench_of("sky130A", point.driver)
+    netlist = tmp_path / "bench.v"
+    netlist.write_text(dcalc.netlist_text(bench, mapping.read_cells(mapping.COMMITTED["sky130A"])))
+    path = tmp_path / "wrong_pin.spef"
+    path.write_text(dcalc.spef_text(prepared, point, "moment_matched_pi").replace("u_ff:CLK", "u_ff:CLKX"))
+    with pytest.raises(mapping.MappingError, match="(?i)warning"):
+        dcalc.run_sta(mapping.COMMITTED["sky130A"], netlist, path, bench, 30e-12, tmp_path / "run")
+
+
+@pytest.mark.parametrize("sample", sorted((ROOT / "sta").glob("*.spef")), ids=lambda path: path.name)
+def test_committed_samples_are_what_the_writer_gives(pi_studies, sample):
+    kit = next(kit for kit in KITS if sample.name.startswith(kit + "_"))
+    prepared, points = pi_studies[kit]
+    written = {dcalc.spef_name(point, model): dcalc.spef_text(prepared, point, model)
+               for point in points for model in study.PI_MODELS}
+    assert sample.name in written
+    assert sample.read_text() == written[sample.name]
+
+
+def test_every_kit_has_a_committed_sample():
+    assert sorted(path.name.split("_")[0] for path in (ROOT / "sta").glob("*.spef")) == sorted(KITS)

@@ -10,6 +10,8 @@ Release 2 ties the lines to timing. Each line model is driven by a kit driver at
 
 OpenSTA needs a Liberty view of those drivers and loads, so WHIRL characterizes the three cells of each kit with its own ngspice runs at the typical corner and writes one library per kit (`lib/sky130A_tt/`, `lib/ihp-sg13g2_tt/`). The tables run past the capacitance of the longest study line, and each axis gains points where a simulated midpoint differs from the interpolation by more than 5% or 2 ps, up to 12 points an axis. A cell whose table still misses is left out of the library and the build fails. The flip-flops have clock-to-Q, setup and hold by bisection, and on sg13g2_dfrbp_1 the clear arcs with recovery and removal. The method is in `doc/cells.rst`. Yosys maps a 4-bit Johnson counter onto each library and OpenSTA times it (`sta/`).
 
+Each pi at the fixed pi points is written as SPEF and timed by OpenSTA on our library, and its driver delay, driver-pin slew, wire delay and arrival at the load's CLK pin are held to the same runs in ngspice (`doc/timing_study.rst`, "OpenSTA on the pi points").
+
 ## Set-up and use
 
 On a fresh machine with the kits, ngspice 45, magic and `signoff` installed:
@@ -27,6 +29,7 @@ Both install the Python packages of `pyproject.toml` (numpy, scipy, pandas, matp
 | `python3 -m whirl bench ac_proof --kit sky130A` (or `--kit ihp-sg13g2`, or `--corner hrhc` on sky130A) | `r_err_pct`, `l_err_pct`, `c_err_pct`, `g_err_pct` |
 | `python3 -m whirl bench timing --kit KIT` | the CI sample of the timing study: `unseen_err_ratio`, `reference_change_ratio`, `peer_err_ratio`, and each group's named model |
 | `python3 -m whirl bench pi_delay --kit KIT` | `err_ratio` of both pi models at the fixed points in `whirl/pi_points.csv` |
+| `python3 -m whirl bench sta --kit KIT` | `dcalc_err_pct`, `path_err_pct` and `wire_err_ratio` of OpenSTA on the SPEF of each pi at the fixed points, with a comment line for each point, pi model, input transition and CLK edge that gives both tools' figures. The driver delay and the driver-pin slew are compared with the same pi's ngspice run, the slew taken at the driver output node there. The arrival at the CLK pin from port A and the slew at that pin are compared with the driver on the dense reference line. The wire delay is OpenSTA's CLK pin arrival less its driver pin arrival, against the same pi's ngspice wire delay, over max(5%, 2 ps). It writes each SPEF, the Verilog netlists and OpenSTA's run folders to `build/sta/KIT/` |
 | `python3 -m whirl pi-search --kit KIT` | both pi models, the swapped moment-matched pi and the reference over 1 to 3 mm, from which the fixed points were chosen |
 | `python3 -m whirl lib --kit KIT` | writes `build/lib/KIT_tt/`; comment lines give each cell's grid, the points simulated, the time of each part and the worst midpoint of every table. A cell whose table misses the bound between points with its axis full is left out, and the command fails |
 | `python3 -m whirl clock-to-q --kit KIT` | after `signoff run`, the study's clock-to-Q at the sign-off's CLK-to-Q points against the sign-off's own simulation of our library |
@@ -42,7 +45,7 @@ The report gives, for each kit, the stack and the file and line each value came 
 |---|---|
 | ngspice 45 | every simulation, one thread a run, through `whirl/spice.py` |
 | magic 8.3 | `tests/test_hand_checks.py` extracts three coplanar lines on sky130A to hold the hand reading of its met5 coefficients |
-| Yosys 0.69 and OpenSTA 3.1 (`yosys`, `sta`) | mapping the Johnson counter onto our libraries and timing it, and the arrival of one of its paths against ngspice (`tests/test_mapping.py`, `tests/test_johnson_path.py`, `python3 -m whirl johnson-path`) |
+| Yosys 0.69 and OpenSTA 3.1 (`yosys`, `sta`) | mapping the Johnson counter onto our libraries and timing it, the arrival of one of its paths against ngspice (`tests/test_mapping.py`, `tests/test_johnson_path.py`, `python3 -m whirl johnson-path`), and the delay calculation on the SPEF of each pi (`python3 -m whirl bench sta`, `tests/test_spef.py`, `tests/test_dcalc.py`) |
 | `signoff` | the project's sign-off; `make test` runs `signoff run` on each configuration in `signoff/`, which reads, simulates again and compares our libraries with the kits' tables |
 | GNU make, patch | the two commands above and the fault tests |
 
@@ -71,12 +74,15 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last lin
 | `whirl/reduce.py` | the Elmore and the moment-matched pi |
 | `whirl/study.py` | the 19 variants, the reference, its twin and the LTRA peer, the CI sample, the selection and the pi points |
 | `whirl/pi_points.csv` | the fixed pi points of each kit, with the run that chose them |
+| `whirl/spef.py` | the SPEF writer of a pi and a reader of the files it writes |
+| `whirl/dcalc.py`, `sta/dcalc.tcl` | OpenSTA on the SPEF of each pi at the fixed points: the netlist, the script, the parser of its reports and the three figures |
 | `whirl/pending.py` | reader of `signoff/pending`, which a test holds free of accuracy gates |
 | `decks/` | SPICE deck templates |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `lib/` | the committed copy of each written library, which the sign-off holds equal to the one just built |
 | `sta/` | the Johnson counter and its OpenSTA script |
 | `sta/johnson_path.tcl` | OpenSTA's arrival at D of that path, both edges |
+| `sta/*.spef` | one SPEF a kit as `python3 -m whirl bench sta` writes it (the moment-matched pi of `buf_8` at its fixed point), named on its first line |
 | `tests/` | pytest; `cases/` holds our own inputs, `fixtures/` files taken from elsewhere, `faults/` the planted test bugs |
 | `doc/` | method notes, the timing study plan and the design review table |
 | `report/` | the short committed copy of the release-1 report |
