@@ -103,6 +103,14 @@ def test_missing_path_report_fails():
         dcalc.read_report("\n".join(lines[:second]), IHP_BUF, 0.15)
 
 
+def test_no_paths_found_fails():
+    dcalc_part = BUF_REPORT.split("Startpoint:")[0]
+    with pytest.raises(DcalcError, match="line 1 comes before any path report: No paths found."):
+        dcalc.read_paths("No paths found.\n", IHP_BUF, 0.15)
+    with pytest.raises(DcalcError, match="'No paths found.' before the arc line"):
+        dcalc.read_report(dcalc_part + "No paths found.\n", IHP_BUF, 0.15)
+
+
 def test_missing_row_fails():
     text = once(BUF_REPORT, "   0.2469    0.2644    0.2644 ^ u_drv/X (sg13g2_buf_8)\n", "")
     with pytest.raises(DcalcError, match="rows"):

@@ -298,7 +298,7 @@ def first_report(text):
 
 @pytest.mark.parametrize("change, message", [
     (lambda text: "", "0 path reports"),
-    (lambda text: "No paths found.\n", "before any report"),
+    (lambda text: "No paths found.\n", "before any path report"),
     (lambda text: first_report(text), "1 path reports"),
     (lambda text: text + first_report(text), "3 path reports"),
     (lambda text: text[len(first_report(text)):] + first_report(text), "ends at _1_/D with edge v"),

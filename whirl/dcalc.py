@@ -245,19 +245,11 @@ class Arrival:
 
 def read_paths(text: str, bench: Bench, transition_ns: float) -> dict[str, Arrival]:
     """The rising and then the falling report_checks; each must run A, driver pin, load pin, at the asked edge."""
-    reports, current = [], None
-    for number, line in enumerate(text.splitlines(), start=1):
-        if line.startswith("Startpoint:"):
-            current = []
-            reports.append(current)
-        if current is None:
-            if line.strip():
-                raise DcalcError(f"report_checks line {number} comes before any path: {line.strip()}")
-            continue
-        current.append((number, line.strip()))
+    reports = mapping.path_reports(text, DcalcError)
     if len(reports) != len(EDGES):
         raise DcalcError(f"OpenSTA gave {len(reports)} path reports, expected {len(EDGES)}")
-    return {edge: _read_path(report, bench, edge, transition_ns) for edge, report in zip(EDGES, reports)}
+    return {edge: _read_path([(number, line.strip()) for number, line in report], bench, edge, transition_ns)
+            for edge, report in zip(EDGES, reports)}
 
 
 def _read_path(lines, bench, edge, transition_ns):

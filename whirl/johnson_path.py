@@ -248,16 +248,7 @@ def read_path_report(text: str, path: TimedPath, transition_ns: float) -> dict[s
     through every pin of the path, to D at the asked edge. A line that none of the rows of a report
     fits fails, as does a report with fewer or other rows.
     """
-    reports, current = [], None
-    for number, line in enumerate(text.splitlines(), start=1):
-        if line.startswith("Startpoint:"):
-            current = []
-            reports.append(current)
-        if current is None:
-            if line.strip():
-                raise PathError(f"OpenSTA line {number} comes before any report: {line.strip()}")
-            continue
-        current.append((number, line))
+    reports = mapping.path_reports(text, PathError)
     if len(reports) != len(EDGES):
         raise PathError(f"OpenSTA gave {len(reports)} path reports, expected {len(EDGES)}:\n{text}")
     return {edge: _read_one(report, path, edge, transition_ns) for edge, report in zip(EDGES, reports)}

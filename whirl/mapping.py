@@ -591,6 +591,21 @@ def _run(command, folder, log):
     return process.stdout
 
 
+def path_reports(text: str, error=MappingError) -> list[list[tuple[int, str]]]:
+    """report_checks output split at each Startpoint line, as (line number, line); a line before the first fails."""
+    reports, current = [], None
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("Startpoint:"):
+            current = []
+            reports.append(current)
+        if current is None:
+            if line.strip():
+                raise error(f"OpenSTA line {number} comes before any path report: {line.strip()}")
+            continue
+        current.append((number, line))
+    return reports
+
+
 def _folder(root, prefix):
     root = Path(root) if root is not None else ROOT / "build" / "mapping"
     root.mkdir(parents=True, exist_ok=True)
