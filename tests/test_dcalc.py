@@ -254,7 +254,7 @@ def test_wire_delay_against_the_hand_figure(tmp_path):
 @pytest.mark.parametrize("patch", ["spef_r_low", "spef_caps_swapped"])
 def test_planted_spef_faults_fail_the_hand_check(tmp_path, patch):
     copy = tmp_path / "copy"
-    for folder in ("whirl", "decks", "sta", "lib", "signoff"):
+    for folder in ("whirl", "decks", "sta", "lib"):
         shutil.copytree(ROOT / folder, copy / folder)
     (copy / "tests").mkdir()
     for name in ("conftest.py", "test_dcalc.py"):
@@ -334,3 +334,15 @@ def test_bench_names_a_failed_run(monkeypatch, sky_study, tmp_path):
     assert figures == {}
     assert len(missing) == 2, missing
     assert all("pi_delay ratio inf, the reference failed: b0_settle_clock_1: not settled" in line for line in missing)
+
+
+def test_bench_refuses_a_library_with_other_thresholds(monkeypatch, tmp_path):
+    ran = []
+    monkeypatch.setattr(study, "pi_runs", lambda *arguments, **keywords: ran.append(1))
+    text = mapping.COMMITTED["sky130A"].read_text()
+    assert "slew_lower_threshold_pct_rise : 20;" in text
+    liberty = tmp_path / "other.lib"
+    liberty.write_text(text.replace("slew_lower_threshold_pct_rise : 20;", "slew_lower_threshold_pct_rise : 10;"))
+    with pytest.raises(mapping.MappingError, match="slew_lower"):
+        dcalc.run("sky130A", liberty=liberty, out=tmp_path)
+    assert ran == []

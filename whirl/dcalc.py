@@ -8,7 +8,8 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, mapping, spef, study, testbench
+from . import cells, johnson_path, mapping, spef, study, testbench
+from .testbench import flip
 from .mapping import MappingError
 
 SCRIPT = mapping.STA / "dcalc.tcl"
@@ -29,10 +30,6 @@ WIRE_SHARE, WIRE_FLOOR_S = study.PASS_SHARE, study.PASS_FLOOR_S
 
 class DcalcError(MappingError):
     pass
-
-
-def flip(edge: str) -> str:
-    return "fall" if edge == "rise" else "rise"
 
 
 # the bench as Verilog and SPEF
@@ -418,6 +415,8 @@ def run(kit: str, jobs: int | None = None, path=None, liberty=None, out=None) ->
     liberty = Path(liberty) if liberty is not None else mapping.COMMITTED.get(kit)
     if liberty is None:
         raise DcalcError(f"no committed library for kit {kit!r}; kits are {', '.join(mapping.COMMITTED)}")
+    # both tools must measure at the same thresholds
+    johnson_path.check_thresholds(kit, liberty)
     library = mapping.read_cells(liberty)
     runs = study.pi_runs(kit, jobs, path)
     folder = Path(out) if out is not None else OUT / kit
