@@ -186,7 +186,7 @@ Each pi of the fixed points is written as SPEF and timed by OpenSTA with our com
 
 The SPEF (IEEE 1481) holds one ``*D_NET route`` with its total capacitance, ``*CONN`` with the driver output (``*I u_drv:X O``, or ``:Y`` on an inverter) and the load pin (``*I u_ff:CLK I``), ``*CAP`` with the near capacitance on the driver pin and the far one on the load pin, and ``*RES`` between them. The units are ``*T_UNIT 1 NS``, ``*C_UNIT 1 PF``, ``*R_UNIT 1 OHM`` and ``*L_UNIT 1 HENRY``. The load pin's own capacitance stays out of the file (``*DESIGN_FLOW "PIN_CAP NONE"``), as OpenSTA takes it from the Liberty. A SPEF is written only where the pi_delay ratio of that pi at that point is at most 1, its proven range, and a pi outside it leaves all three figures uncomputed, so the bench fails. The files go to ``build/sta/KIT/``, and ``sta/`` keeps one written sample a kit (the moment-matched pi of ``buf_8``), which a test holds equal to what the writer gives now.
 
-``sta/dcalc.tcl`` reads the library, a Verilog netlist of the driver ``u_drv`` on port A and the load flip-flop ``u_ff`` on net ``route``, with D tied low and RESET_B high as the study ties them, and the SPEF. It sets the input transition of port A, once for 30 ps and once for 150 ps, and runs ``report_dcalc`` on the driver arc and ``report_checks -unconstrained -from [get_ports A]`` with ``-rise_to`` and then ``-fall_to`` the CLK pin, each with ``-fields {slew} -digits 4``. ``-through`` the load pin would show only the worst path, often the flip-flop's own clock-to-Q path. The parser in ``whirl/dcalc.py`` places every line of both reports. It checks the cell, arc sense and both arcs of ``report_dcalc``, and the start point, end point, rows, edges and input slew of each path. It fails on fewer rows or arcs than expected, on a line it cannot place, and where the two reports give different delays or slews at the driver pin. Any line of OpenSTA's output with a warning or an error fails the run.
+``sta/dcalc.tcl`` reads the library, a Verilog netlist of the driver ``u_drv`` on port A and the load flip-flop ``u_ff`` on net ``route``, with D tied low and RESET_B high as the study ties them, and the SPEF. It sets the input transition of port A, once for 30 ps and once for 150 ps, and runs ``report_dcalc`` on the driver arc and ``report_checks -unconstrained -from [get_ports A]`` with ``-rise_to`` and then ``-fall_to`` the CLK pin, each with ``-fields {slew} -digits 4``. ``-through`` the load pin would show only the worst path, often the flip-flop's own clock-to-Q path. The parser in ``whirl/dcalc.py`` places every line of both reports. It checks the cell, arc sense and both arcs of ``report_dcalc``, and the start point, end point, rows, edges and input slew of each path. It fails on fewer rows or arcs than expected, on a line it cannot place, and where the two reports give different delays or slews at the driver pin. Any line of OpenSTA's output with a warning or an error fails the run. Before any run the bench holds the library's delay and slew thresholds to those of the kit's header, which the ngspice measures use, as the Johnson path check does.
 
 .. list-table::
    :header-rows: 1
