@@ -79,13 +79,17 @@ The sign-off does not simulate the release energy of RESET_B, as no input sequen
 
 The clock-to-Q of the study's own measurement code is held at one point to the sign-off's CLK-to-Q simulation of our library, after each sign-off run (``python3 -m whirl clock-to-q --kit KIT``, run by ``make test``). It reads the ``ngspice_ps`` and the slew and load of the CLK-to-Q delay items in the sign-off's ``report.json``, drives the flip-flop's CLK through the study's stimulus with an ideal ramp of that slew, and must come within 5% or 2 ps. The other Q edge at the same point must lie outside that allowance, so each run shows that the check would catch a swapped edge.
 
-``sta/`` maps a 4-bit Johnson counter onto each written library with Yosys and times it with OpenSTA (``tests/test_mapping.py``). One register-to-register path of the mapped counter is then held to transistor level (``python3 -m whirl johnson-path --kit KIT``, run by ``make test`` on the libraries just built). The path runs from the flip-flop of count[3] into D of the flip-flop of count[0], through sky130_fd_sc_hd__clkinv_4 on sky130A and straight from Q_N on ihp-sg13g2, where the inverter folds into sg13g2_dfrbp_1. ngspice runs the whole mapped netlist on the kit's cells, so every net carries the real pins of its fanout, while the output ports are left open as OpenSTA's port load is set to 0. An ideal clock with edges of 100 ps between the slew thresholds and a period of 5 ns runs the counter from its operating point for 10 cycles, and D is measured on edges after the first two. The arrival runs from the CLK crossing of 50% rising to the D crossing of 50% of its own edge, and OpenSTA's arrival at D with the same clock transition must lie within 10% of it on both edges. On the committed libraries it gave the figures below (runs of 2026-12-21). A largest step of 1 ps in place of 5 ps moved the ngspice arrivals by 0.3 ps at most. On ihp-sg13g2 the two ngspice arrivals lie only 8.2% apart, inside the bound, so there the check cannot show swapped rise and fall tables. The command prints a note, and the weakness stands in ``signoff/pending``.
+``sta/`` maps a 4-bit Johnson counter onto each written library with Yosys and times it with OpenSTA (``tests/test_mapping.py``). Two register-to-register paths of the counter are then held to transistor level (``python3 -m whirl johnson-path --kit KIT``, run by ``make test`` on the libraries just built). Both run from the flip-flop of count[3] into D of the flip-flop of count[0]. The mapped path is the counter as Yosys maps it, through sky130_fd_sc_hd__clkinv_4 on sky130A and straight from Q_N on ihp-sg13g2, where dfflibmap folds the inverter into sg13g2_dfrbp_1. For the inverter path, techmap puts the inverter onto the library before dfflibmap runs, so on ihp-sg13g2 it stays in the netlist and the path runs from Q through sg13g2_inv_4. On sky130A both mappings give the same netlist. ngspice runs the whole mapped netlist on the kit's cells, so every net carries the real pins of its fanout, while the output ports are left open as OpenSTA's port load is set to 0. An ideal clock with edges of 100 ps between the slew thresholds and a period of 5 ns runs the counter from its operating point for 10 cycles, and D is measured on edges after the first two. The arrival runs from the CLK crossing of 50% rising to the D crossing of 50% of its own edge, and OpenSTA's arrival at D with the same clock transition must lie within 10% of it on both edges of both paths. On the committed libraries it gave the figures below (runs of 2026-12-21). A largest step of 1 ps in place of 5 ps moved the ngspice arrivals by 0.3 ps at most.
 
-=========== ====== ============== ============== =======
-kit         D edge OpenSTA (ns)   ngspice (ns)   error
-=========== ====== ============== ============== =======
-sky130A     rise   0.2367         0.2327         1.7%
-sky130A     fall   0.2874         0.2959         2.9%
-ihp-sg13g2  rise   0.1574         0.1584         0.6%
-ihp-sg13g2  fall   0.1719         0.1726         0.4%
-=========== ====== ============== ============== =======
+The check must also be able to see a library whose rise and fall tables are swapped, so on each kit one path must have ngspice arrivals more than 10% apart. On ihp-sg13g2 those of the mapped path lie 8.2% apart and those of its three Q-to-D paths 9.5%, so the mapped counter alone cannot show the swap. The inverter path's lie 10.65% apart, and a library with its delay and transition tables swapped fails there by 13.5% on the rising edge (``tests/test_johnson_path.py``). That margin is thin. A kit whose paths all lie within 10% of their own two arrivals fails the tests, because its row ``whirl:johnson_swap_KIT`` counts as an accuracy row and may not stand in ``signoff/pending``. The command prints a note for each path whose edges lie within the bound.
+
+=========== ======== ====== ============== ============== =======
+kit         path     D edge OpenSTA (ns)   ngspice (ns)   error
+=========== ======== ====== ============== ============== =======
+sky130A     both     rise   0.2367         0.2327         1.7%
+sky130A     both     fall   0.2874         0.2959         2.9%
+ihp-sg13g2  mapped   rise   0.1574         0.1584         0.6%
+ihp-sg13g2  mapped   fall   0.1719         0.1726         0.4%
+ihp-sg13g2  inverter rise   0.2439         0.2398         1.7%
+ihp-sg13g2  inverter fall   0.2722         0.2684         1.4%
+=========== ======== ====== ============== ============== =======

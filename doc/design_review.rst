@@ -370,3 +370,86 @@ At the review, 24 single-line mutants were drawn at random (seed 2) from the 782
    * - ``whirl/targets.py``, ``_u_coth_u``
      - ``np.abs(u) <= 1e-4`` for ``< 1e-4``
      - Equivalent. The two differ only where abs(u) is exactly 1e-4, which for our slabs falls at one frequency between 35 Hz and 373 Hz, far below the 1 MHz where every grid starts (abs(u) of at least 5.2e-3 there). At that point the series and the closed form agree within 1.1e-16 relative, one unit in the last place, at every phase of u we tried (0, 45, 57 and 90 degrees).
+
+Fourth review
+-------------
+
+A reading of the SPEF and OpenSTA work, the cheaper timing benches and the repairs before them, a random mutation draw (seed 4, 19 of 24 killed) and a clean-clone CI found the faults below. The figures are from our runs of 2026-12-21 unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R15
+     - The sta_wire row judges OpenSTA's wire delay over max(5%, 2 ps), and the wire at every fixed point is 4 to 6.4 ps, so the floor lets 31% to 50% of it through. A SPEF writer that gave two thirds of the pi's resistance, the signal's own resistance as an extractor gives it, made the sta bench print wire_err_ratio 0.8734 on ihp-sg13g2 and 1.0753 on sky130A, so every sta row passed on ihp-sg13g2.
+     - serious
+     - In pytest, OpenSTA's wire delay of each pi at each fixed point (both pi models, both points, input transitions of 30 and 150 ps, both CLK edges) is held to the same pi's ngspice wire delay within max(5%, 0.2 ps) on both kits, from the rows of the sta bench (``dcalc.compare``). The 0.2 ps floor is twice the 0.1 ps that OpenSTA's rounding at 4 digits can move a wire delay by. The sign-off row keeps the specification's 2 ps, and the long point of the sta bench, where its 5% governs, comes with OpenSTA over the whole study (pending row whirl:sta_long_point).
+     - ``tests/test_dcalc.py::test_wire_delay_of_each_pi_against_its_own_run``: largest ratio 0.276 on sky130A and 0.355 on ihp-sg13g2, differences of 0.070 and 0.071 ps at most. With ``tests/faults/spef_r_two_thirds.patch`` applied to a copy, every one of the 16 rows of each kit fails, at ratios 6.533 to 6.983 on sky130A and 6.497 to 7.116 on ihp-sg13g2 (``test_planted_two_thirds_resistance_fails_the_wire_check_on_both_kits``). The check's bounds, both orders of its misses and a NaN have tests of their own.
+   * - R16
+     - The LTRA peer ran at 1 ps and its constant-RLC ladder at the kit's step. On ihp-sg13g2 ``buf_8`` narrow at 2 mm ``peer_err_ratio`` read 0.449, and 0.111 with both at 1 ps.
+     - serious
+     - Both lines of the peer run at 1 ps.
+     - ``tests/test_step_control.py::test_step_of_each_bench`` and the timing bench. The CI sample's peer now reads 0.6292 on sky130A (4 mm, rising wire delay at 30 ps) and 0.1547 on ihp-sg13g2 (3 mm, rising wire delay at 30 ps), from ``study.run_sample`` pinned to 2 cores, where it read 0.580 and 0.449. In the same runs ``reference_change_ratio`` read 0.1077 and 0.0061, against 0.0007 and 0.0004 with every bench at 1 ps.
+   * - R17
+     - The LTRA peer at 10 mm on sky130A stopped with "Timestep too small" at 21.4566 ns under every option tried, so the long class could not run. The line's kernel carries exp(-R t / 2L), which leaves the range of a double once R t / 2L passes ln(DBL_MAX) = 709.78, at 21.457 ns for the narrow sky130A line whatever its length. With every window 10% longer the deck stopped at 21.4567 ns, and cut to end at 20.98 ns it ran.
+     - serious
+     - A peer deck that would run past 0.9 of that span runs in two decks, each from t = 0, both lines of the peer split alike. The split falls before a falling edge, and the second deck starts with an unmeasured rising edge that clocks in the Q the first deck left, so every figure is measured once. LTRA stays the peer, and both lines run at 1 ps.
+     - ``tests/test_windows.py::test_ltra_peer_at_10_mm_runs_in_two_parts`` runs the 10 mm LTRA line in its two decks of 16.0 ns and needs every figure. ``tests/test_study.py`` holds the span to 21.457 ns by hand and the split of the 10 mm peer, and ``tests/test_testbench.py`` the two parts of each sequence. The sky130A long class (``buf_8``, narrow, both resistivities) ran with its peer: ``unseen_err_ratio`` 0.8052 (``elmore_pi`` named in both groups), ``reference_change_ratio`` 0.0777, ``peer_err_ratio`` 0.7836 (10 mm, rising wire delay at 30 ps), and no bench failed.
+   * - R18
+     - On ihp-sg13g2 below 1.5 mm no figure of the falling 150 ps edge triggered, because the last window was cut to 0.6 of the CLK pin's settle line (238 ps at 0.5 mm) and ended before the driver output crossed, and Q was still 0.10 V above ground at the end of the rising 150 ps window at 0.5 mm. The slowest node of the old fit gave the same 396 ps as the CLK pin, so windows from it alone would not have helped.
+     - serious
+     - The windows come from a settle run that measures when the driver output, the CLK pin and Q last entered their 0.1% band after every edge, at 0.5 to 10 mm behind both drivers, with the line raised over every point. The last window is no longer cut.
+     - ``tests/test_windows.py::test_every_figure_triggers_at_the_shortest_length`` runs the reference and ``rlc_rule`` behind both drivers of each kit at 0.5 mm and needs every figure of every edge. ``python3 -m whirl settle`` gives the lines, and ``tests/test_study.py`` and ``tests/test_testbench.py`` hold the fit and the settle reading. The short class (``buf_8``, narrow, both resistivities) ran on both kits with no bench failed: ``unseen_err_ratio`` 0.1330 on sky130A and 0.1068 on ihp-sg13g2, ``reference_change_ratio`` 0.0932 and 0.0589, ``peer_err_ratio`` 0.1760 and 0.1081.
+   * - R19
+     - On ihp-sg13g2 the Johnson path check timed only the path that Yosys maps, from Q_N of the flip-flop of count[3] straight into D of count[0]. Its ngspice arrivals of 158.4 ps rising and 172.6 ps falling lie 8.2% apart, inside the 10% bound, and a library with its delay and transition tables swapped came within 8.54% and 8.80% there and passed.
+     - serious
+     - The check also times the counter mapped with its inverter put onto the library ahead of dfflibmap, which then cannot fold it into Q_N. On ihp-sg13g2 that path runs from Q through sg13g2_inv_4 into D, and its ngspice arrivals of 239.8 ps rising and 268.4 ps falling lie 10.65% apart. The three Q-to-D paths of the mapped counter lie 9.5% apart, so none of them could serve. Each edge of each path must lie within the bound, and ``pending.accuracy_rows`` flags whirl:johnson_swap rows.
+     - ``tests/test_johnson_path.py::test_swapped_library_fails``: swapped tables fail both edges of both paths on sky130A at 23.49% and 20.02%, and the inverter path's rising edge on ihp-sg13g2 at 13.52%, while the mapped path passes. Without the inverter path the ihp-sg13g2 case fails. ``python3 -m whirl johnson-path`` on the committed ihp-sg13g2 library gave 0.2439 against 0.2398 ns rising (1.72%) and 0.2722 against 0.2684 ns falling (1.43%) on the inverter path. The margin of 0.65 points over the bound is thin.
+   * - R20
+     - ``spef.read`` took a unit of the wrong kind without complaint: ``*R_UNIT 1 HENRY``, ``*C_UNIT 1 PS`` and ``*T_UNIT 1 PF`` read with the factor of the other unit, and a multiplier of zero or below read too.
+     - minor
+     - One table of units for each key with the scales IEEE 1481 allows (T_UNIT NS or PS, C_UNIT PF or FF, R_UNIT OHM or KOHM, L_UNIT HENRY, MH or UH), and a positive multiplier. Any other unit fails with a message that names the line, the key and the units it takes.
+     - ``tests/test_spef.py``: the 27 wrong-kind cases and the zero and negative multipliers fail, and each failed to raise on the reader before the fix. The 9 right units still read at their scales in either case of letters.
+   * - R21
+     - The README said the largest steps were held within 0.5% or 0.2 ps by ``tests/test_step_control.py``, which held four ``buf_8`` benches at 1 ohm cm and left ``driver_slew`` out. Behind ``sg13g2_inv_4``, 2 ps moved a wire delay of ``rlc_rule`` by 1.786 of the bound at 2 mm and by 3.278 at 0.5 mm (-0.22 ps at 1 ps, 0.44 ps at 2 ps).
+     - minor
+     - The constant-RLC lines (``rlc_rule`` and both lines of the peer) run at 1 ps on both kits. Every variant of the plan and the reference at 0.5 and 2 mm behind both drivers then stayed within 0.625 of the bound. The test's fixed set is ``ladder_11_rule`` behind both drivers and the reference behind ``buf_8`` at 2 mm, ``ladder_11_rule`` and the reference behind the inverter at 0.5 mm, and the moment-matched pi at the first pi point, with every figure judged, ``driver_slew`` included. The README and ``whirl/testbench.py`` say so.
+     - ``tests/test_step_control.py``: the set moved by 0.458 on sky130A and 0.625 on ihp-sg13g2. With the steps at 10 and 5 ps on sky130A and 3 ps on ihp-sg13g2 it moved by 1.246 and 1.003, and the test failed. A stub pair that differs only in its driver-pin slew passes the study's own ratio and fails the step-control ratio.
+   * - R22
+     - Both sign-off configurations gave the timing bench 10 minutes, where it took 407 s on ihp-sg13g2 in ``.ci/run`` on 2 cores, 1.5 times.
+     - minor
+     - Each bench's time-out is about twice its worst time in ``.ci/run`` on 2 cores.
+     - ``signoff/whirl_sky130.toml`` and ``signoff/whirl_sg13g2.toml``, from the command logs of the clean-clone ``.ci/run`` given there.
+
+Mutants that survived the fourth review's draw
+----------------------------------------------
+
+At the review, 24 single-line mutants were drawn at random (seed 4) from the operator changes in ``whirl/*.py``. 19 were killed. The five survivors are below, each now killed by a test that fails with it applied to a scratch copy, except the last, which cannot change any result (row R23).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - where
+     - mutant
+     - now
+   * - ``whirl/cells.py``, ``leakage_deck``, first level of the D pin's wave
+     - ``start / vdd`` for ``start * vdd``
+     - Killed by ``test_each_flip_flop_leakage_state_holds_its_q`` in ``tests/test_characterize.py``, which runs the leakage characterization of each flip-flop. ``characterize_leakage`` reads Q at the end of the same leakage run and stops with "sky130_fd_sc_hd__dfxtp_1 in state !CLK&!D&Q: Q reads -2.094e-07 V". On ihp-sg13g2 the mutant still stores the right value, because D sits at 0.833 V of 1.2 V. The planted ``tests/faults/leakage_d_loads_wrong_q.patch`` loads D with the wrong level, and the same check fails on both kits.
+   * - ``whirl/cells.py``, ``leakage_deck``, rising point of the clock pulse
+     - ``LEAD_S - fast`` for ``LEAD_S + fast``
+     - Killed. Every PWL of the characterization decks and of the timing decks is written by ``spice.pwl``, which refuses an empty list, points that are not finite, a start before zero and times that do not rise once written, because ngspice only warns of such a PWL and runs on (the leakage moved by 0.01 pW). ``test_every_pwl_of_the_cells_decks_rises`` fails on both kits with "vp0_clk: PWL times must rise, got 2e-10 s then 1.66666667e-10 s". 140 characterization deck texts on both kits are byte-identical before and after, so no cached run runs again.
+   * - ``whirl/johnson_path.py``, the names of the CLK edge measures
+     - ``range(1, CYCLES - 1)`` for ``range(1, CYCLES + 1)``
+     - Killed. The deck text kept all ten measure lines and the run cache is keyed by the text alone, so the cached run still returned the two undeclared edges. ``spice.run_each`` now gives a cached entry as a fresh run would give it, with exactly the measures its deck declares, and refuses one that lacks any of them, for every bench. ``test_deck_declares_every_clock_edge`` fails with "At index 8 diff: 'd_rise' != 'clk_edge_9'", and ten more Johnson path tests fail with "mapped path: measure clk_edge_9 was not taken". ``tests/test_spice.py`` holds the cache entry to its deck's measures both ways.
+   * - ``whirl/filaments.py``, resistivity guard of ``loop_impedance``
+     - ``or`` for ``and``
+     - Killed by ``test_bad_resistivity`` in ``tests/test_filaments.py``. At -2e-8 and -1e-30 ohm m the mutant does not raise, and at +inf it stops in a singular solve. At zero it runs out of memory building the filament grid.
+   * - ``whirl/cutoff.py``, ``_peak``
+     - ``>=`` for ``>`` in ``if -best.fun > largest``
+     - Equivalent. The two differ only when the bounded search returns exactly the grid maximum. Then ``largest`` keeps its value and only ``at`` changes, and ``at`` is read only when no grid share reaches (1 - 0.001) of ``largest``. The grid point that holds ``largest`` always reaches that level, so neither the frequency nor the share can change. On both kits, all three cases, at 1 and 13.5 ohm cm (24 calls), the search came above the grid maximum 8 times, below it 8 times, did not run 8 times, and was never equal, and every output matched the real code to all digits. In 6 of the 12 cases the largest share sits at the scan's last point (1e16 Hz), where no bounded search runs.

@@ -55,7 +55,35 @@ D changes half way through the falling-edge window before each rising edge that 
      -
      - as ``driver_delay``, on the benches of the two pi models only, for the OpenSTA bench
 
-Each measure searches from the start of its own window, and both of its crossings must lie inside that window. Every node (driver output, CLK pin and Q) must also have settled to within 0.1% of the supply at the end of each window but the last, because a node still moving shifts the next edge: with windows of 1.6 ns on sky130A at 4 mm, the rising CLK pin was 1.3% short of the rail with ``sky130_fd_sc_hd__buf_8`` and 5% short with ``sky130_fd_sc_hd__clkinv_4``, which moved the next falling driver delay by 4.2 ps and 69 ps against windows of 6 ns (period runs of 2026-12-20). A window is ``1.05 (a + b L)`` ns for a line of L mm, with a and b for each kit, driver and edge direction taken from the time the CLK pin of the rc_16 line took to settle at 0.5, 2, 4 and 10 mm. In the CI sample the node farthest from its rail at the end of a window was 0.051% of the supply away (the CLK pin of the ``sg13g2_inv_4`` twin at 4 mm and 13.5 ohm cm). The last window is 0.6 times as long, because nothing has to settle after it. A measure that does not trigger, a crossing outside its window and a node that has not settled each fail their own bench, which is then listed by name with the reason. They never void the other benches of the deck and never get a value.
+Each measure searches from the start of its own window, and both of its crossings must lie inside that window. Every node (driver output, CLK pin and Q) must also have settled to within 0.1% of the supply at the end of each window but the last, because a node still moving shifts the next edge: with windows of 1.6 ns on sky130A at 4 mm, the rising CLK pin was 1.3% short of the rail with ``sky130_fd_sc_hd__buf_8`` and 5% short with ``sky130_fd_sc_hd__clkinv_4``, which moved the next falling driver delay by 4.2 ps and 69 ps against windows of 6 ns (period runs of 2026-12-20). A measure that does not trigger, a crossing outside its window and a node that has not settled each fail their own bench, which is then listed by name with the reason. They never void the other benches of the deck and never get a value.
+
+A window is ``1.05 (a + b L)`` ns for a line of L mm, with a and b for each kit, driver and direction of the CLK edge. They come from the settle run, ``python3 -m whirl settle --kit KIT``, which drives the ``rc_16`` line at 0.5, 1, 1.5, 2, 4, 7 and 10 mm with windows of 1 + 1.6 L ns, about twice the longest window of the study. For every node and every window it measures when the node last crossed either edge of its 0.1% band and checks that the node is inside the band at the window's end. The line is fitted by least squares over the slowest node at each length and then raised until no point lies above it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - driver
+     - rising CLK pin, a + b L (ns)
+     - falling CLK pin, a + b L (ns)
+   * - sky130A
+     - ``buf_8``
+     - 0.2419 + 0.5893 L
+     - 0.2899 + 0.2583 L
+   * - sky130A
+     - ``inv_4``
+     - 0.2217 + 0.7625 L
+     - 0.1967 + 0.6827 L
+   * - ihp-sg13g2
+     - ``buf_8``
+     - 0.2936 + 0.3791 L
+     - 0.2558 + 0.2546 L
+   * - ihp-sg13g2
+     - ``inv_4``
+     - 0.2172 + 0.7276 L
+     - 0.2106 + 0.4758 L
+
+The CLK pin and the driver output are the slowest nodes from about 1 mm up. On short lines Q can take longer, as on ihp-sg13g2 ``buf_8`` at 0.5 mm, where Q settled 483 ps after the rising 150 ps edge and the CLK pin after 429 ps (settle runs of 2026-12-21). The earlier lines were fitted to the CLK pin alone, after the 150 ps edges only, and the last window was cut to 0.6 of its length because nothing has to settle after it. On ihp-sg13g2 below 1.5 mm that left no figure of the falling 150 ps edge at 0.5 and 0.7 mm, since the cut window (238 ps at 0.5 mm) ended before the driver output crossed, and Q still 0.10 V above ground at the end of the rising 150 ps window at 0.5 mm. The last window is now as long as the others of its direction, and ``tests/test_windows.py`` runs the reference and ``rlc_rule`` behind both drivers of each kit at 0.5 mm and needs every figure of every edge.
 
 Models
 ------
@@ -126,7 +154,9 @@ R_dc in every model is the loop resistance of the coplanar line, the signal in s
 
 The moment-matched pi follows "Modeling the Driving-Point Characteristic of Resistive Interconnect for Accurate Delay Estimation" by O'Brien and Savarino, in its reduction of the admittance to a pi. The first three moments of the driving-point admittance of the RC line with the load pin capacitance C_L at its far end are y1 = C + C_L, y2 = -R (C^2/3 + C C_L + C_L^2) and y3 = R^2 (2C^3/15 + 2C^2 C_L/3 + 4C C_L^2/3 + C_L^3). The pi has C2 = y2^2/y3, R = -y3^2/y2^3 and C1 = y1 - C2, and C_L is taken back out of C2 because the testbench places the real pin at the far node. With no load this gives C/6, 12R/25 and 5C/6. C_L is the CLK pin's charge over swing, simulated with the other inputs at fixed levels (1.33 fF on ``sky130_fd_sc_hd__dfxtp_1`` and 3.75 fF on ``sg13g2_dfrbp_1`` in the timing benches of 2026-12-20). ``first_order_y_rule`` is the same network as ``ladder_21_rule``, so equal subcircuits at a point run once and serve both names.
 
-The reference is the ladder at the AC proof's orders plus two in Z and plus one in Y, at four times the rule's sections: (4, 3) on sky130A and (5, 3) on ihp-sg13g2. Its convergence twin doubles the sections and raises each order by one again. The twin runs at the longest training length of the class, with both drivers and both resistivities, and ``timing.reference_change_ratio`` is the largest change of any figure over max(0.5% of the figure, 0.2 ps). The peer is ngspice's LTRA element with R_dc, L_0 and C_0 (G = 0) next to a constant-RLC ladder of the same values at the reference's sections, run with ``buf_8`` at each training length. ``timing.peer_err_ratio`` is their largest difference over max(1% of the figure, 0.5 ps). Both sides share the measurements, so the peer checks the reference construction and not the measure lines.
+The reference is the ladder at the AC proof's orders plus two in Z and plus one in Y, at four times the rule's sections: (4, 3) on sky130A and (5, 3) on ihp-sg13g2. Its convergence twin doubles the sections and raises each order by one again. The twin runs at the longest training length of the class, with both drivers and both resistivities, and ``timing.reference_change_ratio`` is the largest change of any figure over max(0.5% of the figure, 0.2 ps). The peer is ngspice's LTRA element with R_dc, L_0 and C_0 (G = 0) next to a constant-RLC ladder of the same values at the reference's sections, both at a largest step of 1 ps, run with ``buf_8`` at each training length. ``timing.peer_err_ratio`` is their largest difference over max(1% of the figure, 0.5 ps). Both sides share the measurements, so the peer checks the reference construction and not the measure lines. Until the ladder ran at 1 ps too, it ran at the kit's step against LTRA's 1 ps, and on ihp-sg13g2 ``buf_8`` narrow at 2 mm three quarters of the 0.449 that the peer then read was step scatter.
+
+LTRA convolves the line's response with a kernel that carries exp(-R t / 2L). Once R t / 2L passes ln(DBL_MAX) = 709.78 the kernel leaves the range of a double, and ngspice stops the run with "Timestep too small". On sky130A narrow (27.19 ohm/mm, 0.411 nH/mm) that is at 21.457 ns of simulated time, whatever the length, step, options or edges: the 10 mm peer deck stopped at 21.4566 ns, and again at 21.4567 ns with every window 10% longer, while the same deck cut to end at 20.98 ns ran (runs of 2026-12-21). On the other cases the span is 55.5 ns (ihp-sg13g2 narrow) or more. A peer deck that would run past 0.9 of that span therefore runs in two decks, each from t = 0, and both lines of the peer are split alike. The split falls before a falling edge, and the second deck starts with an unmeasured rising edge that clocks in the Q the first deck left, so each figure is measured once and under the same state. On the sky130A long class only the 10 mm decks split, into two of 16.0 ns, and ``tests/test_windows.py`` runs that LTRA line at 10 mm in its two decks and needs every figure.
 
 Selection
 ---------
@@ -212,6 +242,8 @@ Each figure is the worst over both points, both pi models, both input transition
 
 At every fixed point the wire is about 2% of the arrival, so the two 10% rows cannot see it. The wire row can, and ``tests/test_dcalc.py`` holds OpenSTA's wire delay on ihp-sg13g2 ``buf_8``, 2.5 mm, moment-matched pi to the hand figure R_pi (C_far + C_pin) = 9.977 ohm times 0.4032 pF = 4.02 ps within 5%, at both edges and both transitions. A SPEF whose resistance is a thousand times low (``tests/faults/spef_r_low.patch``) or whose two capacitances sit on each other's node (``tests/faults/spef_caps_swapped.patch``) fails that test when applied to a copy. The checks of the file itself run in pytest (``tests/test_spef.py``) and not in the bench, because under the unit fault a bench that stopped on them would crash, and a crash is no catch. They hold that OpenSTA reads every written SPEF with no warning, that each ``*D_NET`` has its ``*CONN``, ``*CAP`` and ``*RES`` sections (OpenSTA reads a file without ``*RES`` with no warning and drops the far capacitance), that its total equals the pi's capacitance sum, and that OpenSTA's own reduction of the net (``Pi model`` of ``report_dcalc``) gives back the pi with the pin's capacitance on its far node.
 
+The 2 ps floor of the wire row allows 31% to 50% of the 4 to 6.4 ps wire at the fixed points, so a SPEF that carries only the signal's own two thirds of the pi's resistance read 0.8734 on ihp-sg13g2 and passed. ``tests/test_dcalc.py`` therefore holds OpenSTA's wire delay of each pi, at both fixed points of each kit, both input transitions and both edges of the CLK pin, to the wire delay of that pi's own ngspice run within 5% or 0.2 ps, whichever is larger. The floor is twice the 0.1 ps by which OpenSTA's rounding at 4 digits can move a wire delay. The largest ratio was 0.276 on sky130A and 0.355 on ihp-sg13g2, and with ``tests/faults/spef_r_two_thirds.patch`` applied to a copy every row of both kits failed (runs of 2026-12-21). A long point in the bench itself, where the 5% term governs, is listed in ``signoff/pending``.
+
 The sign-off fault ``spef_ff_units`` writes the capacitances in fF under ``*C_UNIT 1 PF``, which makes every wire a thousand times heavier with no warning from OpenSTA, and must fail sta_dcalc by value.
 
 The figures below are from ``python3 -m whirl bench sta --jobs 2`` and the sign-off runs of both configurations (runs of 2026-12-21). The fault's figures are from the sign-off's own run of ``spef_ff_units``.
@@ -248,33 +280,51 @@ The reference and the peer share the measure lines with every model, so the meas
 Step control
 ------------
 
-ngspice picks each step by its truncation-error control, up to a largest step that we set for each bench. It is 5 ps on sky130A and 2 ps on ihp-sg13g2 for lines of 2 mm and more, 3 ps on sky130A lines shorter than that, and 1 ps for the LTRA line on either kit. The print step stays at 1 ps. Every figure of the study was first taken at a largest step of 1 ps, and the larger steps are held to that run by the reference's own convergence bound, 0.5% or 0.2 ps of each figure. Each length class of the CI sample's driver, case and resistivities ran at both steps (runs of 2026-12-21, the 1 ps figures of the medium class being those of ``.ci/run`` at commit f0bc96e). The largest change of any figure, as a share of the bound:
+ngspice picks each step by its truncation-error control, up to a largest step that we set for each bench. It is 5 ps on sky130A and 2 ps on ihp-sg13g2 for lines of 2 mm and more, and 3 ps on sky130A lines shorter than that. The constant-RLC lines (``rlc_rule`` and both lines of the peer) run at 1 ps on both kits. The print step stays at 1 ps. Every figure was first taken at a largest step of 1 ps, and the larger steps are held to that run by the reference's own convergence bound, 0.5% or 0.2 ps of each figure.
+
+The kits differ because of their top metal. The narrow sky130A line has a loop resistance of 27.2 ohm/mm, which damps it, while the ihp-sg13g2 line has 8.25 ohm/mm. The constant-RLC lines carry L_0 with no loss that grows with frequency, so there they ring, and a crossing inside the ringing moves with the step. Every variant of the plan and the reference ran at the kits' steps and at 1 ps, behind both drivers at 0.5 and 2 mm of the narrow case at 1 ohm cm (step-control runs of 2026-12-21). The largest change of any figure, as a share of the bound:
 
 .. list-table::
    :header-rows: 1
 
    * - kit
-     - short class
-     - medium class (the CI sample)
-     - long class
+     - driver
+     - ``rlc_rule``, 0.5 mm
+     - ``rlc_rule``, 2 mm
+     - every other model, 0.5 mm
+     - every other model, 2 mm
    * - sky130A
-     - 0.460 (``rlc_rule`` at 0.5 mm, falling load slew at 30 ps, 43.03 ps to 43.13 ps)
-     - 0.236 (``rlc_dense`` at 2 mm, clock-to-Q of falling Q at 30 ps, 210.50 ps to 210.75 ps)
-     - 0.167 (``moment_matched_pi`` at 5 mm, clock-to-Q of rising Q at 150 ps, 264.77 ps to 264.99 ps)
+     - ``buf_8``
+     - 0.460
+     - 0.209 or less
+     - 0.421 (``ladder_21_2``, falling load slew at 30 ps)
+     - 0.213 (``ladder_21_2``, clock-to-Q of falling Q)
+   * - sky130A
+     - ``inv_4``
+     - 0.578
+     - 0.706
+     - 0.458 (reference, rising wire delay at 30 ps)
+     - 0.257 (reference, falling wire delay at 30 ps)
    * - ihp-sg13g2
-     - 0.725 (``rlc_rule`` at 1.5 mm, rising wire delay at 30 ps, 1.495 ps to 1.640 ps)
-     - 0.845 (``rlc_dense`` at 2 mm, rising wire delay at 30 ps, 3.217 ps to 3.386 ps)
-     - 0.127 (``rlc_rule`` at 7 mm, rising wire delay at 30 ps, 38.354 ps to 38.329 ps)
+     - ``buf_8``
+     - 0.166
+     - 0.716
+     - 0.111 (``ladder_11_rule``, falling load slew at 30 ps)
+     - 0.180 (``ladder_21_1``, rising wire delay at 30 ps)
+   * - ihp-sg13g2
+     - ``inv_4``
+     - 3.278
+     - 1.786
+     - 0.625 (``ladder_11_rule``, rising load slew at 30 ps)
+     - 0.242 (``ladder_11_rule``, falling wire delay at 30 ps)
 
-Only the benches that ran at both steps are compared. Below 1.5 mm the ihp-sg13g2 benches fail their windows at 1 ps as well, and the sky130A long class at 1 ps stopped after its training lengths, with 16 decks stopped as described below, so 64 of its benches compare. The short ihp-sg13g2 windows stand in ``signoff/pending``. Every settle level of a bench that ran stayed within 0.03 mV of the 1 ps run.
+Behind ``sg13g2_inv_4`` the wire delay of ``rlc_rule`` at 0.5 mm read -0.22 ps at 1 ps and 0.44 ps at 2 ps, so ``rlc_rule`` runs at 1 ps. At a largest step of 3 ps on ihp-sg13g2 a wire delay of 3 to 7 ps of the CI sample moved by 1.77 of the bound, and at 5 ps by 2.70. A tighter error control did not help, as reltol 1e-4 at 5 ps still moved one by 2.49. On short sky130A lines the far-end slews fall to 43 ps, and 5 ps moved a load slew at 0.5 mm by 1.10 of the bound. The LTRA line convolves its history at each step, and at the kits' steps it moved a wire delay of 38 ps at 7 mm on ihp-sg13g2 by 1.71 of the bound, so it keeps 1 ps, and its constant-RLC twin runs at the same step.
 
-The kits differ because of their top metal. The narrow sky130A line has a loop resistance of 27.2 ohm/mm, which damps it, while the ihp-sg13g2 line has 8.25 ohm/mm. There the constant-RLC models ring, and the driver output and the CLK pin carry reflections a few ps wide, so a crossing inside one moves with the step. At a largest step of 3 ps a figure of the ihp-sg13g2 CI sample moved by 1.77 of the bound, and at 5 ps by 2.70, both on wire delays of 3 to 7 ps. A tighter error control did not help, as reltol 1e-4 at 5 ps still moved one by 2.49. On short sky130A lines the far-end slews fall to 43 ps, and 5 ps moved a load slew at 0.5 mm by 1.10 of the bound. The LTRA line convolves its history at each step, and at the kits' steps it moved a wire delay of 38 ps at 7 mm on ihp-sg13g2 by 1.71 of the bound, so it keeps 1 ps.
+``tests/test_step_control.py`` keeps the comparison on a fixed set of each kit, on the CI sample's case at 1 ohm cm: ``ladder_11_rule`` behind each driver at 2 mm and the reference behind ``buf_8`` there, ``ladder_11_rule`` and the reference behind the inverter at 0.5 mm, where the step of short lines applies, and the moment-matched pi at the kit's first pi point. Every figure of each bench must stay within the bound of its 1 ps run, ``driver_slew`` of the pi included, which the OpenSTA bench reads. The set moved by 0.458 on sky130A (the reference behind ``inv_4`` at 0.5 mm, rising wire delay at 30 ps) and 0.625 on ihp-sg13g2 (``ladder_11_rule`` behind ``inv_4`` at 0.5 mm, rising load slew at 30 ps). With the steps set to 10 ps and 5 ps on sky130A and to 3 ps on ihp-sg13g2, the same set moved by 1.246 (the moment-matched pi's clock-to-Q of falling Q at 30 ps) and 1.003, and the test failed. The test does not hold the long class, the wide case or 13.5 ohm cm, whose figures were compared at both steps in the runs below.
 
-``tests/test_step_control.py`` keeps the comparison on a fixed set of each kit, on the CI sample's driver and case: ``rlc_rule``, the reference at 1 ohm cm and ``rlc_dense`` at 2 mm, and ``rlc_dense`` on a short line (0.5 mm on sky130A, 1.5 mm on ihp-sg13g2). Every figure must stay within the bound of its 1 ps run. The set moved by 0.419 on sky130A (``rlc_dense`` at 0.5 mm, falling load slew at 30 ps) and 0.845 on ihp-sg13g2. With the steps set in a copy to 10 ps on sky130A and 3 ps on ihp-sg13g2, the test failed at 1.153 and 1.771, and with sky130A's short lines at 5 ps at 1.038.
+The twin and the reference each carry the scatter of their own steps, so ``reference_change_ratio`` reads more at the kits' steps than at 1 ps, where it read 0.0007 on sky130A and 0.0004 on ihp-sg13g2. The CI sample's figures are under "Results of the CI sample".
 
-The twin and the reference now each carry the scatter of their own steps, so ``reference_change_ratio`` reads 0.108 on sky130A and 0.0061 on ihp-sg13g2 where it read 0.0007 and 0.0004 at 1 ps, both far inside its bound.
-
-In a quiet stretch ngspice takes the largest step over and over, and the sum can land a few zeptoseconds short of the next source breakpoint. The step it then takes to the breakpoint does not converge, and the run stops with "Timestep too small". In the sky130A long class this stopped 16 decks at 1 ps (every ``buf_8`` deck at 7 mm at one input edge, the four ``inv_4`` decks at 10 mm at a D edge, and a peer deck at 10 mm) and 5 decks at 5 ps (the ``inv_4`` decks at 10 mm at the input edge at 23.956 ns, which the last step of the Elmore pi deck missed by 1.5e-21 s, and the LTRA deck at 10 mm). No deck of the CI sample stopped at either step. A deck that stops this way runs again with every window 0.1 ps longer, which moves each edge against the steps before it, and then 0.2 ps longer. A third stop fails the bench with the simulator's message. Figures are read from the start of each window, so the longer windows change only how far each node has settled, which the settle check holds within 0.1% of the supply. ``tests/test_step_control.py`` runs the 10 mm ``inv_4`` deck with the Elmore pi, which stops at its first run and runs at its second. The LTRA deck at 10 mm on sky130A stops near 21.45 ns, after the last rising CLK edge, at every nudge and at 1 ps, which ``signoff/pending`` lists for the whole study.
+In a quiet stretch ngspice takes the largest step over and over, and the sum can land a few zeptoseconds short of the next source breakpoint. The step it then takes to the breakpoint does not converge, and the run stops with "Timestep too small". Under the window lines of 2026-12-20 this stopped 16 decks of the sky130A long class at 1 ps and 5 decks at 5 ps, such as the ``inv_4`` deck of the Elmore pi at 10 mm, which missed the edge at 23.956 ns by 1.5e-21 s. A deck that stops this way runs again with every window 0.1 ps longer, which moves each edge against the steps before it, and then 0.2 ps longer. A third stop fails the bench with the simulator's message. Figures are read from the start of each window, so the longer windows change only how far each node has settled, which the settle check holds within 0.1% of the supply. ``tests/test_step_control.py`` runs that 10 mm deck under its old windows, which stops at its first run and runs at its second. Under the window lines of the settle run no deck of the sky130A long class stopped this way.
 
 Results of the CI sample
 ------------------------

@@ -1,5 +1,9 @@
 import math
+import os
 import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -585,3 +589,180 @@ def test_refine_keeps_the_worst_midpoint_ratio_of_each_figure(first_worse):
     assert ratio == pytest.approx(4.0 / 5.2, rel=1e-9)
     assert point[1] == (15.0 if first_worse else 25.0)
     assert result.worst["time|a_x|cell_fall"][0] == pytest.approx(0.0, abs=1e-9)
+
+
+# PWL text of the cells' decks
+
+def test_pwl_writes_each_point():
+    text = cells._pwl([(0.0, 0.0), (1e-9, 1.8), (1.00000001e-9, 0.0)], "vtest")
+    assert text == "0 0 1e-09 1.8 1.00000001e-09 0"
+
+
+@pytest.mark.parametrize("points, match", [
+    ([(0.0, 0.0), (1e-9, 1.8), (1e-9, 0.0)], "must rise, got 1e-09 s then 1e-09 s"),
+    ([(0.0, 0.0), (2e-9, 1.8), (1e-9, 0.0)], "must rise, got 2e-09 s then 1e-09 s"),
+    # apart as numbers, equal once written
+    ([(0.0, 0.0), (1e-9, 1.8), (1e-9 + 1e-19, 0.0)], "must rise, got 1e-09 s then 1e-09 s"),
+    ([(-1e-15, 0.0), (1e-9, 1.8)], "before zero"),
+    ([(0.0, 0.0), (float("nan"), 1.8)], "must be finite"),
+    ([(0.0, 0.0), (1e-9, float("inf"))], "must be finite"),
+    ([], "at least one point"),
+])
+def test_pwl_refuses_garbled_points(points, match):
+    with pytest.raises(cells.CellError, match=f"vtest: .*{re.escape(match)}"):
+        cells._pwl(points, "vtest")
+
+
+def test_pwl_takes_rising_times_in_either_order_of_values():
+    assert cells._pwl([(0.0, 1.8), (1e-9, 0.0)], "vtest") == "0 1.8 1e-09 0"
+    assert cells._pwl([(0.0, 0.0), (1e-9, 1.8)], "vtest") == "0 0 1e-09 1.8"
+
+
+def pwl_times(text):
+    """Times of every PWL source in a deck, by source name."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(v\S+) \S+ 0 pwl\(([^)]*)\)", line.strip())
+        if match:
+            words = match.group(2).split()
+            assert len(words) % 2 == 0, line
+            found[match.group(1)] = [float(word) for word in words[::2]]
+    return found
+
+
+def cell_decks(kit, spec):
+    """Text of each characterization deck of a cell that carries PWL sources, and how many sources it has."""
+    at = cells.conditions(kit)
+    states = cells.leakage_states(spec)
+    decks = [("leakage", cells.leakage_deck(kit, spec, states, at)[0].text, len(states) * len(spec.inputs))]
+    points = [cells.Point(transition, load, spec.outputs[0]) for transition in (10e-12, 1.5e-9) for load in (0.5e-15, 600e-15)]
+    decks.append(("arcs", cells.arc_deck(kit, spec, points, at).deck.text, len(points) * len(spec.inputs)))
+    if spec.clock:
+        jobs = [(search, offset * cells.search_span(search, at.header)) for search in cells.searches(kit, spec)
+                for offset in (-1.0, 0.0, 1.0)]
+        text = cells.constraint_deck(kit, spec, jobs, at, "constraint searches").deck.text
+        decks.append(("constraints", text, len(jobs) * len(spec.inputs)))
+        tied = {pin: "0" for pin in spec.inputs if pin != spec.clock}
+        text = cells.pin_capacitance_deck(kit, spec.name, spec.clock, tied, at.temperature, at.vdd).text
+        decks.append(("pin capacitance", text, 1))
+    return decks
+
+
+@pytest.mark.parametrize("kit", ["sky130A", "ihp-sg13g2"])
+def test_every_pwl_of_the_cells_decks_rises(kit):
+    for spec in cells.cell_specs(kit):
+        for part, text, count in cell_decks(kit, spec):
+            sources = pwl_times(text)
+            assert len(sources) == count, (spec.name, part, sorted(sources))
+            for source, times in sources.items():
+                assert times[0] == 0.0 and all(later > earlier for earlier, later in zip(times, times[1:])), \
+                    (spec.name, part, source, times)
+
+
+# the stored value of each flip-flop leakage state
+
+FLOPS = {"sky130A": "sky130_fd_sc_hd__dfxtp_1", "ihp-sg13g2": "sg13g2_dfrbp_1"}
+
+
+@pytest.mark.parametrize("kit", sorted(FLOPS))
+def test_each_flip_flop_leakage_state_holds_its_q(kit):
+    # characterize_leakage reads Q (and Q_N) of every state at the end of its own deck and fails
+    # the cell where one is off its level, so a run that returns every state has held each q
+    spec = cells.cell_spec(kit, FLOPS[kit])
+    at = cells.conditions(kit)
+    states = cells.leakage_states(spec)
+    deck, names = cells.leakage_deck(kit, spec, states, at)
+    end = re.search(rf"meas tran {names[0]['current']} avg \S+ from=\S+ to=(\S+)", deck.text).group(1)
+    for index, own in enumerate(names):
+        for pin in spec.outputs:
+            assert f"meas tran {own[pin]} find v(p{index}_{pin.lower()}) at={end}" in deck.text
+    powers = cells.characterize_leakage(kit, spec, at)
+    assert list(powers) == states
+    assert all(power > 0 for power in powers.values()), powers
+
+
+def fake_leakage(monkeypatch, kit, readings, dropped=()):
+    """A stand-in for run_decks on the leakage deck of a flip-flop: every output at its level unless
+    `readings` gives (state index, pin) a voltage of its own, each supply drawing 1 nA, and the
+    measures of `dropped` (state index, key) left out."""
+    spec = cells.cell_spec(kit, FLOPS[kit])
+    at = cells.conditions(kit)
+
+    def run(make, items, jobs=None, root=None):
+        [states] = items
+        deck, names = make(states, cells.TRTOL)
+        measures = {}
+        for index, (state, own) in enumerate(zip(states, names)):
+            levels = cells.output_levels(spec, state)
+            for key, name in own.items():
+                if (index, key) in dropped:
+                    continue
+                if key in levels:
+                    measures[name] = readings.get((index, key), levels[key] * at.vdd)
+                else:
+                    measures[name] = -1e-9 if key == "current" else 0.0
+        return [({"measures": measures}, (deck, names))]
+
+    monkeypatch.setattr(cells, "run_decks", run)
+    return spec, at, cells.leakage_states(spec)
+
+
+def state_index(states, q, **inputs):
+    return next(index for index, state in enumerate(states)
+                if state.q == q and all(dict(state.inputs)[pin] == level for pin, level in inputs.items()))
+
+
+@pytest.mark.parametrize("kit", sorted(FLOPS))
+@pytest.mark.parametrize("q, share, works", [
+    (1, 0.981, True), (1, 0.979, False),  # 2% of the supply below the high level
+    (0, 0.019, True), (0, 0.021, False),  # 2% above the low level
+    (1, 1.019, True), (1, 1.021, False),
+    (0, -0.019, True), (0, -0.021, False),
+])
+def test_leakage_q_just_inside_and_just_past_its_level(monkeypatch, kit, q, share, works):
+    index = state_index(cells.leakage_states(cells.cell_spec(kit, FLOPS[kit])), q, CLK=0, D=1 - q)
+    spec, at, states = fake_leakage(monkeypatch, kit, {(index, "Q"): share * cells.conditions(kit).vdd})
+    if works:
+        powers = cells.characterize_leakage(kit, spec, at)
+        assert powers[states[index]] == pytest.approx(at.vdd * 1e-9, rel=1e-12)
+    else:
+        with pytest.raises(cells.CellError, match=rf"{spec.name} in state {re.escape(states[index].when(spec))}: Q reads"):
+            cells.characterize_leakage(kit, spec, at)
+
+
+@pytest.mark.parametrize("q", [0, 1])
+def test_leakage_q_n_off_its_level_fails(monkeypatch, q):
+    kit = "ihp-sg13g2"
+    index = state_index(cells.leakage_states(cells.cell_spec(kit, FLOPS[kit])), q, CLK=1, D=q, RESET_B=1)
+    spec, at, states = fake_leakage(monkeypatch, kit, {(index, "Q_N"): q * cells.conditions(kit).vdd})
+    with pytest.raises(cells.CellError, match=rf"in state {re.escape(states[index].when(spec))}: Q_N reads"):
+        cells.characterize_leakage(kit, spec, at)
+
+
+@pytest.mark.parametrize("kit", sorted(FLOPS))
+def test_leakage_without_a_q_reading_fails(monkeypatch, kit):
+    spec, at, _ = fake_leakage(monkeypatch, kit, {}, dropped={(3, "Q")})
+    with pytest.raises(KeyError, match="p3_q_end"):
+        cells.characterize_leakage(kit, spec, at)
+
+
+@pytest.mark.parametrize("kit", sorted(FLOPS))
+def test_leakage_with_the_wrong_q_loaded_fails(tmp_path, kit):
+    root = Path(__file__).parent.parent
+    copy = tmp_path / "copy"
+    for folder in ("whirl", "decks"):
+        shutil.copytree(root / folder, copy / folder)
+    patch = (root / "tests" / "faults" / "leakage_d_loads_wrong_q.patch").read_text()
+    assert patch.lower().startswith("deliberate test bug")
+    subprocess.run(["patch", "-p1"], input=patch, cwd=copy, text=True, check=True, capture_output=True)
+    script = ("import sys\n"
+              "from whirl import cells\n"
+              "assert cells.__file__.startswith(sys.argv[2]), cells.__file__\n"
+              "kit = sys.argv[1]\n"
+              "spec = cells.cell_spec(kit, cells.roles(kit).load)\n"
+              "cells.characterize_leakage(kit, spec, cells.conditions(kit))\n")
+    environment = {**os.environ, "WHIRL_RUNS": str(spice.runs_root()), "PYTHONPATH": str(copy)}
+    result = subprocess.run([sys.executable, "-c", script, kit, str(copy)], cwd=copy, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert re.search(rf"CellError: {FLOPS[kit]} in state \S+: Q reads", result.stderr), result.stderr

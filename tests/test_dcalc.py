@@ -251,8 +251,11 @@ def test_wire_delay_against_the_hand_figure(tmp_path):
                 f"OpenSTA's wire delay {wire / PS:.2f} ps at {edge} {transition_ps} ps is off the hand figure {hand / PS:.2f} ps"
 
 
-@pytest.mark.parametrize("patch", ["spef_r_low", "spef_caps_swapped"])
-def test_planted_spef_faults_fail_the_hand_check(tmp_path, patch):
+def patched_copy(tmp_path, patch):
+    """The project's code, decks, scripts, libraries and this test file in tmp_path, with a planted patch applied.
+
+    The copy reads and writes the shared run cache, so it simulates nothing that the project has run.
+    """
     copy = tmp_path / "copy"
     for folder in ("whirl", "decks", "sta", "lib"):
         shutil.copytree(ROOT / folder, copy / folder)
@@ -263,17 +266,93 @@ def test_planted_spef_faults_fail_the_hand_check(tmp_path, patch):
     text = (ROOT / "tests" / "faults" / f"{patch}.patch").read_text()
     assert text.lower().startswith("deliberate test bug")
     subprocess.run(["patch", "-p1"], input=text, cwd=copy, text=True, check=True, capture_output=True)
-
     environment = {**os.environ, "WHIRL_RUNS": str(spice.runs_root()), "PYTHONPATH": str(copy)}
-    result = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
-                             "tests/test_dcalc.py::test_wire_delay_against_the_hand_figure"],
-                            cwd=copy, env=environment, capture_output=True, text=True)
-    assert result.returncode == 1, result.stdout + result.stderr
-    assert "is off the hand figure" in result.stdout, result.stdout
-    # and the failing run read the patched writer, not the project's
+
+    # the tests in the copy must read the patched writer, not the project's
     where = subprocess.run([sys.executable, "-c", "import whirl.spef; print(whirl.spef.__file__)"],
                            cwd=copy, env=environment, capture_output=True, text=True, check=True)
     assert Path(where.stdout.strip()) == copy / "whirl" / "spef.py"
+    return copy, environment
+
+
+def pytest_in(copy, environment, test):
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                           f"tests/test_dcalc.py::{test}"], cwd=copy, env=environment, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("patch", ["spef_r_low", "spef_caps_swapped"])
+def test_planted_spef_faults_fail_the_hand_check(tmp_path, patch):
+    copy, environment = patched_copy(tmp_path, patch)
+    result = pytest_in(copy, environment, "test_wire_delay_against_the_hand_figure")
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "is off the hand figure" in result.stdout, result.stdout
+
+
+# the wire delay of each pi against its own ngspice run
+
+KITS = ("sky130A", "ihp-sg13g2")
+MISS = "OpenSTA's wire delay is off the pi's own ngspice run"
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_wire_delay_of_each_pi_against_its_own_run(kit, tmp_path):
+    rows, _, missing = dcalc.compare(kit, out=tmp_path)
+    assert missing == []
+    wanted = {(point, model, transition_ps, edge) for point in study.read_pi_points(kit) for model in study.PI_MODELS
+              for transition_ps in (30, 150) for edge in dcalc.EDGES}
+    found = [(row.point, row.model, row.transition_ps, row.edge) for row in rows]
+    assert len(found) == len(wanted) == 16 and set(found) == wanted, found
+    misses = dcalc.wire_misses(rows)
+    assert misses == [], f"{MISS} on {kit} at {len(misses)} of {len(rows)} rows:\n" + "\n".join(misses)
+
+
+def test_planted_two_thirds_resistance_fails_the_wire_check_on_both_kits(tmp_path):
+    copy, environment = patched_copy(tmp_path, "spef_r_two_thirds")
+    result = pytest_in(copy, environment, "test_wire_delay_of_each_pi_against_its_own_run")
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "2 failed" in result.stdout, result.stdout
+    for kit in KITS:
+        # by value: every one of the 16 rows misses, none crashed
+        assert f"AssertionError: {MISS} on {kit} at 16 of 16 rows" in result.stdout, result.stdout
+
+
+@pytest.mark.parametrize("sta_ps, spice_ps, misses", [
+    # on 2 ps of wire 5% is 0.1 ps, so the 0.2 ps floor holds
+    (2.199, 2.0, False),
+    (2.201, 2.0, True),
+    (1.801, 2.0, False),
+    (1.799, 2.0, True),
+    # 5 ps sits on 5% of itself, 0.25 ps
+    (5.249, 5.0, False),
+    (5.251, 5.0, True),
+    (4.751, 5.0, False),
+    (4.749, 5.0, True),
+])
+def test_wire_check_at_its_bounds(sta_ps, spice_ps, misses):
+    rows = [fake_row(sta={"wire_delay": sta_ps * PS}, spice={"wire_delay": spice_ps * PS})]
+    assert bool(dcalc.wire_misses(rows)) == misses
+    assert dcalc.WIRE_DIGITS_FLOOR_S == pytest.approx(0.2 * PS, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_wire_check_names_every_miss_in_both_orders(reverse):
+    rows = [fake_row("elmore_pi", "rise", 30, sta={"wire_delay": 5.3 * PS}),  # 0.3 ps over 0.25 ps
+            fake_row("moment_matched_pi", "fall", 150, sta={"wire_delay": 4.0 * PS}),  # 1 ps over 0.25 ps
+            fake_row("elmore_pi", "fall", 150, sta={"wire_delay": 5.2 * PS})]  # inside
+    misses = dcalc.wire_misses(rows[::-1] if reverse else rows)
+    assert len(misses) == 2, misses
+    ratios = sorted(float(line.rsplit("ratio ", 1)[1]) for line in misses)
+    assert ratios == [1.2, 4.0]
+    assert any("elmore_pi rise 30 ps: wire delay 5.30 ps in OpenSTA against 5.00 ps" in line for line in misses)
+    assert any("moment_matched_pi fall 150 ps: wire delay 4.00 ps in OpenSTA against 5.00 ps" in line
+               for line in misses)
+
+
+def test_wire_check_fails_on_no_rows_and_on_a_nan():
+    with pytest.raises(DcalcError, match="no rows"):
+        dcalc.wire_misses([])
+    assert len(dcalc.wire_misses([fake_row(sta={"wire_delay": float("nan")})])) == 1
+    assert len(dcalc.wire_misses([fake_row(spice={"wire_delay": float("nan")})])) == 1
 
 
 # the bench on stub ngspice runs, with OpenSTA itself

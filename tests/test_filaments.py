@@ -103,3 +103,11 @@ def test_no_frequency(stack, narrow):
 def test_bad_finest(stack, narrow, finest):
     with pytest.raises(FilamentError, match="finest filament must be positive"):
         filaments.series_impedance(narrow, stack.sheet_ohm, [1e9], finest_um=finest)
+
+
+@pytest.mark.parametrize("resistivity", [-2e-8, -1e-30, 0.0, float("nan"), float("inf"), float("-inf")])
+def test_bad_resistivity(resistivity):
+    signal = [(-0.05, 0.05, 0.0, 0.1)]
+    shield = [(9.95, 10.05, 0.0, 0.1)]
+    with pytest.raises(FilamentError, match="metal resistivity must be positive"):
+        filaments.loop_impedance(signal, shield, resistivity, [1e9])

@@ -16,10 +16,14 @@ from whirl.mapping import MappingError
 
 CASES = Path(__file__).parent / "cases"
 REPORT = (CASES / "johnson_path_report_sky130A.txt").read_text()
+IHP_INVERTER_REPORT = (CASES / "johnson_path_report_ihp-sg13g2_inverter.txt").read_text()
 
 NETLISTS = {kit: CASES / f"johnson_mapped_{kit}.json" for kit in KITS}
+# with the inverter mapped ahead of the flip-flops; on sky130A that gives the same netlist
+INVERTER_NETLISTS = {"sky130A": NETLISTS["sky130A"], "ihp-sg13g2": CASES / "johnson_inverter_mapped_ihp-sg13g2.json"}
 SKY130A_VERILOG = CASES / "johnson_mapped_sky130A.v"
 SKY130A_PATH = johnson_path.TimedPath("_4_", "_1_", "CLK", "D", (("_4_", "Q"), ("_5_", "Y")))
+IHP_INVERTER_PATH = johnson_path.TimedPath("_8_", "_5_", "CLK", "D", (("_8_", "Q"), ("_9_", "Y")))
 
 
 @functools.cache
@@ -28,13 +32,13 @@ def library(kit):
 
 
 @functools.cache
-def design(kit):
-    return json.loads(NETLISTS[kit].read_text())
+def design(kit, inverter_first=False):
+    return json.loads((INVERTER_NETLISTS if inverter_first else NETLISTS)[kit].read_text())
 
 
-def wiring(kit, change=None):
+def wiring(kit, change=None, inverter_first=False):
     # the committed JSON netlist of a kit, with change applied to its module johnson
-    edited = copy.deepcopy(design(kit))
+    edited = copy.deepcopy(design(kit, inverter_first))
     if change is not None:
         change(edited["modules"]["johnson"])
     return mapping.read_wiring(json.dumps(edited), library(kit))
@@ -94,6 +98,39 @@ def test_swap_spread(rise_ps, fall_ps, tells):
     assert johnson_path.tells_a_swap(rise_ps * 1e-12, fall_ps * 1e-12) == tells
 
 
+def path_result(name, sta_ps, spice_ps):
+    # a path of the given OpenSTA and ngspice arrivals, rise then fall
+    figures = [Figure(edge, sta * 1e-12, spice * 1e-12) for edge, sta, spice in zip(johnson_path.EDGES, sta_ps, spice_ps)]
+    crossings = {edge: johnson_path.Crossing(edge, 5, spice * 1e-12) for edge, spice in zip(johnson_path.EDGES, spice_ps)}
+    return johnson_path.PathResult(name, SKY130A_PATH, {}, figures, crossings, 1.0, Path("."))
+
+
+@pytest.mark.parametrize("missing", [(0, 0), (0, 1), (1, 0), (1, 1)])
+def test_one_missed_edge_of_one_path_fails(missing):
+    # every path and edge at 1% but one at 10.5%, in each place
+    sta = [[202.0, 202.0], [202.0, 202.0]]
+    sta[missing[0]][missing[1]] = 221.0
+    paths = [path_result(name, sta[index], (200.0, 200.0)) for index, name in enumerate(johnson_path.PATHS)]
+    result = johnson_path.Result("sky130A", Path("."), paths)
+    assert not result.passed
+    assert [path.passed for path in paths] == [index != missing[0] for index in range(2)]
+    assert johnson_path.Result("sky130A", Path("."), [path_result("mapped", (202.0, 202.0), (200.0, 200.0))]).passed
+
+
+@pytest.mark.parametrize("first, second, tells", [
+    ((200.0, 215.0), (200.0, 230.0), True), ((200.0, 230.0), (200.0, 215.0), True),
+    ((200.0, 215.0), (210.0, 200.0), False)])
+def test_any_path_tells_a_swap(first, second, tells):
+    paths = [path_result("mapped", first, first), path_result("inverter", second, second)]
+    result = johnson_path.Result("sky130A", Path("."), paths)
+    assert result.tells_a_swap == tells
+
+
+@pytest.mark.parametrize("arrivals", [(200.0, 230.0), (230.0, 200.0)])
+def test_path_spread(arrivals):
+    assert math.isclose(path_result("mapped", arrivals, arrivals).spread, 30 / 230)
+
+
 # nets of the mapped netlists
 
 def test_wiring_sky130A():
@@ -106,10 +143,17 @@ def test_wiring_sky130A():
     assert found == wiring("sky130A")
 
 
+@pytest.mark.parametrize("inverter_first", [False, True])
 @pytest.mark.parametrize("kit", KITS)
-def test_committed_netlists_match_yosys(tmp_path, kit):
-    netlist, _ = mapping.synthesize(mapping.COMMITTED[kit], root=tmp_path)
-    assert mapping.read_wiring(netlist.with_suffix(".json"), library(kit)) == wiring(kit)
+def test_committed_netlists_match_yosys(tmp_path, kit, inverter_first):
+    netlist, _ = mapping.synthesize(mapping.COMMITTED[kit], root=tmp_path, inverter_first=inverter_first)
+    assert mapping.read_wiring(netlist.with_suffix(".json"), library(kit)) == wiring(kit, inverter_first=inverter_first)
+
+
+def test_inverter_first_keeps_the_inverter_on_ihp():
+    cells = [placed.cell for placed in wiring("ihp-sg13g2", inverter_first=True).instances]
+    assert sorted(cells) == ["sg13g2_dfrbp_1"] * 4 + ["sg13g2_inv_4"]
+    assert "sg13g2_inv_4" not in [placed.cell for placed in wiring("ihp-sg13g2").instances]
 
 
 def test_wiring_ties_constants():
@@ -212,6 +256,12 @@ def test_path_ihp():
     assert path.rows == ("_7_/CLK", "_7_/Q_N", "_4_/D")
 
 
+def test_inverter_path_ihp():
+    path = johnson_path.find_path(wiring("ihp-sg13g2", inverter_first=True), library("ihp-sg13g2"))
+    assert path == IHP_INVERTER_PATH
+    assert path.rows == ("_8_/CLK", "_8_/Q", "_9_/Y", "_5_/D")
+
+
 @pytest.mark.parametrize("change, message", [
     # count[0]'s D taken from count[2] through the inverter
     (connect("_5_", "A", [5]), "launched by _3_, not by _4_"),
@@ -245,6 +295,18 @@ def test_path_deck():
     assert "pulse(0 1.8 2.5e-09 1.66666667e-10 1.66666667e-10" in clock
     assert "meas tran d_rise when v(n__0__0_)=0.9 rise=1 td=1.125e-08" in lines
     assert deck.measures[-2:] == ("d_rise", "d_fall") and not deck.optional
+
+
+@pytest.mark.parametrize("kit, inverter_first", [("sky130A", False), ("ihp-sg13g2", False), ("ihp-sg13g2", True)])
+def test_deck_declares_every_clock_edge(kit, inverter_first):
+    # The run cache is keyed by the deck text alone, so a cached run still holds a measure that the
+    # deck no longer declares. Every measure line must be declared, and every CLK edge measured.
+    found = wiring(kit, inverter_first=inverter_first)
+    deck = johnson_path.path_deck(kit, found, johnson_path.find_path(found, library(kit)))
+    lines = re.findall(r"^meas tran (\S+) ", deck.text, re.M)
+    assert list(deck.measures) == lines
+    assert [name for name in lines if name.startswith("clk_edge_")] == \
+        [f"clk_edge_{number}" for number in range(1, johnson_path.CYCLES + 1)]
 
 
 # ngspice crossings
@@ -290,6 +352,21 @@ def test_measure_that_does_not_trigger_fails(tmp_path):
 
 def test_read_path_report():
     assert johnson_path.read_path_report(REPORT, SKY130A_PATH, 0.1) == {"rise": 0.2367, "fall": 0.2874}
+
+
+def test_read_inverter_path_report():
+    assert johnson_path.read_path_report(IHP_INVERTER_REPORT, IHP_INVERTER_PATH, 0.1) == {"rise": 0.2439, "fall": 0.2722}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("   0.0017    0.0142    0.0242    0.2722 v _9_/Y (sg13g2_inv_4)\n", ""), "has rows"),
+    (lambda text: first_report(text), "1 path reports"),
+    (lambda text: text.replace("0.2439 ^ _5_/D", "0.2439 v _5_/D", 1), "ends at _5_/D with edge v"),
+    (lambda text: text.replace("_9_/Y (sg13g2_inv_4)", "_9_/Y (sg13g2_inv_4) extra", 1), "cannot place"),
+])
+def test_read_inverter_path_report_fails(change, message):
+    with pytest.raises(PathError, match=message):
+        johnson_path.read_path_report(change(IHP_INVERTER_REPORT), IHP_INVERTER_PATH, 0.1)
 
 
 def first_report(text):
@@ -356,11 +433,17 @@ def committed(kit):
     return johnson_path.check(kit, root=Path(mapping.ROOT / "build" / "mapping"))
 
 
+def figures_of(result):
+    return {(path.name, figure.edge): figure for path in result.paths for figure in path.figures}
+
+
 @pytest.mark.parametrize("kit", KITS)
 def test_committed_library_passes(kit):
     result = committed(kit)
-    assert result.passed, [(figure.edge, figure.sta_s, figure.spice_s, figure.error) for figure in result.figures]
-    assert all(crossing.clock_edge > johnson_path.WARMUP_CYCLES for crossing in result.crossings.values())
+    assert [path.name for path in result.paths] == list(johnson_path.PATHS)
+    assert result.passed, [(key, figure.sta_s, figure.spice_s, figure.error) for key, figure in figures_of(result).items()]
+    assert all(crossing.clock_edge > johnson_path.WARMUP_CYCLES
+               for path in result.paths for crossing in path.crossings.values())
 
 
 def test_scaled_library_fails(tmp_path):
@@ -368,31 +451,73 @@ def test_scaled_library_fails(tmp_path):
     path.write_text(scaled(mapping.COMMITTED["sky130A"].read_text(), 10))
     result = johnson_path.check("sky130A", path, root=tmp_path)
     assert not result.passed
-    assert {figure.edge for figure in result.figures if not figure.passed} == {"rise", "fall"}
+    assert {key for key, figure in figures_of(result).items() if not figure.passed} == \
+        {(name, edge) for name in johnson_path.PATHS for edge in johnson_path.EDGES}
     # the same transistors, so the same ngspice figures
-    assert [figure.spice_s for figure in result.figures] == [figure.spice_s for figure in committed("sky130A").figures]
+    assert {key: figure.spice_s for key, figure in figures_of(result).items()} == \
+        {key: figure.spice_s for key, figure in figures_of(committed("sky130A")).items()}
+
+
+TABLE_NAMES = re.compile(r"\b(cell_rise|cell_fall|rise_transition|fall_transition)(\s*\()")
+OTHER_EDGE = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
+              "rise_transition": "fall_transition", "fall_transition": "rise_transition"}
+
+
+def swapped(text):
+    # every delay and transition table under the name of the other edge
+    out, count = TABLE_NAMES.subn(lambda match: OTHER_EDGE[match.group(1)] + match.group(2), text)
+    assert count == sum(text.count(f"{name} (") for name in OTHER_EDGE)
+    return out
+
+
+def test_swapped_tables():
+    text = mapping.COMMITTED["ihp-sg13g2"].read_text()
+    assert swapped(text) != text and swapped(swapped(text)) == text
+    assert swapped("cell_rise (delay) {\n values (\"1\");\n}\ncell_fall (delay) {\n values (\"2\");\n}") == \
+        "cell_fall (delay) {\n values (\"1\");\n}\ncell_rise (delay) {\n values (\"2\");\n}"
+
+
+@pytest.mark.parametrize("kit, failing", [
+    ("sky130A", {(name, edge) for name in johnson_path.PATHS for edge in johnson_path.EDGES}),
+    # the mapped path's two edges lie within the bound of each other, so only the inverter path shows it
+    ("ihp-sg13g2", {("inverter", "rise")}),
+])
+def test_swapped_library_fails(tmp_path, capsys, kit, failing):
+    path = tmp_path / "swapped.lib"
+    path.write_text(swapped(mapping.COMMITTED[kit].read_text()))
+    assert command.main(["johnson-path", "--kit", kit, "--lib", str(path)]) == 1
+    out = capsys.readouterr().out
+    misses = set(re.findall(r"^FAIL (\w+) path, D (\w+): ", out, re.M))
+    assert misses == failing, out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))
+    for (name, edge), figure in figures_of(committed(kit)).items():
+        # the same transistors, so the same ngspice figures, while OpenSTA's edges trade places
+        assert figures[f"{name}_ngspice_{edge}_ns"] == f"{figure.spice_s * 1e9:.4f}"
+        other = "fall" if edge == "rise" else "rise"
+        assert figures[f"{name}_sta_{other}_ns"] == f"{figure.sta_s * 1e9:.4f}"
 
 
 @pytest.mark.parametrize("kit", KITS)
 def test_edges_tell_a_swap(kit):
-    # a path whose two arrivals lie within the bound of each other cannot show swapped rise and fall
-    # tables, which is a weakness of the check and stands on the list while it holds
+    # a check whose paths all have their two arrivals within the bound of each other cannot show
+    # swapped rise and fall tables, which is a weakness of the check and stands on the list while it holds
     from conftest import listed_miss
 
-    crossings = committed(kit).crossings
-    rise, fall = crossings["rise"].arrival_s, crossings["fall"].arrival_s
-    spread = abs(rise - fall) / max(rise, fall)
-    listed_miss(f"whirl:johnson_swap_{kit}", johnson_path.tells_a_swap(rise, fall), f"{spread:.1%}")
+    result = committed(kit)
+    spread = max(path.spread for path in result.paths)
+    listed_miss(f"whirl:johnson_swap_{kit}", result.tells_a_swap, f"{spread:.1%}")
 
 
 def test_command(capsys):
     assert command.main(["johnson-path", "--kit", "sky130A"]) == 0
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines() if not line.startswith("#"))
-    assert set(figures) == {"sta_rise_ns", "ngspice_rise_ns", "rise_err_pct", "sta_fall_ns", "ngspice_fall_ns",
-                            "fall_err_pct", "ngspice_rise_fall_spread_pct"}
-    assert float(figures["rise_err_pct"]) <= 10 and float(figures["fall_err_pct"]) <= 10
+    names = {"sta_rise_ns", "ngspice_rise_ns", "rise_err_pct", "sta_fall_ns", "ngspice_fall_ns", "fall_err_pct",
+             "ngspice_rise_fall_spread_pct"}
+    assert set(figures) == {f"{path}_{name}" for path in johnson_path.PATHS for name in names}
+    assert all(float(figures[f"{path}_{edge}_err_pct"]) <= 10 for path in johnson_path.PATHS for edge in johnson_path.EDGES)
     assert "# CLK: ideal ramp of 100 ps between 20% and 80%" in out
+    assert "# inverter path (inverter mapped ahead of the flip-flops): _4_/CLK" in out
 
 
 def test_command_unknown_kit(capsys):

@@ -20,6 +20,7 @@ def test_no_accuracy_gate_stands_on_the_list():
     "whirl:grid_sg13g2_dfrbp_1",
     "whirl_sky130:grid_sky130_fd_sc_hd__buf_8",
     "whirl:johnson_path_ihp-sg13g2",
+    "whirl:johnson_swap_ihp-sg13g2",
     "whirl:step_control_sky130A",
 ])
 def test_accuracy_rows_are_flagged(tmp_path, key):
@@ -36,7 +37,7 @@ def test_accuracy_rows_are_flagged(tmp_path, key):
     "whirl:pi_delay",
     "whirl:sta_wire",
     "whirl:gridless",
-    "whirl:johnson_swap_ihp-sg13g2",
+    "whirl:johnson",
     "whirl:steps",
 ])
 def test_other_rows_pass(tmp_path, key):

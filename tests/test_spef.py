@@ -76,6 +76,46 @@ def test_reader_fails_on_a_garbled_file(old, new, message):
         spef.read(text.replace(old, new))
 
 
+# units of each kind as IEEE 1481 gives them, with their factors to SI
+UNIT_KINDS = {
+    "T_UNIT": {"NS": 1e-9, "PS": 1e-12},
+    "C_UNIT": {"PF": 1e-12, "FF": 1e-15},
+    "R_UNIT": {"OHM": 1.0, "KOHM": 1e3},
+    "L_UNIT": {"HENRY": 1.0, "MH": 1e-3, "UH": 1e-6},
+}
+WRITTEN_UNITS = {"T_UNIT": "1 NS", "C_UNIT": "1 PF", "R_UNIT": "1 OHM", "L_UNIT": "1 HENRY"}
+
+
+def with_unit(key, given):
+    text = spef.pi_text(ROUTE, PI, "a test pi")
+    old = f"*{key} {WRITTEN_UNITS[key]}\n"
+    assert text.count(old) == 1, old
+    return text.replace(old, f"*{key} {given}\n")
+
+
+@pytest.mark.parametrize("key, unit, scale", [(key, unit, scale) for key, units in UNIT_KINDS.items()
+                                              for unit, scale in units.items()])
+def test_reader_takes_each_unit_of_its_own_kind(key, unit, scale):
+    for given in (f"2 {unit}", f"2 {unit.lower()}"):
+        parsed = spef.read(with_unit(key, given))
+        assert parsed.scales[key] == pytest.approx(2 * scale, rel=1e-12, abs=0), given
+    net = spef.read(with_unit(key, f"1 {unit}")).nets["route"]
+    if key == "C_UNIT":
+        assert net.total_f == pytest.approx(0.2292 * scale, rel=1e-9, abs=0)
+    if key == "R_UNIT":
+        assert net.resistors[0][2] == pytest.approx(26.25 * scale, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("key, unit", [(key, unit) for key in UNIT_KINDS for kind, units in UNIT_KINDS.items()
+                                       if kind != key for unit in units])
+def test_reader_refuses_a_unit_of_another_kind(key, unit):
+    with pytest.raises(spef.SpefError) as error:
+        spef.read(with_unit(key, f"1 {unit}"))
+    message = str(error.value)
+    assert "cannot read the unit" in message and f"{key} takes" in message and f"1 {unit}" in message, message
+    assert " or ".join(UNIT_KINDS[key]) in message, message
+
+
 def test_writer_refuses_a_pi_without_resistance():
     with pytest.raises(spef.SpefError, match="ohm"):
         spef.pi_text(ROUTE, Pi(1e-15, 0.0, 1e-15, "bad"), "a bad pi")
@@ -139,3 +179,11 @@ def test_committed_samples_are_what_the_writer_gives(pi_studies, sample):
 
 def test_every_kit_has_a_committed_sample():
     assert sorted(path.name.split("_")[0] for path in (ROOT / "sta").glob("*.spef")) == sorted(KITS)
+
+
+@pytest.mark.parametrize("key", sorted(UNIT_KINDS))
+@pytest.mark.parametrize("multiplier", ["0", "-1"])
+def test_reader_refuses_a_unit_without_a_positive_multiplier(key, multiplier):
+    unit = next(iter(UNIT_KINDS[key]))
+    with pytest.raises(spef.SpefError, match="positive multiplier"):
+        spef.read(with_unit(key, f"{multiplier} {unit}"))

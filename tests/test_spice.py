@@ -524,3 +524,31 @@ def test_failures_are_raised_together():
     spice.raise_failures([{"measures": {}}])
     with pytest.raises(spice.SpiceError, match="2 of 3 decks failed\ndeck a: one\ndeck c: two"):
         spice.raise_failures([spice.SpiceError("deck a: one"), {"measures": {}}, spice.SpiceError("deck c: two")])
+
+
+def test_cached_entry_must_hold_every_declared_measure(tmp_path):
+    # the key is the deck text alone, so a deck that declares a measure its text never had
+    # must not take an entry that lacks it
+    spice.run_one(rc_deck(), root=tmp_path)
+    [key] = entries(tmp_path)
+    deck = rc_deck()
+    wider = spice.Deck(deck.text, measures=deck.measures + ("never_measured",), name="wider")
+    with pytest.raises(spice.SpiceError, match=f"cache entry {key} lacks never_measured, which the deck declares"):
+        spice.run_one(wider, root=tmp_path)
+    optional = spice.Deck(deck.text, measures=deck.measures, optional=("never_measured",), name="optional")
+    with pytest.raises(spice.SpiceError, match="lacks never_measured"):
+        spice.run_one(optional, root=tmp_path)
+
+
+def test_pwl_text_and_refusals():
+    assert spice.pwl([(0.0, 0.0), (1e-10, 1.8)], "v1") == "0 0 1e-10 1.8"
+    for points, message in (([], "at least one point"), ([(0.0, 0.0), (0.0, 1.0)], "must rise"),
+                            ([(-1e-15, 0.0)], "before zero"), ([(0.0, math.nan)], "finite")):
+        with pytest.raises(spice.SpiceError, match=message):
+            spice.pwl(points, "v1")
+
+
+def test_cached_entry_gives_only_the_declared_measures(tmp_path):
+    spice.run_one(rc_deck(), root=tmp_path)
+    narrower = spice.Deck(rc_deck().text, measures=("gain_mid",), raw=rc_deck().raw, name="narrower")
+    assert set(spice.run_one(narrower, root=tmp_path)["measures"]) == {"gain_mid"}

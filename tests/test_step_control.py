@@ -3,21 +3,26 @@
 import pytest
 
 from whirl import study, testbench
+from whirl.testbench import BenchResult
 
-# The CI sample's driver and case: at 2 mm the constant-RLC models, whose figures moved most at a
-# larger step, and the reference at 1 ohm cm; on a short line the dense RLC line, whose load slew
-# at 0.5 mm moved by 1.04 of the bound at 5 ps on sky130A. The ihp-sg13g2 benches below 1.5 mm do
-# not settle within their windows, so there the short line is 1.5 mm.
-MODELS = ("rlc_rule", "reference", "rlc_dense", "rlc_dense")
-SHORT_MM = {"sky130A": 0.5, "ihp-sg13g2": 1.5}
+# The model whose figures moved most at the kits' steps, once the constant-RLC lines run at 1 ps, is
+# ladder_11_rule (step-control runs of 2026-12-21). On the CI sample's case it stands behind each
+# driver at 2 mm and behind the inverter at 0.5 mm, at the step of short lines, next to the reference
+# at both lengths. At the kit's first pi point the moment-matched pi, whose driver-pin slew the
+# OpenSTA bench reads, completes the set.
+MODELS = ("ladder_11_rule", "ladder_11_rule", "reference", "ladder_11_rule", "reference", "moment_matched_pi")
+SHORT_MM = 0.5
 
 
 def fixed_benches(sample: study.Study) -> list[study.Bench]:
-    driver, case = study.CI_SAMPLE.driver, study.CI_SAMPLE.case
-    benches = [sample.variant_bench(study.variant("rlc_rule"), driver, case, None, 2.0),
-               sample.reference_bench(driver, case, 1.0, 2.0),
-               sample.peer_benches(driver, case, 2.0)[1],
-               sample.peer_benches(driver, case, SHORT_MM[sample.setup.kit])[1]]
+    case, ladder = study.CI_SAMPLE.case, study.variant("ladder_11_rule")
+    point = study.read_pi_points(sample.setup.kit)[0]
+    benches = [sample.variant_bench(ladder, "buf_8", case, 1.0, 2.0),
+               sample.variant_bench(ladder, "inv_4", case, 1.0, 2.0),
+               sample.reference_bench("buf_8", case, 1.0, 2.0),
+               sample.variant_bench(ladder, "inv_4", case, 1.0, SHORT_MM),
+               sample.reference_bench("inv_4", case, 1.0, SHORT_MM),
+               sample.variant_bench(study.variant("moment_matched_pi"), point.driver, point.case, None, point.length_mm)]
     assert tuple(bench.model for bench in benches) == MODELS
     return benches
 
@@ -32,10 +37,32 @@ def test_largest_step_within_the_reference_bound_of_1_ps(kit):
 
 @pytest.mark.parametrize("kit", ["sky130A", "ihp-sg13g2"])
 def test_step_of_each_bench(kit):
-    assert study.bench_step(kit, 2.0, "rlc_rule") == testbench.largest_step(kit)
-    assert study.bench_step(kit, 1.9, "rlc_rule") == study.SHORT_LINE_STEP_S[kit]
-    assert study.bench_step(kit, 10.0, "ltra") == testbench.REFERENCE_STEP_S
-    assert study.bench_step(kit, 0.5, "ltra") == testbench.REFERENCE_STEP_S
+    assert study.bench_step(kit, 2.0, "ladder_11_rule") == testbench.largest_step(kit)
+    assert study.bench_step(kit, 1.9, "ladder_11_rule") == study.SHORT_LINE_STEP_S[kit]
+    for model in study.ONE_PS_MODELS:
+        assert study.bench_step(kit, 10.0, model) == testbench.REFERENCE_STEP_S
+        assert study.bench_step(kit, 0.5, model) == testbench.REFERENCE_STEP_S
+
+
+@pytest.mark.parametrize("kit", ["sky130A", "ihp-sg13g2"])
+def test_fixed_set_measures_the_driver_slew(kit):
+    sample = study.prepare(kit, study.CI_SAMPLE.case, (1.0,))
+    benches = fixed_benches(sample)
+    assert {bench.point.driver for bench in benches} == {"buf_8", "inv_4"}
+    plan = study.own_decks(sample, benches[-1:])[0]
+    assert any(item.figure.startswith("driver_slew_") for item in plan.measures[0])
+
+
+@pytest.mark.parametrize("order", [(1.0, 1.002), (1.002, 1.0)])
+def test_step_change_judges_the_driver_slew(order):
+    # 0.2% of a 500 ps driver slew apart is 1 ps, five times the 0.2 ps floor
+    figures = {"driver_delay_rise_30": 100e-12, "driver_slew_rise_30": 500e-12}
+    first, second = ({name: value * (scale if name.startswith("driver_slew") else 1.0) for name, value in figures.items()}
+                     for scale in order)
+    pairs = [("pi", BenchResult(first), BenchResult(second))]
+    assert study.largest_ratio(pairs, study.CONVERGED_SHARE, study.CONVERGED_FLOOR_S) == (0.0, "pi: driver_delay_rise_30")
+    ratio, where = study.largest_ratio(pairs, study.CONVERGED_SHARE, study.CONVERGED_FLOOR_S, every=True)
+    assert ratio == pytest.approx(0.4, rel=0.01) and where == "pi: driver_slew_rise_30"
 
 
 def test_step_of_a_short_line_of_an_unknown_kit_fails():
@@ -48,14 +75,18 @@ def test_largest_step_of_an_unknown_kit_fails():
         testbench.largest_step("nokit")
 
 
+# windows in ns of the 10 mm sky130A inv_4 deck under the window lines of 2026-12-20, with which
+# ngspice 45 stops it at the 23.956 ns edge at a 5 ps largest step
+STOPPING_WINDOWS_NS = (8.2425, 7.371, 8.2425, 7.371, 4.9455)
+
+
 def test_deck_that_stops_at_a_breakpoint_runs_with_its_edges_later(tmp_path, monkeypatch):
-    # ngspice 45 stops this deck at the 23.956 ns edge at a 5 ps largest step
     from whirl import spice
 
     sample = study.prepare("sky130A", study.CI_SAMPLE.case, (1.0,))
     monkeypatch.setenv("WHIRL_RUNS", str(tmp_path))
     bench = sample.variant_bench(study.variant("elmore_pi"), "inv_4", "narrow", None, 10.0)
-    plan = study.own_decks(sample, [bench])[0]
+    plan = study.plan_deck(sample.setup, [bench], "stopping", spans=tuple(window * 1e-9 for window in STOPPING_WINDOWS_NS))
     assert "2.3956e-08" in plan.deck.text
     first = spice.run_each([plan.deck])[0]
     assert isinstance(first, spice.SpiceError) and "Timestep too small; time = 2.3956e-08" in str(first)

@@ -4,7 +4,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from whirl import ladder, reduce, study, testbench
+from whirl import kits, ladder, reduce, study, testbench
+from whirl.targets import build_targets
 from whirl.study import Group, StudyError
 from whirl.testbench import BenchResult
 
@@ -330,23 +331,21 @@ def test_reference_orders_too_large(proof, twin):
 
 def test_windows(monkeypatch):
     monkeypatch.setitem(study.SETTLE_NS, ("sky130A", "buf_8"), {"rise": (0.2, 0.5), "fall": (0.3, 0.25)})
-    # 0.2 + 0.5 x 2 and 0.3 + 0.25 x 2 ns
+    # 0.2 + 0.5 x 2 and 0.3 + 0.25 x 2 ns, the last window as long as the others of its direction
     rise, fall = study.WINDOW_MARGIN * 1.2, study.WINDOW_MARGIN * 0.8
-    last = testbench.LAST_WINDOW_SHARE
     clocked = study.windows("sky130A", "buf_8", 2.0, testbench.EDGES_CLOCKED)
-    assert [window * 1e9 for window in clocked] == pytest.approx([rise, fall, rise, fall, last * rise], rel=1e-12, abs=0)
+    assert [window * 1e9 for window in clocked] == pytest.approx([rise, fall, rise, fall, rise], rel=1e-12, abs=0)
     with_clear = study.windows("sky130A", "buf_8", 2.0, testbench.EDGES_WITH_CLEAR)
-    assert [window * 1e9 for window in with_clear] == pytest.approx([rise, fall, rise, last * fall], rel=1e-12, abs=0)
+    assert [window * 1e9 for window in with_clear] == pytest.approx([rise, fall, rise, fall], rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("kit, driver", sorted(study.SETTLE_NS))
 def test_windows_of_kit(kit, driver):
     clocked = study.windows(kit, driver, 3.0, testbench.EDGES_CLOCKED)
     assert clocked[0] != clocked[1]
-    assert clocked[0] == clocked[2]
-    assert clocked[4] == pytest.approx(testbench.LAST_WINDOW_SHARE * clocked[0], rel=1e-12, abs=0)
+    assert clocked[0] == clocked[2] == clocked[4]
     with_clear = study.windows(kit, driver, 3.0, testbench.EDGES_WITH_CLEAR)
-    assert with_clear[3] == pytest.approx(testbench.LAST_WINDOW_SHARE * with_clear[1], rel=1e-12, abs=0)
+    assert with_clear[1] == with_clear[3]
 
     lengths = sorted(length for training, unseen in study.CLASSES.values() for length in training + unseen)
     for index in range(len(testbench.EDGES_CLOCKED)):
@@ -806,18 +805,18 @@ def step_runner(moved_ps):
 @pytest.mark.parametrize("first, second", [(0.4, 0.6), (0.6, 0.4)])
 def test_step_change_takes_the_largest_move(monkeypatch, pi_study, first, second):
     # 0.5% of 100 ps is 0.5 ps, above the 0.2 ps floor
-    benches = [pi_study.variant_bench(study.variant("rlc_rule"), "buf_8", "narrow", None, 2.0),
+    benches = [pi_study.variant_bench(study.variant("ladder_11_rule"), "buf_8", "narrow", 1.0, 2.0),
                pi_study.reference_bench("buf_8", "narrow", 1.0, 2.0)]
-    monkeypatch.setattr(study, "_run", step_runner({"rlc_rule": ("wire_delay_rise_30", first),
+    monkeypatch.setattr(study, "_run", step_runner({"ladder_11_rule": ("wire_delay_rise_30", first),
                                                      "reference": ("load_slew_fall_150", second)}))
     found, where = study.step_change(pi_study, benches)
     assert found == ratio(max(first, second) / 0.5)
-    model, figure = ("rlc_rule", "wire_delay_rise_30") if first > second else ("reference", "load_slew_fall_150")
+    model, figure = ("ladder_11_rule", "wire_delay_rise_30") if first > second else ("reference", "load_slew_fall_150")
     assert where.startswith(f"{model} at sky130A buf_8 narrow") and where.endswith(figure)
 
 
 def test_step_change_runs_both_steps(pi_study):
-    bench = pi_study.variant_bench(study.variant("rlc_rule"), "buf_8", "narrow", None, 2.0)
+    bench = pi_study.variant_bench(study.variant("ladder_11_rule"), "buf_8", "narrow", 1.0, 2.0)
     decks = [study.own_decks(pi_study, [bench], step)[0].deck.text for step in (testbench.REFERENCE_STEP_S, None)]
     assert "\ntran 1e-12 " in decks[0] and decks[0].split("\ntran ")[1].split()[3] == "1e-12"
     assert decks[1].split("\ntran ")[1].split()[3] == f"{testbench.largest_step('sky130A'):g}"
@@ -892,3 +891,103 @@ def test_nudge_lengthens_every_window_by_the_same_time(pi_study):
     assert second.start(0) == first.start(0)
     for index in range(len(first.edges)):
         assert second.windows[index] - first.windows[index] == pytest.approx(2 * study.NUDGE_S, rel=1e-6, abs=0)
+
+
+# settle run and its fit
+
+def test_settle_fit_through_two_points():
+    intercept, slope = study.settle_fit([(1.0, 0.5e-9), (3.0, 1.5e-9)])
+    assert (intercept, slope) == (pytest.approx(0.0, abs=1e-12), pytest.approx(0.5))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_settle_fit_is_raised_over_every_point(reverse):
+    # the middle point lies 0.27 ns above the least-squares line, which is then raised to it
+    points = [(1.0, 1e-9), (2.0, 2.4e-9), (3.0, 3e-9)]
+    intercept, slope = study.settle_fit(points[::-1] if reverse else points)
+    assert slope == pytest.approx(1.0)
+    assert all(intercept + slope * length >= seconds * 1e9 - 1e-12 for length, seconds in points)
+    assert intercept + slope * 2.0 == pytest.approx(2.4)
+
+
+@pytest.mark.parametrize("points, message", [
+    ([(1.0, 1e-9)], "two lengths"),
+    ([(1.0, 1e-9), (1.0, 2e-9)], "two lengths"),
+    ([(1.0, 1e-9), (2.0, math.nan)], "finite"),
+    ([(0.0, 1e-9), (2.0, 2e-9)], "positive lengths"),
+    ([(1.0, -1e-12), (2.0, 2e-9)], "positive lengths"),
+])
+def test_settle_fit_refuses_bad_points(points, message):
+    with pytest.raises(StudyError, match=message):
+        study.settle_fit(points)
+
+
+def settle_rows(order):
+    rise, fall = testbench.EDGES_WITH_CLEAR[0], testbench.EDGES_WITH_CLEAR[1]
+    rows = [study.Settle("buf_8", length, rise, node, seconds)
+            for length, node, seconds in ((1.0, "clock", 1e-9), (1.0, "q", 1.5e-9), (2.0, "clock", 2.5e-9), (2.0, "q", 2e-9))]
+    rows.append(study.Settle("buf_8", 1.0, fall, "clock", 0.7e-9))
+    rows.append(study.Settle("buf_8", 2.0, fall, "clock", 0.9e-9))
+    return rows[::order]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settle_coefficients_take_the_slowest_node(order):
+    lines = study.settle_coefficients(settle_rows(order))
+    # the slowest node is Q at 1 mm (1.5 ns) and the CLK pin at 2 mm (2.5 ns)
+    assert lines["buf_8"]["rise"] == (pytest.approx(0.5), pytest.approx(1.0))
+    assert lines["buf_8"]["fall"] == (pytest.approx(0.5), pytest.approx(0.2))
+
+
+def test_settle_coefficients_of_nothing_fail():
+    with pytest.raises(StudyError, match="no settle times"):
+        study.settle_coefficients([])
+
+
+# the LTRA line's span and the peer in two parts
+
+def test_ltra_span_by_hand():
+    target = build_targets(kits.read_stack("sky130A"), "narrow", 1.0)
+    # 709.78 x 2 x 0.41095 nH/mm / 27.1875 ohm/mm, where ngspice stopped the 10 mm deck (21.4566 ns)
+    assert target.r_dc == pytest.approx(27187.5) and target.l_0 == pytest.approx(4.1095e-7, rel=1e-4)
+    assert study.ltra_span(target) == pytest.approx(21.457e-9, rel=1e-4)
+
+
+@pytest.fixture(scope="module")
+def sky_narrow():
+    return study.prepare("sky130A", "narrow", (1.0,))
+
+
+def test_long_peer_runs_in_two_parts(sky_narrow):
+    limit = study.LTRA_SPAN_SHARE * study.ltra_span(sky_narrow.target(None))
+    plans = study.peer_decks(sky_narrow, sky_narrow.peer_benches("buf_8", "narrow", 10.0))
+    assert [(plan.benches[0].model, plan.part) for plan in plans] == [("ltra", 1), ("ltra", 2), ("rlc_dense", 1), ("rlc_dense", 2)]
+    whole = study.plan_deck(sky_narrow.setup, plans[0].benches, "whole")
+    assert whole.stimulus.stop > study.ltra_span(sky_narrow.target(None))
+    assert all(plan.stimulus.stop <= limit for plan in plans)
+    # both lines split alike, so the peer compares the same figures
+    assert plans[0].stimulus.edges == plans[2].stimulus.edges and plans[1].stimulus.edges == plans[3].stimulus.edges
+    names = [set(testbench.figure_names(plan.stimulus.edges)) for plan in plans[:2]]
+    assert names[0].isdisjoint(names[1])
+    assert names[0] | names[1] == set(testbench.figure_names(whole.stimulus.edges))
+    assert all(plan.largest_step == testbench.REFERENCE_STEP_S for plan in plans)
+
+
+def test_short_peer_runs_whole(sky_narrow):
+    plans = study.peer_decks(sky_narrow, sky_narrow.peer_benches("buf_8", "narrow", 2.0))
+    assert [(plan.benches[0].model, plan.part) for plan in plans] == [("ltra", 0), ("rlc_dense", 0)]
+
+
+def test_peer_too_long_for_two_parts_fails(sky_narrow, monkeypatch):
+    monkeypatch.setattr(study, "LTRA_SPAN_SHARE", 0.3)
+    with pytest.raises(StudyError, match="in two parts its deck still runs"):
+        study.peer_decks(sky_narrow, sky_narrow.peer_benches("buf_8", "narrow", 10.0))
+
+
+def test_bench_in_two_decks_that_are_not_parts_fails(sky_narrow, monkeypatch):
+    bench = sky_narrow.variant_bench(study.variant("elmore_pi"), "buf_8", "narrow", None, 2.0)
+    plan = study.own_decks(sky_narrow, [bench])[0]
+    result = testbench.BenchResult({"driver_delay_rise_30": 1e-10})
+    monkeypatch.setattr(study, "run_decks", lambda plans, jobs=None: [study.Outcome(bench, result)] * 2)
+    with pytest.raises(StudyError, match="ran in more than one deck"):
+        study._run([plan, plan], 1)

@@ -404,3 +404,152 @@ def test_read_no_crossings(bench, times):
         result["crossings"]["b0_wire_delay_fall_30"] = times
     with pytest.raises(MeasureError, match="b0_wire_delay_fall_30 printed no crossing times"):
         testbench.read(result, items, stimulus)
+
+
+# a sequence split in two parts
+
+def test_parts_of_the_clocked_sequence():
+    first, second = testbench.parts(testbench.EDGES_CLOCKED, 3)
+    assert first == testbench.EDGES_CLOCKED[:3]
+    assert second[1:] == testbench.EDGES_CLOCKED[3:]
+    # Q is high after the rising 150 ps edge, so the second part clocks a 1 in first
+    assert second[0] == Edge(30, "rise", timed=False, loads=1)
+    assert testbench.q_after(second) == (1, 1, 0)
+    assert testbench.data_start(second) == 1
+    assert testbench.data_changes(second) == [(1, 0)]
+    assert testbench.figure_names(first) + testbench.figure_names(second) == tuple(
+        sorted(testbench.figure_names(testbench.EDGES_CLOCKED),
+               key=(testbench.figure_names(first) + testbench.figure_names(second)).index))
+
+
+def test_parts_of_the_sequence_with_clear():
+    first, second = testbench.parts(testbench.EDGES_WITH_CLEAR, 1)
+    assert second[0].loads == 1 and testbench.q_after(second) == (1, 1, 0, 0)
+    first, second = testbench.parts(testbench.EDGES_WITH_CLEAR, 3)
+    assert second[0].loads == 0 and testbench.q_after(second) == (0, 0)
+    assert set(testbench.figure_names(first)).isdisjoint(testbench.figure_names(second))
+
+
+@pytest.mark.parametrize("first", [0, 2, 4, 5])
+def test_parts_only_before_a_falling_edge(first):
+    with pytest.raises(ValueError, match="before a falling edge"):
+        testbench.parts(testbench.EDGES_CLOCKED, first)
+
+
+@pytest.mark.parametrize("edges", [
+    (Edge(30, "rise"), Edge(30, "fall"), Edge(30, "rise", timed=False, loads=1)),
+    (Edge(30, "rise", loads=1), Edge(30, "fall")),
+    (Edge(30, "fall", timed=False, loads=1), Edge(30, "rise")),
+])
+def test_only_a_first_unmeasured_rising_edge_loads(edges):
+    with pytest.raises(ValueError, match="loads Q"):
+        testbench.q_after(edges)
+
+
+def test_measures_of_a_second_part():
+    _, second = testbench.parts(testbench.EDGES_CLOCKED, 3)
+    stimulus = Stimulus(HEADER, VDD, False, (1e-9, 0.8e-9, 1e-9), custom=second)
+    items = testbench.measures(NODES, stimulus)
+    names = {item.figure for item in items} - {"settle"}
+    assert names == {"driver_delay_fall_150", "wire_delay_fall_150", "load_slew_fall_150", "clock_to_q_fall_30"}
+    levels = {item.name: item.expected for item in items if item.figure == "settle"}
+    assert levels["b0_settle_q_0"] == VDD and levels["b0_settle_q_1"] == VDD
+    assert parsed(stimulus.data_pwl())[0] == (0.0, VDD)
+
+
+def test_merged_parts():
+    first = testbench.BenchResult({"driver_delay_rise_30": 1e-10}, {"b0_settle_q_0": "not settled"})
+    second = testbench.BenchResult({"driver_delay_fall_150": 2e-10}, {"b0_settle_q_0": "not settled either"})
+    both = testbench.merged([first, second])
+    assert both.figures == {"driver_delay_rise_30": 1e-10, "driver_delay_fall_150": 2e-10}
+    assert both.failures == {"part 1: b0_settle_q_0": "not settled", "part 2: b0_settle_q_0": "not settled either"}
+
+
+def test_merged_parts_may_not_repeat_a_figure():
+    again = testbench.BenchResult({"driver_delay_rise_30": 1e-10})
+    with pytest.raises(MeasureError, match="part 2 measures driver_delay_rise_30 again"):
+        testbench.merged([again, again])
+
+
+# settle run
+
+def settle_items():
+    return testbench.settle_measures(NODES, with_clear())
+
+
+def test_settle_measures():
+    items = settle_items()
+    lines = {item.name: item.line for item in items}
+    # window 2 (rise 150 ps, Q falls) runs from 1.9 to 3.1 ns after the clear's 0.5 ns lead
+    assert lines["b0_last_clock_2_low"] == "when v(clk0)=1.998 cross=last from=2.4e-09 to=3.6e-09"
+    assert lines["b0_last_clock_2_high"] == "when v(clk0)=2.002 cross=last from=2.4e-09 to=3.6e-09"
+    assert lines["b0_last_q_2_low"] == "when v(q0)=-0.002 cross=last from=2.4e-09 to=3.6e-09"
+    assert lines["b0_level_q_3"] == "find v(q0) at=4.198e-09"
+    # three nodes, four windows, a level and two band edges each
+    assert len(items) == 3 * 4 * 3
+
+
+def settle_result(**changes):
+    items = settle_items()
+    stimulus = with_clear()
+    measures, failed = {}, {}
+    for item in items:
+        if item.figure == "settle":
+            measures[item.name] = item.expected
+        elif item.name.endswith("_low"):
+            measures[item.name] = stimulus.start(item.window) + 100e-12
+        else:
+            failed[item.name] = "out of interval"
+    for name, value in changes.items():
+        failed.pop(name, None)
+        if value is None:
+            measures.pop(name, None)
+            failed[name] = "out of interval"
+        else:
+            measures[name] = value
+    return {"measures": measures, "failed": failed}, items, stimulus
+
+
+def test_settle_times_take_the_later_band_edge():
+    start = with_clear().start(2)
+    result, items, stimulus = settle_result(b0_last_clock_2_high=start + 300e-12)
+    times = testbench.settle_times(result, items, stimulus)
+    assert times[(2, "clock")] == pytest.approx(300e-12)
+    assert times[(2, "output")] == pytest.approx(100e-12)
+    result, items, stimulus = settle_result(b0_last_clock_2_high=start + 50e-12)
+    assert testbench.settle_times(result, items, stimulus)[(2, "clock")] == pytest.approx(100e-12)
+
+
+def test_settle_time_is_zero_where_no_band_edge_is_crossed():
+    result, items, stimulus = settle_result(b0_last_q_1_low=None)
+    assert testbench.settle_times(result, items, stimulus)[(1, "q")] == 0.0
+
+
+def test_settle_run_fails_on_an_unsettled_node():
+    result, items, stimulus = settle_result(b0_level_clock_1=0.0021)
+    with pytest.raises(MeasureError, match="b0_level_clock_1: not settled at the end of window 1"):
+        testbench.settle_times(result, items, stimulus)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"b0_level_q_0": None}, "gave no level"),
+    ({"b0_last_output_0_low": 5e-9}, "outside its window"),
+])
+def test_settle_run_fails_on_a_missing_or_misplaced_measure(changes, message):
+    result, items, stimulus = settle_result(**changes)
+    with pytest.raises(MeasureError, match=message):
+        testbench.settle_times(result, items, stimulus)
+
+
+def test_settle_run_fails_on_a_measure_neither_printed_nor_failed():
+    result, items, stimulus = settle_result()
+    del result["measures"]["b0_last_output_0_low"]
+    with pytest.raises(MeasureError, match="neither printed nor reported"):
+        testbench.settle_times(result, items, stimulus)
+
+
+def test_input_with_times_that_go_back_fails():
+    # windows too short for their own ramps put an edge's end after the next edge's start
+    stimulus = Stimulus(HEADER, VDD, False, (1e-12, 1e-9, 1e-9, 1e-9, 1e-9))
+    with pytest.raises(MeasureError, match="vin: PWL times must rise"):
+        stimulus.input_pwl()

@@ -1,4 +1,4 @@
-"""Command line: python -m whirl bench NAME --kit KIT, pi-search, lib, clock-to-q, johnson-path (each --kit KIT), study."""
+"""Command line: python -m whirl bench NAME --kit KIT, pi-search, settle, lib, clock-to-q, johnson-path (each --kit KIT), study."""
 
 from __future__ import annotations
 
@@ -80,6 +80,19 @@ def pi_search(kit: str, jobs: int | None) -> int:
     return 0
 
 
+def settle(kit: str, jobs: int | None) -> int:
+    from . import study
+
+    rows = study.settle_run(kit, jobs=jobs)
+    for row in rows:
+        print(f"# {row.driver} {row.length_mm:g} mm, {row.edge.clock} {row.edge.transition_ps:g} ps: "
+              f"{row.node} settled after {row.seconds * 1e12:.1f} ps")
+    for driver, lines in study.settle_coefficients(rows).items():
+        for clock, (intercept, slope) in lines.items():
+            print(f"{driver}_{clock}_ns = {intercept:.4f} + {slope:.4f} L")
+    return 0
+
+
 def characterize(kit: str, out: str, jobs: int | None) -> int:
     from . import liberty
 
@@ -125,6 +138,9 @@ def main(argv=None) -> int:
     search = commands.add_parser("pi-search", help="both pi models, the swapped moment-matched pi and the reference over the search lengths")
     search.add_argument("--kit", required=True)
     search.add_argument("--jobs", type=int, default=None)
+    settling = commands.add_parser("settle", help="settle time of every node after every edge, and the window lines")
+    settling.add_argument("--kit", required=True)
+    settling.add_argument("--jobs", type=int, default=None)
     library = commands.add_parser("lib", help="characterize the kit's driver and load cells and write their Liberty")
     library.add_argument("--kit", required=True)
     library.add_argument("--jobs", type=int, default=None)
@@ -150,6 +166,8 @@ def main(argv=None) -> int:
             return johnson_path(arguments.kit, arguments.lib)
         if arguments.command == "lib":
             return characterize(arguments.kit, arguments.out, arguments.jobs)
+        if arguments.command == "settle":
+            return settle(arguments.kit, arguments.jobs)
         if arguments.command == "pi-search":
             return pi_search(arguments.kit, arguments.jobs)
         if arguments.command == "bench" and arguments.name == "timing":

@@ -154,7 +154,7 @@ def pin_capacitance_deck(kit: str, cell: str, pin: str, tied: dict[str, str], te
         temperature=f"{temperature:g}",
         vdd=f"{vdd:g}",
         instance=instance(kit, cell, "cell", pins),
-        ramp=f"0 0 {start:.6g} 0 {rise_end:.6g} {vdd:g} {fall_start:.6g} {vdd:g} {fall_end:.6g} 0",
+        ramp=_pwl([(0.0, 0.0), (start, 0.0), (rise_end, vdd), (fall_start, vdd), (fall_end, 0.0)], f"{cell} vpin"),
         stop=f"{stop:.6g}",
         rise_from=f"{start - 0.5 * PIN_SETTLE_S:.6g}",
         rise_to=f"{rise_end + 0.5 * PIN_SETTLE_S:.6g}",
@@ -465,8 +465,11 @@ def largest_step(spec: CellSpec, load: float) -> float:
     return min(MAX_STEP_S, max(FINE_STEP_S, STEP_SHARE * spec.drive_kohm * 1e3 * load))
 
 
-def _pwl(points) -> str:
-    return " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
+def _pwl(points, source: str) -> str:
+    try:
+        return spice.pwl(points, source)
+    except spice.SpiceError as error:
+        raise CellError(str(error)) from None
 
 
 def segment_lengths(spec: CellSpec, plan: Program, header: kits.LibertyHeader,
@@ -518,7 +521,8 @@ def arc_deck(kit: str, spec: CellSpec, points: list[Point], at: Conditions, stre
                 ramp = header.ramp_s(segment.edge, FAST_TRANSITION_S if segment.fast else point.transition)
                 wave += [(begin, level), (begin + ramp, target)]
                 level = target
-            elements.append(f"v{prefix}_{pin.lower()} {nodes[pin]} 0 pwl({_pwl(wave)})")
+            source = f"v{prefix}_{pin.lower()}"
+            elements.append(f"{source} {nodes[pin]} 0 pwl({_pwl(wave, f'{spec.name} {source}')})")
         pins = {pin: nodes[pin] for pin in spec.inputs + spec.outputs}
         elements.append(instance(kit, spec.name, prefix, pins, supply=supply))
         elements.append(f"c{prefix} {nodes[point.loaded]} 0 {point.load:.6g}")
@@ -922,7 +926,8 @@ def constraint_deck(kit: str, spec: CellSpec, jobs: list[tuple[Search, float]], 
 
         elements.append(f"v{supply} {supply} 0 {vdd:g}")
         for pin in spec.inputs:
-            elements.append(f"v{prefix}_{pin.lower()} {nodes[pin]} 0 pwl({_pwl(waves[pin])})")
+            source = f"v{prefix}_{pin.lower()}"
+            elements.append(f"{source} {nodes[pin]} 0 pwl({_pwl(waves[pin], f'{spec.name} {source}')})")
         elements.append(instance(kit, spec.name, prefix, {pin: nodes[pin] for pin in nodes}, supply=supply))
         elements.append(f"c{prefix} {nodes['Q']} 0 {CONSTRAINT_LOAD_F:.6g}")
 
@@ -1118,7 +1123,8 @@ def leakage_deck(kit: str, spec: CellSpec, states: list[State], at: Conditions,
             else:
                 start = state.q if pin == "D" else 1
                 wave = [(0.0, start * vdd), (data_at, start * vdd), (data_at + fast, target[pin] * vdd)]
-            elements.append(f"v{prefix}_{pin.lower()} {nodes[pin]} 0 pwl({_pwl(wave)})")
+            source = f"v{prefix}_{pin.lower()}"
+            elements.append(f"{source} {nodes[pin]} 0 pwl({_pwl(wave, f'{spec.name} {source}')})")
         elements.append(f"v{supply} {supply} 0 {vdd:g}")
         elements.append(instance(kit, spec.name, prefix, nodes, supply=supply))
         own = {"current": f"{prefix}_leak"}
@@ -1200,10 +1206,10 @@ def characterize_pin_capacitance(kit: str, spec: CellSpec, at: Conditions, jobs:
             nodes = {name: f"{prefix}_{name.lower()}" for name in spec.inputs + spec.outputs}
             for other, level in tied.items():
                 elements.append(f"v{prefix}_{other.lower()} {nodes[other]} 0 {level * vdd:g}")
-            elements.append(f"v{prefix}_{pin.lower()} {nodes[pin]} 0 pwl(0 0 {start:.6g} 0 {rise_end:.6g} {vdd:g} "
-                            f"{fall_start:.6g} {vdd:g} {fall_end:.6g} 0)")
-            elements.append(instance(kit, spec.name, prefix, nodes))
             source = f"v{prefix}_{pin.lower()}"
+            ramp = [(0.0, 0.0), (start, 0.0), (rise_end, vdd), (fall_start, vdd), (fall_end, 0.0)]
+            elements.append(f"{source} {nodes[pin]} 0 pwl({_pwl(ramp, f'{spec.name} {source}')})")
+            elements.append(instance(kit, spec.name, prefix, nodes))
             lines.append(f"meas tran {prefix}_rise integ i({source}) from={start - 0.5 * PIN_SETTLE_S:.6g} "
                          f"to={rise_end + 0.5 * PIN_SETTLE_S:.6g}")
             lines.append(f"meas tran {prefix}_fall integ i({source}) from={fall_start - 0.5 * PIN_SETTLE_S:.6g} "

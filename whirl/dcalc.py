@@ -26,6 +26,9 @@ SENSES = {"^": "rise", "v": "fall"}
 TIES = {"0": "1'b0", "vdd": "1'b1"}
 
 WIRE_SHARE, WIRE_FLOOR_S = study.PASS_SHARE, study.PASS_FLOOR_S
+# OpenSTA prints each arrival to 0.1 ps at -digits 4, and a wire delay is the difference of two of them,
+# so rounding alone can move it by 0.1 ps. The floor of the check of each pi is twice that.
+WIRE_DIGITS_FLOOR_S = 0.2e-12
 
 
 class DcalcError(MappingError):
@@ -362,6 +365,10 @@ class Row:
     def wire_ratio(self) -> float:
         return study.error_ratio(self.sta["wire_delay"], self.spice["wire_delay"], WIRE_SHARE, WIRE_FLOOR_S)
 
+    @property
+    def wire_digits_ratio(self) -> float:
+        return study.error_ratio(self.sta["wire_delay"], self.spice["wire_delay"], WIRE_SHARE, WIRE_DIGITS_FLOOR_S)
+
 
 QUANTITIES = ("driver_delay", "driver_slew", "wire_delay", "arrival", "load_slew")
 
@@ -403,6 +410,19 @@ def worst(rows: list[Row]) -> dict[str, tuple[float, str]]:
     return figures
 
 
+def wire_misses(rows: list[Row]) -> list[str]:
+    """Each row whose OpenSTA wire delay lies more than max(5%, 0.2 ps) from the same pi's ngspice run."""
+    if not rows:
+        raise DcalcError("no rows to judge")
+    misses = []
+    for row in rows:
+        ratio = row.wire_digits_ratio
+        if not ratio <= 1.0:
+            misses.append(f"{row.point.kit} {row.label()}: wire delay {row.sta['wire_delay'] * 1e12:.2f} ps in "
+                          f"OpenSTA against {row.spice['wire_delay'] * 1e12:.2f} ps in ngspice, ratio {ratio:.3f}")
+    return misses
+
+
 def row_line(row: Row) -> str:
     pairs = ", ".join(f"{name.replace('_', ' ')} {row.sta[name] * 1e12:.2f}/{row.spice[name] * 1e12:.2f}"
                       for name in QUANTITIES)
@@ -410,8 +430,8 @@ def row_line(row: Row) -> str:
             f"path {100 * row.path_err[0]:.2f}%, wire {row.wire_ratio:.3f}")
 
 
-def run(kit: str, jobs: int | None = None, path=None, liberty=None, out=None) -> tuple[dict, list[str], list[str]]:
-    """The three figures, a comment line for each row and every figure that could not be computed."""
+def compare(kit: str, jobs: int | None = None, path=None, liberty=None, out=None) -> tuple[list[Row], str, list[str]]:
+    """Every row of the kit's fixed points, the library and folder they came from, and every pi left unwritten."""
     liberty = Path(liberty) if liberty is not None else mapping.COMMITTED.get(kit)
     if liberty is None:
         raise DcalcError(f"no committed library for kit {kit!r}; kits are {', '.join(mapping.COMMITTED)}")
@@ -424,7 +444,6 @@ def run(kit: str, jobs: int | None = None, path=None, liberty=None, out=None) ->
     judged = {(point, bench.model): (ratio, figure) for point, bench, ratio, figure in runs.ratios()}
     edges = [edge for edge in testbench.edges_for(cells.roles(kit).reset is not None) if edge.timed]
 
-    comments = [f"OpenSTA on {Path(liberty).name}, SPEF in {folder}"]
     rows, missing = [], []
     for point, pis, reference in runs.points:
         bench = bench_of(kit, point.driver)
@@ -450,7 +469,13 @@ def run(kit: str, jobs: int | None = None, path=None, liberty=None, out=None) ->
                 for edge in EDGES:
                     rows.append(row_of(point, pi_bench.model, edge, transition_ps, arcs[edge], paths[edge],
                                        result.figures, base.figures))
-    comments += [row_line(row) for row in rows]
+    return rows, f"OpenSTA on {Path(liberty).name}, SPEF in {folder}", missing
+
+
+def run(kit: str, jobs: int | None = None, path=None, liberty=None, out=None) -> tuple[dict, list[str], list[str]]:
+    """The three figures, a comment line for each row and every figure that could not be computed."""
+    rows, source, missing = compare(kit, jobs, path, liberty, out)
+    comments = [source] + [row_line(row) for row in rows]
     figures = {}
     if missing:
         return figures, comments, missing

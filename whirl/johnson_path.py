@@ -1,4 +1,4 @@
-"""Arrival at the D pin of one register-to-register path of the Johnson counter, OpenSTA against ngspice."""
+"""Arrival at the D pin of register-to-register paths of the Johnson counter, OpenSTA against ngspice."""
 
 from __future__ import annotations
 
@@ -14,6 +14,11 @@ SCRIPT = mapping.STA / "johnson_path.tcl"
 CLOCK_PORT = "clk"
 LAUNCH_PORT = "count[3]"
 CAPTURE_PORT = "count[0]"
+
+# Path names, each with whether techmap puts the inverter in ahead of dfflibmap. On sg13g2_dfrbp_1
+# dfflibmap folds the inverter into Q_N, whose two edges lie too close to show swapped rise and
+# fall tables, so the second mapping keeps a path through the library's inverter.
+PATHS = {"mapped": False, "inverter": True}
 
 # CLK edges between the slew thresholds, the same in both tools
 CLOCK_TRANSITION_S = 100e-12
@@ -141,7 +146,8 @@ def warmup_end_s() -> float:
     return (WARMUP_CYCLES + 0.25) * PERIOD_S
 
 
-def path_deck(kit: str, wiring: mapping.Wiring, path: TimedPath, max_step: float = MAX_STEP_S) -> spice.Deck:
+def path_deck(kit: str, wiring: mapping.Wiring, path: TimedPath, max_step: float = MAX_STEP_S,
+              name: str = "mapped") -> spice.Deck:
     header = devices.liberty_header(kit)
     vdd = header.nom_voltage
     nodes = _nodes(wiring)
@@ -186,7 +192,7 @@ def path_deck(kit: str, wiring: mapping.Wiring, path: TimedPath, max_step: float
         measures="\n".join(measures),
     )
     names = tuple(f"clk_edge_{number}" for number in range(1, CYCLES + 1)) + tuple(f"d_{edge}" for edge in EDGES)
-    return spice.Deck(text=text, measures=names, init=devices.init_lines(kit), name=f"johnson-path-{kit}")
+    return spice.Deck(text=text, measures=names, init=devices.init_lines(kit), name=f"johnson-path-{name}-{kit}")
 
 
 @dataclass(frozen=True)
@@ -216,12 +222,6 @@ def read_crossings(measures: dict) -> dict[str, Crossing]:
                             f"{WARMUP_CYCLES} of the warm-up")
         out[edge] = Crossing(edge, before[-1], time - clocks[before[-1] - 1])
     return out
-
-
-def spice_arrivals(kit, wiring, path, max_step=MAX_STEP_S, root=None) -> tuple[dict[str, Crossing], float]:
-    """Crossings at the D pin and the CPU seconds of the run, from the cache where it holds them."""
-    result = spice.run([path_deck(kit, wiring, path, max_step)], jobs=1, root=root)[0]
-    return read_crossings(result["measures"]), result["seconds"]["user"]
 
 
 # OpenSTA
@@ -365,9 +365,8 @@ def check_thresholds(kit: str, liberty) -> kits.LibertyHeader:
 
 
 @dataclass(frozen=True)
-class Result:
-    kit: str
-    liberty: Path
+class PathResult:
+    name: str
     path: TimedPath
     cells: dict[str, str]  # instance to cell on the path
     figures: list[Figure]
@@ -380,36 +379,78 @@ class Result:
         return all(figure.passed for figure in self.figures)
 
     @property
+    def spread(self) -> float:
+        rise, fall = self.crossings["rise"].arrival_s, self.crossings["fall"].arrival_s
+        return abs(rise - fall) / max(rise, fall)
+
+    @property
     def tells_a_swap(self) -> bool:
         return tells_a_swap(self.crossings["rise"].arrival_s, self.crossings["fall"].arrival_s)
 
 
+@dataclass(frozen=True)
+class Result:
+    kit: str
+    liberty: Path
+    paths: list[PathResult]
+
+    @property
+    def passed(self) -> bool:
+        return all(path.passed for path in self.paths)
+
+    @property
+    def tells_a_swap(self) -> bool:
+        return any(path.tells_a_swap for path in self.paths)
+
+
 def check(kit: str, liberty=None, max_step: float = MAX_STEP_S, root=None, runs=None) -> Result:
-    """Map the counter onto the library and hold OpenSTA's arrival at D to the kit netlists in ngspice."""
+    """Map the counter onto the library both ways and hold OpenSTA's arrival at D of each path to the
+    kit netlists in ngspice."""
     liberty = Path(liberty) if liberty is not None else mapping.COMMITTED.get(kit)
     if liberty is None:
         raise PathError(f"no committed library for kit {kit!r}; kits are {', '.join(mapping.COMMITTED)}")
     library = mapping.read_cells(liberty)
     check_thresholds(kit, liberty)
-    netlist, _ = mapping.synthesize(liberty, root=root)
-    wiring = mapping.read_wiring(netlist.with_suffix(".json"), library)
-    path = find_path(wiring, library)
-    folder, sta = sta_arrivals(liberty, netlist, path, root=root)
-    crossings, cpu = spice_arrivals(kit, wiring, path, max_step, runs)
-    figures = [Figure(edge, sta[edge], crossings[edge].arrival_s) for edge in EDGES]
-    on_path = {name: wiring.instance(name).cell for name in (path.launch, *(name for name, _ in path.stages), path.capture)}
-    return Result(kit, liberty, path, on_path, figures, crossings, cpu, folder)
+
+    timed = []
+    for name, inverter_first in PATHS.items():
+        netlist, _ = mapping.synthesize(liberty, root=root, inverter_first=inverter_first)
+        wiring = mapping.read_wiring(netlist.with_suffix(".json"), library)
+        try:
+            path = find_path(wiring, library)
+            folder, sta = sta_arrivals(liberty, netlist, path, root=root)
+        except PathError as error:
+            raise PathError(f"{name} path: {error}") from None
+        timed.append((name, wiring, path, folder, sta))
+
+    # one deck a path, one ngspice thread each
+    decks = [path_deck(kit, wiring, path, max_step, name) for name, wiring, path, _, _ in timed]
+    runs_done = spice.run(decks, root=runs)
+
+    results = []
+    for (name, wiring, path, folder, sta), done in zip(timed, runs_done):
+        try:
+            crossings = read_crossings(done["measures"])
+        except PathError as error:
+            raise PathError(f"{name} path: {error}") from None
+        figures = [Figure(edge, sta[edge], crossings[edge].arrival_s) for edge in EDGES]
+        on_path = {instance: wiring.instance(instance).cell
+                   for instance in (path.launch, *(instance for instance, _ in path.stages), path.capture)}
+        results.append(PathResult(name, path, on_path, figures, crossings, done["seconds"]["user"], folder))
+    return Result(kit, liberty, results)
 
 
 def run(kit: str, liberty=None) -> int:
     result = check(kit, liberty)
     header = devices.liberty_header(kit)
     rise, fall = clock_edges(header)
-    pins = " -> ".join(f"{row} ({result.cells[row.split('/')[0]]})" for row in result.path.rows)
     swing = f"{header.slew_lower['rise'] * 100:g}% and {header.slew_upper['rise'] * 100:g}%"
-    comments = [
-        f"Johnson counter mapped onto {result.liberty}",
-        f"path {pins}",
+    comments = [f"Johnson counter mapped onto {result.liberty}"]
+    for path in result.paths:
+        pins = " -> ".join(f"{row} ({path.cells[row.split('/')[0]]})" for row in path.path.rows)
+        how = "inverter mapped ahead of the flip-flops" if PATHS[path.name] else "as Yosys maps it"
+        comments.append(f"{path.name} path ({how}): {pins}")
+    comments += [
         f"CLK: ideal ramp of {CLOCK_TRANSITION_S * 1e12:g} ps between {swing} ({rise * 1e12:.1f} ps rail to rail), "
         f"{PERIOD_S * 1e9:g} ns period, every flip-flop clocked; OpenSTA takes it as an ideal clock at 0",
         f"arrival: CLK crossing {header.input_threshold['rise'] * 100:g}% rising to the D pin crossing "
@@ -417,26 +458,32 @@ def run(kit: str, liberty=None) -> int:
         "loads: every cell pin at transistor level in ngspice and its Liberty capacitance in OpenSTA; "
         "the output ports are open in ngspice and set to 0 in OpenSTA",
         f"ngspice: {CYCLES - WARMUP_CYCLES} cycles after {WARMUP_CYCLES} of warm-up, largest step {MAX_STEP_S * 1e12:g} ps, "
-        f"D rising after CLK edge {result.crossings['rise'].clock_edge} and falling after edge "
-        f"{result.crossings['fall'].clock_edge}, {result.cpu_s:.1f} CPU-s",
-        f"bound: |OpenSTA - ngspice| / ngspice within {SHARE * 100:g}% on each edge",
+        "one deck a path",
     ]
+    for path in result.paths:
+        comments.append(f"{path.name} path: D rising after CLK edge {path.crossings['rise'].clock_edge} and falling "
+                        f"after edge {path.crossings['fall'].clock_edge}, {path.cpu_s:.1f} CPU-s")
+    comments.append(f"bound: |OpenSTA - ngspice| / ngspice within {SHARE * 100:g}% on each edge of each path")
     for line in comments:
         print(f"# {line}")
-    for figure in result.figures:
-        print(f"sta_{figure.edge}_ns = {figure.sta_s * 1e9:.4f}")
-        print(f"ngspice_{figure.edge}_ns = {figure.spice_s * 1e9:.4f}")
-        print(f"{figure.edge}_err_pct = {figure.error * 100:.2f}")
-    spread = abs(result.crossings["rise"].arrival_s - result.crossings["fall"].arrival_s)
-    print(f"ngspice_rise_fall_spread_pct = {spread / max(f.spice_s for f in result.figures) * 100:.2f}")
+    for path in result.paths:
+        for figure in path.figures:
+            print(f"{path.name}_sta_{figure.edge}_ns = {figure.sta_s * 1e9:.4f}")
+            print(f"{path.name}_ngspice_{figure.edge}_ns = {figure.spice_s * 1e9:.4f}")
+            print(f"{path.name}_{figure.edge}_err_pct = {figure.error * 100:.2f}")
+        print(f"{path.name}_ngspice_rise_fall_spread_pct = {path.spread * 100:.2f}")
 
     status = 0
-    for figure in result.figures:
-        if not figure.passed:
-            print(f"FAIL D {figure.edge}: OpenSTA {figure.sta_s * 1e9:.4f} ns against ngspice "
-                  f"{figure.spice_s * 1e9:.4f} ns, {figure.error * 100:.2f}% past the {SHARE * 100:g}% bound")
-            status = 1
+    for path in result.paths:
+        for figure in path.figures:
+            if not figure.passed:
+                print(f"FAIL {path.name} path, D {figure.edge}: OpenSTA {figure.sta_s * 1e9:.4f} ns against ngspice "
+                      f"{figure.spice_s * 1e9:.4f} ns, {figure.error * 100:.2f}% past the {SHARE * 100:g}% bound")
+                status = 1
+    for path in result.paths:
+        if not path.tells_a_swap:
+            print(f"# note: the ngspice rise and fall arrivals of the {path.name} path lie within {SHARE * 100:g}% "
+                  "of each other, so that path cannot show swapped rise and fall tables")
     if not result.tells_a_swap:
-        print(f"# note: the ngspice rise and fall arrivals lie within {SHARE * 100:g}% of each other, "
-              "so this path cannot show swapped rise and fall tables")
+        print("# note: no path of this run can show swapped rise and fall tables")
     return status

@@ -612,13 +612,14 @@ def _folder(root, prefix):
     return Path(tempfile.mkdtemp(prefix=f"{prefix}-", dir=root)).resolve()
 
 
-def synthesize(liberty, design=DESIGN, top=TOP, root=None) -> tuple[Path, dict[str, int]]:
+def synthesize(liberty, design=DESIGN, top=TOP, root=None, inverter_first=False) -> tuple[Path, dict[str, int]]:
     """Map a design onto a library with Yosys, and give the Verilog netlist, with the same netlist
     as JSON beside it, and its cell counts.
 
     ABC is left out because on a three-cell library it stops with an error
     (sky130A) or warns (ihp-sg13g2) in Yosys 0.69. The gates left after synth
-    are put onto the library's inverter and buffer by techmap instead.
+    are put onto the library's inverter and buffer by techmap instead. With
+    inverter_first, techmap runs before dfflibmap as well as after it.
     """
     liberty = Path(liberty).resolve()
     cells = read_cells(liberty)
@@ -631,12 +632,17 @@ def synthesize(liberty, design=DESIGN, top=TOP, root=None) -> tuple[Path, dict[s
     # undriven, and opt_clean keeps every library instance. The latter matters
     # on sg13g2_dfrbp_1, where dfflibmap moves the loads of the counter's
     # inverter onto Q_N and leaves the inverter driving nothing.
+    steps = [f"dfflibmap -liberty {_plain(liberty)}", "techmap -map techmap.v"]
+    # Once the inverter is a library cell, dfflibmap cannot fold it into Q_N, and the
+    # netlist keeps a path through it. The techmap after dfflibmap still maps any
+    # inverter that dfflibmap adds.
+    if inverter_first:
+        steps.insert(0, "techmap -map techmap.v")
     script = [
         f"read_verilog {_plain(Path(design).resolve())}",
         f"read_liberty -lib {_plain(liberty)}",
         f"synth -top {top} -noabc",
-        f"dfflibmap -liberty {_plain(liberty)}",
-        "techmap -map techmap.v",
+        *steps,
         "opt_clean",
         "check -mapped -assert",
         f"write_verilog -noattr -noexpr {top}_mapped.v",

@@ -10,10 +10,10 @@ PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
 # accuracy gates of the sign-off, which must never stand on the list
 ACCURACY_SPECS = ("study_unseen", "pi_delay", "sta_dcalc", "sta_path", "sta_wire")
 ACCURACY_CHECKS = ("arcs", "reference")
-# and our own: the grid refinement of every table (whirl:grid_CELL), the timed path of the Johnson
-# counter against ngspice (whirl:johnson_path_KIT) and the timing benches' steps against 1 ps
-# (whirl:step_control_KIT)
-OWN_ACCURACY_PREFIXES = ("grid_", "johnson_path", "step_control")
+# and our own: the grid refinement of every table (whirl:grid_CELL), the timed paths of the Johnson
+# counter against ngspice (whirl:johnson_path_KIT), their power to show swapped rise and fall tables
+# (whirl:johnson_swap_KIT) and the timing benches' steps against 1 ps (whirl:step_control_KIT)
+OWN_ACCURACY_PREFIXES = ("grid_", "johnson_path", "johnson_swap", "step_control")
 
 KEY = re.compile(r"[A-Za-z0-9_*.\-]+(:[A-Za-z0-9_*./\-]+)+")
 

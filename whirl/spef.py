@@ -10,9 +10,14 @@ from .reduce import Pi
 
 UNIT_LINES = ("*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY")
 PF = 1e-12
-# the units a file may give, as factors to SI
-SCALES = {"NS": 1e-9, "PS": 1e-12, "PF": 1e-12, "FF": 1e-15, "OHM": 1.0, "KOHM": 1e3, "HENRY": 1.0, "MH": 1e-3, "UH": 1e-6}
-UNITS = ("T_UNIT", "C_UNIT", "R_UNIT", "L_UNIT")
+# the units IEEE 1481 allows for each key, as factors to SI
+SCALES = {
+    "T_UNIT": {"NS": 1e-9, "PS": 1e-12},
+    "C_UNIT": {"PF": 1e-12, "FF": 1e-15},
+    "R_UNIT": {"OHM": 1.0, "KOHM": 1e3},
+    "L_UNIT": {"HENRY": 1.0, "MH": 1e-3, "UH": 1e-6},
+}
+UNITS = tuple(SCALES)
 SECTIONS = ("*CONN", "*CAP", "*RES")
 
 
@@ -122,9 +127,16 @@ def read(text: str, name: str = "SPEF") -> Spef:
                 raise SpefError(f"{where}: {key} out of place")
             header[key] = line[len(key):].strip()
             if key.endswith("_UNIT"):
-                if len(words) != 3 or words[2].upper() not in SCALES:
+                allowed = SCALES[key[1:]]
+                if len(words) != 3:
                     raise SpefError(f"{where}: cannot read the unit {line!r}")
-                scales[key[1:]] = _value(words[1], where) * SCALES[words[2].upper()]
+                if words[2].upper() not in allowed:
+                    raise SpefError(f"{where}: cannot read the unit {line!r}, as {key[1:]} takes "
+                                    f"{' or '.join(allowed)}")
+                multiplier = _value(words[1], where)
+                if not multiplier > 0:
+                    raise SpefError(f"{where}: the unit {line!r} must have a positive multiplier")
+                scales[key[1:]] = multiplier * allowed[words[2].upper()]
             continue
         if key == "*D_NET":
             if net is not None:

@@ -285,6 +285,25 @@ def runs_root(root=None) -> Path:
     return Path.cwd() / "build" / "runs"
 
 
+def pwl(points, source: str) -> str:
+    """PWL text of (time, value) points. The times as written must start at zero or later and rise strictly."""
+    pairs = [(f"{time:.9g}", f"{value:.9g}") for time, value in points]
+    if not pairs:
+        raise SpiceError(f"{source}: a PWL needs at least one point")
+    times = [float(time) for time, _ in pairs]
+    values = [float(value) for _, value in pairs]
+    if not all(math.isfinite(number) for number in times + values):
+        raise SpiceError(f"{source}: PWL points must be finite, got {' '.join(f'{t} {v}' for t, v in pairs)}")
+    if times[0] < 0:
+        raise SpiceError(f"{source}: PWL starts at {pairs[0][0]} s, before zero")
+
+    # ngspice only warns of times that go back, and runs on
+    for earlier, later in zip(times, times[1:]):
+        if not later > earlier:
+            raise SpiceError(f"{source}: PWL times must rise, got {earlier:.9g} s then {later:.9g} s")
+    return " ".join(f"{time} {value}" for time, value in pairs)
+
+
 def _key(text: str) -> str:
     return hashlib.sha256(text.encode()).hexdigest()
 
@@ -297,6 +316,29 @@ def _load(root: Path, key: str) -> dict | None:
         return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise SpiceError(f"cache entry {path} is not valid JSON: {error}") from None
+
+
+def _check_entry(deck: Deck, results: dict, key: str) -> dict:
+    """A cached result as a fresh run of this deck would give it: every declared measure, and no other.
+
+    The key is the deck text alone, so a deck that declares other measures than its text holds could
+    otherwise take an entry of more or fewer.
+    """
+    try:
+        measures, failed, raw = results["measures"], results["failed"], results["raw"]
+        crossings = results.get("crossings", {})
+    except (KeyError, TypeError, AttributeError):
+        raise SpiceError(f"deck {deck.name}: cache entry {key} lacks its measures") from None
+    lacking = [name for name in deck.measures if name not in measures]
+    lacking += [name for name in deck.optional if name not in measures and name not in failed]
+    lacking += [f"{file}:{vector}" for file, vectors in deck.raw for vector in vectors
+                if vector not in raw.get(file, {})]
+    if lacking:
+        raise SpiceError(f"deck {deck.name}: cache entry {key} lacks {', '.join(lacking)}, which the deck declares")
+    declared = set(deck.measures) | set(deck.optional)
+    return {**results, "measures": {name: value for name, value in measures.items() if name in declared},
+            "failed": {name: value for name, value in failed.items() if name in declared},
+            "crossings": {name: value for name, value in crossings.items() if name in declared}}
 
 
 # one run
@@ -536,6 +578,8 @@ def run_each(decks: list[Deck], jobs: int | None = None, root=None) -> list[dict
             text = stamp(deck)
             keys[index] = _key(text)
             results[index] = _load(base, keys[index])
+            if results[index] is not None:
+                results[index] = _check_entry(deck, results[index], keys[index])
         except SpiceError as error:
             results[index] = error
             continue

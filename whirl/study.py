@@ -5,6 +5,7 @@ from __future__ import annotations
 import hashlib
 import math
 import os
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -29,14 +30,15 @@ REFERENCE_DENSITY = 4  # times the rule's sections
 TWIN_ORDERS = (1, 1)  # added again to the reference's
 TWIN_DENSITY = 2  # times the reference's sections
 
-# Window of each edge, a + b L in ns with L in mm, from the time the CLK pin took to come within
-# 0.1% of the supply after each 150 ps edge of the rc_16 line at 0.5, 2, 4 and 10 mm (settle
-# run of 2026-12-20), with a margin on top. The settle check of every window still applies.
+# Window of each edge, a + b L in ns with L in mm: the line over the time that the slowest of the
+# driver output, the CLK pin and Q took to come within 0.1% of the supply after each edge of the
+# rc_16 line at 0.5 to 10 mm, raised over every point (python3 -m whirl settle --kit KIT, runs of
+# 2026-12-21). A margin goes on top, and the settle check of every window still applies.
 SETTLE_NS = {
-    ("sky130A", "buf_8"): {"rise": (0.22, 0.59), "fall": (0.27, 0.26)},
-    ("sky130A", "inv_4"): {"rise": (0.21, 0.764), "fall": (0.18, 0.684)},
-    ("ihp-sg13g2", "buf_8"): {"rise": (0.24, 0.382), "fall": (0.25, 0.255)},
-    ("ihp-sg13g2", "inv_4"): {"rise": (0.21, 0.728), "fall": (0.20, 0.477)},
+    ("sky130A", "buf_8"): {"rise": (0.2419, 0.5893), "fall": (0.2899, 0.2583)},
+    ("sky130A", "inv_4"): {"rise": (0.2217, 0.7625), "fall": (0.1967, 0.6827)},
+    ("ihp-sg13g2", "buf_8"): {"rise": (0.2936, 0.3791), "fall": (0.2558, 0.2546)},
+    ("ihp-sg13g2", "inv_4"): {"rise": (0.2172, 0.7276), "fall": (0.2106, 0.4758)},
 }
 WINDOW_MARGIN = 1.05
 
@@ -266,26 +268,31 @@ def kit_setup(kit: str, jobs: int | None = None) -> Setup:
 
 
 def windows(kit: str, driver: str, length_mm: float, edges) -> tuple[float, ...]:
-    """Window of each edge in seconds; the last one is cut, as nothing has to settle after it."""
+    """Window of each edge in seconds, the last one as long as the rest, as it must hold every crossing."""
     coefficients = SETTLE_NS[(kit, driver)]
     out = []
-    for index, edge in enumerate(edges):
+    for edge in edges:
         intercept, slope = coefficients[edge.clock]
-        window = WINDOW_MARGIN * (intercept + slope * length_mm) * 1e-9
-        out.append(window * (testbench.LAST_WINDOW_SHARE if index == len(edges) - 1 else 1.0))
+        out.append(WINDOW_MARGIN * (intercept + slope * length_mm) * 1e-9)
     return tuple(out)
 
 
 # Largest step of a bench: the kit's own from 2 mm up. Below 2 mm the far-end slews of sky130A fall
-# to 43 ps, where 5 ps moved a load slew at 0.5 mm by 0.24 ps, so those lines take 3 ps. The LTRA
-# line keeps 1 ps, because its convolution moved a wire delay of 38 ps at 7 mm on ihp-sg13g2 by
-# 0.34 ps at 2 ps (step-control runs of 2026-12-21).
+# to 43 ps, where 5 ps moved a load slew at 0.5 mm by 0.24 ps, so those lines take 3 ps. The
+# constant-RLC lines keep 1 ps. They carry L_0 with no loss that grows with frequency, so on
+# ihp-sg13g2's low-resistance top metal they ring, and a crossing inside the ringing moves with the
+# step: behind sg13g2_inv_4, 2 ps moved a wire delay of rlc_rule by 1.79 of the reference's own
+# bound at 2 mm and by 3.28 at 0.5 mm, where every other model stayed within 0.63. The LTRA line
+# convolves its history at each step, which moved a wire delay of 38 ps at 7 mm by 0.34 ps at 2 ps,
+# and its constant-RLC twin runs at the same step, so that the peer compares the two lines and not
+# two steps (step-control runs of 2026-12-21).
 SHORT_LINE_MM = 2.0
 SHORT_LINE_STEP_S = {"sky130A": 3e-12, "ihp-sg13g2": 2e-12}
+ONE_PS_MODELS = ("rlc_rule", "ltra", "rlc_dense")
 
 
 def bench_step(kit: str, length_mm: float, model: str) -> float:
-    if model == "ltra":
+    if model in ONE_PS_MODELS:
         return testbench.REFERENCE_STEP_S
     if length_mm < SHORT_LINE_MM:
         if kit not in SHORT_LINE_STEP_S:
@@ -304,13 +311,15 @@ NUDGE_S = 0.1e-12
 NUDGES = 3
 
 
-def stimulus(setup: Setup, driver: str, length_mm: float, nudge: int = 0) -> testbench.Stimulus:
+def stimulus(setup: Setup, driver: str, length_mm: float, nudge: int = 0, spans=None,
+             edges=None) -> testbench.Stimulus:
     roles = cells.roles(setup.kit)
     clear = roles.reset is not None
-    edges = testbench.edges_for(clear)
-    spans = windows(setup.kit, driver, length_mm, edges)
+    sequence = testbench.edges_for(clear) if edges is None else edges
+    if spans is None:
+        spans = windows(setup.kit, driver, length_mm, sequence)
     return testbench.Stimulus(setup.header, setup.vdd, cells.is_inverting(setup.kit, roles.drivers[driver]),
-                              tuple(span + nudge * NUDGE_S for span in spans), clear=clear)
+                              tuple(span + nudge * NUDGE_S for span in spans), clear=clear, custom=edges)
 
 
 @dataclass
@@ -323,6 +332,10 @@ class DeckPlan:
     title: str
     largest_step: float
     nudge: int = 0
+    spans: tuple[float, ...] | None = None
+    settle: bool = False
+    edges: tuple[testbench.Edge, ...] | None = None  # in place of the study's own sequence
+    part: int = 0  # of a bench run in parts, counted from 1
 
 
 def _bench_lines(setup: Setup, driver: str, index: int, network: Network,
@@ -354,12 +367,12 @@ def memory_estimate(kit: str, benches: list[Bench], stop_s: float) -> float:
 
 
 def plan_deck(setup: Setup, benches: list[Bench], title: str, largest_step: float | None = None,
-              nudge: int = 0) -> DeckPlan:
+              nudge: int = 0, spans=None, settle: bool = False, sequence=None, part: int = 0) -> DeckPlan:
     shared = {(bench.point.driver, bench.point.length_mm) for bench in benches}
     if len(shared) != 1:
         raise StudyError(f"deck {title}: benches of one deck share one driver and length, got {sorted(shared)}")
     driver, length_mm = shared.pop()
-    edges = stimulus(setup, driver, length_mm, nudge)
+    edges = stimulus(setup, driver, length_mm, nudge, spans, sequence)
     lines, nodes = [], []
     for index, bench in enumerate(benches):
         text, bench_nodes = _bench_lines(setup, driver, index, bench.network, bench.model in PI_MODELS)
@@ -370,19 +383,22 @@ def plan_deck(setup: Setup, benches: list[Bench], title: str, largest_step: floa
         largest_step = min(bench_step(setup.kit, bench.point.length_mm, bench.model) for bench in benches)
     text, per_bench = testbench.render(
         title, edges, lines, subcircuits, nodes, largest_step=largest_step,
-        models=devices.models_line(setup.kit), netlist=cells.netlist_line(setup.kit), temperature=setup.temperature)
+        models=devices.models_line(setup.kit), netlist=cells.netlist_line(setup.kit), temperature=setup.temperature,
+        settle=settle)
     deck = spice.Deck(text=text, optional=testbench.optional_names(per_bench), init=devices.init_lines(setup.kit),
                       name=f"timing-{title}", memory_mb=memory_estimate(setup.kit, benches, edges.stop))
-    return DeckPlan(deck, benches, per_bench, edges, setup, title, largest_step, nudge)
+    return DeckPlan(deck, benches, per_bench, edges, setup, title, largest_step, nudge, spans, settle, sequence, part)
 
 
 @dataclass
 class Outcome:
     bench: Bench
     result: testbench.BenchResult
+    part: int = 0
 
 
-def run_decks(plans: list[DeckPlan], jobs: int | None = None) -> list[Outcome]:
+def run_plans(plans: list[DeckPlan], jobs: int | None = None) -> list[tuple[DeckPlan, dict]]:
+    """Each deck as it last ran, with its result; a stalled deck runs again with its edges later."""
     plans = list(plans)
     results = spice.run_each([plan.deck for plan in plans], jobs=jobs)
     for _ in range(NUDGES - 1):
@@ -391,21 +407,95 @@ def run_decks(plans: list[DeckPlan], jobs: int | None = None) -> list[Outcome]:
             break
         for index in again:
             plan = plans[index]
-            plans[index] = plan_deck(plan.setup, plan.benches, plan.title, plan.largest_step, plan.nudge + 1)
+            plans[index] = plan_deck(plan.setup, plan.benches, plan.title, plan.largest_step, plan.nudge + 1,
+                                     plan.spans, plan.settle, plan.edges, plan.part)
         for index, result in zip(again, spice.run_each([plans[index].deck for index in again], jobs=jobs)):
             results[index] = result
     spice.raise_failures(results)
 
-    outcomes = []
     for plan, result in zip(plans, results):
         # the pool sizes itself by the estimate, so an estimate below the real peak is a fault
         peak = result["seconds"]["peak_mb"]
         if peak > plan.deck.memory_mb:
             raise StudyError(f"deck {plan.deck.name} peaked at {peak:.0f} MB, above its estimate of "
                              f"{plan.deck.memory_mb:.0f} MB")
-        for bench, items in zip(plan.benches, plan.measures):
-            outcomes.append(Outcome(bench, testbench.read(result, items, plan.stimulus)))
-    return outcomes
+    return list(zip(plans, results))
+
+
+def run_decks(plans: list[DeckPlan], jobs: int | None = None) -> list[Outcome]:
+    return [Outcome(bench, testbench.read(result, items, plan.stimulus), plan.part)
+            for plan, result in run_plans(plans, jobs) for bench, items in zip(plan.benches, plan.measures)]
+
+
+# the settle run, which sets the windows
+
+SETTLE_LENGTHS_MM = (0.5, 1.0, 1.5, 2.0, 4.0, 7.0, 10.0)
+SETTLE_MODEL = "rc_16"
+# Windows of the settle run, a + b L in ns: about twice the study's longest window at 10 mm and
+# three times at 0.5 mm, so that every node comes to rest in each.
+SETTLE_RUN_NS = (1.0, 1.6)
+
+
+@dataclass(frozen=True)
+class Settle:
+    """Time from the start of one edge's window until one node last entered its settle band."""
+
+    driver: str
+    length_mm: float
+    edge: testbench.Edge
+    node: str
+    seconds: float
+
+
+def settle_run(kit: str, jobs: int | None = None, lengths=SETTLE_LENGTHS_MM) -> list[Settle]:
+    """Settle time of the driver output, the CLK pin and Q after every edge, for both drivers at each length."""
+    prepared = prepare(kit, CI_SAMPLE.case, (1.0,), jobs=jobs)
+    edges = testbench.edges_for(cells.roles(kit).reset is not None)
+    plans = []
+    for driver in cells.roles(kit).drivers:
+        for length in lengths:
+            bench = prepared.variant_bench(variant(SETTLE_MODEL), driver, CI_SAMPLE.case, None, length)
+            spans = tuple((SETTLE_RUN_NS[0] + SETTLE_RUN_NS[1] * length) * 1e-9 for _ in edges)
+            plans.append(plan_deck(prepared.setup, [bench], f"settle-{_title(bench)}", spans=spans, settle=True))
+    rows = []
+    for plan, result in run_plans(plans, jobs):
+        bench, = plan.benches
+        times = testbench.settle_times(result, plan.measures[0], plan.stimulus)
+        for (window, node), seconds in sorted(times.items()):
+            rows.append(Settle(bench.point.driver, bench.point.length_mm, plan.stimulus.edges[window], node, seconds))
+    return rows
+
+
+def settle_fit(points) -> tuple[float, float]:
+    """Intercept (ns) and slope (ns/mm) of a line over (length in mm, settle time in s) points.
+
+    The line is fitted by least squares and then raised until no point lies above it.
+    """
+    lengths = np.array([length for length, _ in points], dtype=float)
+    times = np.array([seconds for _, seconds in points], dtype=float) * 1e9
+    if not (np.all(np.isfinite(lengths)) and np.all(np.isfinite(times))):
+        raise StudyError(f"settle points must be finite, got {list(points)}")
+    if np.any(lengths <= 0) or np.any(times < 0):
+        raise StudyError(f"settle points need positive lengths and times of at least 0, got {list(points)}")
+    if len(set(lengths.tolist())) < 2:
+        raise StudyError("a settle fit needs at least two lengths")
+    slope, intercept = np.polyfit(lengths, times, 1)
+    intercept += max(0.0, float(np.max(times - (intercept + slope * lengths))))
+    return float(intercept), float(slope)
+
+
+def settle_coefficients(rows: list[Settle]) -> dict[str, dict[str, tuple[float, float]]]:
+    """Window line of each driver and CLK edge direction, over the slowest node and edge at each length."""
+    slowest: dict[tuple[str, str], dict[float, float]] = {}
+    for row in rows:
+        lengths = slowest.setdefault((row.driver, row.edge.clock), {})
+        lengths[row.length_mm] = max(lengths.get(row.length_mm, 0.0), row.seconds)
+    if not slowest:
+        raise StudyError("no settle times to fit")
+    out: dict[str, dict[str, tuple[float, float]]] = {}
+    for (driver, clock), lengths in sorted(slowest.items()):
+        out.setdefault(driver, {})[clock] = settle_fit(sorted(lengths.items()))
+    return out
 
 
 # error ratios and picks
@@ -419,8 +509,9 @@ def _reasons(failures: dict[str, str]) -> str:
 
 
 def worst_ratio(model: testbench.BenchResult, reference: testbench.BenchResult, share: float = PASS_SHARE,
-                floor: float = PASS_FLOOR_S) -> tuple[float, str]:
-    """Worst ratio over every figure, with the figure it came from.
+                floor: float = PASS_FLOOR_S, every: bool = False) -> tuple[float, str]:
+    """Worst ratio over every judged figure (every figure, the driver-pin slew too, with every), with the
+    figure it came from.
 
     A failed model or a failed reference gives an infinite ratio, so the point fails and names why.
     """
@@ -430,10 +521,11 @@ def worst_ratio(model: testbench.BenchResult, reference: testbench.BenchResult, 
         return math.inf, _reasons(model.failures)
     if not reference.figures:
         raise StudyError("the reference has no figures")
-    figures = testbench.judged(reference.figures)
-    if testbench.judged(model.figures) != figures:
+    chosen = set if every else testbench.judged
+    figures = chosen(reference.figures)
+    if chosen(model.figures) != figures:
         raise StudyError(f"model and reference differ in their figures: "
-                         f"{sorted(testbench.judged(model.figures) ^ figures)}")
+                         f"{sorted(chosen(model.figures) ^ figures)}")
     worst, where = -1.0, ""
     for figure in sorted(figures):
         ratio = error_ratio(model.figures[figure], reference.figures[figure], share, floor)
@@ -492,11 +584,11 @@ def unseen_ratio(groups: list[Group]) -> float:
     return max(max(group.judged.values()) for group in groups)
 
 
-def largest_ratio(pairs, share: float, floor: float) -> tuple[float, str]:
+def largest_ratio(pairs, share: float, floor: float, every: bool = False) -> tuple[float, str]:
     """Largest ratio over (label, model, reference) triples of bench results."""
     worst, where = -1.0, ""
     for label, model, reference in pairs:
-        ratio, figure = worst_ratio(model, reference, share, floor)
+        ratio, figure = worst_ratio(model, reference, share, floor, every)
         if ratio > worst:
             worst, where = ratio, f"{label}: {figure}"
     if worst < 0:
@@ -579,6 +671,47 @@ def own_decks(study: Study, benches: list[Bench], largest_step: float | None = N
     return [plan_deck(study.setup, [bench], _title(bench), largest_step) for bench in benches]
 
 
+# ngspice's LTRA line convolves with an RLC kernel that carries exp(-R t / 2L). Once R t / 2L passes
+# ln(DBL_MAX) = 709.78 the kernel leaves the range of a double, and the run stops with "Timestep too
+# small" whatever its step, options or edges (sky130A narrow: at 21.457 ns). A peer deck that would
+# run past a share of that time runs in two parts instead, each from t = 0.
+LTRA_EXPONENT_LIMIT = math.log(sys.float_info.max)
+LTRA_SPAN_SHARE = 0.9
+
+
+def ltra_span(target: Targets) -> float:
+    """Simulated time after which the LTRA line's kernel leaves the range of a double."""
+    return LTRA_EXPONENT_LIMIT * 2 * target.l_0 / target.r_dc
+
+
+def peer_decks(study: Study, benches: list[Bench]) -> list[DeckPlan]:
+    """A deck for each of the peer's two lines, or two decks each where one would outlast the LTRA line."""
+    limit = LTRA_SPAN_SHARE * ltra_span(study.target(None))
+    plans = []
+    for bench in benches:
+        whole = plan_deck(study.setup, [bench], _title(bench))
+        plans += [whole] if whole.stimulus.stop <= limit else split_decks(study, bench, whole.stimulus.edges, limit)
+    return plans
+
+
+def split_decks(study: Study, bench: Bench, edges, limit: float) -> list[DeckPlan]:
+    """The bench in two decks, split before the falling edge that leaves the longer part shortest."""
+    options = []
+    for first, edge in enumerate(edges):
+        if first == 0 or edge.clock != "fall":
+            continue
+        decks = [plan_deck(study.setup, [bench], f"{_title(bench)}-part{number}", sequence=sequence, part=number)
+                 for number, sequence in enumerate(testbench.parts(edges, first), start=1)]
+        options.append((max(deck.stimulus.stop for deck in decks), first, decks))
+    if not options:
+        raise StudyError(f"{bench.model} at {bench.point.label()}: no falling edge to split its deck at")
+    stop, _, decks = min(options, key=lambda option: option[:2])
+    if stop > limit:
+        raise StudyError(f"{bench.model} at {bench.point.label()}: in two parts its deck still runs "
+                         f"{stop * 1e9:.3f} ns, past {limit * 1e9:.3f} ns")
+    return decks
+
+
 @dataclass
 class SampleResult:
     study: Study
@@ -610,8 +743,17 @@ def deck_order(plans: list[DeckPlan]) -> list[DeckPlan]:
 
 
 def _run(plans: list[DeckPlan], jobs) -> dict[tuple, testbench.BenchResult]:
-    return {(outcome.bench.point, outcome.bench.network.name): outcome.result
-            for outcome in run_decks(deck_order(plans), jobs=jobs)}
+    """Result of each bench; a bench run in parts gets the figures of all its parts."""
+    found: dict[tuple, list[Outcome]] = {}
+    for outcome in run_decks(deck_order(plans), jobs=jobs):
+        found.setdefault((outcome.bench.point, outcome.bench.network.name), []).append(outcome)
+    results = {}
+    for key, outcomes in found.items():
+        outcomes.sort(key=lambda outcome: outcome.part)
+        if len(outcomes) > 1 and [outcome.part for outcome in outcomes] != list(range(1, len(outcomes) + 1)):
+            raise StudyError(f"bench {key[1]} at {key[0].label()} ran in more than one deck")
+        results[key] = outcomes[0].result if len(outcomes) == 1 else testbench.merged([o.result for o in outcomes])
+    return results
 
 
 def run_sample(kit: str, sample: Sample = CI_SAMPLE, jobs: int | None = None) -> SampleResult:
@@ -644,7 +786,7 @@ def run_sample(kit: str, sample: Sample = CI_SAMPLE, jobs: int | None = None) ->
         for resistivity in sample.resistivities:
             references[(driver, resistivity, length)] = study.reference_bench(driver, case, resistivity, length)
         peers[length] = study.peer_benches(driver, case, length)
-        plans += own_decks(study, peers[length])
+        plans += peer_decks(study, peers[length])
     twins = {}
     for other in cells.roles(kit).drivers:
         for resistivity in sample.resistivities:
@@ -705,13 +847,14 @@ def run_sample(kit: str, sample: Sample = CI_SAMPLE, jobs: int | None = None) ->
 
 
 def step_change(study: Study, benches: list[Bench], jobs: int | None = None) -> tuple[float, str]:
-    """Largest change of any figure from a run at the reference step of 1 ps to one at each bench's own step."""
+    """Largest change of any figure, the driver-pin slew included, from a run at the reference step of 1 ps
+    to one at each bench's own step."""
     results = [_run(own_decks(study, benches, step), jobs) for step in (testbench.REFERENCE_STEP_S, None)]
     pairs = []
     for bench in benches:
         key = (bench.point, bench.network.name)
         pairs.append((f"{bench.model} at {bench.point.label()}", results[1][key], results[0][key]))
-    return largest_ratio(pairs, CONVERGED_SHARE, CONVERGED_FLOOR_S)
+    return largest_ratio(pairs, CONVERGED_SHARE, CONVERGED_FLOOR_S, every=True)
 
 
 def reference_change(result: SampleResult) -> tuple[float, str]:

@@ -9,10 +9,13 @@ from . import spice
 from .kits import LibertyHeader
 
 PRINT_STEP_S = 1e-12
-# Largest step of the timing benches. Every figure of the CI sample came within 0.5% or 0.2 ps of
-# a run at 1 ps (step-control runs of 2026-12-21). sky130A's lines are damped by their
-# resistance, while ihp-sg13g2's low-resistance top metal rings, so its driver output and CLK
-# pin carry reflections a few ps wide: at 3 ps a wire delay of 7 ps moved by 0.35 ps.
+# Largest step of the timing benches on lines of 2 mm and more, but for the constant-RLC lines, which
+# take 1 ps (study.bench_step). sky130A's lines are damped by their resistance, while ihp-sg13g2's
+# low-resistance top metal rings, so its driver output and CLK pin carry reflections a few ps wide: at
+# 3 ps a wire delay of 7 ps moved by 0.35 ps. tests/test_step_control.py holds every figure of a fixed
+# set of each kit (ladder_11_rule behind both drivers and the reference at 2 mm, ladder_11_rule and
+# the reference behind the inverter at 0.5 mm, the moment-matched pi at the first pi point) within
+# 0.5% or 0.2 ps of a run at 1 ps.
 LARGEST_STEP_S = {"sky130A": 5e-12, "ihp-sg13g2": 2e-12}
 REFERENCE_STEP_S = 1e-12
 LEAD_S = 0.1e-9
@@ -38,6 +41,7 @@ class Edge:
     clock: str  # direction of the driver output and the load CLK pin, "rise" or "fall"
     clock_to_q: str | None = None  # direction of Q on this rising CLK edge, where it is measured
     timed: bool = True  # driver delay, wire delay and load slew are measured on this edge
+    loads: int | None = None  # Q level that a first, unmeasured rising edge clocks in, which Q may already hold
 
 
 # A flip-flop with a clear starts at Q = 0 from RESET_B, so its first rising edge can clock
@@ -58,18 +62,18 @@ EDGES_CLOCKED = (
     Edge(30, "rise", clock_to_q="fall", timed=False),
 )
 
-# the last window only has to hold its own crossings, as no edge follows it
-LAST_WINDOW_SHARE = 0.6
-
-
 def edges_for(clear: bool) -> tuple[Edge, ...]:
     return EDGES_WITH_CLEAR if clear else EDGES_CLOCKED
 
 
 def q_after(edges: tuple[Edge, ...]) -> tuple[int, ...]:
-    """Q after each edge; Q starts at 0 and follows the clock_to_q edges."""
+    """Q after each edge; Q starts at 0 and follows the clock_to_q edges and a first loading edge."""
     state, levels = 0, []
-    for edge in edges:
+    for index, edge in enumerate(edges):
+        if edge.loads is not None:
+            if index or edge.clock != "rise" or edge.timed or edge.clock_to_q:
+                raise ValueError(f"edge {index} loads Q, which only a first, unmeasured rising edge may do")
+            state = edge.loads
         if edge.clock_to_q:
             state = 1 if edge.clock_to_q == "rise" else 0
         levels.append(state)
@@ -78,7 +82,18 @@ def q_after(edges: tuple[Edge, ...]) -> tuple[int, ...]:
 
 def data_start(edges: tuple[Edge, ...]) -> int:
     """D at the start: what the first edge loads."""
+    if edges[0].loads is not None:
+        return edges[0].loads
     return 1 if edges[0].clock_to_q == "rise" else 0
+
+
+def parts(edges: tuple[Edge, ...], first: int) -> tuple[tuple[Edge, ...], tuple[Edge, ...]]:
+    """The edges split before edge first, which must be a falling edge: the first part as it stands, and
+    the rest behind an unmeasured rising edge that clocks in the Q that the first part leaves."""
+    if not 0 < first < len(edges) or edges[first].clock != "fall":
+        raise ValueError(f"edges split only before a falling edge after the first, not before edge {first}")
+    loading = Edge(30, "rise", timed=False, loads=q_after(edges)[first - 1])
+    return edges[:first], (loading,) + edges[first:]
 
 
 def data_changes(edges: tuple[Edge, ...]) -> list[tuple[int, int]]:
@@ -158,7 +173,7 @@ class Stimulus:
                 raise MeasureError(f"edge {index} does not change the input")
             points += [(self.start(index), level), (self.start(index) + self.ramp_s(edge), target)]
             level = target
-        return _pwl(points)
+        return _pwl(points, "vin")
 
     def data_pwl(self) -> str:
         level = data_start(self.edges) * self.vdd
@@ -167,15 +182,18 @@ class Stimulus:
             time = 0.5 * (self.start(window) + self.end(window))
             points += [(time, level), (time + DATA_RAMP_S, value * self.vdd)]
             level = value * self.vdd
-        return _pwl(points)
+        return _pwl(points, "vdata")
 
     def reset_pwl(self) -> str:
         start, end = RESET_RISE_S
-        return _pwl([(0.0, 0.0), (start, 0.0), (end, self.vdd)])
+        return _pwl([(0.0, 0.0), (start, 0.0), (end, self.vdd)], "vreset")
 
 
-def _pwl(points) -> str:
-    return " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
+def _pwl(points, source: str) -> str:
+    try:
+        return spice.pwl(points, source)
+    except spice.SpiceError as error:
+        raise MeasureError(str(error)) from None
 
 
 @dataclass(frozen=True)
@@ -262,6 +280,62 @@ def measures(nodes: Nodes, stimulus: Stimulus) -> list[Measure]:
     return out
 
 
+def settle_measures(nodes: Nodes, stimulus: Stimulus) -> list[Measure]:
+    """Last crossing of each edge of the settle band, for every node in every window, and the level at its end.
+
+    For the settle run only, whose windows are long enough for every node to come to rest in each.
+    """
+    levels = q_after(stimulus.edges)
+    band = SETTLE_SHARE * stimulus.vdd
+    out = []
+    for index, edge in enumerate(stimulus.edges):
+        start, end = stimulus.start(index), stimulus.end(index)
+        rail = stimulus.vdd if edge.clock == "rise" else 0.0
+        targets = [("output", nodes.output, rail), ("clock", nodes.clock, rail)]
+        if nodes.q:
+            targets.append(("q", nodes.q, stimulus.vdd * levels[index]))
+        for label, node, level in targets:
+            out.append(Measure(f"{nodes.prefix}_level_{label}_{index}", f"find v({node}) at={end - SETTLE_LEAD_S:.9g}",
+                               "settle", index, level))
+            for side, value in (("low", level - band), ("high", level + band)):
+                out.append(Measure(f"{nodes.prefix}_last_{label}_{index}_{side}",
+                                   f"when v({node})={value:.9g} cross=last from={start:.9g} to={end:.9g}",
+                                   f"last_{label}", index, level))
+    return out
+
+
+def settle_times(result: dict, items: list[Measure], stimulus: Stimulus) -> dict[tuple[int, str], float]:
+    """Time from the start of each window until each node last entered its settle band, in seconds.
+
+    A band edge that is never crossed in a window leaves the node inside the band all along, which the
+    level at the window's end confirms; a node outside its band at the end fails the run.
+    """
+    values, failed = result["measures"], result.get("failed", {})
+    times: dict[tuple[int, str], float] = {}
+    for item in items:
+        if item.figure == "settle":
+            if item.name in failed or item.name not in values:
+                raise MeasureError(f"measure {item.name} gave no level: {failed.get(item.name, 'not printed')}")
+            if abs(values[item.name] - item.expected) > SETTLE_SHARE * stimulus.vdd:
+                raise MeasureError(f"{item.name}: not settled at the end of window {item.window}: "
+                                   f"{values[item.name]:.4g} V against {item.expected:.4g} V")
+            continue
+        if not item.figure.startswith("last_"):
+            raise MeasureError(f"measure {item.name} is not a settle measure")
+        key = (item.window, item.figure.removeprefix("last_"))
+        times.setdefault(key, 0.0)
+        if item.name in failed:
+            continue
+        if item.name not in values:
+            raise MeasureError(f"measure {item.name} is neither printed nor reported as failed")
+        start, end = stimulus.start(item.window), stimulus.end(item.window)
+        if not start <= values[item.name] <= end:
+            raise MeasureError(f"measure {item.name} at {values[item.name] * 1e9:.4f} ns lies outside its window "
+                               f"{start * 1e9:.4f} to {end * 1e9:.4f} ns")
+        times[key] = max(times[key], values[item.name] - start)
+    return times
+
+
 def measure_lines(items: list[Measure]) -> str:
     return "\n".join(f"meas tran {item.name} {item.line}" for item in items)
 
@@ -274,6 +348,18 @@ class BenchResult:
     @property
     def failed(self) -> bool:
         return bool(self.failures)
+
+
+def merged(results: list[BenchResult]) -> BenchResult:
+    """One bench run in parts: the figures of every part, which must not repeat, and each part's failures."""
+    out = BenchResult()
+    for number, result in enumerate(results, start=1):
+        again = sorted(set(out.figures) & set(result.figures))
+        if again:
+            raise MeasureError(f"part {number} measures {', '.join(again)} again")
+        out.figures.update(result.figures)
+        out.failures.update((f"part {number}: {key}", value) for key, value in result.failures.items())
+    return out
 
 
 def read(result: dict, items: list[Measure], stimulus: Stimulus) -> BenchResult:
@@ -319,11 +405,12 @@ def largest_step(kit: str) -> float:
 
 def render(title: str, stimulus: Stimulus, benches: list[str], subcircuits: list[str], nodes: list[Nodes], *,
            largest_step: float, models: str = "", netlist: str = "",
-           temperature: float = 25.0) -> tuple[str, list[list[Measure]]]:
-    """Deck text of benches side by side, and the measures of each bench."""
+           temperature: float = 25.0, settle: bool = False) -> tuple[str, list[list[Measure]]]:
+    """Deck text of benches side by side, and the measures of each bench (the settle measures alone with settle)."""
     if not largest_step > 0:
         raise MeasureError(f"the largest step must be positive, got {largest_step!r}")
-    per_bench = [measures(bench_nodes, stimulus) for bench_nodes in nodes]
+    measured = settle_measures if settle else measures
+    per_bench = [measured(bench_nodes, stimulus) for bench_nodes in nodes]
     saved = ["v(a)"] + [vector for bench_nodes in nodes for vector in bench_nodes.saved()]
     reset = f"vreset reset_b 0 pwl({stimulus.reset_pwl()})" if stimulus.clear else ""
     text = spice.render(

@@ -33,9 +33,10 @@ Both install the Python packages of `pyproject.toml` (numpy, scipy, pandas, matp
 | `python3 -m whirl pi-search --kit KIT` | both pi models, the swapped moment-matched pi and the reference over 1 to 3 mm, from which the fixed points were chosen |
 | `python3 -m whirl lib --kit KIT` | writes `build/lib/KIT_tt/`; comment lines give each cell's grid, the points simulated, the time of each part and the worst midpoint of every table. A cell whose table misses the bound between points with its axis full is left out, and the command fails |
 | `python3 -m whirl clock-to-q --kit KIT` | after `signoff run`, the study's clock-to-Q at the sign-off's CLK-to-Q points against the sign-off's own simulation of our library |
-| `python3 -m whirl johnson-path --kit KIT [--lib PATH]` | `sta_rise_ns`, `ngspice_rise_ns`, `rise_err_pct` and the same for fall, which hold OpenSTA's arrival at D of one Johnson counter path to ngspice on the kit netlists (on the committed library unless `--lib` names another) |
+| `python3 -m whirl johnson-path --kit KIT [--lib PATH]` | `mapped_sta_rise_ns`, `mapped_ngspice_rise_ns`, `mapped_rise_err_pct`, the same for fall, `mapped_ngspice_rise_fall_spread_pct`, and the same under `inverter_`, which hold OpenSTA's arrival at D of two Johnson counter paths to ngspice on the kit netlists, one of the counter as Yosys maps it and one with its inverter mapped ahead of the flip-flops (on the committed library unless `--lib` names another) |
+| `python3 -m whirl settle --kit KIT` | the time each node of the `rc_16` bench took to settle after each edge, at 0.5 to 10 mm behind both drivers, and the window line `a + b L` of each driver and CLK edge that `SETTLE_NS` in `whirl/study.py` holds |
 
-The timing benches run the transistors at the typical corner of the kit's Liberty header, and refuse a sign-off run whose `SIGNOFF_PROCESS`, `SIGNOFF_VDD` or `SIGNOFF_TEMP` asks for another corner. Every bench uses as many ngspice runs at a time as the cores it may use (`--jobs` sets the count). Their largest steps (5 ps on sky130A and 2 ps on ihp-sg13g2, 3 ps on sky130A lines under 2 mm, 1 ps for the LTRA line) are held within 0.5% or 0.2 ps of a run at 1 ps by `tests/test_step_control.py`, and the CI sample takes about 3 min on sky130A and 6 min on ihp-sg13g2 on 2 cores (`doc/timing_study.rst`, "Step control" and "Runs and memory").
+The timing benches run the transistors at the typical corner of the kit's Liberty header, and refuse a sign-off run whose `SIGNOFF_PROCESS`, `SIGNOFF_VDD` or `SIGNOFF_TEMP` asks for another corner. Every bench uses as many ngspice runs at a time as the cores it may use (`--jobs` sets the count). Their largest steps are 5 ps on sky130A and 2 ps on ihp-sg13g2, 3 ps on sky130A lines under 2 mm, and 1 ps for the constant-RLC lines (`rlc_rule` and both lines of the peer). `tests/test_step_control.py` holds every figure, the driver-pin slew included, within 0.5% or 0.2 ps of a run at 1 ps on a fixed set of each kit: `ladder_11_rule` behind both drivers and the reference behind `buf_8` at 2 mm, `ladder_11_rule` and the reference behind the inverter at 0.5 mm, and the moment-matched pi at the first pi point, all on the narrow case at 1 ohm cm. The windows of each edge come from the settle run (`python3 -m whirl settle --kit KIT`). The method is in `doc/timing_study.rst`, "Testbench", "Step control" and "Runs and memory".
 
 The report gives, for each kit, the stack and the file and line each value came from, the targets of each case (R_dc as the loop figure beside the signal's own resistance), fT of the core nmos at the typical corner's temperature, the orders the synthesis chose, the worst proof errors, the distributed reading at 20, 40 and 80 sections a wavelength, the transverse-ground cut-off of every case and resistivity with the silicon's relaxation frequency and regime, and the second checks of R and L (filament solve) and of C and G (field solve with complex silicon permittivity) for every case. PNG histograms of the signed errors and a Touchstone file (S parameters at 50 ohm) of each line that passes its proof go beside it in `build/report/`. The committed `report/release1.md` names on its first line the run that made it.
 
@@ -45,7 +46,7 @@ The report gives, for each kit, the stack and the file and line each value came 
 |---|---|
 | ngspice 45 | every simulation, one thread a run, through `whirl/spice.py` |
 | magic 8.3 | `tests/test_hand_checks.py` extracts three coplanar lines on sky130A to hold the hand reading of its met5 coefficients |
-| Yosys 0.69 and OpenSTA 3.1 (`yosys`, `sta`) | mapping the Johnson counter onto our libraries and timing it, the arrival of one of its paths against ngspice (`tests/test_mapping.py`, `tests/test_johnson_path.py`, `python3 -m whirl johnson-path`), and the delay calculation on the SPEF of each pi (`python3 -m whirl bench sta`, `tests/test_spef.py`, `tests/test_dcalc.py`) |
+| Yosys 0.69 and OpenSTA 3.1 (`yosys`, `sta`) | mapping the Johnson counter onto our libraries and timing it, the arrivals of two of its paths against ngspice (`tests/test_mapping.py`, `tests/test_johnson_path.py`, `python3 -m whirl johnson-path`), and the delay calculation on the SPEF of each pi (`python3 -m whirl bench sta`, `tests/test_spef.py`, `tests/test_dcalc.py`) |
 | `signoff` | the project's sign-off; `make test` runs `signoff run` on each configuration in `signoff/`, which reads, simulates again and compares our libraries with the kits' tables |
 | GNU make, patch | the two commands above and the fault tests |
 
@@ -69,10 +70,10 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last lin
 | `whirl/liberty.py` | the Liberty writer and the scheduling of a kit's characterization |
 | `whirl/clock_to_q.py` | the study's clock-to-Q against the sign-off's simulation of our library |
 | `whirl/mapping.py` | the Yosys mapping and OpenSTA run of `sta/johnson.v` |
-| `whirl/johnson_path.py`, `decks/johnson_path.sp` | one register-to-register path of the mapped counter in ngspice against OpenSTA (method in `doc/cells.rst`) |
+| `whirl/johnson_path.py`, `decks/johnson_path.sp` | two register-to-register paths of the counter in ngspice against OpenSTA (method in `doc/cells.rst`) |
 | `whirl/testbench.py` | input edges, measure lines and their reading, for `decks/timing.sp` |
 | `whirl/reduce.py` | the Elmore and the moment-matched pi |
-| `whirl/study.py` | the 19 variants, the reference, its twin and the LTRA peer, the CI sample, the selection and the pi points |
+| `whirl/study.py` | the 19 variants, the reference, its twin and the LTRA peer, the windows and their settle run, the CI sample, the selection and the pi points |
 | `whirl/pi_points.csv` | the fixed pi points of each kit, with the run that chose them |
 | `whirl/spef.py` | the SPEF writer of a pi and a reader of the files it writes |
 | `whirl/dcalc.py`, `sta/dcalc.tcl` | OpenSTA on the SPEF of each pi at the fixed points: the netlist, the script, the parser of its reports and the three figures |
@@ -81,7 +82,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last lin
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `lib/` | the committed copy of each written library, which the sign-off holds equal to the one just built |
 | `sta/` | the Johnson counter and its OpenSTA script |
-| `sta/johnson_path.tcl` | OpenSTA's arrival at D of that path, both edges |
+| `sta/johnson_path.tcl` | OpenSTA's arrival at D of each path, both edges |
 | `sta/*.spef` | one SPEF a kit as `python3 -m whirl bench sta` writes it (the moment-matched pi of `buf_8` at its fixed point), named on its first line |
 | `tests/` | pytest; `cases/` holds our own inputs, `fixtures/` files taken from elsewhere, `faults/` the planted test bugs |
 | `doc/` | method notes, the timing study plan and the design review table |
