@@ -329,7 +329,7 @@ In a quiet stretch ngspice takes the largest step over and over, and the sum can
 Results of the CI sample
 ------------------------
 
-The figures below come from the CI sample at the steps above, run by ``study.run_sample`` as ``python3 -m whirl bench timing`` runs it, pinned to 2 cores from an empty cache, and from ``python3 -m whirl bench pi_delay --jobs 2`` from an empty cache (runs of 2026-12-21). The swapped pi fault is ``tests/faults/pi_caps_swapped.patch`` applied to a copy. Each ratio is the worst over every figure, edge and input transition.
+The figures below come from the sign-off's runs of ``python3 -m whirl bench timing`` and ``python3 -m whirl bench pi_delay`` in the clean-clone ``.ci/run`` at commit c44d550, pinned to 2 cores (run of 2026-12-21). The swapped pi fault is ``tests/faults/pi_caps_swapped.patch``, which the sign-off applies to a copy. Each ratio is the worst over every figure, edge and input transition. The time of each bench is the span of its command log, and pytest had already run a few of its decks in the same run cache (the reference at 2 mm and the pi points).
 
 .. list-table::
    :header-rows: 1
@@ -343,12 +343,12 @@ The figures below come from the CI sample at the steps above, run by ``study.run
      - 1 ohm cm
      - ``elmore_pi`` (3)
      - 0.224
-     - 0.007
+     - 0.008
    * - sky130A
      - 13.5 ohm cm
      - ``elmore_pi`` (3)
      - 0.272
-     - 0.008
+     - 0.007
    * - ihp-sg13g2
      - 1 ohm cm
      - ``elmore_pi`` (3)
@@ -368,21 +368,49 @@ The figures below come from the CI sample at the steps above, run by ``study.run
      - ``timing.peer_err_ratio``
      - ``pi_delay.err_ratio``
      - swapped pi fault
-     - CI sample on 2 cores
+     - timing bench on 2 cores
    * - sky130A
-     - 0.108 (``inv_4``, 13.5 ohm cm, 4 mm, rising wire delay at 30 ps)
-     - 0.580 (4 mm, rising wire delay at 30 ps)
-     - 0.604
-     - caught at 2.607
-     - 187 s
+     - 0.1077 (``inv_4``, 13.5 ohm cm, 4 mm, rising wire delay at 30 ps)
+     - 0.6292 (4 mm, rising wire delay at 30 ps)
+     - 0.6035
+     - caught at 2.6067
+     - 110 s
    * - ihp-sg13g2
      - 0.0061 (``inv_4``, 13.5 ohm cm, 4 mm, falling wire delay at 30 ps)
-     - 0.449 (2 mm, rising wire delay at 30 ps)
-     - 0.418
-     - caught at 2.011
-     - 332 s
+     - 0.1547 (3 mm, rising wire delay at 30 ps)
+     - 0.4177
+     - caught at 2.0114
+     - 192 s
 
-The narrow top-metal line of the medium class is short enough next to the drivers' own resistance that the Elmore pi, the cheapest model of the plan, passes every figure on both kits and both resistivities. No bench failed in this run.
+The narrow top-metal line of the medium class is short enough next to the drivers' own resistance that the Elmore pi, the cheapest model of the plan, passes every figure on both kits and both resistivities. No bench failed in this run. With the peer's ladder at the kit's step, the peer read 0.580 and 0.449, and on ihp-sg13g2 three quarters of that was step scatter.
+
+The other two length classes of the same driver, case and resistivities ran on their own through ``study.run_sample``, each pinned to 2 cores (runs of 2026-12-21). No bench failed, and ``elmore_pi`` was named in every group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - class
+     - ``unseen_err_ratio``
+     - ``reference_change_ratio``
+     - ``peer_err_ratio``
+   * - sky130A
+     - short
+     - 0.1330
+     - 0.0932
+     - 0.1760
+   * - ihp-sg13g2
+     - short
+     - 0.1068
+     - 0.0589
+     - 0.1081
+   * - sky130A
+     - long
+     - 0.8052
+     - 0.0777
+     - 0.7836 (10 mm, rising wire delay at 30 ps)
+
+The ihp-sg13g2 long class was not run here.
 
 Runs and memory
 ---------------
@@ -450,4 +478,4 @@ The table gives the ngspice CPU-s a bench of each kind, at 1 ps through the ``.l
      - 1,143, 553
      - 5,261, 2,939
 
-The CI sample itself, from an empty cache on 2 cores, took 186.8 s of wall time and 336 CPU-s on sky130A, and 331.5 s and 635 CPU-s on ihp-sg13g2, for the figures of the table under "Results of the CI sample" (runs of 2026-12-21). The peers gain least, as the LTRA line keeps 1 ps, and the ihp-sg13g2 twins and references least of the rest, as their transistors are evaluated at every step of 2 ps.
+Before the windows of the settle run and the constant-RLC lines at 1 ps, the CI sample itself, from an empty cache on 2 cores, took 186.8 s of wall time and 336 CPU-s on sky130A, and 331.5 s and 635 CPU-s on ihp-sg13g2 (runs of 2026-12-21). The peers gain least, as the LTRA line keeps 1 ps, and the ihp-sg13g2 twins and references least of the rest, as their transistors are evaluated at every step of 2 ps. With the windows and steps of today the timing bench took 110 s and 192 s in the clean-clone ``.ci/run`` at commit c44d550 (see "Results of the CI sample"), where ``make lib`` took 106 s and 196 s against 237 s and 458 s at commit a540021 with the same characterization code, so the machines of the two runs differ and their times do not compare.
