@@ -322,7 +322,7 @@ Behind ``sg13g2_inv_4`` the wire delay of ``rlc_rule`` at 0.5 mm read -0.22 ps a
 
 ``tests/test_step_control.py`` keeps the comparison on a fixed set of each kit, on the CI sample's case at 1 ohm cm: ``ladder_11_rule`` behind each driver at 2 mm and the reference behind ``buf_8`` there, ``ladder_11_rule`` and the reference behind the inverter at 0.5 mm, where the step of short lines applies, and the moment-matched pi at the kit's first pi point. Every figure of each bench must stay within the bound of its 1 ps run, ``driver_slew`` of the pi included, which the OpenSTA bench reads. The set moved by 0.458 on sky130A (the reference behind ``inv_4`` at 0.5 mm, rising wire delay at 30 ps) and 0.625 on ihp-sg13g2 (``ladder_11_rule`` behind ``inv_4`` at 0.5 mm, rising load slew at 30 ps). With the steps set to 10 ps and 5 ps on sky130A and to 3 ps on ihp-sg13g2, the same set moved by 1.246 (the moment-matched pi's clock-to-Q of falling Q at 30 ps) and 1.003, and the test failed. The test does not hold the long class, the wide case or 13.5 ohm cm, whose figures were compared at both steps in the runs below.
 
-The twin and the reference each carry the scatter of their own steps, so ``reference_change_ratio`` reads more at the kits' steps than at 1 ps, where it read 0.0007 on sky130A and 0.0004 on ihp-sg13g2. The CI sample's figures are under "Results of the CI sample".
+The twin and the reference each carry the scatter of their own steps, so ``reference_change_ratio`` of the CI sample reads 0.1077 on sky130A and 0.0061 on ihp-sg13g2 at the kits' steps, where it read 0.0007 and 0.0004 with every bench at 1 ps, both far inside its bound (see "Results of the CI sample").
 
 In a quiet stretch ngspice takes the largest step over and over, and the sum can land a few zeptoseconds short of the next source breakpoint. The step it then takes to the breakpoint does not converge, and the run stops with "Timestep too small". Under the window lines of 2026-12-20 this stopped 16 decks of the sky130A long class at 1 ps and 5 decks at 5 ps, such as the ``inv_4`` deck of the Elmore pi at 10 mm, which missed the edge at 23.956 ns by 1.5e-21 s. A deck that stops this way runs again with every window 0.1 ps longer, which moves each edge against the steps before it, and then 0.2 ps longer. A third stop fails the bench with the simulator's message. Figures are read from the start of each window, so the longer windows change only how far each node has settled, which the settle check holds within 0.1% of the supply. ``tests/test_step_control.py`` runs that 10 mm deck under its old windows, which stops at its first run and runs at its second. Under the window lines of the settle run no deck of the sky130A long class stopped this way.
 

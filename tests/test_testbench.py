@@ -417,9 +417,9 @@ def test_parts_of_the_clocked_sequence():
     assert testbench.q_after(second) == (1, 1, 0)
     assert testbench.data_start(second) == 1
     assert testbench.data_changes(second) == [(1, 0)]
-    assert testbench.figure_names(first) + testbench.figure_names(second) == tuple(
-        sorted(testbench.figure_names(testbench.EDGES_CLOCKED),
-               key=(testbench.figure_names(first) + testbench.figure_names(second)).index))
+    names = testbench.figure_names(first) + testbench.figure_names(second)
+    assert len(names) == len(set(names))
+    assert set(names) == set(testbench.figure_names(testbench.EDGES_CLOCKED))
 
 
 def test_parts_of_the_sequence_with_clear():

@@ -149,7 +149,7 @@ def main(argv=None) -> int:
     clock.add_argument("--kit", required=True)
     clock.add_argument("--jobs", type=int, default=None)
     clock.add_argument("--signoff", default="build/signoff", help="folder of the sign-off's run folders")
-    path = commands.add_parser("johnson-path", help="hold OpenSTA's arrival at D of one Johnson counter path to ngspice")
+    path = commands.add_parser("johnson-path", help="hold OpenSTA's arrival at D of two Johnson counter paths to ngspice")
     path.add_argument("--kit", required=True)
     path.add_argument("--lib", default=None, help="library to map onto (the kit's committed library by default)")
     study = commands.add_parser("study", help="run the release-1 proof of every built kit and write the report")
