@@ -423,7 +423,7 @@ A reading of the SPEF and OpenSTA work, the cheaper timing benches and the repai
    * - R22
      - Both sign-off configurations gave the timing bench 10 minutes, where it took 407 s on ihp-sg13g2 in ``.ci/run`` on 2 cores, 1.5 times.
      - minor
-     - Each bench's time-out is about twice its worst time in ``.ci/run`` on 2 cores, rounded up to a whole minute. In the clean-clone ``.ci/run`` at commit c44d550 the command logs spanned 110 s and 192 s for the timing benches (sky130A, ihp-sg13g2), 6 s and 15 s for pi_delay, 11 s and 39 s for sta, and 31 s and 26 s for the proof under the G fault, the longest of its runs. For the timing benches the 237 s and 407 s of commit a540021 are longer and set the time-outs: 8 and 14 minutes. The proofs get 2 and 1 minutes, the sky130A interconnect corners 1, pi_delay 1 and sta 1 and 2.
+     - Each bench's time-out is about twice its worst time in ``.ci/run`` on 2 cores, rounded up to a whole minute. In the clean-clone runs at commits c44d550 and 6f541b4 the command logs spanned up to 113 s and 256 s for the timing benches (sky130A, ihp-sg13g2), 11 s and 18 s for pi_delay, 12 s and 39 s for sta, 16 s for the sky130A interconnect corners, and 31 s and 32 s for the proof under the G fault, the longest of its runs. For the timing benches the 237 s and 407 s of commit a540021 are longer and set the time-outs, 8 and 14 minutes. The proofs get 2 minutes, the sky130A interconnect corners 1, pi_delay 1 and sta 1 and 2.
      - ``signoff/whirl_sky130.toml`` and ``signoff/whirl_sg13g2.toml``, which name the runs the time-outs come from, and every ``.ci/run``, where a bench that outlasts its time-out fails.
 
 Mutants that survived the fourth review's draw
