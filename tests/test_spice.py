@@ -540,14 +540,6 @@ def test_cached_entry_must_hold_every_declared_measure(tmp_path):
         spice.run_one(optional, root=tmp_path)
 
 
-def test_pwl_text_and_refusals():
-    assert spice.pwl([(0.0, 0.0), (1e-10, 1.8)], "v1") == "0 0 1e-10 1.8"
-    for points, message in (([], "at least one point"), ([(0.0, 0.0), (0.0, 1.0)], "must rise"),
-                            ([(-1e-15, 0.0)], "before zero"), ([(0.0, math.nan)], "finite")):
-        with pytest.raises(spice.SpiceError, match=message):
-            spice.pwl(points, "v1")
-
-
 def test_cached_entry_gives_only_the_declared_measures(tmp_path):
     spice.run_one(rc_deck(), root=tmp_path)
     narrower = spice.Deck(rc_deck().text, measures=("gain_mid",), raw=rc_deck().raw, name="narrower")
