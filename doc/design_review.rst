@@ -453,3 +453,43 @@ At the review, 24 single-line mutants were drawn at random (seed 4) from the ope
    * - ``whirl/cutoff.py``, ``_peak``
      - ``>=`` for ``>`` in ``if -best.fun > largest``
      - Equivalent. The two differ only when the bounded search returns exactly the grid maximum. Then ``largest`` keeps its value and only ``at`` changes, and ``at`` is read only when no grid share reaches (1 - 0.001) of ``largest``. The grid point that holds ``largest`` always reaches that level, so neither the frequency nor the share can change. On both kits, all three cases, at 1 and 13.5 ohm cm (24 calls), the search came above the grid maximum 8 times, below it 8 times, did not run 8 times, and was never equal, and every output matched the real code to all digits. In 6 of the 12 cases the largest share sits at the scan's last point (1e16 Hz), where no bounded search runs.
+
+Found by the whole study
+------------------------
+
+The first whole study and the probes run before it (runs of 2026-12-21) found the cases below. They come from running the study, not from a review; the next review reads them with the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - W1
+     - The windows came from the settle run of the narrow case alone. On sky130A wide at 0.5 mm the reference ended both 150 ps windows 2 mV (0.11% of the supply) short of the rail, and the settle check failed it, so the short class of that case had no reference at 0.5 mm.
+     - serious
+     - A settle line for each kit, case, driver and edge (``python3 -m whirl settle --kit KIT --case CASE``). Under the wide case's ``rc_16`` lines the first whole study still left the sky130A wide reference and ``ladder_32_rule`` at 13.5 ohm cm 2 to 4 mV short at 0.5 and 0.7 mm, where the silicon's loss slows the last millivolts, so that case's lines also hold the reference at 13.5 ohm cm (``--reference 13.5``). No other case failed a settle check in the whole study.
+     - ``tests/test_windows.py`` runs the reference at 1 and 13.5 ohm cm and ``rlc_rule`` behind both drivers at 0.5 mm on both cases of each kit; the second run of the sky130A wide decks had no failed bench.
+   * - W2
+     - On ihp-sg13g2 wide (2.75 ohm/mm) behind ``sg13g2_inv_4`` at 0.5 mm the kit's 2 ps step moved the reference's rising wire delay at 30 ps by 1.411 of its own bound (0.5% or 0.2 ps) from the 1 ps run, and ``ladder_11_rule`` by 1.059. The step-control test held the narrow case only.
+     - serious
+     - ihp-sg13g2 lines under 2 mm take 1 ps, which stayed within 0.514 of a run at 0.5 ps there. From 2 mm the kit's 2 ps stayed within 0.573 behind either driver, and sky130A wide within 0.398 at 0.5 and 2 mm.
+     - ``tests/test_step_control.py`` holds the reference and ``ladder_11_rule`` behind the inverter at 0.5 mm of the wide case to a run at a finer step on each kit (1 ps on sky130A, 0.5 ps on ihp-sg13g2).
+   * - W3
+     - The peer behind ``sky130_fd_sc_hd__clkinv_4`` at 10 mm on sky130A narrow needs 39.5 ns; split in two at its best falling edge its longer part is 23.953 ns, past 0.9 of LTRA's span of 21.457 ns, and the whole study stopped while building its decks.
+     - minor
+     - None within LTRA: every part after the first opens with a loading rising edge, so a part that measures a rising clock-to-Q holds three windows, and more parts cannot be shorter. The peer is not run there; the run records why, and the point stands on the printed list (``whirl:study_peer_span_sky130A_narrow_inv_4_10``).
+     - ``tests/test_release2.py`` plants a span error at one length and expects the run to leave that peer out and list it.
+   * - W4
+     - The peer misses on ihp-sg13g2 narrow short (1.117) and on all three wide classes (up to 2.041), each on a wire delay behind ``sg13g2_inv_4``. Both lines hold constant L_0 and ring. On the wide line at 1 mm the dense ladder's wire delay read 0.856, 0.631 and 0.068 ps at 1, 0.5 and 0.25 ps, and the pair came within 0.297 at 0.25 ps; at 4 mm it read 1.59 at 0.5 and 0.25 ps.
+     - minor
+     - None yet: the peer checks the reference's construction, and on these lines its two sides disagree with each other through the step at wire delays of a few ps. The classes stand on the printed list with their ratios (``whirl:study_peer_*``). The CI sample's peer (narrow, ``buf_8``, medium) passes at 0.1547.
+     - The whole study's report, section "Misses", and ``signoff/pending``.
+   * - W5
+     - Building the whole study's decks fitted Z and Y again for every network: 462 least-squares fits and 35.2 s for sky130A wide over the short and long classes, spent again by every ``make study``, even one that reads every run from the cache.
+     - minor
+     - The fits are kept by target, order and fT for the life of the process; the deck texts of a sky130A wide sample came out identical with and without (400 decks), and building them took 7.4 s against 35.2 s.
+     - ``make study`` from the full cache ran no deck, so no deck text changed.

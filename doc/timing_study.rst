@@ -6,7 +6,7 @@ The study drives each line model with a kit driver at transistor level and loads
 Testbench
 ---------
 
-``decks/timing.sp`` holds one or more benches side by side. A bench is a driver (``sky130_fd_sc_hd__buf_8`` or ``sky130_fd_sc_hd__clkinv_4``, ``sg13g2_buf_8`` or ``sg13g2_inv_4``), the line model on its output and the load flip-flop (``sky130_fd_sc_hd__dfxtp_1`` or ``sg13g2_dfrbp_1``) with its CLK pin at the far end. The cells are instantiated from the kits' SPICE netlists with the kits' device models, and the port order is read from each ``.subckt`` line. The input ramp, D and RESET_B come from ideal sources shared by every bench of a deck, so the benches do not load each other. The transient runs at the header's nominal temperature with a largest step of 5 ps on sky130A and 2 ps on ihp-sg13g2 (see "Step control" below), and the deck saves only the nodes it measures.
+``decks/timing.sp`` holds one or more benches side by side. A bench is a driver (``sky130_fd_sc_hd__buf_8`` or ``sky130_fd_sc_hd__clkinv_4``, ``sg13g2_buf_8`` or ``sg13g2_inv_4``), the line model on its output and the load flip-flop (``sky130_fd_sc_hd__dfxtp_1`` or ``sg13g2_dfrbp_1``) with its CLK pin at the far end. The cells are instantiated from the kits' SPICE netlists with the kits' device models, and the port order is read from each ``.subckt`` line. The input ramp, D and RESET_B come from ideal sources shared by every bench of a deck, so the benches do not load each other. The transient runs at the header's nominal temperature with a largest step of 5 ps on sky130A and 2 ps on ihp-sg13g2 from 2 mm up (see "Step control" below), and the deck saves only the nodes it measures.
 
 Delay and slew thresholds, the slew derating, the nominal voltage and temperature are read from the kit's Liberty header and from nothing else in that file. The input edge is a straight ramp whose time between the header's slew thresholds equals the input transition times the derating, so a 30 ps edge on either kit (20% and 80%, derating 1) swings rail to rail in 50 ps. A slew is reported as the measured time between the thresholds divided by the derating.
 
@@ -53,11 +53,11 @@ D changes half way through the falling-edge window before each rising edge that 
    * - ``driver_slew``
      - driver output between the slew thresholds
      -
-     - as ``driver_delay``, on the benches of the two pi models only, for the OpenSTA bench
+     - as ``driver_delay``, on the benches of the pi models only (both pi models of the plan and the extractor's pi), for the OpenSTA bench and the inductance window of the whole study
 
 Each measure searches from the start of its own window, and both of its crossings must lie inside that window. Every node (driver output, CLK pin and Q) must also have settled to within 0.1% of the supply at the end of each window but the last, because a node still moving shifts the next edge: with windows of 1.6 ns on sky130A at 4 mm, the rising CLK pin was 1.3% short of the rail with ``sky130_fd_sc_hd__buf_8`` and 5% short with ``sky130_fd_sc_hd__clkinv_4``, which moved the next falling driver delay by 4.2 ps and 69 ps against windows of 6 ns (period runs of 2026-12-20). A measure that does not trigger, a crossing outside its window and a node that has not settled each fail their own bench, which is then listed by name with the reason. They never void the other benches of the deck and never get a value.
 
-A window is ``1.05 (a + b L)`` ns for a line of L mm, with a and b for each kit, driver and direction of the CLK edge. They come from the settle run, ``python3 -m whirl settle --kit KIT``, which drives the ``rc_16`` line at 0.5, 1, 1.5, 2, 4, 7 and 10 mm with windows of 1 + 1.6 L ns, about twice the longest window of the study. For every node and every window it measures when the node last crossed either edge of its 0.1% band and checks that the node is inside the band at the window's end. The line is fitted by least squares over the slowest node at each length and then raised until no point lies above it.
+A window is ``1.05 (a + b L)`` ns for a line of L mm, with a and b for each kit, case, driver and direction of the CLK edge. They come from the settle run, ``python3 -m whirl settle --kit KIT --case CASE``, which drives the ``rc_16`` line at 0.5, 1, 1.5, 2, 4, 7 and 10 mm with windows of 1 + 1.6 L ns, about twice the longest window of the study. For every node and every window it measures when the node last crossed either edge of its 0.1% band and checks that the node is inside the band at the window's end. The line is fitted by least squares over the slowest node at each length and then raised until no point lies above it. Each case has its own lines: the wide line's lower resistance leaves more of its capacitance on the driver, and under the narrow case's lines the sky130A wide reference at 0.5 mm ended the windows of both 150 ps edges 2 mV (0.11% of the supply) short of the rail, so the settle check failed it (probe runs of 2026-12-21). The settle run can hold the reference at a resistivity beside ``rc_16`` (``--reference 13.5``), and on sky130A wide it does: under that case's ``rc_16`` lines the first whole study left the reference and ``ladder_32_rule`` at 13.5 ohm cm 2 to 4 mV short of the rail at 0.5 and 0.7 mm, where the silicon's loss slows the last millivolts, and no other case failed a settle check. ``tests/test_windows.py`` runs the reference at 1 and 13.5 ohm cm and ``rlc_rule`` behind both drivers at 0.5 mm on both cases of each kit, and every figure must trigger.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +181,7 @@ The study runs in two stages, so the unseen lengths play no part in the selectio
      - 5, 7, 10
      - 6, 9
 
-The CI sample is the narrow case with ``buf_8`` of each kit at 1 and 13.5 ohm cm over the medium class. ``python3 -m whirl bench timing --kit KIT`` runs it and prints the three figures, with each group's named model and its worst unseen ratio as comment lines. The whole study over both cases, both drivers and the three classes is not run yet.
+The CI sample is the narrow case with ``buf_8`` of each kit at 1 and 13.5 ohm cm over the medium class. ``python3 -m whirl bench timing --kit KIT`` runs it and prints the three figures, with each group's named model and its worst unseen ratio as comment lines. The whole study over both cases, both drivers and the three classes is ``make study`` (see "Whole study" below).
 
 Pi points
 ---------
@@ -280,7 +280,7 @@ The reference and the peer share the measure lines with every model, so the meas
 Step control
 ------------
 
-ngspice picks each step by its truncation-error control, up to a largest step that we set for each bench. It is 5 ps on sky130A and 2 ps on ihp-sg13g2 for lines of 2 mm and more, and 3 ps on sky130A lines shorter than that. The constant-RLC lines (``rlc_rule`` and both lines of the peer) run at 1 ps on both kits. The print step stays at 1 ps. Every figure was first taken at a largest step of 1 ps, and the larger steps are held to that run by the reference's own convergence bound, 0.5% or 0.2 ps of each figure.
+ngspice picks each step by its truncation-error control, up to a largest step that we set for each bench. It is 5 ps on sky130A and 2 ps on ihp-sg13g2 for lines of 2 mm and more, and 3 ps on sky130A and 1 ps on ihp-sg13g2 for lines shorter than that. The constant-RLC lines (``rlc_rule`` and both lines of the peer) run at 1 ps on both kits. The print step stays at 1 ps. Every figure was first taken at a largest step of 1 ps, and the larger steps are held to that run by the reference's own convergence bound, 0.5% or 0.2 ps of each figure.
 
 The kits differ because of their top metal. The narrow sky130A line has a loop resistance of 27.2 ohm/mm, which damps it, while the ihp-sg13g2 line has 8.25 ohm/mm. The constant-RLC lines carry L_0 with no loss that grows with frequency, so there they ring, and a crossing inside the ringing moves with the step. Every variant of the plan and the reference ran at the kits' steps and at 1 ps, behind both drivers at 0.5 and 2 mm of the narrow case at 1 ohm cm (step-control runs of 2026-12-21). The largest change of any figure, as a share of the bound:
 
@@ -320,7 +320,9 @@ The kits differ because of their top metal. The narrow sky130A line has a loop r
 
 Behind ``sg13g2_inv_4`` the wire delay of ``rlc_rule`` at 0.5 mm read -0.22 ps at 1 ps and 0.44 ps at 2 ps, so ``rlc_rule`` runs at 1 ps. At a largest step of 3 ps on ihp-sg13g2 a wire delay of 3 to 7 ps of the CI sample moved by 1.77 of the bound, and at 5 ps by 2.70. A tighter error control did not help, as reltol 1e-4 at 5 ps still moved one by 2.49. On short sky130A lines the far-end slews fall to 43 ps, and 5 ps moved a load slew at 0.5 mm by 1.10 of the bound. The LTRA line convolves its history at each step, and at the kits' steps it moved a wire delay of 38 ps at 7 mm on ihp-sg13g2 by 1.71 of the bound, so it keeps 1 ps, and its constant-RLC twin runs at the same step.
 
-``tests/test_step_control.py`` keeps the comparison on a fixed set of each kit, on the CI sample's case at 1 ohm cm: ``ladder_11_rule`` behind each driver at 2 mm and the reference behind ``buf_8`` there, ``ladder_11_rule`` and the reference behind the inverter at 0.5 mm, where the step of short lines applies, and the moment-matched pi at the kit's first pi point. Every figure of each bench must stay within the bound of its 1 ps run, ``driver_slew`` of the pi included, which the OpenSTA bench reads. The set moved by 0.458 on sky130A (the reference behind ``inv_4`` at 0.5 mm, rising wire delay at 30 ps) and 0.625 on ihp-sg13g2 (``ladder_11_rule`` behind ``inv_4`` at 0.5 mm, rising load slew at 30 ps). With the steps set to 10 ps and 5 ps on sky130A and to 3 ps on ihp-sg13g2, the same set moved by 1.246 (the moment-matched pi's clock-to-Q of falling Q at 30 ps) and 1.003, and the test failed. The test does not hold the long class, the wide case or 13.5 ohm cm, whose figures were compared at both steps in the runs below.
+``tests/test_step_control.py`` keeps the comparison on a fixed set of each kit, on the CI sample's case at 1 ohm cm: ``ladder_11_rule`` behind each driver at 2 mm and the reference behind ``buf_8`` there, ``ladder_11_rule`` and the reference behind the inverter at 0.5 mm, where the step of short lines applies, and the moment-matched pi at the kit's first pi point. Every figure of each bench must stay within the bound of its 1 ps run, ``driver_slew`` of the pi included, which the OpenSTA bench reads. The set moved by 0.458 on sky130A (the reference behind ``inv_4`` at 0.5 mm, rising wire delay at 30 ps) and 0.625 on ihp-sg13g2 (``ladder_11_rule`` behind ``inv_4`` at 0.5 mm, rising load slew at 30 ps). With the steps set to 10 ps and 5 ps on sky130A and to 3 ps on ihp-sg13g2, the same set moved by 1.246 (the moment-matched pi's clock-to-Q of falling Q at 30 ps) and 1.003, and the test failed. The test does not hold the long class or 13.5 ohm cm, whose figures were compared at both steps in the runs below.
+
+The wide case's top metal has a third of the narrow case's resistance, 2.75 ohm/mm on ihp-sg13g2, and rings harder. Behind ``sg13g2_inv_4`` at 0.5 mm a largest step of 2 ps moved the reference's rising wire delay at 30 ps by 1.411 of the bound from the 1 ps run, and ``ladder_11_rule`` by 1.059; at 2 mm they stayed within 0.573 behind either driver. So ihp-sg13g2 lines shorter than 2 mm take 1 ps, and at 0.5 mm that step stayed within 0.514 of a run at 0.5 ps (``ladder_11_rule``, rising load slew at 30 ps) and 0.501 for the reference. On sky130A wide the kit's steps stayed within 0.398 of 1 ps behind both drivers at 0.5 and 2 mm (step probes of 2026-12-21). ``tests/test_step_control.py`` holds the reference and ``ladder_11_rule`` behind the inverter at 0.5 mm of the wide case to a run at a finer step: 1 ps on sky130A and 0.5 ps on ihp-sg13g2.
 
 The twin and the reference each carry the scatter of their own steps, so ``reference_change_ratio`` of the CI sample reads 0.1077 on sky130A and 0.0061 on ihp-sg13g2 at the kits' steps, where it read 0.0007 and 0.0004 with every bench at 1 ps, both far inside its bound (see "Results of the CI sample").
 
@@ -411,6 +413,32 @@ The other two length classes of the same driver, case and resistivities ran on t
      - 0.7836 (10 mm, rising wire delay at 30 ps)
 
 The ihp-sg13g2 long class was not run here.
+
+Whole study
+-----------
+
+``make study`` runs the release-1 proof and then the whole study, ``whirl/release2.py``: both kits, the narrow and wide cases, both drivers, 1 and 13.5 ohm cm and the three classes, 48 groups. The decks of both kits share one pool in two stages, as in the CI sample: every plan variant, the extractor's pi, the reference and both lines of the peer at the nine training lengths, with the twins of every driver, case and resistivity at the longest training length of each class, then the named model, ``ladder_32_rule``, the extractor's pi and the reference at the unseen lengths. The pool prints its state at each twentieth of a stage's decks. Every run goes through the run cache, so a second ``make study`` builds the same decks and reads their results.
+
+The extractor's pi is the pi that an RC extractor writes for the route: the signal's own resistance, without the shields in series, and C_0, split in halves like the Elmore pi. It is no variant of the plan and is never named, and its benches measure the driver-pin slew like the other pi models. On sky130A narrow its resistance is 18.12 ohm/mm against the loop's 27.19.
+
+The gate is the sample's: a named model that misses an unseen length fails the command, so does ``ladder_32_rule`` in a group with a named model, and so does a group with no judged model. A group where no variant passes its training lengths is a result: the report gives its best variant and ratio, and the group goes on the printed list as ``whirl:study_no_model_KIT_CASE_DRIVER_RES_CLASS``, where ``ladder_32_rule``'s unseen ratio is reported and does not gate. The twins of each kit, case and class give that class's ``reference_change_ratio`` and the peers at its training lengths its ``peer_err_ratio``; a class that misses either, a peer that cannot run and every failed bench go on the printed list under ``whirl:study_``, and do not fail the command, because neither is an accuracy row. The report, ``report/release2.md``, gives for each group the named model, its worst training and unseen ratios, the (3,2) ladder's unseen ratio, the element counts and the extractor's pi; for each family the shortest training length at which a member misses and the finest member with the shortest length at which it passes; the drivers' drive; the inductance window; bin counts of the error ratio by kit, model order and resistivity; the CPU-s by kind of bench and class; and every miss. ``build/report/release2/`` holds the same text, three histograms and ``figures.csv``.
+
+The drive of each driver is the least-squares slope of its 50% delay against load over every load of our committed Liberty's ``cell_rise`` and ``cell_fall`` table, at the first input transition at or above 30 ps (50 ps in both libraries). It reads an effective resistance over the table's whole load axis, which reaches 1.5 pF, and is not the transistors' own. ``tests/test_release2.py`` holds it to a table made by hand, delay = 50 ps + 1000 ohm x C, which reads 1000 ohm.
+
+The inductance window is the figure of merit of Ismail, Friedman and Neves ("Figures of merit to characterize the importance of on-chip inductance"): inductance can matter where tr / (2 sqrt(LC)) < l < (2 / R) sqrt(L / C), with R_dc, L_0 and C_0 per unit length and tr the fastest driver-output transition (20 to 80% of the supply, derated as the header says) of the Elmore pi's bench at each training length. The lower bound is the length whose round-trip time of flight equals the edge, the upper one where the line's attenuation takes over. ``tests/test_release2.py`` holds both bounds to a hand calculation at R 10 ohm/mm, L 0.4 nH/mm, C 100 fF/mm and tr 50 ps (3.95 and 12.6 mm).
+
+Results of the whole study
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the whole study of 2026-12-21 (``make study`` on the machine's 8 cores; the first line of ``report/release2.md`` names the commit of the report's run, which read every result from the run cache). The Elmore pi is named in 44 of the 48 groups. In the other four, ihp-sg13g2 wide behind ``sg13g2_buf_8`` over the medium and long classes at both resistivities, ``ladder_21_4`` (44 elements, a (2,1) ladder of four sections) is named, against up to 10,834 elements of the reference; there the Elmore pi reads up to 1.772 over the medium class, and at 4, 5, 7 and 10 mm no RC-only model passes at one resistivity or both. The worst unseen ratio of a named model is 0.805 (sky130A narrow ``buf_8`` long at 13.5 ohm cm, the Elmore pi), and of ``ladder_32_rule`` 0.124 (sky130A wide ``inv_4`` short at 13.5 ohm cm), so the gate held on every group. The tightest pick is the Elmore pi on sky130A wide behind ``inv_4`` at 13.5 ohm cm over the short class, at 0.999 on its training lengths and 0.767 on the unseen ones.
+
+The extractor's pi misses in 30 of the 48 groups. It passes in 15 of the 16 short groups (sky130A wide behind ``inv_4`` at 13.5 ohm cm reads 1.006, at 0.5 mm) and in three ihp-sg13g2 wide medium groups (up to 0.910), and elsewhere reads 1.175 to 9.961 (sky130A wide at 10 mm), mostly on a wire delay, where the missing shield resistance shows. Worst over both drivers and resistivities, it first misses at 2 mm on sky130A narrow, 3 mm on sky130A wide and ihp-sg13g2 narrow, and 3.8 mm on ihp-sg13g2 wide (``figures.csv`` of the same run). So the signal's own resistance, which an extraction-to-SPEF flow writes for this shielded route, is not enough from those lengths on.
+
+No training length of any kit, case and driver lies inside the inductance window: the upper bound is 4.4 mm (sky130A narrow), 13.4 mm (sky130A wide), 9.94 mm (ihp-sg13g2 narrow) and 37 mm (ihp-sg13g2 wide), but the driver-output transitions put the lower bound past each length. The criterion and the study agree on 7 of the 8 kit, case and driver sets, where an RC-only model passes at every training length. They disagree on ihp-sg13g2 wide behind ``sg13g2_buf_8``, the strongest driver on the line of least resistance, where no RC-only model passes at 4, 5, 7 and 10 mm though the criterion says inductance cannot matter there.
+
+The peer misses on ihp-sg13g2: 1.117 on the narrow short class (``inv_4`` at 0.5 mm) and 1.438, 2.041 and 1.391 on the wide short, medium and long classes, each on a wire delay behind ``sg13g2_inv_4``. Both lines hold constant L_0 with little resistance, so they ring, and the driver output's crossing moves with the step: on the wide line at 1 mm the wire delay of the dense constant-RLC ladder read 0.856, 0.631 and 0.068 ps at largest steps of 1, 0.5 and 0.25 ps, and LTRA's 0.137, 0.204 and 0.217 ps, and the pair came within 0.297 of the bound at 0.25 ps, while at 4 mm it stayed at 1.59 at 0.5 and 0.25 ps (peer step probe of 2026-12-21). The peer on sky130A narrow behind ``sky130_fd_sc_hd__clkinv_4`` at 10 mm did not run: its shortest part is three windows, 23.953 ns, past 0.9 of LTRA's span of 21.457 ns. Every class's reference converged (``reference_change_ratio`` at most 1 on every kit, case and class).
+
+The whole study's ngspice CPU time is 13,241 CPU-s, 3,738 on sky130A (393, 732 and 2,613 over the short, medium and long classes) and 9,503 on ihp-sg13g2 (1,119, 1,624 and 6,760), from the runs' own usage in the report's cost table. The references and twins take 6,820 CPU-s of it, 52%, most of it on the ihp-sg13g2 long class (2,069 and 2,210). The first whole run from an empty cache took 33 min 22 s on 8 cores (14,098 CPU-s of user time under ``make study``, the proof already in the cache; the proof from an empty cache had taken 3 min 19 s), with a peak of 1,552 MB summed over every ngspice and Python process, sampled every 2 s. The sky130A wide decks then ran again under that case's new windows, 600 training and 72 unseen decks in 4 min 5 s.
 
 Runs and memory
 ---------------

@@ -15,7 +15,7 @@ SHORT_MM = 0.5
 
 
 def fixed_benches(sample: study.Study) -> list[study.Bench]:
-    case, ladder = study.CI_SAMPLE.case, study.variant("ladder_11_rule")
+    case, ladder = study.CI_SAMPLE.cases[0], study.variant("ladder_11_rule")
     point = study.read_pi_points(sample.setup.kit)[0]
     benches = [sample.variant_bench(ladder, "buf_8", case, 1.0, 2.0),
                sample.variant_bench(ladder, "inv_4", case, 1.0, 2.0),
@@ -29,10 +29,28 @@ def fixed_benches(sample: study.Study) -> list[study.Bench]:
 
 @pytest.mark.parametrize("kit", ["sky130A", "ihp-sg13g2"])
 def test_largest_step_within_the_reference_bound_of_1_ps(kit):
-    sample = study.prepare(kit, study.CI_SAMPLE.case, (1.0,))
+    sample = study.prepare(kit, study.CI_SAMPLE.cases[0], (1.0,))
     assert testbench.largest_step(kit) > testbench.REFERENCE_STEP_S
     ratio, where = study.step_change(sample, fixed_benches(sample))
     assert ratio <= 1.0, f"{kit}: a figure moved by {ratio:.3f} of 0.5% or 0.2 ps from the 1 ps run, at {where}"
+
+
+# On the wide case the ihp-sg13g2 line rings behind sg13g2_inv_4: at 0.5 mm 2 ps moved the
+# reference's wire delay by 1.41 of the bound from the 1 ps run, so its short lines take 1 ps, which
+# this test holds to a run at 0.5 ps. sky130A's short lines keep 3 ps, held to 1 ps.
+@pytest.mark.parametrize("kit", ["sky130A", "ihp-sg13g2"])
+def test_short_line_step_on_the_wide_case(kit):
+    sample = study.prepare(kit, "wide", (1.0,))
+    benches = [sample.reference_bench("inv_4", "wide", 1.0, SHORT_MM),
+               sample.variant_bench(study.variant("ladder_11_rule"), "inv_4", "wide", None, SHORT_MM)]
+    own = study.bench_step(kit, SHORT_MM, "ladder_11_rule")
+    finer = min(testbench.REFERENCE_STEP_S, own / 2)
+    runs = [study._run(study.own_decks(sample, benches, step), None) for step in (finer, own)]
+    pairs = [(f"{bench.model} at {bench.point.label()}", runs[1][(bench.point, bench.network.name)],
+              runs[0][(bench.point, bench.network.name)]) for bench in benches]
+    ratio, where = study.largest_ratio(pairs, study.CONVERGED_SHARE, study.CONVERGED_FLOOR_S, every=True)
+    assert ratio <= 1.0, (f"{kit}: a figure moved by {ratio:.3f} of 0.5% or 0.2 ps from {own * 1e12:g} ps "
+                          f"to {finer * 1e12:g} ps, at {where}")
 
 
 @pytest.mark.parametrize("kit", ["sky130A", "ihp-sg13g2"])
@@ -46,7 +64,7 @@ def test_step_of_each_bench(kit):
 
 @pytest.mark.parametrize("kit", ["sky130A", "ihp-sg13g2"])
 def test_fixed_set_measures_the_driver_slew(kit):
-    sample = study.prepare(kit, study.CI_SAMPLE.case, (1.0,))
+    sample = study.prepare(kit, study.CI_SAMPLE.cases[0], (1.0,))
     benches = fixed_benches(sample)
     assert {bench.point.driver for bench in benches} == {"buf_8", "inv_4"}
     plan = study.own_decks(sample, benches[-1:])[0]
@@ -83,7 +101,7 @@ STOPPING_WINDOWS_NS = (8.2425, 7.371, 8.2425, 7.371, 4.9455)
 def test_deck_that_stops_at_a_breakpoint_runs_with_its_edges_later(tmp_path, monkeypatch):
     from whirl import spice
 
-    sample = study.prepare("sky130A", study.CI_SAMPLE.case, (1.0,))
+    sample = study.prepare("sky130A", study.CI_SAMPLE.cases[0], (1.0,))
     monkeypatch.setenv("WHIRL_RUNS", str(tmp_path))
     bench = sample.variant_bench(study.variant("elmore_pi"), "inv_4", "narrow", None, 10.0)
     plan = study.plan_deck(sample.setup, [bench], "stopping", spans=tuple(window * 1e-9 for window in STOPPING_WINDOWS_NS))

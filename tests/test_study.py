@@ -284,20 +284,35 @@ def test_largest_ratio_no_pairs():
 
 def test_reference_change():
     # 0.21 ps on 10 ps against the converged floor of 0.2 ps
-    twins = {("buf_8", 1.0, 4.0): figures(driver_delay_rise_30=10.21), ("inv_4", 1.0, 4.0): figures(driver_delay_rise_30=10.1)}
+    twins = {("buf_8", "narrow", 1.0, 4.0): figures(driver_delay_rise_30=10.21),
+             ("inv_4", "narrow", 1.0, 4.0): figures(driver_delay_rise_30=10.1)}
     references = {key: figures(driver_delay_rise_30=10.0) for key in twins}
     worst, where = study.reference_change(SimpleNamespace(twins=twins, references=references))
     assert worst == ratio(1.05)
-    assert where == "buf_8 1 ohm cm 4 mm: driver_delay_rise_30"
+    assert where == "buf_8 narrow 1 ohm cm 4 mm: driver_delay_rise_30"
+
+
+@pytest.mark.parametrize("changes", [(10.21, 10.1), (10.1, 10.21)])
+def test_reference_change_by_class(changes):
+    # the twins of one class only, with the larger change at either length
+    twins = {("buf_8", "wide", 1.0, 4.0): figures(driver_delay_rise_30=changes[0]),
+             ("buf_8", "wide", 1.0, 10.0): figures(driver_delay_rise_30=changes[1])}
+    references = {key: figures(driver_delay_rise_30=10.0) for key in twins}
+    result = SimpleNamespace(twins=twins, references=references)
+    assert study.reference_change(result, (4.0,))[0] == ratio((changes[0] - 10) / 0.2)
+    assert study.reference_change(result, (10.0,))[0] == ratio((changes[1] - 10) / 0.2)
+    with pytest.raises(StudyError, match="no pairs"):
+        study.reference_change(result, (7.0,))
 
 
 def test_peer_difference():
     # 2.1 ps on 200 ps against 1 % of it
-    peers = {2.0: (figures(load_slew_fall_30=202.1), figures(load_slew_fall_30=200.0)),
-             3.0: (figures(load_slew_fall_30=20.1), figures(load_slew_fall_30=20.0))}
+    peers = {("buf_8", "narrow", 2.0): (figures(load_slew_fall_30=202.1), figures(load_slew_fall_30=200.0)),
+             ("buf_8", "narrow", 3.0): (figures(load_slew_fall_30=20.1), figures(load_slew_fall_30=20.0))}
     worst, where = study.peer_difference(SimpleNamespace(peers=peers))
     assert worst == ratio(1.05)
-    assert where == "2 mm: load_slew_fall_30"
+    assert where == "buf_8 narrow 2 mm: load_slew_fall_30"
+    assert study.peer_difference(SimpleNamespace(peers=peers), (3.0,))[0] == ratio(0.2)
 
 
 # reference orders
@@ -330,31 +345,37 @@ def test_reference_orders_too_large(proof, twin):
 # windows
 
 def test_windows(monkeypatch):
-    monkeypatch.setitem(study.SETTLE_NS, ("sky130A", "buf_8"), {"rise": (0.2, 0.5), "fall": (0.3, 0.25)})
+    monkeypatch.setitem(study.SETTLE_NS, ("sky130A", "narrow", "buf_8"), {"rise": (0.2, 0.5), "fall": (0.3, 0.25)})
     # 0.2 + 0.5 x 2 and 0.3 + 0.25 x 2 ns, the last window as long as the others of its direction
     rise, fall = study.WINDOW_MARGIN * 1.2, study.WINDOW_MARGIN * 0.8
-    clocked = study.windows("sky130A", "buf_8", 2.0, testbench.EDGES_CLOCKED)
+    clocked = study.windows("sky130A", "narrow", "buf_8", 2.0, testbench.EDGES_CLOCKED)
     assert [window * 1e9 for window in clocked] == pytest.approx([rise, fall, rise, fall, rise], rel=1e-12, abs=0)
-    with_clear = study.windows("sky130A", "buf_8", 2.0, testbench.EDGES_WITH_CLEAR)
+    with_clear = study.windows("sky130A", "narrow", "buf_8", 2.0, testbench.EDGES_WITH_CLEAR)
     assert [window * 1e9 for window in with_clear] == pytest.approx([rise, fall, rise, fall], rel=1e-12, abs=0)
 
 
-@pytest.mark.parametrize("kit, driver", sorted(study.SETTLE_NS))
-def test_windows_of_kit(kit, driver):
-    clocked = study.windows(kit, driver, 3.0, testbench.EDGES_CLOCKED)
+@pytest.mark.parametrize("kit, case, driver", sorted(study.SETTLE_NS))
+def test_windows_of_kit(kit, case, driver):
+    clocked = study.windows(kit, case, driver, 3.0, testbench.EDGES_CLOCKED)
     assert clocked[0] != clocked[1]
     assert clocked[0] == clocked[2] == clocked[4]
-    with_clear = study.windows(kit, driver, 3.0, testbench.EDGES_WITH_CLEAR)
+    with_clear = study.windows(kit, case, driver, 3.0, testbench.EDGES_WITH_CLEAR)
     assert with_clear[1] == with_clear[3]
 
     lengths = sorted(length for training, unseen in study.CLASSES.values() for length in training + unseen)
     for index in range(len(testbench.EDGES_CLOCKED)):
-        series = [study.windows(kit, driver, length, testbench.EDGES_CLOCKED)[index] for length in lengths]
+        series = [study.windows(kit, case, driver, length, testbench.EDGES_CLOCKED)[index] for length in lengths]
         assert all(later > earlier for earlier, later in zip(series, series[1:])), (index, series)
 
 
 def test_windows_both_kits():
-    assert {kit for kit, _ in study.SETTLE_NS} == {"sky130A", "ihp-sg13g2"}
+    assert set(study.SETTLE_NS) == {(kit, case, driver) for kit in ("sky130A", "ihp-sg13g2")
+                                    for case in ("narrow", "wide") for driver in ("buf_8", "inv_4")}
+
+
+def test_windows_of_unknown_case():
+    with pytest.raises(StudyError, match="no settle line for buf_8 on sky130A paper"):
+        study.windows("sky130A", "paper", "buf_8", 2.0, testbench.EDGES_CLOCKED)
 
 
 # pi points
@@ -520,10 +541,10 @@ def test_peak_above_estimate_stops_the_bench(monkeypatch):
 
     plan = SimpleNamespace(deck=spice.Deck("title\n.end\n", name="timing-x", memory_mb=100.0), benches=[], measures=[],
                            stimulus=None)
-    monkeypatch.setattr(spice, "run_each", lambda decks, jobs=None: [{"seconds": {"peak_mb": 100.5}}])
+    monkeypatch.setattr(spice, "run_each", lambda decks, jobs=None, progress=None: [{"seconds": {"peak_mb": 100.5}}])
     with pytest.raises(StudyError, match="peaked at 100 MB, above its estimate of 100 MB"):
         study.run_decks([plan])
-    monkeypatch.setattr(spice, "run_each", lambda decks, jobs=None: [{"seconds": {"peak_mb": 99.5}}])
+    monkeypatch.setattr(spice, "run_each", lambda decks, jobs=None, progress=None: [{"seconds": {"peak_mb": 99.5}}])
     assert study.run_decks([plan]) == []
 
 
@@ -618,7 +639,7 @@ def test_length_classes():
         "medium": ((2.0, 3.0, 4.0), (2.5, 3.8)),
         "long": ((5.0, 7.0, 10.0), (6.0, 9.0)),
     }
-    assert study.CI_SAMPLE.length_class == "medium" and study.CI_SAMPLE.case == "narrow"
+    assert study.CI_SAMPLE.length_classes == ("medium",) and study.CI_SAMPLE.cases == ("narrow",)
 
 
 # the swapped pi and the pi_delay bench, without ngspice
@@ -828,7 +849,7 @@ def stalling_runner(stalls, rounds, other_error=False):
     """Each deck stops at its first `stalls` runs and runs after; the deck name counts the runs."""
     from whirl import spice
 
-    def run_each(decks, jobs=None):
+    def run_each(decks, jobs=None, progress=None):
         rounds.append([deck.name for deck in decks])
         out = []
         for deck in decks:
@@ -839,7 +860,7 @@ def stalling_runner(stalls, rounds, other_error=False):
                 out.append(spice.SpiceError(f"deck {deck.name}: ngspice reported: doAnalyses: TRAN:  Timestep too "
                                             f"small; time = 2.3956e-08, timestep = 6.25e-24"))
             else:
-                out.append({"seconds": {"peak_mb": 1.0}})
+                out.append({"seconds": {"peak_mb": 1.0, "user": 0.5}})
         return out
 
     return run_each
@@ -988,6 +1009,6 @@ def test_bench_in_two_decks_that_are_not_parts_fails(sky_narrow, monkeypatch):
     bench = sky_narrow.variant_bench(study.variant("elmore_pi"), "buf_8", "narrow", None, 2.0)
     plan = study.own_decks(sky_narrow, [bench])[0]
     result = testbench.BenchResult({"driver_delay_rise_30": 1e-10})
-    monkeypatch.setattr(study, "run_decks", lambda plans, jobs=None: [study.Outcome(bench, result)] * 2)
+    monkeypatch.setattr(study, "run_decks", lambda plans, jobs=None, progress=None: [study.Outcome(bench, result)] * 2)
     with pytest.raises(StudyError, match="ran in more than one deck"):
         study._run([plan, plan], 1)

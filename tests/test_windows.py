@@ -6,15 +6,19 @@ from whirl import study, testbench
 
 
 @pytest.mark.parametrize("kit", ["sky130A", "ihp-sg13g2"])
-def test_every_figure_triggers_at_the_shortest_length(kit):
+@pytest.mark.parametrize("case", ["narrow", "wide"])
+def test_every_figure_triggers_at_the_shortest_length(kit, case):
     # at 0.5 mm the window cut to 0.6 of its length ended before the ihp-sg13g2 driver output
-    # crossed on the falling 150 ps edge, and Q had not settled after the rising one
-    sample = study.prepare(kit, study.CI_SAMPLE.case, (1.0,))
+    # crossed on the falling 150 ps edge, and Q had not settled after the rising one; the narrow
+    # case's windows left the sky130A wide line 2 mV short of the supply after the 150 ps edges, and
+    # the wide case's rc_16 windows left its reference at 13.5 ohm cm 2 to 4 mV short
+    sample = study.prepare(kit, case, (1.0, 13.5))
     shortest = min(min(training + unseen) for training, unseen in study.CLASSES.values())
     benches = []
     for driver in ("buf_8", "inv_4"):
-        benches.append(sample.reference_bench(driver, study.CI_SAMPLE.case, 1.0, shortest))
-        benches.append(sample.variant_bench(study.variant("rlc_rule"), driver, study.CI_SAMPLE.case, None, shortest))
+        benches.append(sample.reference_bench(driver, case, 1.0, shortest))
+        benches.append(sample.reference_bench(driver, case, 13.5, shortest))
+        benches.append(sample.variant_bench(study.variant("rlc_rule"), driver, case, None, shortest))
     results = study._run(study.own_decks(sample, benches), None)
     wanted = set(testbench.figure_names(testbench.edges_for(kit == "ihp-sg13g2")))
     assert "load_slew_fall_150" in wanted

@@ -80,12 +80,12 @@ def pi_search(kit: str, jobs: int | None) -> int:
     return 0
 
 
-def settle(kit: str, jobs: int | None) -> int:
+def settle(kit: str, case: str, reference: float | None, jobs: int | None) -> int:
     from . import study
 
-    rows = study.settle_run(kit, jobs=jobs)
+    rows = study.settle_run(kit, jobs=jobs, case=case, reference=reference)
     for row in rows:
-        print(f"# {row.driver} {row.length_mm:g} mm, {row.edge.clock} {row.edge.transition_ps:g} ps: "
+        print(f"# {case} {row.model} {row.driver} {row.length_mm:g} mm, {row.edge.clock} {row.edge.transition_ps:g} ps: "
               f"{row.node} settled after {row.seconds * 1e12:.1f} ps")
     for driver, lines in study.settle_coefficients(rows).items():
         for clock, (intercept, slope) in lines.items():
@@ -140,6 +140,9 @@ def main(argv=None) -> int:
     search.add_argument("--jobs", type=int, default=None)
     settling = commands.add_parser("settle", help="settle time of every node after every edge, and the window lines")
     settling.add_argument("--kit", required=True)
+    settling.add_argument("--case", default="narrow", choices=("narrow", "wide"))
+    settling.add_argument("--reference", type=float, default=None, metavar="OHM_CM",
+                          help="settle the reference at this resistivity too, beside rc_16")
     settling.add_argument("--jobs", type=int, default=None)
     library = commands.add_parser("lib", help="characterize the kit's driver and load cells and write their Liberty")
     library.add_argument("--kit", required=True)
@@ -152,7 +155,8 @@ def main(argv=None) -> int:
     path = commands.add_parser("johnson-path", help="hold OpenSTA's arrival at D of two Johnson counter paths to ngspice")
     path.add_argument("--kit", required=True)
     path.add_argument("--lib", default=None, help="library to map onto (the kit's committed library by default)")
-    study = commands.add_parser("study", help="run the release-1 proof of every built kit and write the report")
+    study = commands.add_parser("study", help="the release-1 proof and the whole timing study of every built kit, "
+                                               "and their reports")
     study.add_argument("--jobs", type=int, default=None)
     study.add_argument("--out", default="build/report")
     arguments = parser.parse_args(argv)
@@ -167,7 +171,7 @@ def main(argv=None) -> int:
         if arguments.command == "lib":
             return characterize(arguments.kit, arguments.out, arguments.jobs)
         if arguments.command == "settle":
-            return settle(arguments.kit, arguments.jobs)
+            return settle(arguments.kit, arguments.case, arguments.reference, arguments.jobs)
         if arguments.command == "pi-search":
             return pi_search(arguments.kit, arguments.jobs)
         if arguments.command == "bench" and arguments.name == "timing":
@@ -178,9 +182,12 @@ def main(argv=None) -> int:
             return bench_sta(arguments.kit, arguments.jobs)
         if arguments.command == "bench":
             return bench_ac_proof(arguments.kit, arguments.corner, arguments.jobs)
-        from . import report
+        from . import release2, report
 
-        return report.release1(arguments.out, jobs=arguments.jobs)
+        first = report.release1(arguments.out, jobs=arguments.jobs)
+        if first:
+            return first
+        return release2.run(arguments.out, jobs=arguments.jobs)
     except spice.SpiceError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1

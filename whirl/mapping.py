@@ -70,12 +70,8 @@ class _Group:
     groups: list["_Group"] = field(default_factory=list)
 
 
-def read_cells(path) -> dict[str, Cell]:
-    """Cells of a Liberty file by name, with the pins, directions, functions and ff groups.
-
-    Only what the mapping needs is kept. Every group is parsed, so a garbled
-    statement anywhere in the file fails.
-    """
+def _library(path) -> tuple["_Group", str]:
+    """The library group of a Liberty file, every group parsed, and the file's name for messages."""
     path = Path(path)
     name = _display(path)
     if not path.is_file():
@@ -94,7 +90,70 @@ def read_cells(path) -> dict[str, Cell]:
     libraries = [group for group in top.groups if group.kind == "library"]
     if len(top.groups) != 1 or len(libraries) != 1:
         raise MappingError(f"{name}: expected exactly one library group, found {[group.kind for group in top.groups]}")
+    return libraries[0], name
 
+
+TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12}
+LOAD_UNITS = {"pf": 1e-12, "ff": 1e-15}
+
+
+def _numbers(values: list[str], what: str, name: str, line: int) -> list[float]:
+    try:
+        return [float(word) for value in values for word in value.replace(",", " ").split()]
+    except ValueError:
+        raise MappingError(f"{name}:{line}: {what} holds a word that is not a number") from None
+
+
+def delay_table(path, cell: str, table: str) -> tuple[list[float], list[float], list[list[float]]]:
+    """Transitions (s), loads (F) and values (s) of one delay table of a cell with one timing arc to one
+    output, as our own library writes it: index_1 the input transition and index_2 the load, from the
+    table's template where the table gives no index of its own."""
+    library, name = _library(path)
+    units = {key: values for key, values, _ in library.attributes}
+    time_unit = TIME_UNITS.get("".join(units.get("time_unit", ["?"])).strip('"').lower())
+    load = [word.strip('"').lower() for word in units.get("capacitive_load_unit", [])]
+    if time_unit is None or len(load) != 2 or load[1] not in LOAD_UNITS:
+        raise MappingError(f"{name}: time_unit {units.get('time_unit')} or capacitive_load_unit "
+                           f"{units.get('capacitive_load_unit')} is not one this reader knows")
+    load_unit = float(load[0]) * LOAD_UNITS[load[1]]
+    templates = {group.args[0]: group for group in library.groups if group.kind == "lu_table_template" and group.args}
+    found = [group for group in library.groups if group.kind == "cell" and group.args == [cell]]
+    if len(found) != 1:
+        raise MappingError(f"{name}: {len(found)} cells named {cell}")
+    tables = [inner for pin in found[0].groups if pin.kind == "pin" for timing in pin.groups if timing.kind == "timing"
+              for inner in timing.groups if inner.kind == table]
+    if len(tables) != 1:
+        raise MappingError(f"{name}: cell {cell} holds {len(tables)} {table} tables, one is expected")
+    group = tables[0]
+    own = {key: (values, line) for key, values, line in group.attributes}
+    if not group.args or group.args[0] not in templates:
+        raise MappingError(f"{name}:{group.line}: {table} of {cell} names no template of the library")
+    template = templates[group.args[0]]
+    variables = {key: values[0] for key, values, _ in template.attributes if key.startswith("variable_")}
+    if variables != {"variable_1": "input_net_transition", "variable_2": "total_output_net_capacitance"}:
+        raise MappingError(f"{name}:{template.line}: template {template.args[0]} has variables {variables}")
+    axes = {key: (values, line) for key, values, line in template.attributes if key.startswith("index_")}
+    axes.update({key: value for key, value in own.items() if key.startswith("index_")})
+    if "index_1" not in axes or "index_2" not in axes or "values" not in own:
+        raise MappingError(f"{name}:{group.line}: {table} of {cell} lacks an index or its values")
+    transitions = [value * time_unit for value in _numbers(*axes["index_1"][:1], "index_1", name, axes["index_1"][1])]
+    loads = [value * load_unit for value in _numbers(*axes["index_2"][:1], "index_2", name, axes["index_2"][1])]
+    values, line = own["values"]
+    rows = [_numbers([row], "values", name, line) for row in values]
+    if len(rows) != len(transitions) or any(len(row) != len(loads) for row in rows):
+        raise MappingError(f"{name}:{line}: {table} of {cell} holds {len(rows)} rows of "
+                           f"{sorted({len(row) for row in rows})} values for a {len(transitions)} by {len(loads)} table")
+    return transitions, loads, [[value * time_unit for value in row] for row in rows]
+
+
+def read_cells(path) -> dict[str, Cell]:
+    """Cells of a Liberty file by name, with the pins, directions, functions and ff groups.
+
+    Only what the mapping needs is kept. Every group is parsed, so a garbled
+    statement anywhere in the file fails.
+    """
+    library, name = _library(path)
+    libraries = [library]
     cells = {}
     for group in libraries[0].groups:
         if group.kind != "cell":

@@ -534,11 +534,11 @@ def _execute(deck: Deck, text: str, key: str, root: Path) -> dict:
         shutil.rmtree(folder, ignore_errors=True)
 
 
-def _attempt(deck: Deck, text: str, key: str, root: Path) -> dict | SpiceError:
+def _attempt(deck: Deck, text: str, key: str, root: Path) -> tuple[str, dict | SpiceError]:
     try:
-        return _execute(deck, text, key, root)
+        return key, _execute(deck, text, key, root)
     except SpiceError as error:
-        return error
+        return key, error
 
 
 # pool
@@ -561,8 +561,26 @@ def stalled(result) -> bool:
     return isinstance(result, SpiceError) and "Timestep too small" in str(result)
 
 
-def run_each(decks: list[Deck], jobs: int | None = None, root=None) -> list[dict | SpiceError]:
-    """Result of every deck in order, or the error that stopped it."""
+@dataclass(frozen=True)
+class Progress:
+    """State of the pool after one more deck: decks run of those to run, cache hits, workers and batches."""
+
+    done: int
+    total: int
+    cached: int
+    workers: int
+    batch: int
+    batches: int
+    failed: int
+
+    def line(self) -> str:
+        return (f"{self.done} of {self.total} decks run, {self.failed} failed, {self.cached} from the cache; "
+                f"{self.workers} workers in batch {self.batch} of {self.batches}")
+
+
+def run_each(decks: list[Deck], jobs: int | None = None, root=None, progress=None) -> list[dict | SpiceError]:
+    """Result of every deck in order, or the error that stopped it; progress, if given, is called with a
+    Progress after each deck that runs."""
     if jobs is None:
         jobs = available_cores()
     if jobs < 1:
@@ -594,12 +612,20 @@ def run_each(decks: list[Deck], jobs: int | None = None, root=None) -> list[dict
                                        f"the limit of {RUN_MEMORY_LIMIT_MB:.0f} MB, so it is not run")
             continue
         work.append((deck, text, key, base))
-    for workers, batch in _batches(work, jobs):
-        if workers == 1 or len(batch) == 1:
-            outcomes.update((item[2], _attempt(*item)) for item in batch)
+    batches = _batches(work, jobs)
+    cached = sum(result is not None and not isinstance(result, SpiceError) for result in results)
+    for number, (workers, batch) in enumerate(batches, start=1):
+        workers = min(workers, len(batch))
+        if workers == 1:
+            finished = (_attempt(*item) for item in batch)
         else:
-            pool = joblib.Parallel(n_jobs=min(workers, len(batch)))
-            outcomes.update(zip((item[2] for item in batch), pool(joblib.delayed(_attempt)(*item) for item in batch)))
+            pool = joblib.Parallel(n_jobs=workers, return_as="generator_unordered")
+            finished = pool(joblib.delayed(_attempt)(*item) for item in batch)
+        for key, outcome in finished:
+            outcomes[key] = outcome
+            if progress is not None:
+                failed = sum(isinstance(value, SpiceError) for value in outcomes.values())
+                progress(Progress(len(outcomes), len(misses), cached, workers, number, len(batches), failed))
 
     for index, key in enumerate(keys):
         if results[index] is None:

@@ -32,13 +32,22 @@ TWIN_DENSITY = 2  # times the reference's sections
 
 # Window of each edge, a + b L in ns with L in mm: the line over the time that the slowest of the
 # driver output, the CLK pin and Q took to come within 0.1% of the supply after each edge of the
-# rc_16 line at 0.5 to 10 mm, raised over every point (python3 -m whirl settle --kit KIT, runs of
-# 2026-12-21). A margin goes on top, and the settle check of every window still applies.
+# rc_16 line at 0.5 to 10 mm, raised over every point (python3 -m whirl settle --kit KIT --case CASE,
+# runs of 2026-12-21). Each case has its own: the wide case's lower resistance leaves more of the
+# line's capacitance on the driver, and the narrow windows ended 2 mV short of the supply on the
+# 150 ps edges of sky130A wide at 0.5 mm. On sky130A wide the rc_16 lines still left the reference and
+# ladder_32_rule at 13.5 ohm cm 2 to 4 mV short at 0.5 and 0.7 mm in the whole study, where the
+# silicon's loss slows the last millivolts, so that case's lines also cover the reference at 13.5 ohm
+# cm (--reference 13.5). A margin goes on top, and the settle check of every window still applies.
 SETTLE_NS = {
-    ("sky130A", "buf_8"): {"rise": (0.2419, 0.5893), "fall": (0.2899, 0.2583)},
-    ("sky130A", "inv_4"): {"rise": (0.2217, 0.7625), "fall": (0.1967, 0.6827)},
-    ("ihp-sg13g2", "buf_8"): {"rise": (0.2936, 0.3791), "fall": (0.2558, 0.2546)},
-    ("ihp-sg13g2", "inv_4"): {"rise": (0.2172, 0.7276), "fall": (0.2106, 0.4758)},
+    ("sky130A", "narrow", "buf_8"): {"rise": (0.2419, 0.5893), "fall": (0.2899, 0.2583)},
+    ("sky130A", "narrow", "inv_4"): {"rise": (0.2217, 0.7625), "fall": (0.1967, 0.6827)},
+    ("sky130A", "wide", "buf_8"): {"rise": (0.2903, 0.5576), "fall": (0.3533, 0.2120)},
+    ("sky130A", "wide", "inv_4"): {"rise": (0.2674, 0.7372), "fall": (0.2454, 0.6560)},
+    ("ihp-sg13g2", "narrow", "buf_8"): {"rise": (0.2936, 0.3791), "fall": (0.2558, 0.2546)},
+    ("ihp-sg13g2", "narrow", "inv_4"): {"rise": (0.2172, 0.7276), "fall": (0.2106, 0.4758)},
+    ("ihp-sg13g2", "wide", "buf_8"): {"rise": (0.3334, 0.2740), "fall": (0.2689, 0.1793)},
+    ("ihp-sg13g2", "wide", "inv_4"): {"rise": (0.2234, 0.5463), "fall": (0.2199, 0.3516)},
 }
 WINDOW_MARGIN = 1.05
 
@@ -52,6 +61,10 @@ MEMORY_POINT_BYTES = 16
 
 class StudyError(RuntimeError):
     pass
+
+
+class SpanError(StudyError):
+    """A peer deck that no split brings within the LTRA line's span."""
 
 
 # variants
@@ -85,13 +98,18 @@ PLAN = (
     Variant("no_csi_rule", "simplification", "no_csi", (2, 1)),
 )
 PLAN_ORDER = {variant.name: index for index, variant in enumerate(PLAN)}
-# their benches measure the driver-pin slew too, which the OpenSTA bench reads
 PI_MODELS = ("elmore_pi", "moment_matched_pi")
 ALWAYS_JUDGED = "ladder_32_rule"
+# The pi that an RC extractor writes for the route: the signal's own resistance, without the shields in
+# series, and C_0, split in halves. It is no variant of the plan and is never named; the whole study
+# judges it against the reference as a reported figure.
+EXTRACTOR_PI = Variant("extractor_pi", "extractor", "extractor", sections=1)
+# their benches measure the driver-pin slew too, which the OpenSTA bench reads
+SLEW_MODELS = PI_MODELS + (EXTRACTOR_PI.name,)
 
 
 def variant(name: str) -> Variant:
-    for item in PLAN:
+    for item in PLAN + (EXTRACTOR_PI,):
         if item.name == name:
             return item
     raise StudyError(f"no variant {name!r} in the plan")
@@ -107,6 +125,18 @@ class Network:
     orders: tuple[int, int] | None
     sections: int
     unknowns: int
+
+
+# Fits of Z and Y by target, order and fT. The whole study builds about 5,000 networks from a few
+# targets, and each fit is a least-squares solve. An entry holds its targets, so their id stays theirs.
+_FITS: dict[tuple, tuple[object, Targets]] = {}
+
+
+def _fit(kind: str, targets: Targets, order: int, f_top: float):
+    key = (kind, id(targets), order, f_top)
+    if key not in _FITS:
+        _FITS[key] = ((ladder.fit_z if kind == "z" else ladder.fit_y)(targets, order, f_top)[0], targets)
+    return _FITS[key][0]
 
 
 def _rc_z(targets: Targets) -> ladder.ZLadder:
@@ -138,6 +168,9 @@ def pi_model(form: str, targets: Targets, length_m: float, c_pin: float) -> redu
     resistance, capacitance = targets.r_dc * length_m, targets.c_0 * length_m
     if form == "elmore":
         return reduce.elmore_pi(resistance, capacitance)
+    if form == "extractor":
+        pi = reduce.elmore_pi(targets.r_signal * length_m, capacitance)
+        return reduce.Pi(pi.c_near, pi.resistance, pi.c_far, "extractor")
     if form == "moment_matched":
         return reduce.moment_matched_pi(resistance, capacitance, c_pin)
     raise StudyError(f"no pi of form {form!r}")
@@ -145,7 +178,7 @@ def pi_model(form: str, targets: Targets, length_m: float, c_pin: float) -> redu
 
 def build_network(item: Variant, targets: Targets, length_m: float, f_top: float, c_pin: float, name: str) -> Network:
     """The line model of a plan variant at one length."""
-    if item.form in ("elmore", "moment_matched"):
+    if item.form in ("elmore", "moment_matched", "extractor"):
         return _network(name, reduce.pi_subcircuit(name, pi_model(item.form, targets, length_m, c_pin)), None, 1)
 
     sections = ladder.rule_sections(targets, length_m, f_top) if item.sections == "rule" else int(item.sections)
@@ -153,13 +186,13 @@ def build_network(item: Variant, targets: Targets, length_m: float, f_top: float
     if item.form == "rc":
         z = _rc_z(targets)
     else:
-        z, _ = ladder.fit_z(targets, z_order, f_top)
+        z = _fit("z", targets, z_order, f_top)
     if item.form == "no_coxo":
         y = ladder.y_without_coxo(targets)
     elif item.form == "no_csi":
         y = ladder.y_without_csi(targets)
     else:
-        y, _ = ladder.fit_y(targets, y_order, f_top)
+        y = _fit("y", targets, y_order, f_top)
     return ladder_network(name, z, y, length_m, sections)
 
 
@@ -174,8 +207,7 @@ def reference_orders(proof_orders: tuple[int, int], twin: bool = False) -> tuple
 
 def reference_network(targets: Targets, length_m: float, f_top: float, proof_orders, name: str, twin: bool = False) -> Network:
     z_order, y_order = reference_orders(proof_orders, twin)
-    z, _ = ladder.fit_z(targets, z_order, f_top)
-    y, _ = ladder.fit_y(targets, y_order, f_top)
+    z, y = _fit("z", targets, z_order, f_top), _fit("y", targets, y_order, f_top)
     sections = REFERENCE_DENSITY * ladder.rule_sections(targets, length_m, f_top) * (TWIN_DENSITY if twin else 1)
     return ladder_network(name, z, y, length_m, sections)
 
@@ -267,9 +299,11 @@ def kit_setup(kit: str, jobs: int | None = None) -> Setup:
     return Setup(kit, header, vdd, temperature, devices.cutoff_frequency(kit, jobs=jobs), c_pin, kits.read_stack(kit))
 
 
-def windows(kit: str, driver: str, length_mm: float, edges) -> tuple[float, ...]:
+def windows(kit: str, case: str, driver: str, length_mm: float, edges) -> tuple[float, ...]:
     """Window of each edge in seconds, the last one as long as the rest, as it must hold every crossing."""
-    coefficients = SETTLE_NS[(kit, driver)]
+    if (kit, case, driver) not in SETTLE_NS:
+        raise StudyError(f"no settle line for {driver} on {kit} {case}; run python3 -m whirl settle --kit {kit} --case {case}")
+    coefficients = SETTLE_NS[(kit, case, driver)]
     out = []
     for edge in edges:
         intercept, slope = coefficients[edge.clock]
@@ -278,7 +312,10 @@ def windows(kit: str, driver: str, length_mm: float, edges) -> tuple[float, ...]
 
 
 # Largest step of a bench: the kit's own from 2 mm up. Below 2 mm the far-end slews of sky130A fall
-# to 43 ps, where 5 ps moved a load slew at 0.5 mm by 0.24 ps, so those lines take 3 ps. The
+# to 43 ps, where 5 ps moved a load slew at 0.5 mm by 0.24 ps, so those lines take 3 ps. On
+# ihp-sg13g2 the wide case's top metal of 2.75 ohm/mm rings behind sg13g2_inv_4, and at 0.5 mm 2 ps
+# moved the reference's wire delay by 1.41 of its own bound (0.5% or 0.2 ps) from the 1 ps run, where
+# 1 ps stays within 0.51 of a run at 0.5 ps; so ihp-sg13g2 lines below 2 mm take 1 ps. The
 # constant-RLC lines keep 1 ps. They carry L_0 with no loss that grows with frequency, so on
 # ihp-sg13g2's low-resistance top metal they ring, and a crossing inside the ringing moves with the
 # step: behind sg13g2_inv_4, 2 ps moved a wire delay of rlc_rule by 1.79 of the reference's own
@@ -287,7 +324,7 @@ def windows(kit: str, driver: str, length_mm: float, edges) -> tuple[float, ...]
 # and its constant-RLC twin runs at the same step, so that the peer compares the two lines and not
 # two steps (step-control runs of 2026-12-21).
 SHORT_LINE_MM = 2.0
-SHORT_LINE_STEP_S = {"sky130A": 3e-12, "ihp-sg13g2": 2e-12}
+SHORT_LINE_STEP_S = {"sky130A": 3e-12, "ihp-sg13g2": 1e-12}
 ONE_PS_MODELS = ("rlc_rule", "ltra", "rlc_dense")
 
 
@@ -311,13 +348,13 @@ NUDGE_S = 0.1e-12
 NUDGES = 3
 
 
-def stimulus(setup: Setup, driver: str, length_mm: float, nudge: int = 0, spans=None,
+def stimulus(setup: Setup, case: str, driver: str, length_mm: float, nudge: int = 0, spans=None,
              edges=None) -> testbench.Stimulus:
     roles = cells.roles(setup.kit)
     clear = roles.reset is not None
     sequence = testbench.edges_for(clear) if edges is None else edges
     if spans is None:
-        spans = windows(setup.kit, driver, length_mm, sequence)
+        spans = windows(setup.kit, case, driver, length_mm, sequence)
     return testbench.Stimulus(setup.header, setup.vdd, cells.is_inverting(setup.kit, roles.drivers[driver]),
                               tuple(span + nudge * NUDGE_S for span in spans), clear=clear, custom=edges)
 
@@ -368,14 +405,14 @@ def memory_estimate(kit: str, benches: list[Bench], stop_s: float) -> float:
 
 def plan_deck(setup: Setup, benches: list[Bench], title: str, largest_step: float | None = None,
               nudge: int = 0, spans=None, settle: bool = False, sequence=None, part: int = 0) -> DeckPlan:
-    shared = {(bench.point.driver, bench.point.length_mm) for bench in benches}
+    shared = {(bench.point.case, bench.point.driver, bench.point.length_mm) for bench in benches}
     if len(shared) != 1:
-        raise StudyError(f"deck {title}: benches of one deck share one driver and length, got {sorted(shared)}")
-    driver, length_mm = shared.pop()
-    edges = stimulus(setup, driver, length_mm, nudge, spans, sequence)
+        raise StudyError(f"deck {title}: benches of one deck share one case, driver and length, got {sorted(shared)}")
+    case, driver, length_mm = shared.pop()
+    edges = stimulus(setup, case, driver, length_mm, nudge, spans, sequence)
     lines, nodes = [], []
     for index, bench in enumerate(benches):
-        text, bench_nodes = _bench_lines(setup, driver, index, bench.network, bench.model in PI_MODELS)
+        text, bench_nodes = _bench_lines(setup, driver, index, bench.network, bench.model in SLEW_MODELS)
         lines.append(text)
         nodes.append(bench_nodes)
     subcircuits = list(dict.fromkeys(bench.network.subcircuit for bench in benches))
@@ -395,12 +432,13 @@ class Outcome:
     bench: Bench
     result: testbench.BenchResult
     part: int = 0
+    seconds: float = 0.0  # the bench's share of its deck's ngspice CPU time
 
 
-def run_plans(plans: list[DeckPlan], jobs: int | None = None) -> list[tuple[DeckPlan, dict]]:
+def run_plans(plans: list[DeckPlan], jobs: int | None = None, progress=None) -> list[tuple[DeckPlan, dict]]:
     """Each deck as it last ran, with its result; a stalled deck runs again with its edges later."""
     plans = list(plans)
-    results = spice.run_each([plan.deck for plan in plans], jobs=jobs)
+    results = spice.run_each([plan.deck for plan in plans], jobs=jobs, progress=progress)
     for _ in range(NUDGES - 1):
         again = [index for index, result in enumerate(results) if spice.stalled(result)]
         if not again:
@@ -409,7 +447,8 @@ def run_plans(plans: list[DeckPlan], jobs: int | None = None) -> list[tuple[Deck
             plan = plans[index]
             plans[index] = plan_deck(plan.setup, plan.benches, plan.title, plan.largest_step, plan.nudge + 1,
                                      plan.spans, plan.settle, plan.edges, plan.part)
-        for index, result in zip(again, spice.run_each([plans[index].deck for index in again], jobs=jobs)):
+        for index, result in zip(again, spice.run_each([plans[index].deck for index in again], jobs=jobs,
+                                                       progress=progress)):
             results[index] = result
     spice.raise_failures(results)
 
@@ -422,9 +461,10 @@ def run_plans(plans: list[DeckPlan], jobs: int | None = None) -> list[tuple[Deck
     return list(zip(plans, results))
 
 
-def run_decks(plans: list[DeckPlan], jobs: int | None = None) -> list[Outcome]:
-    return [Outcome(bench, testbench.read(result, items, plan.stimulus), plan.part)
-            for plan, result in run_plans(plans, jobs) for bench, items in zip(plan.benches, plan.measures)]
+def run_decks(plans: list[DeckPlan], jobs: int | None = None, progress=None) -> list[Outcome]:
+    return [Outcome(bench, testbench.read(result, items, plan.stimulus), plan.part,
+                    result["seconds"]["user"] / len(plan.benches))
+            for plan, result in run_plans(plans, jobs, progress) for bench, items in zip(plan.benches, plan.measures)]
 
 
 # the settle run, which sets the windows
@@ -445,24 +485,31 @@ class Settle:
     edge: testbench.Edge
     node: str
     seconds: float
+    model: str = SETTLE_MODEL
 
 
-def settle_run(kit: str, jobs: int | None = None, lengths=SETTLE_LENGTHS_MM) -> list[Settle]:
-    """Settle time of the driver output, the CLK pin and Q after every edge, for both drivers at each length."""
-    prepared = prepare(kit, CI_SAMPLE.case, (1.0,), jobs=jobs)
+def settle_run(kit: str, jobs: int | None = None, lengths=SETTLE_LENGTHS_MM, case: str = "narrow",
+               reference: float | None = None) -> list[Settle]:
+    """Settle time of the driver output, the CLK pin and Q after every edge, for both drivers at each length,
+    of the rc_16 line and, where a resistivity is given, of the reference at that resistivity too."""
+    prepared = prepare(kit, case, (1.0,) if reference is None else (1.0, reference), jobs=jobs)
     edges = testbench.edges_for(cells.roles(kit).reset is not None)
     plans = []
     for driver in cells.roles(kit).drivers:
         for length in lengths:
-            bench = prepared.variant_bench(variant(SETTLE_MODEL), driver, CI_SAMPLE.case, None, length)
+            benches = [prepared.variant_bench(variant(SETTLE_MODEL), driver, case, None, length)]
+            if reference is not None:
+                benches.append(prepared.reference_bench(driver, case, reference, length))
             spans = tuple((SETTLE_RUN_NS[0] + SETTLE_RUN_NS[1] * length) * 1e-9 for _ in edges)
-            plans.append(plan_deck(prepared.setup, [bench], f"settle-{_title(bench)}", spans=spans, settle=True))
+            plans += [plan_deck(prepared.setup, [bench], f"settle-{_title(bench)}", spans=spans, settle=True)
+                      for bench in benches]
     rows = []
     for plan, result in run_plans(plans, jobs):
         bench, = plan.benches
         times = testbench.settle_times(result, plan.measures[0], plan.stimulus)
         for (window, node), seconds in sorted(times.items()):
-            rows.append(Settle(bench.point.driver, bench.point.length_mm, plan.stimulus.edges[window], node, seconds))
+            rows.append(Settle(bench.point.driver, bench.point.length_mm, plan.stimulus.edges[window], node, seconds,
+                               bench.model))
     return rows
 
 
@@ -544,6 +591,7 @@ class Group:
     resistivity: float
     length_class: str
     ratios: dict[str, dict[float, tuple[float, str]]] = field(default_factory=dict)  # variant, length -> ratio
+    extractor: dict[float, tuple[float, str]] = field(default_factory=dict)  # length -> ratio, reported only
     costs: dict[str, int] = field(default_factory=dict)  # variant -> largest element count over the lengths
     named: str | None = None
     judged: dict[str, float] = field(default_factory=dict)
@@ -600,13 +648,33 @@ def largest_ratio(pairs, share: float, floor: float, every: bool = False) -> tup
 
 @dataclass(frozen=True)
 class Sample:
-    case: str = "narrow"
-    driver: str = "buf_8"
+    """Which groups a run studies: each case, driver, resistivity and length class of a kit."""
+
+    cases: tuple[str, ...] = ("narrow",)
+    drivers: tuple[str, ...] | None = ("buf_8",)  # None for every driver of the kit
     resistivities: tuple[float, ...] = (1.0, 13.5)
-    length_class: str = "medium"
+    length_classes: tuple[str, ...] = ("medium",)
+    extractor: bool = False  # run the extractor-style pi at every length, as a reported figure
+
+    def __post_init__(self):
+        unknown = [name for name in self.length_classes if name not in CLASSES]
+        if unknown or not self.length_classes:
+            raise StudyError(f"length classes must be some of {', '.join(CLASSES)}, got {list(self.length_classes)}")
+        if not self.cases or not self.resistivities or (self.drivers is not None and not self.drivers):
+            raise StudyError("a sample needs at least one case, driver and resistivity")
+
+    def drivers_of(self, kit: str) -> tuple[str, ...]:
+        known = tuple(cells.roles(kit).drivers)
+        if self.drivers is None:
+            return known
+        unknown = [name for name in self.drivers if name not in known]
+        if unknown:
+            raise StudyError(f"{kit} has no driver {', '.join(unknown)}; its drivers are {', '.join(known)}")
+        return self.drivers
 
 
 CI_SAMPLE = Sample()
+WHOLE_STUDY = Sample(cases=("narrow", "wide"), drivers=None, length_classes=tuple(CLASSES), extractor=True)
 
 
 def _named(network: Network) -> Network:
@@ -704,22 +772,36 @@ def split_decks(study: Study, bench: Bench, edges, limit: float) -> list[DeckPla
                  for number, sequence in enumerate(testbench.parts(edges, first), start=1)]
         options.append((max(deck.stimulus.stop for deck in decks), first, decks))
     if not options:
-        raise StudyError(f"{bench.model} at {bench.point.label()}: no falling edge to split its deck at")
+        raise SpanError(f"{bench.model} at {bench.point.label()}: no falling edge to split its deck at")
     stop, _, decks = min(options, key=lambda option: option[:2])
+    # No part can be shorter: each part after the first opens with a loading rising edge, which needs a
+    # falling edge and a rising one behind it to measure a rising clock-to-Q, so more parts would not help.
     if stop > limit:
-        raise StudyError(f"{bench.model} at {bench.point.label()}: in two parts its deck still runs "
-                         f"{stop * 1e9:.3f} ns, past {limit * 1e9:.3f} ns")
+        raise SpanError(f"{bench.model} at {bench.point.label()}: in two parts its deck still runs "
+                        f"{stop * 1e9:.3f} ns, past {limit * 1e9:.3f} ns")
     return decks
 
 
 @dataclass
 class SampleResult:
-    study: Study
+    """Everything one kit's run of a sample gave: keys of references and twins are (driver, case,
+    resistivity, length), of peers (driver, case, length)."""
+
+    kit: str
+    studies: dict[str, Study]  # by case
     groups: list[Group]
     references: dict[tuple, testbench.BenchResult]
     twins: dict[tuple, testbench.BenchResult]
-    peers: dict[float, tuple[testbench.BenchResult, testbench.BenchResult]]
+    peers: dict[tuple, tuple[testbench.BenchResult, testbench.BenchResult]]
     failures: list[str]
+    runs: list[tuple[Bench, testbench.BenchResult, float]] = field(default_factory=list)  # every bench, its CPU-s
+    peer_gaps: dict[tuple, str] = field(default_factory=dict)  # peers not run, and why
+
+    @property
+    def study(self) -> Study:
+        if len(self.studies) != 1:
+            raise StudyError(f"the run of {self.kit} spans the cases {', '.join(self.studies)}")
+        return next(iter(self.studies.values()))
 
 
 def _variant_decks(study: Study, benches: list[Bench]) -> list[DeckPlan]:
@@ -742,11 +824,15 @@ def deck_order(plans: list[DeckPlan]) -> list[DeckPlan]:
     return sorted(plans, key=lambda plan: -deck_cost(plan))
 
 
-def _run(plans: list[DeckPlan], jobs) -> dict[tuple, testbench.BenchResult]:
-    """Result of each bench; a bench run in parts gets the figures of all its parts."""
+def _run(plans: list[DeckPlan], jobs, costs: dict | None = None, progress=None) -> dict[tuple, testbench.BenchResult]:
+    """Result of each bench; a bench run in parts gets the figures of all its parts. Each bench's share of
+    its decks' ngspice CPU-s goes into costs, where given."""
     found: dict[tuple, list[Outcome]] = {}
-    for outcome in run_decks(deck_order(plans), jobs=jobs):
-        found.setdefault((outcome.bench.point, outcome.bench.network.name), []).append(outcome)
+    for outcome in run_decks(deck_order(plans), jobs=jobs, progress=progress):
+        key = (outcome.bench.point, outcome.bench.network.name)
+        found.setdefault(key, []).append(outcome)
+        if costs is not None:
+            costs[key] = costs.get(key, 0.0) + outcome.seconds
     results = {}
     for key, outcomes in found.items():
         outcomes.sort(key=lambda outcome: outcome.part)
@@ -756,94 +842,184 @@ def _run(plans: list[DeckPlan], jobs) -> dict[tuple, testbench.BenchResult]:
     return results
 
 
-def run_sample(kit: str, sample: Sample = CI_SAMPLE, jobs: int | None = None) -> SampleResult:
-    """The CI sample of one kit, in two stages so that the unseen lengths play no part in the selection.
+class _KitRun:
+    """One kit's benches of a sample, built in two stages so that the unseen lengths play no part in the
+    selection."""
 
-    First every variant, reference and peer at the training lengths, and the convergence twins of
-    both drivers at the longest training length. Then, at the unseen lengths, the references and
-    only the models that each group judges there.
-    """
-    study = prepare(kit, sample.case, sample.resistivities, jobs=jobs)
-    training, unseen = CLASSES[sample.length_class]
-    longest = max(training)
-    driver, case = sample.driver, sample.case
-    benches: dict[tuple, Bench] = {}
+    def __init__(self, kit: str, sample: Sample, jobs: int | None):
+        self.kit, self.sample = kit, sample
+        self.drivers = sample.drivers_of(kit)
+        self.studies = {case: prepare(kit, case, sample.resistivities, jobs=jobs) for case in sample.cases}
+        self.benches: dict[tuple, Bench] = {}  # case, driver, model, resistivity or None, length
+        self.references: dict[tuple, Bench] = {}  # driver, case, resistivity, length
+        self.twins: dict[tuple, Bench] = {}
+        self.peers: dict[tuple, list[Bench]] = {}  # driver, case, length
+        self.peer_gaps: dict[tuple, str] = {}  # a peer that cannot run within the LTRA span, and why
+        self.groups: list[Group] = []
 
-    def variant_benches(names, length, resistivities):
+    def variant_benches(self, case: str, driver: str, names, length: float, resistivities) -> list[Bench]:
         out = []
         for name in names:
             item = variant(name)
             for resistivity in (resistivities if item.substrate else (None,)):
-                bench = benches.setdefault((name, resistivity, length),
-                                           study.variant_bench(item, driver, case, resistivity, length))
-                out.append(bench)
+                key = (case, driver, name, resistivity, length)
+                if key not in self.benches:
+                    self.benches[key] = self.studies[case].variant_bench(item, driver, case, resistivity, length)
+                out.append(self.benches[key])
         return out
 
-    # training lengths, twins and peers
-    plans, references, peers = [], {}, {}
-    for length in training:
-        plans += _variant_decks(study, variant_benches([item.name for item in PLAN], length, sample.resistivities))
-        for resistivity in sample.resistivities:
-            references[(driver, resistivity, length)] = study.reference_bench(driver, case, resistivity, length)
-        peers[length] = study.peer_benches(driver, case, length)
-        plans += peer_decks(study, peers[length])
-    twins = {}
-    for other in cells.roles(kit).drivers:
-        for resistivity in sample.resistivities:
-            twins[(other, resistivity, longest)] = study.reference_bench(other, case, resistivity, longest, twin=True)
-            references.setdefault((other, resistivity, longest), study.reference_bench(other, case, resistivity, longest))
-    plans += own_decks(study, list(references.values()) + list(twins.values()))
-    results = _run(plans, jobs)
+    def reference(self, driver: str, case: str, resistivity: float, length: float) -> Bench:
+        key = (driver, case, resistivity, length)
+        if key not in self.references:
+            self.references[key] = self.studies[case].reference_bench(driver, case, resistivity, length)
+        return self.references[key]
+
+    def bench(self, case: str, driver: str, name: str, resistivity: float, length: float) -> Bench:
+        return self.benches[(case, driver, name, resistivity if variant(name).substrate else None, length)]
+
+    def training_plans(self) -> list[DeckPlan]:
+        """Every variant, reference and peer at the training lengths, and the convergence twins of every
+        driver of the kit at the longest training length of each class."""
+        plans = []
+        extra = [EXTRACTOR_PI.name] if self.sample.extractor else []
+        for case, study in self.studies.items():
+            for length_class in self.sample.length_classes:
+                training, _ = CLASSES[length_class]
+                for driver in self.drivers:
+                    for length in training:
+                        names = [item.name for item in PLAN] + extra
+                        plans += _variant_decks(study, self.variant_benches(case, driver, names, length,
+                                                                             self.sample.resistivities))
+                        for resistivity in self.sample.resistivities:
+                            self.reference(driver, case, resistivity, length)
+                        key = (driver, case, length)
+                        if key not in self.peers and key not in self.peer_gaps:
+                            benches = study.peer_benches(driver, case, length)
+                            try:
+                                plans += peer_decks(study, benches)
+                                self.peers[key] = benches
+                            except SpanError as error:
+                                self.peer_gaps[key] = str(error)
+                longest = max(training)
+                for other in cells.roles(self.kit).drivers:
+                    for resistivity in self.sample.resistivities:
+                        self.twins[(other, case, resistivity, longest)] = study.reference_bench(
+                            other, case, resistivity, longest, twin=True)
+                        self.reference(other, case, resistivity, longest)
+        references = [self.references[key] for key in self.references]
+        return plans + [plan for case, study in self.studies.items()
+                        for plan in own_decks(study, [bench for bench in references + list(self.twins.values())
+                                                      if bench.point.case == case])]
+
+    def read_training(self, result_of) -> None:
+        for case in self.studies:
+            for driver in self.drivers:
+                for length_class in self.sample.length_classes:
+                    training, _ = CLASSES[length_class]
+                    for resistivity in self.sample.resistivities:
+                        group = Group(self.kit, driver, case, resistivity, length_class)
+                        for item in PLAN:
+                            for length in training:
+                                bench = self.bench(case, driver, item.name, resistivity, length)
+                                reference = result_of(self.references[(driver, case, resistivity, length)])
+                                group.ratios.setdefault(item.name, {})[length] = worst_ratio(result_of(bench), reference)
+                                group.costs[item.name] = max(group.costs.get(item.name, 0), bench.network.elements)
+                        if self.sample.extractor:
+                            for length in training:
+                                group.extractor[length] = worst_ratio(
+                                    result_of(self.bench(case, driver, EXTRACTOR_PI.name, resistivity, length)),
+                                    result_of(self.references[(driver, case, resistivity, length)]))
+                        group.named = cheapest_passing(group, training)
+                        if group.named is None:
+                            group.best_training = best_on_training(group, training)
+                        self.groups.append(group)
+
+    def unseen_plans(self) -> list[DeckPlan]:
+        """At the unseen lengths, the references and only the models that each group judges there."""
+        plans = []
+        for group in self.groups:
+            study = self.studies[group.case]
+            names = list(dict.fromkeys(name for name in (group.named, ALWAYS_JUDGED) if name))
+            if self.sample.extractor:
+                names.append(EXTRACTOR_PI.name)
+            for length in CLASSES[group.length_class][1]:
+                plans += _variant_decks(study, self.variant_benches(group.case, group.driver, names, length,
+                                                                     (group.resistivity,)))
+                plans += own_decks(study, [self.reference(group.driver, group.case, group.resistivity, length)])
+        return plans
+
+    def read_unseen(self, result_of) -> None:
+        for group in self.groups:
+            unseen = CLASSES[group.length_class][1]
+            for name in dict.fromkeys(name for name in (group.named, ALWAYS_JUDGED) if name):
+                for length in unseen:
+                    reference = result_of(self.references[(group.driver, group.case, group.resistivity, length)])
+                    bench = self.bench(group.case, group.driver, name, group.resistivity, length)
+                    group.ratios[name][length] = worst_ratio(result_of(bench), reference)
+                group.judged[name] = worst_over(group.ratios[name], unseen)
+            if self.sample.extractor:
+                for length in unseen:
+                    reference = result_of(self.references[(group.driver, group.case, group.resistivity, length)])
+                    bench = self.bench(group.case, group.driver, EXTRACTOR_PI.name, group.resistivity, length)
+                    group.extractor[length] = worst_ratio(result_of(bench), reference)
+
+    def result(self, result_of, costs: dict) -> SampleResult:
+        everything = list(self.benches.values()) + list(self.references.values()) + list(self.twins.values())
+        everything += [bench for pair in self.peers.values() for bench in pair]
+        failures, runs = [], []
+        for bench in everything:
+            result = result_of(bench)
+            runs.append((bench, result, costs.get((bench.point, bench.network.name), 0.0)))
+            if result.failed:
+                failures.append(f"{bench.model} at {bench.point.label()}: " +
+                                "; ".join(f"{key}: {value}" for key, value in sorted(result.failures.items())))
+        return SampleResult(self.kit, self.studies, self.groups,
+                            {key: result_of(bench) for key, bench in self.references.items()},
+                            {key: result_of(bench) for key, bench in self.twins.items()},
+                            {key: (result_of(pair[0]), result_of(pair[1])) for key, pair in self.peers.items()},
+                            sorted(set(failures)), runs, dict(self.peer_gaps))
+
+
+def run_study(kit_names, sample: Sample = CI_SAMPLE, jobs: int | None = None, progress=None) -> dict[str, SampleResult]:
+    """The sample on each kit, the decks of every kit in one pool: first every variant, reference and peer at
+    the training lengths with the twins, then, once each group has named its model, the unseen lengths."""
+    runs = [_KitRun(kit, sample, jobs) for kit in kit_names]
+    costs: dict[tuple, float] = {}
+    results = _run([plan for run in runs for plan in run.training_plans()], jobs, costs,
+                   None if progress is None else lambda state: progress("training lengths", state))
 
     def result_of(bench: Bench) -> testbench.BenchResult:
         return results[(bench.point, bench.network.name)]
 
-    groups = []
-    for resistivity in sample.resistivities:
-        group = Group(kit, driver, case, resistivity, sample.length_class)
-        for item in PLAN:
-            for length in training:
-                bench = benches[(item.name, resistivity if item.substrate else None, length)]
-                reference = result_of(references[(driver, resistivity, length)])
-                group.ratios.setdefault(item.name, {})[length] = worst_ratio(result_of(bench), reference)
-                group.costs[item.name] = max(group.costs.get(item.name, 0), bench.network.elements)
-        groups.append(group)
+    for run in runs:
+        run.read_training(result_of)
+    plans = [plan for run in runs for plan in run.unseen_plans()]
+    results.update(_run(list({plan.deck.text: plan for plan in plans}.values()), jobs, costs,
+                        None if progress is None else lambda state: progress("unseen lengths", state)))
+    out = {}
+    for run in runs:
+        run.read_unseen(result_of)
+        out[run.kit] = run.result(result_of, costs)
+    return out
 
-    # unseen lengths: the named model of each group and the finest ladder
-    plans = []
-    for group in groups:
-        group.named = cheapest_passing(group, training)
-        if group.named is None:
-            group.best_training = best_on_training(group, training)
-        for length in unseen:
-            references[(driver, group.resistivity, length)] = study.reference_bench(driver, case, group.resistivity, length)
-            names = [name for name in (group.named, ALWAYS_JUDGED) if name]
-            plans += _variant_decks(study, variant_benches(names, length, (group.resistivity,)))
-    plans += own_decks(study, [references[(driver, resistivity, length)]
-                               for resistivity in sample.resistivities for length in unseen])
-    results.update(_run(list({plan.deck.text: plan for plan in plans}.values()), jobs))
 
-    for group in groups:
-        for name in dict.fromkeys(name for name in (group.named, ALWAYS_JUDGED) if name):
-            for length in unseen:
-                bench = benches[(name, group.resistivity if variant(name).substrate else None, length)]
-                reference = result_of(references[(driver, group.resistivity, length)])
-                group.ratios[name][length] = worst_ratio(result_of(bench), reference)
-            group.judged[name] = worst_over(group.ratios[name], unseen)
+class ProgressPrinter:
+    """Prints the pool's state to a stream at each twentieth of a stage's decks and at its last."""
 
-    # every failed bench, by name
-    everything = list(benches.values()) + list(references.values()) + list(twins.values())
-    everything += [bench for pair in peers.values() for bench in pair]
-    failures = []
-    for bench in everything:
-        result = result_of(bench)
-        if result.failed:
-            failures.append(f"{bench.model} at {bench.point.label()}: " +
-                            "; ".join(f"{key}: {value}" for key, value in sorted(result.failures.items())))
-    return SampleResult(study, groups, {key: result_of(bench) for key, bench in references.items()},
-                        {key: result_of(bench) for key, bench in twins.items()},
-                        {length: (result_of(pair[0]), result_of(pair[1])) for length, pair in peers.items()},
-                        sorted(set(failures)))
+    def __init__(self, stream=None, steps: int = 20):
+        self.stream, self.steps, self.shown = stream, steps, {}
+
+    def __call__(self, stage: str, state: spice.Progress) -> None:
+        step = state.done * self.steps // max(state.total, 1)
+        key = (stage, state.total)
+        if state.done == state.total or step > self.shown.get(key, -1):
+            self.shown[key] = step
+            print(f"study, {stage}: {state.line()}", file=self.stream or sys.stderr, flush=True)
+
+
+def run_sample(kit: str, sample: Sample = CI_SAMPLE, jobs: int | None = None) -> SampleResult:
+    """The CI sample of one kit, or any other sample."""
+    return run_study((kit,), sample, jobs)[kit]
 
 
 def step_change(study: Study, benches: list[Bench], jobs: int | None = None) -> tuple[float, str]:
@@ -857,23 +1033,30 @@ def step_change(study: Study, benches: list[Bench], jobs: int | None = None) -> 
     return largest_ratio(pairs, CONVERGED_SHARE, CONVERGED_FLOOR_S, every=True)
 
 
-def reference_change(result: SampleResult) -> tuple[float, str]:
-    pairs = [(f"{driver} {resistivity:g} ohm cm {length:g} mm", twin, result.references[(driver, resistivity, length)])
-             for (driver, resistivity, length), twin in sorted(result.twins.items())]
+def reference_change(result: SampleResult, lengths=None) -> tuple[float, str]:
+    """Largest change from the reference to its twin, over the twins at the given lengths (all by default)."""
+    pairs = [(f"{driver} {case} {resistivity:g} ohm cm {length:g} mm", twin,
+              result.references[(driver, case, resistivity, length)])
+             for (driver, case, resistivity, length), twin in sorted(result.twins.items())
+             if lengths is None or length in lengths]
     return largest_ratio(pairs, CONVERGED_SHARE, CONVERGED_FLOOR_S)
 
 
-def peer_difference(result: SampleResult) -> tuple[float, str]:
-    pairs = [(f"{length:g} mm", ltra, dense) for length, (ltra, dense) in sorted(result.peers.items())]
+def peer_difference(result: SampleResult, lengths=None) -> tuple[float, str]:
+    """Largest difference of the LTRA line from its dense constant-RLC twin, over the given lengths."""
+    pairs = [(f"{driver} {case} {length:g} mm", ltra, dense)
+             for (driver, case, length), (ltra, dense) in sorted(result.peers.items())
+             if lengths is None or length in lengths]
     return largest_ratio(pairs, PEER_SHARE, PEER_FLOOR_S)
 
 
 def timing_figures(result: SampleResult) -> tuple[dict[str, float], list[str], list[str]]:
     """The three timing figures, the comment lines that explain them, and the figures that could not be computed."""
     comments, figures, missing = [], {}, []
-    setup = result.study.setup
-    comments.append(f"timing on {setup.kit}: fT {setup.f_top / 1e9:.2f} GHz, load CLK pin {setup.c_pin * 1e15:.3f} fF "
-                    f"(charge over swing), proof orders (Z, Y) {result.study.proof_orders}")
+    for case, prepared in result.studies.items():
+        setup = prepared.setup
+        comments.append(f"timing on {setup.kit} {case}: fT {setup.f_top / 1e9:.2f} GHz, load CLK pin "
+                        f"{setup.c_pin * 1e15:.3f} fF (charge over swing), proof orders (Z, Y) {prepared.proof_orders}")
     for group in result.groups:
         if group.named:
             named = f"named {group.named} ({group.costs[group.named]} elements)"

@@ -17,7 +17,7 @@ Each pi at the fixed pi points is written as SPEF and timed by OpenSTA on our li
 On a fresh machine with the kits, ngspice 45, magic and `signoff` installed:
 
 ```
-make study    # release-1 proof of both kits, report in build/report/ and its short copy in report/
+make study    # release-1 proof and the whole timing study of both kits, reports in build/report/ and their short copies in report/
 make lib      # characterize the cells of both kits into build/lib/
 make test     # pytest, make lib, signoff run on every configuration in signoff/, the clock-to-Q and Johnson path checks, the open items
 ```
@@ -34,11 +34,13 @@ Both install the Python packages of `pyproject.toml` (numpy, scipy, pandas, matp
 | `python3 -m whirl lib --kit KIT` | writes `build/lib/KIT_tt/`; comment lines give each cell's grid, the points simulated, the time of each part and the worst midpoint of every table. A cell whose table misses the bound between points with its axis full is left out, and the command fails |
 | `python3 -m whirl clock-to-q --kit KIT` | after `signoff run`, the study's clock-to-Q at the sign-off's CLK-to-Q points against the sign-off's own simulation of our library |
 | `python3 -m whirl johnson-path --kit KIT [--lib PATH]` | `mapped_sta_rise_ns`, `mapped_ngspice_rise_ns`, `mapped_rise_err_pct`, the same for fall, `mapped_ngspice_rise_fall_spread_pct`, and the same under `inverter_`, which hold OpenSTA's arrival at D of two Johnson counter paths to ngspice on the kit netlists, one of the counter as Yosys maps it and one with its inverter mapped ahead of the flip-flops (on the committed library unless `--lib` names another) |
-| `python3 -m whirl settle --kit KIT` | the time each node of the `rc_16` bench took to settle after each edge, at 0.5 to 10 mm behind both drivers, and the window line `a + b L` of each driver and CLK edge that `SETTLE_NS` in `whirl/study.py` holds |
+| `python3 -m whirl settle --kit KIT [--case wide]` | the time each node of the `rc_16` bench took to settle after each edge, at 0.5 to 10 mm behind both drivers on the case (narrow by default), and the window line `a + b L` of each driver and CLK edge that `SETTLE_NS` in `whirl/study.py` holds for that case |
 
-The timing benches run the transistors at the typical corner of the kit's Liberty header, and refuse a sign-off run whose `SIGNOFF_PROCESS`, `SIGNOFF_VDD` or `SIGNOFF_TEMP` asks for another corner. Every bench uses as many ngspice runs at a time as the cores it may use (`--jobs` sets the count). Their largest steps are 5 ps on sky130A and 2 ps on ihp-sg13g2, 3 ps on sky130A lines under 2 mm, and 1 ps for the constant-RLC lines (`rlc_rule` and both lines of the peer). `tests/test_step_control.py` holds every figure, the driver-pin slew included, within 0.5% or 0.2 ps of a run at 1 ps on a fixed set of each kit: `ladder_11_rule` behind both drivers and the reference behind `buf_8` at 2 mm, `ladder_11_rule` and the reference behind the inverter at 0.5 mm, and the moment-matched pi at the first pi point, all on the narrow case at 1 ohm cm. The windows of each edge come from the settle run (`python3 -m whirl settle --kit KIT`). The method is in `doc/timing_study.rst`, "Testbench", "Step control" and "Runs and memory".
+The timing benches run the transistors at the typical corner of the kit's Liberty header, and refuse a sign-off run whose `SIGNOFF_PROCESS`, `SIGNOFF_VDD` or `SIGNOFF_TEMP` asks for another corner. Every bench uses as many ngspice runs at a time as the cores it may use (`--jobs` sets the count). Their largest steps are 5 ps on sky130A and 2 ps on ihp-sg13g2, 3 ps on sky130A and 1 ps on ihp-sg13g2 for lines under 2 mm, and 1 ps for the constant-RLC lines (`rlc_rule` and both lines of the peer). `tests/test_step_control.py` holds every figure, the driver-pin slew included, within 0.5% or 0.2 ps of a run at 1 ps on a fixed set of each kit: `ladder_11_rule` behind both drivers and the reference behind `buf_8` at 2 mm, `ladder_11_rule` and the reference behind the inverter at 0.5 mm, and the moment-matched pi at the first pi point, all on the narrow case at 1 ohm cm; and the reference and `ladder_11_rule` behind the inverter at 0.5 mm of the wide case against a finer step (1 ps on sky130A, 0.5 ps on ihp-sg13g2). The windows of each edge come from the settle run of each case (`python3 -m whirl settle --kit KIT --case CASE`). The method is in `doc/timing_study.rst`, "Testbench", "Step control" and "Runs and memory".
 
-The report gives, for each kit, the stack and the file and line each value came from, the targets of each case (R_dc as the loop figure beside the signal's own resistance), fT of the core nmos at the typical corner's temperature, the orders the synthesis chose, the worst proof errors, the distributed reading at 20, 40 and 80 sections a wavelength, the transverse-ground cut-off of every case and resistivity with the silicon's relaxation frequency and regime, and the second checks of R and L (filament solve) and of C and G (field solve with complex silicon permittivity) for every case. PNG histograms of the signed errors and a Touchstone file (S parameters at 50 ohm) of each line that passes its proof go beside it in `build/report/`. The committed `report/release1.md` names on its first line the run that made it.
+The release-1 report gives, for each kit, the stack and the file and line each value came from, the targets of each case (R_dc as the loop figure beside the signal's own resistance), fT of the core nmos at the typical corner's temperature, the orders the synthesis chose, the worst proof errors, the distributed reading at 20, 40 and 80 sections a wavelength, the transverse-ground cut-off of every case and resistivity with the silicon's relaxation frequency and regime, and the second checks of R and L (filament solve) and of C and G (field solve with complex silicon permittivity) for every case. PNG histograms of the signed errors and a Touchstone file (S parameters at 50 ohm) of each line that passes its proof go beside it in `build/report/`. The committed `report/release1.md` names on its first line the run that made it.
+
+The release-2 report is the whole timing study: both kits, the narrow and wide cases, both drivers, both resistivities and the three length classes, every plan variant at the training lengths, the named model and `ladder_32_rule` at the unseen lengths, the reference's twin at the longest length of each class and the LTRA peer at every training length. `make study` prints the pool's progress (decks run of those to run, cache hits, workers) to the terminal and reads every run it has already made from the run cache. For each group (kit, case, driver, resistivity, class) `report/release2.md` gives the named model with its worst training and unseen ratios, the (3,2) ladder's unseen ratio, its element count against the reference's, and the extractor's pi (the signal's own resistance and C_0) as a reported figure. It also gives the length at which each family first misses and its finest member first passes, the window where inductance can matter by the figure of merit of Ismail, Friedman and Neves beside the lengths where the RC-only models stop passing, the drivers' drive from our Liberty, bin counts of the error ratio split by kit, model order and resistivity, the CPU-s of each kind of bench, and every miss. A named model or a (3,2) ladder of a group with a named model that misses an unseen length, or a group with no judged model, fails the command. `build/report/release2/` holds the same report, the three histograms and `figures.csv`, every figure of every bench against what it is judged by. The method is in `doc/timing_study.rst`, "Whole study".
 
 ## Tools
 
