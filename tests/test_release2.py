@@ -303,3 +303,30 @@ def test_peer_beyond_the_ltra_span_is_listed(monkeypatch):
     listed = release2.verdict({"ihp-sg13g2": result}).pending
     assert "whirl:study_peer_span_ihp-sg13g2_narrow_buf_8_1" in listed
     assert "23.953 ns" in listed["whirl:study_peer_span_ihp-sg13g2_narrow_buf_8_1"]
+
+
+# progress on the terminal
+
+def test_progress_prints_each_twentieth_and_the_last():
+    import io
+
+    from whirl import spice
+
+    stream = io.StringIO()
+    printer = study.ProgressPrinter(stream)
+    for done in range(1, 41):
+        printer("training lengths", spice.Progress(done, 40, 7, 8, 1, 1, 0))
+    lines = stream.getvalue().splitlines()
+    assert len(lines) == 21
+    assert lines[-1] == ("study, training lengths: 40 of 40 decks run, 0 failed, 7 from the cache; "
+                         "8 workers in batch 1 of 1")
+    printer("unseen lengths", spice.Progress(0, 0, 12, 0, 0, 0, 0))
+    assert stream.getvalue().splitlines()[-1] == "study, unseen lengths: no deck to run, 12 from the cache"
+
+
+def test_run_each_reports_a_pool_with_nothing_to_run(tmp_path):
+    from whirl import spice
+
+    seen = []
+    assert spice.run_each([], jobs=1, root=tmp_path, progress=seen.append) == []
+    assert seen == [spice.Progress(0, 0, 0, 0, 0, 0, 0)]

@@ -184,10 +184,11 @@ def main(argv=None) -> int:
             return bench_ac_proof(arguments.kit, arguments.corner, arguments.jobs)
         from . import release2, report
 
-        first = report.release1(arguments.out, jobs=arguments.jobs)
+        commit = report._commit()  # before either report changes a committed file
+        first = report.release1(arguments.out, jobs=arguments.jobs, commit=commit)
         if first:
             return first
-        return release2.run(arguments.out, jobs=arguments.jobs)
+        return release2.run(arguments.out, jobs=arguments.jobs, commit=commit)
     except spice.SpiceError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1

@@ -545,8 +545,9 @@ def render(results, verdict_: Verdict, drive_list: list[Drive], images: list[Pat
 
 
 def run(out: str | Path = "build/report", jobs: int | None = None, committed: str | Path = "report",
-        kit_names=BUILT_KITS, command: str = "make study") -> int:
-    """The whole study of every built kit, its report and its short committed copy; 1 where the gate fails."""
+        kit_names=BUILT_KITS, command: str = "make study", commit: str | None = None) -> int:
+    """The whole study of every built kit, its report and its short committed copy; 1 where the gate fails.
+    commit names the run's commit, taken before any report of the run is written."""
     out = Path(out) / "release2"
     out.mkdir(parents=True, exist_ok=True)
     results = study.run_study(kit_names, study.WHOLE_STUDY, jobs=jobs, progress=study.ProgressPrinter())
@@ -561,7 +562,7 @@ def run(out: str | Path = "build/report", jobs: int | None = None, committed: st
     (out / "release2.md").write_text(body)
     committed = Path(committed)
     committed.mkdir(parents=True, exist_ok=True)
-    stamp = (f"Made by `{command}` on {datetime.date.today().isoformat()} at commit {_commit()}; "
+    stamp = (f"Made by `{command}` on {datetime.date.today().isoformat()} at commit {commit or _commit()}; "
              f"generator `whirl/release2.py`.")
     (committed / "release2.md").write_text(stamp + "\n\n" + body)
     print(f"wrote {out / 'release2.md'}, {out / 'figures.csv'} and {committed / 'release2.md'}")

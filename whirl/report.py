@@ -342,7 +342,8 @@ def _commit() -> str:
     return commit + (" with uncommitted changes" if dirty else "")
 
 
-def release1(out: str | Path, jobs: int | None = None, committed: str | Path = "report") -> int:
+def release1(out: str | Path, jobs: int | None = None, committed: str | Path = "report", commit: str | None = None) -> int:
+    """The release-1 report; commit names the run's commit, taken before any report of the run is written."""
     out = Path(out)
     (out / "touchstone").mkdir(parents=True, exist_ok=True)
     runs = [run_kit(kit, jobs=jobs) for kit in BUILT_KITS]
@@ -365,7 +366,8 @@ def release1(out: str | Path, jobs: int | None = None, committed: str | Path = "
 
     committed = Path(committed)
     committed.mkdir(parents=True, exist_ok=True)
-    stamp = f"Made by `make study` on {datetime.date.today().isoformat()} at commit {_commit()}; generator `whirl/report.py`."
+    stamp = (f"Made by `make study` on {datetime.date.today().isoformat()} at commit {commit or _commit()}; "
+             f"generator `whirl/report.py`.")
     (committed / "release1.md").write_text(stamp + "\n\n" + body)
     print(f"wrote {out / 'release1.md'} and {committed / 'release1.md'}")
     return 0

@@ -574,6 +574,8 @@ class Progress:
     failed: int
 
     def line(self) -> str:
+        if not self.total:
+            return f"no deck to run, {self.cached} from the cache"
         return (f"{self.done} of {self.total} decks run, {self.failed} failed, {self.cached} from the cache; "
                 f"{self.workers} workers in batch {self.batch} of {self.batches}")
 
@@ -614,6 +616,8 @@ def run_each(decks: list[Deck], jobs: int | None = None, root=None, progress=Non
         work.append((deck, text, key, base))
     batches = _batches(work, jobs)
     cached = sum(result is not None and not isinstance(result, SpiceError) for result in results)
+    if progress is not None and not misses:
+        progress(Progress(0, 0, cached, 0, 0, 0, 0))
     for number, (workers, batch) in enumerate(batches, start=1):
         workers = min(workers, len(batch))
         if workers == 1:
