@@ -126,7 +126,9 @@ def test_family_rows_over_every_class():
 
 def test_extractor_rows_take_the_worst_length():
     for order in ((0.7, 1.4), (1.4, 0.7)):
-        item = group("elmore_pi", {"elmore_pi": 0.1}, {"elmore_pi": {0.5: 0.2, 1.0: 0.4}}, length_class="short")
+        # the Elmore pi beside it is read over the training lengths alone, not at 0.7 mm
+        item = group("elmore_pi", {"elmore_pi": 0.1}, {"elmore_pi": {0.5: 0.2, 1.0: 0.4, 1.5: 0.3, 0.7: 0.8}},
+                     length_class="short")
         item.extractor = {order[0]: (0.3, "wire_delay_rise_30"), order[1]: (0.9, "wire_delay_fall_30")}
         row, = release2.extractor_rows({"sky130A": sample_result([item])})
         assert row[5:] == ["0.900", f"{order[1]:g}", "wire_delay_fall_30", "0.400"]

@@ -219,7 +219,8 @@ def extractor_rows(results) -> list[list[str]]:
             if not group.extractor:
                 continue
             worst_length = max(group.extractor, key=lambda length: (group.extractor[length][0], length))
-            elmore = max(value for value, _ in group.ratios["elmore_pi"].values())
+            training = study.CLASSES[group.length_class][0]
+            elmore = study.worst_over(group.ratios["elmore_pi"], training)
             rows.append([kit, group.case, group.driver, f"{group.resistivity:g}", group.length_class,
                          f"{group.extractor[worst_length][0]:.3f}", f"{worst_length:g}",
                          group.extractor[worst_length][1], f"{elmore:.3f}"])
@@ -497,8 +498,8 @@ def render(results, verdict_: Verdict, drive_list: list[Drive], images: list[Pat
 
     lines += ["", "## Families", "",
               "Over the nine training lengths of the three classes (0.5 to 10 mm), where every variant ran: the "
-              "shortest length at which any member of the family misses, its finest member (most elements at "
-              "the longest length) and the shortest length at which that member passes.", ""]
+              "shortest length at which any member of the family misses, its finest member (the one of most "
+              "elements) and the shortest length at which that member passes.", ""]
     lines += _table(["kit", "case", "driver", "ohm cm", "family", "first miss of a member (mm)", "finest member",
                      "finest first passes (mm)"], family_rows(results))
 
