@@ -332,3 +332,12 @@ def test_run_each_reports_a_pool_with_nothing_to_run(tmp_path):
     seen = []
     assert spice.run_each([], jobs=1, root=tmp_path, progress=seen.append) == []
     assert seen == [spice.Progress(0, 0, 0, 0, 0, 0, 0)]
+
+
+def test_committed_copy_names_its_run(tmp_path):
+    from whirl import report
+
+    path = report.write_committed("# body\n", tmp_path / "report", "release2.md", "whirl/release2.py", "abc123")
+    first, blank, body = path.read_text().split("\n", 2)
+    assert first.startswith("Made by `make study` on ") and first.endswith(" at commit abc123; generator `whirl/release2.py`.")
+    assert (blank, body) == ("", "# body\n")

@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import csv
-import datetime
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import cells, mapping, study  # noqa: E402
-from .report import BUILT_KITS, _commit  # noqa: E402
+from .report import BUILT_KITS, write_committed  # noqa: E402
 
 # the plan's families, in the order of the architecture's table
 FAMILIES = ("pi", "rc_ladder", "section_sweep", "order_sweep", "simplification")
@@ -561,12 +560,8 @@ def run(out: str | Path = "build/report", jobs: int | None = None, committed: st
         writer.writerows(csv_rows(results))
     body = render(results, verdict_, drive_list, images)
     (out / "release2.md").write_text(body)
-    committed = Path(committed)
-    committed.mkdir(parents=True, exist_ok=True)
-    stamp = (f"Made by `{command}` on {datetime.date.today().isoformat()} at commit {commit or _commit()}; "
-             f"generator `whirl/release2.py`.")
-    (committed / "release2.md").write_text(stamp + "\n\n" + body)
-    print(f"wrote {out / 'release2.md'}, {out / 'figures.csv'} and {committed / 'release2.md'}")
+    path = write_committed(body, committed, "release2.md", "whirl/release2.py", commit, command)
+    print(f"wrote {out / 'release2.md'}, {out / 'figures.csv'} and {path}")
     for key, reason in sorted(verdict_.pending.items()):
         print(f"pending: {key} {reason}")
     for failure in verdict_.failures:

@@ -363,11 +363,17 @@ def release1(out: str | Path, jobs: int | None = None, committed: str | Path = "
 
     body = render(runs, paper_resistivity, images, touchstones)
     (out / "release1.md").write_text(body)
-
-    committed = Path(committed)
-    committed.mkdir(parents=True, exist_ok=True)
-    stamp = (f"Made by `make study` on {datetime.date.today().isoformat()} at commit {commit or _commit()}; "
-             f"generator `whirl/report.py`.")
-    (committed / "release1.md").write_text(stamp + "\n\n" + body)
-    print(f"wrote {out / 'release1.md'} and {committed / 'release1.md'}")
+    path = write_committed(body, committed, "release1.md", "whirl/report.py", commit)
+    print(f"wrote {out / 'release1.md'} and {path}")
     return 0
+
+
+def write_committed(body: str, folder: str | Path, name: str, generator: str, commit: str | None = None,
+                    command: str = "make study") -> Path:
+    """The short committed copy of a report, its first line naming the run that made it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    stamp = (f"Made by `{command}` on {datetime.date.today().isoformat()} at commit {commit or _commit()}; "
+             f"generator `{generator}`.")
+    (folder / name).write_text(stamp + "\n\n" + body)
+    return folder / name
