@@ -1,4 +1,4 @@
-Made by `make study` on 2026-12-21 at commit 2734418c1f86; generator `whirl/release2.py`.
+Made by `make study` on 2026-12-21 at commit 0a7674abfec5; generator `whirl/release2.py`.
 
 # WHIRL release 2: how much wire model each length class needs
 
