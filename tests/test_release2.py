@@ -341,3 +341,13 @@ def test_committed_copy_names_its_run(tmp_path):
     first, blank, body = path.read_text().split("\n", 2)
     assert first.startswith("Made by `make study` on ") and first.endswith(" at commit abc123; generator `whirl/release2.py`.")
     assert (blank, body) == ("", "# body\n")
+
+
+def test_a_shared_deck_counts_once():
+    point = study.Point("sky130A", "buf_8", "narrow", None, 2.0)
+    network = SimpleNamespace(name="line_a")
+    first, second = study.Bench(point, "ladder_21_16", network), study.Bench(point, "ladder_21_rule", network)
+    other = study.Bench(point, "rc_2", SimpleNamespace(name="line_b"))
+    costs = {(point, "line_a"): 3.0, (point, "line_b"): 1.5}
+    assert study.deck_shares([first, other, second], costs) == [3.0, 1.5, 0.0]
+    assert study.deck_shares([second, first], costs) == [3.0, 0.0]

@@ -530,7 +530,8 @@ def render(results, verdict_: Verdict, drive_list: list[Drive], images: list[Pat
     lines += ["## Cost", "",
               "ngspice CPU-s per kit, kind of bench and length class, summed from the runs' own usage as the run "
               "cache holds it (a deck run in two parts counts both; a deck that ran again with its edges later "
-              "counts its last run).", ""]
+              "counts its last run; variants of one network at a point share a deck, which counts once, under the "
+              "earliest of them in the plan, and the rest count as benches of no CPU-s).", ""]
     lines += _table(["kit", "kind", "class", "benches", "CPU-s"], cost_rows(results))
 
     lines += ["", "## Misses", ""]

@@ -842,6 +842,17 @@ def _run(plans: list[DeckPlan], jobs, costs: dict | None = None, progress=None) 
     return results
 
 
+def deck_shares(benches: list[Bench], costs: dict) -> list[float]:
+    """CPU-s of each bench, where variants of one network at a point ran in one deck: that deck counts
+    once, under the first of them."""
+    seen, out = set(), []
+    for bench in benches:
+        key = (bench.point, bench.network.name)
+        out.append(0.0 if key in seen else costs.get(key, 0.0))
+        seen.add(key)
+    return out
+
+
 class _KitRun:
     """One kit's benches of a sample, built in two stages so that the unseen lengths play no part in the
     selection."""
@@ -967,9 +978,9 @@ class _KitRun:
         everything = list(self.benches.values()) + list(self.references.values()) + list(self.twins.values())
         everything += [bench for pair in self.peers.values() for bench in pair]
         failures, runs = [], []
-        for bench in everything:
+        for bench, seconds in zip(everything, deck_shares(everything, costs)):
             result = result_of(bench)
-            runs.append((bench, result, costs.get((bench.point, bench.network.name), 0.0)))
+            runs.append((bench, result, seconds))
             if result.failed:
                 failures.append(f"{bench.model} at {bench.point.label()}: " +
                                 "; ".join(f"{key}: {value}" for key, value in sorted(result.failures.items())))
