@@ -1,4 +1,4 @@
-Made by `make study` on 2026-12-21 at commit 0a7674abfec5; generator `whirl/report.py`.
+Made by `make study` on 2026-12-21 at commit b92df997a688; generator `whirl/report.py`.
 
 # WHIRL release 1: synthesized lines against their targets
 

@@ -1,4 +1,4 @@
-Made by `make study` on 2026-12-21 at commit 0a7674abfec5; generator `whirl/release2.py`.
+Made by `make study` on 2026-12-21 at commit b92df997a688; generator `whirl/release2.py`.
 
 # WHIRL release 2: how much wire model each length class needs
 
@@ -264,7 +264,7 @@ Images: `ratio_by_kit.png`, `ratio_by_order.png`, `ratio_by_resistivity.png` in 
 
 ## Cost
 
-ngspice CPU-s per kit, kind of bench and length class, summed from the runs' own usage as the run cache holds it (a deck run in two parts counts both; a deck that ran again with its edges later counts its last run).
+ngspice CPU-s per kit, kind of bench and length class, summed from the runs' own usage as the run cache holds it (a deck run in two parts counts both; a deck that ran again with its edges later counts its last run; variants of one network at a point share a deck, which counts once, under the earliest of them in the plan, and the rest count as benches of no CPU-s).
 
 | kit | kind | class | benches | CPU-s |
 |---|---|---|---|---|
@@ -289,9 +289,9 @@ ngspice CPU-s per kit, kind of bench and length class, summed from the runs' own
 | ihp-sg13g2 | section_sweep | short | 144 | 304 |
 | ihp-sg13g2 | section_sweep | medium | 148 | 286 |
 | ihp-sg13g2 | section_sweep | long | 148 | 617 |
-| ihp-sg13g2 | simplification | short | 72 | 150 |
-| ihp-sg13g2 | simplification | medium | 72 | 159 |
-| ihp-sg13g2 | simplification | long | 72 | 445 |
+| ihp-sg13g2 | simplification | short | 72 | 99 |
+| ihp-sg13g2 | simplification | medium | 72 | 107 |
+| ihp-sg13g2 | simplification | long | 72 | 296 |
 | ihp-sg13g2 | twin | short | 8 | 74 |
 | ihp-sg13g2 | twin | medium | 8 | 344 |
 | ihp-sg13g2 | twin | long | 8 | 2210 |
@@ -313,12 +313,12 @@ ngspice CPU-s per kit, kind of bench and length class, summed from the runs' own
 | sky130A | reference | short | 40 | 41 |
 | sky130A | reference | medium | 40 | 98 |
 | sky130A | reference | long | 40 | 624 |
-| sky130A | section_sweep | short | 144 | 98 |
-| sky130A | section_sweep | medium | 144 | 118 |
+| sky130A | section_sweep | short | 144 | 96 |
+| sky130A | section_sweep | medium | 144 | 116 |
 | sky130A | section_sweep | long | 144 | 211 |
-| sky130A | simplification | short | 72 | 50 |
-| sky130A | simplification | medium | 72 | 64 |
-| sky130A | simplification | long | 72 | 151 |
+| sky130A | simplification | short | 72 | 34 |
+| sky130A | simplification | medium | 72 | 42 |
+| sky130A | simplification | long | 72 | 102 |
 | sky130A | twin | short | 8 | 21 |
 | sky130A | twin | medium | 8 | 117 |
 | sky130A | twin | long | 8 | 797 |
