@@ -351,3 +351,37 @@ def test_a_shared_deck_counts_once():
     costs = {(point, "line_a"): 3.0, (point, "line_b"): 1.5}
     assert study.deck_shares([first, other, second], costs) == [3.0, 1.5, 0.0]
     assert study.deck_shares([second, first], costs) == [3.0, 0.0]
+
+
+@pytest.mark.parametrize("slews_ps", [(40.0, 400.0), (400.0, 40.0)])
+def test_window_rows_read_the_fastest_driver_output_and_the_best_rc_model(slews_ps):
+    # R 10 ohm/mm, L 0.4 nH/mm, C 100 fF/mm: the window's upper bound is 12.6 mm, and with the fastest
+    # edge of 40 ps its lower one is 3.16 mm, so 5 mm lies inside and 0.5 mm does not
+    target = SimpleNamespace(r_dc=10e3, l_0=0.4e-6, c_0=100e-12)
+    prepared = SimpleNamespace(target=lambda resistivity: target, targets={1.0: target})
+    runs = []
+    for length in (0.5, 1.0, 1.5, 5.0, 7.0, 10.0):
+        point = study.Point("sky130A", "buf_8", "narrow", None, length)
+        bench = study.Bench(point, "elmore_pi", SimpleNamespace(name=f"line_{length}"))
+        runs.append((bench, BenchResult({"driver_slew_rise_30": slews_ps[0] * 1e-12,
+                                          "driver_slew_fall_30": slews_ps[1] * 1e-12}), 1.0))
+    plan = [item.name for item in study.PLAN]
+    short = group("elmore_pi", {"elmore_pi": 0.1}, {name: {0.5: 2.0, 1.0: 2.0, 1.5: 2.0} for name in plan},
+                  length_class="short")
+    # the best RC-only model passes at 0.5 mm alone
+    short.ratios["rc_8"] = {length: (value, "wire_delay_rise_30") for length, value in ((0.5, 0.9), (1.0, 2.0), (1.5, 2.0))}
+    long = group("elmore_pi", {"elmore_pi": 0.1}, {name: {5.0: 0.5, 7.0: 0.5, 10.0: 0.5} for name in plan},
+                 length_class="long")
+    result = study.SampleResult("sky130A", {"narrow": prepared}, [short, long], {}, {}, {}, [], runs)
+    row, = release2.window_rows({"sky130A": result})
+    assert row == ["sky130A", "narrow", "buf_8", "12.6", "5, 7, 10", "1, 1.5", "1 of 6"]
+
+
+def test_window_rows_need_the_driver_output_transition():
+    target = SimpleNamespace(r_dc=10e3, l_0=0.4e-6, c_0=100e-12)
+    prepared = SimpleNamespace(target=lambda resistivity: target, targets={1.0: target})
+    short = group("elmore_pi", {"elmore_pi": 0.1}, {name.name: {0.5: 0.1, 1.0: 0.1, 1.5: 0.1} for name in study.PLAN},
+                  length_class="short")
+    result = study.SampleResult("sky130A", {"narrow": prepared}, [short], {}, {}, {}, [], [])
+    with pytest.raises(ReportError, match="no driver-output transition"):
+        release2.window_rows({"sky130A": result})

@@ -34,7 +34,7 @@ Both install the Python packages of `pyproject.toml` (numpy, scipy, pandas, matp
 | `python3 -m whirl lib --kit KIT` | writes `build/lib/KIT_tt/`; comment lines give each cell's grid, the points simulated, the time of each part and the worst midpoint of every table. A cell whose table misses the bound between points with its axis full is left out, and the command fails |
 | `python3 -m whirl clock-to-q --kit KIT` | after `signoff run`, the study's clock-to-Q at the sign-off's CLK-to-Q points against the sign-off's own simulation of our library |
 | `python3 -m whirl johnson-path --kit KIT [--lib PATH]` | `mapped_sta_rise_ns`, `mapped_ngspice_rise_ns`, `mapped_rise_err_pct`, the same for fall, `mapped_ngspice_rise_fall_spread_pct`, and the same under `inverter_`, which hold OpenSTA's arrival at D of two Johnson counter paths to ngspice on the kit netlists, one of the counter as Yosys maps it and one with its inverter mapped ahead of the flip-flops (on the committed library unless `--lib` names another) |
-| `python3 -m whirl settle --kit KIT [--case wide]` | the time each node of the `rc_16` bench took to settle after each edge, at 0.5 to 10 mm behind both drivers on the case (narrow by default), and the window line `a + b L` of each driver and CLK edge that `SETTLE_NS` in `whirl/study.py` holds for that case |
+| `python3 -m whirl settle --kit KIT [--case wide] [--reference OHM_CM]` | the time each node of the `rc_16` bench (and of the reference at that resistivity, where given) took to settle after each edge, at 0.5 to 10 mm behind both drivers on the case (narrow by default), and the window line `a + b L` of each driver and CLK edge that `SETTLE_NS` in `whirl/study.py` holds for that case |
 
 The timing benches run the transistors at the typical corner of the kit's Liberty header, and refuse a sign-off run whose `SIGNOFF_PROCESS`, `SIGNOFF_VDD` or `SIGNOFF_TEMP` asks for another corner. Every bench uses as many ngspice runs at a time as the cores it may use (`--jobs` sets the count). Their largest steps are 5 ps on sky130A and 2 ps on ihp-sg13g2, 3 ps on sky130A and 1 ps on ihp-sg13g2 for lines under 2 mm, and 1 ps for the constant-RLC lines (`rlc_rule` and both lines of the peer). `tests/test_step_control.py` holds every figure, the driver-pin slew included, within 0.5% or 0.2 ps of a run at 1 ps on a fixed set of each kit: `ladder_11_rule` behind both drivers and the reference behind `buf_8` at 2 mm, `ladder_11_rule` and the reference behind the inverter at 0.5 mm, and the moment-matched pi at the first pi point, all on the narrow case at 1 ohm cm; and the reference and `ladder_11_rule` behind the inverter at 0.5 mm of the wide case against a finer step (1 ps on sky130A, 0.5 ps on ihp-sg13g2). The windows of each edge come from the settle run of each case (`python3 -m whirl settle --kit KIT --case CASE`). The method is in `doc/timing_study.rst`, "Testbench", "Step control" and "Runs and memory".
 
@@ -68,14 +68,15 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last lin
 | `whirl/cutoff.py` | the transverse-ground cut-off (method in `doc/cutoff.rst`) |
 | `whirl/filaments.py`, `whirl/second.py` | filament solve of R and L, and the second checks of the targets |
 | `whirl/report.py` | the release-1 report, histograms and Touchstone files |
+| `whirl/release2.py` | the release-2 report of the whole study: its gate, tables, histograms and CSV |
 | `whirl/cells.py` | the kit cells at transistor level: ports, instance lines, and the characterization decks, grid refinement and constraint searches (method in `doc/cells.rst`) |
 | `whirl/liberty.py` | the Liberty writer and the scheduling of a kit's characterization |
 | `whirl/clock_to_q.py` | the study's clock-to-Q against the sign-off's simulation of our library |
-| `whirl/mapping.py` | the Yosys mapping and OpenSTA run of `sta/johnson.v` |
+| `whirl/mapping.py` | the Yosys mapping and OpenSTA run of `sta/johnson.v`, and the Liberty reader with its delay tables |
 | `whirl/johnson_path.py`, `decks/johnson_path.sp` | two register-to-register paths of the counter in ngspice against OpenSTA (method in `doc/cells.rst`) |
 | `whirl/testbench.py` | input edges, measure lines and their reading, for `decks/timing.sp` |
 | `whirl/reduce.py` | the Elmore and the moment-matched pi |
-| `whirl/study.py` | the 19 variants, the reference, its twin and the LTRA peer, the windows and their settle run, the CI sample, the selection and the pi points |
+| `whirl/study.py` | the 19 variants, the extractor's pi, the reference, its twin and the LTRA peer, the windows and their settle run, the CI sample and the whole study's runs, the selection and the pi points |
 | `whirl/pi_points.csv` | the fixed pi points of each kit, with the run that chose them |
 | `whirl/spef.py` | the SPEF writer of a pi and a reader of the files it writes |
 | `whirl/dcalc.py`, `sta/dcalc.tcl` | OpenSTA on the SPEF of each pi at the fixed points: the netlist, the script, the parser of its reports and the three figures |
