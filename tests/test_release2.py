@@ -385,3 +385,21 @@ def test_window_rows_need_the_driver_output_transition():
     result = study.SampleResult("sky130A", {"narrow": prepared}, [short], {}, {}, {}, [], [])
     with pytest.raises(ReportError, match="no driver-output transition"):
         release2.window_rows({"sky130A": result})
+
+
+def test_csv_rows_hold_every_figure_and_each_failure():
+    point = study.Point("sky130A", "buf_8", "narrow", None, 2.0)
+    bench = study.Bench(point, "elmore_pi", SimpleNamespace(name="line_a"))
+    model = BenchResult({"wire_delay_rise_30": 12e-12, "driver_slew_rise_30": 50e-12}, {"load_slew_fall_30": "no crossing"})
+    references = {("buf_8", "narrow", 1.0, 2.0): BenchResult({"wire_delay_rise_30": 10e-12}),
+                  ("buf_8", "narrow", 13.5, 2.0): BenchResult({}, {"wire_delay_rise_30": "not settled"})}
+    prepared = SimpleNamespace(targets={1.0: None, 13.5: None})
+    result = study.SampleResult("sky130A", {"narrow": prepared}, [], references, {}, {}, [], [(bench, model, 1.5)])
+    rows = release2.csv_rows({"sky130A": result})
+    read = [(row["resistivity_ohm_cm"], row["figure"], row["model_ps"], row["against_ps"], row["ratio"]) for row in rows]
+    # 2 ps apart on 10 ps is one floor of 2 ps; the driver-pin slew, which no reference holds, is left out
+    assert read == [("1", "wire_delay_rise_30", "12.0000", "10.0000", "1.0000"),
+                    ("1", "load_slew_fall_30", "failed: no crossing", "", "inf"),
+                    ("13.5", "load_slew_fall_30", "failed: no crossing", "", "inf"),
+                    ("13.5", "wire_delay_rise_30", "", "failed: not settled", "inf")]
+    assert {row["bench_cpu_s"] for row in rows} == {"1.50"}

@@ -544,3 +544,18 @@ def test_cached_entry_gives_only_the_declared_measures(tmp_path):
     spice.run_one(rc_deck(), root=tmp_path)
     narrower = spice.Deck(rc_deck().text, measures=("gain_mid",), raw=rc_deck().raw, name="narrower")
     assert set(spice.run_one(narrower, root=tmp_path)["measures"]) == {"gain_mid"}
+
+
+def test_progress_counts_runs_failures_and_cache_hits(tmp_path):
+    good = rc_deck()
+    other = rc_deck(resistance="2k")
+    bad = spice.Deck(other.text, measures=("never_measured",), name="bad")
+    seen = []
+    results = spice.run_each([good, bad], jobs=2, root=tmp_path, progress=seen.append)
+    assert isinstance(results[1], spice.SpiceError)
+    assert [(state.done, state.total, state.failed, state.cached) for state in seen] in (
+        [(1, 2, 0, 0), (2, 2, 1, 0)], [(1, 2, 1, 0), (2, 2, 1, 0)])
+    seen.clear()
+    spice.run_each([good, bad], jobs=2, root=tmp_path, progress=seen.append)
+    # the good deck now comes from the cache, and the failed one, which left no entry, runs again
+    assert [(state.done, state.total, state.failed, state.cached) for state in seen] == [(1, 1, 1, 1)]

@@ -303,6 +303,10 @@ def test_reference_change_by_class(changes):
     assert study.reference_change(result, (10.0,))[0] == ratio((changes[1] - 10) / 0.2)
     with pytest.raises(StudyError, match="no pairs"):
         study.reference_change(result, (7.0,))
+    # the twins of one case only
+    assert study.reference_change(result, (4.0,), "wide")[0] == ratio((changes[0] - 10) / 0.2)
+    with pytest.raises(StudyError, match="no pairs"):
+        study.reference_change(result, (4.0,), "narrow")
 
 
 def test_peer_difference():
@@ -313,6 +317,8 @@ def test_peer_difference():
     assert worst == ratio(1.05)
     assert where == "buf_8 narrow 2 mm: load_slew_fall_30"
     assert study.peer_difference(SimpleNamespace(peers=peers), (3.0,))[0] == ratio(0.2)
+    with pytest.raises(StudyError, match="no pairs"):
+        study.peer_difference(SimpleNamespace(peers=peers), None, "wide")
 
 
 # reference orders

@@ -97,7 +97,7 @@ TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12}
 LOAD_UNITS = {"pf": 1e-12, "ff": 1e-15}
 
 
-def _numbers(values: list[str], what: str, name: str, line: int) -> list[float]:
+def _numbers(values: list[str], line: int, what: str, name: str) -> list[float]:
     try:
         return [float(word) for value in values for word in value.replace(",", " ").split()]
     except ValueError:
@@ -136,10 +136,10 @@ def delay_table(path, cell: str, table: str) -> tuple[list[float], list[float], 
     axes.update({key: value for key, value in own.items() if key.startswith("index_")})
     if "index_1" not in axes or "index_2" not in axes or "values" not in own:
         raise MappingError(f"{name}:{group.line}: {table} of {cell} lacks an index or its values")
-    transitions = [value * time_unit for value in _numbers(*axes["index_1"][:1], "index_1", name, axes["index_1"][1])]
-    loads = [value * load_unit for value in _numbers(*axes["index_2"][:1], "index_2", name, axes["index_2"][1])]
+    transitions = [value * time_unit for value in _numbers(*axes["index_1"], "index_1", name)]
+    loads = [value * load_unit for value in _numbers(*axes["index_2"], "index_2", name)]
     values, line = own["values"]
-    rows = [_numbers([row], "values", name, line) for row in values]
+    rows = [_numbers([row], line, "values", name) for row in values]
     if len(rows) != len(transitions) or any(len(row) != len(loads) for row in rows):
         raise MappingError(f"{name}:{line}: {table} of {cell} holds {len(rows)} rows of "
                            f"{sorted({len(row) for row in rows})} values for a {len(transitions)} by {len(loads)} table")

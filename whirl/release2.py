@@ -85,36 +85,24 @@ def verdict(results: dict[str, study.SampleResult]) -> Verdict:
             for length_class, (training, _) in study.CLASSES.items():
                 if not any(key[1] == case and key[3] == max(training) for key in result.twins):
                     continue
-                for label, compute in (("reference_change", study.reference_change),
-                                       ("peer", study.peer_difference)):
+                judged = {"reference_change": lambda: study.reference_change(result, (max(training),), case),
+                          "peer": lambda: study.peer_difference(result, training, case)}
+                for label, compute in judged.items():
+                    key = f"whirl:study_{label}_{kit}_{case}_{length_class}"
                     try:
-                        if label == "peer":
-                            ratio, where = compute(_one_case(result, case), training)
-                        else:
-                            ratio, where = compute(_one_case(result, case), (max(training),))
+                        ratio, where = compute()
                     except study.StudyError as error:
-                        out.pending[f"whirl:study_{label}_{kit}_{case}_{length_class}"] = (
-                            f"not judged in the whole study: {error}")
+                        out.pending[key] = f"not judged in the whole study: {error}"
                         continue
                     if not ratio <= 1.0:
-                        out.pending[f"whirl:study_{label}_{kit}_{case}_{length_class}"] = (
-                            f"miss: {label} ratio {ratio:.4f} at {where} (whole study)")
+                        out.pending[key] = f"miss: {label} ratio {ratio:.4f} at {where} (whole study)"
         for (driver, case, length), reason in sorted(result.peer_gaps.items()):
             out.pending[f"whirl:study_peer_span_{kit}_{case}_{driver}_{length:g}"] = (
                 f"not run: the peer does not fit ngspice's LTRA span: {reason}")
-        for failure in result.failures:
-            out.pending.setdefault(f"whirl:study_failed_{kit}", "")
-            out.pending[f"whirl:study_failed_{kit}"] += ("; " if out.pending[f"whirl:study_failed_{kit}"] else
-                                                         "miss: benches that failed in the whole study: ") + failure
+        if result.failures:
+            out.pending[f"whirl:study_failed_{kit}"] = ("miss: benches that failed in the whole study: " +
+                                                        "; ".join(result.failures))
     return out
-
-
-def _one_case(result: study.SampleResult, case: str):
-    """The twins, references and peers of one case, as reference_change and peer_difference read them."""
-    return study.SampleResult(result.kit, {case: result.studies[case]}, [],
-                              {key: value for key, value in result.references.items() if key[1] == case},
-                              {key: value for key, value in result.twins.items() if key[1] == case},
-                              {key: value for key, value in result.peers.items() if key[1] == case}, [])
 
 
 # tables
@@ -421,22 +409,20 @@ def csv_rows(results) -> list[dict]:
     rows = []
 
     def add(bench, result, other, other_result, resistivity, share, floor, seconds):
-        for figure in sorted(result.figures):
-            if figure not in other_result.figures:
-                continue
-            rows.append({"kit": bench.point.kit, "case": bench.point.case, "driver": bench.point.driver,
-                         "resistivity_ohm_cm": "" if resistivity is None else f"{resistivity:g}",
-                         "length_mm": f"{bench.point.length_mm:g}", "model": bench.model, "against": other,
-                         "figure": figure, "model_ps": f"{result.figures[figure] * 1e12:.4f}",
-                         "against_ps": f"{other_result.figures[figure] * 1e12:.4f}",
-                         "ratio": f"{study.error_ratio(result.figures[figure], other_result.figures[figure], share, floor):.4f}",
-                         "bench_cpu_s": f"{seconds:.2f}"})
+        base = {"kit": bench.point.kit, "case": bench.point.case, "driver": bench.point.driver,
+                "resistivity_ohm_cm": "" if resistivity is None else f"{resistivity:g}",
+                "length_mm": f"{bench.point.length_mm:g}", "model": bench.model, "against": other,
+                "bench_cpu_s": f"{seconds:.2f}"}
+        for figure in sorted(set(result.figures) & set(other_result.figures)):
+            model, against = result.figures[figure], other_result.figures[figure]
+            rows.append({**base, "figure": figure, "model_ps": f"{model * 1e12:.4f}",
+                         "against_ps": f"{against * 1e12:.4f}",
+                         "ratio": f"{study.error_ratio(model, against, share, floor):.4f}"})
+        # a failed figure on either side reads as an infinite ratio, as the study counts it
         for figure, reason in sorted(result.failures.items()):
-            rows.append({"kit": bench.point.kit, "case": bench.point.case, "driver": bench.point.driver,
-                         "resistivity_ohm_cm": "" if resistivity is None else f"{resistivity:g}",
-                         "length_mm": f"{bench.point.length_mm:g}", "model": bench.model, "against": other,
-                         "figure": figure, "model_ps": "failed: " + reason, "against_ps": "", "ratio": "inf",
-                         "bench_cpu_s": f"{seconds:.2f}"})
+            rows.append({**base, "figure": figure, "model_ps": "failed: " + reason, "against_ps": "", "ratio": "inf"})
+        for figure, reason in sorted(other_result.failures.items()):
+            rows.append({**base, "figure": figure, "model_ps": "", "against_ps": "failed: " + reason, "ratio": "inf"})
 
     for kit, result in results.items():
         for bench, result_, seconds in result.runs:

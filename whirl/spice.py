@@ -618,6 +618,7 @@ def run_each(decks: list[Deck], jobs: int | None = None, root=None, progress=Non
     cached = sum(result is not None and not isinstance(result, SpiceError) for result in results)
     if progress is not None and not misses:
         progress(Progress(0, 0, cached, 0, 0, 0, 0))
+    failed = len(outcomes)  # decks refused by the memory limit
     for number, (workers, batch) in enumerate(batches, start=1):
         workers = min(workers, len(batch))
         if workers == 1:
@@ -627,8 +628,8 @@ def run_each(decks: list[Deck], jobs: int | None = None, root=None, progress=Non
             finished = pool(joblib.delayed(_attempt)(*item) for item in batch)
         for key, outcome in finished:
             outcomes[key] = outcome
+            failed += isinstance(outcome, SpiceError)
             if progress is not None:
-                failed = sum(isinstance(value, SpiceError) for value in outcomes.values())
                 progress(Progress(len(outcomes), len(misses), cached, workers, number, len(batches), failed))
 
     for index, key in enumerate(keys):

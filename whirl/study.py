@@ -797,12 +797,6 @@ class SampleResult:
     runs: list[tuple[Bench, testbench.BenchResult, float]] = field(default_factory=list)  # every bench, its CPU-s
     peer_gaps: dict[tuple, str] = field(default_factory=dict)  # peers not run, and why
 
-    @property
-    def study(self) -> Study:
-        if len(self.studies) != 1:
-            raise StudyError(f"the run of {self.kit} spans the cases {', '.join(self.studies)}")
-        return next(iter(self.studies.values()))
-
 
 def _variant_decks(study: Study, benches: list[Bench]) -> list[DeckPlan]:
     """A deck for each bench; equal networks at a point run once."""
@@ -888,6 +882,12 @@ class _KitRun:
     def bench(self, case: str, driver: str, name: str, resistivity: float, length: float) -> Bench:
         return self.benches[(case, driver, name, resistivity if variant(name).substrate else None, length)]
 
+    def ratio(self, result_of, group: Group, name: str, length: float) -> tuple[float, str]:
+        """A model's worst ratio against the reference of its group at one length."""
+        bench = self.bench(group.case, group.driver, name, group.resistivity, length)
+        reference = self.references[(group.driver, group.case, group.resistivity, length)]
+        return worst_ratio(result_of(bench), result_of(reference))
+
     def training_plans(self) -> list[DeckPlan]:
         """Every variant, reference and peer at the training lengths, and the convergence twins of every
         driver of the kit at the longest training length of each class."""
@@ -932,14 +932,12 @@ class _KitRun:
                         for item in PLAN:
                             for length in training:
                                 bench = self.bench(case, driver, item.name, resistivity, length)
-                                reference = result_of(self.references[(driver, case, resistivity, length)])
-                                group.ratios.setdefault(item.name, {})[length] = worst_ratio(result_of(bench), reference)
+                                group.ratios.setdefault(item.name, {})[length] = self.ratio(result_of, group,
+                                                                                            item.name, length)
                                 group.costs[item.name] = max(group.costs.get(item.name, 0), bench.network.elements)
                         if self.sample.extractor:
                             for length in training:
-                                group.extractor[length] = worst_ratio(
-                                    result_of(self.bench(case, driver, EXTRACTOR_PI.name, resistivity, length)),
-                                    result_of(self.references[(driver, case, resistivity, length)]))
+                                group.extractor[length] = self.ratio(result_of, group, EXTRACTOR_PI.name, length)
                         group.named = cheapest_passing(group, training)
                         if group.named is None:
                             group.best_training = best_on_training(group, training)
@@ -964,15 +962,11 @@ class _KitRun:
             unseen = CLASSES[group.length_class][1]
             for name in dict.fromkeys(name for name in (group.named, ALWAYS_JUDGED) if name):
                 for length in unseen:
-                    reference = result_of(self.references[(group.driver, group.case, group.resistivity, length)])
-                    bench = self.bench(group.case, group.driver, name, group.resistivity, length)
-                    group.ratios[name][length] = worst_ratio(result_of(bench), reference)
+                    group.ratios[name][length] = self.ratio(result_of, group, name, length)
                 group.judged[name] = worst_over(group.ratios[name], unseen)
             if self.sample.extractor:
                 for length in unseen:
-                    reference = result_of(self.references[(group.driver, group.case, group.resistivity, length)])
-                    bench = self.bench(group.case, group.driver, EXTRACTOR_PI.name, group.resistivity, length)
-                    group.extractor[length] = worst_ratio(result_of(bench), reference)
+                    group.extractor[length] = self.ratio(result_of, group, EXTRACTOR_PI.name, length)
 
     def result(self, result_of, costs: dict) -> SampleResult:
         everything = list(self.benches.values()) + list(self.references.values()) + list(self.twins.values())
@@ -1044,20 +1038,21 @@ def step_change(study: Study, benches: list[Bench], jobs: int | None = None) -> 
     return largest_ratio(pairs, CONVERGED_SHARE, CONVERGED_FLOOR_S, every=True)
 
 
-def reference_change(result: SampleResult, lengths=None) -> tuple[float, str]:
-    """Largest change from the reference to its twin, over the twins at the given lengths (all by default)."""
-    pairs = [(f"{driver} {case} {resistivity:g} ohm cm {length:g} mm", twin,
-              result.references[(driver, case, resistivity, length)])
-             for (driver, case, resistivity, length), twin in sorted(result.twins.items())
-             if lengths is None or length in lengths]
+def reference_change(result: SampleResult, lengths=None, case: str | None = None) -> tuple[float, str]:
+    """Largest change from the reference to its twin, over the twins at the given lengths and case (all by
+    default)."""
+    pairs = [(f"{driver} {where} {resistivity:g} ohm cm {length:g} mm", twin,
+              result.references[(driver, where, resistivity, length)])
+             for (driver, where, resistivity, length), twin in sorted(result.twins.items())
+             if (lengths is None or length in lengths) and case in (None, where)]
     return largest_ratio(pairs, CONVERGED_SHARE, CONVERGED_FLOOR_S)
 
 
-def peer_difference(result: SampleResult, lengths=None) -> tuple[float, str]:
-    """Largest difference of the LTRA line from its dense constant-RLC twin, over the given lengths."""
-    pairs = [(f"{driver} {case} {length:g} mm", ltra, dense)
-             for (driver, case, length), (ltra, dense) in sorted(result.peers.items())
-             if lengths is None or length in lengths]
+def peer_difference(result: SampleResult, lengths=None, case: str | None = None) -> tuple[float, str]:
+    """Largest difference of the LTRA line from its dense constant-RLC twin, over the given lengths and case."""
+    pairs = [(f"{driver} {where} {length:g} mm", ltra, dense)
+             for (driver, where, length), (ltra, dense) in sorted(result.peers.items())
+             if (lengths is None or length in lengths) and case in (None, where)]
     return largest_ratio(pairs, PEER_SHARE, PEER_FLOOR_S)
 
 
