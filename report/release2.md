@@ -1,4 +1,4 @@
-Made by `make study` on 2026-12-21 at commit b92df997a688; generator `whirl/release2.py`.
+Made by `make study` on 2026-12-21 at commit dc8d1603a0a6; generator `whirl/release2.py`.
 
 # WHIRL release 2: how much wire model each length class needs
 
