@@ -484,9 +484,9 @@ The first whole study and the probes run before it (runs of 2026-12-21) found th
      - None within LTRA: every part after the first opens with a loading rising edge, so a part that measures a rising clock-to-Q holds three windows, and more parts cannot be shorter. The peer is not run there; the run records why, and the point stands on the printed list (``whirl:study_peer_span_sky130A_narrow_inv_4_10``).
      - ``tests/test_release2.py`` plants a span error at one length and expects the run to leave that peer out and list it.
    * - W4
-     - The peer misses on ihp-sg13g2 narrow short (1.117) and on all three wide classes (up to 2.041), each on a wire delay behind ``sg13g2_inv_4``. Both lines hold constant L_0 and ring. On the wide line at 1 mm the dense ladder's wire delay read 0.856, 0.631 and 0.068 ps at 1, 0.5 and 0.25 ps, and the pair came within 0.297 at 0.25 ps; at 4 mm it read 1.59 at 0.5 and 0.25 ps.
+     - The peer misses on ihp-sg13g2 narrow short (1.117) and on all three wide classes (up to 2.041), each on a wire delay behind ``sg13g2_inv_4``. Both lines hold constant L_0 and ring. On the wide line at 1 mm, under the narrow case's windows, the dense ladder's wire delay read 0.856, 0.631 and 0.068 ps at 1, 0.5 and 0.25 ps, and the pair came within 0.297 at 0.25 ps; at 4 mm it read 1.59 at 0.5 and 0.25 ps.
      - minor
-     - None yet: the peer checks the reference's construction, and on these lines its two sides disagree with each other through the step at wire delays of a few ps. At 0.5 ps the narrow pair at 0.5 mm read 0.313 and the wide pair at 5 mm 0.656, so a finer peer step would clear three of the four classes, but not the wide medium class (1.59 at 4 mm even at 0.25 ps); its cost on the long lines was not measured. The classes stand on the printed list with their ratios (``whirl:study_peer_*``). The CI sample's peer (narrow, ``buf_8``, medium) passes at 0.1547.
+     - None yet: the peer checks the reference's construction, and on these lines its two sides disagree with each other through the step at wire delays of a few ps. At 0.5 ps the narrow pair at 0.5 mm read 0.313 and the wide pair at 5 mm 0.656, so a finer peer step would clear three of the four classes, but not the wide medium class (1.59 at 4 mm even at 0.25 ps, under the narrow case's windows); its cost on the long lines was not measured. The classes stand on the printed list with their ratios (``whirl:study_peer_*``). The CI sample's peer (narrow, ``buf_8``, medium) passes at 0.1547.
      - The whole study's report, section "Misses", and ``signoff/pending``.
    * - W5
      - Building the whole study's decks fitted Z and Y again for every network: 462 least-squares fits and 35.2 s for sky130A wide over the short and long classes, spent again by every ``make study``, even one that reads every run from the cache.

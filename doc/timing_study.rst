@@ -436,7 +436,7 @@ The extractor's pi misses in 30 of the 48 groups. It passes in 15 of the 16 shor
 
 No training length of any kit, case and driver lies inside the inductance window: the upper bound is 4.4 mm (sky130A narrow), 13.4 mm (sky130A wide), 9.94 mm (ihp-sg13g2 narrow) and 37 mm (ihp-sg13g2 wide), but the driver-output transitions put the lower bound past each length. The criterion and the study agree on 7 of the 8 kit, case and driver sets, where an RC-only model passes at every training length. They disagree on ihp-sg13g2 wide behind ``sg13g2_buf_8``, the strongest driver on the line of least resistance, where no RC-only model passes at 4, 5, 7 and 10 mm though the criterion says inductance cannot matter there.
 
-The peer misses on ihp-sg13g2: 1.117 on the narrow short class (``inv_4`` at 0.5 mm) and 1.438, 2.041 and 1.391 on the wide short, medium and long classes, each on a wire delay behind ``sg13g2_inv_4``. Both lines hold constant L_0 with little resistance, so they ring, and the driver output's crossing moves with the step: on the wide line at 1 mm the wire delay of the dense constant-RLC ladder read 0.856, 0.631 and 0.068 ps at largest steps of 1, 0.5 and 0.25 ps, and LTRA's 0.137, 0.204 and 0.217 ps, and the pair came within 0.297 of the bound at 0.25 ps. At 0.5 ps the narrow pair at 0.5 mm read 0.313 and the wide pair at 5 mm 0.656, while at 4 mm the wide pair stayed at 1.59 at 0.5 and 0.25 ps (peer step probes of 2026-12-21). The peer still runs at 1 ps. The peer on sky130A narrow behind ``sky130_fd_sc_hd__clkinv_4`` at 10 mm did not run: its shortest part is three windows, 23.953 ns, past 0.9 of LTRA's span of 21.457 ns. Every class's reference converged (``reference_change_ratio`` at most 1 on every kit, case and class).
+The peer misses on ihp-sg13g2: 1.117 on the narrow short class (``inv_4`` at 0.5 mm) and 1.438, 2.041 and 1.391 on the wide short, medium and long classes, each on a wire delay behind ``sg13g2_inv_4``. Both lines hold constant L_0 with little resistance, so they ring, and the driver output's crossing moves with the step: on the wide line at 1 mm the wire delay of the dense constant-RLC ladder read 0.856, 0.631 and 0.068 ps at largest steps of 1, 0.5 and 0.25 ps, and LTRA's 0.137, 0.204 and 0.217 ps, and the pair came within 0.297 of the bound at 0.25 ps (that probe ran under the narrow case's windows). At 0.5 ps the narrow pair at 0.5 mm read 0.313 and the wide pair at 5 mm 0.656, while at 4 mm the wide pair stayed at 1.59 at 0.5 and 0.25 ps under the narrow case's windows (peer step probes of 2026-12-21). The peer still runs at 1 ps. The peer on sky130A narrow behind ``sky130_fd_sc_hd__clkinv_4`` at 10 mm did not run: its shortest part is three windows, 23.953 ns, past 0.9 of LTRA's span of 21.457 ns. Every class's reference converged (``reference_change_ratio`` at most 1 on every kit, case and class).
 
 The whole study's ngspice CPU time is 12,898 CPU-s, 3,647 on sky130A (375, 708 and 2,564 over the short, medium and long classes) and 9,251 on ihp-sg13g2 (1,068, 1,572 and 6,611), from the runs' own usage in the report's cost table, where a deck that variants of one network share counts once. The references and twins take 6,820 CPU-s of it, 53%, most of it on the ihp-sg13g2 long class (2,069 and 2,210). The first whole run from an empty cache took 33 min 22 s on 8 cores (14,098 CPU-s of user time under ``make study``), with the proof already in the cache: a first attempt had run the proof from the empty cache and stopped while building the peer decks (see the LTRA span above), after 3 min 19 s. The peak was 1,552 MB summed over every ngspice and Python process, sampled every 2 s. On 2 cores (``taskset -c 0,1``) a share of the study ran from an empty cache of its own: the ihp-sg13g2 narrow ``sg13g2_buf_8`` set over the three classes at both resistivities, 6 groups and 369 benches with the twins of both drivers, in 18 min 33 s and 2,230 CPU-s, 17% of the whole study's, with a clean clone's CI pinned to cores 2 and 3 beside it. Its named models and unseen ratios matched the whole study's to the report's three decimals. The sky130A wide decks then ran again under that case's new windows, 600 training and 72 unseen decks in 4 min 5 s. A ``make study`` from the full cache built the same 2,714 decks, ran none of them and took 60 s on 6 cores, the proof included.
 
