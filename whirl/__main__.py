@@ -1,4 +1,4 @@
-"""Command line: python -m whirl bench NAME --kit KIT, pi-search, settle, lib, clock-to-q, johnson-path (each --kit KIT), study."""
+"""Command line: python -m whirl bench NAME --kit KIT, pi-search, long-search, settle, lib, clock-to-q, johnson-path (each --kit KIT), study."""
 
 from __future__ import annotations
 
@@ -80,6 +80,26 @@ def pi_search(kit: str, jobs: int | None) -> int:
     return 0
 
 
+def long_search(kit: str, jobs: int | None) -> int:
+    from . import study
+
+    rows, chosen = study.long_search(kit, jobs=jobs)
+    print(f"# {study.LONG_MODEL} against the reference: the least wire delay over every edge and transition, "
+          f"and the pi_delay ratio")
+    for row in rows:
+        mark = "  <- long point" if row is chosen else ""
+        print(f"# {row['driver']} {row['case']} {row['resistivity_ohm_cm']:g} ohm cm {row['length_mm']:g} mm: "
+              f"wire {row['wire_ps']:.2f} ps, ratio {row['ratio']:.4f} ({row['figure']}){mark}")
+    if chosen is None:
+        print(f"no length of the long class holds a wire delay above {study.LONG_WIRE_S * 1e12:g} ps with a "
+              "passing Elmore pi", file=sys.stderr)
+        return 1
+    print("kit,driver,case,resistivity_ohm_cm,length_mm,elmore_wire_ps,elmore_ratio")
+    print(f"{kit},{chosen['driver']},{chosen['case']},{chosen['resistivity_ohm_cm']:g},{chosen['length_mm']:g},"
+          f"{chosen['wire_ps']:.2f},{chosen['ratio']:.4f}")
+    return 0
+
+
 def settle(kit: str, case: str, reference: float | None, jobs: int | None) -> int:
     from . import study
 
@@ -138,6 +158,9 @@ def main(argv=None) -> int:
     search = commands.add_parser("pi-search", help="both pi models, the swapped moment-matched pi and the reference over the search lengths")
     search.add_argument("--kit", required=True)
     search.add_argument("--jobs", type=int, default=None)
+    longer = commands.add_parser("long-search", help="the Elmore pi over the long class, for the sta bench's long point")
+    longer.add_argument("--kit", required=True)
+    longer.add_argument("--jobs", type=int, default=None)
     settling = commands.add_parser("settle", help="settle time of every node after every edge, and the window lines")
     settling.add_argument("--kit", required=True)
     settling.add_argument("--case", default="narrow", choices=("narrow", "wide"))
@@ -172,6 +195,8 @@ def main(argv=None) -> int:
             return characterize(arguments.kit, arguments.out, arguments.jobs)
         if arguments.command == "settle":
             return settle(arguments.kit, arguments.case, arguments.reference, arguments.jobs)
+        if arguments.command == "long-search":
+            return long_search(arguments.kit, arguments.jobs)
         if arguments.command == "pi-search":
             return pi_search(arguments.kit, arguments.jobs)
         if arguments.command == "bench" and arguments.name == "timing":

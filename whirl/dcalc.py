@@ -30,6 +30,13 @@ WIRE_SHARE, WIRE_FLOOR_S = study.PASS_SHARE, study.PASS_FLOOR_S
 # so rounding alone can move it by 0.1 ps. The floor of the check of each pi is twice that.
 WIRE_DIGITS_FLOOR_S = 0.2e-12
 
+# OpenSTA's delay calculators that serve an NLDM library, cheapest first. prima needs output current
+# waveforms and falls back to dmp_ceff_elmore on an NLDM library, and ccs_ceff crashed there.
+CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi")
+DEFAULT_CALCULATOR = CALCULATORS[0]
+# report_dcalc prints the pi that OpenSTA reduced the net to under these only
+PI_CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole")
+
 
 class DcalcError(MappingError):
     pass
@@ -313,8 +320,16 @@ def read_report(text: str, bench: Bench, transition_ns: float) -> tuple[dict[str
     return arcs, paths
 
 
-def run_sta(liberty, netlist, spef_path, bench: Bench, transition_s: float, folder: Path) -> str:
-    """OpenSTA's report of one SPEF at one input transition; any warning or error fails."""
+def run_sta(liberty, netlist, spef_path, bench: Bench, transition_s: float, folder: Path,
+            calculator: str = DEFAULT_CALCULATOR, with_dcalc: bool = True) -> str:
+    """OpenSTA's report of one SPEF at one input transition under one delay calculator; any warning or
+    error fails, an unknown calculator too.
+
+    Each run sets one calculator in a fresh process: in one process OpenSTA 3.1 gave dmp_ceff_two_pole
+    a wire delay of 0 after dmp_ceff_elmore had timed the same net.
+    """
+    if with_dcalc and calculator not in PI_CALCULATORS:
+        raise DcalcError(f"report_dcalc under {calculator} prints no pi line; read report_checks alone")
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -327,6 +342,8 @@ def run_sta(liberty, netlist, spef_path, bench: Bench, transition_s: float, fold
         f"set driver_in {DRIVER}/{bench.input_pin}\n"
         f"set driver_out {DRIVER}/{bench.output_pin}\n"
         f"set load_pin {LOAD}/{LOAD_PIN}\n"
+        f"set calculator {mapping._plain(calculator)}\n"
+        f"set with_dcalc {int(with_dcalc)}\n"
         f"source {mapping._plain(SCRIPT.resolve())}\n")
     return mapping._run([mapping._tool("sta"), "-no_init", "-no_splash", "-threads", "1", "-exit", "run.tcl"],
                         folder, None)

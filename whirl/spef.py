@@ -39,14 +39,40 @@ def _number(value: float) -> str:
     return f"{value:.9g}"
 
 
-def pi_text(route: Route, pi: Pi, comment: str) -> str:
-    """The pi as one *D_NET: its near capacitance on the driver pin, the far one on the load pin.
+@dataclass(frozen=True)
+class Ladder:
+    """An RC net: a capacitance to ground on each node, from the driver pin to the load pin in order,
+    and a resistance from each node to the next."""
 
-    The load pin's own capacitance stays out (PIN_CAP NONE), as OpenSTA takes it from the Liberty.
-    """
-    if not (pi.c_near >= 0 and pi.c_far >= 0 and pi.resistance > 0):
-        raise SpefError(f"pi of {route.net} has near {pi.c_near!r} F, far {pi.c_far!r} F and {pi.resistance!r} ohm")
-    near, far = pi.c_near / PF, pi.c_far / PF
+    caps: tuple[float, ...]  # F
+    resistors: tuple[float, ...]  # ohm
+
+    def __post_init__(self):
+        if len(self.caps) < 2 or len(self.resistors) != len(self.caps) - 1:
+            raise SpefError(f"a ladder needs one resistor fewer than its nodes, at least two, got "
+                            f"{len(self.caps)} nodes and {len(self.resistors)} resistors")
+
+    @property
+    def total(self) -> float:
+        return sum(self.caps)
+
+
+def pi_ladder(pi: Pi) -> Ladder:
+    return Ladder((pi.c_near, pi.c_far), (pi.resistance,))
+
+
+def node_names(route: Route, count: int) -> list[str]:
+    """The driver pin, the net's own nodes (net:1, net:2 and on) and the load pin."""
+    return [route.driver] + [f"{route.net}:{index}" for index in range(1, count - 1)] + [route.load]
+
+
+def net_text(route: Route, ladder: Ladder, comment: str) -> str:
+    """The ladder as one *D_NET. The load pin's own capacitance stays out (PIN_CAP NONE), as OpenSTA
+    takes it from the Liberty."""
+    if not all(value >= 0 for value in ladder.caps) or not all(value > 0 for value in ladder.resistors):
+        raise SpefError(f"net {route.net} has capacitances {ladder.caps!r} F and resistors {ladder.resistors!r} ohm")
+    nodes = node_names(route, len(ladder.caps))
+    caps = [value / PF for value in ladder.caps]
     lines = [f"// {line}" for line in comment.splitlines()]
     lines += [
         '*SPEF "IEEE 1481-1998"',
@@ -61,18 +87,106 @@ def pi_text(route: Route, pi: Pi, comment: str) -> str:
         "*BUS_DELIMITER [ ]",
         *UNIT_LINES,
         "",
-        f"*D_NET {route.net} {_number(near + far)}",
+        f"*D_NET {route.net} {_number(sum(caps))}",
         "*CONN",
         f"*I {route.driver} O",
         f"*I {route.load} I",
         "*CAP",
-        f"1 {route.driver} {_number(near)}",
-        f"2 {route.load} {_number(far)}",
+        *(f"{index} {node} {_number(value)}" for index, (node, value) in enumerate(zip(nodes, caps), start=1)),
         "*RES",
-        f"1 {route.driver} {route.load} {_number(pi.resistance)}",
+        *(f"{index} {nodes[index - 1]} {nodes[index]} {_number(value)}"
+          for index, value in enumerate(ladder.resistors, start=1)),
         "*END",
     ]
     return "\n".join(lines) + "\n"
+
+
+def pi_text(route: Route, pi: Pi, comment: str) -> str:
+    """The pi as one *D_NET: its near capacitance on the driver pin, the far one on the load pin."""
+    if not (pi.c_near >= 0 and pi.c_far >= 0 and pi.resistance > 0):
+        raise SpefError(f"pi of {route.net} has near {pi.c_near!r} F, far {pi.c_far!r} F and {pi.resistance!r} ohm")
+    return net_text(route, pi_ladder(pi), comment)
+
+
+SUBCIRCUIT_PORTS = ("in", "out", "ref")
+
+
+def ladder_of(subcircuit: str) -> Ladder:
+    """The RC ladder of a line model's subcircuit, from port in to port out with every capacitor to ref.
+
+    A model with an inductor, a silicon lump or a branch is refused, as a SPEF net for OpenSTA carries
+    none of them.
+    """
+    lines = [line.split() for line in subcircuit.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    if not lines or lines[0][0].lower() != ".subckt" or tuple(lines[0][2:]) != SUBCIRCUIT_PORTS or \
+            lines[-1][0].lower() != ".ends":
+        raise SpefError(f"not a line subcircuit with ports {' '.join(SUBCIRCUIT_PORTS)}: {subcircuit[:80]!r}")
+    caps, resistors = {}, {}
+    for words in lines[1:-1]:
+        kind = words[0][0].lower()
+        if len(words) != 4 or kind not in "rc":
+            raise SpefError(f"{' '.join(words)}: only resistors and capacitors go into a SPEF net")
+        _, first, second, value = words
+        number = _value(value, words[0])
+        if kind == "c":
+            if second != "ref" or first == "ref":
+                raise SpefError(f"{' '.join(words)}: a capacitor must go from a node to ref")
+            caps[first] = caps.get(first, 0.0) + number
+        else:
+            if "ref" in (first, second):
+                raise SpefError(f"{' '.join(words)}: a resistor to ref is a conductance, which a SPEF net cannot carry")
+            resistors.setdefault(first, []).append((second, number))
+            resistors.setdefault(second, []).append((first, number))
+
+    # walk the chain from in to out
+    order, values, previous, node = ["in"], [], None, "in"
+    while node != "out":
+        onward = [(other, value) for other, value in resistors.get(node, []) if other != previous]
+        if len(onward) != 1:
+            raise SpefError(f"node {node} has {len(onward)} resistors onward, so the model is no chain from in to out")
+        previous, (node, value) = node, onward[0]
+        if node in order:
+            raise SpefError(f"node {node} closes a loop")
+        order.append(node)
+        values.append(value)
+    stray = set(caps) - set(order)
+    if stray or len(resistors) != len(order):
+        raise SpefError(f"nodes {sorted(stray | (set(resistors) - set(order)))} lie off the chain from in to out")
+    return Ladder(tuple(caps.get(node, 0.0) for node in order), tuple(values))
+
+
+def problems(text: str, route: Route, ladder: Ladder) -> list[str]:
+    """What the file holds that differs from the ladder: its net and sections, its total, and each node
+    and resistor in order from the driver pin to the load pin."""
+    try:
+        parsed = read(text)
+    except SpefError as error:
+        return [str(error)]
+    if list(parsed.nets) != [route.net]:
+        return [f"nets {list(parsed.nets)}, expected [{route.net!r}]"]
+    net = parsed.nets[route.net]
+    found = [f"no {section}" for section in SECTIONS if section not in net.sections]
+    if not math.isclose(net.total_f, ladder.total, rel_tol=1e-6):
+        found.append(f"total {net.total_f!r} F against the model's {ladder.total!r} F")
+    if not math.isclose(sum(value for _, value in net.caps), net.total_f, rel_tol=1e-6):
+        found.append(f"capacitances add up to {sum(value for _, value in net.caps)!r} F, not the total {net.total_f!r} F")
+    if sorted(net.pins) != sorted([(route.driver, "O"), (route.load, "I")]):
+        found.append(f"pins {net.pins}")
+    nodes = node_names(route, len(ladder.caps))
+    if [node for node, _ in net.caps] != nodes:
+        found.append(f"capacitance nodes {[node for node, _ in net.caps]} against {nodes}")
+    else:
+        for node, (_, value), wanted in zip(nodes, net.caps, ladder.caps):
+            if not math.isclose(value, wanted, rel_tol=1e-6, abs_tol=1e-24):
+                found.append(f"node {node} has {value!r} F against {wanted!r} F")
+    chain = list(zip(nodes, nodes[1:]))
+    if [(first, second) for first, second, _ in net.resistors] != chain:
+        found.append(f"resistors {[(first, second) for first, second, _ in net.resistors]} against the chain {chain}")
+    else:
+        for (first, second, value), wanted in zip(net.resistors, ladder.resistors):
+            if not math.isclose(value, wanted, rel_tol=1e-6):
+                found.append(f"resistor {first} {second} has {value!r} ohm against {wanted!r} ohm")
+    return found
 
 
 # reading

@@ -1091,6 +1091,12 @@ def timing_figures(result: SampleResult) -> tuple[dict[str, float], list[str], l
 
 PI_POINTS = Path(__file__).parent / "pi_points.csv"
 PI_SEARCH_LENGTHS_MM = (1.0, 1.5, 2.0, 2.5, 3.0)
+# The sta bench's long point: only the Elmore pi is timed there, where its wire delay passes 40 ps on
+# every edge and transition, so that 5% of it and not the 2 ps floor bounds OpenSTA's wire delay.
+PI_LONG_POINTS = Path(__file__).parent / "pi_long_points.csv"
+LONG_MODEL = "elmore_pi"
+LONG_WIRE_S = 40e-12
+LONG_STEP_MM = 0.25
 
 
 @dataclass(frozen=True)
@@ -1102,17 +1108,17 @@ class PiPoint:
     length_mm: float
 
 
-def read_pi_points(kit: str, path=None) -> list[PiPoint]:
-    path = Path(path or PI_POINTS)
+def _read_points(kit: str, path: Path, what: str, extra=()) -> list[tuple[PiPoint, dict]]:
+    """The rows of a points list for one kit, each as its point and its fields by column name."""
     if not path.is_file():
-        raise StudyError(f"{path}: the list of pi points is missing")
+        raise StudyError(f"{path}: the list of {what} is missing")
     points = []
     lines = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1)
              if line.strip() and not line.lstrip().startswith("#")]
     if not lines:
         raise StudyError(f"{path}: no header line")
     header = [word.strip() for word in lines[0][1].split(",")]
-    needed = ("kit", "driver", "case", "resistivity_ohm_cm", "length_mm")
+    needed = ("kit", "driver", "case", "resistivity_ohm_cm", "length_mm") + tuple(extra)
     missing = [name for name in needed if name not in header]
     if missing:
         raise StudyError(f"{path}:{lines[0][0]}: header lacks {', '.join(missing)}")
@@ -1126,10 +1132,20 @@ def read_pi_points(kit: str, path=None) -> list[PiPoint]:
         except ValueError:
             raise StudyError(f"{path}:{number}: garbled row: {line}") from None
         if point.kit == kit:
-            points.append(point)
+            points.append((point, row))
     if not points:
-        raise StudyError(f"{path}: no pi point for {kit}")
+        raise StudyError(f"{path}: no {what[:-1]} for {kit}")
     return points
+
+
+def read_pi_points(kit: str, path=None) -> list[PiPoint]:
+    return [point for point, _ in _read_points(kit, Path(path or PI_POINTS), "pi points")]
+
+
+def read_long_points(kit: str, path=None) -> list[tuple[PiPoint, str]]:
+    """Each long point of the kit with the delay calculator that the sta bench times it under."""
+    return [(point, row["calculator"]) for point, row in
+            _read_points(kit, Path(path or PI_LONG_POINTS), "long points", ("calculator",))]
 
 
 def _swapped(study: Study, point: PiPoint) -> Bench:
@@ -1166,6 +1182,51 @@ def pi_search(kit: str, case: str = "narrow", jobs: int | None = None) -> list[d
         rows.append({"kit": kit, "driver": driver, "case": case, "resistivity_ohm_cm": resistivity, "length_mm": length,
                      "elmore_ratio": ratios[0], "moment_matched_ratio": ratios[1], "swapped_ratio": ratios[2]})
     return rows
+
+
+def _elmore_rows(kit: str, base: PiPoint, lengths, jobs) -> list[dict]:
+    study = prepare(kit, base.case, (base.resistivity,), jobs=jobs)
+    wanted, plans = {}, []
+    for length in lengths:
+        point = PiPoint(kit, base.driver, base.case, base.resistivity, length)
+        pi = study.variant_bench(variant(LONG_MODEL), point.driver, point.case, None, length)
+        reference = study.reference_bench(point.driver, point.case, point.resistivity, length)
+        wanted[length] = (pi, reference)
+        plans += own_decks(study, [pi, reference])
+    results = _run(list({plan.deck.text: plan for plan in plans}.values()), jobs)
+    rows = []
+    for length, (pi, reference) in wanted.items():
+        model, base_result = results[(pi.point, pi.network.name)], results[(reference.point, reference.network.name)]
+        ratio, figure = worst_ratio(model, base_result)
+        wires = [value for name, value in model.figures.items() if name.startswith("wire_delay_")]
+        if model.failed or not wires:
+            raise StudyError(f"{LONG_MODEL} at {pi.point.label()} gave no wire delay: {_reasons(model.failures)}")
+        rows.append({"kit": kit, "driver": base.driver, "case": base.case, "resistivity_ohm_cm": base.resistivity,
+                     "length_mm": length, "wire_ps": min(wires) * 1e12, "ratio": ratio, "figure": figure})
+    return rows
+
+
+def long_passes(row: dict) -> bool:
+    return row["wire_ps"] * 1e-12 > LONG_WIRE_S and row["ratio"] <= 1.0
+
+
+def long_search(kit: str, jobs: int | None = None) -> tuple[list[dict], dict | None]:
+    """The Elmore pi against the reference over the long class at the kit's first fixed pi point's driver,
+    case and resistivity, then in steps of LONG_STEP_MM between the class's last length that misses and
+    its first that passes. Every row, and the shortest that passes (None if none does)."""
+    base = read_pi_points(kit)[0]
+    training, unseen = CLASSES["long"]
+    lengths = sorted(training + unseen)
+    rows = _elmore_rows(kit, base, lengths, jobs)
+    first = next((index for index, row in enumerate(rows) if long_passes(row)), None)
+    if first is None:
+        return rows, None
+    if first > 0:
+        low, high = lengths[first - 1], lengths[first]
+        steps = int(round((high - low) / LONG_STEP_MM))
+        between = [round(low + index * LONG_STEP_MM, 6) for index in range(1, steps)]
+        rows = sorted(rows + _elmore_rows(kit, base, between, jobs), key=lambda row: row["length_mm"])
+    return rows, next(row for row in rows if long_passes(row))
 
 
 @dataclass
