@@ -242,7 +242,9 @@ Each figure is the worst over both points, both pi models, both input transition
 
 At every fixed point the wire is about 2% of the arrival, so the two 10% rows cannot see it. The wire row can, and ``tests/test_dcalc.py`` holds OpenSTA's wire delay on ihp-sg13g2 ``buf_8``, 2.5 mm, moment-matched pi to the hand figure R_pi (C_far + C_pin) = 9.977 ohm times 0.4032 pF = 4.02 ps within 5%, at both edges and both transitions. A SPEF whose resistance is a thousand times low (``tests/faults/spef_r_low.patch``) or whose two capacitances sit on each other's node (``tests/faults/spef_caps_swapped.patch``) fails that test when applied to a copy. The checks of the file itself run in pytest (``tests/test_spef.py``) and not in the bench, because under the unit fault a bench that stopped on them would crash, and a crash is no catch. They hold that OpenSTA reads every written SPEF with no warning, that each ``*D_NET`` has its ``*CONN``, ``*CAP`` and ``*RES`` sections (OpenSTA reads a file without ``*RES`` with no warning and drops the far capacitance), that its total equals the pi's capacitance sum, and that OpenSTA's own reduction of the net (``Pi model`` of ``report_dcalc``) gives back the pi with the pin's capacitance on its far node.
 
-The 2 ps floor of the wire row allows 31% to 50% of the 4 to 6.4 ps wire at the fixed points, so a SPEF that carries only the signal's own two thirds of the pi's resistance read 0.8734 on ihp-sg13g2 and passed. ``tests/test_dcalc.py`` therefore holds OpenSTA's wire delay of each pi, at both fixed points of each kit, both input transitions and both edges of the CLK pin, to the wire delay of that pi's own ngspice run within 5% or 0.2 ps, whichever is larger. The floor is twice the 0.1 ps by which OpenSTA's rounding at 4 digits can move a wire delay. The largest ratio was 0.276 on sky130A and 0.355 on ihp-sg13g2, and with ``tests/faults/spef_r_two_thirds.patch`` applied to a copy every row of both kits failed (runs of 2026-12-21). A long point in the bench itself, where the 5% term governs, is listed in ``signoff/pending``.
+The 2 ps floor of the wire row allows 31% to 50% of the 4 to 6.4 ps wire at the fixed points, so a SPEF that carries only the signal's own two thirds of the pi's resistance read 0.8734 on ihp-sg13g2 and passed. ``tests/test_dcalc.py`` therefore holds OpenSTA's wire delay of each pi, at both fixed points of each kit, both input transitions and both edges of the CLK pin, to the wire delay of that pi's own ngspice run within 5% or 0.2 ps, whichever is larger. The floor is twice the 0.1 ps by which OpenSTA's rounding at 4 digits can move a wire delay. The largest ratio was 0.276 on sky130A and 0.355 on ihp-sg13g2, and with ``tests/faults/spef_r_two_thirds.patch`` applied to a copy every row of both kits failed (runs of 2026-12-21). The same test takes the long point's rows too.
+
+So the bench also holds one long point a kit, in ``whirl/pi_long_points.csv``, where the wire is long enough for the row's 5% term to govern. Only the Elmore pi is timed there, because the moment-matched pi is far outside its proven range on long lines (pi_delay ratio 3.78 on sky130A and 1.76 on ihp-sg13g2 at 5 mm). The point was chosen from transistor-level runs alone, before OpenSTA ran there, by ``python3 -m whirl long-search --kit KIT``. That command runs the Elmore pi and the reference at the kit's first fixed point's driver, case and resistivity (``buf_8``, narrow, 1 ohm cm) over the long class. Then it runs in steps of 0.25 mm between the class's last length that misses and its first that passes, and it takes the shortest length where the pi's least wire delay over both edges and input transitions is above 40 ps and its pi_delay ratio is at most 1. That is 5.25 mm on sky130A (43.67 ps, ratio 0.359; 5 mm gave 39.60 ps) and 7.25 mm on ihp-sg13g2 (42.33 ps, ratio 0.640; 7 mm gave 39.46 ps), from the search at commit 1dcf587 (runs of 2026-12-21). The list also names the delay calculator the point is timed under, which is the one that OpenSTA over the whole study names for the point's group (below), and ``make study`` fails if the two disagree. Where that calculator is not one whose ``report_dcalc`` prints a pi, the driver's delay and slew are read from ``report_checks`` at the driver pin.
 
 The sign-off fault ``spef_ff_units`` writes the capacitances in fF under ``*C_UNIT 1 PF``, which makes every wire a thousand times heavier with no warning from OpenSTA, and must fail sta_dcalc by value.
 
@@ -439,6 +441,28 @@ No training length of any kit, case and driver lies inside the inductance window
 The peer misses on ihp-sg13g2: 1.117 on the narrow short class (``inv_4`` at 0.5 mm) and 1.438, 2.041 and 1.391 on the wide short, medium and long classes, each on a wire delay behind ``sg13g2_inv_4``. Both lines hold constant L_0 with little resistance, so they ring, and the driver output's crossing moves with the step: on the wide line at 1 mm the wire delay of the dense constant-RLC ladder read 0.856, 0.631 and 0.068 ps at largest steps of 1, 0.5 and 0.25 ps, and LTRA's 0.137, 0.204 and 0.217 ps, and the pair came within 0.297 of the bound at 0.25 ps (that probe ran under the narrow case's windows). At 0.5 ps the narrow pair at 0.5 mm read 0.313 and the wide pair at 5 mm 0.656, while at 4 mm the wide pair stayed at 1.59 at 0.5 and 0.25 ps under the narrow case's windows (peer step probes of 2026-12-21). The peer still runs at 1 ps. The peer on sky130A narrow behind ``sky130_fd_sc_hd__clkinv_4`` at 10 mm did not run: its shortest part is three windows, 23.953 ns, past 0.9 of LTRA's span of 21.457 ns. Every class's reference converged (``reference_change_ratio`` at most 1 on every kit, case and class).
 
 The whole study's ngspice CPU time is 12,898 CPU-s, 3,647 on sky130A (375, 708 and 2,564 over the short, medium and long classes) and 9,251 on ihp-sg13g2 (1,068, 1,572 and 6,611), from the runs' own usage in the report's cost table, where a deck that variants of one network share counts once. The references and twins take 6,820 CPU-s of it, 53%, most of it on the ihp-sg13g2 long class (2,069 and 2,210). The first whole run from an empty cache took 33 min 22 s on 8 cores (14,098 CPU-s of user time under ``make study``), with the proof already in the cache: a first attempt had run the proof from the empty cache and stopped while building the peer decks (see the LTRA span above), after 3 min 19 s. The peak was 1,552 MB summed over every ngspice and Python process, sampled every 2 s. On 2 cores (``taskset -c 0,1``) a share of the study ran from an empty cache of its own: the ihp-sg13g2 narrow ``sg13g2_buf_8`` set over the three classes at both resistivities, 6 groups and 369 benches with the twins of both drivers, in 18 min 33 s and 2,230 CPU-s, 17% of the whole study's, with a clean clone's CI pinned to cores 2 and 3 beside it. Its named models and unseen ratios matched the whole study's to the report's three decimals. The sky130A wide decks then ran again under that case's new windows, 600 training and 72 unseen decks in 4 min 5 s. A ``make study`` from the full cache built the same 2,714 decks, ran none of them and took 60 s on 6 cores, the proof included.
+
+OpenSTA over the whole study
+----------------------------
+
+The study answers at transistor level. The flow asks which SPEF and which of OpenSTA's delay calculators keep the arrival at the far cell within the pass mark. So once the whole study has run, ``make study`` writes every model that a SPEF can carry at every length of every group and times it with OpenSTA on our committed library (``whirl/sta_study.py``). Those models are the Elmore pi, the moment-matched pi, the extractor's pi, ``rc_2`` to ``rc_16`` and ``rc_rule``. The rest of the plan holds inductors or silicon lumps, which a SPEF net for OpenSTA cannot carry.
+
+Each SPEF is read from the same subcircuit that the model's ngspice bench simulates. ``spef.ladder_of`` walks the chain of resistors from port ``in`` to port ``out`` and sums the capacitors to ``ref`` on each node, and it refuses an inductor, a capacitor that does not go to ``ref``, a branch or a node off the chain. The net is written as one ``*D_NET route`` with the driver pin at the near node and the CLK pin at the far node. Between them lie the nodes ``route:1``, ``route:2`` and on, with a ``*CAP`` on every node and a ``*RES`` on every section. A pi is the ladder of two nodes, so the fixed points' SPEF text did not change. ``spef.problems`` holds a written file to its ladder: one net, every section present, the total equal to the sum of the model's capacitances, and each node and resistor in order with its value. ``tests/test_spef.py`` plants a missing node, a wrong total and nodes out of order in a ladder, and each must fail. It also reads every model's SPEF at 0.5 and 10 mm on both kits, holds its total to C_0 times the length, and has OpenSTA read it with no warning. ``tests/test_dcalc.py`` holds OpenSTA's wire delay of ``rc_2`` on ihp-sg13g2 ``buf_8`` at 2.5 mm to the Elmore delay of the two-section ladder into the CLK pin, (R/2)(3C/4 + C_pin) + (R/2)(C/4 + C_pin) = 20.625 ohm x 0.2438 pF = 5.03 ps, within 5% at both edges and transitions. ``tests/faults/spef_r_low.patch`` makes it fail.
+
+The calculators that serve an NLDM library are ``dmp_ceff_elmore`` (the default), ``dmp_ceff_two_pole`` and ``arnoldi``, each set with ``sta::set_delay_calculator``. ``prima`` needs output current waveforms and falls back to ``dmp_ceff_elmore`` on an NLDM library: ``tests/test_sta_study.py`` gets the same ``report_checks`` text from both on ``rc_4`` at one point, and a different one from ``arnoldi``, so ``prima`` is not run. A calculator name that OpenSTA does not know fails the run with its own error ("delay calculator nocalc not found"), and the stage refuses one outside the three before any run. Each run sets one calculator in a fresh OpenSTA process. In one process, OpenSTA 3.1 gave ``dmp_ceff_two_pole`` a wire delay of 0.0000 ns on the moment-matched pi of ihp-sg13g2 ``buf_8`` at 2.5 mm after ``dmp_ceff_elmore`` had timed the same net, and 0.0040 ns when it ran first. The figures are read from ``report_checks`` alone, because ``arnoldi`` prints no pi in ``report_dcalc``. They are the arrival and slew at the driver pin and at the CLK pin, both edges, at input transitions of 30 and 150 ps.
+
+A pair of SPEF and calculator passes a length where the arrival and the slew at the CLK pin lie within 5% or 2 ps of the driver on the dense reference line of the group's resistivity, at both edges and both transitions. Per group (kit, case, driver, resistivity, class) the passing pair of fewest SPEF elements on every training length is named, with a tie going to the cheaper calculator (in the order above) and then to the plan's order. It is judged on the unseen lengths, and a named pair that misses there fails ``make study``, as in the study. A group where no pair passes is a result. The report gives the best pair's ratio beside the study's own named model, and the group stands on the printed list as ``whirl:sta_no_spef_KIT_CASE_DRIVER_RES_CLASS``. The arrival holds the driver's delay too, so its 5% bounds the wire more loosely than the study's own mark, which holds each figure alone. The report therefore also gives the named pair's wire delay against the reference's. It also gives each calculator's worst wire delay against the same model's own ngspice run per kit, case and class, which is what the calculator loses. ``build/report/release2/sta_figures.csv`` holds every row.
+
+The study runs only the named variant and the (3,2) ladder at the unseen lengths, and the extractor's pi is no variant, so the stage runs each model's own bench at every length through the same cache and costs it. Here every model is written at every length as a reported figure, and the proven-range rule stays with the sta bench. A model whose ngspice or OpenSTA run fails gives no figure there and stands on the printed list by name (``whirl:sta_failed_KIT``).
+
+Results of OpenSTA over the whole study
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``make study`` of 2026-12-21 on 8 cores with the study's cache full (the first line of ``report/release2.md`` names the commit of the report's run). The Elmore pi under ``dmp_ceff_elmore`` is named in 47 of the 48 groups. That includes the four ihp-sg13g2 wide ``buf_8`` groups of the medium and long classes, where the study names the RLC ladder ``ladder_21_4`` and the Elmore pi's SPEF reads up to 0.680 on the training lengths and 0.704 on the unseen ones, because 5% of an arrival of hundreds of ps takes in what the pi loses on the wire. In the 48th, sky130A wide behind ``sky130_fd_sc_hd__clkinv_4`` at 13.5 ohm cm over the short class, no pair passes. The best is the moment-matched pi under ``dmp_ceff_elmore`` at 1.0135, at 0.5 mm on the falling arrival at 30 ps (99.1 ps against the reference's 94.3 ps), where the study names the Elmore pi at 0.999 and the Elmore pi's SPEF reads 1.0347. The wire delay is under 0.31 ps there, and the miss lies in the driver's delay. At 13.5 ohm cm the silicon lowers the capacitance that the reference's driver sees on a fast edge (94.0 ps of driver delay against 98.4 ps at 1 ohm cm), which no SPEF of C_0 carries, and our Liberty adds about 0.5 ps to the Elmore pi's own 98.7 ps. The group stands on the printed list. The extractor's pi under the default calculator, what an extraction flow gives, passes in 47 groups too, at up to 0.822, although at transistor level it misses in 30.
+
+``dmp_ceff_two_pole`` tracks each model's own wire delay best, within 0.489 of the bound on every kit, case and class. ``dmp_ceff_elmore`` stops tracking it on the sky130A narrow long class (1.456, the Elmore pi behind ``buf_8`` at 10 mm), and ``arnoldi`` on the long classes of sky130A narrow (2.468), ihp-sg13g2 narrow (1.216) and sky130A wide (1.019), each on the Elmore pi behind ``buf_8`` at 10 mm. Elsewhere every calculator stays within 0.744.
+
+The stage ran 960 model benches, 292 of them new beyond the study's (144 on sky130A and 148 on ihp-sg13g2), which took 497 ngspice CPU-s of the stage's 1,671 CPU-s over every bench it read. OpenSTA ran 5,760 processes, one a SPEF, calculator and input transition, in 49 s and 322 CPU-s. The whole stage took 117 s on 8 cores, within its 10-minute budget, 67 s of it in the models' own runs.
 
 Runs and memory
 ---------------

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from whirl import dcalc, mapping, spice, study
+from whirl import dcalc, mapping, spef, spice, study
 from whirl.dcalc import DcalcError
 from whirl.testbench import BenchResult
 
@@ -251,6 +251,32 @@ def test_wire_delay_against_the_hand_figure(tmp_path):
                 f"OpenSTA's wire delay {wire / PS:.2f} ps at {edge} {transition_ps} ps is off the hand figure {hand / PS:.2f} ps"
 
 
+def test_ladder_wire_delay_against_the_hand_figure(tmp_path):
+    prepared = study.prepare("ihp-sg13g2", "narrow", (1.0,))
+    target, c_pin = prepared.target(None), prepared.setup.c_pin
+    length_m = HAND_POINT.length_mm * 1e-3
+    resistance, capacitance = target.r_dc * length_m, target.c_0 * length_m
+    # Elmore delay into the CLK pin: two sections of R/2, with C/4, C/2 and C/4 on their nodes
+    hand = resistance / 2 * (capacitance * 3 / 4 + c_pin) + resistance / 2 * (capacitance / 4 + c_pin)
+    # 20.625 ohm times 0.2438 pF
+    assert hand == pytest.approx(5.03 * PS, rel=0.005, abs=0)
+
+    library = mapping.COMMITTED["ihp-sg13g2"]
+    netlist = tmp_path / "bench.v"
+    netlist.write_text(dcalc.netlist_text(IHP_BUF, mapping.read_cells(library)))
+    network = prepared.variant_bench(study.variant("rc_2"), "buf_8", "narrow", None, HAND_POINT.length_mm).network
+    path = tmp_path / "rc_2.spef"
+    path.write_text(spef.net_text(IHP_BUF.route, spef.ladder_of(network.subcircuit), "rc_2"))
+    assert "route:1" in path.read_text()
+    for transition_ps in (30, 150):
+        report = dcalc.run_sta(library, netlist, path, IHP_BUF, transition_ps * PS, tmp_path / f"run_{transition_ps}")
+        _, paths = dcalc.read_report(report, IHP_BUF, transition_ps * 1e-3)
+        for edge, found in paths.items():
+            wire = found.wire_ns * 1e-9
+            assert abs(wire - hand) <= HAND_SHARE * hand, \
+                f"OpenSTA's wire delay {wire / PS:.2f} ps at {edge} {transition_ps} ps is off the hand figure {hand / PS:.2f} ps"
+
+
 def patched_copy(tmp_path, patch):
     """The project's code, decks, scripts, libraries and this test file in tmp_path, with a planted patch applied.
 
@@ -280,10 +306,14 @@ def pytest_in(copy, environment, test):
                            f"tests/test_dcalc.py::{test}"], cwd=copy, env=environment, capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("patch", ["spef_r_low", "spef_caps_swapped"])
-def test_planted_spef_faults_fail_the_hand_check(tmp_path, patch):
+@pytest.mark.parametrize("patch, test", [
+    ("spef_r_low", "test_wire_delay_against_the_hand_figure"),
+    ("spef_caps_swapped", "test_wire_delay_against_the_hand_figure"),
+    ("spef_r_low", "test_ladder_wire_delay_against_the_hand_figure"),
+])
+def test_planted_spef_faults_fail_the_hand_check(tmp_path, patch, test):
     copy, environment = patched_copy(tmp_path, patch)
-    result = pytest_in(copy, environment, "test_wire_delay_against_the_hand_figure")
+    result = pytest_in(copy, environment, test)
     assert result.returncode == 1, result.stdout + result.stderr
     assert "is off the hand figure" in result.stdout, result.stdout
 
@@ -300,8 +330,10 @@ def test_wire_delay_of_each_pi_against_its_own_run(kit, tmp_path):
     assert missing == []
     wanted = {(point, model, transition_ps, edge) for point in study.read_pi_points(kit) for model in study.PI_MODELS
               for transition_ps in (30, 150) for edge in dcalc.EDGES}
+    wanted |= {(point, study.LONG_MODEL, transition_ps, edge) for point, _ in study.read_long_points(kit)
+               for transition_ps in (30, 150) for edge in dcalc.EDGES}
     found = [(row.point, row.model, row.transition_ps, row.edge) for row in rows]
-    assert len(found) == len(wanted) == 16 and set(found) == wanted, found
+    assert len(found) == len(wanted) == 20 and set(found) == wanted, found
     misses = dcalc.wire_misses(rows)
     assert misses == [], f"{MISS} on {kit} at {len(misses)} of {len(rows)} rows:\n" + "\n".join(misses)
 
@@ -312,8 +344,8 @@ def test_planted_two_thirds_resistance_fails_the_wire_check_on_both_kits(tmp_pat
     assert result.returncode == 1, result.stdout + result.stderr
     assert "2 failed" in result.stdout, result.stdout
     for kit in KITS:
-        # by value: every one of the 16 rows misses, none crashed
-        assert f"AssertionError: {MISS} on {kit} at 16 of 16 rows" in result.stdout, result.stdout
+        # by value: every one of the 20 rows misses, none crashed
+        assert f"AssertionError: {MISS} on {kit} at 20 of 20 rows" in result.stdout, result.stdout
 
 
 @pytest.mark.parametrize("sta_ps, spice_ps, misses", [
@@ -362,14 +394,16 @@ def sky_study():
     return study.prepare("sky130A", "narrow", (1.0, 13.5))
 
 
-def stub_runs(prepared, shifted=None, failed=None):
+def stub_runs(prepared, shifted=None, failed=None, long_points=()):
     """Every figure 100 ps at every bench; the bench named by shifted gets 10 ps more on its driver delays."""
     from whirl import testbench
 
     edges = testbench.edges_for(False)
     points, results = [], {}
-    for point in study.read_pi_points("sky130A"):
+    for point in study.read_pi_points("sky130A") + list(long_points):
         pis, reference = study.pi_benches(prepared, point)
+        if point in long_points:
+            pis = [bench for bench in pis if bench.model == study.LONG_MODEL]
         points.append((point, pis, reference))
         for bench in pis + [reference]:
             names = testbench.figure_names(edges, driver_slew=bench.model in study.PI_MODELS)
@@ -382,20 +416,22 @@ def stub_runs(prepared, shifted=None, failed=None):
 
 
 def test_bench_on_stub_runs(monkeypatch, sky_study, tmp_path):
-    monkeypatch.setattr(study, "pi_runs", lambda kit, jobs=None, path=None: stub_runs(sky_study))
+    monkeypatch.setattr(study, "pi_runs", lambda kit, jobs=None, path=None, long_points=():
+                        stub_runs(sky_study, long_points=long_points))
     figures, comments, missing = dcalc.run("sky130A", out=tmp_path)
     assert missing == []
     assert set(figures) == {"dcalc_err_pct", "path_err_pct", "wire_err_ratio"}
     rows = [line for line in comments if "(OpenSTA/ngspice)" in line]
-    assert len(rows) == 2 * 2 * 2 * 2
-    assert len(list(tmp_path.glob("*.spef"))) == 4
+    assert len(rows) == 2 * 2 * 2 * 2 + 2 * 2
+    assert len(list(tmp_path.glob("*.spef"))) == 5
+    assert any(line.startswith("long point buf_8 narrow 1 ohm cm 5.25 mm: elmore_pi only, under ") for line in comments)
     # against 100 ps everywhere, OpenSTA's 5 to 6 ps of wire is 47 ps off a 5 ps allowance
     assert figures["wire_err_ratio"] > 18
 
 
 def test_bench_writes_no_spef_outside_the_proven_range(monkeypatch, sky_study, tmp_path):
-    monkeypatch.setattr(study, "pi_runs", lambda kit, jobs=None, path=None:
-                        stub_runs(sky_study, shifted=("elmore_pi", "inv_4")))
+    monkeypatch.setattr(study, "pi_runs", lambda kit, jobs=None, path=None, long_points=():
+                        stub_runs(sky_study, shifted=("elmore_pi", "inv_4"), long_points=long_points))
     # one left from an earlier run goes too
     (tmp_path / "sky130A_inv_4_narrow_2mm_elmore_pi.spef").write_text("stale")
     figures, _, missing = dcalc.run("sky130A", out=tmp_path)
@@ -407,11 +443,12 @@ def test_bench_writes_no_spef_outside_the_proven_range(monkeypatch, sky_study, t
 
 
 def test_bench_names_a_failed_run(monkeypatch, sky_study, tmp_path):
-    monkeypatch.setattr(study, "pi_runs", lambda kit, jobs=None, path=None:
-                        stub_runs(sky_study, failed=("reference", "buf_8")))
+    monkeypatch.setattr(study, "pi_runs", lambda kit, jobs=None, path=None, long_points=():
+                        stub_runs(sky_study, failed=("reference", "buf_8"), long_points=long_points))
     figures, _, missing = dcalc.run("sky130A", out=tmp_path)
     assert figures == {}
-    assert len(missing) == 2, missing
+    # both pis at the fixed point and the Elmore pi at the long point
+    assert len(missing) == 3, missing
     assert all("pi_delay ratio inf, the reference failed: b0_settle_clock_1: not settled" in line for line in missing)
 
 

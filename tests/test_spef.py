@@ -13,25 +13,7 @@ PI = Pi(38.4e-15, 26.25, 190.8e-15, "moment_matched")
 
 
 def file_problems(text: str, pi: Pi, route: spef.Route) -> list[str]:
-    """What is wrong with the SPEF of one pi: its sections, its total and each element against the pi."""
-    parsed = spef.read(text)
-    if list(parsed.nets) != [route.net]:
-        return [f"nets {list(parsed.nets)}, expected [{route.net!r}]"]
-    net = parsed.nets[route.net]
-    problems = [f"no {section}" for section in spef.SECTIONS if section not in net.sections]
-    total = pi.c_near + pi.c_far
-    if net.total_f != pytest.approx(total, rel=1e-6, abs=0):
-        problems.append(f"total {net.total_f!r} F against the pi's {total!r} F")
-    if sum(value for _, value in net.caps) != pytest.approx(net.total_f, rel=1e-6, abs=0):
-        problems.append(f"capacitances {net.caps} do not add up to the total {net.total_f!r} F")
-    if sorted(net.pins) != sorted([(route.driver, "O"), (route.load, "I")]):
-        problems.append(f"pins {net.pins}")
-    if dict(net.caps) != {route.driver: pytest.approx(pi.c_near, rel=1e-6, abs=0),
-                          route.load: pytest.approx(pi.c_far, rel=1e-6, abs=0)}:
-        problems.append(f"capacitances {net.caps} against near {pi.c_near!r} F and far {pi.c_far!r} F")
-    if net.resistors != [(route.driver, route.load, pytest.approx(pi.resistance, rel=1e-6, abs=0))]:
-        problems.append(f"resistors {net.resistors} against {pi.resistance!r} ohm")
-    return problems
+    return spef.problems(text, route, spef.pi_ladder(pi))
 
 
 # the writer and the file checks
@@ -47,11 +29,11 @@ def test_written_pi_passes_the_file_checks():
     ("*RES\n1 u_drv:X u_ff:CLK 26.25\n", "", "no *RES"),
     ("*CONN\n*I u_drv:X O\n*I u_ff:CLK I\n", "", "no *CONN"),
     ("*D_NET route 0.2292", "*D_NET route 0.2293", "total"),
-    ("1 u_drv:X 0.0384", "1 u_drv:X 0.0385", "do not add up"),
+    ("1 u_drv:X 0.0384", "1 u_drv:X 0.0385", "add up to"),
     ("2 u_ff:CLK 0.1908", "2 u_ff:CLK 190.8", "total"),
     ("*C_UNIT 1 PF", "*C_UNIT 1 FF", "total"),
-    ("1 u_drv:X 0.0384\n2 u_ff:CLK 0.1908", "1 u_drv:X 0.1908\n2 u_ff:CLK 0.0384", "against near"),
-    ("u_ff:CLK 26.25", "u_ff:CLK 0.02625", "resistors"),
+    ("1 u_drv:X 0.0384\n2 u_ff:CLK 0.1908", "1 u_drv:X 0.1908\n2 u_ff:CLK 0.0384", "node u_drv:X has"),
+    ("u_ff:CLK 26.25", "u_ff:CLK 0.02625", "resistor u_drv:X u_ff:CLK has"),
 ])
 def test_file_checks_fail_on_a_planted_fault(old, new, problem):
     text = spef.pi_text(ROUTE, PI, "a test pi")
@@ -187,3 +169,100 @@ def test_reader_refuses_a_unit_without_a_positive_multiplier(key, multiplier):
     unit = next(iter(UNIT_KINDS[key]))
     with pytest.raises(spef.SpefError, match="positive multiplier"):
         spef.read(with_unit(key, f"{multiplier} {unit}"))
+
+
+# RC ladders as detailed nets
+
+LADDER = spef.Ladder((10e-15, 20e-15, 20e-15, 10e-15), (5.0, 5.0, 5.0))
+
+
+def test_written_ladder_passes_the_file_checks():
+    text = spef.net_text(ROUTE, LADDER, "a test ladder")
+    assert "*D_NET route 0.06\n" in text
+    assert "\n2 route:1 0.02\n3 route:2 0.02\n" in text
+    assert "\n1 u_drv:X route:1 5\n2 route:1 route:2 5\n3 route:2 u_ff:CLK 5\n" in text
+    assert spef.problems(text, ROUTE, LADDER) == []
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    # a missing node, its capacitance and total dropped together
+    ("*D_NET route 0.06", "*D_NET route 0.04", "total"),
+    ("3 route:2 0.02\n", "", "capacitance nodes"),
+    # a wrong total
+    ("*D_NET route 0.06", "*D_NET route 0.061", "total"),
+    # nodes out of order
+    ("2 route:1 0.02\n3 route:2 0.02\n", "2 route:2 0.02\n3 route:1 0.02\n", "capacitance nodes"),
+    ("2 route:1 route:2 5\n3 route:2 u_ff:CLK 5", "2 route:2 u_ff:CLK 5\n3 route:1 route:2 5", "against the chain"),
+    ("2 route:1 route:2 5", "2 route:2 route:1 5", "against the chain"),
+    # a section header lost, so its lines fall under *CAP, or a value moved
+    ("*RES\n", "", "cannot place"),
+    ("2 route:1 route:2 5", "2 route:1 route:2 6", "resistor route:1 route:2 has"),
+])
+def test_ladder_file_checks_fail_on_a_planted_fault(old, new, problem):
+    text = spef.net_text(ROUTE, LADDER, "a test ladder")
+    assert text.count(old) == 1, old
+    problems = spef.problems(text.replace(old, new), ROUTE, LADDER)
+    assert any(problem in line for line in problems), problems
+
+
+def test_ladder_file_checks_fail_on_a_missing_node_with_a_matching_total():
+    short = spef.Ladder((10e-15, 40e-15, 10e-15), (7.5, 7.5))
+    problems = spef.problems(spef.net_text(ROUTE, short, "one node short"), ROUTE, LADDER)
+    assert any("capacitance nodes" in line for line in problems), problems
+
+
+SUBCIRCUIT = """.subckt line in out ref
+cy0_o in ref 1e-14
+cy1_o n1 ref 2e-14
+cy2_o out ref 1e-14
+rz1_1 in n1 10
+rz2_1 n1 out 10
+.ends line
+"""
+
+
+def test_ladder_of_a_subcircuit():
+    assert spef.ladder_of(SUBCIRCUIT) == spef.Ladder((1e-14, 2e-14, 1e-14), (10.0, 10.0))
+    # the sections in any order of lines
+    lines = SUBCIRCUIT.splitlines()
+    shuffled = "\n".join([lines[0], lines[5], lines[2], lines[4], lines[3], lines[1], lines[6]]) + "\n"
+    assert spef.ladder_of(shuffled) == spef.ladder_of(SUBCIRCUIT)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("rz2_1 n1 out 10", "lz2_1 n1 out 1e-9", "only resistors and capacitors"),
+    ("cy1_o n1 ref 2e-14", "cy1_o n1 s1 2e-14\nrg1 s1 ref 100", "must go from a node to ref"),
+    ("rz2_1 n1 out 10", "rz2_1 n1 out 10\nrz3_1 n1 n2 10", "2 resistors onward"),
+    ("cy1_o n1 ref 2e-14", "cy1_o n1 ref 2e-14\ncy9 n9 ref 1e-15", "lie off the chain"),
+    ("rz2_1 n1 out 10", "rz2_1 n1 ref 10", "to ref is a conductance"),
+    ("rz1_1 in n1 10", "rz1_1 in n1 1O", "is not a number"),
+    (".subckt line in out ref", ".subckt line a b ref", "not a line subcircuit"),
+])
+def test_ladder_of_refuses_what_a_spef_net_cannot_carry(old, new, message):
+    assert old in SUBCIRCUIT
+    with pytest.raises(spef.SpefError, match=re.escape(message)):
+        spef.ladder_of(SUBCIRCUIT.replace(old, new))
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_every_model_opensta_times_is_read_with_no_warning(kit, tmp_path):
+    from whirl import sta_study
+
+    prepared = study.prepare(kit, "narrow", (1.0,))
+    bench = dcalc.bench_of(kit, "buf_8")
+    netlist = tmp_path / "bench.v"
+    netlist.write_text(dcalc.netlist_text(bench, mapping.read_cells(mapping.COMMITTED[kit])))
+    target = prepared.target(None)
+    for length in (0.5, 10.0):
+        for model in sta_study.MODELS:
+            network = prepared.variant_bench(study.variant(model), "buf_8", "narrow", None, length).network
+            ladder = spef.ladder_of(network.subcircuit)
+            assert ladder.total == pytest.approx(target.c_0 * length * 1e-3, rel=1e-9, abs=0), (model, length)
+            assert len(ladder.resistors) + len(ladder.caps) == network.elements
+            text = spef.net_text(bench.route, ladder, model)
+            assert spef.problems(text, bench.route, ladder) == [], (model, length)
+            path = tmp_path / f"{model}_{length:g}.spef"
+            path.write_text(text)
+            report = dcalc.run_sta(mapping.COMMITTED[kit], netlist, path, bench, 30e-12, tmp_path / path.stem,
+                                   "arnoldi", with_dcalc=False)
+            assert set(dcalc.read_paths(report, bench, 0.03)) == {"rise", "fall"}

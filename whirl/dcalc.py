@@ -1,4 +1,4 @@
-"""OpenSTA on the SPEF of each pi at the fixed pi points, against the pi_delay bench's own ngspice runs."""
+"""OpenSTA on the SPEF of each pi at the fixed pi points and the long points, against ngspice runs of the same points."""
 
 from __future__ import annotations
 
@@ -134,8 +134,9 @@ class Arc:
     delay_ns: float
     slew_ns: float  # the table's, at the effective capacitance
     pin_ns: float  # the driver-pin slew: the driver waveform's where OpenSTA gives one, else the table's
-    # C2 (near), Rpi, C1 (far and pin) and Ceff as OpenSTA reduced the net, in the library's units (kohm)
-    pi: tuple[float, float, float, float]
+    # C2 (near), Rpi, C1 (far and pin) and Ceff as OpenSTA reduced the net, in the library's units (kohm);
+    # empty where report_dcalc was not read
+    pi: tuple[float, ...]
 
 
 def read_dcalc(text: str, bench: Bench) -> dict[str, Arc]:
@@ -361,10 +362,12 @@ class Row:
     edge: str
     sta: dict[str, float]  # driver_delay, driver_slew, wire_delay, arrival, load_slew
     spice: dict[str, float]  # the same: the first three from the pi's run, the last two from the reference's
+    calculator: str = DEFAULT_CALCULATOR
 
     def label(self) -> str:
         point = self.point
-        return (f"{point.driver} {point.case} {point.resistivity:g} ohm cm {point.length_mm:g} mm {self.model} "
+        under = "" if self.calculator == DEFAULT_CALCULATOR else f" under {self.calculator}"
+        return (f"{point.driver} {point.case} {point.resistivity:g} ohm cm {point.length_mm:g} mm {self.model}{under} "
                 f"{self.edge} {self.transition_ps:g} ps")
 
     def share(self, name: str) -> float:
@@ -390,7 +393,8 @@ class Row:
 QUANTITIES = ("driver_delay", "driver_slew", "wire_delay", "arrival", "load_slew")
 
 
-def row_of(point, model, edge, transition_ps, arc: Arc, path: Arrival, pi, reference) -> Row:
+def row_of(point, model, edge, transition_ps, arc: Arc, path: Arrival, pi, reference,
+           calculator: str = DEFAULT_CALCULATOR) -> Row:
     """A row from OpenSTA's reports and the figures of the pi's and the reference's ngspice runs."""
     name = f"{edge}_{transition_ps:g}"
     wanted = [(label, figures, f"{kind}_{name}") for label, figures, kinds in
@@ -405,7 +409,7 @@ def row_of(point, model, edge, transition_ps, arc: Arc, path: Arrival, pi, refer
              "wire_delay": pi[f"wire_delay_{name}"],
              "arrival": reference[f"driver_delay_{name}"] + reference[f"wire_delay_{name}"],
              "load_slew": reference[f"load_slew_{name}"]}
-    return Row(point, model, transition_ps, edge, sta, spice)
+    return Row(point, model, transition_ps, edge, sta, spice, calculator)
 
 
 def worst(rows: list[Row]) -> dict[str, tuple[float, str]]:
@@ -447,23 +451,43 @@ def row_line(row: Row) -> str:
             f"path {100 * row.path_err[0]:.2f}%, wire {row.wire_ratio:.3f}")
 
 
-def compare(kit: str, jobs: int | None = None, path=None, liberty=None, out=None) -> tuple[list[Row], str, list[str]]:
-    """Every row of the kit's fixed points, the library and folder they came from, and every pi left unwritten."""
+def arcs_from_paths(paths: dict[str, Arrival]) -> dict[str, Arc]:
+    """The driver's figures as report_checks gives them at the driver pin, where report_dcalc is not read."""
+    return {edge: Arc(edge, path.driver_ns, path.driver_slew_ns, path.driver_slew_ns, ()) for edge, path in paths.items()}
+
+
+def compare(kit: str, jobs: int | None = None, path=None, liberty=None, out=None,
+            long_path=None) -> tuple[list[Row], list[str], list[str]]:
+    """Every row of the kit's fixed and long points, comment lines on where they came from, and every pi
+    left unwritten."""
     liberty = Path(liberty) if liberty is not None else mapping.COMMITTED.get(kit)
     if liberty is None:
         raise DcalcError(f"no committed library for kit {kit!r}; kits are {', '.join(mapping.COMMITTED)}")
     # both tools must measure at the same thresholds
     johnson_path.check_thresholds(kit, liberty)
     library = mapping.read_cells(liberty)
-    runs = study.pi_runs(kit, jobs, path)
+    long_points = study.read_long_points(kit, long_path)
+    calculators = {point: calculator for point, calculator in long_points}
+    unknown = sorted({calculator for calculator in calculators.values() if calculator not in CALCULATORS})
+    if unknown:
+        raise DcalcError(f"the long points of {kit} name the delay calculator {', '.join(unknown)}; "
+                         f"the calculators are {', '.join(CALCULATORS)}")
+    runs = study.pi_runs(kit, jobs, path, [point for point, _ in long_points])
     folder = Path(out) if out is not None else OUT / kit
     folder.mkdir(parents=True, exist_ok=True)
     judged = {(point, bench.model): (ratio, figure) for point, bench, ratio, figure in runs.ratios()}
     edges = [edge for edge in testbench.edges_for(cells.roles(kit).reset is not None) if edge.timed]
 
+    comments = [f"OpenSTA on {Path(liberty).name}, SPEF in {folder}"]
+    for point, calculator in long_points:
+        comments.append(f"long point {point.driver} {point.case} {point.resistivity:g} ohm cm {point.length_mm:g} mm: "
+                        f"{study.LONG_MODEL} only, under {calculator}, the calculator that OpenSTA over the whole "
+                        "study names for its group; the moment-matched pi lies far outside its proven range there "
+                        "and is not timed")
     rows, missing = [], []
     for point, pis, reference in runs.points:
         bench = bench_of(kit, point.driver)
+        calculator = calculators.get(point, DEFAULT_CALCULATOR)
         netlist = folder / f"{TOP}_{point.driver}.v"
         netlist.write_text(netlist_text(bench, library))
         base = runs.result(reference)
@@ -479,20 +503,26 @@ def compare(kit: str, jobs: int | None = None, path=None, liberty=None, out=None
                 continue
             result = runs.result(pi_bench)
             spef_path.write_text(spef_text(runs.study, point, pi_bench.model))
+            with_dcalc = calculator in PI_CALCULATORS
             for transition_ps in sorted({edge.transition_ps for edge in edges}):
                 text = run_sta(liberty, netlist, spef_path, bench, transition_ps * 1e-12,
-                               folder / f"{spef_path.stem}_{transition_ps:g}ps")
-                arcs, paths = read_report(text, bench, transition_ps * 1e-3)
+                               folder / f"{spef_path.stem}_{transition_ps:g}ps", calculator, with_dcalc)
+                if with_dcalc:
+                    arcs, paths = read_report(text, bench, transition_ps * 1e-3)
+                else:
+                    paths = read_paths(text, bench, transition_ps * 1e-3)
+                    arcs = arcs_from_paths(paths)
                 for edge in EDGES:
                     rows.append(row_of(point, pi_bench.model, edge, transition_ps, arcs[edge], paths[edge],
-                                       result.figures, base.figures))
-    return rows, f"OpenSTA on {Path(liberty).name}, SPEF in {folder}", missing
+                                       result.figures, base.figures, calculator))
+    return rows, comments, missing
 
 
-def run(kit: str, jobs: int | None = None, path=None, liberty=None, out=None) -> tuple[dict, list[str], list[str]]:
+def run(kit: str, jobs: int | None = None, path=None, liberty=None, out=None,
+        long_path=None) -> tuple[dict, list[str], list[str]]:
     """The three figures, a comment line for each row and every figure that could not be computed."""
-    rows, source, missing = compare(kit, jobs, path, liberty, out)
-    comments = [source] + [row_line(row) for row in rows]
+    rows, comments, missing = compare(kit, jobs, path, liberty, out, long_path)
+    comments = comments + [row_line(row) for row in rows]
     figures = {}
     if missing:
         return figures, comments, missing

@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import cells, mapping, study  # noqa: E402
+from . import cells, dcalc, mapping, sta_study, study  # noqa: E402
 from .report import BUILT_KITS, write_committed  # noqa: E402
 
 # the plan's families, in the order of the architecture's table
@@ -454,7 +454,39 @@ def _table(header, rows) -> list[str]:
     return lines
 
 
-def render(results, verdict_: Verdict, drive_list: list[Drive], images: list[Path]) -> str:
+def sta_sections(timed: sta_study.StaResult) -> list[str]:
+    lines = ["## SPEF and delay calculator per group", "",
+             "Each pi (Elmore, moment-matched and the extractor's) and each RC ladder (rc_2 to rc_16 and rc_rule) is "
+             "written as SPEF at every length of every group, a ladder as one detailed net with a capacitance on "
+             "every node and a resistance on every section, and timed by OpenSTA on our committed Liberty under "
+             f"{', '.join(dcalc.CALCULATORS)}, one calculator a process. The figures are read from report_checks "
+             "alone. A pair of SPEF and calculator passes a length where the arrival and the slew at the CLK pin lie "
+             "within the study's pass mark of the driver on the reference line, on both edges and both input "
+             "transitions. Named: the passing pair of fewest SPEF elements on every training length, then the "
+             "cheaper calculator, then the plan's order; worst training and unseen are its ratios. Transistor-level "
+             "is the study's own named model. The arrival holds the driver's delay too, so its 5% is looser on "
+             "the wire than the study's own mark, and the next column gives the named pair's wire delay against the "
+             "reference's (the study's ratio on that figure alone), worst over every length of the class. The last "
+             "column reads what a flow gets by default, the extractor's pi under dmp_ceff_elmore, worst over every "
+             "length of the class. prima is not run, because on an NLDM "
+             "library it falls back to dmp_ceff_elmore, and tests/test_sta_study.py shows the same report at one "
+             "point. OpenSTA takes no inductance, so where the study names an RLC ladder the best RC SPEF is all "
+             "a flow can carry.", ""]
+    lines += _table(["kit", "case", "driver", "ohm cm", "class", "transistor-level", "SPEF (elements)", "calculator",
+                     "worst training", "worst unseen", "wire against the reference", "extractor pi, default"],
+                    sta_study.answer_rows(timed))
+    table = sta_study.calculator_table(timed)
+    lines += ["", "## Where a calculator stops tracking its own model", "",
+              "Each calculator's worst ratio of OpenSTA's wire delay against the same model's own ngspice run "
+              "(|OpenSTA - ngspice| / max(5% of ngspice, 2 ps)), over every SPEF, driver, length of the class, edge "
+              "and input transition, with where it fell. The wire delay runs from the driver pin to the CLK pin at "
+              "the Liberty's 50% thresholds.", ""]
+    lines += _table(table[0], table[1:])
+    return lines + [""]
+
+
+def render(results, verdict_: Verdict, drive_list: list[Drive], images: list[Path],
+           timed: sta_study.StaResult | None = None) -> str:
     kits_run = ", ".join(results)
     lines = ["# WHIRL release 2: how much wire model each length class needs", ""]
     lines += [f"The whole timing study on {kits_run}: both cases (narrow, wide), both drivers, both resistivities "
@@ -513,12 +545,23 @@ def render(results, verdict_: Verdict, drive_list: list[Drive], images: list[Pat
     lines += histogram_tables(ratio_points(results))
     lines += [f"Images: {', '.join(f'`{path.name}`' for path in images)} in `build/report/release2/`.", ""]
 
+    if timed is not None:
+        lines += sta_sections(timed)
+
     lines += ["## Cost", "",
               "ngspice CPU-s per kit, kind of bench and length class, summed from the runs' own usage as the run "
               "cache holds it (a deck run in two parts counts both; a deck that ran again with its edges later "
               "counts its last run; variants of one network at a point share a deck, which counts once, under the "
               "earliest of them in the plan, and the rest count as benches of no CPU-s).", ""]
     lines += _table(["kit", "kind", "class", "benches", "CPU-s"], cost_rows(results))
+    if timed is not None:
+        lines += ["", "The models that OpenSTA times ran at every length through the same cache. Their benches, those "
+                  "the study had not run, and the ngspice CPU-s of each, as the cache holds them:", ""]
+        lines += _table(["kit", "benches", "not in the study", "CPU-s", "CPU-s not in the study"],
+                        sta_study.cost_rows(timed))
+        lines += ["", f"OpenSTA ran {timed.sta_runs} processes, one a SPEF, calculator and input transition, in "
+                  f"{timed.seconds['opensta']:.0f} s ({timed.sta_cpu_s:.0f} CPU-s), and the whole stage with the "
+                  f"models' runs took {timed.seconds['all']:.0f} s.", ""]
 
     lines += ["", "## Misses", ""]
     if verdict_.failures:
@@ -539,16 +582,26 @@ def run(out: str | Path = "build/report", jobs: int | None = None, committed: st
     out.mkdir(parents=True, exist_ok=True)
     results = study.run_study(kit_names, study.WHOLE_STUDY, jobs=jobs, progress=study.ProgressPrinter())
     verdict_ = verdict(results)
+    timed = sta_study.run(results, study.WHOLE_STUDY, jobs=jobs)
+    failures, pending = sta_study.verdict(timed)
+    verdict_.failures += failures + sta_study.long_point_check(timed)
+    verdict_.pending.update(pending)
+    print(f"OpenSTA over the whole study took {timed.seconds['all']:.0f} s, {timed.seconds['ngspice']:.0f} s of it "
+          f"in the models' own runs")
     drive_list = [drive for kit in kit_names for drive in drives(kit)]
     images = histogram_images(ratio_points(results), out)
     with open(out / "figures.csv", "w", newline="") as stream:
         writer = csv.DictWriter(stream, fieldnames=CSV_COLUMNS)
         writer.writeheader()
         writer.writerows(csv_rows(results))
-    body = render(results, verdict_, drive_list, images)
+    with open(out / "sta_figures.csv", "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=sta_study.CSV_COLUMNS)
+        writer.writeheader()
+        writer.writerows(sta_study.csv_rows(timed))
+    body = render(results, verdict_, drive_list, images, timed)
     (out / "release2.md").write_text(body)
     path = write_committed(body, committed, "release2.md", "whirl/release2.py", commit, command)
-    print(f"wrote {out / 'release2.md'}, {out / 'figures.csv'} and {path}")
+    print(f"wrote {out / 'release2.md'}, {out / 'figures.csv'}, {out / 'sta_figures.csv'} and {path}")
     for key, reason in sorted(verdict_.pending.items()):
         print(f"pending: {key} {reason}")
     for failure in verdict_.failures:

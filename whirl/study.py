@@ -1246,15 +1246,23 @@ class PiRuns:
                 for point, pis, reference in self.points for bench in pis]
 
 
-def pi_runs(kit: str, jobs: int | None = None, path=None) -> PiRuns:
+def pi_runs(kit: str, jobs: int | None = None, path=None, long_points=()) -> PiRuns:
+    """Both pis and the reference at each fixed point of the kit, and the Elmore pi and the reference at
+    each long point given."""
     points = read_pi_points(kit, path)
-    cases = {point.case for point in points}
+    long_points = list(long_points)
+    cases = {point.case for point in points + long_points}
     if len(cases) != 1:
         raise StudyError(f"pi points of {kit} span several cases: {sorted(cases)}")
-    study = prepare(kit, cases.pop(), tuple(sorted({point.resistivity for point in points})), jobs=jobs)
+    study = prepare(kit, cases.pop(), tuple(sorted({point.resistivity for point in points + long_points})), jobs=jobs)
     plans, wanted = [], []
     for point in points:
         pis, reference = pi_benches(study, point)
+        wanted.append((point, pis, reference))
+        plans += own_decks(study, pis + [reference])
+    for point in long_points:
+        pis = [study.variant_bench(variant(LONG_MODEL), point.driver, point.case, None, point.length_mm)]
+        reference = study.reference_bench(point.driver, point.case, point.resistivity, point.length_mm)
         wanted.append((point, pis, reference))
         plans += own_decks(study, pis + [reference])
     return PiRuns(study, wanted, _run(list({plan.deck.text: plan for plan in plans}.values()), jobs))
