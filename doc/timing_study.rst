@@ -462,7 +462,7 @@ From ``make study`` of 2026-12-21 on 8 cores with the study's cache full (the fi
 
 ``dmp_ceff_two_pole`` tracks each model's own wire delay best, within 0.489 of the bound on every kit, case and class. ``dmp_ceff_elmore`` stops tracking it on the sky130A narrow long class (1.456, the Elmore pi behind ``buf_8`` at 10 mm), and ``arnoldi`` on the long classes of sky130A narrow (2.468), ihp-sg13g2 narrow (1.216) and sky130A wide (1.019), each on the Elmore pi behind ``buf_8`` at 10 mm. Elsewhere every calculator stays within 0.744.
 
-The stage ran 960 model benches, 292 of them new beyond the study's (144 on sky130A and 148 on ihp-sg13g2), which took 497 ngspice CPU-s of the stage's 1,671 CPU-s over every bench it read. OpenSTA ran 5,760 processes, one a SPEF, calculator and input transition, in 49 s and 322 CPU-s. The whole stage took 117 s on 8 cores, within its 10-minute budget, 67 s of it in the models' own runs.
+The stage ran 960 model benches, 292 of them new beyond the study's (144 on sky130A and 148 on ihp-sg13g2), which took 497 ngspice CPU-s of the stage's 1,671 CPU-s over every bench it read. OpenSTA ran 5,760 processes, one a SPEF, calculator and input transition. In the first run of the stage, a ``make study`` of the work before commit 3421360 with every new bench still to run, the whole stage took 117 s on 8 cores, within its 10-minute budget, 67 s of it in the models' own runs and 49 s (322 CPU-s) in OpenSTA. The report's run, which read every bench from the cache, took 45 s, 42 s of it in OpenSTA.
 
 Runs and memory
 ---------------

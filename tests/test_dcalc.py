@@ -462,3 +462,23 @@ def test_bench_refuses_a_library_with_other_thresholds(monkeypatch, tmp_path):
     with pytest.raises(mapping.MappingError, match="slew_lower"):
         dcalc.run("sky130A", liberty=liberty, out=tmp_path)
     assert ran == []
+
+
+def test_bench_reads_the_driver_from_report_checks_under_arnoldi(monkeypatch, sky_study, tmp_path):
+    monkeypatch.setattr(study, "pi_runs", lambda kit, jobs=None, path=None, long_points=():
+                        stub_runs(sky_study, long_points=long_points))
+    listed = tmp_path / "long.csv"
+    listed.write_text("kit,driver,case,resistivity_ohm_cm,length_mm,calculator\nsky130A,buf_8,narrow,1,5.25,arnoldi\n")
+    rows, comments, missing = dcalc.compare("sky130A", out=tmp_path / "out", long_path=listed)
+    assert missing == []
+    long_rows = [row for row in rows if row.point.length_mm == 5.25]
+    assert len(long_rows) == 4 and {row.calculator for row in long_rows} == {"arnoldi"}
+    assert {row.calculator for row in rows if row.point.length_mm != 5.25} == {"dmp_ceff_elmore"}
+    assert "elmore_pi under arnoldi rise 30 ps" in long_rows[0].label()
+    assert any("5.25 mm: elmore_pi only, under arnoldi" in line for line in comments)
+    # the driver pin's arrival and slew of report_checks, and the wire beyond it
+    for row in long_rows:
+        assert row.sta["arrival"] - row.sta["driver_delay"] == pytest.approx(row.sta["wire_delay"], abs=1e-15)
+        assert 0 < row.sta["driver_slew"] < 5e-9
+    script = (tmp_path / "out" / "sky130A_buf_8_narrow_5.25mm_elmore_pi_30ps" / "run.tcl").read_text()
+    assert "set calculator arnoldi\nset with_dcalc 0\n" in script

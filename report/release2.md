@@ -1,4 +1,4 @@
-Made by `make study` on 2026-12-21 at commit dc8d1603a0a6; generator `whirl/release2.py`.
+Made by `make study` on 2026-12-21 at commit 34213602c209; generator `whirl/release2.py`.
 
 # WHIRL release 2: how much wire model each length class needs
 
@@ -262,6 +262,80 @@ By resistivity:
 
 Images: `ratio_by_kit.png`, `ratio_by_order.png`, `ratio_by_resistivity.png` in `build/report/release2/`.
 
+## SPEF and delay calculator per group
+
+Each pi (Elmore, moment-matched and the extractor's) and each RC ladder (rc_2 to rc_16 and rc_rule) is written as SPEF at every length of every group, a ladder as one detailed net with a capacitance on every node and a resistance on every section, and timed by OpenSTA on our committed Liberty under dmp_ceff_elmore, dmp_ceff_two_pole, arnoldi, one calculator a process. The figures are read from report_checks alone. A pair of SPEF and calculator passes a length where the arrival and the slew at the CLK pin lie within the study's pass mark of the driver on the reference line, on both edges and both input transitions. Named: the passing pair of fewest SPEF elements on every training length, then the cheaper calculator, then the plan's order; worst training and unseen are its ratios. Transistor-level is the study's own named model. The arrival holds the driver's delay too, so its 5% is looser on the wire than the study's own mark, and the next column gives the named pair's wire delay against the reference's (the study's ratio on that figure alone), worst over every length of the class. The last column reads what a flow gets by default, the extractor's pi under dmp_ceff_elmore, worst over every length of the class. prima is not run, because on an NLDM library it falls back to dmp_ceff_elmore, and tests/test_sta_study.py shows the same report at one point. OpenSTA takes no inductance, so where the study names an RLC ladder the best RC SPEF is all a flow can carry.
+
+| kit | case | driver | ohm cm | class | transistor-level | SPEF (elements) | calculator | worst training | worst unseen | wire against the reference | extractor pi, default |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130A | narrow | buf_8 | 1 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.483 | 0.414 | 0.041 | 0.483 |
+| sky130A | narrow | buf_8 | 13.5 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.448 | 0.432 | 0.039 | 0.408 |
+| sky130A | narrow | buf_8 | 1 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.419 | 0.408 | 0.168 | 0.351 |
+| sky130A | narrow | buf_8 | 13.5 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.432 | 0.422 | 0.174 | 0.364 |
+| sky130A | narrow | buf_8 | 1 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.612 | 0.563 | 1.300 | 0.712 |
+| sky130A | narrow | buf_8 | 13.5 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.598 | 0.571 | 1.305 | 0.718 |
+| sky130A | narrow | inv_4 | 1 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.436 | 0.535 | 0.045 | 0.521 |
+| sky130A | narrow | inv_4 | 13.5 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.432 | 0.538 | 0.043 | 0.524 |
+| sky130A | narrow | inv_4 | 1 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.330 | 0.284 | 0.066 | 0.267 |
+| sky130A | narrow | inv_4 | 13.5 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.341 | 0.275 | 0.070 | 0.277 |
+| sky130A | narrow | inv_4 | 1 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.440 | 0.427 | 0.398 | 0.620 |
+| sky130A | narrow | inv_4 | 13.5 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.445 | 0.434 | 0.401 | 0.625 |
+| sky130A | wide | buf_8 | 1 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.480 | 0.403 | 0.057 | 0.480 |
+| sky130A | wide | buf_8 | 13.5 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.752 | 0.650 | 0.050 | 0.733 |
+| sky130A | wide | buf_8 | 1 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.296 | 0.309 | 0.173 | 0.245 |
+| sky130A | wide | buf_8 | 13.5 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.546 | 0.507 | 0.188 | 0.483 |
+| sky130A | wide | buf_8 | 1 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.371 | 0.363 | 0.169 | 0.295 |
+| sky130A | wide | buf_8 | 13.5 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.448 | 0.437 | 0.175 | 0.332 |
+| sky130A | wide | inv_4 | 1 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.397 | 0.526 | 0.063 | 0.526 |
+| sky130A | wide | inv_4 | 13.5 | short | elmore_pi | none; best moment_matched_pi | dmp_ceff_elmore | 1.013 | - | 0.116 | 1.013 |
+| sky130A | wide | inv_4 | 1 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.313 | 0.312 | 0.093 | 0.291 |
+| sky130A | wide | inv_4 | 13.5 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.349 | 0.294 | 0.102 | 0.311 |
+| sky130A | wide | inv_4 | 1 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.314 | 0.312 | 0.132 | 0.286 |
+| sky130A | wide | inv_4 | 13.5 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.282 | 0.282 | 0.119 | 0.259 |
+| ihp-sg13g2 | narrow | buf_8 | 1 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.482 | 0.394 | 0.109 | 0.482 |
+| ihp-sg13g2 | narrow | buf_8 | 13.5 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.467 | 0.377 | 0.109 | 0.467 |
+| ihp-sg13g2 | narrow | buf_8 | 1 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.544 | 0.540 | 0.235 | 0.479 |
+| ihp-sg13g2 | narrow | buf_8 | 13.5 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.550 | 0.547 | 0.234 | 0.485 |
+| ihp-sg13g2 | narrow | buf_8 | 1 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.594 | 0.602 | 0.285 | 0.775 |
+| ihp-sg13g2 | narrow | buf_8 | 13.5 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.597 | 0.607 | 0.281 | 0.778 |
+| ihp-sg13g2 | narrow | inv_4 | 1 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.716 | 0.741 | 0.088 | 0.741 |
+| ihp-sg13g2 | narrow | inv_4 | 13.5 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.721 | 0.743 | 0.087 | 0.743 |
+| ihp-sg13g2 | narrow | inv_4 | 1 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.269 | 0.258 | 0.132 | 0.275 |
+| ihp-sg13g2 | narrow | inv_4 | 13.5 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.275 | 0.262 | 0.131 | 0.280 |
+| ihp-sg13g2 | narrow | inv_4 | 1 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.499 | 0.469 | 0.132 | 0.432 |
+| ihp-sg13g2 | narrow | inv_4 | 13.5 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.500 | 0.471 | 0.133 | 0.433 |
+| ihp-sg13g2 | wide | buf_8 | 1 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.488 | 0.463 | 0.114 | 0.488 |
+| ihp-sg13g2 | wide | buf_8 | 13.5 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.379 | 0.344 | 0.112 | 0.379 |
+| ihp-sg13g2 | wide | buf_8 | 1 | medium | ladder_21_4 | elmore_pi (3) | dmp_ceff_elmore | 0.360 | 0.321 | 1.780 | 0.360 |
+| ihp-sg13g2 | wide | buf_8 | 13.5 | medium | ladder_21_4 | elmore_pi (3) | dmp_ceff_elmore | 0.409 | 0.391 | 1.809 | 0.409 |
+| ihp-sg13g2 | wide | buf_8 | 1 | long | ladder_21_4 | elmore_pi (3) | dmp_ceff_elmore | 0.680 | 0.704 | 3.981 | 0.648 |
+| ihp-sg13g2 | wide | buf_8 | 13.5 | long | ladder_21_4 | elmore_pi (3) | dmp_ceff_elmore | 0.600 | 0.640 | 3.131 | 0.584 |
+| ihp-sg13g2 | wide | inv_4 | 1 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.674 | 0.761 | 0.185 | 0.761 |
+| ihp-sg13g2 | wide | inv_4 | 13.5 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.709 | 0.822 | 0.241 | 0.822 |
+| ihp-sg13g2 | wide | inv_4 | 1 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.311 | 0.308 | 0.725 | 0.316 |
+| ihp-sg13g2 | wide | inv_4 | 13.5 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.357 | 0.356 | 0.448 | 0.361 |
+| ihp-sg13g2 | wide | inv_4 | 1 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.346 | 0.351 | 0.825 | 0.330 |
+| ihp-sg13g2 | wide | inv_4 | 13.5 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.322 | 0.308 | 0.717 | 0.332 |
+
+## Where a calculator stops tracking its own model
+
+Each calculator's worst ratio of OpenSTA's wire delay against the same model's own ngspice run (|OpenSTA - ngspice| / max(5% of ngspice, 2 ps)), over every SPEF, driver, length of the class, edge and input transition, with where it fell. The wire delay runs from the driver pin to the CLK pin at the Liberty's 50% thresholds.
+
+| kit | case | class | dmp_ceff_elmore | dmp_ceff_two_pole | arnoldi |
+|---|---|---|---|---|---|
+| ihp-sg13g2 | narrow | short | 0.046 (rc_2 inv_4 1.4 mm fall 150 ps) | 0.046 (rc_2 inv_4 1.4 mm fall 150 ps) | 0.070 (extractor_pi inv_4 0.5 mm rise 150 ps) |
+| ihp-sg13g2 | narrow | medium | 0.107 (elmore_pi buf_8 3.8 mm fall 30 ps) | 0.069 (elmore_pi buf_8 3.8 mm rise 30 ps) | 0.167 (elmore_pi buf_8 4 mm fall 150 ps) |
+| ihp-sg13g2 | narrow | long | 0.665 (elmore_pi buf_8 10 mm fall 150 ps) | 0.376 (elmore_pi buf_8 10 mm rise 150 ps) | 1.216 (elmore_pi buf_8 10 mm fall 30 ps) |
+| ihp-sg13g2 | wide | short | 0.047 (extractor_pi buf_8 1 mm fall 30 ps) | 0.047 (extractor_pi buf_8 1 mm fall 30 ps) | 0.053 (extractor_pi inv_4 1 mm rise 150 ps) |
+| ihp-sg13g2 | wide | medium | 0.051 (rc_8 inv_4 3.8 mm rise 30 ps) | 0.050 (rc_16 buf_8 3.8 mm rise 30 ps) | 0.052 (rc_4 buf_8 3.8 mm fall 150 ps) |
+| ihp-sg13g2 | wide | long | 0.132 (rc_4 buf_8 10 mm fall 150 ps) | 0.116 (elmore_pi buf_8 10 mm rise 150 ps) | 0.252 (elmore_pi buf_8 10 mm fall 30 ps) |
+| sky130A | narrow | short | 0.053 (elmore_pi inv_4 1 mm rise 30 ps) | 0.053 (elmore_pi inv_4 1 mm rise 30 ps) | 0.068 (elmore_pi buf_8 1.5 mm fall 150 ps) |
+| sky130A | narrow | medium | 0.356 (elmore_pi buf_8 4 mm fall 150 ps) | 0.165 (elmore_pi buf_8 4 mm rise 30 ps) | 0.744 (elmore_pi buf_8 4 mm fall 150 ps) |
+| sky130A | narrow | long | 1.456 (elmore_pi buf_8 10 mm fall 150 ps) | 0.489 (rc_2 buf_8 10 mm fall 30 ps) | 2.468 (elmore_pi buf_8 10 mm fall 30 ps) |
+| sky130A | wide | short | 0.044 (extractor_pi inv_4 1.5 mm fall 150 ps) | 0.044 (extractor_pi inv_4 1.5 mm fall 150 ps) | 0.071 (rc_16 inv_4 0.5 mm rise 30 ps) |
+| sky130A | wide | medium | 0.069 (rc_2 buf_8 4 mm fall 150 ps) | 0.055 (rc_4 buf_8 3.8 mm rise 30 ps) | 0.099 (elmore_pi buf_8 3.8 mm fall 30 ps) |
+| sky130A | wide | long | 0.421 (elmore_pi buf_8 10 mm fall 30 ps) | 0.163 (elmore_pi buf_8 10 mm rise 30 ps) | 1.019 (elmore_pi buf_8 10 mm fall 150 ps) |
+
 ## Cost
 
 ngspice CPU-s per kit, kind of bench and length class, summed from the runs' own usage as the run cache holds it (a deck run in two parts counts both; a deck that ran again with its edges later counts its last run; variants of one network at a point share a deck, which counts once, under the earliest of them in the plan, and the rest count as benches of no CPU-s).
@@ -323,10 +397,21 @@ ngspice CPU-s per kit, kind of bench and length class, summed from the runs' own
 | sky130A | twin | medium | 8 | 117 |
 | sky130A | twin | long | 8 | 797 |
 
+The models that OpenSTA times ran at every length through the same cache. Their benches, those the study had not run, and the ngspice CPU-s of each, as the cache holds them:
+
+| kit | benches | not in the study | CPU-s | CPU-s not in the study |
+|---|---|---|---|---|
+| sky130A | 480 | 144 | 446 | 135 |
+| ihp-sg13g2 | 480 | 148 | 1225 | 362 |
+
+OpenSTA ran 5760 processes, one a SPEF, calculator and input transition, in 42 s (297 CPU-s), and the whole stage with the models' runs took 45 s.
+
+
 ## Misses
 
 On the printed list (`signoff/pending`):
 
+- `whirl:sta_no_spef_sky130A_wide_inv_4_13.5_short` study result: no SPEF passes the training lengths under any calculator; the best is moment_matched_pi under dmp_ceff_elmore at 1.0135 (0.5 mm, arrival_fall_30), where the transistor-level study names elmore_pi
 - `whirl:study_peer_ihp-sg13g2_narrow_short` miss: peer ratio 1.1170 at inv_4 narrow 0.5 mm: wire_delay_rise_30 (whole study)
 - `whirl:study_peer_ihp-sg13g2_wide_long` miss: peer ratio 1.3912 at inv_4 wide 5 mm: wire_delay_rise_30 (whole study)
 - `whirl:study_peer_ihp-sg13g2_wide_medium` miss: peer ratio 2.0409 at inv_4 wide 4 mm: wire_delay_fall_30 (whole study)
