@@ -248,7 +248,7 @@ So the bench also holds one long point a kit, in ``whirl/pi_long_points.csv``, w
 
 The sign-off fault ``spef_ff_units`` writes the capacitances in fF under ``*C_UNIT 1 PF``, which makes every wire a thousand times heavier with no warning from OpenSTA, and must fail sta_dcalc by value.
 
-The figures below are from ``python3 -m whirl bench sta --jobs 2`` and the sign-off runs of both configurations (runs of 2026-12-21). The fault's figures are from the sign-off's own run of ``spef_ff_units``.
+The figures below are from the sign-off runs of the clean-clone ``.ci/run`` at commit 4e92af7 on 2 cores (2026-12-21). The fault's figures are from the sign-off's own run of ``spef_ff_units``.
 
 .. list-table::
    :header-rows: 1
@@ -260,19 +260,19 @@ The figures below are from ``python3 -m whirl bench sta --jobs 2`` and the sign-
      - largest where
      - ``spef_ff_units``
    * - sky130A
-     - 1.476
-     - 1.420
-     - 0.035
-     - driver slew of ``inv_4`` Elmore pi, falling at 150 ps (400.9 against 395.1 ps); load slew of ``inv_4`` moment-matched pi, falling at 150 ps; wire delay of ``buf_8`` moment-matched pi, rising at 150 ps (5.0 against 5.07 ps)
+     - 1.687
+     - 1.853
+     - 0.681
+     - driver slew of the Elmore pi at the long point of 5.25 mm, rising at 30 ps (797.6 against 811.29 ps); load slew there, rising at 150 ps (801.1 against 816.22 ps); wire delay there, falling at 150 ps (42.2 against 43.69 ps)
      - sta.dcalc_err_pct 100660
    * - ihp-sg13g2
-     - 2.007
-     - 2.095
-     - 0.036
-     - driver slew of ``buf_8`` moment-matched pi, rising at 150 ps (246.9 against 251.96 ps); load slew of ``buf_8`` Elmore pi, rising at 30 ps; wire delay of ``inv_4`` moment-matched pi, falling at 150 ps (4.1 against 4.03 ps)
+     - 2.470
+     - 2.585
+     - 0.442
+     - driver slew of the Elmore pi at the long point of 7.25 mm, rising at 150 ps (701.3 against 719.06 ps); load slew there, rising at 30 ps (705.1 against 723.81 ps); wire delay there, falling at 150 ps (41.4 against 42.33 ps)
      - sta.dcalc_err_pct 100024
 
-OpenSTA's driver delays stand within 1% of ngspice at every row. Its slews at the driver pin come out 0.8% to 2.0% below ngspice on rising CLK edges, and between 0.4% below and 1.5% above on falling ones, and the load slews follow them. The wire delays agree within 0.07 ps (0.1 ps of rounding) on both pi models. From a cache that holds the pi_delay bench's runs, the sta bench took 6.3 s on sky130A and 7.6 s on ihp-sg13g2 on 2 cores, after 12.2 s and 24.3 s for ``pi_delay`` from an empty cache (runs of 2026-12-21).
+The long point holds every worst figure. There OpenSTA's driver delays stand within 0.4% of ngspice, and its slews at the driver pin come out 1.7% (sky130A) and 2.5% (ihp-sg13g2) below ngspice on the rising edge. Its wire delay is 0.8 to 1.5 ps short of ngspice's 42 to 44 ps, within 0.68 of the row's 5% term. Over the fixed points alone the same run gives 1.48%, 1.42% and 0.035 on sky130A and 2.01%, 2.09% and 0.036 on ihp-sg13g2, as before the long point came in. In that ``.ci/run`` the sta bench took 10 s on sky130A and 6 s on ihp-sg13g2 after ``pi_delay``, whose 13 s and 12 s ran the fixed points, while pytest had already run the long point into the shared cache. From an empty cache on 2 cores (``taskset -c 2,3``, with that CI on the other two cores), ``pi_delay`` took 7.0 s and 11.5 s and then the sta bench 8.0 s and 22.2 s, the long point's reference included.
 
 Checks of the measurements
 --------------------------

@@ -230,18 +230,11 @@ HAND_POINT = study.PiPoint("ihp-sg13g2", "buf_8", "narrow", 1.0, 2.5)
 HAND_SHARE = 0.05
 
 
-def test_wire_delay_against_the_hand_figure(tmp_path):
-    prepared = study.prepare("ihp-sg13g2", "narrow", (1.0,))
-    pi = prepared.pi("moment_matched_pi", HAND_POINT.length_mm)
-    hand = pi.resistance * (pi.c_far + prepared.setup.c_pin)
-    # 9.977 ohm times 0.4032 pF
-    assert hand == pytest.approx(4.02 * PS, rel=0.005, abs=0)
-
+def hold_to_hand(path, hand, tmp_path):
+    """OpenSTA's wire delay of the SPEF behind ihp-sg13g2 buf_8, at both edges and transitions, within 5% of hand."""
     library = mapping.COMMITTED["ihp-sg13g2"]
     netlist = tmp_path / "bench.v"
     netlist.write_text(dcalc.netlist_text(IHP_BUF, mapping.read_cells(library)))
-    path = tmp_path / "pi.spef"
-    path.write_text(dcalc.spef_text(prepared, HAND_POINT, "moment_matched_pi"))
     for transition_ps in (30, 150):
         report = dcalc.run_sta(library, netlist, path, IHP_BUF, transition_ps * PS, tmp_path / f"run_{transition_ps}")
         _, paths = dcalc.read_report(report, IHP_BUF, transition_ps * 1e-3)
@@ -249,6 +242,18 @@ def test_wire_delay_against_the_hand_figure(tmp_path):
             wire = found.wire_ns * 1e-9
             assert abs(wire - hand) <= HAND_SHARE * hand, \
                 f"OpenSTA's wire delay {wire / PS:.2f} ps at {edge} {transition_ps} ps is off the hand figure {hand / PS:.2f} ps"
+
+
+def test_wire_delay_against_the_hand_figure(tmp_path):
+    prepared = study.prepare("ihp-sg13g2", "narrow", (1.0,))
+    pi = prepared.pi("moment_matched_pi", HAND_POINT.length_mm)
+    hand = pi.resistance * (pi.c_far + prepared.setup.c_pin)
+    # 9.977 ohm times 0.4032 pF
+    assert hand == pytest.approx(4.02 * PS, rel=0.005, abs=0)
+
+    path = tmp_path / "pi.spef"
+    path.write_text(dcalc.spef_text(prepared, HAND_POINT, "moment_matched_pi"))
+    hold_to_hand(path, hand, tmp_path)
 
 
 def test_ladder_wire_delay_against_the_hand_figure(tmp_path):
@@ -261,20 +266,11 @@ def test_ladder_wire_delay_against_the_hand_figure(tmp_path):
     # 20.625 ohm times 0.2438 pF
     assert hand == pytest.approx(5.03 * PS, rel=0.005, abs=0)
 
-    library = mapping.COMMITTED["ihp-sg13g2"]
-    netlist = tmp_path / "bench.v"
-    netlist.write_text(dcalc.netlist_text(IHP_BUF, mapping.read_cells(library)))
     network = prepared.variant_bench(study.variant("rc_2"), "buf_8", "narrow", None, HAND_POINT.length_mm).network
     path = tmp_path / "rc_2.spef"
     path.write_text(spef.net_text(IHP_BUF.route, spef.ladder_of(network.subcircuit), "rc_2"))
     assert "route:1" in path.read_text()
-    for transition_ps in (30, 150):
-        report = dcalc.run_sta(library, netlist, path, IHP_BUF, transition_ps * PS, tmp_path / f"run_{transition_ps}")
-        _, paths = dcalc.read_report(report, IHP_BUF, transition_ps * 1e-3)
-        for edge, found in paths.items():
-            wire = found.wire_ns * 1e-9
-            assert abs(wire - hand) <= HAND_SHARE * hand, \
-                f"OpenSTA's wire delay {wire / PS:.2f} ps at {edge} {transition_ps} ps is off the hand figure {hand / PS:.2f} ps"
+    hold_to_hand(path, hand, tmp_path)
 
 
 def patched_copy(tmp_path, patch):
