@@ -8,10 +8,10 @@ kit         cells                                                        corner
 =========== ============================================================ =================
 sky130A     sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__clkinv_4,            tt, 1.8 V, 25 C
             sky130_fd_sc_hd__dfxtp_1
-ihp-sg13g2  sg13g2_buf_8, sg13g2_inv_4, sg13g2_dfrbp_1                    typical, 1.2 V, 25 C
+ihp-sg13g2  sg13g2_buf_8, sg13g2_inv_4, sg13g2_dfrbp_1                    typ, 1.2 V, 25 C
 =========== ============================================================ =================
 
-``python3 -m whirl lib --kit KIT`` writes ``build/lib/KIT_tt/``. The committed copy under ``lib/`` must equal it, which the sign-off's rebuilt check holds (Liberty figures within 1% or 0.5 ps). From each kit's Liberty we read only the header: the delay and slew thresholds, the slew derate, the units, and the nominal voltage and temperature. No cell group of a kit Liberty is read, and no table is copied. Areas are the SIZE of the cell's MACRO in the kit LEF. The code is in ``whirl/cells.py`` (decks, measurement, refinement and searches) and ``whirl/liberty.py`` (the library).
+``python3 -m whirl lib --kit KIT`` writes ``build/lib/KIT_tt/`` at the kit's typical corner, and ``--corner`` names another (see "Corners" below). The committed copy under ``lib/`` must equal it, which the sign-off's rebuilt check holds (Liberty figures within 1% or 0.5 ps). From each kit's Liberty we read only the header: the delay and slew thresholds, the slew derate, the units, and the nominal voltage and temperature. No cell group of a kit Liberty is read, and no table is copied. Areas are the SIZE of the cell's MACRO in the kit LEF. The code is in ``whirl/cells.py`` (decks, measurement, refinement and searches) and ``whirl/liberty.py`` (the library).
 
 Transients
 ----------
@@ -93,3 +93,25 @@ ihp-sg13g2  mapped   fall   0.1719         0.1726         0.4%
 ihp-sg13g2  inverter rise   0.2439         0.2398         1.7%
 ihp-sg13g2  inverter fall   0.2722         0.2684         1.4%
 =========== ======== ====== ============== ============== =======
+
+Corners
+-------
+
+Each kit has a typical, a slow and a fast corner, fixed in ``whirl/corners.py``. Every kit header gives ``process : 1``, so the corner's model section and the sign-off's process come from the table, and only the voltage and temperature are read from the header of the kit Liberty it names. That header's ``default_operating_conditions`` must be the one in the table, or the run stops.
+
+=========== ====== ================================ ============= ========= =====================
+kit         corner kit Liberty (its header)         model section process   voltage, temperature
+=========== ====== ================================ ============= ========= =====================
+sky130A     tt     sky130_fd_sc_hd__tt_025C_1v80    tt            tt        1.80 V, 25 C
+sky130A     ss     sky130_fd_sc_hd__ss_100C_1v60    ss            ss        1.60 V, 100 C
+sky130A     ff     sky130_fd_sc_hd__ff_n40C_1v95    ff            ff        1.95 V, -40 C
+ihp-sg13g2  typ    sg13g2_stdcell_typ_1p20V_25C     mos_tt        tt        1.20 V, 25 C
+ihp-sg13g2  slow   sg13g2_stdcell_slow_1p08V_125C   mos_ss        ss        1.08 V, 125 C
+ihp-sg13g2  fast   sg13g2_stdcell_fast_1p32V_m40C   mos_ff        ff        1.32 V, -40 C
+=========== ====== ================================ ============= ========= =====================
+
+The corner is made once, at the command line (``--corner``, the typical one by default), into the conditions that every deck, the Liberty writer, the Johnson path check and the clock-to-Q check take: the header, the supply, the temperature and the model section. A corner name that is not in the table fails with the kit's names. The library is named by the process, as the typical one is: ``python3 -m whirl lib --kit ihp-sg13g2 --corner slow`` writes ``build/lib/ihp-sg13g2_ss/whirl_sg13g2_ss.lib``, and ``--part drivers`` writes the kit's two drivers alone under a name ending in ``_drivers``. Each library has a ``summary.json`` beside it with each cell's grid, its worst midpoint and whether it was kept. The grid refinement is the same at every corner. At the typical corner a cell whose table still misses fails the build. At a slow or fast corner the library is written without that cell, the command names the table, point and ratio and passes, and the sign-off then fails on the missing cell unless ``signoff/pending`` lists it as ``NAME:liberty:CELL/CORNER/present`` with its ratio. The timing benches still refuse any corner but the typical one.
+
+CI signs off the typical libraries and the drivers at the slow and fast corners (``signoff/whirl_sky130_drivers.toml``, ``signoff/whirl_sg13g2_drivers.toml``). ``make lib`` builds those. The whole corner libraries, flip-flops included, are built by ``make corner-libs`` and signed off by ``make release`` (``signoff/release/``), which also runs the Johnson path and clock-to-Q checks at every corner. ``python3 -m whirl corners`` prints the table of every library written with its kit median and worst arc from the sign-off's reports.
+
+Yosys maps a small design onto every library written (``python3 -m whirl map``, run by ``make test``). A library with a flip-flop maps the Johnson counter. A driver library has none, and there dfflibmap stops with "D flip-flops are not supported", so it maps ``sta/chain.v`` instead, an inverter, a buffer, an inverter and a buffer kept through synthesis and put onto the library's own cells by techmap. OpenSTA times it from port to port under a virtual clock (``sta/chain.tcl``), with the same no-warning checks. ``tests/test_corners.py`` holds each new corner's ``sky130_fd_sc_hd__buf_8`` or ``sg13g2_buf_8`` delay at 50 ps and 50 fF to a second simulation whose deck is written in the test, within 2% or 1 ps on both edges. With the edges swapped it fails at all four corners.

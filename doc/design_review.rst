@@ -27,3 +27,28 @@ This table keeps the faults that the review of the architecture found, with the 
      - minor
      - None yet: the wire delay is under 0.31 ps there, and the difference lies in the driver's delay. At 13.5 ohm cm the silicon lowers the capacitance that the reference's driver sees on a fast edge (its driver delay is 94.0 ps against 98.4 ps at 1 ohm cm), which no SPEF of C_0 carries. The Elmore pi's own ngspice run gives 98.7 ps, 0.999 of the study's mark, and our Liberty adds about 0.5 ps more. The group stands on the printed list (``whirl:sta_no_spef_sky130A_wide_inv_4_13.5_short``).
      - ``signoff/pending`` and the report's Misses.
+
+Found by the corners
+--------------------
+
+Building the slow and fast corners (runs of 2026-12-21) found the cases below. They come from the work, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - K1
+     - At the sky130A ff corner the sign-off takes the rising CLK-to-Q of ``sky130_fd_sc_hd__dfxtp_1`` at 50 ps and 0.5 fF, where Q rises in 125.5 ps and falls in 119.5 ps. The other edge then lies at 0.967 of the allowance, so that point cannot show a swapped Q edge, and ``python3 -m whirl clock-to-q --corner ff`` fails. The study's own figure there is 0.036 of the allowance, and the falling point (50 fF) reads 18.6 for the other edge.
+     - minor
+     - None: the point is the sign-off's, and the two edges of the cell lie 5% apart there. ``make release`` fails on it until a point that shows the swap stands in.
+     - ``make release``, and the closing note of the corners.
+   * - K2
+     - On ihp-sg13g2 at the slow and fast corners, the ngspice arrivals of both Johnson paths lie within 10% of their own other edge (mapped 7.7% and 6.3%, inverter 9.6% and 8.2%), so no path can show a library with swapped rise and fall tables there. At the typical corner the inverter path lies 10.65% apart.
+     - minor
+     - None: the check prints a note for each path and for the run, and its figures hold (within 2.9%). A path whose edges differ more at those corners is not built.
+     - The notes of ``python3 -m whirl johnson-path --corner slow`` and ``--corner fast``.

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -417,11 +418,11 @@ def test_the_lib_command_writes_the_cells_that_pass_and_fails(tmp_path, monkeypa
 
     written = []
 
-    def library_text(kit, datas, text):
+    def library_text(kit, datas, text, *rest):
         written.extend(data.spec.name for data in datas)
         return "library\n"
     monkeypatch.setattr(liberty, "characterize_library",
-                        lambda kit, jobs=None: [grid_data("kept", False), grid_data("missed", True)])
+                        lambda kit, **keywords: [grid_data("kept", False), grid_data("missed", True)])
     monkeypatch.setattr(liberty, "library_text", library_text)
     assert command.main(["lib", "--kit", "sky130A", "--out", str(tmp_path)]) == 1
     assert written == ["kept"]
@@ -432,9 +433,38 @@ def test_the_lib_command_writes_the_cells_that_pass_and_fails(tmp_path, monkeypa
 def test_the_lib_command_passes_where_every_grid_meets_its_bound(tmp_path, monkeypatch):
     from whirl import __main__ as command
 
-    monkeypatch.setattr(liberty, "characterize_library", lambda kit, jobs=None: [grid_data("kept", False)])
-    monkeypatch.setattr(liberty, "library_text", lambda kit, datas, text: "library\n")
+    monkeypatch.setattr(liberty, "characterize_library", lambda kit, **keywords: [grid_data("kept", False)])
+    monkeypatch.setattr(liberty, "library_text", lambda kit, datas, text, *rest: "library\n")
     assert command.main(["lib", "--kit", "sky130A", "--out", str(tmp_path)]) == 0
+
+
+def test_a_cell_that_misses_at_a_new_corner_is_left_out_and_the_rest_written(tmp_path, monkeypatch, capsys):
+    from whirl import __main__ as command, corners
+
+    asked = []
+
+    def characterize(kit, **keywords):
+        asked.append(keywords)
+        return [grid_data("kept", False), grid_data("missed", True)]
+    monkeypatch.setattr(liberty, "characterize_library", characterize)
+    monkeypatch.setattr(liberty, "library_text", lambda kit, datas, text, at, part: f"{[d.spec.name for d in datas]} "
+                                                                                   f"{at.corner.name} {part}\n")
+    assert command.main(["lib", "--kit", "ihp-sg13g2", "--corner", "slow", "--out", str(tmp_path)]) == 0
+    assert asked[0]["corner"] == corners.corner("ihp-sg13g2", "slow") and asked[0]["names"] is None
+    path = liberty.library_path("ihp-sg13g2", tmp_path, corners.corner("ihp-sg13g2", "slow"))
+    assert path.name == "whirl_sg13g2_ss.lib" and path.read_text() == "['kept'] slow \n"
+    summary = json.loads((path.parent / "summary.json").read_text())
+    assert (summary["cells"]["kept"]["kept"], summary["cells"]["missed"]["kept"]) == (True, False)
+    assert summary["cells"]["missed"]["misses"][0][1] == pytest.approx(1.107, abs=1e-3)
+    err = capsys.readouterr().err
+    assert "grid miss: missed left out of the library" in err and "left out of whirl_sg13g2_ss.lib" in err
+    # the drivers alone
+    assert command.main(["lib", "--kit", "sky130A", "--corner", "ff", "--part", "drivers", "--out", str(tmp_path)]) == 0
+    assert asked[1]["names"] == ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__clkinv_4")
+    assert (tmp_path / "sky130A_ff_drivers" / "whirl_sky130A_ff_drivers.lib").is_file()
+    with pytest.raises(SystemExit):
+        command.main(["lib", "--kit", "sky130A", "--part", "flops"])
+    assert command.main(["lib", "--kit", "sky130A", "--corner", "nocorner", "--out", str(tmp_path)]) == 2
 
 
 # figures of the committed libraries that the sign-off does not simulate

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from whirl import devices
+from whirl import corners, devices
 from whirl.kits import LIBERTY_ATTRIBUTES, LIBERTY_THRESHOLDS, KitError, read_liberty_header
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -72,7 +72,7 @@ def test_kit_sources_point_at_attributes(kit):
     assert set(header.sources) == set(LIBERTY_ATTRIBUTES)
     for attribute, source in header.sources.items():
         path, line = source.rsplit(":", 1)
-        assert path == devices.setup(kit).liberty
+        assert path == corners.corner(kit).liberty
         text = (Path(os.environ["PDK_ROOT"]) / path).read_text().splitlines()[int(line) - 1]
         assert attribute_on(text, attribute), f"{source} reads '{text}'"
 

@@ -398,3 +398,51 @@ def test_committed_library_maps(kit):
     assert result.cells == EXPECTED[kit]
     assert result.flip_flops == 4
     assert result.slack.endswith("(MET)")
+
+
+# a library without a flip-flop maps the chain
+
+CHAIN_NETLIST = """module chain(a, y);
+  input a;
+  wire a;
+  output y;
+  wire y;
+  wire n1;
+  sky130_fd_sc_hd__clkinv_4 i1 (
+    .A(a),
+    .Y(n1)
+  );
+  sky130_fd_sc_hd__buf_8 b1 (
+    .A(n1),
+    .X(y)
+  );
+endmodule
+"""
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_chain_maps_onto_a_library_without_a_flip_flop(tmp_path, monkeypatch, kit):
+    monkeypatch.setenv("HOME", "")
+    path = without_cell(tmp_path, kit, FLIP_FLOPS[kit])
+    result = mapping.map_any(path, root=tmp_path)
+    assert result.cells == {INVERTERS[kit]: 2, BUFFERS[kit]: 2}
+    assert result.flip_flops == 0
+    assert (result.startpoint, result.endpoint) == ("a", "y")
+    assert result.slack.endswith("(MET)") and float(result.arrival) > 0.0
+    assert "Warning" not in (result.yosys_folder / "yosys.log").read_text()
+    # and a library with one maps the counter
+    assert mapping.map_any(STAND_INS[kit], root=tmp_path).flip_flops == 4
+
+
+def test_chain_netlist_holds_one_inverter_and_one_buffer():
+    cells = netlist_cells()
+    assert mapping.check_netlist(CHAIN_NETLIST, cells, "chain", flip_flops=False) == {
+        "sky130_fd_sc_hd__buf_8": 1, "sky130_fd_sc_hd__clkinv_4": 1}
+    with pytest.raises(MappingError, match="not onto one inverter and one buffer"):
+        mapping.check_netlist(CHAIN_NETLIST.replace("sky130_fd_sc_hd__buf_8 b1", "sky130_fd_sc_hd__clkinv_4 b1")
+                              .replace(".X(y)", ".Y(y)"), cells, "chain", flip_flops=False)
+    flop = "  sky130_fd_sc_hd__dfxtp_1 f1 (\n    .CLK(a),\n    .D(a),\n    .Q(y)\n  );\n"
+    with pytest.raises(MappingError, match="not onto one inverter and one buffer"):
+        mapping.check_netlist(CHAIN_NETLIST.replace("endmodule", flop + "endmodule"), cells, "chain", flip_flops=False)
+    with pytest.raises(MappingError, match="no flip-flop"):
+        mapping.check_netlist(CHAIN_NETLIST, cells, "chain")

@@ -512,7 +512,7 @@ def test_corner_of_the_header_is_accepted():
 
 
 @pytest.mark.parametrize("variable, value, message", [
-    ("SIGNOFF_PROCESS", "ss", "SIGNOFF_PROCESS is ss"),
+    ("SIGNOFF_PROCESS", "ss", "SIGNOFF_PROCESS is ss, .* only, until the study at the slow and fast corners is built"),
     ("SIGNOFF_VDD", "1.62", "SIGNOFF_VDD is 1.62"),
     ("SIGNOFF_TEMP", "125", "SIGNOFF_TEMP is 125"),
     ("SIGNOFF_VDD", "high", "not a float"),

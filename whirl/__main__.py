@@ -1,11 +1,11 @@
-"""Command line: python -m whirl bench NAME --kit KIT, pi-search, long-search, settle, lib, clock-to-q, johnson-path (each --kit KIT), study."""
+"""Command line: python -m whirl bench NAME --kit KIT, pi-search, long-search, settle, lib, clock-to-q, johnson-path (each --kit KIT), map LIB, study."""
 
 from __future__ import annotations
 
 import argparse
 import sys
 
-from . import cells, devices, kits, proof, spice
+from . import cells, corners, devices, kits, proof, spice
 from .clock_to_q import CheckError as ClockToQError
 from .study import StudyError
 from .testbench import MeasureError
@@ -113,10 +113,12 @@ def settle(kit: str, case: str, reference: float | None, jobs: int | None) -> in
     return 0
 
 
-def characterize(kit: str, out: str, jobs: int | None) -> int:
+def characterize(kit: str, out: str, jobs: int | None, corner_name: str = corners.TYPICAL, part: str = "") -> int:
     from . import liberty
 
-    datas = liberty.characterize_library(kit, jobs=jobs)
+    corner = corners.corner(kit, corner_name)
+    names = tuple(cells.roles(kit).drivers.values()) if part == "drivers" else None
+    datas = liberty.characterize_library(kit, jobs=jobs, corner=corner, names=names)
     for data in datas:
         spec = data.spec
         times = ", ".join(f"{part} {seconds:.0f} s" for part, seconds in data.times.items())
@@ -127,24 +129,61 @@ def characterize(kit: str, out: str, jobs: int | None) -> int:
             print(f"#   {label} {table}: worst midpoint {ratio:.3f} of its allowance, at "
                   f"{point[0] * 1e12:.4g} ps and {point[1] * 1e15:.4g} fF")
     kept, misses = liberty.split_misses(datas)
-    path = liberty.library_path(kit, out)
+    path = liberty.library_path(kit, out, corner, part)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(liberty.library_text(kit, kept, f"python3 -m whirl lib --kit {kit}"))
-    print(f"# wrote {path} with {len(kept)} of {len(datas)} cells")
+    command = f"python3 -m whirl lib --kit {kit}" + ("" if corner.typical else f" --corner {corner.name}")
+    command += f" --part {part}" if part else ""
+    path.write_text(liberty.library_text(kit, kept, command, cells.conditions(kit, corner), part))
+    liberty.write_summary(path, datas, kept, corner)
+    print(f"# wrote {path} with {len(kept)} of {len(datas)} cells, and summary.json beside it")
     for line in misses:
         print(f"grid miss: {line}", file=sys.stderr)
+    if misses and not corner.typical:
+        # the sign-off holds a cell left out to its row in signoff/pending
+        print(f"# {len(misses)} tables miss at the {corner.name} corner, so their cells are left out of {path.name}",
+              file=sys.stderr)
+        return 0
     return 1 if misses else 0
 
 
-def johnson_path(kit: str, lib: str | None) -> int:
+def johnson_path(kit: str, lib: str | None, corner_name: str = corners.TYPICAL) -> int:
     from . import johnson_path as path_check
     from .mapping import MappingError
 
     try:
-        return path_check.run(kit, lib)
+        return path_check.run(kit, lib, cells.conditions(kit, corners.corner(kit, corner_name)))
     except MappingError as error:
         print(f"Johnson counter path check failed: {error}", file=sys.stderr)
         return 1
+
+
+def map_library(paths: list[str]) -> int:
+    from . import mapping
+
+    status = 0
+    for path in paths:
+        try:
+            result = mapping.map_any(path)
+        except mapping.MappingError as error:
+            print(f"mapping onto {path} failed: {error}", file=sys.stderr)
+            status = 1
+            continue
+        design = "Johnson counter" if result.flip_flops else "inverter and buffer chain"
+        print(f"# {design} mapped onto {path}: {result.cells}; OpenSTA {result.startpoint} to {result.endpoint}, "
+              f"arrival {result.arrival} ns, slack {result.slack}")
+    return status
+
+
+def corner_rows(lib_root: str, signoff_root: str) -> int:
+    from . import corner_table
+
+    try:
+        rows = corner_table.table(lib_root, signoff_root)
+    except corner_table.TableError as error:
+        print(f"corner table failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(corner_table.lines(rows)))
+    return 0
 
 
 def main(argv=None) -> int:
@@ -171,13 +210,24 @@ def main(argv=None) -> int:
     library.add_argument("--kit", required=True)
     library.add_argument("--jobs", type=int, default=None)
     library.add_argument("--out", default="build/lib")
+    library.add_argument("--corner", default=corners.TYPICAL, help="transistor corner of the kit (sky130A: tt, ss, ff; "
+                         "ihp-sg13g2: typ, slow, fast)")
+    library.add_argument("--part", default="", choices=("", "drivers"), help="the kit's two drivers alone")
     clock = commands.add_parser("clock-to-q", help="hold the study's clock-to-Q to the sign-off's own simulation of our library")
     clock.add_argument("--kit", required=True)
     clock.add_argument("--jobs", type=int, default=None)
     clock.add_argument("--signoff", default="build/signoff", help="folder of the sign-off's run folders")
+    clock.add_argument("--corner", default=corners.TYPICAL, help="transistor corner of the kit")
     path = commands.add_parser("johnson-path", help="hold OpenSTA's arrival at D of two Johnson counter paths to ngspice")
     path.add_argument("--kit", required=True)
     path.add_argument("--lib", default=None, help="library to map onto (the kit's committed library by default)")
+    path.add_argument("--corner", default=corners.TYPICAL, help="transistor corner of the kit, which the library's must be")
+    mapper = commands.add_parser("map", help="map the Johnson counter, or the inverter and buffer chain onto a library "
+                                             "without a flip-flop, with Yosys and time it with OpenSTA")
+    mapper.add_argument("libs", nargs="+")
+    table = commands.add_parser("corners", help="the table of every library written with its sign-off figures")
+    table.add_argument("--lib", default="build/lib")
+    table.add_argument("--signoff", default="build/signoff")
     study = commands.add_parser("study", help="the release-1 proof and the whole timing study of every built kit, "
                                                "and their reports")
     study.add_argument("--jobs", type=int, default=None)
@@ -188,11 +238,16 @@ def main(argv=None) -> int:
         if arguments.command == "clock-to-q":
             from . import clock_to_q
 
-            return clock_to_q.run(arguments.kit, arguments.signoff, jobs=arguments.jobs)
+            return clock_to_q.run(arguments.kit, arguments.signoff, jobs=arguments.jobs,
+                                  corner=corners.corner(arguments.kit, arguments.corner))
         if arguments.command == "johnson-path":
-            return johnson_path(arguments.kit, arguments.lib)
+            return johnson_path(arguments.kit, arguments.lib, arguments.corner)
+        if arguments.command == "map":
+            return map_library(arguments.libs)
+        if arguments.command == "corners":
+            return corner_rows(arguments.lib, arguments.signoff)
         if arguments.command == "lib":
-            return characterize(arguments.kit, arguments.out, arguments.jobs)
+            return characterize(arguments.kit, arguments.out, arguments.jobs, arguments.corner, arguments.part)
         if arguments.command == "settle":
             return settle(arguments.kit, arguments.case, arguments.reference, arguments.jobs)
         if arguments.command == "long-search":

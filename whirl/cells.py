@@ -10,7 +10,7 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
-from . import devices, spice
+from . import corners, devices, spice
 from . import kits
 from .kits import KitError, pdk_root
 
@@ -393,14 +393,20 @@ class NotSettled(CellError):
 
 @dataclass(frozen=True)
 class Conditions:
+    """A corner as the decks take it: its kit header, supply, temperature and model section."""
+
     header: kits.LibertyHeader
     vdd: float
     temperature: float
+    corner: corners.Corner
 
 
-def conditions(kit: str) -> Conditions:
-    header = devices.liberty_header(kit)
-    return Conditions(header, header.nom_voltage, header.nom_temperature)
+def conditions(kit: str, corner: corners.Corner | None = None) -> Conditions:
+    corner = corner or corners.corner(kit)
+    if corner.kit != kit:
+        raise CellError(f"corner {corner.label} is not of kit {kit}")
+    header = corners.header(corner)
+    return Conditions(header, header.nom_voltage, header.nom_temperature, corner)
 
 
 # ngspice can stop with "Timestep too small" at a breakpoint where a fast edge starts, as it did
@@ -564,7 +570,7 @@ def arc_deck(kit: str, spec: CellSpec, points: list[Point], at: Conditions, stre
         what=f"delay, transition and energy at {len(points)} points",
         options="",
         max_step=f"{largest_step(spec, min(point.load for point in points)):g}",
-        models=devices.models_line(kit),
+        models=devices.models_line(kit, at.corner),
         netlist=netlist_line(kit),
         temperature=f"{at.temperature:g}",
         elements="\n".join(elements),
@@ -954,7 +960,7 @@ def constraint_deck(kit: str, spec: CellSpec, jobs: list[tuple[Search, float]], 
         cell=spec.name,
         what=title,
         options="",
-        models=devices.models_line(kit),
+        models=devices.models_line(kit, at.corner),
         netlist=netlist_line(kit),
         temperature=f"{at.temperature:g}",
         elements="\n".join(elements),
@@ -1142,7 +1148,7 @@ def leakage_deck(kit: str, spec: CellSpec, states: list[State], at: Conditions,
         saved += [f"i(v{supply})"] + [f"i(v{prefix}_{pin.lower()})" for pin in spec.inputs] + [f"v({nodes[pin]})" for pin in spec.outputs]
     text = spice.render(
         "char_tran.sp", cell=spec.name, what=f"leakage in {len(states)} states", options=f" gmin={LEAKAGE_GMIN:g}",
-        models=devices.models_line(kit), netlist=netlist_line(kit), temperature=f"{at.temperature:g}",
+        models=devices.models_line(kit, at.corner), netlist=netlist_line(kit), temperature=f"{at.temperature:g}",
         elements="\n".join(elements), saved=" ".join(saved), step=f"{STEP_S:g}", stop=f"{end + QUIET_S:.9g}",
         max_step=f"{LEAKAGE_MAX_STEP_S:g}", reltol=f"{RELTOL:g}", trtol=f"{trtol:g}", measures="\n".join(lines),
     )
@@ -1221,7 +1227,7 @@ def characterize_pin_capacitance(kit: str, spec: CellSpec, at: Conditions, jobs:
     def make(_, trtol):
         text = spice.render(
             "char_tran.sp", cell=spec.name, what="input capacitance as charge over swing", options="",
-            models=devices.models_line(kit), netlist=netlist_line(kit), temperature=f"{at.temperature:g}",
+            models=devices.models_line(kit, at.corner), netlist=netlist_line(kit), temperature=f"{at.temperature:g}",
             elements="\n".join([f"vdd vdd 0 {vdd:g}"] + elements),
             saved=" ".join(saved), step=f"{STEP_S:g}", stop=f"{stop:.6g}",
             max_step=f"{FINE_STEP_S:g}", reltol=f"{RELTOL:g}", trtol=f"{trtol:g}", measures="\n".join(lines),

@@ -7,9 +7,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, devices, spice, testbench
+from . import cells, corners, devices, spice, testbench
 
 CONFIGS = {"sky130A": "whirl_sky130", "ihp-sg13g2": "whirl_sg13g2"}
+# the sign-off of every cell at the slow and fast corners, which make release runs
+CORNER_CONFIGS = {"sky130A": "whirl_sky130_corners", "ihp-sg13g2": "whirl_sg13g2_corners"}
 
 # The two simulations share netlist, models, thresholds and a straight CLK ramp, and differ in
 # integration method and in how D and the state are set, which moved the clock-to-Q of
@@ -38,10 +40,11 @@ class SignoffPoint:
     ngspice_s: float
 
 
-def report_path(kit: str, root="build/signoff") -> Path:
+def report_path(kit: str, root="build/signoff", corner: corners.Corner | None = None) -> Path:
     if kit not in CONFIGS:
         raise CheckError(f"no sign-off configuration for kit {kit!r}; kits are {', '.join(CONFIGS)}")
-    return Path(root) / CONFIGS[kit] / "report.json"
+    config = CONFIGS[kit] if corner is None or corner.typical else CORNER_CONFIGS[kit]
+    return Path(root) / config / "report.json"
 
 
 def signoff_points(path, cell: str, corner: str = "tt") -> dict[str, SignoffPoint]:
@@ -96,19 +99,20 @@ def edges(slew_s: float, clear: bool) -> tuple[testbench.Edge, ...]:
 
 
 def study_clock_to_q(kit: str, slew_s: float, load_f: float, delay_s: float, jobs: int | None = None,
-                     root=None) -> dict[str, float]:
+                     root=None, at: cells.Conditions | None = None) -> dict[str, float]:
     """Clock-to-Q of Q rising and falling through the study's Stimulus, measure lines and reader.
 
     An ideal buffer drives CLK with the straight ramp of the given slew, and Q carries the load.
     Each window allows SETTLE_DELAYS times the expected delay for Q to settle.
     """
-    header = devices.liberty_header(kit)
+    at = at or cells.conditions(kit)
+    header = at.header
     roles = cells.roles(kit)
     clear = roles.reset is not None
     sequence = edges(slew_s, clear)
     ramp = header.ramp_s("rise", slew_s)
     window = WINDOW_S + 3 * ramp + SETTLE_DELAYS * delay_s
-    stimulus = testbench.Stimulus(header, header.nom_voltage, False, (window,) * len(sequence), clear=clear,
+    stimulus = testbench.Stimulus(header, at.vdd, False, (window,) * len(sequence), clear=clear,
                                   custom=sequence)
     nodes = testbench.Nodes("b0", "x0", "clk0", "q0")
     pins = {"CLK": nodes.clock, "D": "d", "Q": nodes.q}
@@ -119,8 +123,9 @@ def study_clock_to_q(kit: str, slew_s: float, load_f: float, delay_s: float, job
     lines = ["ebuf x0 0 a 0 1", "rwire x0 clk0 1m", cells.instance(kit, roles.load, "load0", pins),
              f"cq q0 0 {load_f!r}"]
     text, per_bench = testbench.render(f"clock-to-Q at one point of {roles.load}", stimulus, lines, [], [nodes],
-                                       largest_step=testbench.largest_step(kit), models=devices.models_line(kit),
-                                       netlist=cells.netlist_line(kit), temperature=header.nom_temperature)
+                                       largest_step=testbench.largest_step(kit),
+                                       models=devices.models_line(kit, at.corner), netlist=cells.netlist_line(kit),
+                                       temperature=at.temperature)
     deck = spice.Deck(text=text, optional=testbench.optional_names(per_bench), init=devices.init_lines(kit),
                       name=f"clock-to-q-{kit}")
     result = spice.run([deck], jobs=jobs, root=root)[0]
@@ -161,18 +166,23 @@ class Comparison:
         return self.swapped_ratio > 1
 
 
-def compare(kit: str, points: dict[str, SignoffPoint], jobs: int | None = None, root=None) -> list[Comparison]:
+def compare(kit: str, points: dict[str, SignoffPoint], jobs: int | None = None, root=None,
+            at: cells.Conditions | None = None) -> list[Comparison]:
     out = []
     for edge, point in points.items():
-        measured = study_clock_to_q(kit, point.slew_s, point.load_f, point.ngspice_s, jobs=jobs, root=root)
+        measured = study_clock_to_q(kit, point.slew_s, point.load_f, point.ngspice_s, jobs=jobs, root=root, at=at)
         other = "fall" if edge == "rise" else "rise"
         out.append(Comparison(edge, point, measured[edge], measured[other]))
     return out
 
 
-def run(kit: str, root="build/signoff", jobs: int | None = None) -> int:
+def run(kit: str, root="build/signoff", jobs: int | None = None, corner: corners.Corner | None = None) -> int:
     cell = cells.roles(kit).load
-    comparisons = compare(kit, signoff_points(report_path(kit, root), cell), jobs=jobs)
+    at = cells.conditions(kit, corner)
+    points = signoff_points(report_path(kit, root, at.corner), cell, at.corner.process)
+    comparisons = compare(kit, points, jobs=jobs, at=at)
+    print(f"# {cell} at the {at.corner.name} corner of {kit} ({at.vdd:g} V, {at.temperature:g} C, models "
+          f"{at.corner.section})")
     status = 0
     for item in comparisons:
         point = item.point

@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kits, spice
+from . import corners, kits, spice
 from .kits import KitError, pdk_root
 
 FT_WIDTH_UM = 5.0
@@ -16,11 +16,10 @@ FT_WIDTH_UM = 5.0
 @dataclass(frozen=True)
 class KitSetup:
     kit: str
-    models: str  # deck line that loads the typical device models, with $PDK_ROOT left in
+    models: str  # deck line that loads the typical device models, with $PDK_ROOT left in; a corner names its own section
     nmos: str
     cell_netlist: str
     inverter: str
-    liberty: str
     scaled: bool  # lengths in um under the kit's .option scale
     core: str  # the model instance inside the nmos subcircuit, as ngspice names it under xm
     overlaps: tuple[str, ...]  # its operating-point capacitances that the model's cgg leaves out
@@ -34,7 +33,6 @@ SETUPS = {
         nmos="sky130_fd_pr__nfet_01v8",
         cell_netlist="sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
         inverter="sky130_fd_sc_hd__inv_1",
-        liberty="sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
         scaled=True,
         core="m.xm.msky130_fd_pr__nfet_01v8",
         overlaps=("cgso", "cgdo", "cgbo"),
@@ -45,7 +43,6 @@ SETUPS = {
         nmos="sg13_lv_nmos",
         cell_netlist="ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         inverter="sg13g2_inv_1",
-        liberty="ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
         scaled=False,
         core="n.xm.nsg13_lv_nmos",
         overlaps=("cgsol", "cgdol"),
@@ -69,8 +66,9 @@ def spice_number(text: str) -> float:
     return float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
 
 
-def models_line(kit: str) -> str:
-    """The lines of the kit's model section, written into the deck in place of its .lib card.
+def models_line(kit: str, corner: corners.Corner | None = None) -> str:
+    """The lines of the kit's model section, the corner's where given, written into the deck in place of
+    its .lib card.
 
     ngspice reads every file that any section of a .lib file includes, whichever section is
     selected. A sky130A deck that solves one buffer took 6.2 CPU-s through the card and 0.6 s
@@ -80,7 +78,10 @@ def models_line(kit: str) -> str:
     words = card.split()
     if len(words) != 3 or words[0].lower() != ".lib":
         raise KitError(f"{kit}: the model card must be .lib FILE SECTION, got {card!r}")
-    return "\n".join([f"* section {words[2]} of {words[1]}", *library_section(Path(words[1]), words[2])])
+    if corner is not None and corner.kit != kit:
+        raise KitError(f"corner {corner.label} is not of kit {kit}")
+    section = words[2] if corner is None else corner.section
+    return "\n".join([f"* section {section} of {words[1]}", *library_section(Path(words[1]), section)])
 
 
 def library_section(path: Path, section: str) -> list[str]:
@@ -155,7 +156,8 @@ def minimum_length_um(kit: str) -> float:
 
 
 def liberty_header(kit: str) -> kits.LibertyHeader:
-    return kits.read_liberty_header(pdk_root() / setup(kit).liberty)
+    """The header of the kit's own library at its typical corner."""
+    return corners.header(corners.corner(kit))
 
 
 def nominal_voltage(kit: str) -> float:

@@ -147,9 +147,9 @@ def warmup_end_s() -> float:
 
 
 def path_deck(kit: str, wiring: mapping.Wiring, path: TimedPath, max_step: float = MAX_STEP_S,
-              name: str = "mapped") -> spice.Deck:
-    header = devices.liberty_header(kit)
-    vdd = header.nom_voltage
+              name: str = "mapped", at: cells.Conditions | None = None) -> spice.Deck:
+    at = at or cells.conditions(kit)
+    header, vdd = at.header, at.vdd
     nodes = _nodes(wiring)
     rise, fall = clock_edges(header)
 
@@ -172,9 +172,9 @@ def path_deck(kit: str, wiring: mapping.Wiring, path: TimedPath, max_step: float
         launch=path.launch,
         capture=f"{path.capture}/{path.data_pin}",
         kit=kit,
-        models=devices.models_line(kit),
+        models=devices.models_line(kit, at.corner),
         netlist=cells.netlist_line(kit),
-        temperature=f"{header.nom_temperature:g}",
+        temperature=f"{at.temperature:g}",
         reltol=f"{RELTOL:g}",
         trtol=f"{TRTOL:g}",
         vdd=f"{vdd:g}",
@@ -192,7 +192,8 @@ def path_deck(kit: str, wiring: mapping.Wiring, path: TimedPath, max_step: float
         measures="\n".join(measures),
     )
     names = tuple(f"clk_edge_{number}" for number in range(1, CYCLES + 1)) + tuple(f"d_{edge}" for edge in EDGES)
-    return spice.Deck(text=text, measures=names, init=devices.init_lines(kit), name=f"johnson-path-{name}-{kit}")
+    return spice.Deck(text=text, measures=names, init=devices.init_lines(kit),
+                      name=f"johnson-path-{name}-{kit}-{at.corner.name}")
 
 
 @dataclass(frozen=True)
@@ -354,13 +355,16 @@ def tells_a_swap(spice_rise: float, spice_fall: float) -> bool:
     return abs(spice_rise - spice_fall) > SHARE * max(spice_rise, spice_fall)
 
 
-def check_thresholds(kit: str, liberty) -> kits.LibertyHeader:
-    """The kit's header, which must give the library's own delay and slew thresholds."""
-    header, own = devices.liberty_header(kit), kits.read_liberty_header(liberty)
-    for attribute in ("input_threshold", "output_threshold", "slew_lower", "slew_upper", "slew_derate"):
+def check_thresholds(kit: str, liberty, at: cells.Conditions | None = None) -> kits.LibertyHeader:
+    """The kit's header of the corner, which must give the library's own delay and slew thresholds,
+    and its voltage and temperature."""
+    at = at or cells.conditions(kit)
+    header, own = at.header, kits.read_liberty_header(liberty)
+    for attribute in ("input_threshold", "output_threshold", "slew_lower", "slew_upper", "slew_derate",
+                      "nom_voltage", "nom_temperature"):
         if getattr(header, attribute) != getattr(own, attribute):
             raise PathError(f"{liberty}: {attribute} {getattr(own, attribute)} differs from the kit's "
-                            f"{getattr(header, attribute)}")
+                            f"{getattr(header, attribute)} at its {at.corner.name} corner")
     return header
 
 
@@ -403,14 +407,16 @@ class Result:
         return any(path.tells_a_swap for path in self.paths)
 
 
-def check(kit: str, liberty=None, max_step: float = MAX_STEP_S, root=None, runs=None) -> Result:
+def check(kit: str, liberty=None, max_step: float = MAX_STEP_S, root=None, runs=None,
+          at: cells.Conditions | None = None) -> Result:
     """Map the counter onto the library both ways and hold OpenSTA's arrival at D of each path to the
-    kit netlists in ngspice."""
+    kit netlists in ngspice at the library's corner."""
     liberty = Path(liberty) if liberty is not None else mapping.COMMITTED.get(kit)
     if liberty is None:
         raise PathError(f"no committed library for kit {kit!r}; kits are {', '.join(mapping.COMMITTED)}")
+    at = at or cells.conditions(kit)
     library = mapping.read_cells(liberty)
-    check_thresholds(kit, liberty)
+    check_thresholds(kit, liberty, at)
 
     timed = []
     for name, inverter_first in PATHS.items():
@@ -424,7 +430,7 @@ def check(kit: str, liberty=None, max_step: float = MAX_STEP_S, root=None, runs=
         timed.append((name, wiring, path, folder, sta))
 
     # one deck a path, one ngspice thread each
-    decks = [path_deck(kit, wiring, path, max_step, name) for name, wiring, path, _, _ in timed]
+    decks = [path_deck(kit, wiring, path, max_step, name, at) for name, wiring, path, _, _ in timed]
     runs_done = spice.run(decks, root=runs)
 
     results = []
@@ -440,12 +446,14 @@ def check(kit: str, liberty=None, max_step: float = MAX_STEP_S, root=None, runs=
     return Result(kit, liberty, results)
 
 
-def run(kit: str, liberty=None) -> int:
-    result = check(kit, liberty)
-    header = devices.liberty_header(kit)
+def run(kit: str, liberty=None, at: cells.Conditions | None = None) -> int:
+    at = at or cells.conditions(kit)
+    result = check(kit, liberty, at=at)
+    header = at.header
     rise, fall = clock_edges(header)
     swing = f"{header.slew_lower['rise'] * 100:g}% and {header.slew_upper['rise'] * 100:g}%"
-    comments = [f"Johnson counter mapped onto {result.liberty}"]
+    comments = [f"Johnson counter mapped onto {result.liberty}, against the kit netlists at the {at.corner.name} "
+                f"corner ({at.vdd:g} V, {at.temperature:g} C, models {at.corner.section})"]
     for path in result.paths:
         pins = " -> ".join(f"{row} ({path.cells[row.split('/')[0]]})" for row in path.path.rows)
         how = "inverter mapped ahead of the flip-flops" if PATHS[path.name] else "as Yosys maps it"

@@ -509,6 +509,8 @@ LIBERTY_THRESHOLDS = {
     "slew_upper": ("slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"),
 }
 LIBERTY_PERCENTS = tuple(attribute for pair in LIBERTY_THRESHOLDS.values() for attribute in pair)
+# read where given, as the corner of a library is checked against it
+LIBERTY_OPTIONAL = ("default_operating_conditions",)
 LIBERTY_ATTRIBUTES = LIBERTY_PERCENTS + (
     "slew_derate_from_library",
     "time_unit",
@@ -540,6 +542,7 @@ class LibertyHeader:
     nom_voltage: float
     nom_temperature: float
     sources: dict[str, str]
+    operating_conditions: str | None = None  # default_operating_conditions, where given
 
     def ramp_s(self, edge: str, transition_s: float) -> float:
         """Full swing time of a straight ramp whose time between the slew thresholds is the transition."""
@@ -596,6 +599,10 @@ def read_liberty_header(path) -> LibertyHeader:
         raise KitError(f"{name}:{line}: nom_voltage {text} is not positive")
     text, line = _liberty_value(found["nom_temperature"], path, "nom_temperature")
     nom_temperature = _liberty_number(text, path, line, "nom_temperature")
+    operating_conditions = None
+    if "default_operating_conditions" in found:
+        operating_conditions = _liberty_value(found["default_operating_conditions"], path,
+                                              "default_operating_conditions")[0].strip('"')
 
     # Liberty gives nom_voltage in units of voltage_unit, so we scale it to volts
     return LibertyHeader(
@@ -607,6 +614,7 @@ def read_liberty_header(path) -> LibertyHeader:
         nom_voltage=nom_voltage * voltage_unit_v,
         nom_temperature=nom_temperature,
         sources={attribute: f"{name}:{found[attribute][2]}" for attribute in LIBERTY_ATTRIBUTES},
+        operating_conditions=operating_conditions,
         **{
             field: {"rise": percent[rise] / 100.0, "fall": percent[fall] / 100.0}
             for field, (rise, fall) in LIBERTY_THRESHOLDS.items()
@@ -749,7 +757,7 @@ def _liberty_library_attributes(tokens, path):
 
         if depth == 0:
             _outside_library(name, line, text, library_line)
-        if depth > 1 or text not in LIBERTY_ATTRIBUTES:
+        if depth > 1 or text not in LIBERTY_ATTRIBUTES + LIBERTY_OPTIONAL:
             continue
         if text in found:
             raise KitError(f"{name}:{line}: {text} given again, first at line {found[text][2]}")

@@ -17,6 +17,10 @@ STA = ROOT / "sta"
 DESIGN = STA / "johnson.v"
 TOP = "johnson"
 STA_SCRIPT = STA / "johnson.tcl"
+# a library without a flip-flop maps this design instead
+CHAIN_DESIGN = STA / "chain.v"
+CHAIN_TOP = "chain"
+CHAIN_SCRIPT = STA / "chain.tcl"
 
 COMMITTED = {
     "sky130A": ROOT / "lib" / "sky130A_tt" / "whirl_sky130A_tt.lib",
@@ -430,8 +434,9 @@ def read_netlist(text: str, top: str = TOP) -> list[Instance]:
     return instances
 
 
-def check_netlist(text: str, cells: dict[str, Cell], top: str = TOP) -> dict[str, int]:
-    """Cell counts of a mapped netlist, which must hold only library cells and at least one flip-flop."""
+def check_netlist(text: str, cells: dict[str, Cell], top: str = TOP, flip_flops: bool = True) -> dict[str, int]:
+    """Cell counts of a mapped netlist, which must hold only library cells and at least one flip-flop,
+    or with flip_flops false, the library's inverter and buffer and no flip-flop."""
     counts = Counter()
     for instance in read_netlist(text, top):
         if instance.cell.startswith("$"):
@@ -442,8 +447,12 @@ def check_netlist(text: str, cells: dict[str, Cell], top: str = TOP) -> dict[str
         if stray:
             raise MappingError(f"instance {instance.name} of {instance.cell} connects {stray}, which the cell does not have")
         counts[instance.cell] += 1
-    if not any(cells[name].flip_flop for name in counts):
+    if flip_flops and not any(cells[name].flip_flop for name in counts):
         raise MappingError(f"mapped netlist has no flip-flop (cells {dict(counts)})")
+    if not flip_flops:
+        kinds = {name for name in counts if not cells[name].flip_flop}
+        if len(kinds) != 2 or len(kinds) != len(counts):
+            raise MappingError(f"the chain maps onto {dict(counts)}, not onto one inverter and one buffer")
     return dict(sorted(counts.items()))
 
 
@@ -671,7 +680,8 @@ def _folder(root, prefix):
     return Path(tempfile.mkdtemp(prefix=f"{prefix}-", dir=root)).resolve()
 
 
-def synthesize(liberty, design=DESIGN, top=TOP, root=None, inverter_first=False) -> tuple[Path, dict[str, int]]:
+def synthesize(liberty, design=DESIGN, top=TOP, root=None, inverter_first=False,
+               flip_flops: bool = True) -> tuple[Path, dict[str, int]]:
     """Map a design onto a library with Yosys, and give the Verilog netlist, with the same netlist
     as JSON beside it, and its cell counts.
 
@@ -691,14 +701,18 @@ def synthesize(liberty, design=DESIGN, top=TOP, root=None, inverter_first=False)
     # undriven, and opt_clean keeps every library instance. The latter matters
     # on sg13g2_dfrbp_1, where dfflibmap moves the loads of the counter's
     # inverter onto Q_N and leaves the inverter driving nothing.
-    steps = [f"dfflibmap -liberty {_plain(liberty)}", "techmap -map techmap.v"]
+    # dfflibmap stops on a library without a flip-flop, so there any flip-flop of the design is
+    # left unmapped and fails the check below
+    steps = [f"dfflibmap -liberty {_plain(liberty)}"] if any(cell.flip_flop for cell in cells.values()) else []
+    steps.append("techmap -map techmap.v")
     # Once the inverter is a library cell, dfflibmap cannot fold it into Q_N, and the
     # netlist keeps a path through it. The techmap after dfflibmap still maps any
     # inverter that dfflibmap adds.
     if inverter_first:
         steps.insert(0, "techmap -map techmap.v")
     script = [
-        f"read_verilog {_plain(Path(design).resolve())}",
+        # -icells takes the $_NOT_ and $_BUF_ instances of the chain as Yosys's own gates
+        f"read_verilog -icells {_plain(Path(design).resolve())}",
         f"read_liberty -lib {_plain(liberty)}",
         f"synth -top {top} -noabc",
         *steps,
@@ -720,7 +734,7 @@ def synthesize(liberty, design=DESIGN, top=TOP, root=None, inverter_first=False)
     for path in (netlist, netlist.with_suffix(".json")):
         if not path.is_file():
             raise MappingError(f"yosys in {folder} wrote no {path.name}")
-    return netlist, check_netlist(netlist.read_text(), cells, top)
+    return netlist, check_netlist(netlist.read_text(), cells, top, flip_flops)
 
 
 REPORT_FIELDS = {
@@ -776,10 +790,17 @@ class Mapping:
     sta_folder: Path
 
 
-def map_design(liberty, design=DESIGN, top=TOP, script=STA_SCRIPT, root=None) -> Mapping:
+def map_any(liberty, root=None) -> Mapping:
+    """The counter onto a library with a flip-flop, the chain onto one without."""
+    if any(cell.flip_flop for cell in read_cells(liberty).values()):
+        return map_design(liberty, root=root)
+    return map_design(liberty, CHAIN_DESIGN, CHAIN_TOP, CHAIN_SCRIPT, root, flip_flops=False)
+
+
+def map_design(liberty, design=DESIGN, top=TOP, script=STA_SCRIPT, root=None, flip_flops: bool = True) -> Mapping:
     """Map the counter onto a library with Yosys and time it with OpenSTA. Any tool warning fails."""
     cells = read_cells(liberty)
-    netlist, counts = synthesize(liberty, design, top, root)
+    netlist, counts = synthesize(liberty, design, top, root, flip_flops=flip_flops)
     folder, report = time_netlist(liberty, netlist, script, root)
     return Mapping(
         liberty=Path(liberty),

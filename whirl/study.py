@@ -278,7 +278,8 @@ def check_corner(header: kits.LibertyHeader, environment=None) -> None:
             raise StudyError(f"{variable} is {given!r}, not a {kind.__name__}") from None
         if not same:
             raise StudyError(f"{variable} is {given}, but the study runs the typical corner of "
-                             f"{header.path.name} ({value})")
+                             f"{header.path.name} ({value}) only, until the study at the slow and fast corners "
+                             "is built")
 
 
 def load_ties(kit: str) -> dict[str, str]:

@@ -8,7 +8,7 @@ ngspice AC runs of the synthesized line give its two-port, and the proof reads t
 
 Release 2 ties the lines to timing. Each line model is driven by a kit driver at transistor level (sky130_fd_sc_hd__buf_8 or clkinv_4, sg13g2_buf_8 or inv_4) and loaded by the CLK pin of a kit flip-flop (sky130_fd_sc_hd__dfxtp_1, sg13g2_dfrbp_1), and its driver delay, wire delay, load slew and clock-to-Q are compared with those of a dense reference ladder. Of the 19 variants in the plan (two pi models, RC ladders and ladders swept in sections and in order), the cheapest that stays within 5% or 2 ps of the reference on the training lengths is named and then judged on lengths it never ran at. The method and its checks are in `doc/timing_study.rst`.
 
-OpenSTA needs a Liberty view of those drivers and loads, so WHIRL characterizes the three cells of each kit with its own ngspice runs at the typical corner and writes one library per kit (`lib/sky130A_tt/`, `lib/ihp-sg13g2_tt/`). The tables run past the capacitance of the longest study line, and each axis gains points where a simulated midpoint differs from the interpolation by more than 5% or 2 ps, up to 12 points an axis. A cell whose table still misses is left out of the library and the build fails. The flip-flops have clock-to-Q, setup and hold by bisection, and on sg13g2_dfrbp_1 the clear arcs with recovery and removal. The method is in `doc/cells.rst`. Yosys maps a 4-bit Johnson counter onto each library and OpenSTA times it (`sta/`).
+OpenSTA needs a Liberty view of those drivers and loads, so WHIRL characterizes the three cells of each kit with its own ngspice runs at the typical corner and writes one library per kit (`lib/sky130A_tt/`, `lib/ihp-sg13g2_tt/`). The slow and fast corners of each kit (sky130A ss and ff, ihp-sg13g2 slow and fast) come from one corner table in `whirl/corners.py`, and `--corner` picks one; CI builds and signs off the drivers there, and `make release` every cell. The tables run past the capacitance of the longest study line, and each axis gains points where a simulated midpoint differs from the interpolation by more than 5% or 2 ps, up to 12 points an axis. A cell whose table still misses is left out of the library and the build fails. The flip-flops have clock-to-Q, setup and hold by bisection, and on sg13g2_dfrbp_1 the clear arcs with recovery and removal. The method is in `doc/cells.rst`. Yosys maps a 4-bit Johnson counter onto each library and OpenSTA times it (`sta/`).
 
 Each pi at the fixed pi points is written as SPEF and timed by OpenSTA on our library, and its driver delay, driver-pin slew, wire delay and arrival at the load's CLK pin are held to the same runs in ngspice. The sta bench also times the Elmore pi at one long point a kit (`whirl/pi_long_points.csv`), where its wire delay passes 40 ps. The whole study asks the same question of the flow: every pi and every RC ladder is written as SPEF at every length and timed under three of OpenSTA's delay calculators, and the report names the cheapest SPEF and calculator for each group (`doc/timing_study.rst`, "OpenSTA on the pi points" and "OpenSTA over the whole study").
 
@@ -18,8 +18,9 @@ On a fresh machine with the kits, ngspice 45, magic and `signoff` installed:
 
 ```
 make study    # release-1 proof and the whole timing study of both kits, reports in build/report/ and their short copies in report/
-make lib      # characterize the cells of both kits into build/lib/
-make test     # pytest, make lib, signoff run on every configuration in signoff/, the clock-to-Q and Johnson path checks, the open items
+make lib      # characterize the cells of both kits at the typical corner, and their drivers at the slow and fast corners, into build/lib/
+make test     # pytest, make lib, signoff run on every configuration in signoff/, the clock-to-Q and Johnson path checks, Yosys on every library, the open items
+make release  # make test, then every cell at the slow and fast corners (make corner-libs), signed off with signoff/release/, and the Johnson path and clock-to-Q checks at those corners
 ```
 
 Both install the Python packages of `pyproject.toml` (numpy, scipy, pandas, matplotlib, spicelib, joblib and pytest) first. A single bench can be run on its own, and each prints its figures as `name = value` with comment lines that explain them.
@@ -35,6 +36,9 @@ Both install the Python packages of `pyproject.toml` (numpy, scipy, pandas, matp
 | `python3 -m whirl clock-to-q --kit KIT` | after `signoff run`, the study's clock-to-Q at the sign-off's CLK-to-Q points against the sign-off's own simulation of our library |
 | `python3 -m whirl johnson-path --kit KIT [--lib PATH]` | `mapped_sta_rise_ns`, `mapped_ngspice_rise_ns`, `mapped_rise_err_pct`, the same for fall, `mapped_ngspice_rise_fall_spread_pct`, and the same under `inverter_`, which hold OpenSTA's arrival at D of two Johnson counter paths to ngspice on the kit netlists, one of the counter as Yosys maps it and one with its inverter mapped ahead of the flip-flops (on the committed library unless `--lib` names another) |
 | `python3 -m whirl long-search --kit KIT` | the Elmore pi's least wire delay and its pi_delay ratio over the long class at the kit's first fixed pi point, then in steps of 0.25 mm below the class's first length that passes, and the shortest length where the wire delay is above 40 ps and the ratio at most 1, as a row of `whirl/pi_long_points.csv` without its calculator |
+| `python3 -m whirl lib --kit KIT [--corner CORNER] [--part drivers]` | the library of the kit's cells (or its two drivers) at the corner, with a `summary.json` of each cell's grid and worst midpoint beside it |
+| `python3 -m whirl map LIB...` | Yosys and OpenSTA on each library: the Johnson counter, or an inverter and buffer chain on a library without a flip-flop |
+| `python3 -m whirl corners` | the table of every library under `build/lib/` with its cells, grids, worst midpoint, and the kit median and worst arc of its sign-off report |
 | `python3 -m whirl settle --kit KIT [--case wide] [--reference OHM_CM]` | the time each node of the `rc_16` bench (and of the reference at that resistivity, where given) took to settle after each edge, at 0.5 to 10 mm behind both drivers on the case (narrow by default), and the window line `a + b L` of each driver and CLK edge that `SETTLE_NS` in `whirl/study.py` holds for that case |
 
 The timing benches run the transistors at the typical corner of the kit's Liberty header, and refuse a sign-off run whose `SIGNOFF_PROCESS`, `SIGNOFF_VDD` or `SIGNOFF_TEMP` asks for another corner. Every bench uses as many ngspice runs at a time as the cores it may use (`--jobs` sets the count). Their largest steps are 5 ps on sky130A and 2 ps on ihp-sg13g2, 3 ps on sky130A and 1 ps on ihp-sg13g2 for lines under 2 mm, and 1 ps for the constant-RLC lines (`rlc_rule` and both lines of the peer). `tests/test_step_control.py` holds every figure, the driver-pin slew included, within 0.5% or 0.2 ps of a run at 1 ps on a fixed set of each kit: `ladder_11_rule` behind both drivers and the reference behind `buf_8` at 2 mm, `ladder_11_rule` and the reference behind the inverter at 0.5 mm, and the moment-matched pi at the first pi point, all on the narrow case at 1 ohm cm; and the reference and `ladder_11_rule` behind the inverter at 0.5 mm of the wide case against a finer step (1 ps on sky130A, 0.5 ps on ihp-sg13g2). The windows of each edge come from the settle run of each case (`python3 -m whirl settle --kit KIT --case CASE`). The method is in `doc/timing_study.rst`, "Testbench", "Step control" and "Runs and memory".
@@ -71,7 +75,9 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last lin
 | `whirl/report.py` | the release-1 report, histograms and Touchstone files |
 | `whirl/release2.py` | the release-2 report of the whole study: its gate, tables, histograms and CSV |
 | `whirl/cells.py` | the kit cells at transistor level: ports, instance lines, and the characterization decks, grid refinement and constraint searches (method in `doc/cells.rst`) |
+| `whirl/corners.py` | the corner table: each kit's corners, the kit Liberty whose header gives their voltage and temperature, the model section and the sign-off process |
 | `whirl/liberty.py` | the Liberty writer and the scheduling of a kit's characterization |
+| `whirl/corner_table.py` | the table of corners from the libraries written and the sign-off's reports |
 | `whirl/clock_to_q.py` | the study's clock-to-Q against the sign-off's simulation of our library |
 | `whirl/mapping.py` | the Yosys mapping and OpenSTA run of `sta/johnson.v`, and the Liberty reader with its delay tables |
 | `whirl/johnson_path.py`, `decks/johnson_path.sp` | two register-to-register paths of the counter in ngspice against OpenSTA (method in `doc/cells.rst`) |
@@ -84,9 +90,9 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last lin
 | `whirl/sta_study.py` | OpenSTA over the whole study: the models' own runs, every SPEF under each calculator, the named SPEF and calculator per group, and the report's tables |
 | `whirl/pending.py` | reader of `signoff/pending`, which a test holds free of accuracy gates |
 | `decks/` | SPICE deck templates |
-| `signoff/` | sign-off configurations, the locked limits and `pending` |
-| `lib/` | the committed copy of each written library, which the sign-off holds equal to the one just built |
-| `sta/` | the Johnson counter and its OpenSTA script |
+| `signoff/` | sign-off configurations (the typical libraries with the benches, and the drivers at the slow and fast corners), the locked limits and `pending`; `signoff/release/` signs off every cell at those corners for `make release` |
+| `lib/` | the committed copy of each library that CI writes, which the sign-off holds equal to the one just built |
+| `sta/` | the Johnson counter and its OpenSTA script, and the chain (`chain.v`, `chain.tcl`) that a library without a flip-flop maps |
 | `sta/johnson_path.tcl` | OpenSTA's arrival at D of each path, both edges |
 | `sta/*.spef` | one SPEF a kit as `python3 -m whirl bench sta` writes it (the moment-matched pi of `buf_8` at its fixed point), named on its first line |
 | `tests/` | pytest; `cases/` holds our own inputs, `fixtures/` files taken from elsewhere, `faults/` the planted test bugs |
@@ -95,4 +101,4 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last lin
 
 The run cache is keyed by the SHA-256 of the whole deck text, whose header holds the hashes of the ngspice binary and of every model file the deck reads, so a kit or simulator change re-runs the decks. Delete `build/runs/` to start cold.
 
-Each deck loads the kit's typical model section (`tt` of `sky130.lib.spice`, `mos_tt` of `cornerMOSlv.lib`) as its own lines, with the files it includes written as absolute paths, in place of the `.lib` card that names it. ngspice reads every file that any section of a `.lib` file includes, whichever section is selected, so on sky130A a deck that loads the models and the cell netlist and solves the operating point of one buffer took 6.2 CPU-s through the card and 0.6 s through the section (run of 2026-12-21). Both load the same models. Two timing decks and two characterization decks of the CI run gave every measure equal to the last digit through both, and `tests/test_devices.py` holds an operating point of each kit's inverter equal through both.
+Each deck loads the model section of its corner (at the typical corner `tt` of `sky130.lib.spice` and `mos_tt` of `cornerMOSlv.lib`) as its own lines, with the files it includes written as absolute paths, in place of the `.lib` card that names it. ngspice reads every file that any section of a `.lib` file includes, whichever section is selected, so on sky130A a deck that loads the models and the cell netlist and solves the operating point of one buffer took 6.2 CPU-s through the card and 0.6 s through the section (run of 2026-12-21). Both load the same models. Two timing decks and two characterization decks of the CI run gave every measure equal to the last digit through both, and `tests/test_devices.py` holds an operating point of each kit's inverter equal through both.
