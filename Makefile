@@ -11,6 +11,16 @@ RELEASE_CONFIGS = $(wildcard signoff/release/*.toml)
 
 .PHONY: install study test pytest lib corner-libs signoff release-signoff clock-to-q johnson-path map pending release
 
+# signoff run on each configuration given, with its time; the first that fails stops the rest
+define signoff_each
+	@for config in $(1); do \
+		start=$$(date +%s); echo "== signoff run $$config"; \
+		signoff run $$config; status=$$?; \
+		echo "== stage signoff $$config took $$(( $$(date +%s) - start )) s"; \
+		[ $$status -eq 0 ] || exit $$status; \
+	done
+endef
+
 build/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 	mkdir -p build && touch $@
@@ -48,12 +58,7 @@ corner-libs: build/.installed
 	done
 
 signoff: build/.installed lib
-	@for config in $(CONFIGS); do \
-		start=$$(date +%s); echo "== signoff run $$config"; \
-		signoff run $$config; status=$$?; \
-		echo "== stage signoff $$config took $$(( $$(date +%s) - start )) s"; \
-		[ $$status -eq 0 ] || exit $$status; \
-	done
+	$(call signoff_each,$(CONFIGS))
 
 pending:
 	@echo "== signoff/pending"
@@ -73,15 +78,10 @@ map: build/.installed lib
 test: pytest signoff clock-to-q johnson-path map pending
 
 release-signoff: build/.installed corner-libs
-	@for config in $(RELEASE_CONFIGS); do \
-		start=$$(date +%s); echo "== signoff run $$config"; \
-		signoff run $$config; status=$$?; \
-		echo "== stage signoff $$config took $$(( $$(date +%s) - start )) s"; \
-		[ $$status -eq 0 ] || exit $$status; \
-	done
+	$(call signoff_each,$(RELEASE_CONFIGS))
 
-# Everything a release needs: CI's tests, and every cell signed off at every corner with its timed paths
-# each corner's checks run even where another failed, and any failure fails the target at the end
+# Everything a release needs: CI's tests, and every cell signed off at every corner with its timed paths.
+# Each corner's checks run even where another failed, and any failure fails the target at the end.
 release: test release-signoff
 	$(PYTHON) -m whirl map build/lib/*/*.lib
 	@status=0; for item in $(CORNERS); do \

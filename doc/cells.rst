@@ -115,3 +115,38 @@ The corner is made once, at the command line (``--corner``, the typical one by d
 CI signs off the typical libraries and the drivers at the slow and fast corners (``signoff/whirl_sky130_drivers.toml``, ``signoff/whirl_sg13g2_drivers.toml``). ``make lib`` builds those. The whole corner libraries, flip-flops included, are built by ``make corner-libs`` and signed off by ``make release`` (``signoff/release/``), which also runs the Johnson path and clock-to-Q checks at every corner. ``python3 -m whirl corners`` prints the table of every library written with its kit median and worst arc from the sign-off's reports.
 
 Yosys maps a small design onto every library written (``python3 -m whirl map``, run by ``make test``). A library with a flip-flop maps the Johnson counter. A driver library has none, and there dfflibmap stops with "D flip-flops are not supported", so it maps ``sta/chain.v`` instead, an inverter, a buffer, an inverter and a buffer kept through synthesis and put onto the library's own cells by techmap. OpenSTA times it from port to port under a virtual clock (``sta/chain.tcl``), with the same no-warning checks. ``tests/test_corners.py`` holds each new corner's ``sky130_fd_sc_hd__buf_8`` or ``sg13g2_buf_8`` delay at 50 ps and 50 fF to a second simulation whose deck is written in the test, within 2% or 1 ps on both edges. With the edges swapped it fails at all four corners.
+
+Results at the corners
+~~~~~~~~~~~~~~~~~~~~~~
+
+These figures are from ``make release`` at commit 2ed6c24 on 6 cores (2026-12-21). It ran from a warm cache in 409 s, and it failed only on the clock-to-Q point at sky130A ff (below). Every cell was kept at every corner, and each library passed its sign-off. The worst midpoint is the largest table midpoint against its interpolation, as a share of 5% or 2 ps. The kit median is the sign-off's median error against the kit's tables of that corner on plain netlists, bounded at 25%. The worst arc is the largest delay or slew entry against the sign-off's ngspice run, as a share of 5% or 2 ps of the nearest side state. It is read by ``python3 -m whirl corners``, which is not the sign-off's own verdict.
+
+=========== ====== ============================================ ============== ======================= ================ ====================================
+kit         corner grids (transitions x loads)                  worst midpoint worst midpoint at        kit median (%)   worst arc
+=========== ====== ============================================ ============== ======================= ================ ====================================
+sky130A     tt     buf_8 6 x 6, clkinv_4 8 x 11, dfxtp_1 5 x 6    0.949          buf_8 fall_transition    12.99            0.596 (dfxtp_1 CLK-Q fall, between)
+sky130A     ss     buf_8 5 x 6, clkinv_4 6 x 9, dfxtp_1 5 x 6     0.875          clkinv_4 cell_fall       21.79            0.198 (buf_8 slew A-X fall)
+sky130A     ff     buf_8 8 x 8, clkinv_4 8 x 10, dfxtp_1 5 x 6    0.855          clkinv_4 cell_fall       8.82             0.726 (clkinv_4 delay A-Y fall, between)
+ihp-sg13g2  typ    buf_8 6 x 7, inv_4 8 x 9, dfrbp_1 5 x 6        0.950          inv_4 cell_rise          5.43             0.910 (dfrbp_1 CLK-Q_N fall, between)
+ihp-sg13g2  slow   buf_8 6 x 6, inv_4 7 x 9, dfrbp_1 5 x 6        0.981          inv_4 cell_rise          4.46             0.651 (inv_4 delay A-Y fall, between)
+ihp-sg13g2  fast   buf_8 7 x 6, inv_4 8 x 9, dfrbp_1 5 x 6        0.934          dfrbp_1 clk_q_n fall     5.20             0.923 (dfrbp_1 CLK-Q_N rise, between)
+=========== ====== ============================================ ============== ======================= ================ ====================================
+
+The driver libraries of CI give the same grids and midpoints, and kit medians of 19.84% (sky130A ss), 7.76% (ff), 7.49% (ihp-sg13g2 slow) and 8.18% (fast), because their medians cover the drivers alone.
+
+The Johnson counter's paths at each corner, OpenSTA's arrival at D against ngspice on the kit netlists:
+
+========== ====== ======== ========== ========== ========================== ==========================
+kit        corner path     rise error fall error rise (ns), OpenSTA/ngspice fall (ns), OpenSTA/ngspice
+========== ====== ======== ========== ========== ========================== ==========================
+sky130A    ss     both     2.58%      0.87%      0.3731/0.3637              0.4587/0.4627
+sky130A    ff     both     0.57%      4.58%      0.1688/0.1679              0.2042/0.2140
+ihp-sg13g2 slow   mapped   0.99%      0.97%      0.2335/0.2312              0.2529/0.2505
+ihp-sg13g2 slow   inverter 2.89%      2.34%      0.3707/0.3603              0.4079/0.3986
+ihp-sg13g2 fast   mapped   1.59%      1.42%      0.1125/0.1143              0.1203/0.1220
+ihp-sg13g2 fast   inverter 0.23%      0.42%      0.1699/0.1695              0.1855/0.1847
+========== ====== ======== ========== ========== ========================== ==========================
+
+Every path holds within 10%. On sky130A the two edges of each path lie 21% apart, so a swapped library would show. On ihp-sg13g2 at the slow and fast corners they lie only 6.3% to 9.6% apart, so no path there can show swapped rise and fall tables, and the command says so in its notes (row K2 of the design review). The clock-to-Q of the study's code holds to the sign-off's simulation at every corner, at 0.002 to 0.608 of its allowance. At sky130A ff, though, the sign-off's rising point (50 ps, 0.5 fF) has the two Q edges 5% apart, so that point cannot show a swapped edge, and the command fails there (row K1).
+
+Characterizing every cell of a corner took 150 s (sky130A ss), 161 s (ff), 288 s (ihp-sg13g2 slow) and 237 s (fast) on 2 cores (``taskset -c 2,3``, with a clean-clone CI on cores 0 and 1). Two more corners of both kits would add about 836 s to ``.ci/run``, and their sign-off and path checks more, against the 1,209 s of the clean clone at c162faa. That would leave no room for the third of variation between runs under the 45-minute bound, so CI builds and signs off the drivers alone at the slow and fast corners, and ``make release`` does every cell. In the clean-clone ``.ci/run`` at 2ed6c24 on 2 cores, which passed in 1,079 s, the drivers took 30 and 47 s on sky130A (ss, ff) and 11 and 15 s on ihp-sg13g2 (slow, fast), and their sign-off runs 5 s and 2 s, beside 121 s and 201 s for the typical libraries and 102 s and 213 s for their sign-off runs with the benches.

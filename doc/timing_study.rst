@@ -458,7 +458,7 @@ The study runs only the named variant and the (3,2) ladder at the unseen lengths
 Results of OpenSTA over the whole study
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``make study`` of 2026-12-21 on 8 cores with the study's cache full (the first line of ``report/release2.md`` names the commit of the report's run). The Elmore pi under ``dmp_ceff_elmore`` is named in 47 of the 48 groups. That includes the four ihp-sg13g2 wide ``buf_8`` groups of the medium and long classes, where the study names the RLC ladder ``ladder_21_4`` and the Elmore pi's SPEF reads up to 0.680 on the training lengths and 0.704 on the unseen ones, because 5% of an arrival of hundreds of ps takes in what the pi loses on the wire. In the 48th, sky130A wide behind ``sky130_fd_sc_hd__clkinv_4`` at 13.5 ohm cm over the short class, no pair passes. The best is the moment-matched pi under ``dmp_ceff_elmore`` at 1.0135, at 0.5 mm on the falling arrival at 30 ps (99.1 ps against the reference's 94.3 ps), where the study names the Elmore pi at 0.999 and the Elmore pi's SPEF reads 1.0347. The wire delay is under 0.31 ps there, and the miss lies in the driver's delay. At 13.5 ohm cm the silicon lowers the capacitance that the reference's driver sees on a fast edge (94.0 ps of driver delay against 98.4 ps at 1 ohm cm), which no SPEF of C_0 carries, and our Liberty adds about 0.5 ps to the Elmore pi's own 98.7 ps. The group stands on the printed list. The extractor's pi under the default calculator, what an extraction flow gives, passes in 47 groups too, at up to 0.822, although at transistor level it misses in 30.
+From ``make study`` of 2026-12-21 on 8 cores with the study's cache full (the first line of ``report/release2.md`` names the commit of the report's run). The Elmore pi under ``dmp_ceff_elmore`` is named in 47 of the 48 groups. That includes the four ihp-sg13g2 wide ``buf_8`` groups of the medium and long classes, where the study names the RLC ladder ``ladder_21_4`` and the Elmore pi's SPEF reads up to 0.680 on the training lengths and 0.704 on the unseen ones, because 5% of an arrival of hundreds of ps takes in what the pi loses on the wire. Its wire delay alone reads 1.78 to 3.98 of the study's mark against the reference's there, and 1.30 on sky130A narrow behind ``buf_8`` over the long class, where the arrival passes at 0.612. In the 48th, sky130A wide behind ``sky130_fd_sc_hd__clkinv_4`` at 13.5 ohm cm over the short class, no pair passes. The best is the moment-matched pi under ``dmp_ceff_elmore`` at 1.0135, at 0.5 mm on the falling arrival at 30 ps (99.1 ps against the reference's 94.3 ps), where the study names the Elmore pi at 0.999 and the Elmore pi's SPEF reads 1.0347. The wire delay is under 0.31 ps there, and the miss lies in the driver's delay. At 13.5 ohm cm the silicon lowers the capacitance that the reference's driver sees on a fast edge (94.0 ps of driver delay against 98.4 ps at 1 ohm cm), which no SPEF of C_0 carries, and our Liberty adds about 0.5 ps to the Elmore pi's own 98.7 ps. The group stands on the printed list. The extractor's pi under the default calculator, what an extraction flow gives, passes in 47 groups too, at up to 0.822, although at transistor level it misses in 30.
 
 ``dmp_ceff_two_pole`` tracks each model's own wire delay best, within 0.489 of the bound on every kit, case and class. ``dmp_ceff_elmore`` stops tracking it on the sky130A narrow long class (1.456, the Elmore pi behind ``buf_8`` at 10 mm), and ``arnoldi`` on the long classes of sky130A narrow (2.468), ihp-sg13g2 narrow (1.216) and sky130A wide (1.019), each on the Elmore pi behind ``buf_8`` at 10 mm. Elsewhere every calculator stays within 0.744.
 

@@ -450,7 +450,7 @@ def test_a_cell_that_misses_at_a_new_corner_is_left_out_and_the_rest_written(tmp
     monkeypatch.setattr(liberty, "library_text", lambda kit, datas, text, at, part: f"{[d.spec.name for d in datas]} "
                                                                                    f"{at.corner.name} {part}\n")
     assert command.main(["lib", "--kit", "ihp-sg13g2", "--corner", "slow", "--out", str(tmp_path)]) == 0
-    assert asked[0]["corner"] == corners.corner("ihp-sg13g2", "slow") and asked[0]["names"] is None
+    assert asked[0]["at"].corner == corners.corner("ihp-sg13g2", "slow") and asked[0]["names"] is None
     path = liberty.library_path("ihp-sg13g2", tmp_path, corners.corner("ihp-sg13g2", "slow"))
     assert path.name == "whirl_sg13g2_ss.lib" and path.read_text() == "['kept'] slow \n"
     summary = json.loads((path.parent / "summary.json").read_text())

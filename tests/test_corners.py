@@ -133,3 +133,18 @@ def test_driver_delay_at_a_new_corner_against_a_second_simulation(kit, name):
         ours = figures[f"time|a_x|cell_{edge}"]
         assert abs(ours - hand) <= max(HAND_SHARE * hand, HAND_FLOOR_S), \
             f"{cell} at {name}: cell_{edge} {ours * 1e12:.2f} ps against the second simulation's {hand * 1e12:.2f} ps"
+
+
+def test_a_part_of_the_library_must_name_the_kit_cells():
+    from whirl import liberty
+
+    with pytest.raises(cells.CellError, match="sky130A has no characterized cell sky130_fd_sc_hd__inv_1"):
+        liberty.characterize_library("sky130A", names=("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_1"))
+
+
+def test_library_names_follow_the_process():
+    from whirl import liberty
+
+    assert liberty.library_path("ihp-sg13g2", "build/lib", corners.corner("ihp-sg13g2", "fast"), "drivers").as_posix() \
+        == "build/lib/ihp-sg13g2_ff_drivers/whirl_sg13g2_ff_drivers.lib"
+    assert liberty.library_path("sky130A").as_posix() == "build/lib/sky130A_tt/whirl_sky130A_tt.lib"

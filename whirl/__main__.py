@@ -116,9 +116,10 @@ def settle(kit: str, case: str, reference: float | None, jobs: int | None) -> in
 def characterize(kit: str, out: str, jobs: int | None, corner_name: str = corners.TYPICAL, part: str = "") -> int:
     from . import liberty
 
-    corner = corners.corner(kit, corner_name)
+    at = cells.conditions(kit, corners.corner(kit, corner_name))
+    corner = at.corner
     names = tuple(cells.roles(kit).drivers.values()) if part == "drivers" else None
-    datas = liberty.characterize_library(kit, jobs=jobs, corner=corner, names=names)
+    datas = liberty.characterize_library(kit, jobs=jobs, at=at, names=names)
     for data in datas:
         spec = data.spec
         times = ", ".join(f"{part} {seconds:.0f} s" for part, seconds in data.times.items())
@@ -133,7 +134,7 @@ def characterize(kit: str, out: str, jobs: int | None, corner_name: str = corner
     path.parent.mkdir(parents=True, exist_ok=True)
     command = f"python3 -m whirl lib --kit {kit}" + ("" if corner.typical else f" --corner {corner.name}")
     command += f" --part {part}" if part else ""
-    path.write_text(liberty.library_text(kit, kept, command, cells.conditions(kit, corner), part))
+    path.write_text(liberty.library_text(kit, kept, command, at, part))
     liberty.write_summary(path, datas, kept, corner)
     print(f"# wrote {path} with {len(kept)} of {len(datas)} cells, and summary.json beside it")
     for line in misses:

@@ -72,7 +72,7 @@ def library_name(corner: corners.Corner) -> str:
     return f"{LIBRARY_NAMES[corner.kit]}_{corner.process}"
 
 
-def characterize_library(kit: str, jobs: int | None = None, root=None, corner: corners.Corner | None = None,
+def characterize_library(kit: str, jobs: int | None = None, root=None, at: cells.Conditions | None = None,
                          names=None) -> list[CellData]:
     """Every cell of the kit, its parts run side by side.
 
@@ -80,7 +80,7 @@ def characterize_library(kit: str, jobs: int | None = None, root=None, corner: c
     cell) run at once and share `jobs` ngspice processes, so that no core waits while one part
     runs the last decks of a round.
     """
-    at = cells.conditions(kit, corner)
+    at = at or cells.conditions(kit)
     specs = cells.cell_specs(kit)
     if names is not None:
         unknown = sorted(set(names) - {spec.name for spec in specs})
