@@ -148,3 +148,19 @@ def test_library_names_follow_the_process():
     assert liberty.library_path("ihp-sg13g2", "build/lib", corners.corner("ihp-sg13g2", "fast"), "drivers").as_posix() \
         == "build/lib/ihp-sg13g2_ff_drivers/whirl_sg13g2_ff_drivers.lib"
     assert liberty.library_path("sky130A").as_posix() == "build/lib/sky130A_tt/whirl_sky130A_tt.lib"
+
+
+def test_signoff_configurations_by_part():
+    assert corners.signoff_config("sky130A") == "whirl_sky130"
+    assert corners.signoff_config("ihp-sg13g2", "drivers") == "whirl_sg13g2_drivers"
+    assert corners.signoff_config("ihp-sg13g2", "corners") == "whirl_sg13g2_corners"
+    for kit, part in (("nokit", ""), ("sky130A", "flops")):
+        with pytest.raises(KitError, match="no sign-off configuration"):
+            corners.signoff_config(kit, part)
+    # every configuration named has its file
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1] / "signoff"
+    for kit in corners.SIGNOFF_NAMES:
+        assert (root / f"{corners.signoff_config(kit)}.toml").is_file()
+        assert (root / f"{corners.signoff_config(kit, 'drivers')}.toml").is_file()
+        assert (root / "release" / f"{corners.signoff_config(kit, 'corners')}.toml").is_file()

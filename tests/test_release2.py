@@ -154,9 +154,9 @@ def test_bin_counts_outside(value):
 
 
 def test_length_class():
-    assert [release2.length_class(length) for length in (0.7, 2.0, 9.0)] == ["short", "medium", "long"]
-    with pytest.raises(ReportError, match="no length class"):
-        release2.length_class(4.5)
+    assert [study.length_class(length) for length in (0.7, 2.0, 9.0)] == ["short", "medium", "long"]
+    with pytest.raises(study.StudyError, match="no length class"):
+        study.length_class(4.5)
 
 
 # drive from our Liberty

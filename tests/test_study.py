@@ -1018,3 +1018,7 @@ def test_bench_in_two_decks_that_are_not_parts_fails(sky_narrow, monkeypatch):
     monkeypatch.setattr(study, "run_decks", lambda plans, jobs=None, progress=None: [study.Outcome(bench, result)] * 2)
     with pytest.raises(StudyError, match="ran in more than one deck"):
         study._run([plan, plan], 1)
+
+
+def test_timed_transitions_of_each_kit():
+    assert study.timed_transitions("sky130A") == study.timed_transitions("ihp-sg13g2") == [30.0, 150.0]

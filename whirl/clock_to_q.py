@@ -9,9 +9,6 @@ from pathlib import Path
 
 from . import cells, corners, devices, spice, testbench
 
-CONFIGS = {"sky130A": "whirl_sky130", "ihp-sg13g2": "whirl_sg13g2"}
-# the sign-off of every cell at the slow and fast corners, which make release runs
-CORNER_CONFIGS = {"sky130A": "whirl_sky130_corners", "ihp-sg13g2": "whirl_sg13g2_corners"}
 
 # The two simulations share netlist, models, thresholds and a straight CLK ramp, and differ in
 # integration method and in how D and the state are set, which moved the clock-to-Q of
@@ -41,9 +38,12 @@ class SignoffPoint:
 
 
 def report_path(kit: str, root="build/signoff", corner: corners.Corner | None = None) -> Path:
-    if kit not in CONFIGS:
-        raise CheckError(f"no sign-off configuration for kit {kit!r}; kits are {', '.join(CONFIGS)}")
-    config = CONFIGS[kit] if corner is None or corner.typical else CORNER_CONFIGS[kit]
+    """The report of the sign-off that simulated the flip-flop at the corner: every cell at a slow or fast
+    corner is signed off by make release."""
+    try:
+        config = corners.signoff_config(kit, "" if corner is None or corner.typical else "corners")
+    except corners.KitError as error:
+        raise CheckError(str(error)) from None
     return Path(root) / config / "report.json"
 
 

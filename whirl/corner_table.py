@@ -9,12 +9,6 @@ from pathlib import Path
 
 from . import corners
 
-# the sign-off configuration of each library folder's part
-CONFIGS = {
-    ("sky130A", ""): "whirl_sky130", ("ihp-sg13g2", ""): "whirl_sg13g2",
-    ("sky130A", "drivers"): "whirl_sky130_drivers", ("ihp-sg13g2", "drivers"): "whirl_sg13g2_drivers",
-    ("sky130A", "corners"): "whirl_sky130_corners", ("ihp-sg13g2", "corners"): "whirl_sg13g2_corners",
-}
 # a table entry's allowance, as the study's pass mark
 ARC_SHARE, ARC_FLOOR_PS = 0.05, 2.0
 
@@ -87,7 +81,7 @@ def row(library: Path, signoff_root: Path) -> Row:
     summary = json.loads(summary_path.read_text())
     corner = corners.corner(summary["kit"], summary["corner"])
     part = "" if corner.typical else ("drivers" if library.parent.name.endswith("_drivers") else "corners")
-    report_path = signoff_root / CONFIGS[(corner.kit, part)] / "report.json"
+    report_path = signoff_root / corners.signoff_config(corner.kit, part) / "report.json"
     if not report_path.is_file():
         raise TableError(f"{report_path}: the sign-off report of {library.name} is missing; run signoff first")
     report = json.loads(report_path.read_text())

@@ -43,6 +43,18 @@ CORNERS = (
 )
 TYPICAL = "typical"
 
+# sign-off configurations: the typical libraries, the drivers at the slow and fast corners
+# (NAME_drivers) and every cell there (NAME_corners, run by make release)
+SIGNOFF_NAMES = {"sky130A": "whirl_sky130", "ihp-sg13g2": "whirl_sg13g2"}
+SIGNOFF_PARTS = ("", "drivers", "corners")
+
+
+def signoff_config(kit: str, part: str = "") -> str:
+    if kit not in SIGNOFF_NAMES or part not in SIGNOFF_PARTS:
+        raise KitError(f"no sign-off configuration of {part or 'the typical libraries'} for kit {kit!r}; kits are "
+                       f"{', '.join(SIGNOFF_NAMES)}")
+    return SIGNOFF_NAMES[kit] + (f"_{part}" if part else "")
+
 
 def names(kit: str) -> tuple[str, ...]:
     return tuple(corner.name for corner in CORNERS if corner.kit == kit)

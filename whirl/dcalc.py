@@ -8,7 +8,7 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, johnson_path, mapping, spef, study, testbench
+from . import cells, johnson_path, mapping, spef, study
 from .testbench import flip
 from .mapping import MappingError
 
@@ -476,7 +476,6 @@ def compare(kit: str, jobs: int | None = None, path=None, liberty=None, out=None
     folder = Path(out) if out is not None else OUT / kit
     folder.mkdir(parents=True, exist_ok=True)
     judged = {(point, bench.model): (ratio, figure) for point, bench, ratio, figure in runs.ratios()}
-    edges = [edge for edge in testbench.edges_for(cells.roles(kit).reset is not None) if edge.timed]
 
     comments = [f"OpenSTA on {Path(liberty).name}, SPEF in {folder}"]
     for point, calculator in long_points:
@@ -504,7 +503,7 @@ def compare(kit: str, jobs: int | None = None, path=None, liberty=None, out=None
             result = runs.result(pi_bench)
             spef_path.write_text(spef_text(runs.study, point, pi_bench.model))
             with_dcalc = calculator in PI_CALCULATORS
-            for transition_ps in sorted({edge.transition_ps for edge in edges}):
+            for transition_ps in study.timed_transitions(kit):
                 text = run_sta(liberty, netlist, spef_path, bench, transition_ps * 1e-12,
                                folder / f"{spef_path.stem}_{transition_ps:g}ps", calculator, with_dcalc)
                 if with_dcalc:

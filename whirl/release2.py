@@ -315,19 +315,12 @@ def bench_kind(bench: study.Bench) -> str:
     return study.variant(bench.model).family
 
 
-def length_class(length_mm: float) -> str:
-    for name, (training, unseen) in study.CLASSES.items():
-        if length_mm in training + unseen:
-            return name
-    raise ReportError(f"{length_mm:g} mm is in no length class")
-
-
 def cost_rows(results) -> list[list[str]]:
     """Benches and ngspice CPU-s per kit, kind of bench and length class, from the runs' own usage."""
     table: dict[tuple, list[float]] = {}
     for kit, result in results.items():
         for bench, _, seconds in result.runs:
-            entry = table.setdefault((kit, bench_kind(bench), length_class(bench.point.length_mm)), [0, 0.0])
+            entry = table.setdefault((kit, bench_kind(bench), study.length_class(bench.point.length_mm)), [0, 0.0])
             entry[0] += 1
             entry[1] += seconds
     rows = []

@@ -103,8 +103,6 @@ def net_text(route: Route, ladder: Ladder, comment: str) -> str:
 
 def pi_text(route: Route, pi: Pi, comment: str) -> str:
     """The pi as one *D_NET: its near capacitance on the driver pin, the far one on the load pin."""
-    if not (pi.c_near >= 0 and pi.c_far >= 0 and pi.resistance > 0):
-        raise SpefError(f"pi of {route.net} has near {pi.c_near!r} F, far {pi.c_far!r} F and {pi.resistance!r} ohm")
     return net_text(route, pi_ladder(pi), comment)
 
 

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, dcalc, johnson_path, mapping, spef, study, testbench
+from . import dcalc, johnson_path, mapping, spef, study, testbench
 
 # the pis, the extractor's pi and the RC ladders; nothing else of the plan is RC only
 MODELS = ("elmore_pi", "moment_matched_pi", "extractor_pi", "rc_2", "rc_4", "rc_8", "rc_16", "rc_rule")
@@ -177,19 +177,12 @@ def calculator_rows(rows: list[Row]) -> dict[tuple[str, str, str, str], tuple[fl
     for row in rows:
         if row.own_wire is None:
             continue
-        key = (row.site.kit, row.site.case, _length_class(row.site.length_mm), row.calculator)
+        key = (row.site.kit, row.site.case, study.length_class(row.site.length_mm), row.calculator)
         ratio = row.calculator_ratio
         if key not in worst or ratio > worst[key][0]:
             worst[key] = (ratio, f"{row.model} {row.site.driver} {row.site.length_mm:g} mm {row.edge} "
                                  f"{row.transition_ps:g} ps")
     return worst
-
-
-def _length_class(length_mm: float) -> str:
-    for name, (training, unseen) in study.CLASSES.items():
-        if length_mm in training + unseen:
-            return name
-    raise StaStudyError(f"{length_mm:g} mm is in no length class")
 
 
 # the runs
@@ -221,17 +214,12 @@ def model_benches(result: study.SampleResult, sample: study.Sample) -> dict[tupl
     return benches
 
 
-def transitions_of(kit: str) -> list[float]:
-    edges = testbench.edges_for(cells.roles(kit).reset is not None)
-    return sorted({edge.transition_ps for edge in edges if edge.timed})
-
-
 def time_model(site: Site, model: str, calculator: str, spef_path: Path, netlist: Path, liberty: Path,
                bench: dcalc.Bench, folder: Path) -> Timing:
     """Both transitions of one SPEF under one calculator; a failed OpenSTA run gives a failure, not a figure."""
     timing = Timing(site, model, calculator)
     try:
-        for transition_ps in transitions_of(site.kit):
+        for transition_ps in study.timed_transitions(site.kit):
             text = dcalc.run_sta(liberty, netlist, spef_path, bench, transition_ps * 1e-12,
                                  folder / f"{calculator}_{transition_ps:g}ps", calculator, with_dcalc=False)
             for edge, path in dcalc.read_paths(text, bench, transition_ps * 1e-3).items():
@@ -340,7 +328,7 @@ def run(results: dict[str, study.SampleResult], sample: study.Sample, jobs: int 
             groups.append(spef_group)
     seconds["all"] = time.monotonic() - started
     return StaResult(groups, rows, timings, {kit: sorted(set(lines)) for kit, lines in failures.items()}, counts,
-                     sum(len(transitions_of(task[0].kit)) for task in tasks),
+                     sum(len(study.timed_transitions(task[0].kit)) for task in tasks),
                      (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), seconds)
 
 

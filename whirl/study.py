@@ -546,6 +546,20 @@ def settle_coefficients(rows: list[Settle]) -> dict[str, dict[str, tuple[float, 
     return out
 
 
+def length_class(length_mm: float) -> str:
+    """The class whose training or unseen lengths hold the length."""
+    for name, (training, unseen) in CLASSES.items():
+        if length_mm in training + unseen:
+            return name
+    raise StudyError(f"{length_mm:g} mm is in no length class")
+
+
+def timed_transitions(kit: str) -> list[float]:
+    """Input transitions (ps) of the edges on which the driver, wire and load figures are measured."""
+    edges = testbench.edges_for(cells.roles(kit).reset is not None)
+    return sorted({edge.transition_ps for edge in edges if edge.timed})
+
+
 # error ratios and picks
 
 def error_ratio(model: float, reference: float, share: float = PASS_SHARE, floor: float = PASS_FLOOR_S) -> float:
