@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from whirl import mapping, release2, study
+from whirl import corners, mapping, release2, study
 from whirl.release2 import ReportError
 from whirl.study import Group
 from whirl.testbench import BenchResult
@@ -13,8 +13,9 @@ from whirl.testbench import BenchResult
 CASES = "tests/cases"
 
 
-def group(named, judged, ratios=None, costs=None, best=None, length_class="medium", driver="buf_8"):
-    out = Group("sky130A", driver, "narrow", 1.0, length_class)
+def group(named, judged, ratios=None, costs=None, best=None, length_class="medium", driver="buf_8",
+          corner="typical"):
+    out = Group("sky130A", driver, "narrow", 1.0, length_class, corner)
     out.named, out.judged, out.best_training = named, dict(judged), best
     for name, by_length in (ratios or {}).items():
         out.ratios[name] = {length: (value, "wire_delay_rise_30") for length, value in by_length.items()}
@@ -22,9 +23,9 @@ def group(named, judged, ratios=None, costs=None, best=None, length_class="mediu
     return out
 
 
-def sample_result(groups, twins=None, references=None, peers=None, failures=()):
-    return study.SampleResult("sky130A", {"narrow": None}, groups, references or {}, twins or {}, peers or {},
-                              list(failures))
+def sample_result(groups, twins=None, references=None, peers=None, failures=(), kit="sky130A", corner="typical"):
+    return study.SampleResult(kit, {"narrow": None}, groups, references or {}, twins or {}, peers or {},
+                              list(failures), corner=corner)
 
 
 # the gate
@@ -54,6 +55,27 @@ def test_verdict_no_model_is_a_listed_result():
     assert result.passed
     reason = result.pending["whirl:study_no_model_sky130A_narrow_buf_8_1_medium"]
     assert "the best is ladder_32_rule at 1.2000" in reason and "1.7000" in reason
+
+
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_verdict_unseen_miss_at_one_corner_fails_the_run(corner):
+    results = {("sky130A", name): sample_result([group("elmore_pi", {"elmore_pi": 1.0001 if name == corner else 0.5,
+                                                                     "ladder_32_rule": 0.2}, corner=name)],
+                                                corner=name)
+               for name in ("tt", "ss", "ff")}
+    result = release2.verdict(results)
+    assert result.failures == [f"sky130A buf_8 narrow 1 ohm cm medium at {corner}: elmore_pi reads 1.0001 on the "
+                               "unseen lengths"]
+
+
+def test_verdict_no_model_is_listed_once_over_the_corners():
+    results = {("sky130A", name): sample_result([group(None, {"ladder_32_rule": ladder}, best=("rc_rule", 1.2),
+                                                       corner=name)], corner=name)
+               for name, ladder in (("tt", 0.4), ("ss", 1.7), ("ff", 0.9))}
+    result = release2.verdict(results)
+    assert result.passed and list(result.pending) == ["whirl:study_no_model_sky130A_narrow_buf_8_1_medium"]
+    assert "1.7000 on the unseen lengths, worst over the corners" in result.pending[
+        "whirl:study_no_model_sky130A_narrow_buf_8_1_medium"]
 
 
 def test_verdict_lists_failed_benches():
@@ -230,8 +252,11 @@ def test_inductance_window_bad_input(values):
 # the whole study's benches, built without running them
 
 def test_whole_study_plans_every_group():
-    run = study._KitRun("ihp-sg13g2", study.WHOLE_STUDY, None)
+    run = study._KitRun("ihp-sg13g2", study.WHOLE_STUDY, None, corners.corner("ihp-sg13g2", "fast"))
     plans = run.training_plans()
+    # every deck at the corner's models and supply
+    assert all(bench.point.corner == "fast" for plan in plans for bench in plan.benches)
+    assert all("mos_ff" in plan.deck.text and "ihp-sg13g2-fast-" in plan.deck.text.splitlines()[0] for plan in plans)
     drivers, cases, resistivities = ("buf_8", "inv_4"), ("narrow", "wide"), (1.0, 13.5)
     # a twin for every driver, case and resistivity at the longest training length of each class
     assert sorted(run.twins) == sorted((driver, case, resistivity, length) for driver in drivers for case in cases
@@ -296,15 +321,18 @@ def test_peer_beyond_the_ltra_span_is_listed(monkeypatch):
         return real(prepared, benches)
 
     monkeypatch.setattr(study, "peer_decks", peer_decks)
-    run = study._KitRun("ihp-sg13g2", study.Sample(length_classes=("short",)), None)
+    run = study._KitRun("ihp-sg13g2", study.Sample(length_classes=("short",)), None, corners.corner("ihp-sg13g2"))
     run.training_plans()
     assert sorted(run.peers) == [("buf_8", "narrow", 0.5), ("buf_8", "narrow", 1.5)]
     assert list(run.peer_gaps) == [("buf_8", "narrow", 1.0)]
-    result = sample_result([group("elmore_pi", {"elmore_pi": 0.5})])
+    result = sample_result([], kit="ihp-sg13g2")
     result.peer_gaps = dict(run.peer_gaps)
-    listed = release2.verdict({"ihp-sg13g2": result}).pending
+    at_fast = sample_result([], kit="ihp-sg13g2", corner="fast")
+    at_fast.peer_gaps = dict(run.peer_gaps)
+    listed = release2.verdict({("ihp-sg13g2", "typ"): result, ("ihp-sg13g2", "fast"): at_fast}).pending
     assert "whirl:study_peer_span_ihp-sg13g2_narrow_buf_8_1" in listed
     assert "23.953 ns" in listed["whirl:study_peer_span_ihp-sg13g2_narrow_buf_8_1"]
+    assert "whirl:study_peer_span_ihp-sg13g2_fast_narrow_buf_8_1" in listed
 
 
 # progress on the terminal

@@ -53,6 +53,36 @@ def test_short_line_step_on_the_wide_case(kit):
                           f"to {finer * 1e12:g} ps, at {where}")
 
 
+# At each kit's fast corner every bench's own step is held to a run at half of it, or at 1 ps where
+# that is finer: the fixed set, and the reference behind the buffer on the wide line at 3.8 mm, whose
+# wire delay moved by 1.62 of its bound from 2 ps to 1 ps on ihp-sg13g2.
+@pytest.mark.parametrize("kit, corner", [("sky130A", "ff"), ("ihp-sg13g2", "fast")])
+def test_steps_at_the_fast_corner(kit, corner):
+    from whirl import corners
+
+    at = corners.corner(kit, corner)
+    narrow = study.prepare(kit, study.CI_SAMPLE.cases[0], (1.0,), corner=at)
+    wide = study.prepare(kit, "wide", (1.0,), corner=at)
+    pairs = []
+    for sample, benches in ((narrow, fixed_benches(narrow)), (wide, [wide.reference_bench("buf_8", "wide", 1.0, 3.8)])):
+        for bench in benches:
+            own = study.bench_step(kit, bench.point.length_mm, bench.model, corner)
+            finer = min(testbench.REFERENCE_STEP_S, own / 2)
+            runs = [study._run(study.own_decks(sample, [bench], step), None) for step in (finer, own)]
+            key = (bench.point, bench.network.name)
+            pairs.append((f"{bench.model} at {bench.point.label()} ({own * 1e12:g} ps)", runs[1][key], runs[0][key]))
+    ratio, where = study.largest_ratio(pairs, study.CONVERGED_SHARE, study.CONVERGED_FLOOR_S, every=True)
+    assert ratio <= 1.0, f"{kit} {corner}: a figure moved by {ratio:.3f} of 0.5% or 0.2 ps at the finer step, at {where}"
+
+
+def test_step_at_the_corners():
+    assert study.bench_step("ihp-sg13g2", 5.0, "rc_2", "fast") == 1e-12
+    assert study.bench_step("ihp-sg13g2", 5.0, "rc_2", "slow") == testbench.largest_step("ihp-sg13g2")
+    assert study.bench_step("ihp-sg13g2", 5.0, "rc_2") == testbench.largest_step("ihp-sg13g2")
+    assert study.bench_step("sky130A", 5.0, "rc_2", "ff") == testbench.largest_step("sky130A")
+    assert study.bench_step("sky130A", 0.5, "rc_2", "ff") == study.SHORT_LINE_STEP_S["sky130A"]
+
+
 @pytest.mark.parametrize("kit", ["sky130A", "ihp-sg13g2"])
 def test_step_of_each_bench(kit):
     assert study.bench_step(kit, 2.0, "ladder_11_rule") == testbench.largest_step(kit)

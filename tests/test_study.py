@@ -148,6 +148,76 @@ def test_cheapest_passing_bound(worst, named):
     assert study.cheapest_passing(item, TRAINING) == named
 
 
+def at_corner(ratios, costs, corner):
+    item = group(ratios, costs)
+    item.corner = corner
+    return item
+
+
+COSTS = {"elmore_pi": 3, "rc_2": 5, "rc_rule": 40}
+
+
+@pytest.mark.parametrize("order", [("tt", "ss", "ff"), ("ff", "ss", "tt")])
+def test_name_over_corners_takes_the_cheapest_passing_at_every_corner(order):
+    # the Elmore pi passes at tt and ss and misses at ff by a hair, rc_2 passes at all three
+    ratios = {"tt": {"elmore_pi": (0.8, 0.8, 0.8), "rc_2": (0.2, 0.2, 0.2), "rc_rule": (0.1, 0.1, 0.1)},
+              "ss": {"elmore_pi": (0.5, 0.5, 0.5), "rc_2": (0.3, 0.9, 0.3), "rc_rule": (0.1, 0.1, 0.1)},
+              "ff": {"elmore_pi": (0.9, 1.0001, 0.9), "rc_2": (0.4, 0.4, 1.0), "rc_rule": (0.1, 0.1, 0.1)}}
+    groups = [at_corner(ratios[name], COSTS, name) for name in order]
+    study.name_over_corners(groups)
+    assert [item.named for item in groups] == ["rc_2"] * 3
+    assert all(item.best_training is None for item in groups)
+
+
+def test_name_over_corners_keeps_the_cheapest_where_every_corner_passes():
+    ratios = {"elmore_pi": (0.8, 1.0, 0.8), "rc_2": (0.2, 0.2, 0.2), "rc_rule": (0.1, 0.1, 0.1)}
+    groups = [at_corner(ratios, COSTS, name) for name in ("tt", "ss", "ff")]
+    study.name_over_corners(groups)
+    assert {item.named for item in groups} == {"elmore_pi"}
+
+
+@pytest.mark.parametrize("order", [("tt", "ff"), ("ff", "tt")])
+def test_name_over_corners_without_a_pass_gives_the_least_worst(order):
+    # at tt rc_rule is best, but its 1.9 at ff is worse than the Elmore pi's worst of 1.3
+    ratios = {"tt": {"elmore_pi": (1.3, 0.5, 0.5), "rc_2": (1.5, 1.5, 1.5), "rc_rule": (1.01, 0.1, 0.1)},
+              "ff": {"elmore_pi": (1.2, 1.1, 0.5), "rc_2": (1.6, 0.5, 0.5), "rc_rule": (0.1, 1.9, 0.1)}}
+    groups = [at_corner(ratios[name], COSTS, name) for name in order]
+    study.name_over_corners(groups)
+    assert all(item.named is None for item in groups)
+    assert all(item.best_training == ("elmore_pi", 1.3) for item in groups)
+
+
+def test_name_over_corners_counts_a_missing_length_as_a_miss():
+    groups = [at_corner({"elmore_pi": (0.1, 0.1, 0.1), "rc_2": (0.2, 0.2, 0.2)}, COSTS, "tt"),
+              at_corner({"elmore_pi": {2.0: 0.1, 4.0: 0.1}, "rc_2": (0.2, 0.2, 0.2)}, COSTS, "ff")]
+    study.name_over_corners(groups)
+    assert groups[0].named == "rc_2"
+
+
+def test_name_over_corners_refuses_mixed_groups():
+    with pytest.raises(StudyError, match="several kinds"):
+        study.name_over_corners([group({"rc_2": (0.1, 0.1, 0.1)}, COSTS),
+                                 group({"rc_2": (0.1, 0.1, 0.1)}, COSTS, resistivity=13.5)])
+    with pytest.raises(StudyError, match="a corner given twice"):
+        study.name_over_corners([group({"rc_2": (0.1, 0.1, 0.1)}, COSTS), group({"rc_2": (0.1, 0.1, 0.1)}, COSTS)])
+    with pytest.raises(StudyError, match="ran different variants"):
+        study.name_over_corners([at_corner({"rc_2": (0.1, 0.1, 0.1)}, COSTS, "tt"),
+                                 at_corner({"rc_rule": (0.1, 0.1, 0.1)}, COSTS, "ff")])
+    with pytest.raises(StudyError, match="no groups"):
+        study.name_over_corners([])
+
+
+def test_group_and_point_name_their_corner():
+    assert Group("sky130A", "buf_8", "narrow", 1.0, "long", "ff").label() == "sky130A buf_8 narrow 1 ohm cm long at ff"
+    assert Group("sky130A", "buf_8", "narrow", 1.0, "long", "typical").label() == "sky130A buf_8 narrow 1 ohm cm long"
+    assert Group("ihp-sg13g2", "buf_8", "narrow", 1.0, "long").corner == "typ"
+    assert study.Point("ihp-sg13g2", "inv_4", "wide", 1.0, 9.0, "fast").label().endswith("9 mm at fast")
+    from whirl import kits
+
+    with pytest.raises(kits.KitError, match="no corner 'nocorner'"):
+        study.Point("sky130A", "inv_4", "wide", 1.0, 9.0, "nocorner")
+
+
 def test_cheapest_passing_missing_length():
     costs = {"elmore_pi": 3, "rc_rule": 40}
     item = group({"elmore_pi": {2.0: 0.1, 4.0: 0.1}, "rc_rule": (0.9, 0.4, 0.2)}, costs)
@@ -351,7 +421,7 @@ def test_reference_orders_too_large(proof, twin):
 # windows
 
 def test_windows(monkeypatch):
-    monkeypatch.setitem(study.SETTLE_NS, ("sky130A", "narrow", "buf_8"), {"rise": (0.2, 0.5), "fall": (0.3, 0.25)})
+    monkeypatch.setitem(study.SETTLE_NS, ("sky130A", "tt", "narrow", "buf_8"), {"rise": (0.2, 0.5), "fall": (0.3, 0.25)})
     # 0.2 + 0.5 x 2 and 0.3 + 0.25 x 2 ns, the last window as long as the others of its direction
     rise, fall = study.WINDOW_MARGIN * 1.2, study.WINDOW_MARGIN * 0.8
     clocked = study.windows("sky130A", "narrow", "buf_8", 2.0, testbench.EDGES_CLOCKED)
@@ -360,27 +430,38 @@ def test_windows(monkeypatch):
     assert [window * 1e9 for window in with_clear] == pytest.approx([rise, fall, rise, fall], rel=1e-12, abs=0)
 
 
-@pytest.mark.parametrize("kit, case, driver", sorted(study.SETTLE_NS))
-def test_windows_of_kit(kit, case, driver):
-    clocked = study.windows(kit, case, driver, 3.0, testbench.EDGES_CLOCKED)
+@pytest.mark.parametrize("kit, corner, case, driver", sorted(study.SETTLE_NS))
+def test_windows_of_kit(kit, corner, case, driver):
+    clocked = study.windows(kit, case, driver, 3.0, testbench.EDGES_CLOCKED, corner)
     assert clocked[0] != clocked[1]
     assert clocked[0] == clocked[2] == clocked[4]
-    with_clear = study.windows(kit, case, driver, 3.0, testbench.EDGES_WITH_CLEAR)
+    with_clear = study.windows(kit, case, driver, 3.0, testbench.EDGES_WITH_CLEAR, corner)
     assert with_clear[1] == with_clear[3]
 
     lengths = sorted(length for training, unseen in study.CLASSES.values() for length in training + unseen)
     for index in range(len(testbench.EDGES_CLOCKED)):
-        series = [study.windows(kit, case, driver, length, testbench.EDGES_CLOCKED)[index] for length in lengths]
+        series = [study.windows(kit, case, driver, length, testbench.EDGES_CLOCKED, corner)[index] for length in lengths]
         assert all(later > earlier for earlier, later in zip(series, series[1:])), (index, series)
 
 
-def test_windows_both_kits():
-    assert set(study.SETTLE_NS) == {(kit, case, driver) for kit in ("sky130A", "ihp-sg13g2")
+def test_windows_every_corner():
+    from whirl import corners
+
+    assert set(study.SETTLE_NS) == {(corner.kit, corner.name, case, driver) for corner in corners.CORNERS
                                     for case in ("narrow", "wide") for driver in ("buf_8", "inv_4")}
 
 
+def test_windows_follow_the_corner():
+    # the slow corner's transistors take longer to settle than the fast one's
+    slow = study.windows("sky130A", "narrow", "buf_8", 5.0, testbench.EDGES_CLOCKED, "ss")
+    fast = study.windows("sky130A", "narrow", "buf_8", 5.0, testbench.EDGES_CLOCKED, "ff")
+    assert all(long > short for long, short in zip(slow, fast))
+    assert study.windows("sky130A", "narrow", "buf_8", 5.0, testbench.EDGES_CLOCKED) == \
+        study.windows("sky130A", "narrow", "buf_8", 5.0, testbench.EDGES_CLOCKED, "tt")
+
+
 def test_windows_of_unknown_case():
-    with pytest.raises(StudyError, match="no settle line for buf_8 on sky130A paper"):
+    with pytest.raises(StudyError, match="no settle line for buf_8 on sky130A tt paper"):
         study.windows("sky130A", "paper", "buf_8", 2.0, testbench.EDGES_CLOCKED)
 
 
@@ -499,27 +580,58 @@ def test_unknowns():
 
 # corner, memory and the bench command
 
-def kit_header(kit):
-    from whirl import devices
-
-    return devices.liberty_header(kit)
-
-
 def test_corner_of_the_header_is_accepted():
-    header = kit_header("sky130A")
-    study.check_corner(header, {})
-    study.check_corner(header, {"SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25"})
+    from whirl import corners
+
+    typical = corners.corner("sky130A")
+    study.check_corner(typical, {})
+    study.check_corner(typical, {"SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25"})
+    assert study.signoff_corner("sky130A", {}) == typical
+
+
+@pytest.mark.parametrize("kit, process, vdd, temp, name", [
+    ("sky130A", "tt", "1.8", "25", "tt"),
+    ("sky130A", "ss", "1.6", "100", "ss"),
+    ("sky130A", "ff", "1.95", "-40", "ff"),
+    ("ihp-sg13g2", "tt", "1.2", "25", "typ"),
+    ("ihp-sg13g2", "ss", "1.08", "125", "slow"),
+    ("ihp-sg13g2", "ff", "1.32", "-40", "fast"),
+])
+def test_signoff_corner_by_process(kit, process, vdd, temp, name):
+    environment = {"SIGNOFF_PROCESS": process, "SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": temp}
+    assert study.signoff_corner(kit, environment).name == name
 
 
 @pytest.mark.parametrize("variable, value, message", [
-    ("SIGNOFF_PROCESS", "ss", "SIGNOFF_PROCESS is ss, .* only, until the study at the slow and fast corners is built"),
+    ("SIGNOFF_PROCESS", "ss", "SIGNOFF_PROCESS is ss, but the benches run corner sky130A tt"),
     ("SIGNOFF_VDD", "1.62", "SIGNOFF_VDD is 1.62"),
+    ("SIGNOFF_VDD", "1.81", "SIGNOFF_VDD is 1.81"),
     ("SIGNOFF_TEMP", "125", "SIGNOFF_TEMP is 125"),
+    ("SIGNOFF_TEMP", "26", "SIGNOFF_TEMP is 26"),
     ("SIGNOFF_VDD", "high", "not a float"),
 ])
 def test_other_corner_is_refused(variable, value, message):
+    from whirl import corners
+
     with pytest.raises(StudyError, match=message):
-        study.check_corner(kit_header("sky130A"), {variable: value})
+        study.check_corner(corners.corner("sky130A"), {variable: value})
+
+
+@pytest.mark.parametrize("kit, environment, message", [
+    ("sky130A", {"SIGNOFF_PROCESS": "sf"}, "SIGNOFF_PROCESS is sf, which names no corner of sky130A"),
+    ("sky130A", {"SIGNOFF_PROCESS": "ff", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "-40"}, "SIGNOFF_VDD is 1.8"),
+    ("ihp-sg13g2", {"SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "25"}, "SIGNOFF_TEMP is 25"),
+])
+def test_signoff_corner_refuses_a_corner_not_in_the_table(kit, environment, message):
+    with pytest.raises(StudyError, match=message):
+        study.signoff_corner(kit, environment)
+
+
+def test_signoff_corner_of_an_unknown_kit_fails():
+    from whirl import kits
+
+    with pytest.raises(kits.KitError, match="nokit"):
+        study.signoff_corner("nokit", {})
 
 
 def fake_bench(unknowns):
@@ -656,10 +768,10 @@ CASES = Path(__file__).parent / "cases"
 
 @pytest.fixture(scope="module")
 def pi_study(narrow_targets):
-    from whirl import devices, kits
+    from whirl import corners, devices, kits
 
     header = devices.liberty_header("sky130A")
-    setup = study.Setup("sky130A", header, header.nom_voltage, header.nom_temperature, F_TOP, C_PIN,
+    setup = study.Setup("sky130A", corners.corner("sky130A"), header, header.nom_voltage, header.nom_temperature, F_TOP, C_PIN,
                         kits.read_stack("sky130A"))
     orders = {resistivity: ladder.choose_orders(target, F_TOP).orders for resistivity, target in narrow_targets.items()}
     return study.Study(setup, narrow_targets, orders)
@@ -718,7 +830,7 @@ def stub_runner(shifts_ps, failed=(), decks=None):
 def stub_prepare(monkeypatch, pi_study):
     asked = []
 
-    def prepare(kit, case, resistivities, jobs=None):
+    def prepare(kit, case, resistivities, jobs=None, corner=None):
         asked.append((kit, case, resistivities))
         return pi_study
 
@@ -1022,3 +1134,89 @@ def test_bench_in_two_decks_that_are_not_parts_fails(sky_narrow, monkeypatch):
 
 def test_timed_transitions_of_each_kit():
     assert study.timed_transitions("sky130A") == study.timed_transitions("ihp-sg13g2") == [30.0, 150.0]
+
+
+# corner points
+
+CORNER_HEADER = "kit,corner,driver,case,resistivity_ohm_cm,length_mm,model"
+
+
+def corner_file(tmp_path, *rows, header=CORNER_HEADER):
+    path = tmp_path / "corner_points.csv"
+    path.write_text("\n".join(("# a comment", header) + rows) + "\n")
+    return path
+
+
+def test_corner_points(tmp_path):
+    path = corner_file(tmp_path, "sky130A,ff,buf_8,narrow,13.5,9,rc_2", "ihp-sg13g2,fast,inv_4,wide,1,9,ladder_21_4",
+                       "sky130A,typical,inv_4,wide,1,2.5,elmore_pi")
+    first, second = study.read_corner_points("sky130A", path)
+    assert first == study.CornerPoint(study.PiPoint("sky130A", "buf_8", "narrow", 13.5, 9.0), "ff", "rc_2")
+    assert second.corner == "tt"
+
+
+@pytest.mark.parametrize("rows, header, message", [
+    (("sky130A,nocorner,buf_8,narrow,13.5,9,rc_2",), CORNER_HEADER, "no corner 'nocorner' on sky130A"),
+    (("sky130A,ff,buf_8,narrow,13.5,9,rc_3",), CORNER_HEADER, "'rc_3' is no variant of the plan"),
+    (("sky130A,ff,buf_8,narrow,13.5,nine,rc_2",), CORNER_HEADER, "garbled row"),
+    (("sky130A,ff,buf_8,narrow,13.5,9",), CORNER_HEADER, "6 fields where the header has 7"),
+    (("sky130A,ff,buf_8,narrow,13.5,9,rc_2",), "kit,corner,driver,case,resistivity_ohm_cm,length_mm", "header lacks model"),
+    (("ihp-sg13g2,fast,inv_4,wide,1,9,rc_2",), CORNER_HEADER, "no corner point for sky130A"),
+])
+def test_corner_points_bad_rows(tmp_path, rows, header, message):
+    with pytest.raises(StudyError, match=message):
+        study.read_corner_points("sky130A", corner_file(tmp_path, *rows, header=header))
+
+
+def test_corner_points_missing_file(tmp_path):
+    with pytest.raises(StudyError, match="missing"):
+        study.read_corner_points("sky130A", tmp_path / "absent.csv")
+
+
+def test_corner_points_of_no_corner(tmp_path):
+    from whirl import corners
+
+    path = corner_file(tmp_path, "sky130A,ff,buf_8,narrow,13.5,9,rc_2")
+    with pytest.raises(StudyError, match="no corner point of sky130A at ss"):
+        study.corner_points("sky130A", corners.corner("sky130A", "ss"), path=path)
+
+
+def named_result(named, corner):
+    item = Group("sky130A", "buf_8", "narrow", 13.5, "long", corner)
+    item.named = named
+    return study.SampleResult("sky130A", {}, [item], {}, {}, {}, [], corner=corner)
+
+
+@pytest.mark.parametrize("named, problems", [("rc_2", 0), ("elmore_pi", 1), (None, 1)])
+def test_corner_point_judges_the_named_model(tmp_path, named, problems):
+    path = corner_file(tmp_path, "sky130A,ff,buf_8,narrow,13.5,9,rc_2", "sky130A,ss,buf_8,narrow,13.5,9,rc_2")
+    results = {("sky130A", corner): named_result(named, corner) for corner in ("tt", "ss", "ff")}
+    found = study.corner_point_check(results, path)
+    assert len(found) == 2 * problems
+    if problems:
+        assert f"judges rc_2, but its group names {named or 'no model'}" in found[0]
+
+
+def test_corner_point_without_a_group_fails(tmp_path):
+    path = corner_file(tmp_path, "sky130A,ff,inv_4,narrow,13.5,9,rc_2")
+    results = {("sky130A", "tt"): named_result("rc_2", "tt")}
+    assert study.corner_point_check(results, path) == [
+        "the corner point inv_4 narrow 13.5 ohm cm 9 mm of sky130A has 0 names in the study"]
+
+
+def test_sta_bench_times_the_typical_corner_only(monkeypatch, capsys):
+    from whirl import __main__ as command
+
+    for variable, value in (("SIGNOFF_PROCESS", "ff"), ("SIGNOFF_VDD", "1.95"), ("SIGNOFF_TEMP", "-40")):
+        monkeypatch.setenv(variable, value)
+    assert command.main(["bench", "sta", "--kit", "sky130A"]) == 1
+    assert "the sign-off asks for sky130A ff" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("bench", ["timing", "pi_delay", "corner_points"])
+def test_benches_refuse_a_process_not_in_the_table(monkeypatch, capsys, bench):
+    from whirl import __main__ as command
+
+    monkeypatch.setenv("SIGNOFF_PROCESS", "sf")
+    assert command.main(["bench", bench, "--kit", "sky130A"]) == 1
+    assert "SIGNOFF_PROCESS is sf, which names no corner of sky130A" in capsys.readouterr().err

@@ -10,7 +10,7 @@ from .clock_to_q import CheckError as ClockToQError
 from .study import StudyError
 from .testbench import MeasureError
 
-BENCHES = ("ac_proof", "timing", "pi_delay", "sta")
+BENCHES = ("ac_proof", "timing", "pi_delay", "sta", "corner_points")
 
 
 def bench_ac_proof(kit: str, corner: str, jobs: int | None) -> int:
@@ -45,22 +45,39 @@ def _print_figures(figures: dict, comments: list[str], missing: list[str]) -> in
 def bench_timing(kit: str, jobs: int | None) -> int:
     from . import study
 
-    result = study.run_sample(kit, jobs=jobs)
-    figures, comments, missing = study.timing_figures(result)
+    corner = study.signoff_corner(kit)
+    results = study.run_sample(kit, jobs=jobs)
+    figures, comments, missing = study.timing_figures(results[corner.name])
+    print(f"# the CI sample ran at {', '.join(results)}; each group names its model over all of them, and the "
+          f"figures below are those of {corner.name}")
     return _print_figures(figures, comments, missing)
 
 
 def bench_pi_delay(kit: str, jobs: int | None) -> int:
     from . import study
 
-    ratio, comments = study.pi_delay(kit, jobs=jobs)
-    return _print_figures({"err_ratio": ratio}, comments, [])
+    corner = study.signoff_corner(kit)
+    ratio, comments = study.pi_delay(kit, jobs=jobs, corner=corner)
+    return _print_figures({"err_ratio": ratio}, [f"pi points at {corner.label}"] + comments, [])
+
+
+def bench_corner_points(kit: str, jobs: int | None) -> int:
+    from . import study
+
+    corner = study.signoff_corner(kit)
+    ratio, comments = study.corner_points(kit, corner, jobs=jobs)
+    return _print_figures({"unseen_err_ratio": ratio}, [f"corner points at {corner.label}"] + comments, [])
 
 
 def bench_sta(kit: str, jobs: int | None) -> int:
-    from . import dcalc
+    from . import dcalc, study
     from .mapping import MappingError
 
+    corner = study.signoff_corner(kit)
+    if not corner.typical:
+        print(f"sta bench failed: it times our committed library of the typical corner, and the sign-off asks for "
+              f"{corner.label}", file=sys.stderr)
+        return 1
     try:
         figures, comments, missing = dcalc.run(kit, jobs=jobs)
     except MappingError as error:
@@ -100,10 +117,12 @@ def long_search(kit: str, jobs: int | None) -> int:
     return 0
 
 
-def settle(kit: str, case: str, reference: float | None, jobs: int | None) -> int:
+def settle(kit: str, case: str, reference: float | None, jobs: int | None, corner_name: str = corners.TYPICAL) -> int:
     from . import study
 
-    rows = study.settle_run(kit, jobs=jobs, case=case, reference=reference)
+    corner = corners.corner(kit, corner_name)
+    rows = study.settle_run(kit, jobs=jobs, case=case, reference=reference, corner=corner)
+    print(f"# settle run at {corner.label}")
     for row in rows:
         print(f"# {case} {row.model} {row.driver} {row.length_mm:g} mm, {row.edge.clock} {row.edge.transition_ps:g} ps: "
               f"{row.node} settled after {row.seconds * 1e12:.1f} ps")
@@ -206,6 +225,7 @@ def main(argv=None) -> int:
     settling.add_argument("--case", default="narrow", choices=("narrow", "wide"))
     settling.add_argument("--reference", type=float, default=None, metavar="OHM_CM",
                           help="settle the reference at this resistivity too, beside rc_16")
+    settling.add_argument("--corner", default=corners.TYPICAL, help="transistor corner of the kit")
     settling.add_argument("--jobs", type=int, default=None)
     library = commands.add_parser("lib", help="characterize the kit's driver and load cells and write their Liberty")
     library.add_argument("--kit", required=True)
@@ -250,7 +270,7 @@ def main(argv=None) -> int:
         if arguments.command == "lib":
             return characterize(arguments.kit, arguments.out, arguments.jobs, arguments.corner, arguments.part)
         if arguments.command == "settle":
-            return settle(arguments.kit, arguments.case, arguments.reference, arguments.jobs)
+            return settle(arguments.kit, arguments.case, arguments.reference, arguments.jobs, arguments.corner)
         if arguments.command == "long-search":
             return long_search(arguments.kit, arguments.jobs)
         if arguments.command == "pi-search":
@@ -259,6 +279,8 @@ def main(argv=None) -> int:
             return bench_timing(arguments.kit, arguments.jobs)
         if arguments.command == "bench" and arguments.name == "pi_delay":
             return bench_pi_delay(arguments.kit, arguments.jobs)
+        if arguments.command == "bench" and arguments.name == "corner_points":
+            return bench_corner_points(arguments.kit, arguments.jobs)
         if arguments.command == "bench" and arguments.name == "sta":
             return bench_sta(arguments.kit, arguments.jobs)
         if arguments.command == "bench":

@@ -131,8 +131,10 @@ PIN_RAMP_S = 100e-12
 PIN_SETTLE_S = 2e-9
 
 
-def pin_capacitance_deck(kit: str, cell: str, pin: str, tied: dict[str, str], temperature: float, vdd: float) -> spice.Deck:
-    """Charge into a pin over a full rise and a full fall of an ideal ramp, other inputs tied as given."""
+def pin_capacitance_deck(kit: str, cell: str, pin: str, tied: dict[str, str], temperature: float, vdd: float,
+                         corner: corners.Corner | None = None) -> spice.Deck:
+    """Charge into a pin over a full rise and a full fall of an ideal ramp, other inputs tied as given, under
+    the corner's models (the kit's typical ones by default)."""
     for node in tied.values():
         if node not in ("0", "vdd"):
             raise CellError(f"a tied pin goes to 0 or vdd, not {node!r}")
@@ -149,7 +151,7 @@ def pin_capacitance_deck(kit: str, cell: str, pin: str, tied: dict[str, str], te
         "char_pin_cap.sp",
         cell=cell,
         pin=pin,
-        models=devices.models_line(kit),
+        models=devices.models_line(kit, corner),
         netlist=netlist_line(kit),
         temperature=f"{temperature:g}",
         vdd=f"{vdd:g}",
@@ -166,9 +168,9 @@ def pin_capacitance_deck(kit: str, cell: str, pin: str, tied: dict[str, str], te
 
 
 def pin_capacitance(kit: str, cell: str, pin: str, tied: dict[str, str], temperature: float, vdd: float,
-                    jobs: int | None = None) -> float:
+                    jobs: int | None = None, corner: corners.Corner | None = None) -> float:
     """Input capacitance (F) as charge over swing, the mean of the rising and the falling ramp."""
-    result = spice.run([pin_capacitance_deck(kit, cell, pin, tied, temperature, vdd)], jobs=jobs)[0]["measures"]
+    result = spice.run([pin_capacitance_deck(kit, cell, pin, tied, temperature, vdd, corner)], jobs=jobs)[0]["measures"]
     # the source's branch current flows into its positive node, so charging the pin reads negative
     rise, fall = -result["charge_rise"] / vdd, result["charge_fall"] / vdd
     if not (rise > 0 and fall > 0):

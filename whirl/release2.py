@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import cells, dcalc, mapping, sta_study, study  # noqa: E402
+from . import cells, corners, dcalc, mapping, sta_study, study  # noqa: E402
 from .report import BUILT_KITS, write_committed  # noqa: E402
 
 # the plan's families, in the order of the architecture's table
@@ -60,23 +60,53 @@ def group_key(group: study.Group) -> str:
     return f"{group.kit}_{group.case}_{group.driver}_{group.resistivity:g}_{group.length_class}"
 
 
-def verdict(results: dict[str, study.SampleResult]) -> Verdict:
-    """A named model that misses an unseen length fails the run, and so does the (3,2) ladder of a group
-    with a named model, and a group where no model is judged. A group where nothing passes its training
-    lengths is a result on the printed list with its best model's ratio, as is a class whose reference
-    did not converge or whose peer missed, and every failed bench."""
+# the report's word for the corner of each process
+CORNER_WORDS = {"tt": "typical", "ss": "slow", "ff": "fast"}
+
+
+def _at(kit: str, corner: str) -> str:
+    """The corner's part of a pending key: none at the typical corner."""
+    return "" if corners.corner(kit, corner).typical else f"{corner}_"
+
+
+def typical(results: dict[tuple[str, str], study.SampleResult]) -> dict[str, study.SampleResult]:
+    """Each kit's result at its typical corner."""
+    return {result.kit: result for result in results.values() if corners.corner(result.kit, result.corner).typical}
+
+
+def by_group(results: dict[tuple[str, str], study.SampleResult]) -> dict[tuple, dict[str, study.Group]]:
+    """Each group at every corner it ran, by the group apart from its corner and then by corner name."""
+    out: dict[tuple, dict[str, study.Group]] = {}
+    for result in results.values():
+        for group in result.groups:
+            out.setdefault(group.key(), {})[group.corner] = group
+    return out
+
+
+def verdict(results: dict[tuple[str, str], study.SampleResult]) -> Verdict:
+    """A named model that misses an unseen length at any corner fails the run, and so does the (3,2)
+    ladder of a group with a named model, and a group where no model is judged. A group where nothing
+    passes its training lengths at every corner is a result on the printed list with its best model's
+    worst ratio over the corners, as is a class whose reference did not converge or whose peer missed at
+    a corner, and every failed bench."""
     out = Verdict()
-    for kit, result in results.items():
+    groups = by_group(results)
+    for result in results.values():
+        kit, at = result.kit, _at(result.kit, result.corner)
         for group in result.groups:
             if not group.judged:
                 out.failures.append(f"{group.label()}: no model is judged on the unseen lengths")
                 continue
             if group.named is None:
                 name, ratio = group.best_training
+                same = groups[group.key()]
+                if any(not item.judged for item in same.values()):
+                    continue
+                ladder = max(item.judged[study.ALWAYS_JUDGED] for item in same.values())
                 out.pending[f"whirl:study_no_model_{group_key(group)}"] = (
-                    f"study result: no variant of the plan passes the training lengths; the best is {name} at "
-                    f"{ratio:.4f}, and {study.ALWAYS_JUDGED} reads {group.judged[study.ALWAYS_JUDGED]:.4f} "
-                    f"on the unseen lengths")
+                    f"study result: no variant of the plan passes the training lengths at every corner "
+                    f"({', '.join(same)}); the best is {name} at {ratio:.4f}, and {study.ALWAYS_JUDGED} reads "
+                    f"{ladder:.4f} on the unseen lengths, worst over the corners")
                 continue
             for name, ratio in group.judged.items():
                 if not ratio <= 1.0:
@@ -88,7 +118,7 @@ def verdict(results: dict[str, study.SampleResult]) -> Verdict:
                 judged = {"reference_change": lambda: study.reference_change(result, (max(training),), case),
                           "peer": lambda: study.peer_difference(result, training, case)}
                 for label, compute in judged.items():
-                    key = f"whirl:study_{label}_{kit}_{case}_{length_class}"
+                    key = f"whirl:study_{label}_{kit}_{at}{case}_{length_class}"
                     try:
                         ratio, where = compute()
                     except study.StudyError as error:
@@ -97,34 +127,41 @@ def verdict(results: dict[str, study.SampleResult]) -> Verdict:
                     if not ratio <= 1.0:
                         out.pending[key] = f"miss: {label} ratio {ratio:.4f} at {where} (whole study)"
         for (driver, case, length), reason in sorted(result.peer_gaps.items()):
-            out.pending[f"whirl:study_peer_span_{kit}_{case}_{driver}_{length:g}"] = (
+            out.pending[f"whirl:study_peer_span_{kit}_{at}{case}_{driver}_{length:g}"] = (
                 f"not run: the peer does not fit ngspice's LTRA span: {reason}")
         if result.failures:
-            out.pending[f"whirl:study_failed_{kit}"] = ("miss: benches that failed in the whole study: " +
-                                                        "; ".join(result.failures))
+            out.pending[f"whirl:study_failed_{kit}{'_' + result.corner if at else ''}"] = (
+                "miss: benches that failed in the whole study: " + "; ".join(result.failures))
     return out
 
 
 # tables
 
 def answer_rows(results) -> list[list[str]]:
+    """A row a group: its model named over the corners, the worst training ratio over the corners, the
+    unseen ratio at the typical, slow and fast corners, and the (3,2) ladder and the extractor pi worst
+    over the corners."""
     rows = []
-    for kit, result in results.items():
-        references = reference_elements(result)
-        for group in result.groups:
-            training, unseen = study.CLASSES[group.length_class]
-            reference = references[(group.driver, group.case, group.resistivity, group.length_class)]
-            ladder_unseen = f"{group.judged[study.ALWAYS_JUDGED]:.3f}"
-            extractor = _worst(group.extractor)
-            if group.named:
-                named = f"{group.named} ({group.costs[group.named]})"
-                worst_training = f"{study.worst_over(group.ratios[group.named], training):.3f}"
-                worst_unseen = f"{group.judged[group.named]:.3f}"
-            else:
-                name, ratio = group.best_training
-                named, worst_training, worst_unseen = f"none; best {name}", f"{ratio:.3f}", "-"
-            rows.append([kit, group.case, group.driver, f"{group.resistivity:g}", group.length_class, named,
-                         worst_training, worst_unseen, ladder_unseen, str(reference), extractor])
+    references = {kit: reference_elements(result) for kit, result in typical(results).items()}
+    for key, at_corners in by_group(results).items():
+        kit, driver, case, resistivity, length_class = key
+        training = study.CLASSES[length_class][0]
+        first = next(iter(at_corners.values()))
+        by_process = {corners.corner(kit, name).process: group for name, group in at_corners.items()}
+        ladder_unseen = f"{max(group.judged[study.ALWAYS_JUDGED] for group in at_corners.values()):.3f}"
+        extractor = _worst({(name, length): value for name, group in at_corners.items()
+                            for length, value in group.extractor.items()})
+        if first.named:
+            named = f"{first.named} ({first.costs[first.named]})"
+            worst = max(study.worst_over(group.ratios[first.named], training) for group in at_corners.values())
+            worst_training = f"{worst:.3f}"
+            unseen = [f"{by_process[process].judged[first.named]:.3f}" if process in by_process else "-"
+                      for process in CORNER_WORDS]
+        else:
+            name, ratio = first.best_training
+            named, worst_training, unseen = f"none; best {name}", f"{ratio:.3f}", ["-"] * len(CORNER_WORDS)
+        rows.append([kit, case, driver, f"{resistivity:g}", length_class, named, worst_training, *unseen,
+                     ladder_unseen, str(references[kit][(driver, case, resistivity, length_class)]), extractor])
     return rows
 
 
@@ -175,7 +212,7 @@ def family_rows(results) -> list[list[str]]:
     """Per kit, case, driver, resistivity and family, over the training lengths of all classes: the
     shortest length at which a member misses, the finest member and the shortest length at which it passes."""
     rows = []
-    for kit, result in results.items():
+    for kit, result in typical(results).items():
         elements: dict[tuple, dict[str, int]] = {}
         for group in result.groups:
             costs = elements.setdefault((group.case, group.driver, group.resistivity), {})
@@ -199,9 +236,10 @@ def family_rows(results) -> list[list[str]]:
 
 
 def extractor_rows(results) -> list[list[str]]:
-    """The extractor-style pi beside the Elmore pi of the loop resistance, worst over every length of each group."""
+    """The extractor-style pi beside the Elmore pi of the loop resistance, worst over every length of each
+    group at the typical corner."""
     rows = []
-    for kit, result in results.items():
+    for kit, result in typical(results).items():
         for group in result.groups:
             if not group.extractor:
                 continue
@@ -266,9 +304,9 @@ def inductance_window(r: float, l: float, c: float, rise_s: float) -> tuple[floa
 def window_rows(results) -> list[list[str]]:
     """Per kit, case and driver: the upper bound of the window, the training lengths inside it (each with
     the fastest driver-output transition of the Elmore pi's bench at that length), and the training lengths
-    at which no RC-only model passes, at either resistivity."""
+    at which no RC-only model passes, at either resistivity, at the typical corner."""
     rows = []
-    for kit, result in results.items():
+    for kit, result in typical(results).items():
         for case, prepared in result.studies.items():
             target = prepared.target(None)
             slews: dict[tuple, float] = {}
@@ -316,17 +354,17 @@ def bench_kind(bench: study.Bench) -> str:
 
 
 def cost_rows(results) -> list[list[str]]:
-    """Benches and ngspice CPU-s per kit, kind of bench and length class, from the runs' own usage."""
+    """Benches and ngspice CPU-s per kit, corner and kind of bench, from the runs' own usage."""
     table: dict[tuple, list[float]] = {}
-    for kit, result in results.items():
+    for result in results.values():
         for bench, _, seconds in result.runs:
-            entry = table.setdefault((kit, bench_kind(bench), study.length_class(bench.point.length_mm)), [0, 0.0])
+            entry = table.setdefault((result.kit, result.corner, bench_kind(bench)), [0, 0.0])
             entry[0] += 1
             entry[1] += seconds
     rows = []
-    for (kit, kind, name), (count, seconds) in sorted(table.items(), key=lambda item: (
-            item[0][0], item[0][1], list(study.CLASSES).index(item[0][2]))):
-        rows.append([kit, kind, name, str(int(count)), f"{seconds:.0f}"])
+    for (kit, corner, kind), (count, seconds) in sorted(table.items(), key=lambda item: (
+            item[0][0], corners.names(item[0][0]).index(item[0][1]), item[0][2])):
+        rows.append([kit, corner, kind, str(int(count)), f"{seconds:.0f}"])
     return rows
 
 
@@ -335,12 +373,14 @@ def cost_rows(results) -> list[list[str]]:
 def ratio_points(results) -> list[dict]:
     """Every plan variant's worst ratio at every length it ran, with its kit, order and resistivity."""
     points = []
-    for kit, result in results.items():
+    for result in results.values():
+        corner = CORNER_WORDS[corners.corner(result.kit, result.corner).process]
         for group in result.groups:
             for name, ratios in group.ratios.items():
                 for length, (value, _) in ratios.items():
-                    points.append({"kit": kit, "order": model_order(name), "resistivity": f"{group.resistivity:g} ohm cm",
-                                   "ratio": value, "model": name, "length_mm": length})
+                    points.append({"kit": result.kit, "corner": corner, "order": model_order(name),
+                                   "resistivity": f"{group.resistivity:g} ohm cm", "ratio": value, "model": name,
+                                   "length_mm": length})
     return points
 
 
@@ -357,11 +397,14 @@ def bin_counts(values, edges=RATIO_EDGES) -> list[int]:
     return counts
 
 
+HISTOGRAM_SPLITS = ("kit", "corner", "order", "resistivity")
+
+
 def histogram_tables(points) -> list[str]:
     lines = []
     header = [f"{low:g} to {high:g}" if math.isfinite(high) else f"{low:g} and more, failed runs too"
               for low, high in zip(RATIO_EDGES, RATIO_EDGES[1:])]
-    for split in ("kit", "order", "resistivity"):
+    for split in HISTOGRAM_SPLITS:
         lines += [f"By {split}:", ""]
         rows = []
         for value in sorted({point[split] for point in points}):
@@ -373,7 +416,7 @@ def histogram_tables(points) -> list[str]:
 def histogram_images(points, out: Path) -> list[Path]:
     paths = []
     bins = np.logspace(-3, 3, 37)
-    for split in ("kit", "order", "resistivity"):
+    for split in HISTOGRAM_SPLITS:
         figure, axis = plt.subplots(figsize=(8, 4.5))
         for value in sorted({point[split] for point in points}):
             ratios = np.array([p["ratio"] for p in points if p[split] == value])
@@ -392,7 +435,7 @@ def histogram_images(points, out: Path) -> list[Path]:
     return paths
 
 
-CSV_COLUMNS = ("kit", "case", "driver", "resistivity_ohm_cm", "length_mm", "model", "against", "figure",
+CSV_COLUMNS = ("kit", "corner", "case", "driver", "resistivity_ohm_cm", "length_mm", "model", "against", "figure",
                "model_ps", "against_ps", "ratio", "bench_cpu_s")
 
 
@@ -402,7 +445,7 @@ def csv_rows(results) -> list[dict]:
     rows = []
 
     def add(bench, result, other, other_result, resistivity, share, floor, seconds):
-        base = {"kit": bench.point.kit, "case": bench.point.case, "driver": bench.point.driver,
+        base = {"kit": bench.point.kit, "corner": bench.point.corner, "case": bench.point.case, "driver": bench.point.driver,
                 "resistivity_ohm_cm": "" if resistivity is None else f"{resistivity:g}",
                 "length_mm": f"{bench.point.length_mm:g}", "model": bench.model, "against": other,
                 "bench_cpu_s": f"{seconds:.2f}"}
@@ -417,7 +460,7 @@ def csv_rows(results) -> list[dict]:
         for figure, reason in sorted(other_result.failures.items()):
             rows.append({**base, "figure": figure, "model_ps": "", "against_ps": "failed: " + reason, "ratio": "inf"})
 
-    for kit, result in results.items():
+    for result in results.values():
         for bench, result_, seconds in result.runs:
             point = bench.point
             if bench.model == "twin":
@@ -480,12 +523,15 @@ def sta_sections(timed: sta_study.StaResult) -> list[str]:
 
 def render(results, verdict_: Verdict, drive_list: list[Drive], images: list[Path],
            timed: sta_study.StaResult | None = None) -> str:
-    kits_run = ", ".join(results)
+    ran = {}
+    for kit, corner in results:
+        ran.setdefault(kit, []).append(corner)
+    kits_run = "; ".join(f"{kit} at {', '.join(names)}" for kit, names in ran.items())
     lines = ["# WHIRL release 2: how much wire model each length class needs", ""]
     lines += [f"The whole timing study on {kits_run}: both cases (narrow, wide), both drivers, both resistivities "
               "(1 and 13.5 ohm cm) and the three length classes, every plan variant at the training lengths and the "
               "named model with the (3,2) ladder at the unseen lengths, each against the dense reference at the "
-              "kit's typical corner. A ratio is |model - reference| / max(5% of the reference, 2 ps), worst over "
+              "same transistor corner. The wires are the typical ones at every corner. A ratio is |model - reference| / max(5% of the reference, 2 ps), worst over "
               "driver delay, wire delay, load slew and clock-to-Q, both edges and both input transitions (30 and "
               "150 ps); a model passes at 1 or less. The figures of every bench are in `build/report/release2/"
               "figures.csv`, the histograms beside it. The method is in `doc/timing_study.rst`.", ""]
@@ -499,15 +545,21 @@ def render(results, verdict_: Verdict, drive_list: list[Drive], images: list[Pat
 
     lines += ["", "## Named model per group", "",
               "Named: the plan variant of fewest elements (element count in brackets) that passes every training "
-              "length; a tie goes to the earlier one in the plan. Worst training and unseen: that model's worst "
-              "ratio. (3,2) unseen: the finest planned ladder on the unseen lengths. Reference: the reference's "
-              "largest element count over the class. Extractor pi: the pi of the signal's own resistance and C_0, "
-              "worst over every length of the class (a reported figure, never named).", ""]
+              "length at the typical, slow and fast corners; a tie goes to the earlier one in the plan. Worst "
+              "training: that model's worst ratio over the training lengths and the corners. Typical, slow and "
+              "fast unseen: its worst ratio over the unseen lengths at that corner. (3,2) unseen: the finest "
+              "planned ladder on the unseen lengths, worst over the corners. Reference: the reference's largest "
+              "element count over the class at the typical corner. Extractor pi: the pi of the signal's own "
+              "resistance and C_0, worst over every length of the class and the corners (a reported figure, "
+              "never named). Where no variant passes at every corner, the row gives the variant whose worst "
+              "ratio over the corners is least.", ""]
     lines += _table(["kit", "case", "driver", "ohm cm", "class", "named (elements)", "worst training",
-                     "worst unseen", "(3,2) unseen", "reference elements", "extractor pi"], answer_rows(results))
+                     "typical unseen", "slow unseen", "fast unseen", "(3,2) unseen", "reference elements",
+                     "extractor pi"], answer_rows(results))
 
     lines += ["", "## Families", "",
-              "Over the nine training lengths of the three classes (0.5 to 10 mm), where every variant ran: the "
+              "At the typical corner, over the nine training lengths of the three classes (0.5 to 10 mm), where "
+              "every variant ran: the "
               "shortest length at which any member of the family misses, its finest member (the one of most "
               "elements) and the shortest length at which that member passes.", ""]
     lines += _table(["kit", "case", "driver", "ohm cm", "family", "first miss of a member (mm)", "finest member",
@@ -515,7 +567,8 @@ def render(results, verdict_: Verdict, drive_list: list[Drive], images: list[Pat
 
     lines += ["", "## The extractor's pi", "",
               "The pi that an RC extractor writes for the route holds the signal's own resistance, without the "
-              "shields in series, which carry the return current. Worst ratio over every length of each group, "
+              "shields in series, which carry the return current. Worst ratio over every length of each group at "
+              "the typical corner, "
               "the length and figure where it falls, beside the Elmore pi of the loop resistance (R_dc) over the "
               "training lengths.", ""]
     lines += _table(["kit", "case", "driver", "ohm cm", "class", "extractor pi worst", "at (mm)", "figure",
@@ -524,7 +577,8 @@ def render(results, verdict_: Verdict, drive_list: list[Drive], images: list[Pat
     lines += ["", "## Where inductance can matter", "",
               "The window of \"Figures of merit to characterize the importance of on-chip inductance\" (Ismail, "
               "Friedman and Neves): tr / (2 sqrt(LC)) < l < (2 / R) sqrt(L / C), here with R_dc, L_0 and C_0 per "
-              "unit length and tr the fastest driver-output transition of the Elmore pi's bench at each length, "
+              "unit length and tr the fastest driver-output transition of the Elmore pi's bench at each length "
+              "at the typical corner, "
               "at the Liberty header's slew thresholds (20 to 80%). A training length counts as inside where it "
               "lies in the window of its own tr. Beside it, the training lengths at which no RC-only model "
               "(both pi models, the RC ladders and rc_rule) passes at either resistivity. Agreement counts the "
@@ -533,7 +587,7 @@ def render(results, verdict_: Verdict, drive_list: list[Drive], images: list[Pat
                      "no RC-only model passes (mm)", "agree"], window_rows(results))
 
     lines += ["", "## Error ratio histograms", "",
-              "Counts of each plan variant's worst ratio at every length it ran, over every group. A variant "
+              "Counts of each plan variant's worst ratio at every length it ran, over every group and corner. A variant "
               "without silicon counts once for each resistivity, against that resistivity's reference.", ""]
     lines += histogram_tables(ratio_points(results))
     lines += [f"Images: {', '.join(f'`{path.name}`' for path in images)} in `build/report/release2/`.", ""]
@@ -542,11 +596,11 @@ def render(results, verdict_: Verdict, drive_list: list[Drive], images: list[Pat
         lines += sta_sections(timed)
 
     lines += ["## Cost", "",
-              "ngspice CPU-s per kit, kind of bench and length class, summed from the runs' own usage as the run "
+              "ngspice CPU-s per kit, corner and kind of bench, summed from the runs' own usage as the run "
               "cache holds it (a deck run in two parts counts both; a deck that ran again with its edges later "
               "counts its last run; variants of one network at a point share a deck, which counts once, under the "
               "earliest of them in the plan, and the rest count as benches of no CPU-s).", ""]
-    lines += _table(["kit", "kind", "class", "benches", "CPU-s"], cost_rows(results))
+    lines += _table(["kit", "corner", "kind", "benches", "CPU-s"], cost_rows(results))
     if timed is not None:
         lines += ["", "The models that OpenSTA times ran at every length through the same cache. Their benches, those "
                   "the study had not run, and the ngspice CPU-s of each, as the cache holds them:", ""]
@@ -575,7 +629,8 @@ def run(out: str | Path = "build/report", jobs: int | None = None, committed: st
     out.mkdir(parents=True, exist_ok=True)
     results = study.run_study(kit_names, study.WHOLE_STUDY, jobs=jobs, progress=study.ProgressPrinter())
     verdict_ = verdict(results)
-    timed = sta_study.run(results, study.WHOLE_STUDY, jobs=jobs)
+    verdict_.failures += study.corner_point_check(results)
+    timed = sta_study.run(typical(results), study.WHOLE_STUDY, jobs=jobs)
     failures, pending = sta_study.verdict(timed)
     verdict_.failures += failures + sta_study.long_point_check(timed)
     verdict_.pending.update(pending)

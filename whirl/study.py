@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, devices, kits, ladder, reduce, spice, testbench
+from . import cells, corners, devices, kits, ladder, reduce, spice, testbench
 from .targets import Targets, build_targets
 
 CLASSES = {
@@ -32,22 +32,40 @@ TWIN_DENSITY = 2  # times the reference's sections
 
 # Window of each edge, a + b L in ns with L in mm: the line over the time that the slowest of the
 # driver output, the CLK pin and Q took to come within 0.1% of the supply after each edge of the
-# rc_16 line at 0.5 to 10 mm, raised over every point (python3 -m whirl settle --kit KIT --case CASE,
-# runs of 2026-12-21). Each case has its own: the wide case's lower resistance leaves more of the
-# line's capacitance on the driver, and the narrow windows ended 2 mV short of the supply on the
-# 150 ps edges of sky130A wide at 0.5 mm. On sky130A wide the rc_16 lines still left the reference and
-# ladder_32_rule at 13.5 ohm cm 2 to 4 mV short at 0.5 and 0.7 mm in the whole study, where the
+# rc_16 line at 0.5 to 10 mm, raised over every point (python3 -m whirl settle --kit KIT --corner
+# CORNER --case CASE). Each corner and case has its own: the wide case's lower resistance leaves more
+# of the line's capacitance on the driver, and the narrow windows ended 2 mV short of the supply on
+# the 150 ps edges of sky130A wide at 0.5 mm. On sky130A wide the rc_16 lines still left the reference
+# and ladder_32_rule at 13.5 ohm cm 2 to 4 mV short at 0.5 and 0.7 mm in the whole study, where the
 # silicon's loss slows the last millivolts, so that case's lines also cover the reference at 13.5 ohm
 # cm (--reference 13.5). A margin goes on top, and the settle check of every window still applies.
 SETTLE_NS = {
-    ("sky130A", "narrow", "buf_8"): {"rise": (0.2419, 0.5893), "fall": (0.2899, 0.2583)},
-    ("sky130A", "narrow", "inv_4"): {"rise": (0.2217, 0.7625), "fall": (0.1967, 0.6827)},
-    ("sky130A", "wide", "buf_8"): {"rise": (0.2903, 0.5576), "fall": (0.3533, 0.2120)},
-    ("sky130A", "wide", "inv_4"): {"rise": (0.2674, 0.7372), "fall": (0.2454, 0.6560)},
-    ("ihp-sg13g2", "narrow", "buf_8"): {"rise": (0.2936, 0.3791), "fall": (0.2558, 0.2546)},
-    ("ihp-sg13g2", "narrow", "inv_4"): {"rise": (0.2172, 0.7276), "fall": (0.2106, 0.4758)},
-    ("ihp-sg13g2", "wide", "buf_8"): {"rise": (0.3334, 0.2740), "fall": (0.2689, 0.1793)},
-    ("ihp-sg13g2", "wide", "inv_4"): {"rise": (0.2234, 0.5463), "fall": (0.2199, 0.3516)},
+    # typical corners (settle runs of 2026-12-21)
+    ("sky130A", "tt", "narrow", "buf_8"): {"rise": (0.2419, 0.5893), "fall": (0.2899, 0.2583)},
+    ("sky130A", "tt", "narrow", "inv_4"): {"rise": (0.2217, 0.7625), "fall": (0.1967, 0.6827)},
+    ("sky130A", "tt", "wide", "buf_8"): {"rise": (0.2903, 0.5576), "fall": (0.3533, 0.2120)},
+    ("sky130A", "tt", "wide", "inv_4"): {"rise": (0.2674, 0.7372), "fall": (0.2454, 0.6560)},
+    ("ihp-sg13g2", "typ", "narrow", "buf_8"): {"rise": (0.2936, 0.3791), "fall": (0.2558, 0.2546)},
+    ("ihp-sg13g2", "typ", "narrow", "inv_4"): {"rise": (0.2172, 0.7276), "fall": (0.2106, 0.4758)},
+    ("ihp-sg13g2", "typ", "wide", "buf_8"): {"rise": (0.3334, 0.2740), "fall": (0.2689, 0.1793)},
+    ("ihp-sg13g2", "typ", "wide", "inv_4"): {"rise": (0.2234, 0.5463), "fall": (0.2199, 0.3516)},
+    # slow and fast corners (settle runs of 2026-12-22)
+    ("sky130A", "ss", "narrow", "buf_8"): {"rise": (0.3392, 0.7751), "fall": (0.3420, 0.3697)},
+    ("sky130A", "ss", "narrow", "inv_4"): {"rise": (0.2441, 1.0140), "fall": (0.2267, 1.1084)},
+    ("sky130A", "ss", "wide", "buf_8"): {"rise": (0.3538, 0.7527), "fall": (0.3969, 0.3300)},
+    ("sky130A", "ss", "wide", "inv_4"): {"rise": (0.2862, 0.9979), "fall": (0.2695, 1.0966)},
+    ("sky130A", "ff", "narrow", "buf_8"): {"rise": (0.2063, 0.5232), "fall": (0.2627, 0.1989)},
+    ("sky130A", "ff", "narrow", "inv_4"): {"rise": (0.2066, 0.6742), "fall": (0.1794, 0.4851)},
+    ("sky130A", "ff", "wide", "buf_8"): {"rise": (0.2585, 0.4888), "fall": (0.3354, 0.1482)},
+    ("sky130A", "ff", "wide", "inv_4"): {"rise": (0.2543, 0.6458), "fall": (0.2376, 0.4501)},
+    ("ihp-sg13g2", "slow", "narrow", "buf_8"): {"rise": (0.3878, 0.5486), "fall": (0.3019, 0.3866)},
+    ("ihp-sg13g2", "slow", "narrow", "inv_4"): {"rise": (0.2378, 1.0717), "fall": (0.2267, 0.7414)},
+    ("ihp-sg13g2", "slow", "wide", "buf_8"): {"rise": (0.4395, 0.4046), "fall": (0.3166, 0.2822)},
+    ("ihp-sg13g2", "slow", "wide", "inv_4"): {"rise": (0.2497, 0.8132), "fall": (0.2382, 0.5579)},
+    ("ihp-sg13g2", "fast", "narrow", "buf_8"): {"rise": (0.2452, 0.2612), "fall": (0.2192, 0.1972)},
+    ("ihp-sg13g2", "fast", "narrow", "inv_4"): {"rise": (0.2012, 0.4894), "fall": (0.1996, 0.3593)},
+    ("ihp-sg13g2", "fast", "wide", "buf_8"): {"rise": (0.2766, 0.1826), "fall": (0.2302, 0.1342)},
+    ("ihp-sg13g2", "fast", "wide", "inv_4"): {"rise": (0.2074, 0.3613), "fall": (0.2062, 0.2607)},
 }
 WINDOW_MARGIN = 1.05
 
@@ -230,17 +248,23 @@ def peer_networks(targets: Targets, length_m: float, f_top: float, name: str) ->
 
 @dataclass(frozen=True)
 class Point:
-    """Where a bench stands: kit, driver, case, resistivity (None for a network without silicon) and length."""
+    """Where a bench stands: kit, driver, case, resistivity (None for a network without silicon), length and
+    transistor corner (the kit's typical one where none is given)."""
 
     kit: str
     driver: str
     case: str
     resistivity: float | None
     length_mm: float
+    corner: str = corners.TYPICAL
+
+    def __post_init__(self):
+        object.__setattr__(self, "corner", corners.corner(self.kit, self.corner).name)
 
     def label(self) -> str:
         where = "any ohm cm" if self.resistivity is None else f"{self.resistivity:g} ohm cm"
-        return f"{self.kit} {self.driver} {self.case} {where} {self.length_mm:g} mm"
+        at = "" if corners.corner(self.kit, self.corner).typical else f" at {self.corner}"
+        return f"{self.kit} {self.driver} {self.case} {where} {self.length_mm:g} mm{at}"
 
 
 @dataclass(frozen=True)
@@ -252,9 +276,11 @@ class Bench:
 
 @dataclass(frozen=True)
 class Setup:
-    """What every deck of a kit shares: the header, supply, temperature, fT and load pin capacitance."""
+    """What every deck of a kit and corner shares: the corner, its header, supply and temperature, the load
+    pin capacitance there, and the typical fT and stack that the wires are built from."""
 
     kit: str
+    corner: corners.Corner
     header: kits.LibertyHeader
     vdd: float
     temperature: float
@@ -263,10 +289,27 @@ class Setup:
     stack: kits.Stack
 
 
-def check_corner(header: kits.LibertyHeader, environment=None) -> None:
-    """The study runs the kit's typical corner; a sign-off run that asks for another one is refused."""
+def signoff_corner(kit: str, environment=None) -> corners.Corner:
+    """The corner that a sign-off run asks for by SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP, which must
+    be one of the kit's corners with the voltage and temperature of its header; outside a sign-off run, the
+    kit's typical corner."""
     environment = os.environ if environment is None else environment
-    wanted = {"SIGNOFF_PROCESS": ("tt", str), "SIGNOFF_VDD": (header.nom_voltage, float),
+    process = environment.get("SIGNOFF_PROCESS")
+    found = [item for item in corners.CORNERS if item.kit == kit and item.process == process]
+    if process is None:
+        found = [corners.corner(kit)]
+    elif not found:
+        raise StudyError(f"SIGNOFF_PROCESS is {process}, which names no corner of {kit} "
+                         f"({', '.join(item.process for item in corners.CORNERS if item.kit == kit)})")
+    check_corner(found[0], environment)
+    return found[0]
+
+
+def check_corner(corner: corners.Corner, environment=None) -> None:
+    """A sign-off run whose process, voltage or temperature differs from the corner's is refused."""
+    environment = os.environ if environment is None else environment
+    header = corners.header(corner)
+    wanted = {"SIGNOFF_PROCESS": (corner.process, str), "SIGNOFF_VDD": (header.nom_voltage, float),
               "SIGNOFF_TEMP": (header.nom_temperature, float)}
     for variable, (value, kind) in wanted.items():
         given = environment.get(variable)
@@ -277,9 +320,8 @@ def check_corner(header: kits.LibertyHeader, environment=None) -> None:
         except ValueError:
             raise StudyError(f"{variable} is {given!r}, not a {kind.__name__}") from None
         if not same:
-            raise StudyError(f"{variable} is {given}, but the study runs the typical corner of "
-                             f"{header.path.name} ({value}) only, until the study at the slow and fast corners "
-                             "is built")
+            raise StudyError(f"{variable} is {given}, but the benches run corner {corner.label} of "
+                             f"{header.path.name} ({value})")
 
 
 def load_ties(kit: str) -> dict[str, str]:
@@ -291,20 +333,24 @@ def load_ties(kit: str) -> dict[str, str]:
     return tied
 
 
-def kit_setup(kit: str, jobs: int | None = None) -> Setup:
-    header = devices.liberty_header(kit)
-    check_corner(header)
-    vdd, temperature = header.nom_voltage, header.nom_temperature
+def kit_setup(kit: str, jobs: int | None = None, corner: corners.Corner | None = None) -> Setup:
+    """The transistors at the corner (the kit's typical one by default), the wires at the typical one."""
+    corner = corner or corners.corner(kit)
+    at = cells.conditions(kit, corner)
     roles = cells.roles(kit)
-    c_pin = cells.pin_capacitance(kit, roles.load, "CLK", load_ties(kit), temperature, vdd, jobs=jobs)
-    return Setup(kit, header, vdd, temperature, devices.cutoff_frequency(kit, jobs=jobs), c_pin, kits.read_stack(kit))
+    c_pin = cells.pin_capacitance(kit, roles.load, "CLK", load_ties(kit), at.temperature, at.vdd, jobs=jobs,
+                                  corner=corner)
+    return Setup(kit, corner, at.header, at.vdd, at.temperature, devices.cutoff_frequency(kit, jobs=jobs), c_pin,
+                 kits.read_stack(kit))
 
 
-def windows(kit: str, case: str, driver: str, length_mm: float, edges) -> tuple[float, ...]:
+def windows(kit: str, case: str, driver: str, length_mm: float, edges, corner: str = corners.TYPICAL) -> tuple[float, ...]:
     """Window of each edge in seconds, the last one as long as the rest, as it must hold every crossing."""
-    if (kit, case, driver) not in SETTLE_NS:
-        raise StudyError(f"no settle line for {driver} on {kit} {case}; run python3 -m whirl settle --kit {kit} --case {case}")
-    coefficients = SETTLE_NS[(kit, case, driver)]
+    name = corners.corner(kit, corner).name
+    if (kit, name, case, driver) not in SETTLE_NS:
+        raise StudyError(f"no settle line for {driver} on {kit} {name} {case}; run python3 -m whirl settle "
+                         f"--kit {kit} --corner {name} --case {case}")
+    coefficients = SETTLE_NS[(kit, name, case, driver)]
     out = []
     for edge in edges:
         intercept, slope = coefficients[edge.clock]
@@ -327,16 +373,22 @@ def windows(kit: str, case: str, driver: str, length_mm: float, edges) -> tuple[
 SHORT_LINE_MM = 2.0
 SHORT_LINE_STEP_S = {"sky130A": 3e-12, "ihp-sg13g2": 1e-12}
 ONE_PS_MODELS = ("rlc_rule", "ltra", "rlc_dense")
+# At the fast corner of ihp-sg13g2 the drivers' faster edges ring the wide line harder, and 2 ps moved
+# the reference's wire delay behind sg13g2_buf_8 at 3.8 mm by 1.62 of its bound from the 1 ps run, so
+# every line there takes 1 ps (step-control runs of 2026-12-22).
+CORNER_STEP_S = {("ihp-sg13g2", "fast"): 1e-12}
 
 
-def bench_step(kit: str, length_mm: float, model: str) -> float:
+def bench_step(kit: str, length_mm: float, model: str, corner: str = corners.TYPICAL) -> float:
     if model in ONE_PS_MODELS:
         return testbench.REFERENCE_STEP_S
     if length_mm < SHORT_LINE_MM:
         if kit not in SHORT_LINE_STEP_S:
             raise StudyError(f"no largest step for short lines of kit {kit!r}")
-        return SHORT_LINE_STEP_S[kit]
-    return testbench.largest_step(kit)
+        step = SHORT_LINE_STEP_S[kit]
+    else:
+        step = testbench.largest_step(kit)
+    return min(step, CORNER_STEP_S.get((kit, corners.corner(kit, corner).name), step))
 
 
 # In a quiet stretch ngspice takes the largest step over and over, and the sum can land a few
@@ -355,7 +407,7 @@ def stimulus(setup: Setup, case: str, driver: str, length_mm: float, nudge: int 
     clear = roles.reset is not None
     sequence = testbench.edges_for(clear) if edges is None else edges
     if spans is None:
-        spans = windows(setup.kit, case, driver, length_mm, sequence)
+        spans = windows(setup.kit, case, driver, length_mm, sequence, setup.corner.name)
     return testbench.Stimulus(setup.header, setup.vdd, cells.is_inverting(setup.kit, roles.drivers[driver]),
                               tuple(span + nudge * NUDGE_S for span in spans), clear=clear, custom=edges)
 
@@ -418,10 +470,12 @@ def plan_deck(setup: Setup, benches: list[Bench], title: str, largest_step: floa
         nodes.append(bench_nodes)
     subcircuits = list(dict.fromkeys(bench.network.subcircuit for bench in benches))
     if largest_step is None:
-        largest_step = min(bench_step(setup.kit, bench.point.length_mm, bench.model) for bench in benches)
+        largest_step = min(bench_step(setup.kit, bench.point.length_mm, bench.model, setup.corner.name)
+                           for bench in benches)
     text, per_bench = testbench.render(
         title, edges, lines, subcircuits, nodes, largest_step=largest_step,
-        models=devices.models_line(setup.kit), netlist=cells.netlist_line(setup.kit), temperature=setup.temperature,
+        models=devices.models_line(setup.kit, setup.corner), netlist=cells.netlist_line(setup.kit),
+        temperature=setup.temperature,
         settle=settle)
     deck = spice.Deck(text=text, optional=testbench.optional_names(per_bench), init=devices.init_lines(setup.kit),
                       name=f"timing-{title}", memory_mb=memory_estimate(setup.kit, benches, edges.stop))
@@ -490,10 +544,11 @@ class Settle:
 
 
 def settle_run(kit: str, jobs: int | None = None, lengths=SETTLE_LENGTHS_MM, case: str = "narrow",
-               reference: float | None = None) -> list[Settle]:
+               reference: float | None = None, corner: corners.Corner | None = None) -> list[Settle]:
     """Settle time of the driver output, the CLK pin and Q after every edge, for both drivers at each length,
-    of the rc_16 line and, where a resistivity is given, of the reference at that resistivity too."""
-    prepared = prepare(kit, case, (1.0,) if reference is None else (1.0, reference), jobs=jobs)
+    of the rc_16 line and, where a resistivity is given, of the reference at that resistivity too, at the
+    corner (the kit's typical one by default)."""
+    prepared = prepare(kit, case, (1.0,) if reference is None else (1.0, reference), jobs=jobs, corner=corner)
     edges = testbench.edges_for(cells.roles(kit).reset is not None)
     plans = []
     for driver in cells.roles(kit).drivers:
@@ -598,13 +653,14 @@ def worst_ratio(model: testbench.BenchResult, reference: testbench.BenchResult, 
 
 @dataclass
 class Group:
-    """One kit, driver, case, resistivity and length class."""
+    """One kit, driver, case, resistivity and length class at one transistor corner."""
 
     kit: str
     driver: str
     case: str
     resistivity: float
     length_class: str
+    corner: str = corners.TYPICAL
     ratios: dict[str, dict[float, tuple[float, str]]] = field(default_factory=dict)  # variant, length -> ratio
     extractor: dict[float, tuple[float, str]] = field(default_factory=dict)  # length -> ratio, reported only
     costs: dict[str, int] = field(default_factory=dict)  # variant -> largest element count over the lengths
@@ -612,8 +668,16 @@ class Group:
     judged: dict[str, float] = field(default_factory=dict)
     best_training: tuple[str, float] | None = None
 
+    def __post_init__(self):
+        self.corner = corners.corner(self.kit, self.corner).name
+
     def label(self) -> str:
-        return f"{self.kit} {self.driver} {self.case} {self.resistivity:g} ohm cm {self.length_class}"
+        at = "" if corners.corner(self.kit, self.corner).typical else f" at {self.corner}"
+        return f"{self.kit} {self.driver} {self.case} {self.resistivity:g} ohm cm {self.length_class}{at}"
+
+    def key(self) -> tuple:
+        """The group apart from its corner."""
+        return self.kit, self.driver, self.case, self.resistivity, self.length_class
 
 
 def worst_over(ratios: dict[float, tuple[float, str]], lengths) -> float:
@@ -635,6 +699,31 @@ def best_on_training(group: Group, training) -> tuple[str, float]:
     scores = {name: worst_over(ratios, training) for name, ratios in group.ratios.items()}
     name = min(scores, key=lambda key: (scores[key], PLAN_ORDER[key]))
     return name, scores[name]
+
+
+def name_over_corners(groups: list[Group]) -> None:
+    """Names one model for a group at all its corners: the cheapest that passes the training lengths at
+    every corner. Where none does, each corner's group gets the variant whose worst ratio over the corners
+    is least."""
+    if not groups:
+        raise StudyError("no groups to name a model for")
+    keys = {group.key() for group in groups}
+    if len(keys) != 1:
+        raise StudyError(f"groups of several kinds named as one: {sorted(keys)}")
+    if len({group.corner for group in groups}) != len(groups):
+        raise StudyError(f"a corner given twice for {groups[0].label()}")
+    training = CLASSES[groups[0].length_class][0]
+    names = set(groups[0].ratios)
+    if any(set(group.ratios) != names for group in groups):
+        raise StudyError(f"the corners of {groups[0].label()} ran different variants")
+    worst = Group(*groups[0].key(), corner=groups[0].corner, costs=groups[0].costs)
+    for name in names:
+        worst.ratios[name] = {length: max((group.ratios[name].get(length, (math.inf, "")) for group in groups),
+                                          key=lambda item: item[0]) for length in training}
+    named = cheapest_passing(worst, training)
+    best = None if named else best_on_training(worst, training)
+    for group in groups:
+        group.named, group.best_training = named, best
 
 
 def unseen_ratio(groups: list[Group]) -> float:
@@ -714,7 +803,8 @@ class Study:
         return self.targets[min(self.targets) if resistivity is None else resistivity]
 
     def variant_bench(self, item: Variant, driver: str, case: str, resistivity: float | None, length_mm: float) -> Bench:
-        point = Point(self.setup.kit, driver, case, resistivity if item.substrate else None, length_mm)
+        point = Point(self.setup.kit, driver, case, resistivity if item.substrate else None, length_mm,
+                      self.setup.corner.name)
         network = build_network(item, self.target(point.resistivity), length_mm * 1e-3, self.setup.f_top,
                                 self.setup.c_pin, "NAME")
         return Bench(point, item.name, _named(network))
@@ -728,16 +818,17 @@ class Study:
     def reference_bench(self, driver: str, case: str, resistivity: float, length_mm: float, twin: bool = False) -> Bench:
         network = reference_network(self.target(resistivity), length_mm * 1e-3, self.setup.f_top,
                                     self.proof_orders[resistivity], "NAME", twin)
-        return Bench(Point(self.setup.kit, driver, case, resistivity, length_mm), "twin" if twin else "reference", _named(network))
+        return Bench(Point(self.setup.kit, driver, case, resistivity, length_mm, self.setup.corner.name),
+                     "twin" if twin else "reference", _named(network))
 
     def peer_benches(self, driver: str, case: str, length_mm: float) -> list[Bench]:
-        point = Point(self.setup.kit, driver, case, None, length_mm)
+        point = Point(self.setup.kit, driver, case, None, length_mm, self.setup.corner.name)
         ltra, dense = peer_networks(self.target(None), length_mm * 1e-3, self.setup.f_top, "NAME")
         return [Bench(point, "ltra", _named(ltra)), Bench(point, "rlc_dense", _named(dense))]
 
 
-def prepare(kit: str, case: str, resistivities, jobs: int | None = None) -> Study:
-    setup = kit_setup(kit, jobs=jobs)
+def prepare(kit: str, case: str, resistivities, jobs: int | None = None, corner: corners.Corner | None = None) -> Study:
+    setup = kit_setup(kit, jobs=jobs, corner=corner)
     targets, orders = {}, {}
     for resistivity in resistivities:
         targets[resistivity] = build_targets(setup.stack, case, resistivity)
@@ -746,8 +837,10 @@ def prepare(kit: str, case: str, resistivities, jobs: int | None = None) -> Stud
 
 
 def _title(bench: Bench) -> str:
-    where = "free" if bench.point.resistivity is None else f"{bench.point.resistivity:g}ohmcm"
-    return f"{bench.point.kit}-{bench.point.driver}-{bench.point.case}-{where}-{bench.point.length_mm:g}mm-{bench.model}"
+    point = bench.point
+    where = "free" if point.resistivity is None else f"{point.resistivity:g}ohmcm"
+    at = "" if corners.corner(point.kit, point.corner).typical else f"-{point.corner}"
+    return f"{point.kit}{at}-{point.driver}-{point.case}-{where}-{point.length_mm:g}mm-{bench.model}"
 
 
 def own_decks(study: Study, benches: list[Bench], largest_step: float | None = None) -> list[DeckPlan]:
@@ -799,7 +892,7 @@ def split_decks(study: Study, bench: Bench, edges, limit: float) -> list[DeckPla
 
 @dataclass
 class SampleResult:
-    """Everything one kit's run of a sample gave: keys of references and twins are (driver, case,
+    """Everything one kit's run of a sample at one corner gave: keys of references and twins are (driver, case,
     resistivity, length), of peers (driver, case, length)."""
 
     kit: str
@@ -811,6 +904,7 @@ class SampleResult:
     failures: list[str]
     runs: list[tuple[Bench, testbench.BenchResult, float]] = field(default_factory=list)  # every bench, its CPU-s
     peer_gaps: dict[tuple, str] = field(default_factory=dict)  # peers not run, and why
+    corner: str = corners.TYPICAL
 
 
 def _variant_decks(study: Study, benches: list[Bench]) -> list[DeckPlan]:
@@ -863,13 +957,14 @@ def deck_shares(benches: list[Bench], costs: dict) -> list[float]:
 
 
 class _KitRun:
-    """One kit's benches of a sample, built in two stages so that the unseen lengths play no part in the
-    selection."""
+    """One kit's benches of a sample at one corner, built in two stages so that the unseen lengths play no
+    part in the selection."""
 
-    def __init__(self, kit: str, sample: Sample, jobs: int | None):
-        self.kit, self.sample = kit, sample
+    def __init__(self, kit: str, sample: Sample, jobs: int | None, corner: corners.Corner):
+        self.kit, self.sample, self.corner = kit, sample, corner
         self.drivers = sample.drivers_of(kit)
-        self.studies = {case: prepare(kit, case, sample.resistivities, jobs=jobs) for case in sample.cases}
+        self.studies = {case: prepare(kit, case, sample.resistivities, jobs=jobs, corner=corner)
+                        for case in sample.cases}
         self.benches: dict[tuple, Bench] = {}  # case, driver, model, resistivity or None, length
         self.references: dict[tuple, Bench] = {}  # driver, case, resistivity, length
         self.twins: dict[tuple, Bench] = {}
@@ -943,7 +1038,7 @@ class _KitRun:
                 for length_class in self.sample.length_classes:
                     training, _ = CLASSES[length_class]
                     for resistivity in self.sample.resistivities:
-                        group = Group(self.kit, driver, case, resistivity, length_class)
+                        group = Group(self.kit, driver, case, resistivity, length_class, self.corner.name)
                         for item in PLAN:
                             for length in training:
                                 bench = self.bench(case, driver, item.name, resistivity, length)
@@ -953,9 +1048,6 @@ class _KitRun:
                         if self.sample.extractor:
                             for length in training:
                                 group.extractor[length] = self.ratio(result_of, group, EXTRACTOR_PI.name, length)
-                        group.named = cheapest_passing(group, training)
-                        if group.named is None:
-                            group.best_training = best_on_training(group, training)
                         self.groups.append(group)
 
     def unseen_plans(self) -> list[DeckPlan]:
@@ -997,13 +1089,16 @@ class _KitRun:
                             {key: result_of(bench) for key, bench in self.references.items()},
                             {key: result_of(bench) for key, bench in self.twins.items()},
                             {key: (result_of(pair[0]), result_of(pair[1])) for key, pair in self.peers.items()},
-                            sorted(set(failures)), runs, dict(self.peer_gaps))
+                            sorted(set(failures)), runs, dict(self.peer_gaps), self.corner.name)
 
 
-def run_study(kit_names, sample: Sample = CI_SAMPLE, jobs: int | None = None, progress=None) -> dict[str, SampleResult]:
-    """The sample on each kit, the decks of every kit in one pool: first every variant, reference and peer at
-    the training lengths with the twins, then, once each group has named its model, the unseen lengths."""
-    runs = [_KitRun(kit, sample, jobs) for kit in kit_names]
+def run_study(kit_names, sample: Sample = CI_SAMPLE, jobs: int | None = None,
+              progress=None) -> dict[tuple[str, str], SampleResult]:
+    """The sample on each kit at each of its corners, keyed by kit and corner name, the decks of every kit
+    and corner in one pool: first every variant, reference and peer at the training lengths with the twins,
+    then, once each group has named its model over the corners, the unseen lengths at every corner."""
+    runs = [_KitRun(kit, sample, jobs, corner) for kit in kit_names for corner in corners.CORNERS
+            if corner.kit == kit]
     costs: dict[tuple, float] = {}
     results = _run([plan for run in runs for plan in run.training_plans()], jobs, costs,
                    None if progress is None else lambda state: progress("training lengths", state))
@@ -1013,13 +1108,19 @@ def run_study(kit_names, sample: Sample = CI_SAMPLE, jobs: int | None = None, pr
 
     for run in runs:
         run.read_training(result_of)
+    same: dict[tuple, list[Group]] = {}
+    for run in runs:
+        for group in run.groups:
+            same.setdefault(group.key(), []).append(group)
+    for groups in same.values():
+        name_over_corners(groups)
     plans = [plan for run in runs for plan in run.unseen_plans()]
     results.update(_run(list({plan.deck.text: plan for plan in plans}.values()), jobs, costs,
                         None if progress is None else lambda state: progress("unseen lengths", state)))
     out = {}
     for run in runs:
         run.read_unseen(result_of)
-        out[run.kit] = run.result(result_of, costs)
+        out[(run.kit, run.corner.name)] = run.result(result_of, costs)
     return out
 
 
@@ -1037,9 +1138,9 @@ class ProgressPrinter:
             print(f"study, {stage}: {state.line()}", file=self.stream or sys.stderr, flush=True)
 
 
-def run_sample(kit: str, sample: Sample = CI_SAMPLE, jobs: int | None = None) -> SampleResult:
-    """The CI sample of one kit, or any other sample."""
-    return run_study((kit,), sample, jobs)[kit]
+def run_sample(kit: str, sample: Sample = CI_SAMPLE, jobs: int | None = None) -> dict[str, SampleResult]:
+    """The CI sample of one kit, or any other sample, at every corner of the kit, by corner name."""
+    return {corner: result for (_, corner), result in run_study((kit,), sample, jobs).items()}
 
 
 def step_change(study: Study, benches: list[Bench], jobs: int | None = None) -> tuple[float, str]:
@@ -1076,14 +1177,14 @@ def timing_figures(result: SampleResult) -> tuple[dict[str, float], list[str], l
     comments, figures, missing = [], {}, []
     for case, prepared in result.studies.items():
         setup = prepared.setup
-        comments.append(f"timing on {setup.kit} {case}: fT {setup.f_top / 1e9:.2f} GHz, load CLK pin "
+        comments.append(f"timing on {setup.corner.label} {case}: fT {setup.f_top / 1e9:.2f} GHz, load CLK pin "
                         f"{setup.c_pin * 1e15:.3f} fF (charge over swing), proof orders (Z, Y) {prepared.proof_orders}")
     for group in result.groups:
         if group.named:
-            named = f"named {group.named} ({group.costs[group.named]} elements)"
+            named = f"named {group.named} ({group.costs[group.named]} elements) over every corner"
         else:
             name, ratio = group.best_training
-            named = f"no variant passes the training lengths, the best is {name} at {ratio:.3f}"
+            named = f"no variant passes the training lengths at every corner, the best is {name} at {ratio:.3f}"
         judged = ", ".join(f"{name} {ratio:.3f}" for name, ratio in group.judged.items())
         comments.append(f"group {group.label()}: {named}; worst unseen ratio {judged}")
     for failure in result.failures:
@@ -1170,7 +1271,8 @@ def _swapped(study: Study, point: PiPoint) -> Bench:
     pi = reduce.moment_matched_pi(target.r_dc * length_m, target.c_0 * length_m, setup.c_pin)
     swapped = reduce.Pi(pi.c_far, pi.resistance, pi.c_near, "swapped")
     network = _network("NAME", reduce.pi_subcircuit("NAME", swapped), None, 1)
-    return Bench(Point(setup.kit, point.driver, point.case, None, point.length_mm), "swapped_pi", _named(network))
+    return Bench(Point(setup.kit, point.driver, point.case, None, point.length_mm, setup.corner.name), "swapped_pi",
+                 _named(network))
 
 
 def pi_benches(study: Study, point: PiPoint) -> tuple[list[Bench], Bench]:
@@ -1261,15 +1363,17 @@ class PiRuns:
                 for point, pis, reference in self.points for bench in pis]
 
 
-def pi_runs(kit: str, jobs: int | None = None, path=None, long_points=()) -> PiRuns:
+def pi_runs(kit: str, jobs: int | None = None, path=None, long_points=(),
+            corner: corners.Corner | None = None) -> PiRuns:
     """Both pis and the reference at each fixed point of the kit, and the Elmore pi and the reference at
-    each long point given."""
+    each long point given, at the corner (the kit's typical one by default)."""
     points = read_pi_points(kit, path)
     long_points = list(long_points)
     cases = {point.case for point in points + long_points}
     if len(cases) != 1:
         raise StudyError(f"pi points of {kit} span several cases: {sorted(cases)}")
-    study = prepare(kit, cases.pop(), tuple(sorted({point.resistivity for point in points + long_points})), jobs=jobs)
+    study = prepare(kit, cases.pop(), tuple(sorted({point.resistivity for point in points + long_points})), jobs=jobs,
+                    corner=corner)
     plans, wanted = [], []
     for point in points:
         pis, reference = pi_benches(study, point)
@@ -1283,11 +1387,83 @@ def pi_runs(kit: str, jobs: int | None = None, path=None, long_points=()) -> PiR
     return PiRuns(study, wanted, _run(list({plan.deck.text: plan for plan in plans}.values()), jobs))
 
 
-def pi_delay(kit: str, jobs: int | None = None, path=None) -> tuple[float, list[str]]:
+def pi_delay(kit: str, jobs: int | None = None, path=None,
+             corner: corners.Corner | None = None) -> tuple[float, list[str]]:
     """Worst ratio of both pi models against the reference at the kit's fixed points."""
     worst, comments = -1.0, []
-    for point, bench, ratio, figure in pi_runs(kit, jobs, path).ratios():
+    for point, bench, ratio, figure in pi_runs(kit, jobs, path, corner=corner).ratios():
         comments.append(f"{bench.model} at {point.driver} {point.case} {point.resistivity:g} ohm cm "
                         f"{point.length_mm:g} mm: {ratio:.3f} ({figure})")
         worst = max(worst, ratio)
     return worst, comments
+
+
+# points at the slow and fast corners
+
+CORNER_POINTS = Path(__file__).parent / "corner_points.csv"
+
+
+@dataclass(frozen=True)
+class CornerPoint:
+    point: PiPoint
+    corner: str
+    model: str
+
+
+def read_corner_points(kit: str, path=None) -> list[CornerPoint]:
+    """Each corner point of the kit with the model judged there, which must be a variant of the plan."""
+    path = Path(path or CORNER_POINTS)
+    out = []
+    for point, row in _read_points(kit, path, "corner points", ("corner", "model")):
+        try:
+            corner = corners.corner(kit, row["corner"]).name
+        except kits.KitError as error:
+            raise StudyError(f"{path}: {error}") from None
+        if row["model"] not in PLAN_ORDER:
+            raise StudyError(f"{path}: {row['model']!r} is no variant of the plan")
+        out.append(CornerPoint(point, corner, row["model"]))
+    return out
+
+
+def corner_points(kit: str, corner: corners.Corner, jobs: int | None = None, path=None) -> tuple[float, list[str]]:
+    """Worst ratio of each corner point's model against the reference at the given corner."""
+    chosen = [item for item in read_corner_points(kit, path) if item.corner == corner.name]
+    if not chosen:
+        raise StudyError(f"no corner point of {kit} at {corner.name}")
+    studies, wanted, plans = {}, [], []
+    for case in sorted({item.point.case for item in chosen}):
+        resistivities = tuple(sorted({item.point.resistivity for item in chosen if item.point.case == case}))
+        studies[case] = prepare(kit, case, resistivities, jobs=jobs, corner=corner)
+    for item in chosen:
+        point, prepared = item.point, studies[item.point.case]
+        model = prepared.variant_bench(variant(item.model), point.driver, point.case, point.resistivity,
+                                       point.length_mm)
+        reference = prepared.reference_bench(point.driver, point.case, point.resistivity, point.length_mm)
+        wanted.append((item, model, reference))
+        plans += own_decks(prepared, [model, reference])
+    results = _run(list({plan.deck.text: plan for plan in plans}.values()), jobs)
+    worst, comments = -1.0, []
+    for item, model, reference in wanted:
+        ratio, figure = worst_ratio(results[(model.point, model.network.name)],
+                                    results[(reference.point, reference.network.name)])
+        comments.append(f"{item.model} at {reference.point.label()}: {ratio:.3f} ({figure})")
+        worst = max(worst, ratio)
+    return worst, comments
+
+
+def corner_point_check(results: dict[tuple[str, str], SampleResult], path=None) -> list[str]:
+    """Each corner point must judge the model that the whole study names for its group."""
+    problems = []
+    for kit in sorted({kit for kit, _ in results}):
+        groups = [group for (name, _), result in results.items() if name == kit for group in result.groups]
+        for item in read_corner_points(kit, path):
+            point = item.point
+            found = {group.named for group in groups
+                     if group.key() == (kit, point.driver, point.case, point.resistivity, length_class(point.length_mm))}
+            where = f"the corner point {point.driver} {point.case} {point.resistivity:g} ohm cm {point.length_mm:g} mm"
+            if len(found) != 1:
+                problems.append(f"{where} of {kit} has {len(found)} names in the study")
+            elif found != {item.model}:
+                problems.append(f"{where} of {kit} at {item.corner} judges {item.model}, but its group names "
+                                f"{found.pop() or 'no model'}")
+    return problems
