@@ -110,7 +110,7 @@ ihp-sg13g2  slow   sg13g2_stdcell_slow_1p08V_125C   mos_ss        ss        1.08
 ihp-sg13g2  fast   sg13g2_stdcell_fast_1p32V_m40C   mos_ff        ff        1.32 V, -40 C
 =========== ====== ================================ ============= ========= =====================
 
-The corner is made once, at the command line (``--corner``, the typical one by default), into the conditions that every deck, the Liberty writer, the Johnson path check and the clock-to-Q check take: the header, the supply, the temperature and the model section. A corner name that is not in the table fails with the kit's names. The library is named by the process, as the typical one is: ``python3 -m whirl lib --kit ihp-sg13g2 --corner slow`` writes ``build/lib/ihp-sg13g2_ss/whirl_sg13g2_ss.lib``, and ``--part drivers`` writes the kit's two drivers alone under a name ending in ``_drivers``. Each library has a ``summary.json`` beside it with each cell's grid, its worst midpoint and whether it was kept. The grid refinement is the same at every corner. At the typical corner a cell whose table still misses fails the build. At a slow or fast corner the library is written without that cell, the command names the table, point and ratio and passes, and the sign-off then fails on the missing cell unless ``signoff/pending`` lists it as ``NAME:liberty:CELL/CORNER/present`` with its ratio. The timing benches still refuse any corner but the typical one.
+The corner is made once, at the command line (``--corner``, the typical one by default), into the conditions that every deck, the Liberty writer, the Johnson path check and the clock-to-Q check take: the header, the supply, the temperature and the model section. A corner name that is not in the table fails with the kit's names. The library is named by the process, as the typical one is: ``python3 -m whirl lib --kit ihp-sg13g2 --corner slow`` writes ``build/lib/ihp-sg13g2_ss/whirl_sg13g2_ss.lib``, and ``--part drivers`` writes the kit's two drivers alone under a name ending in ``_drivers``. Each library has a ``summary.json`` beside it with each cell's grid, its worst midpoint and whether it was kept. The grid refinement is the same at every corner. At the typical corner a cell whose table still misses fails the build. At a slow or fast corner the library is written without that cell, the command names the table, point and ratio and passes, and the sign-off then fails on the missing cell unless ``signoff/pending`` lists it as ``NAME:liberty:CELL/CORNER/present`` with its ratio. The timing benches take their corner from the same table (see the timing study's "Selection").
 
 CI signs off the typical libraries and the drivers at the slow and fast corners (``signoff/whirl_sky130_drivers.toml``, ``signoff/whirl_sg13g2_drivers.toml``). ``make lib`` builds those. The whole corner libraries, flip-flops included, are built by ``make corner-libs`` and signed off by ``make release`` (``signoff/release/``), which also runs the Johnson path and clock-to-Q checks at every corner. ``python3 -m whirl corners`` prints the table of every library written with its kit median and worst arc from the sign-off's reports.
 

@@ -31,7 +31,7 @@ This table keeps the faults that the review of the architecture found, with the 
 Found by the corners
 --------------------
 
-Building the slow and fast corners (runs of 2026-12-21) found the cases below. They come from the work, not from a review.
+Building the slow and fast corners (runs of 2026-12-21 and 2026-12-22) found the cases below. They come from the work, not from a review.
 
 .. list-table::
    :header-rows: 1
@@ -52,3 +52,8 @@ Building the slow and fast corners (runs of 2026-12-21) found the cases below. T
      - minor
      - None: the check prints a note for each path and for the run, and its figures hold (within 2.9%). A path whose edges differ more at those corners is not built.
      - The notes of ``python3 -m whirl johnson-path --corner slow`` and ``--corner fast``.
+   * - K3
+     - The Elmore pi, named at the typical corner only, read 1.165 at sky130A ff and 2.370 at ihp-sg13g2 fast, both at 9 mm.
+     - serious
+     - Models are named over all three corners.
+     - The corner_points bench at ss and ff.

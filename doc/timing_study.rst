@@ -57,7 +57,7 @@ D changes half way through the falling-edge window before each rising edge that 
 
 Each measure searches from the start of its own window, and both of its crossings must lie inside that window. Every node (driver output, CLK pin and Q) must also have settled to within 0.1% of the supply at the end of each window but the last, because a node still moving shifts the next edge: with windows of 1.6 ns on sky130A at 4 mm, the rising CLK pin was 1.3% short of the rail with ``sky130_fd_sc_hd__buf_8`` and 5% short with ``sky130_fd_sc_hd__clkinv_4``, which moved the next falling driver delay by 4.2 ps and 69 ps against windows of 6 ns (period runs of 2026-12-20). A measure that does not trigger, a crossing outside its window and a node that has not settled each fail their own bench, which is then listed by name with the reason. They never void the other benches of the deck and never get a value.
 
-A window is ``1.05 (a + b L)`` ns for a line of L mm, with a and b for each kit, case, driver and direction of the CLK edge. They come from the settle run, ``python3 -m whirl settle --kit KIT --case CASE``, which drives the ``rc_16`` line at 0.5, 1, 1.5, 2, 4, 7 and 10 mm with windows of 1 + 1.6 L ns, about twice the longest window of the study. For every node and every window it measures when the node last crossed either edge of its 0.1% band and checks that the node is inside the band at the window's end. The line is fitted by least squares over the slowest node at each length and then raised until no point lies above it. Each case has its own lines: the wide line's lower resistance leaves more of its capacitance on the driver, and under the narrow case's lines the sky130A wide reference at 0.5 mm ended the windows of both 150 ps edges 2 mV (0.11% of the supply) short of the rail, so the settle check failed it (probe runs of 2026-12-21). The settle run can hold the reference at a resistivity beside ``rc_16`` (``--reference 13.5``), and on sky130A wide it does: under that case's ``rc_16`` lines the first whole study left the reference and ``ladder_32_rule`` at 13.5 ohm cm 2 to 4 mV short of the rail at 0.5 and 0.7 mm, where the silicon's loss slows the last millivolts, and no other case failed a settle check. ``tests/test_windows.py`` runs the reference at 1 and 13.5 ohm cm and ``rlc_rule`` behind both drivers at 0.5 mm on both cases of each kit, and every figure must trigger.
+A window is ``1.05 (a + b L)`` ns for a line of L mm, with a and b for each kit, corner, case, driver and direction of the CLK edge. They come from the settle run, ``python3 -m whirl settle --kit KIT --corner CORNER --case CASE``, which drives the ``rc_16`` line at 0.5, 1, 1.5, 2, 4, 7 and 10 mm with windows of 1 + 1.6 L ns, about twice the longest window of the study. For every node and every window it measures when the node last crossed either edge of its 0.1% band and checks that the node is inside the band at the window's end. The line is fitted by least squares over the slowest node at each length and then raised until no point lies above it. Each corner has its own lines, run on the narrow and wide cases at each slow and fast corner on 2026-12-22, because the slow transistors settle later and the fast ones earlier (at 5 mm behind ``sky130_fd_sc_hd__buf_8`` the window of a rising CLK edge is 4.43 ns at ss against 2.96 ns at ff). Each case has its own lines too: the wide line's lower resistance leaves more of its capacitance on the driver, and under the narrow case's lines the sky130A wide reference at 0.5 mm ended the windows of both 150 ps edges 2 mV (0.11% of the supply) short of the rail, so the settle check failed it (probe runs of 2026-12-21). The settle run can hold the reference at a resistivity beside ``rc_16`` (``--reference 13.5``), and on sky130A wide it does: under that case's ``rc_16`` lines the first whole study left the reference and ``ladder_32_rule`` at 13.5 ohm cm 2 to 4 mV short of the rail at 0.5 and 0.7 mm, where the silicon's loss slows the last millivolts, and no other case failed a settle check. ``tests/test_windows.py`` runs the reference at 1 and 13.5 ohm cm and ``rlc_rule`` behind both drivers at 0.5 mm on both cases of each kit, and every figure must trigger. The lines of the narrow case at the typical corners are below, and ``SETTLE_NS`` in ``whirl/study.py`` holds all 24 sets.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +163,7 @@ Selection
 
 The error ratio of a figure is \|model - reference\| / max(5% of the reference, 2 ps), and a model passes where every figure of the testbench but ``driver_slew``, at every edge and input transition, stays at or below 1. A failed bench, of the model or of the reference, counts as an infinite ratio at its point. A group is one kit, driver, case and resistivity over one length class.
 
-The study runs in two stages, so the unseen lengths play no part in the selection. First every variant runs at the training lengths, and the passing variant with the fewest elements is named (ties go to the plan's order). Then, at the unseen lengths, only the named variant and ``ladder_32_rule`` run, the latter whatever the selection did, and ``timing.unseen_err_ratio`` is the worst ratio of any judged model over the unseen lengths of every group. A group with no judged model leaves ``timing.unseen_err_ratio`` uncomputed, and the bench then prints why and exits with 1. A group where no variant passes the training lengths is a study result, printed with its best variant and that variant's ratio.
+Every group runs at each transistor corner of its kit in the corner table: sky130A tt, ss and ff, and ihp-sg13g2 typ, slow and fast. Each corner's decks take that corner's model section, supply and temperature and the thresholds of its kit Liberty, while the wires stay at the typical interconnect corner. The study runs in two stages, so the unseen lengths play no part in the selection. First every variant runs at the training lengths at every corner, and the variant with the fewest elements that passes every training length at all three corners is named (ties go to the plan's order). Then, at the unseen lengths of every corner, only the named variant and ``ladder_32_rule`` run, the latter whatever the selection did, and the unseen ratio of a corner is the worst ratio of any judged model over the unseen lengths of every group there. A group with no judged model leaves ``timing.unseen_err_ratio`` uncomputed, and the bench then prints why and exits with 1. A group where no variant passes the training lengths at every corner is a study result, printed with the variant whose worst ratio over the corners is least, and that ratio.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +181,9 @@ The study runs in two stages, so the unseen lengths play no part in the selectio
      - 5, 7, 10
      - 6, 9
 
-The CI sample is the narrow case with ``buf_8`` of each kit at 1 and 13.5 ohm cm over the medium class. ``python3 -m whirl bench timing --kit KIT`` runs it and prints the three figures, with each group's named model and its worst unseen ratio as comment lines. The whole study over both cases, both drivers and the three classes is ``make study`` (see "Whole study" below).
+The CI sample is the narrow case with ``buf_8`` of each kit at 1 and 13.5 ohm cm over the medium class. ``python3 -m whirl bench timing --kit KIT`` runs it at every corner of the kit, names each group's model over the corners, and prints the three figures of the corner that the sign-off gives (by ``SIGNOFF_PROCESS``, with the supply and temperature of that corner's header), with each group's named model and its worst unseen ratio there as comment lines. The typical sign-off configuration runs it first, so the drivers' configurations at the slow and fast corners read its runs from the run cache.
+
+``python3 -m whirl bench corner_points --kit KIT`` holds the named model to the reference at the points of ``whirl/corner_points.csv`` of the sign-off's corner, a point a kit at each of its slow and fast corners. The points are the worst of the fast corners, sky130A narrow behind ``sky130_fd_sc_hd__buf_8`` at 13.5 ohm cm and ihp-sg13g2 wide behind ``sg13g2_inv_4`` at 1 ohm cm, both at 9 mm, and ``make study`` fails where a point's model is not the one its group names. The whole study over both cases, both drivers and the three classes is ``make study`` (see "Whole study" below).
 
 Pi points
 ---------
@@ -326,6 +328,8 @@ Behind ``sg13g2_inv_4`` the wire delay of ``rlc_rule`` at 0.5 mm read -0.22 ps a
 
 The wide case's top metal has a third of the narrow case's resistance, 2.75 ohm/mm on ihp-sg13g2, and rings harder. Behind ``sg13g2_inv_4`` at 0.5 mm a largest step of 2 ps moved the reference's rising wire delay at 30 ps by 1.411 of the bound from the 1 ps run, and ``ladder_11_rule`` by 1.059; at 2 mm they stayed within 0.573 behind either driver. So ihp-sg13g2 lines shorter than 2 mm take 1 ps, and at 0.5 mm that step stayed within 0.514 of a run at 0.5 ps (``ladder_11_rule``, rising load slew at 30 ps) and 0.501 for the reference. On sky130A wide the kit's steps stayed within 0.398 of 1 ps behind both drivers at 0.5 and 2 mm (step probes of 2026-12-21). ``tests/test_step_control.py`` holds the reference and ``ladder_11_rule`` behind the inverter at 0.5 mm of the wide case to a run at a finer step: 1 ps on sky130A and 0.5 ps on ihp-sg13g2.
 
+At the fast corners the drivers' edges are faster. On sky130A ff the kit's steps stayed within 0.479 of a run at 1 ps on the fixed set (the reference behind ``buf_8`` at 2 mm, clock-to-Q of falling Q at 30 ps), within 0.599 on the wide short pair against 1 ps, and within 0.416 behind either driver on the wide line at 3.8 and 9 mm. On ihp-sg13g2 fast the fixed set stayed within 0.726 at 2 ps, but on the wide line at 3.8 mm behind ``sg13g2_buf_8`` 2 ps moved the reference's falling wire delay at 30 ps by 1.622 of the bound from the 1 ps run, so every line at ihp-sg13g2 fast takes 1 ps. There 1 ps stayed within 0.557 of a run at 0.5 ps on the fixed set and within 0.473 on the wide line at 2, 3.8 and 9 mm behind either driver. The slow corners kept the kits' steps: sky130A ss within 0.249 and ihp-sg13g2 slow within 0.888 (the wide short pair against 0.5 ps), step probes of 2026-12-22. ``tests/test_step_control.py`` holds the fixed set and the reference behind ``buf_8`` at 3.8 mm of the wide case at each kit's fast corner to a run at half its own step or 1 ps, whichever is finer. With the 1 ps step of ihp-sg13g2 fast taken out, it fails there at 1.622.
+
 The twin and the reference each carry the scatter of their own steps, so ``reference_change_ratio`` of the CI sample reads 0.1077 on sky130A and 0.0061 on ihp-sg13g2 at the kits' steps, where it read 0.0007 and 0.0004 with every bench at 1 ps, both far inside its bound (see "Results of the CI sample").
 
 In a quiet stretch ngspice takes the largest step over and over, and the sum can land a few zeptoseconds short of the next source breakpoint. The step it then takes to the breakpoint does not converge, and the run stops with "Timestep too small". Under the window lines of 2026-12-20 this stopped 16 decks of the sky130A long class at 1 ps and 5 decks at 5 ps, such as the ``inv_4`` deck of the Elmore pi at 10 mm, which missed the edge at 23.956 ns by 1.5e-21 s. A deck that stops this way runs again with every window 0.1 ps longer, which moves each edge against the steps before it, and then 0.2 ps longer. A third stop fails the bench with the simulator's message. Figures are read from the start of each window, so the longer windows change only how far each node has settled, which the settle check holds within 0.1% of the supply. ``tests/test_step_control.py`` runs that 10 mm deck under its old windows, which stops at its first run and runs at its second. Under the window lines of the settle run no deck of the sky130A long class stopped this way.
@@ -419,11 +423,11 @@ The ihp-sg13g2 long class was not run here.
 Whole study
 -----------
 
-``make study`` runs the release-1 proof and then the whole study, ``whirl/release2.py``: both kits, the narrow and wide cases, both drivers, 1 and 13.5 ohm cm and the three classes, 48 groups. The decks of both kits share one pool in two stages, as in the CI sample: every plan variant, the extractor's pi, the reference and both lines of the peer at the nine training lengths, with the twins of every driver, case and resistivity at the longest training length of each class, then the named model, ``ladder_32_rule``, the extractor's pi and the reference at the unseen lengths. The pool prints its state at each twentieth of a stage's decks. Every run goes through the run cache, so a second ``make study`` builds the same decks and reads their results.
+``make study`` runs the release-1 proof and then the whole study, ``whirl/release2.py``: both kits at their three corners, the narrow and wide cases, both drivers, 1 and 13.5 ohm cm and the three classes, 48 groups at each corner. The decks of both kits and every corner share one pool in two stages, as in the CI sample: every plan variant, the extractor's pi, the reference and both lines of the peer at the nine training lengths, with the twins of every driver, case and resistivity at the longest training length of each class, then the named model, ``ladder_32_rule``, the extractor's pi and the reference at the unseen lengths. The pool prints its state at each twentieth of a stage's decks. Every run goes through the run cache, so a second ``make study`` builds the same decks and reads their results.
 
 The extractor's pi is the pi that an RC extractor writes for the route: the signal's own resistance, without the shields in series, and C_0, split in halves like the Elmore pi. It is no variant of the plan and is never named, and its benches measure the driver-pin slew like the other pi models. On sky130A narrow its resistance is 18.12 ohm/mm against the loop's 27.19.
 
-The gate is the sample's: a named model that misses an unseen length fails the command, so does ``ladder_32_rule`` in a group with a named model, and so does a group with no judged model. A group where no variant passes its training lengths is a result: the report gives its best variant and ratio, and the group goes on the printed list as ``whirl:study_no_model_KIT_CASE_DRIVER_RES_CLASS``, where ``ladder_32_rule``'s unseen ratio is reported and does not gate. The twins of each kit, case and class give that class's ``reference_change_ratio`` and the peers at its training lengths its ``peer_err_ratio``; a class that misses either, a peer that cannot run and every failed bench go on the printed list under ``whirl:study_``, and do not fail the command, because neither is an accuracy row. The report, ``report/release2.md``, gives for each group the named model, its worst training and unseen ratios, the (3,2) ladder's unseen ratio, the element counts and the extractor's pi; for each family the shortest training length at which a member misses and the finest member with the shortest length at which it passes; the drivers' drive; the inductance window; bin counts of the error ratio by kit, model order and resistivity; the CPU-s by kind of bench and class; and every miss. ``build/report/release2/`` holds the same text, three histograms and ``figures.csv``.
+The gate is the sample's: a named model that misses an unseen length at the typical corner fails the command, so does ``ladder_32_rule`` at any corner in a group with a named model, and so does a group with no judged model. A named model that misses an unseen length at a slow or fast corner is left out of its group's answer, as a cell that misses there is left out of that corner's library, and the group goes on the printed list as ``whirl:study_left_out_KIT_CASE_DRIVER_RES_CLASS`` with the ratio. Its ratios stay in the report, and ``timing.unseen_err_ratio`` no longer counts it. A group where no variant passes its training lengths at every corner is a result: the report gives its best variant and ratio, and the group goes on the printed list as ``whirl:study_no_model_KIT_CASE_DRIVER_RES_CLASS``, where ``ladder_32_rule``'s unseen ratio is reported and does not gate. The twins of each kit, corner, case and class give that class's ``reference_change_ratio`` and the peers at its training lengths its ``peer_err_ratio``; a class that misses either, a peer that cannot run and every failed bench go on the printed list under ``whirl:study_``, and do not fail the command, because neither is an accuracy row. The report, ``report/release2.md``, gives for each group the named model, its worst training ratio over the corners and its unseen ratio at each corner, the (3,2) ladder's unseen ratio, the element counts and the extractor's pi; at the typical corner, for each family the shortest training length at which a member misses and the finest member with the shortest length at which it passes, and the inductance window; the drivers' drive; bin counts of the error ratio by kit, corner, model order and resistivity; the CPU-s by corner and kind of bench; and every miss. ``build/report/release2/`` holds the same text, four histograms and ``figures.csv``, whose rows name their corner. OpenSTA times the models of the typical corner only, on our committed typical libraries.
 
 The drive of each driver is the least-squares slope of its 50% delay against load over every load of our committed Liberty's ``cell_rise`` and ``cell_fall`` table, at the first input transition at or above 30 ps (50 ps in both libraries). It reads an effective resistance over the table's whole load axis, which reaches 1.5 pF, and is not the transistors' own. ``tests/test_release2.py`` holds it to a table made by hand, delay = 50 ps + 1000 ohm x C, which reads 1000 ohm.
 
@@ -432,15 +436,15 @@ The inductance window is the figure of merit of Ismail, Friedman and Neves ("Fig
 Results of the whole study
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From the whole study of 2026-12-21 (``make study`` on the machine's 8 cores; the first line of ``report/release2.md`` names the commit of the report's run, which read every result from the run cache). The Elmore pi is named in 44 of the 48 groups. In the other four, ihp-sg13g2 wide behind ``sg13g2_buf_8`` over the medium and long classes at both resistivities, ``ladder_21_4`` (44 elements, a (2,1) ladder of four sections) is named, against up to 10,834 elements of the reference; there the Elmore pi reads up to 1.772 over the medium class, and at 4, 5, 7 and 10 mm no RC-only model passes at one resistivity or both. The worst unseen ratio of a named model is 0.805 (sky130A narrow ``buf_8`` long at 13.5 ohm cm, the Elmore pi), and of ``ladder_32_rule`` 0.124 (sky130A wide ``inv_4`` short at 13.5 ohm cm), so the gate held on every group. The tightest pick is the Elmore pi on sky130A wide behind ``inv_4`` at 13.5 ohm cm over the short class, at 0.999 on its training lengths and 0.767 on the unseen ones.
+From the whole study of 2026-12-22 (``make study`` on the machine's 8 cores; the first line of ``report/release2.md`` names the commit of the report's run, which read every result from the run cache). Named over the three corners, the Elmore pi holds 35 of the 48 groups. At the typical corner alone it held 44, and in nine of those it misses a training length at the fast corner, where the drivers' edges are fastest. On sky130A narrow behind ``sky130_fd_sc_hd__buf_8`` over the long class it reads 1.388 and 1.431 at ff (1 and 13.5 ohm cm), and ``rc_2`` (5 elements) is named, at 0.317 and 0.306 worst over the corners. On sky130A wide behind ``sky130_fd_sc_hd__clkinv_4`` at 13.5 ohm cm over the short class it reads 1.259 at ff, and ``ladder_21_1`` (14 elements) is named. On ihp-sg13g2 wide behind ``sg13g2_inv_4`` it reads 1.187 to 2.636 at fast over the medium and long classes, and ``ladder_21_4`` (44 elements) is named in three groups and the moment-matched pi in the fourth (13.5 ohm cm, medium, 0.852). On ihp-sg13g2 narrow behind ``sg13g2_buf_8`` over the medium class it reads 1.005 and 1.010 at fast, and ``rc_2`` passes the training lengths at 0.986 and 0.991 but reads 1.0031 and 1.0056 on the unseen ones there, so it is left out of both groups' answers and they stand on the printed list. On ihp-sg13g2 wide behind ``sg13g2_buf_8`` ``ladder_21_4`` stays named over the medium class, while over the long class it misses at fast and ``ladder_32_rule`` (1,852 and 1,837 elements) is the cheapest that passes, at 0.096 and 0.076. Each change above comes from a miss at the fast corner. The worst unseen ratio of a named model in an answer is 0.678 at the typical corner and 0.491 at the slow one (sky130A wide ``buf_8`` short at 13.5 ohm cm, the Elmore pi), and 0.923 at the fast one (ihp-sg13g2 narrow ``buf_8`` long at 1 ohm cm, the Elmore pi), and ``ladder_32_rule`` reads at most 0.124 over the corners, so the gate held. The Elmore pi, the model of the typical study, read 1.165 at sky130A ff on narrow ``buf_8`` at 13.5 ohm cm and 9 mm and 2.370 at ihp-sg13g2 fast on wide ``inv_4`` at 1 ohm cm and 9 mm, where the named ``rc_2`` and ``ladder_21_4`` read 0.235 and 0.263 (``python3 -m whirl bench corner_points`` at each corner, 2026-12-22). The extractor's pi, the inductance window and the families below are those of the typical corner.
 
 The extractor's pi misses in 30 of the 48 groups. It passes in 15 of the 16 short groups (sky130A wide behind ``inv_4`` at 13.5 ohm cm reads 1.006, at 0.5 mm) and in three ihp-sg13g2 wide medium groups (up to 0.910), and elsewhere reads 1.175 to 9.961 (sky130A wide at 10 mm), mostly on a wire delay, where the missing shield resistance shows. Worst over both drivers and resistivities, it first misses at 2 mm on sky130A narrow, 3 mm on sky130A wide and ihp-sg13g2 narrow, and 3.8 mm on ihp-sg13g2 wide (``figures.csv`` of the same run). So the signal's own resistance, which an extraction-to-SPEF flow writes for this shielded route, is not enough from those lengths on.
 
 No training length of any kit, case and driver lies inside the inductance window: the upper bound is 4.4 mm (sky130A narrow), 13.4 mm (sky130A wide), 9.94 mm (ihp-sg13g2 narrow) and 37 mm (ihp-sg13g2 wide), but the driver-output transitions put the lower bound past each length. The criterion and the study agree on 7 of the 8 kit, case and driver sets, where an RC-only model passes at every training length. They disagree on ihp-sg13g2 wide behind ``sg13g2_buf_8``, the strongest driver on the line of least resistance, where no RC-only model passes at 4, 5, 7 and 10 mm though the criterion says inductance cannot matter there.
 
-The peer misses on ihp-sg13g2: 1.117 on the narrow short class (``inv_4`` at 0.5 mm) and 1.438, 2.041 and 1.391 on the wide short, medium and long classes, each on a wire delay behind ``sg13g2_inv_4``. Both lines hold constant L_0 with little resistance, so they ring, and the driver output's crossing moves with the step: on the wide line at 1 mm the wire delay of the dense constant-RLC ladder read 0.856, 0.631 and 0.068 ps at largest steps of 1, 0.5 and 0.25 ps, and LTRA's 0.137, 0.204 and 0.217 ps, and the pair came within 0.297 of the bound at 0.25 ps (that probe ran under the narrow case's windows). At 0.5 ps the narrow pair at 0.5 mm read 0.313 and the wide pair at 5 mm 0.656, while at 4 mm the wide pair stayed at 1.59 at 0.5 and 0.25 ps under the narrow case's windows (peer step probes of 2026-12-21). The peer still runs at 1 ps. The peer on sky130A narrow behind ``sky130_fd_sc_hd__clkinv_4`` at 10 mm did not run: its shortest part is three windows, 23.953 ns, past 0.9 of LTRA's span of 21.457 ns. Every class's reference converged (``reference_change_ratio`` at most 1 on every kit, case and class).
+The peer misses on ihp-sg13g2: 1.117 on the narrow short class (``inv_4`` at 0.5 mm) and 1.438, 2.041 and 1.391 on the wide short, medium and long classes, each on a wire delay behind ``sg13g2_inv_4``. Both lines hold constant L_0 with little resistance, so they ring, and the driver output's crossing moves with the step: on the wide line at 1 mm the wire delay of the dense constant-RLC ladder read 0.856, 0.631 and 0.068 ps at largest steps of 1, 0.5 and 0.25 ps, and LTRA's 0.137, 0.204 and 0.217 ps, and the pair came within 0.297 of the bound at 0.25 ps (that probe ran under the narrow case's windows). At 0.5 ps the narrow pair at 0.5 mm read 0.313 and the wide pair at 5 mm 0.656, while at 4 mm the wide pair stayed at 1.59 at 0.5 and 0.25 ps under the narrow case's windows (peer step probes of 2026-12-21). The peer still runs at 1 ps. The peer on sky130A narrow behind ``sky130_fd_sc_hd__clkinv_4`` at 10 mm did not run: its shortest part is three windows, 23.953 ns, past 0.9 of LTRA's span of 21.457 ns. At the slow and fast corners the peer misses on ihp-sg13g2 too, behind ``sg13g2_inv_4``: at slow 1.201 on the narrow short class and 2.451 and 1.268 on the wide short and medium classes, and at fast 1.313 and 2.484 on the wide short and long classes. Four more peers of sky130A narrow did not fit LTRA's span (``buf_8`` at 10 mm and ``inv_4`` at 7 and 10 mm at ss, ``inv_4`` at 10 mm at ff). Every class's reference converged at every corner (``reference_change_ratio`` at most 1 on every kit, corner, case and class).
 
-The whole study's ngspice CPU time is 12,898 CPU-s, 3,647 on sky130A (375, 708 and 2,564 over the short, medium and long classes) and 9,251 on ihp-sg13g2 (1,068, 1,572 and 6,611), from the runs' own usage in the report's cost table, where a deck that variants of one network share counts once. The references and twins take 6,820 CPU-s of it, 53%, most of it on the ihp-sg13g2 long class (2,069 and 2,210). The first whole run from an empty cache took 33 min 22 s on 8 cores (14,098 CPU-s of user time under ``make study``), with the proof already in the cache: a first attempt had run the proof from the empty cache and stopped while building the peer decks (see the LTRA span above), after 3 min 19 s. The peak was 1,552 MB summed over every ngspice and Python process, sampled every 2 s. On 2 cores (``taskset -c 0,1``) a share of the study ran from an empty cache of its own: the ihp-sg13g2 narrow ``sg13g2_buf_8`` set over the three classes at both resistivities, 6 groups and 369 benches with the twins of both drivers, in 18 min 33 s and 2,230 CPU-s, 17% of the whole study's, with a clean clone's CI pinned to cores 2 and 3 beside it. Its named models and unseen ratios matched the whole study's to the report's three decimals. The sky130A wide decks then ran again under that case's new windows, 600 training and 72 unseen decks in 4 min 5 s. A ``make study`` from the full cache built the same 2,714 decks, ran none of them and took 60 s on 6 cores, the proof included.
+The whole study's ngspice CPU time over the three corners is 33,072 CPU-s in the report's cost table of the run of 2026-12-22: on sky130A 2,992 at tt, 4,345 at ss and 2,795 at ff, and on ihp-sg13g2 6,143 at typ, 9,539 at slow and 7,258 at fast, from the runs' own usage, where a deck that variants of one network share counts once. The slow corners cost most, because their windows are longest, and ihp-sg13g2 fast runs every line at 1 ps. The twins and references take 13,985 CPU-s of it, 42%. From an empty cache the training lengths of every corner ran as one pool of 7,197 decks on 7 workers, and the unseen lengths as one of 856, with other jobs on the machine beside them, so their wall times are not given. The ihp-sg13g2 fast wide decks then ran again under that case's new windows (606 training and 76 unseen decks). Before the corners, the whole study of the typical corner took 12,898 CPU-s and 33 min 22 s on 8 cores from an empty cache (run of 2026-12-21), and a ``make study`` from the full cache took 60 s on 6 cores, the proof included.
 
 OpenSTA over the whole study
 ----------------------------

@@ -10,6 +10,7 @@ def test_no_accuracy_gate_stands_on_the_list():
 
 @pytest.mark.parametrize("key", [
     "whirl_sky130:spec:study_unseen",
+    "whirl_sg13g2_drivers:spec:corner_unseen",
     "whirl_*:spec:pi_delay",
     "whirl_sg13g2:spec:sta_path",
     "whirl_sky130:spec:sta_wire",

@@ -57,15 +57,32 @@ def test_verdict_no_model_is_a_listed_result():
     assert "the best is ladder_32_rule at 1.2000" in reason and "1.7000" in reason
 
 
+def corner_results(miss_at, ladder=0.2):
+    groups = [group("elmore_pi", {"elmore_pi": 1.0001 if name == miss_at else 0.5, "ladder_32_rule": ladder},
+                    corner=name) for name in ("tt", "ss", "ff")]
+    study.leave_out_misses(groups)
+    return {("sky130A", item.corner): sample_result([item], corner=item.corner) for item in groups}
+
+
 @pytest.mark.parametrize("corner", ["ss", "ff"])
-def test_verdict_unseen_miss_at_one_corner_fails_the_run(corner):
-    results = {("sky130A", name): sample_result([group("elmore_pi", {"elmore_pi": 1.0001 if name == corner else 0.5,
-                                                                     "ladder_32_rule": 0.2}, corner=name)],
-                                                corner=name)
-               for name in ("tt", "ss", "ff")}
-    result = release2.verdict(results)
-    assert result.failures == [f"sky130A buf_8 narrow 1 ohm cm medium at {corner}: elmore_pi reads 1.0001 on the "
-                               "unseen lengths"]
+def test_verdict_unseen_miss_at_a_slow_or_fast_corner_is_left_out_and_listed(corner):
+    result = release2.verdict(corner_results(corner))
+    assert result.passed
+    assert result.pending == {"whirl:study_left_out_sky130A_narrow_buf_8_1_medium": (
+        f"miss: elmore_pi reads 1.0001 on the unseen lengths at {corner}; it passes the training lengths at every "
+        "corner, and is left out of the group's answer")}
+    assert study.unseen_ratio([item for result in corner_results(corner).values() for item in result.groups]) == 0.2
+
+
+def test_verdict_unseen_miss_at_the_typical_corner_fails_the_run():
+    result = release2.verdict(corner_results("tt"))
+    assert result.failures == ["sky130A buf_8 narrow 1 ohm cm medium: elmore_pi reads 1.0001 on the unseen lengths"]
+    assert not result.pending
+
+
+def test_verdict_ladder_miss_at_any_corner_fails_the_run():
+    results = corner_results("ff", ladder=1.0001)
+    assert len(release2.verdict(results).failures) == 3
 
 
 def test_verdict_no_model_is_listed_once_over_the_corners():

@@ -1220,3 +1220,26 @@ def test_benches_refuse_a_process_not_in_the_table(monkeypatch, capsys, bench):
     monkeypatch.setenv("SIGNOFF_PROCESS", "sf")
     assert command.main(["bench", bench, "--kit", "sky130A"]) == 1
     assert "SIGNOFF_PROCESS is sf, which names no corner of sky130A" in capsys.readouterr().err
+
+
+def judged_group(corner, named_ratio, named="rc_2"):
+    item = Group("ihp-sg13g2", "buf_8", "narrow", 1.0, "medium", corner)
+    item.named, item.judged = named, {named: named_ratio, "ladder_32_rule": 0.1}
+    return item
+
+
+@pytest.mark.parametrize("order", [("typ", "slow", "fast"), ("fast", "slow", "typ")])
+def test_leave_out_names_the_worst_miss(order):
+    ratios = {"typ": 0.3, "slow": 1.002, "fast": 1.0056}
+    groups = [judged_group(name, ratios[name]) for name in order]
+    study.leave_out_misses(groups)
+    assert {item.left_out for item in groups} == {"rc_2 reads 1.0056 on the unseen lengths at fast"}
+    assert study.judged_ratios(groups[0]) == {"ladder_32_rule": 0.1}
+
+
+@pytest.mark.parametrize("ratios, left_out", [({"typ": 0.3, "fast": 1.0}, None), ({"typ": 1.0001, "fast": 1.2}, None),
+                                             ({"typ": 1.0, "fast": 1.0001}, "rc_2 reads 1.0001 on the unseen lengths at fast")])
+def test_leave_out_only_past_the_mark_at_a_slow_or_fast_corner(ratios, left_out):
+    groups = [judged_group(name, ratio) for name, ratio in ratios.items()]
+    study.leave_out_misses(groups)
+    assert {item.left_out for item in groups} == {left_out}

@@ -8,7 +8,7 @@ from pathlib import Path
 PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
 
 # accuracy gates of the sign-off, which must never stand on the list
-ACCURACY_SPECS = ("study_unseen", "pi_delay", "sta_dcalc", "sta_path", "sta_wire")
+ACCURACY_SPECS = ("study_unseen", "corner_unseen", "pi_delay", "sta_dcalc", "sta_path", "sta_wire")
 ACCURACY_CHECKS = ("arcs", "reference")
 # and our own: the grid refinement of every table (whirl:grid_CELL), the timed paths of the Johnson
 # counter against ngspice (whirl:johnson_path_KIT), their power to show swapped rise and fall tables

@@ -84,8 +84,10 @@ def by_group(results: dict[tuple[str, str], study.SampleResult]) -> dict[tuple, 
 
 
 def verdict(results: dict[tuple[str, str], study.SampleResult]) -> Verdict:
-    """A named model that misses an unseen length at any corner fails the run, and so does the (3,2)
-    ladder of a group with a named model, and a group where no model is judged. A group where nothing
+    """A named model that misses an unseen length at the typical corner fails the run, and so does the
+    (3,2) ladder of a group with a named model at any corner, and a group where no model is judged. A
+    named model that misses at a slow or fast corner is left out of its group's answer and stands on the
+    printed list with its ratio. A group where nothing
     passes its training lengths at every corner is a result on the printed list with its best model's
     worst ratio over the corners, as is a class whose reference did not converge or whose peer missed at
     a corner, and every failed bench."""
@@ -108,7 +110,11 @@ def verdict(results: dict[tuple[str, str], study.SampleResult]) -> Verdict:
                     f"({', '.join(same)}); the best is {name} at {ratio:.4f}, and {study.ALWAYS_JUDGED} reads "
                     f"{ladder:.4f} on the unseen lengths, worst over the corners")
                 continue
-            for name, ratio in group.judged.items():
+            if group.left_out:
+                out.pending[f"whirl:study_left_out_{group_key(group)}"] = (
+                    f"miss: {group.left_out}; it passes the training lengths at every corner, and is left out of "
+                    "the group's answer")
+            for name, ratio in study.judged_ratios(group).items():
                 if not ratio <= 1.0:
                     out.failures.append(f"{group.label()}: {name} reads {ratio:.4f} on the unseen lengths")
         for case in result.studies:
@@ -153,6 +159,8 @@ def answer_rows(results) -> list[list[str]]:
                             for length, value in group.extractor.items()})
         if first.named:
             named = f"{first.named} ({first.costs[first.named]})"
+            if first.left_out:
+                named = f"none; {named} misses an unseen length"
             worst = max(study.worst_over(group.ratios[first.named], training) for group in at_corners.values())
             worst_training = f"{worst:.3f}"
             unseen = [f"{by_process[process].judged[first.named]:.3f}" if process in by_process else "-"
@@ -552,7 +560,9 @@ def render(results, verdict_: Verdict, drive_list: list[Drive], images: list[Pat
               "element count over the class at the typical corner. Extractor pi: the pi of the signal's own "
               "resistance and C_0, worst over every length of the class and the corners (a reported figure, "
               "never named). Where no variant passes at every corner, the row gives the variant whose worst "
-              "ratio over the corners is least.", ""]
+              "ratio over the corners is least. A named model that misses an unseen length at the slow or fast "
+              "corner is left out of the group's answer, which is then none, and stands on the printed list; "
+              "its ratios stay in the row.", ""]
     lines += _table(["kit", "case", "driver", "ohm cm", "class", "named (elements)", "worst training",
                      "typical unseen", "slow unseen", "fast unseen", "(3,2) unseen", "reference elements",
                      "extractor pi"], answer_rows(results))

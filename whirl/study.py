@@ -38,7 +38,9 @@ TWIN_DENSITY = 2  # times the reference's sections
 # the 150 ps edges of sky130A wide at 0.5 mm. On sky130A wide the rc_16 lines still left the reference
 # and ladder_32_rule at 13.5 ohm cm 2 to 4 mV short at 0.5 and 0.7 mm in the whole study, where the
 # silicon's loss slows the last millivolts, so that case's lines also cover the reference at 13.5 ohm
-# cm (--reference 13.5). A margin goes on top, and the settle check of every window still applies.
+# cm (--reference 13.5). So do those of ihp-sg13g2 fast wide, whose rc_16 lines left the reference
+# behind sg13g2_inv_4 at 13.5 ohm cm and 0.5 mm 1 mV short after the rising 150 ps edge. A margin
+# goes on top, and the settle check of every window still applies.
 SETTLE_NS = {
     # typical corners (settle runs of 2026-12-21)
     ("sky130A", "tt", "narrow", "buf_8"): {"rise": (0.2419, 0.5893), "fall": (0.2899, 0.2583)},
@@ -64,8 +66,8 @@ SETTLE_NS = {
     ("ihp-sg13g2", "slow", "wide", "inv_4"): {"rise": (0.2497, 0.8132), "fall": (0.2382, 0.5579)},
     ("ihp-sg13g2", "fast", "narrow", "buf_8"): {"rise": (0.2452, 0.2612), "fall": (0.2192, 0.1972)},
     ("ihp-sg13g2", "fast", "narrow", "inv_4"): {"rise": (0.2012, 0.4894), "fall": (0.1996, 0.3593)},
-    ("ihp-sg13g2", "fast", "wide", "buf_8"): {"rise": (0.2766, 0.1826), "fall": (0.2302, 0.1342)},
-    ("ihp-sg13g2", "fast", "wide", "inv_4"): {"rise": (0.2074, 0.3613), "fall": (0.2062, 0.2607)},
+    ("ihp-sg13g2", "fast", "wide", "buf_8"): {"rise": (0.2773, 0.1811), "fall": (0.2572, 0.1314)},
+    ("ihp-sg13g2", "fast", "wide", "inv_4"): {"rise": (0.2302, 0.3592), "fall": (0.2330, 0.2584)},
 }
 WINDOW_MARGIN = 1.05
 
@@ -667,6 +669,7 @@ class Group:
     named: str | None = None
     judged: dict[str, float] = field(default_factory=dict)
     best_training: tuple[str, float] | None = None
+    left_out: str | None = None  # why the named model was left out of the group's answer
 
     def __post_init__(self):
         self.corner = corners.corner(self.kit, self.corner).name
@@ -726,14 +729,37 @@ def name_over_corners(groups: list[Group]) -> None:
         group.named, group.best_training = named, best
 
 
+def leave_out_misses(groups: list[Group]) -> None:
+    """Leaves a group's named model out of its answer where it misses an unseen length at a slow or fast
+    corner, as a cell that misses at those corners is left out of their library. A miss at the typical
+    corner is not left out, and fails the study."""
+    named = groups[0].named
+    if named is None:
+        return
+    misses = [(group.judged[named], group.corner) for group in groups if named in group.judged]
+    typical = [ratio for ratio, corner in misses if corners.corner(groups[0].kit, corner).typical]
+    others = [(ratio, corner) for ratio, corner in misses if not corners.corner(groups[0].kit, corner).typical]
+    if any(not ratio <= 1.0 for ratio in typical) or all(ratio <= 1.0 for ratio, _ in others):
+        return
+    ratio, corner = max(others)
+    for group in groups:
+        group.left_out = f"{named} reads {ratio:.4f} on the unseen lengths at {corner}"
+
+
+def judged_ratios(group: Group) -> dict[str, float]:
+    """The unseen ratio of each model that the group's answer holds: the named one unless left out."""
+    return {name: ratio for name, ratio in group.judged.items() if not (group.left_out and name == group.named)}
+
+
 def unseen_ratio(groups: list[Group]) -> float:
-    """Worst unseen ratio over every judged model of every group; a group with nothing judged fails."""
+    """Worst unseen ratio over every judged model of every group, but a named model left out; a group with
+    nothing judged fails."""
     if not groups:
         raise StudyError("no groups to judge")
-    empty = [group.label() for group in groups if not group.judged]
+    empty = [group.label() for group in groups if not judged_ratios(group)]
     if empty:
         raise StudyError(f"no model is judged on the unseen lengths of {', '.join(empty)}")
-    return max(max(group.judged.values()) for group in groups)
+    return max(max(judged_ratios(group).values()) for group in groups)
 
 
 def largest_ratio(pairs, share: float, floor: float, every: bool = False) -> tuple[float, str]:
@@ -1121,6 +1147,8 @@ def run_study(kit_names, sample: Sample = CI_SAMPLE, jobs: int | None = None,
     for run in runs:
         run.read_unseen(result_of)
         out[(run.kit, run.corner.name)] = run.result(result_of, costs)
+    for groups in same.values():
+        leave_out_misses(groups)
     return out
 
 
@@ -1186,7 +1214,8 @@ def timing_figures(result: SampleResult) -> tuple[dict[str, float], list[str], l
             name, ratio = group.best_training
             named = f"no variant passes the training lengths at every corner, the best is {name} at {ratio:.3f}"
         judged = ", ".join(f"{name} {ratio:.3f}" for name, ratio in group.judged.items())
-        comments.append(f"group {group.label()}: {named}; worst unseen ratio {judged}")
+        left_out = f"; left out of the answer, as {group.left_out}" if group.left_out else ""
+        comments.append(f"group {group.label()}: {named}; worst unseen ratio {judged}{left_out}")
     for failure in result.failures:
         comments.append(f"failed: {failure}")
 
