@@ -1,4 +1,4 @@
-Made by `make study` on 2026-12-21 at commit 34213602c209; generator `whirl/report.py`.
+Made by `make study` on 2026-12-22 at commit e44c83844157; generator `whirl/report.py`.
 
 # WHIRL release 1: synthesized lines against their targets
 

@@ -1,8 +1,8 @@
-Made by `make study` on 2026-12-21 at commit 34213602c209; generator `whirl/release2.py`.
+Made by `make study` on 2026-12-22 at commit e44c83844157; generator `whirl/release2.py`.
 
 # WHIRL release 2: how much wire model each length class needs
 
-The whole timing study on sky130A, ihp-sg13g2: both cases (narrow, wide), both drivers, both resistivities (1 and 13.5 ohm cm) and the three length classes, every plan variant at the training lengths and the named model with the (3,2) ladder at the unseen lengths, each against the dense reference at the kit's typical corner. A ratio is |model - reference| / max(5% of the reference, 2 ps), worst over driver delay, wire delay, load slew and clock-to-Q, both edges and both input transitions (30 and 150 ps); a model passes at 1 or less. The figures of every bench are in `build/report/release2/figures.csv`, the histograms beside it. The method is in `doc/timing_study.rst`.
+The whole timing study on sky130A at tt, ss, ff; ihp-sg13g2 at typ, slow, fast: both cases (narrow, wide), both drivers, both resistivities (1 and 13.5 ohm cm) and the three length classes, every plan variant at the training lengths and the named model with the (3,2) ladder at the unseen lengths, each against the dense reference at the same transistor corner. The wires are the typical ones at every corner. A ratio is |model - reference| / max(5% of the reference, 2 ps), worst over driver delay, wire delay, load slew and clock-to-Q, both edges and both input transitions (30 and 150 ps); a model passes at 1 or less. The figures of every bench are in `build/report/release2/figures.csv`, the histograms beside it. The method is in `doc/timing_study.rst`.
 
 ## Drivers
 
@@ -21,62 +21,62 @@ Each named model below is the answer for these drivers. The drive is the least-s
 
 ## Named model per group
 
-Named: the plan variant of fewest elements (element count in brackets) that passes every training length; a tie goes to the earlier one in the plan. Worst training and unseen: that model's worst ratio. (3,2) unseen: the finest planned ladder on the unseen lengths. Reference: the reference's largest element count over the class. Extractor pi: the pi of the signal's own resistance and C_0, worst over every length of the class (a reported figure, never named).
+Named: the plan variant of fewest elements (element count in brackets) that passes every training length at the typical, slow and fast corners; a tie goes to the earlier one in the plan. Worst training: that model's worst ratio over the training lengths and the corners. Typical, slow and fast unseen: its worst ratio over the unseen lengths at that corner. (3,2) unseen: the finest planned ladder on the unseen lengths, worst over the corners. Reference: the reference's largest element count over the class at the typical corner. Extractor pi: the pi of the signal's own resistance and C_0, worst over every length of the class and the corners (a reported figure, never named). Where no variant passes at every corner, the row gives the variant whose worst ratio over the corners is least. A named model that misses an unseen length at the slow or fast corner is left out of the group's answer, which is then none, and stands on the printed list; its ratios stay in the row.
 
-| kit | case | driver | ohm cm | class | named (elements) | worst training | worst unseen | (3,2) unseen | reference elements | extractor pi |
-|---|---|---|---|---|---|---|---|---|---|---|
-| sky130A | narrow | buf_8 | 1 | short | elmore_pi (3) | 0.065 | 0.066 | 0.004 | 1050 | 0.563 |
-| sky130A | narrow | buf_8 | 13.5 | short | elmore_pi (3) | 0.137 | 0.133 | 0.003 | 1050 | 0.560 |
-| sky130A | narrow | buf_8 | 1 | medium | elmore_pi (3) | 0.242 | 0.224 | 0.008 | 2650 | 4.085 |
-| sky130A | narrow | buf_8 | 13.5 | medium | elmore_pi (3) | 0.289 | 0.272 | 0.007 | 2650 | 4.090 |
-| sky130A | narrow | buf_8 | 1 | long | elmore_pi (3) | 0.909 | 0.775 | 0.006 | 6570 | 6.619 |
-| sky130A | narrow | buf_8 | 13.5 | long | elmore_pi (3) | 0.938 | 0.805 | 0.003 | 6490 | 6.621 |
-| sky130A | narrow | inv_4 | 1 | short | elmore_pi (3) | 0.048 | 0.045 | 0.030 | 1050 | 0.578 |
-| sky130A | narrow | inv_4 | 13.5 | short | elmore_pi (3) | 0.145 | 0.123 | 0.035 | 1050 | 0.575 |
-| sky130A | narrow | inv_4 | 1 | medium | elmore_pi (3) | 0.125 | 0.119 | 0.034 | 2650 | 4.141 |
-| sky130A | narrow | inv_4 | 13.5 | medium | elmore_pi (3) | 0.146 | 0.140 | 0.028 | 2650 | 4.143 |
-| sky130A | narrow | inv_4 | 1 | long | elmore_pi (3) | 0.322 | 0.288 | 0.001 | 6570 | 6.648 |
-| sky130A | narrow | inv_4 | 13.5 | long | elmore_pi (3) | 0.331 | 0.298 | 0.001 | 6490 | 6.648 |
-| sky130A | wide | buf_8 | 1 | short | elmore_pi (3) | 0.060 | 0.059 | 0.005 | 1050 | 0.275 |
-| sky130A | wide | buf_8 | 13.5 | short | elmore_pi (3) | 0.746 | 0.678 | 0.010 | 970 | 0.751 |
-| sky130A | wide | buf_8 | 1 | medium | elmore_pi (3) | 0.177 | 0.174 | 0.008 | 2650 | 2.023 |
-| sky130A | wide | buf_8 | 13.5 | medium | elmore_pi (3) | 0.503 | 0.473 | 0.006 | 2490 | 2.045 |
-| sky130A | wide | buf_8 | 1 | long | elmore_pi (3) | 0.356 | 0.360 | 0.008 | 6490 | 9.887 |
-| sky130A | wide | buf_8 | 13.5 | long | elmore_pi (3) | 0.435 | 0.417 | 0.003 | 6170 | 9.900 |
-| sky130A | wide | inv_4 | 1 | short | elmore_pi (3) | 0.067 | 0.060 | 0.014 | 1050 | 0.284 |
-| sky130A | wide | inv_4 | 13.5 | short | elmore_pi (3) | 0.999 | 0.767 | 0.124 | 970 | 1.006 |
-| sky130A | wide | inv_4 | 1 | medium | elmore_pi (3) | 0.101 | 0.099 | 0.013 | 2650 | 2.106 |
-| sky130A | wide | inv_4 | 13.5 | medium | elmore_pi (3) | 0.319 | 0.270 | 0.040 | 2490 | 2.127 |
-| sky130A | wide | inv_4 | 1 | long | elmore_pi (3) | 0.223 | 0.238 | 0.004 | 6490 | 9.957 |
-| sky130A | wide | inv_4 | 13.5 | long | elmore_pi (3) | 0.202 | 0.217 | 0.015 | 6170 | 9.961 |
-| ihp-sg13g2 | narrow | buf_8 | 1 | short | elmore_pi (3) | 0.118 | 0.104 | 0.001 | 1770 | 0.233 |
-| ihp-sg13g2 | narrow | buf_8 | 13.5 | short | elmore_pi (3) | 0.117 | 0.103 | 0.001 | 1770 | 0.233 |
-| ihp-sg13g2 | narrow | buf_8 | 1 | medium | elmore_pi (3) | 0.283 | 0.263 | 0.002 | 4762 | 1.926 |
-| ihp-sg13g2 | narrow | buf_8 | 13.5 | medium | elmore_pi (3) | 0.282 | 0.263 | 0.002 | 4674 | 1.924 |
-| ihp-sg13g2 | narrow | buf_8 | 1 | long | elmore_pi (3) | 0.628 | 0.550 | 0.002 | 11714 | 6.458 |
-| ihp-sg13g2 | narrow | buf_8 | 13.5 | long | elmore_pi (3) | 0.625 | 0.548 | 0.002 | 11714 | 6.459 |
-| ihp-sg13g2 | narrow | inv_4 | 1 | short | elmore_pi (3) | 0.063 | 0.061 | 0.008 | 1770 | 0.253 |
-| ihp-sg13g2 | narrow | inv_4 | 13.5 | short | elmore_pi (3) | 0.063 | 0.062 | 0.007 | 1770 | 0.254 |
-| ihp-sg13g2 | narrow | inv_4 | 1 | medium | elmore_pi (3) | 0.163 | 0.153 | 0.003 | 4762 | 2.016 |
-| ihp-sg13g2 | narrow | inv_4 | 13.5 | medium | elmore_pi (3) | 0.162 | 0.153 | 0.003 | 4674 | 2.017 |
-| ihp-sg13g2 | narrow | inv_4 | 1 | long | elmore_pi (3) | 0.312 | 0.272 | 0.000 | 11714 | 6.564 |
-| ihp-sg13g2 | narrow | inv_4 | 13.5 | long | elmore_pi (3) | 0.311 | 0.271 | 0.000 | 11714 | 6.564 |
-| ihp-sg13g2 | wide | buf_8 | 1 | short | elmore_pi (3) | 0.104 | 0.101 | 0.003 | 1682 | 0.093 |
-| ihp-sg13g2 | wide | buf_8 | 13.5 | short | elmore_pi (3) | 0.301 | 0.288 | 0.002 | 1682 | 0.298 |
-| ihp-sg13g2 | wide | buf_8 | 1 | medium | ladder_21_4 (44) | 0.108 | 0.103 | 0.018 | 4410 | 0.910 |
-| ihp-sg13g2 | wide | buf_8 | 13.5 | medium | ladder_21_4 (44) | 0.181 | 0.137 | 0.028 | 4322 | 1.175 |
-| ihp-sg13g2 | wide | buf_8 | 1 | long | ladder_21_4 (44) | 0.899 | 0.765 | 0.051 | 10834 | 4.761 |
-| ihp-sg13g2 | wide | buf_8 | 13.5 | long | ladder_21_4 (44) | 0.743 | 0.551 | 0.039 | 10746 | 4.206 |
-| ihp-sg13g2 | wide | inv_4 | 1 | short | elmore_pi (3) | 0.173 | 0.170 | 0.023 | 1682 | 0.126 |
-| ihp-sg13g2 | wide | inv_4 | 13.5 | short | elmore_pi (3) | 0.412 | 0.408 | 0.017 | 1682 | 0.416 |
-| ihp-sg13g2 | wide | inv_4 | 1 | medium | elmore_pi (3) | 0.736 | 0.688 | 0.019 | 4410 | 0.906 |
-| ihp-sg13g2 | wide | inv_4 | 13.5 | medium | elmore_pi (3) | 0.459 | 0.393 | 0.035 | 4322 | 0.773 |
-| ihp-sg13g2 | wide | inv_4 | 1 | long | elmore_pi (3) | 0.852 | 0.801 | 0.016 | 10834 | 4.878 |
-| ihp-sg13g2 | wide | inv_4 | 13.5 | long | elmore_pi (3) | 0.677 | 0.693 | 0.017 | 10746 | 4.810 |
+| kit | case | driver | ohm cm | class | named (elements) | worst training | typical unseen | slow unseen | fast unseen | (3,2) unseen | reference elements | extractor pi |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130A | narrow | buf_8 | 1 | short | elmore_pi (3) | 0.124 | 0.066 | 0.036 | 0.121 | 0.004 | 1050 | 0.572 |
+| sky130A | narrow | buf_8 | 13.5 | short | elmore_pi (3) | 0.193 | 0.133 | 0.086 | 0.199 | 0.004 | 1050 | 0.567 |
+| sky130A | narrow | buf_8 | 1 | medium | elmore_pi (3) | 0.290 | 0.224 | 0.157 | 0.268 | 0.011 | 2650 | 4.116 |
+| sky130A | narrow | buf_8 | 13.5 | medium | elmore_pi (3) | 0.353 | 0.272 | 0.189 | 0.332 | 0.007 | 2650 | 4.119 |
+| sky130A | narrow | buf_8 | 1 | long | rc_2 (5) | 0.317 | 0.189 | 0.136 | 0.281 | 0.008 | 6570 | 6.633 |
+| sky130A | narrow | buf_8 | 13.5 | long | rc_2 (5) | 0.306 | 0.193 | 0.133 | 0.272 | 0.004 | 6490 | 6.635 |
+| sky130A | narrow | inv_4 | 1 | short | elmore_pi (3) | 0.062 | 0.045 | 0.030 | 0.059 | 0.033 | 1050 | 0.579 |
+| sky130A | narrow | inv_4 | 13.5 | short | elmore_pi (3) | 0.189 | 0.123 | 0.085 | 0.165 | 0.035 | 1050 | 0.580 |
+| sky130A | narrow | inv_4 | 1 | medium | elmore_pi (3) | 0.174 | 0.119 | 0.080 | 0.165 | 0.034 | 2650 | 4.151 |
+| sky130A | narrow | inv_4 | 13.5 | medium | elmore_pi (3) | 0.204 | 0.140 | 0.095 | 0.197 | 0.028 | 2650 | 4.153 |
+| sky130A | narrow | inv_4 | 1 | long | elmore_pi (3) | 0.462 | 0.288 | 0.195 | 0.412 | 0.008 | 6570 | 6.654 |
+| sky130A | narrow | inv_4 | 13.5 | long | elmore_pi (3) | 0.475 | 0.298 | 0.202 | 0.427 | 0.016 | 6490 | 6.654 |
+| sky130A | wide | buf_8 | 1 | short | elmore_pi (3) | 0.122 | 0.059 | 0.039 | 0.124 | 0.006 | 1050 | 0.283 |
+| sky130A | wide | buf_8 | 13.5 | short | elmore_pi (3) | 0.879 | 0.678 | 0.491 | 0.798 | 0.017 | 970 | 0.886 |
+| sky130A | wide | buf_8 | 1 | medium | elmore_pi (3) | 0.252 | 0.174 | 0.111 | 0.268 | 0.018 | 2650 | 2.072 |
+| sky130A | wide | buf_8 | 13.5 | medium | elmore_pi (3) | 0.592 | 0.473 | 0.330 | 0.567 | 0.018 | 2490 | 2.082 |
+| sky130A | wide | buf_8 | 1 | long | elmore_pi (3) | 0.444 | 0.360 | 0.279 | 0.366 | 0.008 | 6490 | 9.925 |
+| sky130A | wide | buf_8 | 13.5 | long | elmore_pi (3) | 0.573 | 0.417 | 0.280 | 0.553 | 0.005 | 6170 | 9.933 |
+| sky130A | wide | inv_4 | 1 | short | elmore_pi (3) | 0.094 | 0.060 | 0.061 | 0.085 | 0.049 | 1050 | 0.294 |
+| sky130A | wide | inv_4 | 13.5 | short | ladder_21_1 (14) | 0.430 | 0.321 | 0.243 | 0.402 | 0.124 | 970 | 1.269 |
+| sky130A | wide | inv_4 | 1 | medium | elmore_pi (3) | 0.118 | 0.099 | 0.063 | 0.108 | 0.059 | 2650 | 2.131 |
+| sky130A | wide | inv_4 | 13.5 | medium | elmore_pi (3) | 0.470 | 0.270 | 0.187 | 0.383 | 0.069 | 2490 | 2.132 |
+| sky130A | wide | inv_4 | 1 | long | elmore_pi (3) | 0.254 | 0.238 | 0.161 | 0.276 | 0.022 | 6490 | 9.971 |
+| sky130A | wide | inv_4 | 13.5 | long | elmore_pi (3) | 0.249 | 0.217 | 0.147 | 0.257 | 0.031 | 6170 | 9.975 |
+| ihp-sg13g2 | narrow | buf_8 | 1 | short | elmore_pi (3) | 0.227 | 0.104 | 0.060 | 0.210 | 0.004 | 1770 | 0.257 |
+| ihp-sg13g2 | narrow | buf_8 | 13.5 | short | elmore_pi (3) | 0.231 | 0.103 | 0.060 | 0.218 | 0.004 | 1770 | 0.257 |
+| ihp-sg13g2 | narrow | buf_8 | 1 | medium | none; rc_2 (5) misses an unseen length | 0.986 | 0.253 | 0.175 | 1.003 | 0.006 | 4762 | 2.276 |
+| ihp-sg13g2 | narrow | buf_8 | 13.5 | medium | none; rc_2 (5) misses an unseen length | 0.991 | 0.254 | 0.174 | 1.006 | 0.006 | 4674 | 2.266 |
+| ihp-sg13g2 | narrow | buf_8 | 1 | long | elmore_pi (3) | 0.949 | 0.550 | 0.325 | 0.923 | 0.006 | 11714 | 6.552 |
+| ihp-sg13g2 | narrow | buf_8 | 13.5 | long | elmore_pi (3) | 0.952 | 0.548 | 0.324 | 0.913 | 0.006 | 11714 | 6.552 |
+| ihp-sg13g2 | narrow | inv_4 | 1 | short | elmore_pi (3) | 0.101 | 0.061 | 0.032 | 0.096 | 0.008 | 1770 | 0.277 |
+| ihp-sg13g2 | narrow | inv_4 | 13.5 | short | elmore_pi (3) | 0.104 | 0.062 | 0.032 | 0.096 | 0.008 | 1770 | 0.278 |
+| ihp-sg13g2 | narrow | inv_4 | 1 | medium | elmore_pi (3) | 0.272 | 0.153 | 0.091 | 0.256 | 0.003 | 4762 | 2.066 |
+| ihp-sg13g2 | narrow | inv_4 | 13.5 | medium | elmore_pi (3) | 0.271 | 0.153 | 0.090 | 0.255 | 0.003 | 4674 | 2.067 |
+| ihp-sg13g2 | narrow | inv_4 | 1 | long | elmore_pi (3) | 0.518 | 0.272 | 0.162 | 0.453 | 0.001 | 11714 | 6.609 |
+| ihp-sg13g2 | narrow | inv_4 | 13.5 | long | elmore_pi (3) | 0.515 | 0.271 | 0.161 | 0.451 | 0.001 | 11714 | 6.610 |
+| ihp-sg13g2 | wide | buf_8 | 1 | short | elmore_pi (3) | 0.410 | 0.101 | 0.065 | 0.365 | 0.005 | 1682 | 0.312 |
+| ihp-sg13g2 | wide | buf_8 | 13.5 | short | elmore_pi (3) | 0.505 | 0.288 | 0.200 | 0.482 | 0.004 | 1682 | 0.493 |
+| ihp-sg13g2 | wide | buf_8 | 1 | medium | ladder_21_4 (44) | 0.665 | 0.103 | 0.043 | 0.655 | 0.053 | 4410 | 3.412 |
+| ihp-sg13g2 | wide | buf_8 | 13.5 | medium | ladder_21_4 (44) | 0.412 | 0.137 | 0.059 | 0.358 | 0.050 | 4322 | 2.973 |
+| ihp-sg13g2 | wide | buf_8 | 1 | long | ladder_32_rule (1852) | 0.096 | 0.051 | 0.013 | 0.077 | 0.077 | 10834 | 9.570 |
+| ihp-sg13g2 | wide | buf_8 | 13.5 | long | ladder_32_rule (1837) | 0.076 | 0.039 | 0.010 | 0.065 | 0.065 | 10746 | 8.470 |
+| ihp-sg13g2 | wide | inv_4 | 1 | short | elmore_pi (3) | 0.299 | 0.170 | 0.048 | 0.282 | 0.023 | 1682 | 0.180 |
+| ihp-sg13g2 | wide | inv_4 | 13.5 | short | elmore_pi (3) | 0.494 | 0.408 | 0.271 | 0.477 | 0.034 | 1682 | 0.490 |
+| ihp-sg13g2 | wide | inv_4 | 1 | medium | ladder_21_4 (44) | 0.218 | 0.088 | 0.019 | 0.227 | 0.044 | 4410 | 0.906 |
+| ihp-sg13g2 | wide | inv_4 | 13.5 | medium | moment_matched_pi (3) | 0.852 | 0.217 | 0.232 | 0.832 | 0.047 | 4322 | 0.773 |
+| ihp-sg13g2 | wide | inv_4 | 1 | long | ladder_21_4 (44) | 0.224 | 0.081 | 0.010 | 0.263 | 0.040 | 10834 | 4.964 |
+| ihp-sg13g2 | wide | inv_4 | 13.5 | long | ladder_21_4 (44) | 0.435 | 0.140 | 0.020 | 0.420 | 0.027 | 10746 | 4.956 |
 
 ## Families
 
-Over the nine training lengths of the three classes (0.5 to 10 mm), where every variant ran: the shortest length at which any member of the family misses, its finest member (the one of most elements) and the shortest length at which that member passes.
+At the typical corner, over the nine training lengths of the three classes (0.5 to 10 mm), where every variant ran: the shortest length at which any member of the family misses, its finest member (the one of most elements) and the shortest length at which that member passes.
 
 | kit | case | driver | ohm cm | family | first miss of a member (mm) | finest member | finest first passes (mm) |
 |---|---|---|---|---|---|---|---|
@@ -163,7 +163,7 @@ Over the nine training lengths of the three classes (0.5 to 10 mm), where every 
 
 ## The extractor's pi
 
-The pi that an RC extractor writes for the route holds the signal's own resistance, without the shields in series, which carry the return current. Worst ratio over every length of each group, the length and figure where it falls, beside the Elmore pi of the loop resistance (R_dc) over the training lengths.
+The pi that an RC extractor writes for the route holds the signal's own resistance, without the shields in series, which carry the return current. Worst ratio over every length of each group at the typical corner, the length and figure where it falls, beside the Elmore pi of the loop resistance (R_dc) over the training lengths.
 
 | kit | case | driver | ohm cm | class | extractor pi worst | at (mm) | figure | Elmore pi worst |
 |---|---|---|---|---|---|---|---|---|
@@ -218,7 +218,7 @@ The pi that an RC extractor writes for the route holds the signal's own resistan
 
 ## Where inductance can matter
 
-The window of "Figures of merit to characterize the importance of on-chip inductance" (Ismail, Friedman and Neves): tr / (2 sqrt(LC)) < l < (2 / R) sqrt(L / C), here with R_dc, L_0 and C_0 per unit length and tr the fastest driver-output transition of the Elmore pi's bench at each length, at the Liberty header's slew thresholds (20 to 80%). A training length counts as inside where it lies in the window of its own tr. Beside it, the training lengths at which no RC-only model (both pi models, the RC ladders and rc_rule) passes at either resistivity. Agreement counts the training lengths where both say the same.
+The window of "Figures of merit to characterize the importance of on-chip inductance" (Ismail, Friedman and Neves): tr / (2 sqrt(LC)) < l < (2 / R) sqrt(L / C), here with R_dc, L_0 and C_0 per unit length and tr the fastest driver-output transition of the Elmore pi's bench at each length at the typical corner, at the Liberty header's slew thresholds (20 to 80%). A training length counts as inside where it lies in the window of its own tr. Beside it, the training lengths at which no RC-only model (both pi models, the RC ladders and rc_rule) passes at either resistivity. Agreement counts the training lengths where both say the same.
 
 | kit | case | driver | upper bound (mm) | lengths inside (mm) | no RC-only model passes (mm) | agree |
 |---|---|---|---|---|---|---|
@@ -233,34 +233,42 @@ The window of "Figures of merit to characterize the importance of on-chip induct
 
 ## Error ratio histograms
 
-Counts of each plan variant's worst ratio at every length it ran, over every group. A variant without silicon counts once for each resistivity, against that resistivity's reference.
+Counts of each plan variant's worst ratio at every length it ran, over every group and corner. A variant without silicon counts once for each resistivity, against that resistivity's reference.
 
 By kit:
 
 | kit | 0 to 0.1 | 0.1 to 0.25 | 0.25 to 0.5 | 0.5 to 1 | 1 to 2 | 2 to 5 | 5 to 10 | 10 and more, failed runs too |
 |---|---|---|---|---|---|---|---|---|
-| ihp-sg13g2 | 691 | 304 | 205 | 131 | 68 | 61 | 4 | 0 |
-| sky130A | 913 | 331 | 123 | 65 | 8 | 24 | 0 | 0 |
+| ihp-sg13g2 | 2179 | 831 | 563 | 373 | 208 | 179 | 41 | 6 |
+| sky130A | 2760 | 959 | 394 | 171 | 36 | 72 | 0 | 0 |
+
+By corner:
+
+| corner | 0 to 0.1 | 0.1 to 0.25 | 0.25 to 0.5 | 0.5 to 1 | 1 to 2 | 2 to 5 | 5 to 10 | 10 and more, failed runs too |
+|---|---|---|---|---|---|---|---|---|
+| fast | 1298 | 584 | 450 | 280 | 139 | 130 | 37 | 6 |
+| slow | 2033 | 563 | 186 | 77 | 29 | 36 | 0 | 0 |
+| typical | 1608 | 643 | 321 | 187 | 76 | 85 | 4 | 0 |
 
 By order:
 
 | order | 0 to 0.1 | 0.1 to 0.25 | 0.25 to 0.5 | 0.5 to 1 | 1 to 2 | 2 to 5 | 5 to 10 | 10 and more, failed runs too |
 |---|---|---|---|---|---|---|---|---|
-| (0,0) RC | 226 | 253 | 126 | 70 | 25 | 20 | 0 | 0 |
-| (0,0) RLC | 68 | 27 | 17 | 10 | 4 | 14 | 4 | 0 |
-| (1,1) | 101 | 20 | 11 | 7 | 5 | 0 | 0 | 0 |
-| (2,1) | 898 | 229 | 99 | 51 | 13 | 14 | 0 | 0 |
-| (3,2) | 238 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
-| pi | 73 | 104 | 75 | 58 | 29 | 37 | 0 | 0 |
+| (0,0) RC | 687 | 775 | 378 | 207 | 57 | 65 | 15 | 0 |
+| (0,0) RLC | 215 | 68 | 47 | 39 | 19 | 26 | 15 | 3 |
+| (1,1) | 308 | 58 | 33 | 13 | 13 | 7 | 0 | 0 |
+| (2,1) | 2784 | 590 | 286 | 146 | 72 | 38 | 5 | 3 |
+| (3,2) | 718 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+| pi | 227 | 297 | 213 | 139 | 83 | 115 | 6 | 0 |
 
 By resistivity:
 
 | resistivity | 0 to 0.1 | 0.1 to 0.25 | 0.25 to 0.5 | 0.5 to 1 | 1 to 2 | 2 to 5 | 5 to 10 | 10 and more, failed runs too |
 |---|---|---|---|---|---|---|---|---|
-| 1 ohm cm | 969 | 242 | 92 | 72 | 44 | 43 | 2 | 0 |
-| 13.5 ohm cm | 635 | 393 | 236 | 124 | 32 | 42 | 2 | 0 |
+| 1 ohm cm | 2899 | 707 | 305 | 196 | 120 | 131 | 25 | 3 |
+| 13.5 ohm cm | 2040 | 1083 | 652 | 348 | 124 | 120 | 16 | 3 |
 
-Images: `ratio_by_kit.png`, `ratio_by_order.png`, `ratio_by_resistivity.png` in `build/report/release2/`.
+Images: `ratio_by_kit.png`, `ratio_by_corner.png`, `ratio_by_order.png`, `ratio_by_resistivity.png` in `build/report/release2/`.
 
 ## SPEF and delay calculator per group
 
@@ -272,8 +280,8 @@ Each pi (Elmore, moment-matched and the extractor's) and each RC ladder (rc_2 to
 | sky130A | narrow | buf_8 | 13.5 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.448 | 0.432 | 0.039 | 0.408 |
 | sky130A | narrow | buf_8 | 1 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.419 | 0.408 | 0.168 | 0.351 |
 | sky130A | narrow | buf_8 | 13.5 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.432 | 0.422 | 0.174 | 0.364 |
-| sky130A | narrow | buf_8 | 1 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.612 | 0.563 | 1.300 | 0.712 |
-| sky130A | narrow | buf_8 | 13.5 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.598 | 0.571 | 1.305 | 0.718 |
+| sky130A | narrow | buf_8 | 1 | long | rc_2 | elmore_pi (3) | dmp_ceff_elmore | 0.612 | 0.563 | 1.300 | 0.712 |
+| sky130A | narrow | buf_8 | 13.5 | long | rc_2 | elmore_pi (3) | dmp_ceff_elmore | 0.598 | 0.571 | 1.305 | 0.718 |
 | sky130A | narrow | inv_4 | 1 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.436 | 0.535 | 0.045 | 0.521 |
 | sky130A | narrow | inv_4 | 13.5 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.432 | 0.538 | 0.043 | 0.524 |
 | sky130A | narrow | inv_4 | 1 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.330 | 0.284 | 0.066 | 0.267 |
@@ -287,15 +295,15 @@ Each pi (Elmore, moment-matched and the extractor's) and each RC ladder (rc_2 to
 | sky130A | wide | buf_8 | 1 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.371 | 0.363 | 0.169 | 0.295 |
 | sky130A | wide | buf_8 | 13.5 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.448 | 0.437 | 0.175 | 0.332 |
 | sky130A | wide | inv_4 | 1 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.397 | 0.526 | 0.063 | 0.526 |
-| sky130A | wide | inv_4 | 13.5 | short | elmore_pi | none; best moment_matched_pi | dmp_ceff_elmore | 1.013 | - | 0.116 | 1.013 |
+| sky130A | wide | inv_4 | 13.5 | short | ladder_21_1 | none; best moment_matched_pi | dmp_ceff_elmore | 1.013 | - | 0.116 | 1.013 |
 | sky130A | wide | inv_4 | 1 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.313 | 0.312 | 0.093 | 0.291 |
 | sky130A | wide | inv_4 | 13.5 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.349 | 0.294 | 0.102 | 0.311 |
 | sky130A | wide | inv_4 | 1 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.314 | 0.312 | 0.132 | 0.286 |
 | sky130A | wide | inv_4 | 13.5 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.282 | 0.282 | 0.119 | 0.259 |
 | ihp-sg13g2 | narrow | buf_8 | 1 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.482 | 0.394 | 0.109 | 0.482 |
 | ihp-sg13g2 | narrow | buf_8 | 13.5 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.467 | 0.377 | 0.109 | 0.467 |
-| ihp-sg13g2 | narrow | buf_8 | 1 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.544 | 0.540 | 0.235 | 0.479 |
-| ihp-sg13g2 | narrow | buf_8 | 13.5 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.550 | 0.547 | 0.234 | 0.485 |
+| ihp-sg13g2 | narrow | buf_8 | 1 | medium | rc_2 | elmore_pi (3) | dmp_ceff_elmore | 0.544 | 0.540 | 0.235 | 0.479 |
+| ihp-sg13g2 | narrow | buf_8 | 13.5 | medium | rc_2 | elmore_pi (3) | dmp_ceff_elmore | 0.550 | 0.547 | 0.234 | 0.485 |
 | ihp-sg13g2 | narrow | buf_8 | 1 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.594 | 0.602 | 0.285 | 0.775 |
 | ihp-sg13g2 | narrow | buf_8 | 13.5 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.597 | 0.607 | 0.281 | 0.778 |
 | ihp-sg13g2 | narrow | inv_4 | 1 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.716 | 0.741 | 0.088 | 0.741 |
@@ -308,14 +316,14 @@ Each pi (Elmore, moment-matched and the extractor's) and each RC ladder (rc_2 to
 | ihp-sg13g2 | wide | buf_8 | 13.5 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.379 | 0.344 | 0.112 | 0.379 |
 | ihp-sg13g2 | wide | buf_8 | 1 | medium | ladder_21_4 | elmore_pi (3) | dmp_ceff_elmore | 0.360 | 0.321 | 1.780 | 0.360 |
 | ihp-sg13g2 | wide | buf_8 | 13.5 | medium | ladder_21_4 | elmore_pi (3) | dmp_ceff_elmore | 0.409 | 0.391 | 1.809 | 0.409 |
-| ihp-sg13g2 | wide | buf_8 | 1 | long | ladder_21_4 | elmore_pi (3) | dmp_ceff_elmore | 0.680 | 0.704 | 3.981 | 0.648 |
-| ihp-sg13g2 | wide | buf_8 | 13.5 | long | ladder_21_4 | elmore_pi (3) | dmp_ceff_elmore | 0.600 | 0.640 | 3.131 | 0.584 |
+| ihp-sg13g2 | wide | buf_8 | 1 | long | ladder_32_rule | elmore_pi (3) | dmp_ceff_elmore | 0.680 | 0.704 | 3.981 | 0.648 |
+| ihp-sg13g2 | wide | buf_8 | 13.5 | long | ladder_32_rule | elmore_pi (3) | dmp_ceff_elmore | 0.600 | 0.640 | 3.131 | 0.584 |
 | ihp-sg13g2 | wide | inv_4 | 1 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.674 | 0.761 | 0.185 | 0.761 |
 | ihp-sg13g2 | wide | inv_4 | 13.5 | short | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.709 | 0.822 | 0.241 | 0.822 |
-| ihp-sg13g2 | wide | inv_4 | 1 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.311 | 0.308 | 0.725 | 0.316 |
-| ihp-sg13g2 | wide | inv_4 | 13.5 | medium | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.357 | 0.356 | 0.448 | 0.361 |
-| ihp-sg13g2 | wide | inv_4 | 1 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.346 | 0.351 | 0.825 | 0.330 |
-| ihp-sg13g2 | wide | inv_4 | 13.5 | long | elmore_pi | elmore_pi (3) | dmp_ceff_elmore | 0.322 | 0.308 | 0.717 | 0.332 |
+| ihp-sg13g2 | wide | inv_4 | 1 | medium | ladder_21_4 | elmore_pi (3) | dmp_ceff_elmore | 0.311 | 0.308 | 0.725 | 0.316 |
+| ihp-sg13g2 | wide | inv_4 | 13.5 | medium | moment_matched_pi | elmore_pi (3) | dmp_ceff_elmore | 0.357 | 0.356 | 0.448 | 0.361 |
+| ihp-sg13g2 | wide | inv_4 | 1 | long | ladder_21_4 | elmore_pi (3) | dmp_ceff_elmore | 0.346 | 0.351 | 0.825 | 0.330 |
+| ihp-sg13g2 | wide | inv_4 | 13.5 | long | ladder_21_4 | elmore_pi (3) | dmp_ceff_elmore | 0.322 | 0.308 | 0.717 | 0.332 |
 
 ## Where a calculator stops tracking its own model
 
@@ -338,83 +346,94 @@ Each calculator's worst ratio of OpenSTA's wire delay against the same model's o
 
 ## Cost
 
-ngspice CPU-s per kit, kind of bench and length class, summed from the runs' own usage as the run cache holds it (a deck run in two parts counts both; a deck that ran again with its edges later counts its last run; variants of one network at a point share a deck, which counts once, under the earliest of them in the plan, and the rest count as benches of no CPU-s).
+ngspice CPU-s per kit, corner and kind of bench, summed from the runs' own usage as the run cache holds it (a deck run in two parts counts both; a deck that ran again with its edges later counts its last run; variants of one network at a point share a deck, which counts once, under the earliest of them in the plan, and the rest count as benches of no CPU-s).
 
-| kit | kind | class | benches | CPU-s |
+| kit | corner | kind | benches | CPU-s |
 |---|---|---|---|---|
-| ihp-sg13g2 | extractor | short | 20 | 42 |
-| ihp-sg13g2 | extractor | medium | 20 | 37 |
-| ihp-sg13g2 | extractor | long | 20 | 75 |
-| ihp-sg13g2 | order_sweep | short | 88 | 192 |
-| ihp-sg13g2 | order_sweep | medium | 88 | 207 |
-| ihp-sg13g2 | order_sweep | long | 88 | 570 |
-| ihp-sg13g2 | peer | short | 24 | 65 |
-| ihp-sg13g2 | peer | medium | 24 | 142 |
-| ihp-sg13g2 | peer | long | 24 | 477 |
-| ihp-sg13g2 | pi | short | 32 | 69 |
-| ihp-sg13g2 | pi | medium | 30 | 57 |
-| ihp-sg13g2 | pi | long | 30 | 111 |
-| ihp-sg13g2 | rc_ladder | short | 48 | 103 |
-| ihp-sg13g2 | rc_ladder | medium | 48 | 87 |
-| ihp-sg13g2 | rc_ladder | long | 48 | 186 |
-| ihp-sg13g2 | reference | short | 40 | 120 |
-| ihp-sg13g2 | reference | medium | 40 | 305 |
-| ihp-sg13g2 | reference | long | 40 | 2069 |
-| ihp-sg13g2 | section_sweep | short | 144 | 304 |
-| ihp-sg13g2 | section_sweep | medium | 148 | 286 |
-| ihp-sg13g2 | section_sweep | long | 148 | 617 |
-| ihp-sg13g2 | simplification | short | 72 | 99 |
-| ihp-sg13g2 | simplification | medium | 72 | 107 |
-| ihp-sg13g2 | simplification | long | 72 | 296 |
-| ihp-sg13g2 | twin | short | 8 | 74 |
-| ihp-sg13g2 | twin | medium | 8 | 344 |
-| ihp-sg13g2 | twin | long | 8 | 2210 |
-| sky130A | extractor | short | 20 | 13 |
-| sky130A | extractor | medium | 20 | 16 |
-| sky130A | extractor | long | 20 | 26 |
-| sky130A | order_sweep | short | 88 | 70 |
-| sky130A | order_sweep | medium | 88 | 100 |
-| sky130A | order_sweep | long | 88 | 234 |
-| sky130A | peer | short | 24 | 47 |
-| sky130A | peer | medium | 24 | 153 |
-| sky130A | peer | long | 22 | 467 |
-| sky130A | pi | short | 32 | 21 |
-| sky130A | pi | medium | 32 | 26 |
-| sky130A | pi | long | 32 | 41 |
-| sky130A | rc_ladder | short | 48 | 32 |
-| sky130A | rc_ladder | medium | 48 | 40 |
-| sky130A | rc_ladder | long | 48 | 62 |
-| sky130A | reference | short | 40 | 41 |
-| sky130A | reference | medium | 40 | 98 |
-| sky130A | reference | long | 40 | 624 |
-| sky130A | section_sweep | short | 144 | 96 |
-| sky130A | section_sweep | medium | 144 | 116 |
-| sky130A | section_sweep | long | 144 | 211 |
-| sky130A | simplification | short | 72 | 34 |
-| sky130A | simplification | medium | 72 | 42 |
-| sky130A | simplification | long | 72 | 102 |
-| sky130A | twin | short | 8 | 21 |
-| sky130A | twin | medium | 8 | 117 |
-| sky130A | twin | long | 8 | 797 |
+| ihp-sg13g2 | typ | extractor | 60 | 129 |
+| ihp-sg13g2 | typ | order_sweep | 264 | 827 |
+| ihp-sg13g2 | typ | peer | 72 | 552 |
+| ihp-sg13g2 | typ | pi | 88 | 199 |
+| ihp-sg13g2 | typ | rc_ladder | 146 | 336 |
+| ihp-sg13g2 | typ | reference | 120 | 1061 |
+| ihp-sg13g2 | typ | section_sweep | 442 | 1088 |
+| ihp-sg13g2 | typ | simplification | 216 | 426 |
+| ihp-sg13g2 | typ | twin | 24 | 1525 |
+| ihp-sg13g2 | slow | extractor | 60 | 179 |
+| ihp-sg13g2 | slow | order_sweep | 264 | 1133 |
+| ihp-sg13g2 | slow | peer | 72 | 965 |
+| ihp-sg13g2 | slow | pi | 88 | 271 |
+| ihp-sg13g2 | slow | rc_ladder | 146 | 476 |
+| ihp-sg13g2 | slow | reference | 120 | 1723 |
+| ihp-sg13g2 | slow | section_sweep | 442 | 1547 |
+| ihp-sg13g2 | slow | simplification | 216 | 597 |
+| ihp-sg13g2 | slow | twin | 24 | 2648 |
+| ihp-sg13g2 | fast | extractor | 60 | 150 |
+| ihp-sg13g2 | fast | order_sweep | 264 | 872 |
+| ihp-sg13g2 | fast | peer | 72 | 346 |
+| ihp-sg13g2 | fast | pi | 88 | 226 |
+| ihp-sg13g2 | fast | rc_ladder | 146 | 380 |
+| ihp-sg13g2 | fast | reference | 120 | 1387 |
+| ihp-sg13g2 | fast | section_sweep | 442 | 1250 |
+| ihp-sg13g2 | fast | simplification | 216 | 489 |
+| ihp-sg13g2 | fast | twin | 24 | 2158 |
+| sky130A | tt | extractor | 60 | 53 |
+| sky130A | tt | order_sweep | 264 | 422 |
+| sky130A | tt | peer | 70 | 746 |
+| sky130A | tt | pi | 94 | 84 |
+| sky130A | tt | rc_ladder | 146 | 143 |
+| sky130A | tt | reference | 120 | 414 |
+| sky130A | tt | section_sweep | 434 | 464 |
+| sky130A | tt | simplification | 216 | 177 |
+| sky130A | tt | twin | 24 | 489 |
+| sky130A | ss | extractor | 60 | 64 |
+| sky130A | ss | order_sweep | 264 | 516 |
+| sky130A | ss | peer | 66 | 1137 |
+| sky130A | ss | pi | 94 | 110 |
+| sky130A | ss | rc_ladder | 146 | 180 |
+| sky130A | ss | reference | 120 | 581 |
+| sky130A | ss | section_sweep | 434 | 588 |
+| sky130A | ss | simplification | 216 | 237 |
+| sky130A | ss | twin | 24 | 932 |
+| sky130A | ff | extractor | 60 | 46 |
+| sky130A | ff | order_sweep | 264 | 368 |
+| sky130A | ff | peer | 70 | 538 |
+| sky130A | ff | pi | 94 | 75 |
+| sky130A | ff | rc_ladder | 146 | 124 |
+| sky130A | ff | reference | 120 | 382 |
+| sky130A | ff | section_sweep | 434 | 411 |
+| sky130A | ff | simplification | 216 | 166 |
+| sky130A | ff | twin | 24 | 685 |
 
 The models that OpenSTA times ran at every length through the same cache. Their benches, those the study had not run, and the ngspice CPU-s of each, as the cache holds them:
 
 | kit | benches | not in the study | CPU-s | CPU-s not in the study |
 |---|---|---|---|---|
-| sky130A | 480 | 144 | 446 | 135 |
-| ihp-sg13g2 | 480 | 148 | 1225 | 362 |
+| sky130A | 480 | 144 | 423 | 104 |
+| ihp-sg13g2 | 480 | 150 | 1027 | 277 |
 
-OpenSTA ran 5760 processes, one a SPEF, calculator and input transition, in 42 s (297 CPU-s), and the whole stage with the models' runs took 45 s.
+OpenSTA ran 5760 processes, one a SPEF, calculator and input transition, in 50 s (170 CPU-s), and the whole stage with the models' runs took 52 s.
 
 
 ## Misses
 
 On the printed list (`signoff/pending`):
 
-- `whirl:sta_no_spef_sky130A_wide_inv_4_13.5_short` study result: no SPEF passes the training lengths under any calculator; the best is moment_matched_pi under dmp_ceff_elmore at 1.0135 (0.5 mm, arrival_fall_30), where the transistor-level study names elmore_pi
+- `whirl:sta_no_spef_sky130A_wide_inv_4_13.5_short` study result: no SPEF passes the training lengths under any calculator; the best is moment_matched_pi under dmp_ceff_elmore at 1.0135 (0.5 mm, arrival_fall_30), where the transistor-level study names ladder_21_1
+- `whirl:study_left_out_ihp-sg13g2_narrow_buf_8_13.5_medium` miss: rc_2 reads 1.0056 on the unseen lengths at fast; it passes the training lengths at every corner, and is left out of the group's answer
+- `whirl:study_left_out_ihp-sg13g2_narrow_buf_8_1_medium` miss: rc_2 reads 1.0031 on the unseen lengths at fast; it passes the training lengths at every corner, and is left out of the group's answer
+- `whirl:study_peer_ihp-sg13g2_fast_wide_long` miss: peer ratio 2.4839 at inv_4 wide 7 mm: wire_delay_rise_30 (whole study)
+- `whirl:study_peer_ihp-sg13g2_fast_wide_short` miss: peer ratio 1.3128 at inv_4 wide 1.5 mm: wire_delay_fall_30 (whole study)
 - `whirl:study_peer_ihp-sg13g2_narrow_short` miss: peer ratio 1.1170 at inv_4 narrow 0.5 mm: wire_delay_rise_30 (whole study)
+- `whirl:study_peer_ihp-sg13g2_slow_narrow_short` miss: peer ratio 1.2008 at inv_4 narrow 0.5 mm: wire_delay_fall_30 (whole study)
+- `whirl:study_peer_ihp-sg13g2_slow_wide_medium` miss: peer ratio 1.2684 at inv_4 wide 4 mm: wire_delay_rise_30 (whole study)
+- `whirl:study_peer_ihp-sg13g2_slow_wide_short` miss: peer ratio 2.4505 at inv_4 wide 0.5 mm: wire_delay_rise_30 (whole study)
 - `whirl:study_peer_ihp-sg13g2_wide_long` miss: peer ratio 1.3912 at inv_4 wide 5 mm: wire_delay_rise_30 (whole study)
 - `whirl:study_peer_ihp-sg13g2_wide_medium` miss: peer ratio 2.0409 at inv_4 wide 4 mm: wire_delay_fall_30 (whole study)
 - `whirl:study_peer_ihp-sg13g2_wide_short` miss: peer ratio 1.4376 at inv_4 wide 1 mm: wire_delay_rise_30 (whole study)
+- `whirl:study_peer_span_sky130A_ff_narrow_inv_4_10` not run: the peer does not fit ngspice's LTRA span: ltra at sky130A inv_4 narrow any ohm cm 10 mm at ff: in two parts its deck still runs 19.974 ns, past 19.312 ns
 - `whirl:study_peer_span_sky130A_narrow_inv_4_10` not run: the peer does not fit ngspice's LTRA span: ltra at sky130A inv_4 narrow any ohm cm 10 mm: in two parts its deck still runs 23.953 ns, past 19.312 ns
+- `whirl:study_peer_span_sky130A_ss_narrow_buf_8_10` not run: the peer does not fit ngspice's LTRA span: ltra at sky130A buf_8 narrow any ohm cm 10 mm at ss: in two parts its deck still runs 21.330 ns, past 19.312 ns
+- `whirl:study_peer_span_sky130A_ss_narrow_inv_4_10` not run: the peer does not fit ngspice's LTRA span: ltra at sky130A inv_4 narrow any ohm cm 10 mm at ss: in two parts its deck still runs 33.783 ns, past 19.312 ns
+- `whirl:study_peer_span_sky130A_ss_narrow_inv_4_7` not run: the peer does not fit ngspice's LTRA span: ltra at sky130A inv_4 narrow any ohm cm 7 mm at ss: in two parts its deck still runs 23.903 ns, past 19.312 ns
 
