@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from whirl import cells, devices, kits, liberty, spice
+from whirl import cells, devices, kits, liberty, mapping, spice
 
 # interpolation
 
@@ -499,6 +499,20 @@ def test_limits_are_the_ends_of_each_grid(kit):
         assert [float(value) for value in re.findall(r"max_transition : (\S+);", text)] == [transitions[-1]] * len(spec.inputs)
 
 
+@pytest.mark.parametrize("table", ["cell_rise", "fall_transition"])
+def test_buf_8_at_the_centre_of_a_grid_cell(table):
+    # 1050 ps and 27.5 fF lie halfway across the start grid's cell of 600 to 1500 ps and 5 to 50 fF in
+    # both axes, where the curvatures of the transition and the load add up
+    kit, cell = "sky130A", "sky130_fd_sc_hd__buf_8"
+    point = (1050e-12, 27.5e-15)
+    transitions, loads, values = mapping.delay_table(mapping.COMMITTED[kit], cell, table)
+    library = cells.interpolate(transitions, loads, values, *point)
+
+    simulate = cells.arc_simulator(kit, cells.cell_spec(kit, cell), cells.conditions(kit), jobs=1)
+    simulated = simulate([point])[point][f"time|a_x|{table}"]
+    assert abs(library - simulated) <= max(0.05 * simulated, 2e-12), (library, simulated)
+
+
 def test_reset_release_energy_against_a_second_simulation():
     # The sign-off finds no input sequence that shows the energy of RESET_B, so a deck written here
     # releases RESET_B with Q cleared, CLK and D high as in the characterization, and integrates the
@@ -571,13 +585,17 @@ def test_refine_takes_the_worst_load_midpoint_when_one_place_is_left(first_worse
     assert left == {25.0 if first_worse else 15.0}
 
 
-def corners_table(x, y):
+def bend_table(x, y, height_x, height_y):
     # bilinear part with four unequal corners, which interpolation follows exactly, and a bend in the
-    # last interval of each axis, off the start grid
+    # last interval of each axis, off the start grid, of the given shares of 100 ps
     plain = 100e-12 * (1 + 0.1 * x + 0.01 * y + 0.003 * x * y)
-    bend_x = 100e-12 * 0.2 * max(0.0, 1 - 2 * abs(x - 1.5))
-    bend_y = 100e-12 * 0.3 * max(0.0, 1 - abs(y - 25.0) / 5.0)
+    bend_x = 100e-12 * height_x * max(0.0, 1 - 2 * abs(x - 1.5))
+    bend_y = 100e-12 * height_y * max(0.0, 1 - abs(y - 25.0) / 5.0)
     return plain + bend_x + bend_y
+
+
+def corners_table(x, y):
+    return bend_table(x, y, 0.2, 0.3)
 
 
 def test_corners_of_the_test_table_all_differ():
@@ -619,6 +637,27 @@ def test_refine_keeps_the_worst_midpoint_ratio_of_each_figure(first_worse):
     assert ratio == pytest.approx(4.0 / 5.2, rel=1e-9)
     assert point[1] == (15.0 if first_worse else 25.0)
     assert result.worst["time|a_x|cell_fall"][0] == pytest.approx(0.0, abs=1e-9)
+
+
+# the centre of a grid cell
+
+def test_refine_holds_a_cell_centre_where_the_bends_of_both_axes_add_up():
+    # bends of 5 ps in the last interval of each axis: every one-axis midpoint of the start grid holds
+    # its bound, while at the centre of the last cell (1.5, 25) both bends add up to 10 ps
+    def table(x, y):
+        return bend_table(x, y, 0.05, 0.05)
+    name = "time|a_x|cell_rise"
+    start_x, start_y = [0.0, 1.0, 2.0], [10.0, 20.0, 30.0]
+    start = [[table(x, y) for y in start_y] for x in start_x]
+    for point in ((1.5, 20.0), (1.5, 30.0), (1.0, 25.0), (2.0, 25.0)):
+        assert cells.misses(table(*point), cells.interpolate(start_x, start_y, start, *point)) < 0.7
+    assert cells.misses(table(1.5, 25.0), cells.interpolate(start_x, start_y, start, 1.5, 25.0)) > 1.2
+
+    result = cells.refine(start_x, start_y, grid_simulator(table), 6)
+    final = [[result.known[(x, y)][name] for y in result.ys] for x in result.xs]
+    ratio = cells.misses(table(1.5, 25.0), cells.interpolate(result.xs, result.ys, final, 1.5, 25.0))
+    assert ratio <= 1, (result.xs, result.ys, ratio)
+    assert result.misses == []
 
 
 # PWL text of the cells' decks
