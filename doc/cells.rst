@@ -54,7 +54,9 @@ sky130A     10, 50, 200, 600, 1500                  0.5, 5, 50, 200, 600, 1500
 ihp-sg13g2  10, 50, 200, 800, 2500                  0.5, 5, 50, 300, 1000, 2500
 =========== ======================================= ==============================================
 
-Every round simulates the midpoint of each interval of one axis at every point of the other axis. Where a delay or transition there differs from the table's bilinear interpolation, read as OpenSTA reads an NLDM table (``cells.interpolate``), by more than 5% or 2 ps, whichever is larger, the midpoint joins the axis, the worst first, until the axis holds 12 points. The next round probes the new intervals, and the command prints the worst midpoint of every table on the final grid.
+Every round simulates the midpoint of each interval of one axis at every point of the other axis, and the centre of every grid cell, where both axes lie halfway and the curvatures of transition and load add up. A point misses where a delay or transition there differs from the table's bilinear interpolation, read as OpenSTA reads an NLDM table (``cells.interpolate``), by more than 5% or 2 ps, whichever is larger. A one-axis midpoint that misses is a candidate for its own axis. A centre that misses is a candidate for one axis where splitting that axis alone would bring the centre within the bound, and for both axes where neither split would (``cells.centre_axes``). After a split of the transition axis the table reads the centre as the mean of the two transition midpoints on the cell's edges, which are already simulated, and likewise for the load axis. Where both splits would do, the centre goes to the axis that leaves the smaller error, unless that axis is full and the other is not. Each axis takes its candidates, the worst first, until it holds 12 points. The next round probes the new intervals and cells, and the command prints the worst midpoint or centre of every table on the final grid.
+
+Take a grid of ``sky130_fd_sc_hd__buf_8`` at tt that holds the cell of 600 to 1500 ps and 5 to 50 fF unsplit, as the start grid does. The cell's four one-axis midpoints hold cell_rise within 0.88 of the allowance, while at the centre (1050 ps, 27.5 fF) ngspice gives 187.54 ps against the interpolated 174.86 ps, 1.35 times the allowance. Splitting the transition axis would leave 0.63 of it there and splitting the load axis 0.76, so that centre goes to the transition axis. The fall_transition at the same centre lies 1.30 times its allowance off and goes to the load axis (0.44 against 0.93).
 
 The refinement is an accuracy check of our own, so a miss never stands in ``signoff/pending`` and is never given a larger bound. A cell with a table that still misses when its axis is full is left out of the written library, the command names it with the table, the point and the ratio, and it exits with 1, which fails ``make lib`` and CI. The count was 10 until the cell_fall table of ``sky130_fd_sc_hd__clkinv_4`` missed with its load axis full (the midpoint at 1500 ps and 10.6 fF lay 1.107 times its allowance from the table).
 
@@ -73,7 +75,7 @@ Internal power integrates the supply current over the segment in which the arc's
 Checks of our own
 -----------------
 
-The sign-off checks the reading, logic, arcs on and off the grid, constraints, capacitance, leakage, energy and the comparison with the kits' tables, and we write no test of them. ``tests/test_characterize.py`` holds the refinement to cases just inside and just past 5% and 2 ps, the choice of the worst midpoint in both orders along each axis, a table whose corners all differ with a bend in the last interval of each axis, the count limit, the worst midpoint it reports, a cell left out on a miss, the bisection in both orders and at its ends, the pass criterion of a constraint trial, the retry on a too small step, and the interpolation off the grid in both axes and in the last interval on a table whose corners all differ.
+The sign-off checks the reading, logic, arcs on and off the grid, constraints, capacitance, leakage, energy and the comparison with the kits' tables, and we write no test of them. ``tests/test_characterize.py`` holds the refinement to cases just inside and just past 5% and 2 ps at a midpoint and at a centre, the choice of the worst midpoint in both orders along each axis and of the worst centre in both orders, the axes a missing centre takes, a centre missing at the count limit, a garbled or missing simulated figure, the committed sky130A table of ``sky130_fd_sc_hd__buf_8`` against ngspice at two points off the grid in both axes, a table whose corners all differ with a bend in the last interval of each axis, the count limit, the worst midpoint it reports, a cell left out on a miss, the bisection in both orders and at its ends, the pass criterion of a constraint trial, the retry on a too small step, and the interpolation off the grid in both axes and in the last interval on a table whose corners all differ.
 
 The sign-off does not simulate the release energy of RESET_B, as no input sequence of its own shows it, and it does not check ``max_capacitance`` or ``max_transition``. A second simulation written in the test holds the release energy at 50 ps to the library's within 10% or 0.1 fJ (-1.392 fJ against -1.415 fJ in the run of 2026-12-21), and a test holds both limits to the ends of each cell's grid.
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from whirl import cells, devices, kits, liberty, mapping, spice
+from whirl import cells, corners, devices, kits, liberty, mapping, spice
 
 # interpolation
 
@@ -439,7 +439,7 @@ def test_the_lib_command_passes_where_every_grid_meets_its_bound(tmp_path, monke
 
 
 def test_a_cell_that_misses_at_a_new_corner_is_left_out_and_the_rest_written(tmp_path, monkeypatch, capsys):
-    from whirl import __main__ as command, corners
+    from whirl import __main__ as command
 
     asked = []
 
@@ -500,11 +500,12 @@ def test_limits_are_the_ends_of_each_grid(kit):
 
 
 @pytest.mark.parametrize("table", ["cell_rise", "fall_transition"])
-def test_buf_8_at_the_centre_of_a_grid_cell(table):
+@pytest.mark.parametrize("point", [(1050e-12, 27.5e-15), (1300e-12, 20e-15)])
+def test_buf_8_at_the_centre_of_a_grid_cell(point, table):
     # 1050 ps and 27.5 fF lie halfway across the start grid's cell of 600 to 1500 ps and 5 to 50 fF in
-    # both axes, where the curvatures of the transition and the load add up
+    # both axes, where the curvatures of the transition and the load add up. A grid that holds that
+    # centre makes it a grid point, so 1300 ps and 20 fF, off the grid and the probes of either, stay.
     kit, cell = "sky130A", "sky130_fd_sc_hd__buf_8"
-    point = (1050e-12, 27.5e-15)
     transitions, loads, values = mapping.delay_table(mapping.COMMITTED[kit], cell, table)
     library = cells.interpolate(transitions, loads, values, *point)
 
@@ -658,6 +659,127 @@ def test_refine_holds_a_cell_centre_where_the_bends_of_both_axes_add_up():
     ratio = cells.misses(table(1.5, 25.0), cells.interpolate(result.xs, result.ys, final, 1.5, 25.0))
     assert ratio <= 1, (result.xs, result.ys, ratio)
     assert result.misses == []
+
+
+def centre_bump(x, y, share, centre=(1.5, 25.0)):
+    # a product of tents over one cell of the start grid, zero on every grid line, so no one-axis
+    # midpoint sees it; at the centre it is the share of the plain table there
+    tent = max(0.0, 1 - 2 * abs(x - centre[0])) * max(0.0, 1 - abs(y - centre[1]) / 5.0)
+    return share * bend_table(*centre, 0.0, 0.0) * tent
+
+
+def bump_table(*bumps):
+    return lambda x, y: bend_table(x, y, 0.0, 0.0) + sum(centre_bump(x, y, *bump) for bump in bumps)
+
+
+@pytest.mark.parametrize("share, ratio", [(0.0527, 1.0012), (0.0520, 0.9886)])
+def test_refine_adds_a_centre_just_past_the_bound_and_not_one_just_inside(share, ratio):
+    # the ratio at the centre is share / (0.05 (1 + share)), past 1 above a share of 0.05263
+    name = "time|a_x|cell_rise"
+    result = cells.refine([0.0, 1.0, 2.0], [10.0, 20.0, 30.0], grid_simulator(bump_table((share,))), 6)
+    assert result.misses == []
+    if ratio > 1:
+        assert result.xs == (0.0, 1.0, 1.5, 2.0) and result.ys == (10.0, 20.0, 25.0, 30.0)
+        assert result.rounds == 2 and result.worst[name][0] < 1e-9
+    else:
+        assert result.xs == (0.0, 1.0, 2.0) and result.ys == (10.0, 20.0, 30.0) and result.rounds == 1
+        assert result.worst[name] == (pytest.approx(ratio, abs=1e-4), (1.5, 25.0))
+
+        # the summary of the library reads the centre as the worst midpoint
+        data = liberty.CellData(cells.CellSpec("kept", ("A",), (("X", "A"),), ()), 1.0, result, {}, {}, {})
+        summary = liberty.summary([data], [data], corners.corner("sky130A"))
+        assert summary["cells"]["kept"]["worst_midpoint"] == pytest.approx(ratio, abs=1e-4)
+
+
+@pytest.mark.parametrize("split_x, split_y, axes", [
+    (99e-12, 97e-12, ("x",)),  # both splits would do, x leaves less
+    (97e-12, 99e-12, ("y",)),
+    (95.01e-12, 90e-12, ("x",)),  # the x split just inside
+    (94.99e-12, 90e-12, ("x", "y")),  # just past, and the y split far past
+    (90e-12, 95.01e-12, ("y",)),
+    (90e-12, 94.99e-12, ("x", "y")),
+])
+def test_centre_axes_take_the_split_that_holds_the_centre(split_x, split_y, axes):
+    assert cells.centre_axes(100e-12, split_x, split_y) == axes
+
+
+@pytest.mark.parametrize("split_x, split_y, full, axes", [
+    (99e-12, 97e-12, ("x",), ("y",)),  # the better split has no room, the other holds
+    (97e-12, 99e-12, ("y",), ("x",)),
+    (99e-12, 90e-12, ("x",), ("x",)),  # only the full axis would hold, so the centre stays a miss there
+    (99e-12, 97e-12, ("x", "y"), ("x",)),
+    (90e-12, 90e-12, ("x",), ("x", "y")),  # neither would
+])
+def test_centre_axes_skip_a_full_axis(split_x, split_y, full, axes):
+    assert cells.centre_axes(100e-12, split_x, split_y, full) == axes
+
+
+def test_refine_splits_one_axis_where_that_holds_the_centre():
+    # bends of 5 ps on the transition axis and 2 ps on the load axis: the centre misses, and the
+    # transition midpoint alone brings it within its bound
+    name = "time|a_x|cell_rise"
+    result = cells.refine([0.0, 1.0, 2.0], [10.0, 20.0, 30.0], grid_simulator(lambda x, y: bend_table(x, y, 0.06, 0.02)), 6)
+    assert result.xs == (0.0, 1.0, 1.5, 2.0) and result.ys == (10.0, 20.0, 30.0)
+    assert result.misses == [] and result.worst[name][0] < 1
+
+
+def test_refine_splits_the_axis_with_room_where_the_better_one_is_full():
+    # as above, with the transition axis full, so the load midpoint holds the centre instead
+    name = "time|a_x|cell_rise"
+    result = cells.refine([0.0, 0.5, 1.0, 2.0], [10.0, 20.0, 30.0], grid_simulator(lambda x, y: bend_table(x, y, 0.06, 0.02)), 4)
+    assert result.xs == (0.0, 0.5, 1.0, 2.0) and result.ys == (10.0, 20.0, 25.0, 30.0)
+    assert result.misses == [] and result.worst[name][0] < 1
+
+
+@pytest.mark.parametrize("first_worse", [True, False])
+def test_refine_takes_the_worst_centre_when_one_place_is_left(first_worse):
+    # centres of unequal misses in the first and the last cell; each axis has room for one point
+    name = "time|a_x|cell_rise"
+    heights = (0.3, 0.1) if first_worse else (0.1, 0.3)
+    table = bump_table((heights[0], (0.5, 15.0)), (heights[1], (1.5, 25.0)))
+    result = cells.refine([0.0, 1.0, 2.0], [10.0, 20.0, 30.0], grid_simulator(table), 4)
+    worse, other = ((0.5, 15.0), (1.5, 25.0)) if first_worse else ((1.5, 25.0), (0.5, 15.0))
+    assert result.xs == tuple(sorted((0.0, 1.0, 2.0, worse[0])))
+    assert result.ys == tuple(sorted((10.0, 20.0, 30.0, worse[1])))
+    # the other centre stays as one listed miss
+    assert [(figure, point) for figure, point, _ in result.misses] == [(name, other)]
+    assert result.misses[0][2] > 1
+
+
+def test_refine_lists_a_centre_that_misses_at_the_count_and_the_cell_is_left_out():
+    name = "time|a_x|cell_rise"
+    result = cells.refine([0.0, 1.0, 2.0], [10.0, 20.0, 30.0], grid_simulator(bump_table((0.2,))), 3)
+    assert result.rounds == 1
+    assert [(figure, point) for figure, point, _ in result.misses] == [(name, (1.5, 25.0))]
+    assert result.misses[0][2] == pytest.approx(0.2 / (0.05 * 1.2), rel=1e-9)
+    data = liberty.CellData(cells.CellSpec("missed", ("A",), (("X", "A"),), ()), 1.0, result, {}, {}, {})
+    kept, lines = liberty.split_misses([data])
+    assert kept == [] and len(lines) == 1 and lines[0].startswith("missed left out of the library")
+
+
+def garbled_at_the_centre(change):
+    def simulate(points):
+        found = {point: {"time|a_x|cell_rise": bend_table(*point, 0.0, 0.0)} for point in points}
+        if (0.5, 15.0) in found:
+            change(found)
+        return found
+    return simulate
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda found: found.pop((0.5, 15.0)), "1 points were not simulated, the first at \\(0.5, 15.0\\)"),
+    (lambda found: found[(0.5, 15.0)].update({"time|a_x|cell_rise": math.nan}), "at \\(0.5, 15.0\\) gave nan"),
+    (lambda found: found[(0.5, 15.0)].update({"time|a_x|cell_rise": "1e-10"}), "gave '1e-10'"),
+    (lambda found: found[(0.5, 15.0)].pop("time|a_x|cell_rise"), "gave None for time"),
+])
+def test_refine_fails_on_a_garbled_centre(change, match):
+    with pytest.raises(cells.CellError, match=match):
+        cells.refine([0.0, 1.0], [10.0, 20.0], garbled_at_the_centre(change), 4)
+
+
+def test_refine_fails_where_the_simulation_gives_no_figures():
+    with pytest.raises(cells.CellError, match="gave no figures"):
+        cells.refine([0.0, 1.0], [10.0, 20.0], lambda points: {point: {} for point in points}, 4)
 
 
 # PWL text of the cells' decks

@@ -655,7 +655,24 @@ class Refined:
     known: dict[tuple[float, float], dict]  # every simulated point: figure name to value
     misses: list[tuple[str, tuple[float, float], float]]  # figure, midpoint and ratio left at the count limit
     rounds: int
-    worst: dict[str, tuple[float, tuple[float, float]]] = field(default_factory=dict)  # figure: ratio and midpoint of the final grid
+    worst: dict[str, tuple[float, tuple[float, float]]] = field(default_factory=dict)  # figure: ratio and midpoint or centre of the final grid
+
+
+def centre_axes(value: float, split_x: float, split_y: float, full=(), share: float = REFINE_SHARE,
+                floor: float = REFINE_FLOOR_S) -> tuple[str, ...]:
+    """Axes whose midpoint a missing centre takes: the axis whose split alone brings the centre within
+    its bound, the one leaving less error where both would, and both where neither would.
+
+    `split_x` is the interpolation at the centre once its x joins the x axis, the mean of the two
+    simulated x midpoints of the same grid cell, and `split_y` likewise. An axis in `full` holds its
+    count of points and yields to the other where that one would do too.
+    """
+    after = {"x": misses(value, split_x, share, floor), "y": misses(value, split_y, share, floor)}
+    holding = [axis for axis in ("x", "y") if after[axis] <= 1]
+    if not holding:
+        return ("x", "y")
+    with_room = [axis for axis in holding if axis not in full]
+    return (min(with_room or holding, key=lambda axis: after[axis]),)
 
 
 def refine(xs, ys, simulate, max_points: int, figures=None, share: float = REFINE_SHARE,
@@ -663,9 +680,11 @@ def refine(xs, ys, simulate, max_points: int, figures=None, share: float = REFIN
     """Add points to each axis where a simulated midpoint differs from the table's interpolation there.
 
     `simulate` maps a list of (x, y) points to a dict of figure dicts. Each round simulates the
-    midpoints of every interval along each axis, at every point of the other axis, and adds to
-    an axis the midpoints that miss, the worst first, until the axis holds `max_points`. The
-    result keeps the worst ratio of each figure over the midpoints of the final grid.
+    midpoints of every interval along each axis, at every point of the other axis, and the centre of
+    every grid cell. A one-axis midpoint that misses is a candidate for its axis, and a centre that
+    misses for the axes that centre_axes gives. Each axis takes its candidates, the worst first,
+    until it holds `max_points`. The result keeps the worst ratio of each figure over the midpoints
+    and centres of the final grid.
     """
     xs, ys = sorted(xs), sorted(ys)
     if len(xs) < 2 or len(ys) < 2 or len(xs) > max_points or len(ys) > max_points:
@@ -687,21 +706,42 @@ def refine(xs, ys, simulate, max_points: int, figures=None, share: float = REFIN
         grid = [(x, y) for x in xs for y in ys]
         along_x = [(0.5 * (low + high), y) for low, high in zip(xs, xs[1:]) for y in ys]
         along_y = [(x, 0.5 * (low + high)) for x in xs for low, high in zip(ys, ys[1:])]
-        fill(grid + along_x + along_y)
+        boxes = [(low_x, high_x, low_y, high_y) for low_x, high_x in zip(xs, xs[1:]) for low_y, high_y in zip(ys, ys[1:])]
+        centres = [(0.5 * (low_x + high_x), 0.5 * (low_y + high_y)) for low_x, high_x, low_y, high_y in boxes]
+        fill(grid + along_x + along_y + centres)
 
         names = figures if figures is not None else list(known[grid[0]])
+        if not names:
+            raise CellError(f"the simulation at {grid[0]} gave no figures")
+        for point in grid + along_x + along_y + centres:
+            for name in names:
+                value = known[point].get(name)
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise CellError(f"the simulation at {point} gave {value!r} for {name}")
         tables = {name: [[known[(x, y)][name] for y in ys] for x in xs] for name in names}
         worst: dict[str, dict[float, tuple]] = {"x": {}, "y": {}}
         largest: dict[str, tuple[float, tuple[float, float]]] = {}
+        full = [axis for axis, current in (("x", xs), ("y", ys)) if len(current) >= max_points]
+
+        def judge(name, point, ratio, axes):
+            if ratio > largest.get(name, (-1.0,))[0]:
+                largest[name] = (ratio, point)
+            for axis in axes if ratio > 1 else ():
+                at = point[0] if axis == "x" else point[1]
+                if ratio > worst[axis].get(at, (0.0,))[0]:
+                    worst[axis][at] = (ratio, name, point)
+
         for axis, probes in (("x", along_x), ("y", along_y)):
             for mid in probes:
                 for name in names:
-                    ratio = misses(known[mid][name], interpolate(xs, ys, tables[name], *mid), share, floor)
-                    if ratio > largest.get(name, (-1.0,))[0]:
-                        largest[name] = (ratio, mid)
-                    at = mid[0] if axis == "x" else mid[1]
-                    if ratio > 1 and ratio > worst[axis].get(at, (0.0,))[0]:
-                        worst[axis][at] = (ratio, name, mid)
+                    judge(name, mid, misses(known[mid][name], interpolate(xs, ys, tables[name], *mid), share, floor), (axis,))
+        for (low_x, high_x, low_y, high_y), (mid_x, mid_y) in zip(boxes, centres):
+            for name in names:
+                value = known[(mid_x, mid_y)][name]
+                ratio = misses(value, interpolate(xs, ys, tables[name], mid_x, mid_y), share, floor)
+                split_x = 0.5 * (known[(mid_x, low_y)][name] + known[(mid_x, high_y)][name])
+                split_y = 0.5 * (known[(low_x, mid_y)][name] + known[(high_x, mid_y)][name])
+                judge(name, (mid_x, mid_y), ratio, centre_axes(value, split_x, split_y, full, share, floor))
 
         added = False
         for axis in ("x", "y"):
@@ -712,8 +752,10 @@ def refine(xs, ys, simulate, max_points: int, figures=None, share: float = REFIN
                 added = True
                 current[:] = sorted(current + picks)
         if not added:
-            left = [(name, mid, ratio) for axis in ("x", "y") for _, (ratio, name, mid) in sorted(worst[axis].items())]
-            return Refined(tuple(xs), tuple(ys), known, left, rounds, largest)
+            # a centre that both axes took stands once
+            left = dict.fromkeys((name, mid, ratio) for axis in ("x", "y")
+                                 for _, (ratio, name, mid) in sorted(worst[axis].items()))
+            return Refined(tuple(xs), tuple(ys), known, list(left), rounds, largest)
 
 
 # characterization: the delay, transition and energy tables of a cell
