@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import os
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from whirl import cells, devices, kits, liberty, spice
+from whirl import cells, devices, kits, liberty, mapping, spice
 
 # interpolation
 
@@ -542,6 +543,47 @@ def test_reset_release_energy_against_a_second_simulation():
     assert measured["q_end"] < 0.01 * vdd
     second = -vdd * (measured["charge"] - measured["leak"] * 2e-9)
     assert library == pytest.approx(second, rel=0.1, abs=0.1e-15), (library, second)
+
+
+# the clear arc of Q_N with CLK resting low
+
+CLEAR_POINT = (30e-12, 27.5e-15)
+# WHIRL_LIB names another ihp-sg13g2 typical library to hold beside the committed one, such as one just built
+CLEAR_LIBRARIES = [LIBRARIES["ihp-sg13g2"]] + ([Path(os.environ["WHIRL_LIB"])] if os.environ.get("WHIRL_LIB") else [])
+
+
+def clear_with_clock_low(kit, cell, transition, load):
+    # A fast clock pulse stores Q = 1 and CLK then rests low while RESET_B falls at the table's
+    # transition. The sequence is written here and runs through the characterization's own deck.
+    spec = cells.cell_spec(kit, cell)
+    arc = cells.Arc("Q_N", spec.clear, "clear", "negative_unate", ("rise",))
+    spec = dataclasses.replace(spec, arcs=(arc,))
+    low, high = (("Q", 0), ("Q_N", 1)), (("Q", 1), ("Q_N", 0))
+    plan = cells.Program({"CLK": 0, "D": 0, spec.clear: 1}, None, (
+        cells.Segment("load_zero", "CLK", "rise", True, low),
+        cells.Segment("load_zero_release", "CLK", "fall", True, low),
+        cells.Segment("d_rise", "D", "rise", True, low),
+        cells.Segment("load_one", "CLK", "rise", True, high),
+        cells.Segment("load_one_release", "CLK", "fall", True, high),
+        cells.Segment("clear", spec.clear, "fall", False, low),
+    ))
+    at = cells.conditions(kit)
+    point = cells.Point(transition, load, "Q_N")
+    [(result, deck)] = cells.run_decks(
+        lambda _, trtol: cells.arc_deck(kit, spec, [point], at, trtol=trtol, plan=plan), [None], jobs=1)
+    [read] = cells.read_arc_deck(deck, result, spec, at)
+    return read.times[(arc.label, "cell_rise")]
+
+
+@pytest.mark.parametrize("path", CLEAR_LIBRARIES, ids=lambda path: path.parent.name)
+def test_clear_of_q_n_with_clock_low_against_the_library(path):
+    kit, cell = "ihp-sg13g2", "sg13g2_dfrbp_1"
+    transitions, loads, values = mapping.delay_table(path, cell, "cell_rise", pin="Q_N", related="RESET_B",
+                                                     state={"CLK": 0})
+    library = cells.interpolate(transitions, loads, values, *CLEAR_POINT)
+    simulated = clear_with_clock_low(kit, cell, *CLEAR_POINT)
+    assert abs(library - simulated) <= max(0.05 * simulated, 2e-12), \
+        f"library {library * 1e12:.1f} ps, ngspice {simulated * 1e12:.1f} ps"
 
 
 # refinement along the load axis, and on a table of both axes

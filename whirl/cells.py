@@ -502,9 +502,10 @@ class ArcDeck:
 
 
 def arc_deck(kit: str, spec: CellSpec, points: list[Point], at: Conditions, stretch: float = 1.0,
-             trtol: float = TRTOL, quiet: bool = True) -> ArcDeck:
+             trtol: float = TRTOL, quiet: bool = True, plan: Program | None = None) -> ArcDeck:
+    """A transient of the points side by side, through the cell's own program unless `plan` gives another."""
     header, vdd = at.header, at.vdd
-    plan = program(spec, quiet)
+    plan = plan or program(spec, quiet)
     start_levels, segments = plan.inputs, plan.segments
     lengths = segment_lengths(spec, plan, header, max(p.transition for p in points), max(p.load for p in points), stretch)
     starts = [LEAD_S]

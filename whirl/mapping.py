@@ -108,10 +108,26 @@ def _numbers(values: list[str], line: int, what: str, name: str) -> list[float]:
         raise MappingError(f"{name}:{line}: {what} holds a word that is not a number") from None
 
 
-def delay_table(path, cell: str, table: str) -> tuple[list[float], list[float], list[list[float]]]:
-    """Transitions (s), loads (F) and values (s) of one delay table of a cell with one timing arc to one
-    output, as our own library writes it: index_1 the input transition and index_2 the load, from the
-    table's template where the table gives no index of its own."""
+def holds(condition: str, state: dict[str, int]) -> bool:
+    """Whether a `when` of and-ed pins, each one maybe inverted, holds at the given pin levels."""
+    result = True
+    for term in re.split(r"[&*]", condition.strip('"')):
+        pin, inverted = unary_function(term)
+        if pin not in state:
+            raise MappingError(f"when '{condition}' names {pin}, whose level is not given")
+        result &= bool(state[pin]) != inverted
+    return result
+
+
+def delay_table(path, cell: str, table: str, pin: str | None = None, related: str | None = None,
+                state: dict[str, int] | None = None) -> tuple[list[float], list[float], list[list[float]]]:
+    """Transitions (s), loads (F) and values (s) of one delay table of a cell, as our own library writes
+    it: index_1 the input transition and index_2 the load, from the table's template where the table
+    gives no index of its own.
+
+    The table may be picked by its output pin, its related pin and the pin levels of a state, where an
+    arc without a `when` holds in every state. Exactly one table must remain.
+    """
     library, name = _library(path)
     units = {key: values for key, values, _ in library.attributes}
     time_unit = TIME_UNITS.get("".join(units.get("time_unit", ["?"])).strip('"').lower())
@@ -124,10 +140,23 @@ def delay_table(path, cell: str, table: str) -> tuple[list[float], list[float], 
     found = [group for group in library.groups if group.kind == "cell" and group.args == [cell]]
     if len(found) != 1:
         raise MappingError(f"{name}: {len(found)} cells named {cell}")
-    tables = [inner for pin in found[0].groups if pin.kind == "pin" for timing in pin.groups if timing.kind == "timing"
-              for inner in timing.groups if inner.kind == table]
+    tables = []
+    for group in found[0].groups:
+        if group.kind != "pin" or pin is not None and group.args != [pin]:
+            continue
+        for timing in group.groups:
+            if timing.kind != "timing":
+                continue
+            if related is not None and (_single(timing, "related_pin", name) or "").strip('"') != related:
+                continue
+            condition = _single(timing, "when", name)
+            if state is not None and condition is not None and not holds(condition, state):
+                continue
+            tables += [inner for inner in timing.groups if inner.kind == table]
     if len(tables) != 1:
-        raise MappingError(f"{name}: cell {cell} holds {len(tables)} {table} tables, one is expected")
+        chosen = "".join(f" {label} {value}" for label, value in (("on pin", pin), ("from", related), ("in state", state))
+                         if value is not None)
+        raise MappingError(f"{name}: cell {cell} holds {len(tables)} {table} tables{chosen}, one is expected")
     group = tables[0]
     own = {key: (values, line) for key, values, line in group.attributes}
     if not group.args or group.args[0] not in templates:
