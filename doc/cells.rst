@@ -22,9 +22,9 @@ The parts of a kit (each cell's arcs, the flip-flop's constraints, each cell's p
 
 A transient is a fixed sequence of segments, each started by one input edge. Every segment ends with a check that each output has settled within 2% of its rail, and a deck that fails it runs again with twice the settling time, at most three times in all. The decks of sky130_fd_sc_hd__dfxtp_1 whose largest load is 1 pF or more start at twice the settling time, since every such deck failed the check at the first. Delays run from the input threshold of the moving pin to the output threshold of the output, and transitions between the slew thresholds, divided by the slew derate. Both crossings of each measure must lie inside the segment.
 
-======================= ====================================== ===================================
+======================= ====================================== ==============================================
 segment                 edge (indexed unless noted)            what it gives
-======================= ====================================== ===================================
+======================= ====================================== ==============================================
 ``a_rise``, ``a_fall``  A rises, A falls                       the buffer or inverter arc
 ``load_zero``           CLK rises and falls, fast              Q = 0 from an unknown state
 ``d_rise``              D rises                                energy of D with Q still
@@ -34,11 +34,15 @@ segment                 edge (indexed unless noted)            what it gives
 ``clock_q_fall``        CLK rises                              CLK to Q fall (Q_N rise)
 ``clock_rise_quiet``    CLK rises after a fast fall, D = Q     energy of CLK with Q still
 ``load_one``            D rises and CLK rises, fast            Q = 1 (sg13g2_dfrbp_1 only)
-``clear``               RESET_B falls                          the clear arcs of Q and Q_N
+``clear``               RESET_B falls                          the clear arcs of Q and Q_N with CLK high
 ``clear_release``       RESET_B rises                          energy of RESET_B
-======================= ====================================== ===================================
+``load_one_2``          CLK falls, rises and falls, fast       Q = 1 with CLK low
+``clear_clock_low``     RESET_B falls                          the clear arcs of Q and Q_N with CLK low
+======================= ====================================== ==============================================
 
-Fast edges take 20 ps between the slew thresholds. The segments that give only the energy of an input whose edge moves no output (``clock_rise_quiet`` and ``clear_release``) run only in decks that hold the smallest load, because the library reads that energy there alone. On sg13g2_dfrbp_1 each point is run twice, once with the load on Q and once on Q_N, the other output left open. A load on Q_N moved the clock-to-Q rise of Q by 10 ps at 50 fF, so a shared load would not be the arc the table claims.
+On sg13g2_dfrbp_1 the clear runs twice with D high, first with CLK high and then, at the end of the sequence, with CLK resting low. Each run gives the clear arcs of Q and Q_N in its own state, which the library writes with ``when : "CLK"`` and ``when : "!CLK"``. The state matters: at 30 ps and 27.5 fF on Q_N the rise of Q_N takes 288.3 ps with CLK high and 305.8 ps with CLK low. The clear with CLK low comes last so that every segment before it runs from the same history as in a sequence without it. A segment that moves an output from an input whose arcs all hold in other states fails the run, and so does an arc edge that no segment times.
+
+Fast edges take 20 ps between the slew thresholds. The segments that give only the energy of an input whose edge moves no output (``clock_rise_quiet`` and ``clear_release``) run at the index transition only in decks that hold the smallest load, because the library reads that energy there alone. Elsewhere ``clock_rise_quiet`` is left out, and RESET_B rises fast ahead of the clear with CLK low. On sg13g2_dfrbp_1 each point is run twice, once with the load on Q and once on Q_N, the other output left open. A load on Q_N moved the clock-to-Q rise of Q by 10 ps at 50 fF, so a shared load would not be the arc the table claims.
 
 ngspice runs with reltol 1e-4 and trtol 1, so that quiet stretches take long steps while edges take short ones. The largest step is 5 ps in the arc and pin decks, or 2% of the output's R C in a deck of large loads only, and 100 ps in the constraint searches, where the clock-to-Q of sky130_fd_sc_hd__dfxtp_1 into 5 fF moved by 1.3 ps at most against a 1 ps step. At a 100 ps largest step a slow input ramp into a small load gave output transitions 4 ps too long: the rise transition of sky130_fd_sc_hd__clkinv_4 at 600 ps and 0.5 fF read 65.8 ps in the library, where the sign-off's simulation gave 61.4 ps and a 1 ps step 61.1 ps. A deck that stops with "Timestep too small", as a sg13g2_dfrbp_1 deck did at trtol 1 on a fast clock edge, runs again at trtol 2 and then 7.
 
@@ -68,12 +72,14 @@ Pins and power
 
 Input capacitance is charge over swing of a 100 ps ramp up and down, the mean of both, with every other input held at each of its levels, and the largest over those states. Leakage comes from a transient per input state and, for a flip-flop, per stored Q, set by a fast clock pulse. The clock then takes the level of the state, and only after it the other inputs, so that D never moves on a clock edge. The power is the supply's plus that of every input held high, which feeds gate leakage of its own (sg13g2_inv_4 with A high: 216 pW from the supply, 320 pW in all). ngspice's default gmin of 1e-12 S across every junction carried three quarters of the sky130A leakage (sky130_fd_sc_hd__buf_8 with A high: 45.6 pW, and 10.0 pW at 1e-15 S), so the leakage runs use 1e-15 S. The internal nodes of a flip-flop then take about a millisecond to settle (sky130_fd_sc_hd__dfxtp_1 with CLK low, D high and Q low read 30.5 pW at 10 us, 19.6 pW at 0.1 ms and 18.5 pW at 1 ms), so the current is averaged over the last 0.2 ms of a 1 ms quiet stretch. The library gives each state with its ``when`` and their mean as ``cell_leakage_power``.
 
-Internal power integrates the supply current over the segment in which the arc's output moves, less the mean leakage over that segment and, where the output rises, less the load's C V^2. The energy of a flip-flop event goes to the internal power of Q, measured with the load on Q. An input whose edge moves no output gets a pin internal power from its quiet segment at the smallest load, in the state the sequence leaves there and without a ``when``. The release of RESET_B on sg13g2_dfrbp_1, for example, is taken with CLK and D high, where it returns 1.39 fJ to the supply at 50 ps, while with both low it returns 2.55 fJ.
+Internal power integrates the supply current over the segment in which the arc's output moves, less the mean leakage over that segment and, where the output rises, less the load's C V^2. The energy of a flip-flop event goes to the internal power of Q, measured with the load on Q. The internal power of the clear comes from the ``clear`` segment with CLK high and carries no ``when``. An input whose edge moves no output gets a pin internal power from its quiet segment at the smallest load, in the state the sequence leaves there and without a ``when``. The release of RESET_B on sg13g2_dfrbp_1, for example, is taken with CLK and D high, where it returns 1.39 fJ to the supply at 50 ps, while with both low it returns 2.55 fJ.
 
 Checks of our own
 -----------------
 
 The sign-off checks the reading, logic, arcs on and off the grid, constraints, capacitance, leakage, energy and the comparison with the kits' tables, and we write no test of them. ``tests/test_characterize.py`` holds the refinement to cases just inside and just past 5% and 2 ps, the choice of the worst midpoint in both orders along each axis, a table whose corners all differ with a bend in the last interval of each axis, the count limit, the worst midpoint it reports, a cell left out on a miss, the bisection in both orders and at its ends, the pass criterion of a constraint trial, the retry on a too small step, and the interpolation off the grid in both axes and in the last interval on a table whose corners all differ.
+
+The clear arc of Q_N with CLK low is held to a transient written in ``tests/test_characterize.py``, in which a fast clock pulse stores Q = 1 and CLK rests low before RESET_B falls at 30 ps with 27.5 fF on Q_N. It runs through the characterization's own deck and must come within 5% or 2 ps of the library's table at that point, interpolated from the grid. The test reads the committed library, and also the one that ``WHIRL_LIB`` names, such as one just built.
 
 The sign-off does not simulate the release energy of RESET_B, as no input sequence of its own shows it, and it does not check ``max_capacitance`` or ``max_transition``. A second simulation written in the test holds the release energy at 50 ps to the library's within 10% or 0.1 fJ (-1.392 fJ against -1.415 fJ in the run of 2026-12-21), and a test holds both limits to the ends of each cell's grid.
 

@@ -247,7 +247,97 @@ def test_flip_flop_program_moves_q_both_ways_on_the_clock():
     timed = [entry[:3] for entry in seen if not entry[3]]
     for edge in ("rise", "fall"):
         assert ("CLK", "Q", edge) in timed
-    assert ("RESET_B", "Q", "fall") in timed and ("RESET_B", "Q_N", "rise") in timed
+    # the clear once with CLK low and once with CLK high
+    assert timed.count(("RESET_B", "Q", "fall")) == 2 and timed.count(("RESET_B", "Q_N", "rise")) == 2
+
+
+# clear arcs in each state of CLK
+
+IHP_FLOP = ("ihp-sg13g2", "sg13g2_dfrbp_1")
+
+
+def clock_levels(plan):
+    """Level of CLK while each segment's own edge moves."""
+    level, out = plan.inputs["CLK"], []
+    for segment in plan.segments:
+        out.append(level)
+        if segment.pin == "CLK":
+            level = 1 if segment.edge == "rise" else 0
+    return out
+
+
+def test_clear_arcs_in_both_clock_states():
+    spec = cells.cell_spec(*IHP_FLOP)
+    clears = [arc for arc in spec.arcs if arc.related == "RESET_B"]
+    assert sorted((arc.pin, arc.condition, arc.power) for arc in clears) == [
+        ("Q", "!CLK", False), ("Q", "CLK", True), ("Q_N", "!CLK", False), ("Q_N", "CLK", True)]
+    assert all(arc.timing_type == "clear" for arc in clears)
+    assert len({arc.label for arc in spec.arcs}) == len(spec.arcs) == 6
+    # no other arc depends on a state
+    assert all(not arc.when for kit in ("sky130A", "ihp-sg13g2") for other in cells.cell_specs(kit)
+               for arc in other.arcs if arc.related != "RESET_B")
+
+
+@pytest.mark.parametrize("quiet", [True, False])
+def test_each_clear_arc_is_timed_in_its_own_clock_state(quiet):
+    spec = cells.cell_spec(*IHP_FLOP)
+    plan = cells.program(spec, quiet)
+    timed = cells.timed_segments(spec, plan)
+    levels = clock_levels(plan)
+    clears = {(arc.pin, arc.when): plan.segments[number] for (arc, _), number in timed.items() if arc.related == "RESET_B"}
+    assert {key: segment.name for key, segment in clears.items()} == {
+        ("Q", (("CLK", 0),)): "clear_clock_low", ("Q_N", (("CLK", 0),)): "clear_clock_low",
+        ("Q", (("CLK", 1),)): "clear", ("Q_N", (("CLK", 1),)): "clear"}
+    for (arc, edge), number in timed.items():
+        segment = plan.segments[number]
+        assert segment.pin == arc.related and not segment.fast
+        for pin, level in arc.when:
+            assert pin == "CLK" and levels[number] == level, (arc.label, segment.name)
+
+
+@pytest.mark.parametrize("quiet", [True, False])
+def test_clear_with_clock_low_comes_last(quiet):
+    spec = cells.cell_spec(*IHP_FLOP)
+    segments = cells.program(spec, quiet).segments
+    names = [segment.name for segment in segments]
+    assert names[names.index("clear"):] == ["clear", "clear_release", "clock_release_3", "load_one_2",
+                                            "load_one_release", "clear_clock_low"]
+    # the release of the clear takes its indexed transition only where the library reads its energy
+    assert segments[names.index("clear_release")].fast is not quiet
+
+
+def test_a_missing_clock_state_fails():
+    spec = cells.cell_spec(*IHP_FLOP)
+    plan = cells.program(spec)
+    dropped = ("clock_release_3", "load_one_2", "load_one_release", "clear_clock_low")
+    short = cells.Program(plan.inputs, plan.outputs, tuple(s for s in plan.segments if s.name not in dropped))
+    with pytest.raises(cells.CellError, match="no segment times reset_b_q_clk_low fall, reset_b_q_n_clk_low rise$"):
+        cells.timed_segments(spec, short)
+    with pytest.raises(cells.CellError, match="no segment times reset_b_q_clk_low fall"):
+        cells.arc_deck(IHP_FLOP[0], spec, [cells.Point(10e-12, 5e-15, "Q")], cells.conditions(IHP_FLOP[0]), plan=short)
+
+
+def test_a_clear_in_a_state_without_its_arc_fails():
+    spec = cells.cell_spec(*IHP_FLOP)
+    high_only = dataclasses.replace(spec, arcs=tuple(arc for arc in spec.arcs if arc.when != (("CLK", 0),)))
+    with pytest.raises(cells.CellError, match="segment clear_clock_low moves Q from RESET_B with CLK=0 D=1, where "
+                                              "none of its arcs holds"):
+        cells.timed_segments(high_only, cells.program(spec))
+
+
+@pytest.mark.parametrize("loaded", ["Q", "Q_N"])
+def test_arc_deck_measures_each_clear_in_its_own_segment(loaded):
+    kit, name = IHP_FLOP
+    spec = cells.cell_spec(kit, name)
+    plan = cells.arc_deck(kit, spec, [cells.Point(10e-12, 5e-15, loaded)], cells.conditions(kit))
+    names = [segment.name for segment in plan.segments]
+    found = {key: names[number] for _, kind, number, key in plan.items[0] if kind in ("time", "transition")}
+    pin = loaded.lower()
+    delay, transition = cells.TABLE_NAMES["fall" if loaded == "Q" else "rise"]
+    for state, segment in (("low", "clear_clock_low"), ("high", "clear")):
+        assert found[(f"reset_b_{pin}_clk_{state}", delay)] == segment
+        assert found[(f"reset_b_{pin}_clk_{state}", transition)] == segment
+    assert len(found) == 8
 
 
 def test_leakage_states_of_a_flip_flop_with_a_clear():
@@ -364,7 +454,55 @@ def test_power_segments_of_a_flip_flop_with_a_clear():
                      ("CLK", "rise"): "clock_rise_quiet", ("RESET_B", "rise"): "clear_release"}
     clock_q = spec.arc("Q", "CLK")
     assert liberty.arc_segments(spec, clock_q) == {"rise": "clock_q_rise", "fall": "clock_q_fall"}
-    assert liberty.arc_segments(spec, spec.arc("Q_N", "RESET_B")) == {"rise": "clear"}
+    assert liberty.arc_segments(spec, spec.arc("Q_N", "RESET_B", {"CLK": 1})) == {"rise": "clear"}
+    assert liberty.arc_segments(spec, spec.arc("Q_N", "RESET_B", {"CLK": 0})) == {"rise": "clear_clock_low"}
+    assert liberty.arc_segments(spec, spec.arc("Q", "RESET_B", {"CLK": 0})) == {"fall": "clear_clock_low"}
+
+
+def fake_flop_data(kit, name):
+    """Characterization figures of a flip-flop made up so that each arc's tables and each segment's energy differ."""
+    spec = cells.cell_spec(kit, name)
+    xs, ys = (10e-12, 50e-12), (1e-15, 5e-15)
+    figures = {}
+    for number, arc in enumerate(spec.arcs):
+        for edge in arc.edges:
+            for kind, table in enumerate(cells.TABLE_NAMES[edge]):
+                figures[f"time|{arc.label}|{table}"] = (number + 1) * 100e-12 + kind * 10e-12
+    for loaded in spec.outputs:
+        for number, segment in enumerate(cells.program(spec).segments):
+            figures[f"energy|{loaded}|{segment.name}"] = (number + 1) * 1e-15
+            figures[f"length|{loaded}|{segment.name}"] = 1e-9
+    known = {(x, y): dict(figures) for x in xs for y in ys}
+    return liberty.CellData(spec, 10.0, cells.Refined(xs, ys, known, [], 1),
+                            {search: 20e-12 for search in cells.searches(kit, spec)},
+                            {state: 1e-9 for state in cells.leakage_states(spec)}, {pin: 2e-15 for pin in spec.inputs})
+
+
+def test_library_writes_each_clear_arc_with_its_state(tmp_path):
+    kit, name = IHP_FLOP
+    data = fake_flop_data(kit, name)
+    path = tmp_path / "flop.lib"
+    path.write_text(liberty.library_text(kit, [data], "test"))
+    spec = data.spec
+    for number, arc in enumerate(spec.arcs):
+        if arc.related != "RESET_B":
+            continue
+        state = dict(arc.when)
+        assert state and arc.condition == ("CLK" if state["CLK"] else "!CLK")
+        for kind, table in enumerate(cells.TABLE_NAMES[arc.edges[0]]):
+            _, _, values = mapping.delay_table(path, name, table, pin=arc.pin, related="RESET_B", state=state)
+            assert values == [[pytest.approx((number + 1) * 100e-12 + kind * 10e-12)] * 2] * 2, (arc.label, table)
+    text = path.read_text()
+    assert text.count('when : "CLK";') == 2 and text.count('when : "!CLK";') == 2
+    assert "sdf_cond" not in text
+    # one internal power of RESET_B, from the clear with CLK high
+    powers = re.findall(r'internal_power \(\) \{\s*related_pin : "RESET_B";\s*fall_power \(\S+\) \{\s*values \( \\\s*"([^"]*)"',
+                        text)
+    segments = [segment.name for segment in cells.program(spec).segments]
+    leakage = 1e-9 * 1e-9
+    assert len(powers) == 1
+    assert float(powers[0].split(",")[0]) == pytest.approx(((segments.index("clear") + 1) * 1e-15 - leakage) / 1e-12)
+    assert set(mapping.read_cells(path)) == {name}
 
 
 def test_power_segments_of_an_inverter():
@@ -549,7 +687,8 @@ def test_reset_release_energy_against_a_second_simulation():
 
 CLEAR_POINT = (30e-12, 27.5e-15)
 # WHIRL_LIB names another ihp-sg13g2 typical library to hold beside the committed one, such as one just built
-CLEAR_LIBRARIES = [LIBRARIES["ihp-sg13g2"]] + ([Path(os.environ["WHIRL_LIB"])] if os.environ.get("WHIRL_LIB") else [])
+CLEAR_LIBRARIES = [pytest.param(LIBRARIES["ihp-sg13g2"], id="committed")] + (
+    [pytest.param(Path(os.environ["WHIRL_LIB"]), id="WHIRL_LIB")] if os.environ.get("WHIRL_LIB") else [])
 
 
 def clear_with_clock_low(kit, cell, transition, load):
@@ -575,7 +714,7 @@ def clear_with_clock_low(kit, cell, transition, load):
     return read.times[(arc.label, "cell_rise")]
 
 
-@pytest.mark.parametrize("path", CLEAR_LIBRARIES, ids=lambda path: path.parent.name)
+@pytest.mark.parametrize("path", CLEAR_LIBRARIES)
 def test_clear_of_q_n_with_clock_low_against_the_library(path):
     kit, cell = "ihp-sg13g2", "sg13g2_dfrbp_1"
     transitions, loads, values = mapping.delay_table(path, cell, "cell_rise", pin="Q_N", related="RESET_B",

@@ -234,6 +234,52 @@ def test_delay_table_case_reads():
     assert values == [pytest.approx([20e-12, 23e-12]), pytest.approx([40e-12, 46e-12])]
 
 
+
+# a table picked by pin, related pin and state
+
+WHEN_CASE = f"{CASES}/delay_table_when.lib"
+
+
+@pytest.mark.parametrize("clock, first", [(0, 0.40e-9), (1, 0.30e-9)])
+def test_delay_table_of_the_clear_arc_in_each_clock_state(clock, first):
+    _, _, values = mapping.delay_table(WHEN_CASE, "flop", "cell_rise", pin="Q_N", related="RESET_B", state={"CLK": clock})
+    assert values[0][0] == pytest.approx(first)
+
+
+def test_delay_table_without_a_state_finds_both_clear_arcs():
+    with pytest.raises(mapping.MappingError, match="holds 2 cell_rise tables on pin Q_N from RESET_B, one"):
+        mapping.delay_table(WHEN_CASE, "flop", "cell_rise", pin="Q_N", related="RESET_B")
+
+
+def test_delay_table_by_pin_and_related_pin():
+    _, _, values = mapping.delay_table(WHEN_CASE, "flop", "cell_rise", pin="Q", related="CLK")
+    assert values[0][0] == pytest.approx(0.10e-9)
+    # an arc without a when holds in every state
+    _, _, values = mapping.delay_table(WHEN_CASE, "flop", "cell_rise", pin="Q_N", related="CLK", state={"CLK": 0})
+    assert values[0][0] == pytest.approx(0.20e-9)
+
+
+def test_delay_table_state_without_the_pin_of_a_when():
+    with pytest.raises(mapping.MappingError, match="names CLK, whose level is not given"):
+        mapping.delay_table(WHEN_CASE, "flop", "cell_rise", pin="Q_N", related="RESET_B", state={"D": 0})
+
+
+@pytest.mark.parametrize("condition, state, expected", [
+    ("CLK", {"CLK": 1}, True),
+    ("!CLK", {"CLK": 1}, False),
+    ('"CLK&!D"', {"CLK": 1, "D": 0}, True),
+    ("CLK & !D", {"CLK": 1, "D": 1}, False),
+    ("CLK*D'", {"CLK": 1, "D": 0}, True),
+])
+def test_when_holds(condition, state, expected):
+    assert mapping.holds(condition, state) is expected
+
+
+@pytest.mark.parametrize("condition", ["CLK|D", "CLK^D", ""])
+def test_when_beyond_a_product_is_refused(condition):
+    with pytest.raises(mapping.MappingError):
+        mapping.holds(condition, {"CLK": 1, "D": 1})
+
 # the inductance window
 
 def test_inductance_window_by_hand():

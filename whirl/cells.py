@@ -187,10 +187,20 @@ class Arc:
     timing_type: str  # combinational, rising_edge or clear
     timing_sense: str
     edges: tuple[str, ...]  # output edges of the arc
+    when: tuple[tuple[str, int], ...] = ()  # input levels the arc holds in, none for every state
+    power: bool = True  # its segment gives the internal power of the related pin
 
     @property
     def label(self) -> str:
-        return f"{self.related}_{self.pin}".lower()
+        state = "".join(f"_{pin}_{'high' if level else 'low'}" for pin, level in self.when)
+        return f"{self.related}_{self.pin}{state}".lower()
+
+    @property
+    def condition(self) -> str:
+        return "&".join(pin if level else f"!{pin}" for pin, level in self.when)
+
+    def holds(self, levels: dict[str, int]) -> bool:
+        return all(levels.get(pin) == level for pin, level in self.when)
 
 
 @dataclass(frozen=True)
@@ -216,9 +226,10 @@ class CellSpec:
     def outputs(self) -> tuple[str, ...]:
         return tuple(pin for pin, _ in self.functions)
 
-    def arc(self, pin: str, related: str) -> Arc | None:
+    def arc(self, pin: str, related: str, levels: dict[str, int] | None = None) -> Arc | None:
+        """The arc from `related` to `pin`, the one that holds at the given input levels where there are several."""
         for arc in self.arcs:
-            if arc.pin == pin and arc.related == related:
+            if arc.pin == pin and arc.related == related and (levels is None or arc.holds(levels)):
                 return arc
         return None
 
@@ -255,9 +266,13 @@ def cell_specs(kit: str) -> tuple[CellSpec, ...]:
     reset = kit_roles.reset
     if reset:
         inputs += (reset,)
-        arcs.append(Arc("Q", reset, "clear", "positive_unate", ("fall",)))
-        if len(functions) > 1:
-            arcs.append(Arc("Q_N", reset, "clear", "negative_unate", ("rise",)))
+        # The clear's delay depends on the level of CLK, so each output has a clear arc for each
+        # level. The internal power of RESET_B is the one taken with CLK high.
+        for level in (1, 0):
+            when = (("CLK", level),)
+            arcs.append(Arc("Q", reset, "clear", "positive_unate", ("fall",), when, power=bool(level)))
+            if len(functions) > 1:
+                arcs.append(Arc("Q_N", reset, "clear", "negative_unate", ("rise",), when, power=bool(level)))
         checks += [Check(reset, "CLK", "recovery_rising", ("rise",)), Check(reset, "CLK", "removal_rising", ("rise",))]
     specs.append(CellSpec(load, inputs, tuple(functions), tuple(arcs), tuple(checks), clock="CLK", clear=reset,
                           drive_kohm=DRIVE_KOHM[load]))
@@ -300,8 +315,9 @@ class Program:
 def program(spec: CellSpec, quiet: bool = True) -> Program:
     """Levels at the start and the segments of a characterization transient.
 
-    Without `quiet`, a flip-flop leaves out the segments that serve only the internal power of an
-    input whose edge moves no output, which the library reads at the smallest load alone.
+    Without `quiet`, a flip-flop leaves out the rise of CLK that serves only its internal power, and
+    releases the clear with a fast edge, as the library reads the energy of an input whose edge
+    moves no output at the smallest load alone.
     """
     if spec.clock is None:
         (output, function), = spec.functions
@@ -333,14 +349,46 @@ def program(spec: CellSpec, quiet: bool = True) -> Program:
             Segment("clock_release_2", "CLK", "fall", True, low),
         ]
     if spec.clear:
+        # The clear with CLK low comes last, so that every segment before it runs from the same
+        # history as in a sequence without it.
         segments += [
             Segment("d_rise_2", "D", "rise", True, low),
             Segment("load_one", "CLK", "rise", True, high),
             Segment("clear", spec.clear, "fall", False, low),
+            Segment("clear_release", spec.clear, "rise", not quiet, low),
+            Segment("clock_release_3", "CLK", "fall", True, low),
+            Segment("load_one_2", "CLK", "rise", True, high),
+            Segment("load_one_release", "CLK", "fall", True, high),
+            Segment("clear_clock_low", spec.clear, "fall", False, low),
         ]
-        if quiet:
-            segments.append(Segment("clear_release", spec.clear, "rise", False, low))
     return Program(start, None, tuple(segments))
+
+
+def timed_segments(spec: CellSpec, plan: Program) -> dict[tuple[Arc, str], int]:
+    """Index of the segment that times each arc on each of its output edges, the first where several could.
+
+    A segment whose input edge moves an output holds the other inputs at their levels, and one of
+    the arcs from that input must hold there. Every edge of every arc must have its segment.
+    """
+    inputs, levels, out = dict(plan.inputs), plan.outputs, {}
+    for number, segment in enumerate(plan.segments):
+        held = {pin: level for pin, level in inputs.items() if pin != segment.pin}
+        for pin, edge in changes(levels, segment).items():
+            if segment.fast or spec.arc(pin, segment.pin) is None:
+                continue
+            arc = spec.arc(pin, segment.pin, held)
+            if arc is None:
+                state = " ".join(f"{name}={level}" for name, level in held.items())
+                raise CellError(f"{spec.name}: segment {segment.name} moves {pin} from {segment.pin} with {state}, "
+                                f"where none of its arcs holds")
+            if edge in arc.edges:
+                out.setdefault((arc, edge), number)
+        inputs[segment.pin] = 1 if segment.edge == "rise" else 0
+        levels = dict(segment.levels)
+    missing = [f"{arc.label} {edge}" for arc in spec.arcs for edge in arc.edges if (arc, edge) not in out]
+    if missing:
+        raise CellError(f"{spec.name}: no segment times {', '.join(missing)}")
+    return out
 
 
 def changes(start_levels: dict[str, int] | None, segment: Segment) -> dict[str, str]:
@@ -507,6 +555,7 @@ def arc_deck(kit: str, spec: CellSpec, points: list[Point], at: Conditions, stre
     header, vdd = at.header, at.vdd
     plan = plan or program(spec, quiet)
     start_levels, segments = plan.inputs, plan.segments
+    timed = {(number, arc.pin, edge): arc for (arc, edge), number in timed_segments(spec, plan).items()}
     lengths = segment_lengths(spec, plan, header, max(p.transition for p in points), max(p.load for p in points), stretch)
     starts = [LEAD_S]
     for length in lengths:
@@ -542,8 +591,8 @@ def arc_deck(kit: str, spec: CellSpec, points: list[Point], at: Conditions, stre
         for number, segment in enumerate(segments):
             begin, end = starts[number], starts[number + 1]
             for pin, edge in changes(levels, segment).items():
-                arc = spec.arc(pin, segment.pin)
-                if segment.fast or arc is None or pin != point.loaded:
+                arc = timed.get((number, pin, edge))
+                if arc is None or pin != point.loaded:
                     continue
                 delay, transition = TABLE_NAMES[edge]
                 name = f"{prefix}_d{number}_{pin.lower()}"

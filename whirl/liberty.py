@@ -180,15 +180,10 @@ def internal_energy(data: CellData, vdd: float, loaded: str, segment: str, risin
 
 
 def arc_segments(spec: CellSpec, arc: cells.Arc) -> dict[str, str]:
-    """Segment in which the arc's output moves, for each of its edges."""
+    """Segment that times the arc, for each of its edges."""
     plan = cells.program(spec)
-    levels, out = plan.outputs, {}
-    for segment in plan.segments:
-        moved = cells.changes(levels, segment)
-        if segment.pin == arc.related and not segment.fast and arc.pin in moved and moved[arc.pin] not in out:
-            out[moved[arc.pin]] = segment.name
-        levels = dict(segment.levels)
-    return out
+    return {edge: plan.segments[number].name for (timed, edge), number in cells.timed_segments(spec, plan).items()
+            if timed == arc}
 
 
 def quiet_segments(spec: CellSpec) -> dict[tuple[str, str], str]:
@@ -333,6 +328,8 @@ def cell_lines(kit: str, data: CellData, vdd: float) -> list[str]:
                 continue
             lines += ["      timing () {", f'        related_pin : "{arc.related}";',
                       f"        timing_sense : {arc.timing_sense};", f"        timing_type : {arc.timing_type};"]
+            if arc.when:
+                lines.append(f'        when : "{arc.condition}";')
             for edge in ("rise", "fall"):
                 if edge not in arc.edges:
                     continue
@@ -345,7 +342,7 @@ def cell_lines(kit: str, data: CellData, vdd: float) -> list[str]:
         # the energy of an event goes to the first output, measured with the load on it
         if pin == spec.outputs[0]:
             for arc in spec.arcs:
-                if arc.pin != pin:
+                if arc.pin != pin or not arc.power:
                     continue
                 segments = arc_segments(spec, arc)
                 lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
