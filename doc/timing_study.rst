@@ -392,6 +392,40 @@ The figures below come from the sign-off's runs of ``python3 -m whirl bench timi
 
 The narrow top-metal line of the medium class is short enough next to the drivers' own resistance that the Elmore pi, the cheapest model of the plan, passes every figure on both kits and both resistivities. No bench failed in this run. With the peer's ladder at the kit's step, the peer read 0.580 and 0.449, and on ihp-sg13g2 three quarters of that was step scatter.
 
+At the slow and fast corners the CI sample ran through the same bench from an empty run cache of its own on 2 cores (``taskset -c 0,1``, runs of 2026-12-22), with its model named over the three corners. The sky130A sample took 217 s over the three corners and the ihp-sg13g2 sample 453 s, and the bench at the slow and fast corners then read every run from the cache in 4 s. On ihp-sg13g2 the Elmore pi misses the training lengths at fast (1.005 and 1.010), so ``rc_2`` is named, and it reads 1.0031 and 1.0056 on the unseen lengths at fast. It is left out of both answers there and stands on the printed list, so at fast the figure holds ``ladder_32_rule`` alone. The typical figures above were taken before the corners, with the Elmore pi named on sky130A, where it stays, and on ihp-sg13g2, where ``rc_2`` now reads 0.2535 at typ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit, corner
+     - ``timing.unseen_err_ratio``
+     - ``timing.reference_change_ratio``
+     - ``timing.peer_err_ratio``
+   * - sky130A tt
+     - 0.2717
+     - 0.1087
+     - 0.6292
+   * - sky130A ss
+     - 0.1890
+     - 0.0274
+     - 0.7120
+   * - sky130A ff
+     - 0.3321
+     - 0.1176
+     - 0.6049
+   * - ihp-sg13g2 typ
+     - 0.2535
+     - 0.0062
+     - 0.1547
+   * - ihp-sg13g2 slow
+     - 0.1752
+     - 0.0121
+     - 0.1200
+   * - ihp-sg13g2 fast
+     - 0.0064 (``ladder_32_rule``)
+     - 0.0020
+     - 0.2154
+
 The other two length classes of the same driver, case and resistivities ran on their own through ``study.run_sample``, each pinned to 2 cores (runs of 2026-12-21). No bench failed, and ``elmore_pi`` was named in every group.
 
 .. list-table::
@@ -427,7 +461,7 @@ Whole study
 
 The extractor's pi is the pi that an RC extractor writes for the route: the signal's own resistance, without the shields in series, and C_0, split in halves like the Elmore pi. It is no variant of the plan and is never named, and its benches measure the driver-pin slew like the other pi models. On sky130A narrow its resistance is 18.12 ohm/mm against the loop's 27.19.
 
-The gate is the sample's: a named model that misses an unseen length at the typical corner fails the command, so does ``ladder_32_rule`` at any corner in a group with a named model, and so does a group with no judged model. A named model that misses an unseen length at a slow or fast corner is left out of its group's answer, as a cell that misses there is left out of that corner's library, and the group goes on the printed list as ``whirl:study_left_out_KIT_CASE_DRIVER_RES_CLASS`` with the ratio. Its ratios stay in the report, and ``timing.unseen_err_ratio`` no longer counts it. A group where no variant passes its training lengths at every corner is a result: the report gives its best variant and ratio, and the group goes on the printed list as ``whirl:study_no_model_KIT_CASE_DRIVER_RES_CLASS``, where ``ladder_32_rule``'s unseen ratio is reported and does not gate. The twins of each kit, corner, case and class give that class's ``reference_change_ratio`` and the peers at its training lengths its ``peer_err_ratio``; a class that misses either, a peer that cannot run and every failed bench go on the printed list under ``whirl:study_``, and do not fail the command, because neither is an accuracy row. The report, ``report/release2.md``, gives for each group the named model, its worst training ratio over the corners and its unseen ratio at each corner, the (3,2) ladder's unseen ratio, the element counts and the extractor's pi; at the typical corner, for each family the shortest training length at which a member misses and the finest member with the shortest length at which it passes, and the inductance window; the drivers' drive; bin counts of the error ratio by kit, corner, model order and resistivity; the CPU-s by corner and kind of bench; and every miss. ``build/report/release2/`` holds the same text, four histograms and ``figures.csv``, whose rows name their corner. OpenSTA times the models of the typical corner only, on our committed typical libraries.
+The gate is the sample's: a named model that misses an unseen length at the typical corner fails the command, so does ``ladder_32_rule`` at any corner in a group with a named model, and so does a group with no judged model. A named model that misses an unseen length at a slow or fast corner is left out of its group's answer, as a cell that misses there is left out of that corner's library, and the group goes on the printed list as ``whirl:study_left_out_KIT_CASE_DRIVER_RES_CLASS`` with the ratio. Its ratios stay in the report, and ``timing.unseen_err_ratio`` no longer counts it at the corner where it misses. A group where no variant passes its training lengths at every corner is a result: the report gives its best variant and ratio, and the group goes on the printed list as ``whirl:study_no_model_KIT_CASE_DRIVER_RES_CLASS``, where ``ladder_32_rule``'s unseen ratio is reported and does not gate. The twins of each kit, corner, case and class give that class's ``reference_change_ratio`` and the peers at its training lengths its ``peer_err_ratio``; a class that misses either, a peer that cannot run and every failed bench go on the printed list under ``whirl:study_``, and do not fail the command, because neither is an accuracy row. The report, ``report/release2.md``, gives for each group the named model, its worst training ratio over the corners and its unseen ratio at each corner, the (3,2) ladder's unseen ratio, the element counts and the extractor's pi; at the typical corner, for each family the shortest training length at which a member misses and the finest member with the shortest length at which it passes, and the inductance window; the drivers' drive; bin counts of the error ratio by kit, corner, model order and resistivity; the CPU-s by corner and kind of bench; and every miss. ``build/report/release2/`` holds the same text, four histograms and ``figures.csv``, whose rows name their corner. OpenSTA times the models of the typical corner only, on our committed typical libraries.
 
 The drive of each driver is the least-squares slope of its 50% delay against load over every load of our committed Liberty's ``cell_rise`` and ``cell_fall`` table, at the first input transition at or above 30 ps (50 ps in both libraries). It reads an effective resistance over the table's whole load axis, which reaches 1.5 pF, and is not the transistors' own. ``tests/test_release2.py`` holds it to a table made by hand, delay = 50 ps + 1000 ohm x C, which reads 1000 ohm.
 

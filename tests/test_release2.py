@@ -71,7 +71,8 @@ def test_verdict_unseen_miss_at_a_slow_or_fast_corner_is_left_out_and_listed(cor
     assert result.pending == {"whirl:study_left_out_sky130A_narrow_buf_8_1_medium": (
         f"miss: elmore_pi reads 1.0001 on the unseen lengths at {corner}; it passes the training lengths at every "
         "corner, and is left out of the group's answer")}
-    assert study.unseen_ratio([item for result in corner_results(corner).values() for item in result.groups]) == 0.2
+    # the miss is left out where it stands, and the pass at the other corners still counts
+    assert study.unseen_ratio([item for result in corner_results(corner).values() for item in result.groups]) == 0.5
 
 
 def test_verdict_unseen_miss_at_the_typical_corner_fails_the_run():

@@ -1234,7 +1234,9 @@ def test_leave_out_names_the_worst_miss(order):
     groups = [judged_group(name, ratios[name]) for name in order]
     study.leave_out_misses(groups)
     assert {item.left_out for item in groups} == {"rc_2 reads 1.0056 on the unseen lengths at fast"}
-    assert study.judged_ratios(groups[0]) == {"ladder_32_rule": 0.1}
+    by_corner = {item.corner: study.judged_ratios(item) for item in groups}
+    assert by_corner["fast"] == by_corner["slow"] == {"ladder_32_rule": 0.1}
+    assert by_corner["typ"] == {"rc_2": 0.3, "ladder_32_rule": 0.1}
 
 
 @pytest.mark.parametrize("ratios, left_out", [({"typ": 0.3, "fast": 1.0}, None), ({"typ": 1.0001, "fast": 1.2}, None),

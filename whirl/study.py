@@ -747,13 +747,14 @@ def leave_out_misses(groups: list[Group]) -> None:
 
 
 def judged_ratios(group: Group) -> dict[str, float]:
-    """The unseen ratio of each model that the group's answer holds: the named one unless left out."""
-    return {name: ratio for name, ratio in group.judged.items() if not (group.left_out and name == group.named)}
+    """The unseen ratio of each judged model, but a left-out named model at a corner where it misses."""
+    return {name: ratio for name, ratio in group.judged.items()
+            if not (group.left_out and name == group.named and not ratio <= 1.0)}
 
 
 def unseen_ratio(groups: list[Group]) -> float:
-    """Worst unseen ratio over every judged model of every group, but a named model left out; a group with
-    nothing judged fails."""
+    """Worst unseen ratio over every judged model of every group, but a left-out named model where it
+    misses; a group with nothing judged fails."""
     if not groups:
         raise StudyError("no groups to judge")
     empty = [group.label() for group in groups if not judged_ratios(group)]
