@@ -127,22 +127,22 @@ Yosys maps a small design onto every library written (``python3 -m whirl map``, 
 Results at the corners
 ~~~~~~~~~~~~~~~~~~~~~~
 
-These figures are from ``make release`` at commit 2ed6c24 on 6 cores (2026-12-21). It ran from a warm cache in 409 s, and it failed only on the clock-to-Q point at sky130A ff (below). Every cell was kept at every corner, and each library passed its sign-off. The worst midpoint is the largest table midpoint against its interpolation, as a share of 5% or 2 ps. The kit median is the sign-off's median error against the kit's tables of that corner on plain netlists, bounded at 25%. The worst arc is the largest delay or slew entry against the sign-off's ngspice run, as a share of 5% or 2 ps of the nearest side state. It is read by ``python3 -m whirl corners``, which is not the sign-off's own verdict.
+The grids, worst midpoints, kit medians and worst arcs below are from the libraries of ``make lib`` and ``make release-signoff`` at commit ee100f6 on 6 cores (2026-12-22), with the refinement that judges every cell centre and the clear arcs of ``sg13g2_dfrbp_1`` at both levels of CLK, each library signed off by ``signoff run``, and read by ``python3 -m whirl corners``, which is not the sign-off's own verdict. Every cell was kept at every corner, and each library passed its sign-off. The worst midpoint is the largest one-axis midpoint or cell centre of any table against its interpolation, as a share of 5% or 2 ps. The kit median is the sign-off's median error against the kit's tables of that corner on plain netlists, bounded at 25%. The worst arc is the largest delay or slew entry against the sign-off's ngspice run, as a share of 5% or 2 ps of the nearest side state.
 
-=========== ====== ============================================ ============== ======================= ================ ====================================
-kit         corner grids (transitions x loads)                  worst midpoint worst midpoint at        kit median (%)   worst arc
-=========== ====== ============================================ ============== ======================= ================ ====================================
-sky130A     tt     buf_8 6 x 6, clkinv_4 8 x 11, dfxtp_1 5 x 6    0.949          buf_8 fall_transition    12.99            0.596 (dfxtp_1 CLK-Q fall, between)
-sky130A     ss     buf_8 5 x 6, clkinv_4 6 x 9, dfxtp_1 5 x 6     0.875          clkinv_4 cell_fall       21.79            0.198 (buf_8 slew A-X fall)
-sky130A     ff     buf_8 8 x 8, clkinv_4 8 x 10, dfxtp_1 5 x 6    0.855          clkinv_4 cell_fall       8.82             0.726 (clkinv_4 delay A-Y fall, between)
-ihp-sg13g2  typ    buf_8 6 x 7, inv_4 8 x 9, dfrbp_1 5 x 6        0.950          inv_4 cell_rise          5.43             0.910 (dfrbp_1 CLK-Q_N fall, between)
-ihp-sg13g2  slow   buf_8 6 x 6, inv_4 7 x 9, dfrbp_1 5 x 6        0.981          inv_4 cell_rise          4.46             0.651 (inv_4 delay A-Y fall, between)
-ihp-sg13g2  fast   buf_8 7 x 6, inv_4 8 x 9, dfrbp_1 5 x 6        0.934          dfrbp_1 clk_q_n fall     5.20             0.923 (dfrbp_1 CLK-Q_N rise, between)
-=========== ====== ============================================ ============== ======================= ================ ====================================
+=========== ====== ============================================ ============== ======================== ================ ==================================================
+kit         corner grids (transitions x loads)                  worst midpoint worst midpoint at         kit median (%)   worst arc
+=========== ====== ============================================ ============== ======================== ================ ==================================================
+sky130A     tt     buf_8 8 x 7, clkinv_4 9 x 11, dfxtp_1 5 x 6    0.853          clkinv_4 cell_fall        13.14            0.596 (dfxtp_1 CLK-Q fall, between)
+sky130A     ss     buf_8 5 x 6, clkinv_4 8 x 10, dfxtp_1 5 x 6    0.947          clkinv_4 fall_transition  19.48            0.388 (clkinv_4 delay A-Y rise, between)
+sky130A     ff     buf_8 8 x 8, clkinv_4 8 x 12, dfxtp_1 5 x 6    0.944          clkinv_4 cell_fall        8.92             0.418 (clkinv_4 delay A-Y fall, between)
+ihp-sg13g2  typ    buf_8 7 x 7, inv_4 8 x 11, dfrbp_1 5 x 7       0.975          buf_8 cell_rise           4.92             0.775 (buf_8 delay A-X rise, between)
+ihp-sg13g2  slow   buf_8 7 x 7, inv_4 9 x 11, dfrbp_1 5 x 7       0.945          buf_8 rise_transition     4.76             0.628 (dfrbp_1 RESET_B-Q_N when !CLK rise, between)
+ihp-sg13g2  fast   buf_8 8 x 6, inv_4 8 x 11, dfrbp_1 5 x 7       0.960          inv_4 cell_rise           4.64             0.861 (dfrbp_1 CLK-Q_N rise, between)
+=========== ====== ============================================ ============== ======================== ================ ==================================================
 
-The driver libraries of CI give the same grids and midpoints, and kit medians of 19.84% (sky130A ss), 7.76% (ff), 7.49% (ihp-sg13g2 slow) and 8.18% (fast), because their medians cover the drivers alone.
+The driver libraries of CI give the same grids and midpoints, and kit medians of 18.55% (sky130A ss), 8.18% (ff), 7.29% (ihp-sg13g2 slow) and 7.36% (fast), because their medians cover the drivers alone. The load axis of ``sky130_fd_sc_hd__clkinv_4`` at ff is full at 12 points, so a cell that needs more there would be left out.
 
-The Johnson counter's paths at each corner, OpenSTA's arrival at D against ngspice on the kit netlists:
+The Johnson counter's paths and the clock-to-Q check below are from ``make release`` at commit 2ed6c24 (2026-12-21), on the libraries of that commit, and were not run again on the libraries above. The Johnson counter's paths at each corner, OpenSTA's arrival at D against ngspice on the kit netlists:
 
 ========== ====== ======== ========== ========== ========================== ==========================
 kit        corner path     rise error fall error rise (ns), OpenSTA/ngspice fall (ns), OpenSTA/ngspice

@@ -57,3 +57,13 @@ Building the slow and fast corners (runs of 2026-12-21 and 2026-12-22) found the
      - serious
      - Models are named over all three corners.
      - The corner_points bench at ss and ff.
+   * - K4
+     - The grid refinement never simulated the centre of a grid cell, where sky130A tt ``buf_8`` cell_rise lay 1.35 times its allowance off.
+     - serious
+     - Centres are judged, and a miss splits the axis that holds it.
+     - ``tests/test_characterize.py``.
+   * - K5
+     - The clear arcs of ``sg13g2_dfrbp_1`` were characterized with CLK high only. With CLK low, Q_N rose in 305.8 ps against the table's 283.8 ps.
+     - serious
+     - One clear arc for each CLK level, with its ``when``.
+     - ``tests/test_characterize.py``.
