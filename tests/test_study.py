@@ -207,6 +207,23 @@ def test_name_over_corners_refuses_mixed_groups():
         study.name_over_corners([])
 
 
+def test_corner_tag_is_empty_at_the_typical_corner():
+    from whirl import corners, kits
+
+    assert corners.tag("ihp-sg13g2", "typ", " at ") == corners.tag("ihp-sg13g2", "typical", " at ") == ""
+    assert corners.tag("ihp-sg13g2", "fast", " at ") == " at fast"
+    assert corners.tag("sky130A", "ss", after="_") == "ss_"
+    with pytest.raises(kits.KitError, match="nokit"):
+        corners.tag("nokit", "ff")
+
+
+def test_same_groups_keep_their_corners_apart_from_other_kinds():
+    groups = [Group("sky130A", "buf_8", "narrow", 1.0, "long", corner) for corner in ("tt", "ss")]
+    groups.insert(1, Group("sky130A", "buf_8", "narrow", 13.5, "long", "tt"))
+    same = study.same_groups(groups)
+    assert [[item.corner for item in kind] for kind in same.values()] == [["tt", "ss"], ["tt"]]
+
+
 def test_group_and_point_name_their_corner():
     assert Group("sky130A", "buf_8", "narrow", 1.0, "long", "ff").label() == "sky130A buf_8 narrow 1 ohm cm long at ff"
     assert Group("sky130A", "buf_8", "narrow", 1.0, "long", "typical").label() == "sky130A buf_8 narrow 1 ohm cm long"

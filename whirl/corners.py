@@ -72,6 +72,11 @@ def corner(kit: str, name: str = TYPICAL) -> Corner:
                    f"{next(item.name for item in found if item.typical)})")
 
 
+def tag(kit: str, name: str, before: str = "", after: str = "") -> str:
+    """The corner's name between the given words for a label or a key, and nothing at the typical corner."""
+    return "" if corner(kit, name).typical else f"{before}{corner(kit, name).name}{after}"
+
+
 def check_header(item: Corner, header: kits.LibertyHeader) -> kits.LibertyHeader:
     if header.operating_conditions != item.conditions:
         raise KitError(f"{header.path}: the header names operating conditions {header.operating_conditions!r}, "

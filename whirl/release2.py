@@ -64,11 +64,6 @@ def group_key(group: study.Group) -> str:
 CORNER_WORDS = {"tt": "typical", "ss": "slow", "ff": "fast"}
 
 
-def _at(kit: str, corner: str) -> str:
-    """The corner's part of a pending key: none at the typical corner."""
-    return "" if corners.corner(kit, corner).typical else f"{corner}_"
-
-
 def typical(results: dict[tuple[str, str], study.SampleResult]) -> dict[str, study.SampleResult]:
     """Each kit's result at its typical corner."""
     return {result.kit: result for result in results.values() if corners.corner(result.kit, result.corner).typical}
@@ -76,11 +71,8 @@ def typical(results: dict[tuple[str, str], study.SampleResult]) -> dict[str, stu
 
 def by_group(results: dict[tuple[str, str], study.SampleResult]) -> dict[tuple, dict[str, study.Group]]:
     """Each group at every corner it ran, by the group apart from its corner and then by corner name."""
-    out: dict[tuple, dict[str, study.Group]] = {}
-    for result in results.values():
-        for group in result.groups:
-            out.setdefault(group.key(), {})[group.corner] = group
-    return out
+    same = study.same_groups(group for result in results.values() for group in result.groups)
+    return {key: {group.corner: group for group in groups} for key, groups in same.items()}
 
 
 def verdict(results: dict[tuple[str, str], study.SampleResult]) -> Verdict:
@@ -94,7 +86,7 @@ def verdict(results: dict[tuple[str, str], study.SampleResult]) -> Verdict:
     out = Verdict()
     groups = by_group(results)
     for result in results.values():
-        kit, at = result.kit, _at(result.kit, result.corner)
+        kit, at = result.kit, corners.tag(result.kit, result.corner, after="_")
         for group in result.groups:
             if not group.judged:
                 out.failures.append(f"{group.label()}: no model is judged on the unseen lengths")
@@ -136,7 +128,7 @@ def verdict(results: dict[tuple[str, str], study.SampleResult]) -> Verdict:
             out.pending[f"whirl:study_peer_span_{kit}_{at}{case}_{driver}_{length:g}"] = (
                 f"not run: the peer does not fit ngspice's LTRA span: {reason}")
         if result.failures:
-            out.pending[f"whirl:study_failed_{kit}{'_' + result.corner if at else ''}"] = (
+            out.pending[f"whirl:study_failed_{kit}{corners.tag(kit, result.corner, '_')}"] = (
                 "miss: benches that failed in the whole study: " + "; ".join(result.failures))
     return out
 

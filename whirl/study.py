@@ -265,7 +265,7 @@ class Point:
 
     def label(self) -> str:
         where = "any ohm cm" if self.resistivity is None else f"{self.resistivity:g} ohm cm"
-        at = "" if corners.corner(self.kit, self.corner).typical else f" at {self.corner}"
+        at = corners.tag(self.kit, self.corner, " at ")
         return f"{self.kit} {self.driver} {self.case} {where} {self.length_mm:g} mm{at}"
 
 
@@ -675,7 +675,7 @@ class Group:
         self.corner = corners.corner(self.kit, self.corner).name
 
     def label(self) -> str:
-        at = "" if corners.corner(self.kit, self.corner).typical else f" at {self.corner}"
+        at = corners.tag(self.kit, self.corner, " at ")
         return f"{self.kit} {self.driver} {self.case} {self.resistivity:g} ohm cm {self.length_class}{at}"
 
     def key(self) -> tuple:
@@ -702,6 +702,14 @@ def best_on_training(group: Group, training) -> tuple[str, float]:
     scores = {name: worst_over(ratios, training) for name, ratios in group.ratios.items()}
     name = min(scores, key=lambda key: (scores[key], PLAN_ORDER[key]))
     return name, scores[name]
+
+
+def same_groups(groups) -> dict[tuple, list[Group]]:
+    """The groups by their kind apart from the corner, each kind's in the order given."""
+    out: dict[tuple, list[Group]] = {}
+    for group in groups:
+        out.setdefault(group.key(), []).append(group)
+    return out
 
 
 def name_over_corners(groups: list[Group]) -> None:
@@ -866,7 +874,7 @@ def prepare(kit: str, case: str, resistivities, jobs: int | None = None, corner:
 def _title(bench: Bench) -> str:
     point = bench.point
     where = "free" if point.resistivity is None else f"{point.resistivity:g}ohmcm"
-    at = "" if corners.corner(point.kit, point.corner).typical else f"-{point.corner}"
+    at = corners.tag(point.kit, point.corner, "-")
     return f"{point.kit}{at}-{point.driver}-{point.case}-{where}-{point.length_mm:g}mm-{bench.model}"
 
 
@@ -1135,10 +1143,7 @@ def run_study(kit_names, sample: Sample = CI_SAMPLE, jobs: int | None = None,
 
     for run in runs:
         run.read_training(result_of)
-    same: dict[tuple, list[Group]] = {}
-    for run in runs:
-        for group in run.groups:
-            same.setdefault(group.key(), []).append(group)
+    same = same_groups(group for run in runs for group in run.groups)
     for groups in same.values():
         name_over_corners(groups)
     plans = [plan for run in runs for plan in run.unseen_plans()]
