@@ -653,6 +653,68 @@ def test_buf_8_at_the_centre_of_a_grid_cell(point, table):
     assert abs(library - simulated) <= max(0.05 * simulated, 2e-12), (library, simulated)
 
 
+# fast output edges at the slow corners, against converged runs
+
+DRIVER_LIBRARIES = {
+    ("ihp-sg13g2", "slow"): Path(__file__).parent.parent / "lib" / "ihp-sg13g2_ss_drivers" / "whirl_sg13g2_ss_drivers.lib",
+    ("sky130A", "ss"): Path(__file__).parent.parent / "lib" / "sky130A_ss_drivers" / "whirl_sky130A_ss_drivers.lib",
+}
+
+
+def driver_transition(kit, corner_name, cell, table, transition, load, largest_step):
+    # A straight ramp on A whose time between the slew thresholds is the index transition, and a
+    # lumped capacitor on the output. The deck is written here, apart from the characterization's.
+    at = cells.conditions(kit, corners.corner(kit, corner_name))
+    header, vdd = at.header, at.vdd
+    input_pin, output_pin = cells.driver_pins(cell)
+    edge = table.split("_")[0]
+    input_edge = {"rise": "fall", "fall": "rise"}[edge] if cells.is_inverting(kit, cell) else edge
+    ramp = header.ramp_s(input_edge, transition)
+    start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+    first, second = (header.slew_lower, header.slew_upper) if edge == "rise" else (header.slew_upper, header.slew_lower)
+    deck_text = "\n".join([
+        "converged run of a driver's output transition",
+        devices.models_line(kit, at.corner),
+        cells.netlist_line(kit),
+        f".temp {at.temperature:g}",
+        ".option reltol=1e-4 trtol=1",
+        f"vdd vdd 0 {vdd:g}",
+        f"va a 0 pwl(0 {start:g} 0.2n {start:g} {0.2e-9 + ramp!r} {end:g})",
+        cells.instance(kit, cell, "driver", {input_pin: "a", output_pin: "y"}),
+        f"cy y 0 {load!r}",
+        ".control",
+        "save v(a) v(y)",
+        f"tran 0.1p {0.2e-9 + ramp + 1.5e-9!r} 0 {largest_step!r}",
+        f"meas tran transition trig v(y) val={first[edge] * vdd!r} {edge}=1 targ v(y) val={second[edge] * vdd!r} {edge}=1",
+        "meas tran y_end find v(y) at=1.6n",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    deck = spice.Deck(text=deck_text, measures=("transition", "y_end"), init=devices.init_lines(kit),
+                      name=f"converged-{cell}")
+    measured = spice.run_one(deck)["measures"]
+    assert abs(measured["y_end"] - (vdd if edge == "rise" else 0.0)) < 0.01 * vdd
+    return measured["transition"] / header.slew_derate
+
+
+@pytest.mark.parametrize("kit, corner_name, cell, table, point", [
+    # midpoint of 50 to 200 ps at the smallest load, where the allowance is the 2 ps floor
+    ("ihp-sg13g2", "slow", "sg13g2_buf_8", "rise_transition", (125e-12, 0.5e-15)),
+    ("ihp-sg13g2", "slow", "sg13g2_buf_8", "fall_transition", (125e-12, 0.5e-15)),
+    # centre of the grid cell of 50 to 125 ps and 5 to 16.25 fF
+    ("sky130A", "ss", "sky130_fd_sc_hd__clkinv_4", "fall_transition", (87.5e-12, 10.625e-15)),
+])
+def test_fast_transition_against_a_converged_run(kit, corner_name, cell, table, point):
+    fine = driver_transition(kit, corner_name, cell, table, *point, largest_step=1e-12)
+    finer = driver_transition(kit, corner_name, cell, table, *point, largest_step=0.5e-12)
+    assert abs(fine - finer) <= 0.02e-12, (fine, finer)
+
+    transitions, loads, values = mapping.delay_table(DRIVER_LIBRARIES[(kit, corner_name)], cell, table)
+    library = cells.interpolate(transitions, loads, values, *point)
+    assert abs(library - finer) <= max(0.05 * finer, 2e-12), \
+        f"library {library * 1e12:.2f} ps, converged ngspice {finer * 1e12:.2f} ps"
+
+
 def test_reset_release_energy_against_a_second_simulation():
     # The sign-off finds no input sequence that shows the energy of RESET_B, so a deck written here
     # releases RESET_B with Q cleared, CLK and D high as in the characterization, and integrates the
