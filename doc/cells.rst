@@ -44,7 +44,7 @@ On sg13g2_dfrbp_1 the clear runs twice with D high, first with CLK high and then
 
 Fast edges take 20 ps between the slew thresholds. The segments that give only the energy of an input whose edge moves no output (``clock_rise_quiet`` and ``clear_release``) run at the index transition only in decks that hold the smallest load, because the library reads that energy there alone. Elsewhere ``clock_rise_quiet`` is left out, and RESET_B rises fast ahead of the clear with CLK low. On sg13g2_dfrbp_1 each point is run twice, once with the load on Q and once on Q_N, the other output left open. A load on Q_N moved the clock-to-Q rise of Q by 10 ps at 50 fF, so a shared load would not be the arc the table claims.
 
-ngspice runs with reltol 1e-4 and trtol 1, so that quiet stretches take long steps while edges take short ones. The largest step is 5 ps in the arc and pin decks, or 2% of the output's R C in a deck of large loads only, and 100 ps in the constraint searches, where the clock-to-Q of sky130_fd_sc_hd__dfxtp_1 into 5 fF moved by 1.3 ps at most against a 1 ps step. At a 100 ps largest step a slow input ramp into a small load gave output transitions 4 ps too long: the rise transition of sky130_fd_sc_hd__clkinv_4 at 600 ps and 0.5 fF read 65.8 ps in the library, where the sign-off's simulation gave 61.4 ps and a 1 ps step 61.1 ps. A deck that stops with "Timestep too small", as a sg13g2_dfrbp_1 deck did at trtol 1 on a fast clock edge, runs again at trtol 2 and then 7.
+ngspice runs with reltol 1e-4 and trtol 1, so that quiet stretches take long steps while edges take short ones. The largest step is 5 ps in the arc and pin decks, or 2% of the output's R C in a deck of large loads only, and 100 ps in the constraint searches, where the clock-to-Q of sky130_fd_sc_hd__dfxtp_1 into 5 fF moved by 1.3 ps at most against a 1 ps step. At a 100 ps largest step a slow input ramp into a small load gave output transitions 4 ps too long: the rise transition of sky130_fd_sc_hd__clkinv_4 at 600 ps and 0.5 fF read 65.8 ps in the library, where the sign-off's simulation gave 61.4 ps and a 1 ps step 61.1 ps. An arc deck whose smallest load gives an output R C of 10 ps or less, from the rough output resistances in ``whirl/cells.py``, runs at a twentieth of the trtol. Its edges are fast enough that the 2 ps floor sets their allowance, and at trtol 1 their transitions read 0.16 to 0.35 ps above a converged run, up to a sixth of that floor. The refinement judges a table with those same runs, so the ihp-sg13g2 slow table of ``sg13g2_buf_8`` rise_transition held its midpoint at 125 ps and 0.5 fF at 0.945 of the allowance, while against a converged run it lay 1.08 off. At a twentieth of the trtol those decks come within 0.07 ps of a converged run at the eight grid points we compared, and that midpoint reads 0.983 against the converged run (largest step 0.5 ps, runs of 2026-12-23). Just past the bound, at 16.25 fF behind ``sky130_fd_sc_hd__clkinv_4`` at ss (R C of 13 ps), the run at trtol 1 lies 0.10 ps above, a thirtieth of the 3 ps allowance of its 60 ps transition. With it the six libraries of ``make lib`` took 1.049 times as long, 572 s against 546 s in two paired runs on 2 cores from an empty run cache (2026-12-23). A largest step of 1 ps in the decks of R C up to 30 ps took at least twice the time points on the slow-corner drivers, and on each kit one of those decks stopped with "Timestep too small". A deck that stops so, as a sg13g2_dfrbp_1 deck did at trtol 1 on a fast clock edge, runs again at twice and then seven times its first trtol.
 
 Index grids
 -----------
@@ -80,6 +80,8 @@ Checks of our own
 -----------------
 
 The sign-off checks the reading, logic, arcs on and off the grid, constraints, capacitance, leakage, energy and the comparison with the kits' tables, and we write no test of them. ``tests/test_characterize.py`` holds the refinement to cases just inside and just past 5% and 2 ps at a midpoint and at a centre, the choice of the worst midpoint in both orders along each axis and of the worst centre in both orders, the axes a missing centre takes, a centre missing at the count limit, a garbled or missing simulated figure, the committed sky130A table of ``sky130_fd_sc_hd__buf_8`` against ngspice at two points off the grid in both axes, a table whose corners all differ with a bend in the last interval of each axis, the count limit, the worst midpoint it reports, a cell left out on a miss, the bisection in both orders and at its ends, the pass criterion of a constraint trial, the retry on a too small step, and the interpolation off the grid in both axes and in the last interval on a table whose corners all differ.
+
+Fast edges are held to converged runs written in the test, a straight ramp on A into a lumped capacitor at a largest step of 0.5 ps, which must agree with 1 ps within 0.02 ps. The committed slow-corner driver tables must come within 5% or 2 ps of them at three points off the grid in both axes (``sg13g2_buf_8`` rise and fall transition at 125 ps and 0.5 fF, ``sky130_fd_sc_hd__clkinv_4`` fall transition at 87.5 ps and 10.625 fF). The characterization's own runs must come within a twentieth of that allowance at two grid points, where they lay 0.29 and 0.20 ps off at trtol 1, and a test holds the tighter trtol to decks just inside and just past 10 ps.
 
 The clear arc of Q_N with CLK low is held to a transient written in ``tests/test_characterize.py``, in which a fast clock pulse stores Q = 1 and CLK rests low before RESET_B falls at 30 ps with 27.5 fF on Q_N. It runs through the characterization's own deck and must come within 5% or 2 ps of the library's table at that point, interpolated from the grid. The test reads the committed library, and also the one that ``WHIRL_LIB`` names, such as one just built.
 
@@ -127,20 +129,20 @@ Yosys maps a small design onto every library written (``python3 -m whirl map``, 
 Results at the corners
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The grids, worst midpoints, kit medians and worst arcs below are from the libraries of ``make lib`` and ``make release-signoff`` at commit ee100f6 on 6 cores (2026-12-22), with the refinement that judges every cell centre and the clear arcs of ``sg13g2_dfrbp_1`` at both levels of CLK, each library signed off by ``signoff run``, and read by ``python3 -m whirl corners``, which is not the sign-off's own verdict. Every cell was kept at every corner, and each library passed its sign-off. The worst midpoint is the largest one-axis midpoint or cell centre of any table against its interpolation, as a share of 5% or 2 ps. The kit median is the sign-off's median error against the kit's tables of that corner on plain netlists, bounded at 25%. The worst arc is the largest delay or slew entry against the sign-off's ngspice run, as a share of 5% or 2 ps of the nearest side state.
+The grids, worst midpoints, kit medians and worst arcs below are from the libraries of ``make lib`` and ``make release-signoff`` on 6 cores (2026-12-23), built from the code of commit REPAIR, in which the arc decks of fast edges run at a twentieth of the trtol. Each library was signed off by ``signoff run`` and read by ``python3 -m whirl corners``, which is not the sign-off's own verdict. Every cell was kept at every corner, and each library passed its sign-off. The grids are those of the run before, but for ``sky130_fd_sc_hd__clkinv_4`` at ff, which took a ninth transition. At the worst midpoints of the ihp-sg13g2 typ and fast rows and the sky130A ff row, a run at a largest step of 0.5 ps or less gave 0.972, 0.962 and 0.944 of the allowance, against the refinement's 0.973, 0.960 and 0.944. At those of the ihp-sg13g2 slow and sky130A ss rows, which lie among fast edges, it gave 0.983 against 0.966 and 0.987 against 0.968. The worst midpoint is the largest one-axis midpoint or cell centre of any table against its interpolation, as a share of 5% or 2 ps. The kit median is the sign-off's median error against the kit's tables of that corner on plain netlists, bounded at 25%. The worst arc is the largest delay or slew entry against the sign-off's ngspice run, as a share of 5% or 2 ps of the nearest side state.
 
 =========== ====== ============================================ ============== ======================== ================ ==================================================
 kit         corner grids (transitions x loads)                  worst midpoint worst midpoint at         kit median (%)   worst arc
 =========== ====== ============================================ ============== ======================== ================ ==================================================
-sky130A     tt     buf_8 8 x 7, clkinv_4 9 x 11, dfxtp_1 5 x 6    0.853          clkinv_4 cell_fall        13.14            0.596 (dfxtp_1 CLK-Q fall, between)
-sky130A     ss     buf_8 5 x 6, clkinv_4 8 x 10, dfxtp_1 5 x 6    0.947          clkinv_4 fall_transition  19.48            0.388 (clkinv_4 delay A-Y rise, between)
-sky130A     ff     buf_8 8 x 8, clkinv_4 8 x 12, dfxtp_1 5 x 6    0.944          clkinv_4 cell_fall        8.92             0.418 (clkinv_4 delay A-Y fall, between)
-ihp-sg13g2  typ    buf_8 7 x 7, inv_4 8 x 11, dfrbp_1 5 x 7       0.975          buf_8 cell_rise           4.92             0.775 (buf_8 delay A-X rise, between)
-ihp-sg13g2  slow   buf_8 7 x 7, inv_4 9 x 11, dfrbp_1 5 x 7       0.945          buf_8 rise_transition     4.76             0.628 (dfrbp_1 RESET_B-Q_N when !CLK rise, between)
-ihp-sg13g2  fast   buf_8 8 x 6, inv_4 8 x 11, dfrbp_1 5 x 7       0.960          inv_4 cell_rise           4.64             0.861 (dfrbp_1 CLK-Q_N rise, between)
+sky130A     tt     buf_8 8 x 7, clkinv_4 9 x 11, dfxtp_1 5 x 6    0.850          clkinv_4 cell_fall        13.16            0.599 (dfxtp_1 CLK-Q fall, between)
+sky130A     ss     buf_8 5 x 6, clkinv_4 8 x 10, dfxtp_1 5 x 6    0.968          clkinv_4 fall_transition  19.53            0.388 (clkinv_4 delay A-Y rise, between)
+sky130A     ff     buf_8 8 x 8, clkinv_4 9 x 12, dfxtp_1 5 x 6    0.944          clkinv_4 cell_fall        8.99             0.721 (clkinv_4 delay A-Y fall, between)
+ihp-sg13g2  typ    buf_8 7 x 7, inv_4 8 x 11, dfrbp_1 5 x 7       0.973          buf_8 cell_rise           4.91             0.776 (buf_8 delay A-X rise, between)
+ihp-sg13g2  slow   buf_8 7 x 7, inv_4 9 x 11, dfrbp_1 5 x 7       0.966          buf_8 rise_transition     4.76             0.628 (dfrbp_1 RESET_B-Q_N when !CLK rise, between)
+ihp-sg13g2  fast   buf_8 8 x 6, inv_4 8 x 11, dfrbp_1 5 x 7       0.960          inv_4 cell_rise           4.53             0.861 (dfrbp_1 CLK-Q_N rise, between)
 =========== ====== ============================================ ============== ======================== ================ ==================================================
 
-The driver libraries of CI give the same grids and midpoints, and kit medians of 18.55% (sky130A ss), 8.18% (ff), 7.29% (ihp-sg13g2 slow) and 7.36% (fast), because their medians cover the drivers alone. The load axis of ``sky130_fd_sc_hd__clkinv_4`` at ff is full at 12 points, so a cell that needs more there would be left out.
+The driver libraries of CI give the same grids and midpoints, and kit medians of 18.54% (sky130A ss), 8.25% (ff), 7.32% (ihp-sg13g2 slow) and 7.37% (fast), because their medians cover the drivers alone. The load axis of ``sky130_fd_sc_hd__clkinv_4`` at ff is full at 12 points, so a cell that needs more there would be left out.
 
 The Johnson counter's paths and the clock-to-Q check below are from ``make release`` at commit 2ed6c24 (2026-12-21), on the libraries of that commit, and were not run again on the libraries above. The Johnson counter's paths at each corner, OpenSTA's arrival at D against ngspice on the kit netlists:
 

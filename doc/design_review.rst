@@ -67,3 +67,8 @@ Building the slow and fast corners (runs of 2026-12-21 and 2026-12-22) found the
      - serious
      - One clear arc for each CLK level, with its ``when``.
      - ``tests/test_characterize.py``.
+   * - K6
+     - Fast transitions at small loads ran up to 0.35 ps above converged runs, so ihp-sg13g2 slow ``buf_8`` rise_transition missed by 1.08.
+     - minor
+     - Decks of fast edges run at a twentieth of the trtol.
+     - ``tests/test_characterize.py``.

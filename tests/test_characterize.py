@@ -715,6 +715,39 @@ def test_fast_transition_against_a_converged_run(kit, corner_name, cell, table, 
         f"library {library * 1e12:.2f} ps, converged ngspice {finer * 1e12:.2f} ps"
 
 
+@pytest.mark.parametrize("kit, corner_name, cell, table, point", [
+    ("ihp-sg13g2", "slow", "sg13g2_buf_8", "rise_transition", (200e-12, 0.5e-15)),
+    ("sky130A", "ss", "sky130_fd_sc_hd__clkinv_4", "fall_transition", (50e-12, 5e-15)),
+])
+def test_characterization_runs_come_near_a_converged_run_at_fast_edges(kit, corner_name, cell, table, point):
+    # The runs that set a table and judge its refinement must lie within a twentieth of the
+    # allowance of a converged run, or a table they judge to hold can still miss.
+    converged = driver_transition(kit, corner_name, cell, table, *point, largest_step=0.5e-12)
+    assert abs(driver_transition(kit, corner_name, cell, table, *point, largest_step=1e-12) - converged) <= 0.02e-12
+
+    spec = cells.cell_spec(kit, cell)
+    label = spec.arcs[0].label
+    simulate = cells.arc_simulator(kit, spec, cells.conditions(kit, corners.corner(kit, corner_name)), jobs=1)
+    run = simulate([point])[point][f"time|{label}|{table}"]
+    allowance = max(0.05 * converged, 2e-12)
+    assert abs(run - converged) <= 0.05 * allowance, \
+        f"characterization {run * 1e12:.3f} ps, converged ngspice {converged * 1e12:.3f} ps"
+
+
+@pytest.mark.parametrize("smallest_first", [True, False])
+@pytest.mark.parametrize("share, fast", [(0.999, True), (1.001, False)])
+def test_arc_decks_of_fast_edges_take_the_tighter_trtol(share, fast, smallest_first):
+    # the deck's smallest load decides, whichever point holds it
+    kit, cell = "sky130A", "sky130_fd_sc_hd__buf_8"
+    spec = cells.cell_spec(kit, cell)
+    smallest = share * cells.FAST_EDGE_RC_S / (spec.drive_kohm * 1e3)
+    points = [cells.Point(50e-12, smallest, "X"), cells.Point(50e-12, 3 * smallest, "X")]
+    points = points if smallest_first else points[::-1]
+    plan = cells.arc_deck(kit, spec, points, cells.conditions(kit), trtol=2)
+    expected = 2 * cells.FAST_TRTOL_SHARE if fast else 2
+    assert re.search(r"^\.option reltol=\S+ trtol=(\S+)$", plan.deck.text, re.M).group(1) == f"{expected:g}"
+
+
 def test_reset_release_energy_against_a_second_simulation():
     # The sign-off finds no input sequence that shows the energy of RESET_B, so a deck written here
     # releases RESET_B with Q cleared, CLK and D high as in the characterization, and integrates the

@@ -234,8 +234,9 @@ class CellSpec:
         return None
 
 
-# Rough output resistances set the window lengths. Every window ends in a settle check, so a
-# figure too small here fails a run and never shortens a measurement.
+# Rough output resistances set the window lengths, and which arc decks hold the tighter trtol of
+# fast edges. Every window ends in a settle check, so a figure too small here fails a run and never
+# shortens a measurement.
 DRIVE_KOHM = {
     "sky130_fd_sc_hd__buf_8": 1.0,
     "sky130_fd_sc_hd__clkinv_4": 0.8,
@@ -419,6 +420,13 @@ MAX_STEP_S = 100e-12
 STEP_SHARE = 0.02
 RELTOL = 1e-4
 TRTOL = 1
+# Where R C at a deck's smallest load is 10 ps or less, its output edges are fast enough that the 2 ps
+# floor bounds their figures, and at trtol 1 such transitions read up to 0.35 ps above a converged run
+# (sg13g2_buf_8 at the slow corner). Such a deck runs at a twentieth of the trtol, which brought them
+# within 0.07 ps. A bound of 30 ps cost a tenth more time in all, and a largest step of 1 ps in
+# those decks at least twice the time points, with a deck on each kit stopped by "Timestep too small".
+FAST_EDGE_RC_S = 10e-12
+FAST_TRTOL_SHARE = 0.05
 
 TABLE_NAMES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
@@ -519,6 +527,11 @@ def _deck_of(plan) -> spice.Deck:
 
 def largest_step(spec: CellSpec, load: float) -> float:
     return min(MAX_STEP_S, max(FINE_STEP_S, STEP_SHARE * spec.drive_kohm * 1e3 * load))
+
+
+def arc_trtol(spec: CellSpec, load: float, trtol: float) -> float:
+    """The trtol of an arc deck whose smallest load is `load`, given the tolerance of its run."""
+    return trtol * FAST_TRTOL_SHARE if spec.drive_kohm * 1e3 * load <= FAST_EDGE_RC_S else trtol
 
 
 def _pwl(points, source: str) -> str:
@@ -630,7 +643,7 @@ def arc_deck(kit: str, spec: CellSpec, points: list[Point], at: Conditions, stre
         step=f"{STEP_S:g}",
         stop=f"{starts[-1]:.9g}",
         reltol=f"{RELTOL:g}",
-        trtol=f"{trtol:g}",
+        trtol=f"{arc_trtol(spec, min(point.load for point in points), trtol):g}",
         measures="\n".join(lines),
     )
     names = tuple(name for own in items for name, *_ in own)
