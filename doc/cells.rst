@@ -129,7 +129,7 @@ Yosys maps a small design onto every library written (``python3 -m whirl map``, 
 Results at the corners
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The grids, worst midpoints, kit medians and worst arcs below are from the libraries of ``make lib`` and ``make release-signoff`` on 6 cores (2026-12-23), built from the code of commit REPAIR, in which the arc decks of fast edges run at a twentieth of the trtol. Each library was signed off by ``signoff run`` and read by ``python3 -m whirl corners``, which is not the sign-off's own verdict. Every cell was kept at every corner, and each library passed its sign-off. The grids are those of the run before, but for ``sky130_fd_sc_hd__clkinv_4`` at ff, which took a ninth transition. At the worst midpoints of the ihp-sg13g2 typ and fast rows and the sky130A ff row, a run at a largest step of 0.5 ps or less gave 0.972, 0.962 and 0.944 of the allowance, against the refinement's 0.973, 0.960 and 0.944. At those of the ihp-sg13g2 slow and sky130A ss rows, which lie among fast edges, it gave 0.983 against 0.966 and 0.987 against 0.968. The worst midpoint is the largest one-axis midpoint or cell centre of any table against its interpolation, as a share of 5% or 2 ps. The kit median is the sign-off's median error against the kit's tables of that corner on plain netlists, bounded at 25%. The worst arc is the largest delay or slew entry against the sign-off's ngspice run, as a share of 5% or 2 ps of the nearest side state.
+The grids, worst midpoints, kit medians and worst arcs below are from the libraries of ``make lib`` and ``make release-signoff`` on 6 cores (2026-12-23), built from the code of commit 959acdf, in which the arc decks of fast edges run at a twentieth of the trtol. Each library was signed off by ``signoff run`` and read by ``python3 -m whirl corners``, which is not the sign-off's own verdict. Every cell was kept at every corner, and each library passed its sign-off. The grids are those of the run before, but for ``sky130_fd_sc_hd__clkinv_4`` at ff, which took a ninth transition. At the worst midpoints of the ihp-sg13g2 typ and fast rows and the sky130A ff row, a run at a largest step of 0.5 ps or less gave 0.972, 0.962 and 0.944 of the allowance, against the refinement's 0.973, 0.960 and 0.944. At those of the ihp-sg13g2 slow and sky130A ss rows, which lie among fast edges, it gave 0.983 against 0.966 and 0.987 against 0.968. The worst midpoint is the largest one-axis midpoint or cell centre of any table against its interpolation, as a share of 5% or 2 ps. The kit median is the sign-off's median error against the kit's tables of that corner on plain netlists, bounded at 25%. The worst arc is the largest delay or slew entry against the sign-off's ngspice run, as a share of 5% or 2 ps of the nearest side state.
 
 =========== ====== ============================================ ============== ======================== ================ ==================================================
 kit         corner grids (transitions x loads)                  worst midpoint worst midpoint at         kit median (%)   worst arc
