@@ -44,7 +44,7 @@ On sg13g2_dfrbp_1 the clear runs twice with D high, first with CLK high and then
 
 Fast edges take 20 ps between the slew thresholds. The segments that give only the energy of an input whose edge moves no output (``clock_rise_quiet`` and ``clear_release``) run at the index transition only in decks that hold the smallest load, because the library reads that energy there alone. Elsewhere ``clock_rise_quiet`` is left out, and RESET_B rises fast ahead of the clear with CLK low. On sg13g2_dfrbp_1 each point is run twice, once with the load on Q and once on Q_N, the other output left open. A load on Q_N moved the clock-to-Q rise of Q by 10 ps at 50 fF, so a shared load would not be the arc the table claims.
 
-ngspice runs with reltol 1e-4 and trtol 1, so that quiet stretches take long steps while edges take short ones. The largest step is 5 ps in the arc and pin decks, or 2% of the output's R C in a deck of large loads only, and 100 ps in the constraint searches, where the clock-to-Q of sky130_fd_sc_hd__dfxtp_1 into 5 fF moved by 1.3 ps at most against a 1 ps step. At a 100 ps largest step a slow input ramp into a small load gave output transitions 4 ps too long: the rise transition of sky130_fd_sc_hd__clkinv_4 at 600 ps and 0.5 fF read 65.8 ps in the library, where the sign-off's simulation gave 61.4 ps and a 1 ps step 61.1 ps. An arc deck whose smallest load gives an output R C of 10 ps or less, from the rough output resistances in ``whirl/cells.py``, runs at a twentieth of the trtol. Its edges are fast enough that the 2 ps floor sets their allowance, and at trtol 1 their transitions read 0.16 to 0.35 ps above a converged run, up to a sixth of that floor. The refinement judges a table with those same runs, so the ihp-sg13g2 slow table of ``sg13g2_buf_8`` rise_transition held its midpoint at 125 ps and 0.5 fF at 0.945 of the allowance, while against a converged run it lay 1.08 off. At a twentieth of the trtol those decks come within 0.07 ps of a converged run at the eight grid points we compared, and that midpoint reads 0.983 against the converged run (largest step 0.5 ps, runs of 2026-12-23). Just past the bound, at 16.25 fF behind ``sky130_fd_sc_hd__clkinv_4`` at ss (R C of 13 ps), the run at trtol 1 lies 0.10 ps above, a thirtieth of the 3 ps allowance of its 60 ps transition. With it the six libraries of ``make lib`` took 1.049 times as long, 572 s against 546 s in two paired runs on 2 cores from an empty run cache (2026-12-23). A largest step of 1 ps in the decks of R C up to 30 ps took at least twice the time points on the slow-corner drivers, and on each kit one of those decks stopped with "Timestep too small". A deck that stops so, as a sg13g2_dfrbp_1 deck did at trtol 1 on a fast clock edge, runs again at twice and then seven times its first trtol.
+ngspice runs with reltol 1e-4 and trtol 1, so that quiet stretches take long steps while edges take short ones. The largest step is 5 ps in the arc and pin decks, or 2% of the output's R C in a deck of large loads only, and 100 ps in the constraint searches, where the clock-to-Q of sky130_fd_sc_hd__dfxtp_1 into 5 fF moved by 1.3 ps at most against a 1 ps step. At a 100 ps largest step a slow input ramp into a small load gave output transitions 4 ps too long: the rise transition of sky130_fd_sc_hd__clkinv_4 at 600 ps and 0.5 fF read 65.8 ps in the library, where the sign-off's simulation gave 61.4 ps and a 1 ps step 61.1 ps. An arc deck whose smallest load gives an output R C of 10 ps or less, from the rough output resistances in ``whirl/cells.py``, runs at a twentieth of the trtol. Its edges are fast enough that the 2 ps floor sets their allowance, and the refinement judges each table with these same runs, so their own error must stay well inside it. At trtol 1 such transitions read 0.16 to 0.35 ps above a converged run (largest step 0.5 ps), and at a twentieth of the trtol within 0.07 ps, at the eight grid points we compared (runs of 2026-12-23). Just past the bound, at 16.25 fF behind ``sky130_fd_sc_hd__clkinv_4`` at ss (R C of 13 ps), the run at trtol 1 lies 0.10 ps above, a thirtieth of the 3 ps allowance of its 60 ps transition. The tighter decks make the six libraries of ``make lib`` take 1.049 times as long, 572 s against 546 s in two paired runs on 2 cores from an empty run cache (2026-12-23). A deck that stops with "Timestep too small", as a sg13g2_dfrbp_1 deck did at trtol 1 on a fast clock edge, runs again at twice and then seven times its first trtol.
 
 Index grids
 -----------

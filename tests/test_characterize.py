@@ -697,6 +697,14 @@ def driver_transition(kit, corner_name, cell, table, transition, load, largest_s
     return measured["transition"] / header.slew_derate
 
 
+def converged_transition(kit, corner_name, cell, table, transition, load):
+    # halving the largest step from 1 ps moves the figure by no more than 0.02 ps
+    fine = driver_transition(kit, corner_name, cell, table, transition, load, largest_step=1e-12)
+    finer = driver_transition(kit, corner_name, cell, table, transition, load, largest_step=0.5e-12)
+    assert abs(fine - finer) <= 0.02e-12, (fine, finer)
+    return finer
+
+
 @pytest.mark.parametrize("kit, corner_name, cell, table, point", [
     # midpoint of 50 to 200 ps at the smallest load, where the allowance is the 2 ps floor
     ("ihp-sg13g2", "slow", "sg13g2_buf_8", "rise_transition", (125e-12, 0.5e-15)),
@@ -705,14 +713,11 @@ def driver_transition(kit, corner_name, cell, table, transition, load, largest_s
     ("sky130A", "ss", "sky130_fd_sc_hd__clkinv_4", "fall_transition", (87.5e-12, 10.625e-15)),
 ])
 def test_fast_transition_against_a_converged_run(kit, corner_name, cell, table, point):
-    fine = driver_transition(kit, corner_name, cell, table, *point, largest_step=1e-12)
-    finer = driver_transition(kit, corner_name, cell, table, *point, largest_step=0.5e-12)
-    assert abs(fine - finer) <= 0.02e-12, (fine, finer)
-
+    converged = converged_transition(kit, corner_name, cell, table, *point)
     transitions, loads, values = mapping.delay_table(DRIVER_LIBRARIES[(kit, corner_name)], cell, table)
     library = cells.interpolate(transitions, loads, values, *point)
-    assert abs(library - finer) <= max(0.05 * finer, 2e-12), \
-        f"library {library * 1e12:.2f} ps, converged ngspice {finer * 1e12:.2f} ps"
+    assert abs(library - converged) <= max(0.05 * converged, 2e-12), \
+        f"library {library * 1e12:.2f} ps, converged ngspice {converged * 1e12:.2f} ps"
 
 
 @pytest.mark.parametrize("kit, corner_name, cell, table, point", [
@@ -722,9 +727,7 @@ def test_fast_transition_against_a_converged_run(kit, corner_name, cell, table, 
 def test_characterization_runs_come_near_a_converged_run_at_fast_edges(kit, corner_name, cell, table, point):
     # The runs that set a table and judge its refinement must lie within a twentieth of the
     # allowance of a converged run, or a table they judge to hold can still miss.
-    converged = driver_transition(kit, corner_name, cell, table, *point, largest_step=0.5e-12)
-    assert abs(driver_transition(kit, corner_name, cell, table, *point, largest_step=1e-12) - converged) <= 0.02e-12
-
+    converged = converged_transition(kit, corner_name, cell, table, *point)
     spec = cells.cell_spec(kit, cell)
     label = spec.arcs[0].label
     simulate = cells.arc_simulator(kit, spec, cells.conditions(kit, corners.corner(kit, corner_name)), jobs=1)

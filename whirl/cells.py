@@ -421,10 +421,8 @@ STEP_SHARE = 0.02
 RELTOL = 1e-4
 TRTOL = 1
 # Where R C at a deck's smallest load is 10 ps or less, its output edges are fast enough that the 2 ps
-# floor bounds their figures, and at trtol 1 such transitions read up to 0.35 ps above a converged run
-# (sg13g2_buf_8 at the slow corner). Such a deck runs at a twentieth of the trtol, which brought them
-# within 0.07 ps. A bound of 30 ps cost a tenth more time in all, and a largest step of 1 ps in
-# those decks at least twice the time points, with a deck on each kit stopped by "Timestep too small".
+# floor bounds their figures, and at trtol 1 their transitions read up to 0.35 ps above a converged
+# run. Such a deck runs at a twentieth of the trtol, which holds them within 0.07 ps.
 FAST_EDGE_RC_S = 10e-12
 FAST_TRTOL_SHARE = 0.05
 
