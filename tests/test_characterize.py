@@ -653,27 +653,35 @@ def test_buf_8_at_the_centre_of_a_grid_cell(point, table):
     assert abs(library - simulated) <= max(0.05 * simulated, 2e-12), (library, simulated)
 
 
-# fast output edges at the slow corners, against converged runs
+# driver tables against converged runs
 
 DRIVER_LIBRARIES = {
+    ("ihp-sg13g2", "typ"): Path(__file__).parent.parent / "lib" / "ihp-sg13g2_tt" / "whirl_sg13g2_tt.lib",
     ("ihp-sg13g2", "slow"): Path(__file__).parent.parent / "lib" / "ihp-sg13g2_ss_drivers" / "whirl_sg13g2_ss_drivers.lib",
     ("sky130A", "ss"): Path(__file__).parent.parent / "lib" / "sky130A_ss_drivers" / "whirl_sky130A_ss_drivers.lib",
 }
 
 
-def driver_transition(kit, corner_name, cell, table, transition, load, largest_step):
+def driver_figure(kit, corner_name, cell, table, transition, load, largest_step):
     # A straight ramp on A whose time between the slew thresholds is the index transition, and a
     # lumped capacitor on the output. The deck is written here, apart from the characterization's.
     at = cells.conditions(kit, corners.corner(kit, corner_name))
     header, vdd = at.header, at.vdd
     input_pin, output_pin = cells.driver_pins(cell)
-    edge = table.split("_")[0]
+    kind = "delay" if table.startswith("cell_") else "transition"
+    edge = table.removeprefix("cell_").removesuffix("_transition")
     input_edge = {"rise": "fall", "fall": "rise"}[edge] if cells.is_inverting(kit, cell) else edge
     ramp = header.ramp_s(input_edge, transition)
     start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
-    first, second = (header.slew_lower, header.slew_upper) if edge == "rise" else (header.slew_upper, header.slew_lower)
+    if kind == "transition":
+        first, second = (header.slew_lower, header.slew_upper) if edge == "rise" else (header.slew_upper, header.slew_lower)
+        measure = (f"meas tran figure trig v(y) val={first[edge] * vdd!r} {edge}=1 "
+                   f"targ v(y) val={second[edge] * vdd!r} {edge}=1")
+    else:
+        measure = (f"meas tran figure trig v(a) val={header.input_threshold[input_edge] * vdd!r} {input_edge}=1 "
+                   f"targ v(y) val={header.output_threshold[edge] * vdd!r} {edge}=1")
     deck_text = "\n".join([
-        "converged run of a driver's output transition",
+        f"converged run of a driver's {table}",
         devices.models_line(kit, at.corner),
         cells.netlist_line(kit),
         f".temp {at.temperature:g}",
@@ -685,22 +693,22 @@ def driver_transition(kit, corner_name, cell, table, transition, load, largest_s
         ".control",
         "save v(a) v(y)",
         f"tran 0.1p {0.2e-9 + ramp + 1.5e-9!r} 0 {largest_step!r}",
-        f"meas tran transition trig v(y) val={first[edge] * vdd!r} {edge}=1 targ v(y) val={second[edge] * vdd!r} {edge}=1",
+        measure,
         "meas tran y_end find v(y) at=1.6n",
         ".endc",
         ".end",
     ]) + "\n"
-    deck = spice.Deck(text=deck_text, measures=("transition", "y_end"), init=devices.init_lines(kit),
+    deck = spice.Deck(text=deck_text, measures=("figure", "y_end"), init=devices.init_lines(kit),
                       name=f"converged-{cell}")
     measured = spice.run_one(deck)["measures"]
     assert abs(measured["y_end"] - (vdd if edge == "rise" else 0.0)) < 0.01 * vdd
-    return measured["transition"] / header.slew_derate
+    return measured["figure"] / (header.slew_derate if kind == "transition" else 1.0)
 
 
-def converged_transition(kit, corner_name, cell, table, transition, load):
+def converged_figure(kit, corner_name, cell, table, transition, load):
     # halving the largest step from 1 ps moves the figure by no more than 0.02 ps
-    fine = driver_transition(kit, corner_name, cell, table, transition, load, largest_step=1e-12)
-    finer = driver_transition(kit, corner_name, cell, table, transition, load, largest_step=0.5e-12)
+    fine = driver_figure(kit, corner_name, cell, table, transition, load, largest_step=1e-12)
+    finer = driver_figure(kit, corner_name, cell, table, transition, load, largest_step=0.5e-12)
     assert abs(fine - finer) <= 0.02e-12, (fine, finer)
     return finer
 
@@ -713,7 +721,7 @@ def converged_transition(kit, corner_name, cell, table, transition, load):
     ("sky130A", "ss", "sky130_fd_sc_hd__clkinv_4", "fall_transition", (87.5e-12, 10.625e-15)),
 ])
 def test_fast_transition_against_a_converged_run(kit, corner_name, cell, table, point):
-    converged = converged_transition(kit, corner_name, cell, table, *point)
+    converged = converged_figure(kit, corner_name, cell, table, *point)
     transitions, loads, values = mapping.delay_table(DRIVER_LIBRARIES[(kit, corner_name)], cell, table)
     library = cells.interpolate(transitions, loads, values, *point)
     assert abs(library - converged) <= max(0.05 * converged, 2e-12), \
@@ -727,7 +735,7 @@ def test_fast_transition_against_a_converged_run(kit, corner_name, cell, table, 
 def test_characterization_runs_come_near_a_converged_run_at_fast_edges(kit, corner_name, cell, table, point):
     # The runs that set a table and judge its refinement must lie within a twentieth of the
     # allowance of a converged run, or a table they judge to hold can still miss.
-    converged = converged_transition(kit, corner_name, cell, table, *point)
+    converged = converged_figure(kit, corner_name, cell, table, *point)
     spec = cells.cell_spec(kit, cell)
     label = spec.arcs[0].label
     simulate = cells.arc_simulator(kit, spec, cells.conditions(kit, corners.corner(kit, corner_name)), jobs=1)
@@ -735,6 +743,20 @@ def test_characterization_runs_come_near_a_converged_run_at_fast_edges(kit, corn
     allowance = max(0.05 * converged, 2e-12)
     assert abs(run - converged) <= 0.05 * allowance, \
         f"characterization {run * 1e12:.3f} ps, converged ngspice {converged * 1e12:.3f} ps"
+
+
+@pytest.mark.parametrize("kit, corner_name, cell, table, point", [
+    # inside the grid cell of 50 to 200 ps and 5 to 50 fF, at 0.4 and 0.2 of its axes
+    ("ihp-sg13g2", "typ", "sg13g2_buf_8", "cell_rise", (110e-12, 14e-15)),
+    # inside the grid cell of 50 to 125 ps and 5 to 16.25 fF, at 0.4 and 0.5 of its axes
+    ("sky130A", "ss", "sky130_fd_sc_hd__clkinv_4", "fall_transition", (80e-12, 10.625e-15)),
+])
+def test_inside_a_grid_cell_against_a_converged_run(kit, corner_name, cell, table, point):
+    converged = converged_figure(kit, corner_name, cell, table, *point)
+    transitions, loads, values = mapping.delay_table(DRIVER_LIBRARIES[(kit, corner_name)], cell, table)
+    library = cells.interpolate(transitions, loads, values, *point)
+    assert abs(library - converged) <= max(0.05 * converged, 2e-12), \
+        f"library {library * 1e12:.2f} ps, converged ngspice {converged * 1e12:.2f} ps"
 
 
 @pytest.mark.parametrize("smallest_first", [True, False])
