@@ -58,7 +58,9 @@ sky130A     10, 50, 200, 600, 1500                  0.5, 5, 50, 200, 600, 1500
 ihp-sg13g2  10, 50, 200, 800, 2500                  0.5, 5, 50, 300, 1000, 2500
 =========== ======================================= ==============================================
 
-Every round simulates the midpoint of each interval of one axis at every point of the other axis, and the centre of every grid cell, where both axes lie halfway and the curvatures of transition and load add up. A point misses where a delay or transition there differs from the table's bilinear interpolation, read as OpenSTA reads an NLDM table (``cells.interpolate``), by more than 5% or 2 ps, whichever is larger. A one-axis midpoint that misses is a candidate for its own axis. A centre that misses is a candidate for one axis where splitting that axis alone would bring the centre within the bound, and for both axes where neither split would (``cells.centre_axes``). After a split of the transition axis the table reads the centre as the mean of the two transition midpoints on the cell's edges, which are already simulated, and likewise for the load axis. Where both splits would do, the centre goes to the axis that leaves the smaller error, unless that axis is full and the other is not. Each axis takes its candidates, the worst first, until it holds 12 points. The next round probes the new intervals and cells, and the command prints the worst midpoint or centre of every table on the final grid.
+Every round simulates the midpoint of each interval of one axis at every point of the other axis, and the centre of every grid cell, where both axes lie halfway and the curvatures of transition and load add up. A point misses where a delay or transition there differs from the table's bilinear interpolation, read as OpenSTA reads an NLDM table (``cells.interpolate``), by more than 5% or 2 ps, whichever is larger. A one-axis midpoint that misses is a candidate for its own axis. A centre that misses is a candidate for one axis where splitting that axis alone would bring the centre within the bound, and for both axes where neither split would (``cells.centre_axes``). After a split of the transition axis the table reads the centre as the mean of the two transition midpoints on the cell's edges, which are already simulated, and likewise for the load axis. Where both splits would do, the centre goes to the axis that leaves the smaller error, unless that axis is full and the other is not. Each axis takes its candidates, the worst first, until it holds 12 points. The next round probes the new intervals and cells, and the command prints the worst judged point of every table on the final grid.
+
+Inside a grid cell the error over its allowance can peak off the centre, toward the smaller transitions and loads, where the figure and so the allowance are smaller while the bend is still large. So once a round adds no point, a cell whose centre or one of its four edge midpoints reads above 0.8 of the bound, in any table, is also judged at 0.4 and 0.6 of its transition axis, each at 0.2, 0.3, 0.4 and 0.5 of its load axis (``cells.CLOSE_SHARE``, ``cells.INSIDE``). Such a point that misses is treated as a centre that misses, and the rounds go on. The table at the point after a split is read from the half cell that holds it, whose corners are the cell's corners and edge midpoints, which are already simulated (``cells.split_reading``). For example, the ihp-sg13g2 typ cell_rise of ``sg13g2_buf_8`` in the cell of 50 to 200 ps and 5 to 50 fF read 0.97 at the centre and 1.09 at 110 ps and 14 fF. Over 272 cells of the six libraries of ``make lib`` that read above 0.4 at their judged points, probed at steps of a tenth of each axis, every cell with a point above the bound inside had read above 0.85 at its judged points, and the worst inside point of each lay at 0.1 to 0.5 of its load axis. The eight points found 8 of those 9 cells, where 4 points at 0.4 and 0.6 of both axes would have found 6.
 
 Take a grid of ``sky130_fd_sc_hd__buf_8`` at tt that holds the cell of 600 to 1500 ps and 5 to 50 fF unsplit, as the start grid does. The cell's four one-axis midpoints hold cell_rise within 0.88 of the allowance, while at the centre (1050 ps, 27.5 fF) ngspice gives 187.54 ps against the interpolated 174.86 ps, 1.35 times the allowance. Splitting the transition axis would leave 0.63 of it there and splitting the load axis 0.76, so that centre goes to the transition axis. The fall_transition at the same centre lies 1.30 times its allowance off and goes to the load axis (0.44 against 0.93).
 
@@ -79,9 +81,9 @@ Internal power integrates the supply current over the segment in which the arc's
 Checks of our own
 -----------------
 
-The sign-off checks the reading, logic, arcs on and off the grid, constraints, capacitance, leakage, energy and the comparison with the kits' tables, and we write no test of them. ``tests/test_characterize.py`` holds the refinement to cases just inside and just past 5% and 2 ps at a midpoint and at a centre, the choice of the worst midpoint in both orders along each axis and of the worst centre in both orders, the axes a missing centre takes, a centre missing at the count limit, a garbled or missing simulated figure, the committed sky130A table of ``sky130_fd_sc_hd__buf_8`` against ngspice at two points off the grid in both axes, a table whose corners all differ with a bend in the last interval of each axis, the count limit, the worst midpoint it reports, a cell left out on a miss, the bisection in both orders and at its ends, the pass criterion of a constraint trial, the retry on a too small step, and the interpolation off the grid in both axes and in the last interval on a table whose corners all differ.
+The sign-off checks the reading, logic, arcs on and off the grid, constraints, capacitance, leakage, energy and the comparison with the kits' tables, and we write no test of them. ``tests/test_characterize.py`` holds the refinement to cases just inside and just past 5% and 2 ps at a midpoint and at a centre, the choice of the worst midpoint in both orders along each axis and of the worst centre in both orders, the axes a missing centre takes, a centre missing at the count limit, a cell just inside and just past its closeness of 0.8, a point inside a cell just inside and just past the bound, the worse of two inside points in both orders where one place is left, the half-cell reading after a split against a hand calculation, a garbled or missing simulated figure at a centre and at an inside point, the committed sky130A table of ``sky130_fd_sc_hd__buf_8`` against ngspice at two points off the grid in both axes, a table whose corners all differ with a bend in the last interval of each axis, the count limit, the worst point it reports, a cell left out on a miss, the bisection in both orders and at its ends, the pass criterion of a constraint trial, the retry on a too small step, and the interpolation off the grid in both axes and in the last interval on a table whose corners all differ.
 
-Fast edges are held to converged runs written in the test, a straight ramp on A into a lumped capacitor at a largest step of 0.5 ps, which must agree with 1 ps within 0.02 ps. The committed slow-corner driver tables must come within 5% or 2 ps of them at three points off the grid in both axes (``sg13g2_buf_8`` rise and fall transition at 125 ps and 0.5 fF, ``sky130_fd_sc_hd__clkinv_4`` fall transition at 87.5 ps and 10.625 fF). The characterization's own runs must come within a twentieth of that allowance at two grid points, where they lay 0.29 and 0.20 ps off at trtol 1, and a test holds the tighter trtol to decks just inside and just past 10 ps.
+Driver tables are held to converged runs written in the test, a straight ramp on A into a lumped capacitor at a largest step of 0.5 ps, which must agree with 1 ps within 0.02 ps. The committed slow-corner driver tables must come within 5% or 2 ps of them at three points off the grid in both axes (``sg13g2_buf_8`` rise and fall transition at 125 ps and 0.5 fF, ``sky130_fd_sc_hd__clkinv_4`` fall transition at 87.5 ps and 10.625 fF). So must two tables at points inside a grid cell, between its centre and its corners: ``sg13g2_buf_8`` cell_rise of the ihp-sg13g2 typical library at 110 ps and 14 fF, and ``sky130_fd_sc_hd__clkinv_4`` fall transition of the sky130A ss drivers at 80 ps and 10.625 fF. The characterization's own runs must come within a twentieth of that allowance at two grid points, where they lay 0.29 and 0.20 ps off at trtol 1, and a test holds the tighter trtol to decks just inside and just past 10 ps.
 
 The clear arc of Q_N with CLK low is held to a transient written in ``tests/test_characterize.py``, in which a fast clock pulse stores Q = 1 and CLK rests low before RESET_B falls at 30 ps with 27.5 fF on Q_N. It runs through the characterization's own deck and must come within 5% or 2 ps of the library's table at that point, interpolated from the grid. The test reads the committed library, and also the one that ``WHIRL_LIB`` names, such as one just built.
 
@@ -120,7 +122,7 @@ ihp-sg13g2  slow   sg13g2_stdcell_slow_1p08V_125C   mos_ss        ss        1.08
 ihp-sg13g2  fast   sg13g2_stdcell_fast_1p32V_m40C   mos_ff        ff        1.32 V, -40 C
 =========== ====== ================================ ============= ========= =====================
 
-The corner is made once, at the command line (``--corner``, the typical one by default), into the conditions that every deck, the Liberty writer, the Johnson path check and the clock-to-Q check take: the header, the supply, the temperature and the model section. A corner name that is not in the table fails with the kit's names. The library is named by the process, as the typical one is: ``python3 -m whirl lib --kit ihp-sg13g2 --corner slow`` writes ``build/lib/ihp-sg13g2_ss/whirl_sg13g2_ss.lib``, and ``--part drivers`` writes the kit's two drivers alone under a name ending in ``_drivers``. Each library has a ``summary.json`` beside it with each cell's grid, its worst midpoint and whether it was kept. The grid refinement is the same at every corner. At the typical corner a cell whose table still misses fails the build. At a slow or fast corner the library is written without that cell, the command names the table, point and ratio and passes, and the sign-off then fails on the missing cell unless ``signoff/pending`` lists it as ``NAME:liberty:CELL/CORNER/present`` with its ratio. The timing benches take their corner from the same table (see the timing study's "Selection").
+The corner is made once, at the command line (``--corner``, the typical one by default), into the conditions that every deck, the Liberty writer, the Johnson path check and the clock-to-Q check take: the header, the supply, the temperature and the model section. A corner name that is not in the table fails with the kit's names. The library is named by the process, as the typical one is: ``python3 -m whirl lib --kit ihp-sg13g2 --corner slow`` writes ``build/lib/ihp-sg13g2_ss/whirl_sg13g2_ss.lib``, and ``--part drivers`` writes the kit's two drivers alone under a name ending in ``_drivers``. Each library has a ``summary.json`` beside it with each cell's grid, its worst judged point and whether it was kept. The grid refinement is the same at every corner. At the typical corner a cell whose table still misses fails the build. At a slow or fast corner the library is written without that cell, the command names the table, point and ratio and passes, and the sign-off then fails on the missing cell unless ``signoff/pending`` lists it as ``NAME:liberty:CELL/CORNER/present`` with its ratio. The timing benches take their corner from the same table (see the timing study's "Selection").
 
 CI signs off the typical libraries and the drivers at the slow and fast corners (``signoff/whirl_sky130_drivers.toml``, ``signoff/whirl_sg13g2_drivers.toml``). ``make lib`` builds those. The whole corner libraries, flip-flops included, are built by ``make corner-libs`` and signed off by ``make release`` (``signoff/release/``), which also runs the Johnson path and clock-to-Q checks at every corner. ``python3 -m whirl corners`` prints the table of every library written with its kit median and worst arc from the sign-off's reports.
 

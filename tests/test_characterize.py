@@ -694,7 +694,7 @@ def driver_figure(kit, corner_name, cell, table, transition, load, largest_step)
         "save v(a) v(y)",
         f"tran 0.1p {0.2e-9 + ramp + 1.5e-9!r} 0 {largest_step!r}",
         measure,
-        "meas tran y_end find v(y) at=1.6n",
+        f"meas tran y_end find v(y) at={0.2e-9 + ramp + 1.4e-9!r}",
         ".endc",
         ".end",
     ]) + "\n"
@@ -986,10 +986,10 @@ def test_refine_adds_a_centre_just_past_the_bound_and_not_one_just_inside(share,
         assert result.xs == (0.0, 1.0, 2.0) and result.ys == (10.0, 20.0, 30.0) and result.rounds == 1
         assert result.worst[name] == (pytest.approx(ratio, abs=1e-4), (1.5, 25.0))
 
-        # the summary of the library reads the centre as the worst midpoint
+        # the summary of the library reads the centre as the worst point
         data = liberty.CellData(cells.CellSpec("kept", ("A",), (("X", "A"),), ()), 1.0, result, {}, {}, {})
         summary = liberty.summary([data], [data], corners.corner("sky130A"))
-        assert summary["cells"]["kept"]["worst_midpoint"] == pytest.approx(ratio, abs=1e-4)
+        assert summary["cells"]["kept"]["worst_point"] == pytest.approx(ratio, abs=1e-4)
 
 
 @pytest.mark.parametrize("split_x, split_y, axes", [
@@ -1081,6 +1081,121 @@ def test_refine_fails_on_a_garbled_centre(change, match):
 def test_refine_fails_where_the_simulation_gives_no_figures():
     with pytest.raises(cells.CellError, match="gave no figures"):
         cells.refine([0.0, 1.0], [10.0, 20.0], lambda points: {point: {} for point in points}, 4)
+
+
+# points inside a grid cell
+
+LAST_CELL = (1.0, 2.0, 20.0, 30.0)
+
+
+def inside_point(box, fractions):
+    return (box[0] + fractions[0] * (box[1] - box[0]), box[2] + fractions[1] * (box[3] - box[2]))
+
+
+def inside_bump(x, y, share, at):
+    # a product of tents reaching a tenth of the cell either way, so it is zero on the grid lines,
+    # at the cell's centre and edge midpoints and at every other inside point
+    return share * bend_table(*at, 0.0, 0.0) * max(0.0, 1 - 10 * abs(x - at[0])) * max(0.0, 1 - abs(y - at[1]))
+
+
+def share_for(ratio):
+    # the bump share whose point reads the given ratio of 5% of its own value
+    return 0.05 * ratio / (1 - 0.05 * ratio)
+
+
+def opening():
+    # a centre bump between the closeness and the bound
+    return share_for(0.5 * (1 + cells.CLOSE_SHARE))
+
+
+def two_figures(closeness, inside):
+    # cell_rise opens the cells to their inside points with bumps at their centres, and cell_fall
+    # holds the bumps at inside points alone
+    def simulate(points):
+        return {(x, y): {"time|a_x|cell_rise": bump_table(*closeness)(x, y),
+                         "time|a_x|cell_fall": bend_table(x, y, 0.0, 0.0) + sum(inside_bump(x, y, *bump) for bump in inside)}
+                for x, y in points}
+    return simulate
+
+
+def test_split_reading_takes_the_half_cell_of_the_point():
+    box = (1.0, 2.0, 20.0, 30.0)
+    name = "time|a_x|cell_rise"
+    known = {point: {name: bend_table(*point, 0.2, 0.3)} for point in
+             [(x, y) for x in (1.0, 1.5, 2.0) for y in (20.0, 30.0)] + [(x, y) for x in (1.0, 2.0) for y in (25.0,)]}
+    value = lambda point: known[point][name]
+    for point in ((1.2, 27.0), (1.8, 22.0)):
+        low, high = (1.0, 1.5) if point[0] < 1.5 else (1.5, 2.0)
+        assert cells.split_reading(known, name, box, point, "x") == pytest.approx(hand_bilinear(
+            low, high, 20.0, 30.0, value((low, 20.0)), value((low, 30.0)), value((high, 20.0)), value((high, 30.0)), *point))
+        low, high = (20.0, 25.0) if point[1] < 25.0 else (25.0, 30.0)
+        assert cells.split_reading(known, name, box, point, "y") == pytest.approx(hand_bilinear(
+            1.0, 2.0, low, high, value((1.0, low)), value((1.0, high)), value((2.0, low)), value((2.0, high)), *point))
+    # at the centre, the mean of the cell's two midpoints on the split axis
+    assert cells.split_reading(known, name, box, (1.5, 25.0), "x") == pytest.approx(0.5 * (value((1.5, 20.0)) + value((1.5, 30.0))))
+
+
+@pytest.mark.parametrize("above", [True, False])
+def test_inside_points_run_where_the_cell_comes_just_past_its_closeness(above):
+    calls = []
+    closeness = ((share_for(cells.CLOSE_SHARE + (0.001 if above else -0.001)),),)
+    at = inside_point(LAST_CELL, cells.INSIDE[0])
+    simulate = two_figures(closeness, [(share_for(1.5), at)])
+    result = cells.refine([0.0, 1.0, 2.0], [10.0, 20.0, 30.0], lambda points: calls.append(points) or simulate(points), 6)
+    probed = at in {point for call in calls for point in call}
+    assert probed is above
+    if above:
+        assert 1.5 in result.xs and 25.0 in result.ys
+    else:
+        # the cell reads under its closeness, so the miss inside stays unseen
+        assert result.xs == (0.0, 1.0, 2.0) and result.ys == (10.0, 20.0, 30.0)
+        assert result.worst["time|a_x|cell_fall"][0] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("ratio", [1.001, 0.999])
+def test_refine_adds_the_cell_midpoints_of_an_inside_point_just_past_the_bound(ratio):
+    at = inside_point(LAST_CELL, cells.INSIDE[0])
+    result = cells.refine([0.0, 1.0, 2.0], [10.0, 20.0, 30.0], two_figures(((opening(),),), [(share_for(ratio), at)]), 6)
+    assert result.misses == []
+    if ratio > 1:
+        # neither split alone holds a point a tenth of the cell wide, so both axes split
+        assert result.xs == (0.0, 1.0, 1.5, 2.0) and result.ys == (10.0, 20.0, 25.0, 30.0)
+    else:
+        assert result.xs == (0.0, 1.0, 2.0) and result.ys == (10.0, 20.0, 30.0)
+        assert result.worst["time|a_x|cell_fall"] == (pytest.approx(ratio, rel=1e-9), at)
+
+
+@pytest.mark.parametrize("first_worse", [True, False])
+def test_refine_takes_the_worst_inside_point_when_one_place_is_left(first_worse):
+    first_cell = (0.0, 1.0, 10.0, 20.0)
+    first, last = inside_point(first_cell, cells.INSIDE[0]), inside_point(LAST_CELL, cells.INSIDE[-1])
+    ratios = (1.6, 1.2) if first_worse else (1.2, 1.6)
+    closeness = ((opening(), (0.5, 15.0)), (opening(), (1.5, 25.0)))
+    simulate = two_figures(closeness, [(share_for(ratios[0]), first), (share_for(ratios[1]), last)])
+    result = cells.refine([0.0, 1.0, 2.0], [10.0, 20.0, 30.0], simulate, 4)
+    taken, other = (((0.5, 15.0), last) if first_worse else ((1.5, 25.0), first))
+    assert result.xs == tuple(sorted((0.0, 1.0, 2.0, taken[0])))
+    assert result.ys == tuple(sorted((10.0, 20.0, 30.0, taken[1])))
+    assert [(figure, point) for figure, point, _ in result.misses] == [("time|a_x|cell_fall", other)]
+    assert result.misses[0][2] == pytest.approx(min(ratios), rel=1e-9)
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda found, at: found.pop(at), "1 points were not simulated"),
+    (lambda found, at: found[at].update({"time|a_x|cell_fall": math.nan}), "gave nan for time\\|a_x\\|cell_fall"),
+    (lambda found, at: found[at].pop("time|a_x|cell_fall"), "gave None for time\\|a_x\\|cell_fall"),
+])
+def test_refine_fails_on_a_garbled_inside_point(change, match):
+    at = inside_point(LAST_CELL, cells.INSIDE[0])
+    simulate = two_figures(((opening(),),), [])
+
+    def garbled(points):
+        found = simulate(points)
+        if at in found:
+            change(found, at)
+        return found
+    with pytest.raises(cells.CellError, match=match):
+        cells.refine([0.0, 1.0, 2.0], [10.0, 20.0, 30.0], garbled, 6)
 
 
 # PWL text of the cells' decks

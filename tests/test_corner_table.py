@@ -79,12 +79,12 @@ def written(tmp_path, folder, kit, corner, cells, report_name=None, figures=None
     return library
 
 
-CELL = {"kept": True, "transitions": 7, "loads": 9, "worst_midpoint": 0.61, "worst_table": "a_x cell_rise",
+CELL = {"kept": True, "transitions": 7, "loads": 9, "worst_point": 0.61, "worst_table": "a_x cell_rise",
         "misses": [], "seconds": {}}
 
 
 def test_row_of_a_driver_library(tmp_path):
-    other = dict(CELL, worst_midpoint=0.93, worst_table="a_y rise_transition", kept=False, misses=[["x", 1.2]])
+    other = dict(CELL, worst_point=0.93, worst_table="a_y rise_transition", kept=False, misses=[["x", 1.2]])
     library = written(tmp_path, "sky130A_ss_drivers", "sky130A", "ss",
                       {"sky130_fd_sc_hd__buf_8": CELL, "sky130_fd_sc_hd__clkinv_4": other},
                       "whirl_sky130_drivers", {"kit_median_error_ss_plain_pct": 14.0},
@@ -92,8 +92,8 @@ def test_row_of_a_driver_library(tmp_path):
     found = corner_table.row(library, tmp_path / "signoff")
     assert (found.kit, found.corner, found.kept, found.left_out) == ("sky130A", "ss", ["sky130_fd_sc_hd__buf_8"],
                                                                      ["sky130_fd_sc_hd__clkinv_4"])
-    # a cell left out has no midpoint in the table
-    assert found.worst_midpoint == (0.61, "sky130_fd_sc_hd__buf_8 a_x cell_rise")
+    # a cell left out has no worst point in the table
+    assert found.worst_point == (0.61, "sky130_fd_sc_hd__buf_8 a_x cell_rise")
     assert (found.median_pct, found.arc[0]) == (14.0, pytest.approx(0.2))
     text = "\n".join(corner_table.lines([found]))
     assert "left out sky130_fd_sc_hd__clkinv_4" in text and "worst arc over its corners 0.200" in text

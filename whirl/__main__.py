@@ -146,7 +146,7 @@ def characterize(kit: str, out: str, jobs: int | None, corner_name: str = corner
               f"{data.arcs.rounds} rounds, {len(data.arcs.known)} points simulated; parts done after {times}")
         for figure, (ratio, point) in sorted(data.arcs.worst.items()):
             _, label, table = figure.split("|")
-            print(f"#   {label} {table}: worst midpoint {ratio:.3f} of its allowance, at "
+            print(f"#   {label} {table}: worst point {ratio:.3f} of its allowance, at "
                   f"{point[0] * 1e12:.4g} ps and {point[1] * 1e15:.4g} fF")
     kept, misses = liberty.split_misses(datas)
     path = liberty.library_path(kit, out, corner, part)

@@ -714,19 +714,19 @@ class Refined:
     xs: tuple[float, ...]
     ys: tuple[float, ...]
     known: dict[tuple[float, float], dict]  # every simulated point: figure name to value
-    misses: list[tuple[str, tuple[float, float], float]]  # figure, midpoint and ratio left at the count limit
+    misses: list[tuple[str, tuple[float, float], float]]  # figure, judged point and ratio left at the count limit
     rounds: int
-    worst: dict[str, tuple[float, tuple[float, float]]] = field(default_factory=dict)  # figure: ratio and midpoint or centre of the final grid
+    worst: dict[str, tuple[float, tuple[float, float]]] = field(default_factory=dict)  # figure: ratio and point, over the judged points of the final grid
 
 
 def centre_axes(value: float, split_x: float, split_y: float, full=(), share: float = REFINE_SHARE,
                 floor: float = REFINE_FLOOR_S) -> tuple[str, ...]:
-    """Axes whose midpoint a missing centre takes: the axis whose split alone brings the centre within
-    its bound, the one leaving less error where both would, and both where neither would.
+    """Axes whose midpoint a missing point inside a grid cell takes: the axis whose split alone brings
+    the point within its bound, the one leaving less error where both would, and both where neither would.
 
-    `split_x` is the interpolation at the centre once its x joins the x axis, the mean of the two
-    simulated x midpoints of the same grid cell, and `split_y` likewise. An axis in `full` holds its
-    count of points and yields to the other where that one would do too.
+    `split_x` is the interpolation at the point once the cell's x midpoint joins the x axis (at the
+    centre, the mean of the two simulated x midpoints of the cell), and `split_y` likewise. An axis in
+    `full` holds its count of points and yields to the other where that one would do too.
     """
     after = {"x": misses(value, split_x, share, floor), "y": misses(value, split_y, share, floor)}
     holding = [axis for axis in ("x", "y") if after[axis] <= 1]
@@ -736,23 +736,52 @@ def centre_axes(value: float, split_x: float, split_y: float, full=(), share: fl
     return (min(with_room or holding, key=lambda axis: after[axis]),)
 
 
+def split_reading(known: dict, name: str, box: tuple[float, float, float, float], point: tuple[float, float],
+                  axis: str) -> float:
+    """The interpolation at a point of a grid cell once the cell's midpoint on `axis` joins that axis,
+    from the simulated corners and edge midpoints of the cell."""
+    low_x, high_x, low_y, high_y = box
+    xs, ys = (low_x, high_x), (low_y, high_y)
+    if axis == "x":
+        middle = 0.5 * (low_x + high_x)
+        xs = (low_x, middle) if point[0] <= middle else (middle, high_x)
+    else:
+        middle = 0.5 * (low_y + high_y)
+        ys = (low_y, middle) if point[1] <= middle else (middle, high_y)
+    return interpolate(xs, ys, [[known[(x, y)][name] for y in ys] for x in xs], *point)
+
+
+# Inside a grid cell the error over its allowance can peak off the centre, toward the smaller
+# transitions and loads, where the figure is smaller while the bend is still large: sg13g2_buf_8
+# cell_rise at typ read 0.97 at the centre of 50 to 200 ps and 5 to 50 fF and 1.09 at 0.4 and 0.2 of
+# its axes. A cell whose centre or edge midpoints read above CLOSE_SHARE of the bound is judged at
+# INSIDE too, as fractions of each axis. In a probe of 272 cells of the six libraries at steps of a
+# tenth of each axis, every cell that missed inside had read above 0.85 at those points, none under 0.8
+# read above 0.87 inside, and the worst inside point of each cell that missed lay at 0.1 to 0.5 of
+# its load axis.
+CLOSE_SHARE = 0.8
+INSIDE = tuple((u, v) for u in (0.4, 0.6) for v in (0.2, 0.3, 0.4, 0.5))
+
+
 def refine(xs, ys, simulate, max_points: int, figures=None, share: float = REFINE_SHARE,
            floor: float = REFINE_FLOOR_S) -> Refined:
-    """Add points to each axis where a simulated midpoint differs from the table's interpolation there.
+    """Add points to each axis where a simulated point differs from the table's interpolation there.
 
     `simulate` maps a list of (x, y) points to a dict of figure dicts. Each round simulates the
     midpoints of every interval along each axis, at every point of the other axis, and the centre of
     every grid cell. A one-axis midpoint that misses is a candidate for its axis, and a centre that
-    misses for the axes that centre_axes gives. Each axis takes its candidates, the worst first,
-    until it holds `max_points`. The result keeps the worst ratio of each figure over the midpoints
-    and centres of the final grid.
+    misses for the cell's midpoint on the axes that centre_axes gives. Each axis takes its candidates,
+    the worst first, until it holds `max_points`. A round that adds no point judges the INSIDE points
+    of each cell whose centre or edge midpoints read above CLOSE_SHARE of the bound in any figure, and
+    a miss there is a candidate as a centre's is. The result keeps the worst ratio of each figure over
+    the judged points of the final grid.
     """
     xs, ys = sorted(xs), sorted(ys)
     if len(xs) < 2 or len(ys) < 2 or len(xs) > max_points or len(ys) > max_points:
         raise ValueError(f"start grids of {len(xs)} and {len(ys)} points, with at most {max_points}")
     known: dict[tuple[float, float], dict] = {}
 
-    def fill(points):
+    def fill(points, names):
         wanted = [point for point in dict.fromkeys(points) if point not in known]
         if wanted:
             found = simulate(wanted)
@@ -760,6 +789,15 @@ def refine(xs, ys, simulate, max_points: int, figures=None, share: float = REFIN
             if missing:
                 raise CellError(f"{len(missing)} points were not simulated, the first at {missing[0]}")
             known.update({point: found[point] for point in wanted})
+        names = names if names is not None else list(known[points[0]])
+        if not names:
+            raise CellError(f"the simulation at {points[0]} gave no figures")
+        for point in points:
+            for name in names:
+                value = known[point].get(name)
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise CellError(f"the simulation at {point} gave {value!r} for {name}")
+        return names
 
     rounds = 0
     while True:
@@ -769,53 +807,68 @@ def refine(xs, ys, simulate, max_points: int, figures=None, share: float = REFIN
         along_y = [(x, 0.5 * (low + high)) for x in xs for low, high in zip(ys, ys[1:])]
         boxes = [(low_x, high_x, low_y, high_y) for low_x, high_x in zip(xs, xs[1:]) for low_y, high_y in zip(ys, ys[1:])]
         centres = [(0.5 * (low_x + high_x), 0.5 * (low_y + high_y)) for low_x, high_x, low_y, high_y in boxes]
-        fill(grid + along_x + along_y + centres)
-
-        names = figures if figures is not None else list(known[grid[0]])
-        if not names:
-            raise CellError(f"the simulation at {grid[0]} gave no figures")
-        for point in grid + along_x + along_y + centres:
-            for name in names:
-                value = known[point].get(name)
-                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                    raise CellError(f"the simulation at {point} gave {value!r} for {name}")
+        names = fill(grid + along_x + along_y + centres, figures)
         tables = {name: [[known[(x, y)][name] for y in ys] for x in xs] for name in names}
         worst: dict[str, dict[float, tuple]] = {"x": {}, "y": {}}
         largest: dict[str, tuple[float, tuple[float, float]]] = {}
+        read: dict[tuple[float, float], float] = {}  # each judged point's worst ratio over the figures
         full = [axis for axis, current in (("x", xs), ("y", ys)) if len(current) >= max_points]
 
-        def judge(name, point, ratio, axes):
+        def judge(name, point, ratio, axes, split):
             if ratio > largest.get(name, (-1.0,))[0]:
                 largest[name] = (ratio, point)
+            read[point] = max(ratio, read.get(point, 0.0))
             for axis in axes if ratio > 1 else ():
-                at = point[0] if axis == "x" else point[1]
+                at = split[0] if axis == "x" else split[1]
                 if ratio > worst[axis].get(at, (0.0,))[0]:
                     worst[axis][at] = (ratio, name, point)
+
+        def judge_inside(box, point, centre):
+            for name in names:
+                value = known[point][name]
+                ratio = misses(value, interpolate(xs, ys, tables[name], *point), share, floor)
+                axes = centre_axes(value, split_reading(known, name, box, point, "x"),
+                                   split_reading(known, name, box, point, "y"), full, share, floor)
+                judge(name, point, ratio, axes, centre)
 
         for axis, probes in (("x", along_x), ("y", along_y)):
             for mid in probes:
                 for name in names:
-                    judge(name, mid, misses(known[mid][name], interpolate(xs, ys, tables[name], *mid), share, floor), (axis,))
-        for (low_x, high_x, low_y, high_y), (mid_x, mid_y) in zip(boxes, centres):
-            for name in names:
-                value = known[(mid_x, mid_y)][name]
-                ratio = misses(value, interpolate(xs, ys, tables[name], mid_x, mid_y), share, floor)
-                split_x = 0.5 * (known[(mid_x, low_y)][name] + known[(mid_x, high_y)][name])
-                split_y = 0.5 * (known[(low_x, mid_y)][name] + known[(high_x, mid_y)][name])
-                judge(name, (mid_x, mid_y), ratio, centre_axes(value, split_x, split_y, full, share, floor))
+                    judge(name, mid, misses(known[mid][name], interpolate(xs, ys, tables[name], *mid), share, floor),
+                          (axis,), mid)
+        for box, centre in zip(boxes, centres):
+            judge_inside(box, centre, centre)
 
-        added = False
-        for axis in ("x", "y"):
-            current = xs if axis == "x" else ys
-            room = max_points - len(current)
-            picks = sorted(worst[axis], key=lambda at: -worst[axis][at][0])[:room]
-            if picks:
-                added = True
-                current[:] = sorted(current + picks)
-        if not added:
-            # a centre that both axes took stands once
-            left = dict.fromkeys((name, mid, ratio) for axis in ("x", "y")
-                                 for _, (ratio, name, mid) in sorted(worst[axis].items()))
+        def add_picks():
+            added = False
+            for axis in ("x", "y"):
+                current = xs if axis == "x" else ys
+                room = max_points - len(current)
+                picks = sorted(worst[axis], key=lambda at: -worst[axis][at][0])[:room]
+                if picks:
+                    added = True
+                    current[:] = sorted(current + picks)
+            return added
+
+        if add_picks():
+            continue
+
+        # inside the cells that come close, once no midpoint or centre adds a point
+        close = []
+        for (low_x, high_x, low_y, high_y), (mid_x, mid_y) in zip(boxes, centres):
+            edges = ((mid_x, mid_y), (mid_x, low_y), (mid_x, high_y), (low_x, mid_y), (high_x, mid_y))
+            if max(read[point] for point in edges) > CLOSE_SHARE:
+                close.append(((low_x, high_x, low_y, high_y), (mid_x, mid_y)))
+        inside = [(box, centre, (box[0] + u * (box[1] - box[0]), box[2] + v * (box[3] - box[2])))
+                  for box, centre in close for u, v in INSIDE]
+        if inside:
+            fill([point for _, _, point in inside], names)
+        for box, centre, point in inside:
+            judge_inside(box, point, centre)
+        if not add_picks():
+            # a point that both axes took stands once
+            left = dict.fromkeys((name, point, ratio) for axis in ("x", "y")
+                                 for _, (ratio, name, point) in sorted(worst[axis].items()))
             return Refined(tuple(xs), tuple(ys), known, list(left), rounds, largest)
 
 

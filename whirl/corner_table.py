@@ -1,4 +1,4 @@
-"""The table of corners: each library written, its grids and midpoints, and its sign-off figures."""
+"""The table of corners: each library written, its grids and worst points, and its sign-off figures."""
 
 from __future__ import annotations
 
@@ -69,7 +69,7 @@ class Row:
     kept: list[str]
     left_out: list[str]
     grids: dict[str, str]  # cell to transitions by loads
-    worst_midpoint: tuple[float, str]
+    worst_point: tuple[float, str]
     median_pct: float
     arc: tuple[float, str]
 
@@ -86,14 +86,14 @@ def row(library: Path, signoff_root: Path) -> Row:
         raise TableError(f"{report_path}: the sign-off report of {library.name} is missing; run signoff first")
     report = json.loads(report_path.read_text())
     cells = summary["cells"]
-    midpoints = {name: (cell["worst_midpoint"], f"{name} {cell['worst_table']}") for name, cell in cells.items()
-                 if cell["kept"] and cell["worst_midpoint"] is not None}
-    if not midpoints:
+    points = {name: (cell["worst_point"], f"{name} {cell['worst_table']}") for name, cell in cells.items()
+              if cell["kept"] and cell["worst_point"] is not None}
+    if not points:
         raise TableError(f"{summary_path}: no cell was kept")
     return Row(corner.kit, corner.name, library.name, [name for name, cell in cells.items() if cell["kept"]],
                [name for name, cell in cells.items() if not cell["kept"]],
                {name: f"{cell['transitions']} x {cell['loads']}" for name, cell in cells.items()},
-               max(midpoints.values()), kit_median(report, corner.process), worst_arc(report, corner.process))
+               max(points.values()), kit_median(report, corner.process), worst_arc(report, corner.process))
 
 
 def table(lib_root="build/lib", signoff_root="build/signoff") -> list[Row]:
@@ -104,13 +104,13 @@ def table(lib_root="build/lib", signoff_root="build/signoff") -> list[Row]:
 
 
 def lines(rows: list[Row]) -> list[str]:
-    out = ["| kit | corner | library | cells kept | grids | worst midpoint | kit median (%) | worst arc |",
+    out = ["| kit | corner | library | cells kept | grids | worst point | kit median (%) | worst arc |",
            "|---|---|---|---|---|---|---|---|"]
     for item in rows:
         kept = ", ".join(item.kept) + (f"; left out {', '.join(item.left_out)}" if item.left_out else "")
         grids = ", ".join(f"{name} {grid}" for name, grid in item.grids.items())
         out.append(f"| {item.kit} | {item.corner} | {item.library} | {kept} | {grids} | "
-                   f"{item.worst_midpoint[0]:.3f} ({item.worst_midpoint[1]}) | {item.median_pct:.2f} | "
+                   f"{item.worst_point[0]:.3f} ({item.worst_point[1]}) | {item.median_pct:.2f} | "
                    f"{item.arc[0]:.3f} ({item.arc[1]}) |")
     for kit in dict.fromkeys(item.kit for item in rows):
         mine = [item for item in rows if item.kit == kit]

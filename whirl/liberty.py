@@ -138,7 +138,7 @@ def split_misses(datas: list[CellData]) -> tuple[list[CellData], list[str]]:
 # tables
 
 def summary(datas: list[CellData], kept: list[CellData], corner: corners.Corner) -> dict:
-    """What the corner table reads of a characterization: each cell's grid, its worst midpoint, and
+    """What the corner table reads of a characterization: each cell's grid, its worst judged point, and
     whether it was kept."""
     out = {"kit": corner.kit, "corner": corner.name, "process": corner.process, "cells": {}}
     for data in datas:
@@ -147,7 +147,7 @@ def summary(datas: list[CellData], kept: list[CellData], corner: corners.Corner)
             "kept": data in kept,
             "transitions": len(data.arcs.xs),
             "loads": len(data.arcs.ys),
-            "worst_midpoint": None if worst is None else worst[1][0],
+            "worst_point": None if worst is None else worst[1][0],
             "worst_table": None if worst is None else worst[0].split("|", 1)[1].replace("|", " "),
             "misses": [[figure.replace("|", " "), ratio] for figure, _, ratio in data.arcs.misses],
             "seconds": data.times,

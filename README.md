@@ -8,7 +8,7 @@ ngspice AC runs of the synthesized line give its two-port, and the proof reads t
 
 Release 2 ties the lines to timing. Each line model is driven by a kit driver at transistor level (sky130_fd_sc_hd__buf_8 or clkinv_4, sg13g2_buf_8 or inv_4) and loaded by the CLK pin of a kit flip-flop (sky130_fd_sc_hd__dfxtp_1, sg13g2_dfrbp_1), and its driver delay, wire delay, load slew and clock-to-Q are compared with those of a dense reference ladder. Of the 19 variants in the plan (two pi models, RC ladders and ladders swept in sections and in order), the cheapest that stays within 5% or 2 ps of the reference on the training lengths at the kit's typical, slow and fast corners is named and then judged at each of them on lengths it never ran at. The wires stay at the typical interconnect corner throughout. The method and its checks are in `doc/timing_study.rst`.
 
-OpenSTA needs a Liberty view of those drivers and loads, so WHIRL characterizes the three cells of each kit with its own ngspice runs at the typical corner and writes one library per kit (`lib/sky130A_tt/`, `lib/ihp-sg13g2_tt/`). The slow and fast corners of each kit (sky130A ss and ff, ihp-sg13g2 slow and fast) come from one corner table in `whirl/corners.py`, and `--corner` picks one; CI builds and signs off the drivers there, and `make release` every cell. The tables run past the capacitance of the longest study line, and each axis gains points where a simulated midpoint differs from the interpolation by more than 5% or 2 ps, up to 12 points an axis. A cell whose table still misses is left out of the library and the build fails. The flip-flops have clock-to-Q, setup and hold by bisection, and on sg13g2_dfrbp_1 the clear arcs with recovery and removal. The method is in `doc/cells.rst`. Yosys maps a 4-bit Johnson counter onto each library and OpenSTA times it (`sta/`).
+OpenSTA needs a Liberty view of those drivers and loads, so WHIRL characterizes the three cells of each kit with its own ngspice runs at the typical corner and writes one library per kit (`lib/sky130A_tt/`, `lib/ihp-sg13g2_tt/`). The slow and fast corners of each kit (sky130A ss and ff, ihp-sg13g2 slow and fast) come from one corner table in `whirl/corners.py`, and `--corner` picks one; CI builds and signs off the drivers there, and `make release` every cell. The tables run past the capacitance of the longest study line, and each axis gains points where a simulated midpoint, cell centre or point inside a cell differs from the interpolation by more than 5% or 2 ps, up to 12 points an axis. A cell whose table still misses is left out of the library and the build fails. The flip-flops have clock-to-Q, setup and hold by bisection, and on sg13g2_dfrbp_1 the clear arcs with recovery and removal. The method is in `doc/cells.rst`. Yosys maps a 4-bit Johnson counter onto each library and OpenSTA times it (`sta/`).
 
 Each pi at the fixed pi points is written as SPEF and timed by OpenSTA on our library, and its driver delay, driver-pin slew, wire delay and arrival at the load's CLK pin are held to the same runs in ngspice. The sta bench also times the Elmore pi at one long point a kit (`whirl/pi_long_points.csv`), where its wire delay passes 40 ps. The whole study asks the same question of the flow: every pi and every RC ladder is written as SPEF at every length and timed under three of OpenSTA's delay calculators, and the report names the cheapest SPEF and calculator for each group (`doc/timing_study.rst`, "OpenSTA on the pi points" and "OpenSTA over the whole study").
 
@@ -33,13 +33,13 @@ Both install the Python packages of `pyproject.toml` (numpy, scipy, pandas, matp
 | `python3 -m whirl bench pi_delay --kit KIT` | `err_ratio` of both pi models at the fixed points in `whirl/pi_points.csv` |
 | `python3 -m whirl bench sta --kit KIT` | `dcalc_err_pct`, `path_err_pct` and `wire_err_ratio` of OpenSTA on the SPEF of each pi at the fixed points and of the Elmore pi at the long point, with a comment line for each point, pi model, input transition and CLK edge that gives both tools' figures. The long point is timed under the delay calculator that its list names and the bench prints, and its driver figures come from `report_checks` where that calculator prints no pi in `report_dcalc`. The driver delay and the driver-pin slew are compared with the same pi's ngspice run, the slew taken at the driver output node there. The arrival at the CLK pin from port A and the slew at that pin are compared with the driver on the dense reference line. The wire delay is OpenSTA's CLK pin arrival less its driver pin arrival, against the same pi's ngspice wire delay, over max(5%, 2 ps). It writes each SPEF, the Verilog netlists and OpenSTA's run folders to `build/sta/KIT/` |
 | `python3 -m whirl pi-search --kit KIT` | both pi models, the swapped moment-matched pi and the reference over 1 to 3 mm, from which the fixed points were chosen |
-| `python3 -m whirl lib --kit KIT` | writes `build/lib/KIT_tt/`; comment lines give each cell's grid, the points simulated, the time of each part and the worst midpoint of every table. A cell whose table misses the bound between points with its axis full is left out, and the command fails |
+| `python3 -m whirl lib --kit KIT` | writes `build/lib/KIT_tt/`; comment lines give each cell's grid, the points simulated, the time of each part and the worst judged point of every table. A cell whose table misses the bound between points with its axis full is left out, and the command fails |
 | `python3 -m whirl clock-to-q --kit KIT` | after `signoff run`, the study's clock-to-Q at the sign-off's CLK-to-Q points against the sign-off's own simulation of our library |
 | `python3 -m whirl johnson-path --kit KIT [--lib PATH]` | `mapped_sta_rise_ns`, `mapped_ngspice_rise_ns`, `mapped_rise_err_pct`, the same for fall, `mapped_ngspice_rise_fall_spread_pct`, and the same under `inverter_`, which hold OpenSTA's arrival at D of two Johnson counter paths to ngspice on the kit netlists, one of the counter as Yosys maps it and one with its inverter mapped ahead of the flip-flops (on the committed library unless `--lib` names another) |
 | `python3 -m whirl long-search --kit KIT` | the Elmore pi's least wire delay and its pi_delay ratio over the long class at the kit's first fixed pi point, then in steps of 0.25 mm below the class's first length that passes, and the shortest length where the wire delay is above 40 ps and the ratio at most 1, as a row of `whirl/pi_long_points.csv` without its calculator |
-| `python3 -m whirl lib --kit KIT [--corner CORNER] [--part drivers]` | the library of the kit's cells (or its two drivers) at the corner, with a `summary.json` of each cell's grid and worst midpoint beside it |
+| `python3 -m whirl lib --kit KIT [--corner CORNER] [--part drivers]` | the library of the kit's cells (or its two drivers) at the corner, with a `summary.json` of each cell's grid and worst judged point beside it |
 | `python3 -m whirl map LIB...` | Yosys and OpenSTA on each library: the Johnson counter, or an inverter and buffer chain on a library without a flip-flop |
-| `python3 -m whirl corners` | the table of every library under `build/lib/` with its cells, grids, worst midpoint, and the kit median and worst arc of its sign-off report |
+| `python3 -m whirl corners` | the table of every library under `build/lib/` with its cells, grids, worst judged point, and the kit median and worst arc of its sign-off report |
 | `python3 -m whirl settle --kit KIT [--corner CORNER] [--case wide] [--reference OHM_CM]` | the time each node of the `rc_16` bench (and of the reference at that resistivity, where given) took to settle after each edge, at 0.5 to 10 mm behind both drivers on the case (narrow by default), and the window line `a + b L` of each driver and CLK edge that `SETTLE_NS` in `whirl/study.py` holds for that corner and case |
 
 The timing benches take the corner from the sign-off's `SIGNOFF_PROCESS` and run it as the corner table gives it (model section, supply, temperature and the thresholds of that corner's kit Liberty). A process that names no corner of the kit, or a `SIGNOFF_VDD` or `SIGNOFF_TEMP` other than that corner's header gives, is refused. The sta bench reads our committed typical library and runs at the typical corner only. Every bench uses as many ngspice runs at a time as the cores it may use (`--jobs` sets the count). Their largest steps are 5 ps on sky130A and 2 ps on ihp-sg13g2, 3 ps on sky130A and 1 ps on ihp-sg13g2 for lines under 2 mm, 1 ps for every line at ihp-sg13g2 fast, and 1 ps for the constant-RLC lines (`rlc_rule` and both lines of the peer). `tests/test_step_control.py` holds every figure, the driver-pin slew included, within 0.5% or 0.2 ps of a run at 1 ps on a fixed set of each kit: `ladder_11_rule` behind both drivers and the reference behind `buf_8` at 2 mm, `ladder_11_rule` and the reference behind the inverter at 0.5 mm, and the moment-matched pi at the first pi point, all on the narrow case at 1 ohm cm; and the reference and `ladder_11_rule` behind the inverter at 0.5 mm of the wide case against a finer step (1 ps on sky130A, 0.5 ps on ihp-sg13g2). At each kit's fast corner the same fixed set and the reference behind `buf_8` at 3.8 mm of the wide case are held to a run at half their own step or 1 ps, whichever is finer. The windows of each edge come from the settle run of each corner and case (`python3 -m whirl settle --kit KIT --corner CORNER --case CASE`). The method is in `doc/timing_study.rst`, "Testbench", "Step control" and "Runs and memory".
