@@ -60,7 +60,7 @@ ihp-sg13g2  10, 50, 200, 800, 2500                  0.5, 5, 50, 300, 1000, 2500
 
 Every round simulates the midpoint of each interval of one axis at every point of the other axis, and the centre of every grid cell, where both axes lie halfway and the curvatures of transition and load add up. A point misses where a delay or transition there differs from the table's bilinear interpolation, read as OpenSTA reads an NLDM table (``cells.interpolate``), by more than 5% or 2 ps, whichever is larger. A one-axis midpoint that misses is a candidate for its own axis. A centre that misses is a candidate for one axis where splitting that axis alone would bring the centre within the bound, and for both axes where neither split would (``cells.centre_axes``). After a split of the transition axis the table reads the centre as the mean of the two transition midpoints on the cell's edges, which are already simulated, and likewise for the load axis. Where both splits would do, the centre goes to the axis that leaves the smaller error, unless that axis is full and the other is not. Each axis takes its candidates, the worst first, until it holds 12 points. The next round probes the new intervals and cells, and the command prints the worst judged point of every table on the final grid.
 
-Inside a grid cell the error over its allowance can peak off the centre, toward the smaller transitions and loads, where the figure and so the allowance are smaller while the bend is still large. So once a round adds no point, a cell whose centre or one of its four edge midpoints reads above 0.8 of the bound, in any table, is also judged at 0.4 and 0.6 of its transition axis, each at 0.2, 0.3, 0.4 and 0.5 of its load axis (``cells.CLOSE_SHARE``, ``cells.INSIDE``). Such a point that misses is treated as a centre that misses, and the rounds go on. The table at the point after a split is read from the half cell that holds it, whose corners are the cell's corners and edge midpoints, which are already simulated (``cells.split_reading``). For example, the ihp-sg13g2 typ cell_rise of ``sg13g2_buf_8`` in the cell of 50 to 200 ps and 5 to 50 fF read 0.97 at the centre and 1.09 at 110 ps and 14 fF. Over 272 cells of the six libraries of ``make lib`` that read above 0.4 at their judged points, probed at steps of a tenth of each axis, every cell with a point above the bound inside had read above 0.85 at its judged points, and the worst inside point of each lay at 0.1 to 0.5 of its load axis. The eight points found 8 of those 9 cells, where 4 points at 0.4 and 0.6 of both axes would have found 6.
+Inside a grid cell the error over its allowance can peak off the centre, toward the smaller transitions and loads, where the figure and so the allowance are smaller while the bend is still large. So once a round adds no point, a cell whose centre or one of its four edge midpoints reads above 0.8 of the bound, in any table, is also judged at 0.4 and 0.6 of its transition axis, each at 0.2, 0.3, 0.4 and 0.5 of its load axis (``cells.CLOSE_SHARE``, ``cells.INSIDE``). Such a point that misses is treated as a centre that misses, and the rounds go on. The table at the point after a split is read from the half cell that holds it, whose corners are the cell's corners and edge midpoints, which are already simulated (``cells.split_reading``). For example, the ihp-sg13g2 typ cell_rise of ``sg13g2_buf_8`` in the cell of 50 to 200 ps and 5 to 50 fF read 0.97 at the centre and 1.09 at 110 ps and 14 fF, before these points were judged. The closeness and the points come from a probe of 2026-12-26 on the six libraries of ``make lib`` as the code of commit 38727fc built them, with the characterization's own runs at steps of a tenth of each axis. Of the 272 cells that read above 0.4 at their judged points, 9 read above the bound inside. Each of those had read above 0.85 at its judged points, and its worst inside point lay at 0.1 to 0.5 of its load axis. The eight points find 8 of the 9 cells, where 4 points at 0.4 and 0.6 of both axes would find 6. The same probe on the libraries of commit d579f14 (107 cells above 0.6, flip-flops above 0.7) found one cell above the bound inside, ``sky130_fd_sc_hd__buf_8`` fall_transition at ss, 1.011 at 1050 ps and 14 fF, where a converged run reads 0.959.
 
 Take a grid of ``sky130_fd_sc_hd__buf_8`` at tt that holds the cell of 600 to 1500 ps and 5 to 50 fF unsplit, as the start grid does. The cell's four one-axis midpoints hold cell_rise within 0.88 of the allowance, while at the centre (1050 ps, 27.5 fF) ngspice gives 187.54 ps against the interpolated 174.86 ps, 1.35 times the allowance. Splitting the transition axis would leave 0.63 of it there and splitting the load axis 0.76, so that centre goes to the transition axis. The fall_transition at the same centre lies 1.30 times its allowance off and goes to the load axis (0.44 against 0.93).
 
@@ -131,20 +131,20 @@ Yosys maps a small design onto every library written (``python3 -m whirl map``, 
 Results at the corners
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The grids, worst midpoints, kit medians and worst arcs below are from the libraries of ``make lib`` and ``make release-signoff`` on 6 cores (2026-12-23), built from the code of commit 959acdf, in which the arc decks of fast edges run at a twentieth of the trtol. Each library was signed off by ``signoff run`` and read by ``python3 -m whirl corners``, which is not the sign-off's own verdict. Every cell was kept at every corner, and each library passed its sign-off. The grids are those of the run before, but for ``sky130_fd_sc_hd__clkinv_4`` at ff, which took a ninth transition. At the worst midpoints of the ihp-sg13g2 typ and fast rows and the sky130A ff row, a run at a largest step of 0.5 ps or less gave 0.972, 0.962 and 0.944 of the allowance, against the refinement's 0.973, 0.960 and 0.944. At those of the ihp-sg13g2 slow and sky130A ss rows, which lie among fast edges, it gave 0.983 against 0.966 and 0.987 against 0.968. The worst midpoint is the largest one-axis midpoint or cell centre of any table against its interpolation, as a share of 5% or 2 ps. The kit median is the sign-off's median error against the kit's tables of that corner on plain netlists, bounded at 25%. The worst arc is the largest delay or slew entry against the sign-off's ngspice run, as a share of 5% or 2 ps of the nearest side state.
+The grids, worst points, kit medians and worst arcs below are from the libraries of ``make lib`` on 3 cores and ``make release-signoff`` on 6 cores (2026-12-26), built from the code of commit d579f14, in which the refinement judges points inside the grid cells that come near the bound. Each library was signed off by ``signoff run`` and read by ``python3 -m whirl corners``, which is not the sign-off's own verdict. Every cell was kept at every corner, and each library passed its sign-off. The worst point is the largest error of any delay or transition table against its interpolation, as a share of 5% or 2 ps, over the points that the refinement judges on the final grid: every one-axis midpoint and cell centre, and the eight inside points of each cell whose centre or edge midpoints read above 0.8. The kit median is the sign-off's median error against the kit's tables of that corner on plain netlists, bounded at 25%. The worst arc is the largest delay or slew entry against the sign-off's ngspice run, as a share of 5% or 2 ps of the nearest side state.
 
-=========== ====== ============================================ ============== ======================== ================ ==================================================
-kit         corner grids (transitions x loads)                  worst midpoint worst midpoint at         kit median (%)   worst arc
-=========== ====== ============================================ ============== ======================== ================ ==================================================
-sky130A     tt     buf_8 8 x 7, clkinv_4 9 x 11, dfxtp_1 5 x 6    0.850          clkinv_4 cell_fall        13.16            0.599 (dfxtp_1 CLK-Q fall, between)
-sky130A     ss     buf_8 5 x 6, clkinv_4 8 x 10, dfxtp_1 5 x 6    0.968          clkinv_4 fall_transition  19.53            0.388 (clkinv_4 delay A-Y rise, between)
-sky130A     ff     buf_8 8 x 8, clkinv_4 9 x 12, dfxtp_1 5 x 6    0.944          clkinv_4 cell_fall        8.99             0.721 (clkinv_4 delay A-Y fall, between)
-ihp-sg13g2  typ    buf_8 7 x 7, inv_4 8 x 11, dfrbp_1 5 x 7       0.973          buf_8 cell_rise           4.91             0.776 (buf_8 delay A-X rise, between)
-ihp-sg13g2  slow   buf_8 7 x 7, inv_4 9 x 11, dfrbp_1 5 x 7       0.966          buf_8 rise_transition     4.76             0.628 (dfrbp_1 RESET_B-Q_N when !CLK rise, between)
-ihp-sg13g2  fast   buf_8 8 x 6, inv_4 8 x 11, dfrbp_1 5 x 7       0.960          inv_4 cell_rise           4.53             0.861 (dfrbp_1 CLK-Q_N rise, between)
-=========== ====== ============================================ ============== ======================== ================ ==================================================
+========== ====== =========================================== =========== =========================================== ============== ===================================================
+kit        corner grids (transitions x loads)                 worst point worst point at                              kit median (%) worst arc
+========== ====== =========================================== =========== =========================================== ============== ===================================================
+sky130A    tt     buf_8 8 x 7, clkinv_4 9 x 11, dfxtp_1 5 x 6 0.850       clkinv_4 cell_fall                          13.16          0.599 (dfxtp_1 CLK-Q fall, between)
+sky130A    ss     buf_8 5 x 6, clkinv_4 9 x 10, dfxtp_1 5 x 6 0.997       buf_8 fall_transition                       19.22          0.302 (clkinv_4 slew A-Y fall, between)
+sky130A    ff     buf_8 8 x 8, clkinv_4 9 x 12, dfxtp_1 5 x 6 0.987       clkinv_4 cell_fall                          8.99           0.721 (clkinv_4 delay A-Y fall, between)
+ihp-sg13g2 typ    buf_8 8 x 7, inv_4 9 x 11, dfrbp_1 5 x 7    0.992       dfrbp_1 CLK-Q_N cell_fall                   5.28           0.756 (dfrbp_1 delay CLK-Q rise)
+ihp-sg13g2 slow   buf_8 7 x 7, inv_4 9 x 11, dfrbp_1 5 x 7    0.977       buf_8 rise_transition                       4.76           0.628 (dfrbp_1 RESET_B-Q_N when !CLK rise, between)
+ihp-sg13g2 fast   buf_8 8 x 7, inv_4 9 x 11, dfrbp_1 5 x 7    0.959       dfrbp_1 RESET_B-Q_N with CLK high cell_rise 5.06           0.861 (dfrbp_1 CLK-Q_N rise, between)
+========== ====== =========================================== =========== =========================================== ============== ===================================================
 
-The driver libraries of CI give the same grids and midpoints, and kit medians of 18.54% (sky130A ss), 8.25% (ff), 7.32% (ihp-sg13g2 slow) and 7.37% (fast), because their medians cover the drivers alone. The load axis of ``sky130_fd_sc_hd__clkinv_4`` at ff is full at 12 points, so a cell that needs more there would be left out.
+At the worst points of the sky130A ss and ff rows and the ihp-sg13g2 slow row, and at ``sg13g2_inv_4`` cell_rise of the typ row (0.976 at 80 ps and 9.5 fF), a converged run (a largest step of 0.5 ps, as in the tests) gave 0.959, 0.987, 0.997 and 0.977 of the allowance, against the refinement's 0.997, 0.987, 0.977 and 0.976. The worst points of the ihp-sg13g2 typ and fast rows lie in flip-flop tables, and no converged run was made there. The driver libraries of CI give the same grids and, for their cells, the same worst points, and kit medians of 18.32% (sky130A ss), 8.25% (ff), 7.32% (ihp-sg13g2 slow) and 7.51% (fast), because their medians cover the drivers alone. The load axis of ``sky130_fd_sc_hd__clkinv_4`` at ff is full at 12 points, so a cell that needs more there would be left out.
 
 The Johnson counter's paths and the clock-to-Q check below are from ``make release`` at commit 2ed6c24 (2026-12-21), on the libraries of that commit, and were not run again on the libraries above. The Johnson counter's paths at each corner, OpenSTA's arrival at D against ngspice on the kit netlists:
 
