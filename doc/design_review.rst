@@ -75,5 +75,5 @@ Building the slow and fast corners (runs of 2026-12-21 and 2026-12-22) found the
    * - K7
      - Inside a grid cell, between its centre and corners, ihp-sg13g2 typ ``buf_8`` cell_rise missed by 1.084 against a converged run, while the centre read 0.969.
      - minor
-     - Cells near the bound are also judged at eight inside points.
+     - Cells near the bound are also judged at four inside points.
      - ``tests/test_characterize.py``.

@@ -717,10 +717,14 @@ def converged_figure(kit, corner_name, cell, table, transition, load):
     # midpoint of 50 to 200 ps at the smallest load, where the allowance is the 2 ps floor
     ("ihp-sg13g2", "slow", "sg13g2_buf_8", "rise_transition", (125e-12, 0.5e-15)),
     ("ihp-sg13g2", "slow", "sg13g2_buf_8", "fall_transition", (125e-12, 0.5e-15)),
-    # centre of the grid cell of 50 to 125 ps and 5 to 16.25 fF
+    # where the table missed at trtol 1, then the centre of its grid cell of 50 to 125 ps and 5 to 16.25 fF
     ("sky130A", "ss", "sky130_fd_sc_hd__clkinv_4", "fall_transition", (87.5e-12, 10.625e-15)),
+    # where the tables missed while only centres and midpoints were judged, at 0.4 and 0.2 of the grid
+    # cell of 50 to 200 ps and 5 to 50 fF, and at 0.4 and 0.5 of the cell of 50 to 125 ps and 5 to 16.25 fF
+    ("ihp-sg13g2", "typ", "sg13g2_buf_8", "cell_rise", (110e-12, 14e-15)),
+    ("sky130A", "ss", "sky130_fd_sc_hd__clkinv_4", "fall_transition", (80e-12, 10.625e-15)),
 ])
-def test_fast_transition_against_a_converged_run(kit, corner_name, cell, table, point):
+def test_driver_table_against_a_converged_run(kit, corner_name, cell, table, point):
     converged = converged_figure(kit, corner_name, cell, table, *point)
     transitions, loads, values = mapping.delay_table(DRIVER_LIBRARIES[(kit, corner_name)], cell, table)
     library = cells.interpolate(transitions, loads, values, *point)
@@ -743,20 +747,6 @@ def test_characterization_runs_come_near_a_converged_run_at_fast_edges(kit, corn
     allowance = max(0.05 * converged, 2e-12)
     assert abs(run - converged) <= 0.05 * allowance, \
         f"characterization {run * 1e12:.3f} ps, converged ngspice {converged * 1e12:.3f} ps"
-
-
-@pytest.mark.parametrize("kit, corner_name, cell, table, point", [
-    # inside the grid cell of 50 to 200 ps and 5 to 50 fF, at 0.4 and 0.2 of its axes
-    ("ihp-sg13g2", "typ", "sg13g2_buf_8", "cell_rise", (110e-12, 14e-15)),
-    # inside the grid cell of 50 to 125 ps and 5 to 16.25 fF, at 0.4 and 0.5 of its axes
-    ("sky130A", "ss", "sky130_fd_sc_hd__clkinv_4", "fall_transition", (80e-12, 10.625e-15)),
-])
-def test_inside_a_grid_cell_against_a_converged_run(kit, corner_name, cell, table, point):
-    converged = converged_figure(kit, corner_name, cell, table, *point)
-    transitions, loads, values = mapping.delay_table(DRIVER_LIBRARIES[(kit, corner_name)], cell, table)
-    library = cells.interpolate(transitions, loads, values, *point)
-    assert abs(library - converged) <= max(0.05 * converged, 2e-12), \
-        f"library {library * 1e12:.2f} ps, converged ngspice {converged * 1e12:.2f} ps"
 
 
 @pytest.mark.parametrize("smallest_first", [True, False])

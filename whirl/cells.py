@@ -754,13 +754,15 @@ def split_reading(known: dict, name: str, box: tuple[float, float, float, float]
 # Inside a grid cell the error over its allowance can peak off the centre, toward the smaller
 # transitions and loads, where the figure is smaller while the bend is still large: sg13g2_buf_8
 # cell_rise at typ read 0.97 at the centre of 50 to 200 ps and 5 to 50 fF and 1.09 at 0.4 and 0.2 of
-# its axes. A cell whose centre or edge midpoints read above CLOSE_SHARE of the bound is judged at
-# INSIDE too, as fractions of each axis. In a probe of 272 cells of the six libraries at steps of a
-# tenth of each axis, every cell that missed inside had read above 0.85 at those points, none under 0.8
-# read above 0.87 inside, and the worst inside point of each cell that missed lay at 0.1 to 0.5 of
-# its load axis.
+# its axes. Where a figure grows by a factor r across the cell under an even bend, its error over 5%
+# of itself peaks at 1/(1 + sqrt(r)) of the axis, 0.4 for r of 2.2. A cell whose centre or edge
+# midpoints read above CLOSE_SHARE of the bound is judged at INSIDE too, as fractions of each axis.
+# In a probe of 272 cells of the six libraries at steps of a tenth of each axis, every cell that
+# missed inside had read above 0.85 at those points, none under 0.8 read above 0.87 inside, and the
+# worst inside points of the 9 that missed lay at 0.1 to 0.5 of the load axis, 6 of them at 0.4 of
+# the transition axis.
 CLOSE_SHARE = 0.8
-INSIDE = tuple((u, v) for u in (0.4, 0.6) for v in (0.2, 0.3, 0.4, 0.5))
+INSIDE = ((0.4, 0.2), (0.4, 0.3), (0.4, 0.4), (0.4, 0.5))
 
 
 def refine(xs, ys, simulate, max_points: int, figures=None, share: float = REFINE_SHARE,
