@@ -60,7 +60,7 @@ ihp-sg13g2  10, 50, 200, 800, 2500                  0.5, 5, 50, 300, 1000, 2500
 
 Every round simulates the midpoint of each interval of one axis at every point of the other axis, and the centre of every grid cell, where both axes lie halfway and the curvatures of transition and load add up. A point misses where a delay or transition there differs from the table's bilinear interpolation, read as OpenSTA reads an NLDM table (``cells.interpolate``), by more than 5% or 2 ps, whichever is larger. A one-axis midpoint that misses is a candidate for its own axis. A centre that misses is a candidate for one axis where splitting that axis alone would bring the centre within the bound, and for both axes where neither split would (``cells.centre_axes``). After a split of the transition axis the table reads the centre as the mean of the two transition midpoints on the cell's edges, which are already simulated, and likewise for the load axis. Where both splits would do, the centre goes to the axis that leaves the smaller error, unless that axis is full and the other is not. Each axis takes its candidates, the worst first, until it holds 12 points. The next round probes the new intervals and cells, and the command prints the worst judged point of every table on the final grid.
 
-Inside a grid cell the error over its allowance can peak off the centre, toward the smaller transitions and loads, where the figure and so the allowance are smaller while the bend is still large. So once a round adds no point, a cell whose centre or one of its four edge midpoints reads above 0.8 of the bound, in any table, is also judged at 0.4 and 0.6 of its transition axis, each at 0.2, 0.3, 0.4 and 0.5 of its load axis (``cells.CLOSE_SHARE``, ``cells.INSIDE``). Such a point that misses is treated as a centre that misses, and the rounds go on. The table at the point after a split is read from the half cell that holds it, whose corners are the cell's corners and edge midpoints, which are already simulated (``cells.split_reading``). For example, the ihp-sg13g2 typ cell_rise of ``sg13g2_buf_8`` in the cell of 50 to 200 ps and 5 to 50 fF read 0.97 at the centre and 1.09 at 110 ps and 14 fF, before these points were judged. The closeness and the points come from a probe of 2026-12-26 on the six libraries of ``make lib`` as the code of commit 38727fc built them, with the characterization's own runs at steps of a tenth of each axis. Of the 272 cells that read above 0.4 at their judged points, 9 read above the bound inside. Each of those had read above 0.85 at its judged points, and its worst inside point lay at 0.1 to 0.5 of its load axis. The eight points find 8 of the 9 cells, where 4 points at 0.4 and 0.6 of both axes would find 6. The same probe on the libraries of commit d579f14 (107 cells above 0.6, flip-flops above 0.7) found one cell above the bound inside, ``sky130_fd_sc_hd__buf_8`` fall_transition at ss, 1.011 at 1050 ps and 14 fF, where a converged run reads 0.959.
+Inside a grid cell the error over its allowance can peak off the centre, toward the smaller transitions and loads, where the figure and so the allowance are smaller while the bend is still large. So once a round adds no point, a cell whose centre or one of its four edge midpoints reads above 0.8 of the bound, in any table, is also judged at 0.4 of its transition axis and 0.2, 0.3, 0.4 and 0.5 of its load axis (``cells.CLOSE_SHARE``, ``cells.INSIDE``). Where a figure grows by a factor r across the cell under an even bend, its error over 5% of itself peaks at 1/(1 + sqrt(r)) of the axis, which is 0.4 for r of 2.2. Such a point that misses is treated as a centre that misses, and the rounds go on. The table at the point after a split is read from the half cell that holds it, whose corners are the cell's corners and edge midpoints, which are already simulated (``cells.split_reading``). For example, the ihp-sg13g2 typ cell_rise of ``sg13g2_buf_8`` in the cell of 50 to 200 ps and 5 to 50 fF read 0.97 at the centre and 1.09 at 110 ps and 14 fF, before these points were judged. The closeness and the points come from a probe of 2026-12-26 on the six libraries of ``make lib`` as the code of commit 38727fc built them, with the characterization's own runs at steps of a tenth of each axis. Of the 272 cells that read above 0.4 at their judged points, 9 read above the bound inside. Each of those had read above 0.85 at its judged points, and its worst inside point lay at 0.1 to 0.5 of its load axis, in 6 of them at 0.4 of the transition axis. The four points find 7 of the 9 cells. The same four at 0.6 of the transition axis as well would find 8, but took make lib 1.10 times as long (paired runs of 2026-12-26), and 4 points at 0.4 and 0.6 of both axes would find 6. The same probe on the libraries of commit ac257bd (112 cells above 0.6, flip-flops above 0.7) found three cells above the bound inside. In ``sky130_fd_sc_hd__buf_8`` fall_transition at ss it read 1.011 at 1050 ps and 14 fF, where a converged run reads 0.959. In ``sg13g2_buf_8`` rise_transition at fast it read 1.047 at 440 ps and 125 fF and 1.010 at 530 ps and 150 fF, in the two cells of 200 to 800 ps and 50 to 300 fF, where converged runs read 1.110 and 1.059. That table stands in ``signoff/pending``.
 
 Take a grid of ``sky130_fd_sc_hd__buf_8`` at tt that holds the cell of 600 to 1500 ps and 5 to 50 fF unsplit, as the start grid does. The cell's four one-axis midpoints hold cell_rise within 0.88 of the allowance, while at the centre (1050 ps, 27.5 fF) ngspice gives 187.54 ps against the interpolated 174.86 ps, 1.35 times the allowance. Splitting the transition axis would leave 0.63 of it there and splitting the load axis 0.76, so that centre goes to the transition axis. The fall_transition at the same centre lies 1.30 times its allowance off and goes to the load axis (0.44 against 0.93).
 
@@ -83,7 +83,7 @@ Checks of our own
 
 The sign-off checks the reading, logic, arcs on and off the grid, constraints, capacitance, leakage, energy and the comparison with the kits' tables, and we write no test of them. ``tests/test_characterize.py`` holds the refinement to cases just inside and just past 5% and 2 ps at a midpoint and at a centre, the choice of the worst midpoint in both orders along each axis and of the worst centre in both orders, the axes a missing centre takes, a centre missing at the count limit, a cell just inside and just past its closeness of 0.8, a point inside a cell just inside and just past the bound, the worse of two inside points in both orders where one place is left, the half-cell reading after a split against a hand calculation, a garbled or missing simulated figure at a centre and at an inside point, the committed sky130A table of ``sky130_fd_sc_hd__buf_8`` against ngspice at two points off the grid in both axes, a table whose corners all differ with a bend in the last interval of each axis, the count limit, the worst point it reports, a cell left out on a miss, the bisection in both orders and at its ends, the pass criterion of a constraint trial, the retry on a too small step, and the interpolation off the grid in both axes and in the last interval on a table whose corners all differ.
 
-Driver tables are held to converged runs written in the test, a straight ramp on A into a lumped capacitor at a largest step of 0.5 ps, which must agree with 1 ps within 0.02 ps. The committed slow-corner driver tables must come within 5% or 2 ps of them at three points off the grid in both axes (``sg13g2_buf_8`` rise and fall transition at 125 ps and 0.5 fF, ``sky130_fd_sc_hd__clkinv_4`` fall transition at 87.5 ps and 10.625 fF). So must two tables at points inside a grid cell, between its centre and its corners: ``sg13g2_buf_8`` cell_rise of the ihp-sg13g2 typical library at 110 ps and 14 fF, and ``sky130_fd_sc_hd__clkinv_4`` fall transition of the sky130A ss drivers at 80 ps and 10.625 fF. The characterization's own runs must come within a twentieth of that allowance at two grid points, where they lay 0.29 and 0.20 ps off at trtol 1, and a test holds the tighter trtol to decks just inside and just past 10 ps.
+Driver tables are held to converged runs written in the test, a straight ramp on A into a lumped capacitor at a largest step of 0.5 ps, which must agree with 1 ps within 0.02 ps. The committed slow-corner driver tables must come within 5% or 2 ps of them at three points between grid points (``sg13g2_buf_8`` rise and fall transition at 125 ps and 0.5 fF, ``sky130_fd_sc_hd__clkinv_4`` fall transition at 87.5 ps and 10.625 fF). So must two tables at points inside a grid cell, where they missed while only centres and midpoints were judged: ``sg13g2_buf_8`` cell_rise of the ihp-sg13g2 typical library at 110 ps and 14 fF, and ``sky130_fd_sc_hd__clkinv_4`` fall transition of the sky130A ss drivers at 80 ps and 10.625 fF. The characterization's own runs must come within a twentieth of that allowance at two grid points, where they lay 0.29 and 0.20 ps off at trtol 1, and a test holds the tighter trtol to decks just inside and just past 10 ps.
 
 The clear arc of Q_N with CLK low is held to a transient written in ``tests/test_characterize.py``, in which a fast clock pulse stores Q = 1 and CLK rests low before RESET_B falls at 30 ps with 27.5 fF on Q_N. It runs through the characterization's own deck and must come within 5% or 2 ps of the library's table at that point, interpolated from the grid. The test reads the committed library, and also the one that ``WHIRL_LIB`` names, such as one just built.
 
@@ -131,20 +131,20 @@ Yosys maps a small design onto every library written (``python3 -m whirl map``, 
 Results at the corners
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The grids, worst points, kit medians and worst arcs below are from the libraries of ``make lib`` on 3 cores and ``make release-signoff`` on 6 cores (2026-12-26), built from the code of commit d579f14, in which the refinement judges points inside the grid cells that come near the bound. Each library was signed off by ``signoff run`` and read by ``python3 -m whirl corners``, which is not the sign-off's own verdict. Every cell was kept at every corner, and each library passed its sign-off. The worst point is the largest error of any delay or transition table against its interpolation, as a share of 5% or 2 ps, over the points that the refinement judges on the final grid: every one-axis midpoint and cell centre, and the eight inside points of each cell whose centre or edge midpoints read above 0.8. The kit median is the sign-off's median error against the kit's tables of that corner on plain netlists, bounded at 25%. The worst arc is the largest delay or slew entry against the sign-off's ngspice run, as a share of 5% or 2 ps of the nearest side state.
+The grids, worst points, kit medians and worst arcs below are from the libraries of ``make lib`` and ``make release-signoff`` on 6 cores (2026-12-26), built from the code of commit ac257bd, in which the refinement judges points inside the grid cells that come near the bound. Each library was signed off by ``signoff run`` and read by ``python3 -m whirl corners``, which is not the sign-off's own verdict. Every cell was kept at every corner, and each library passed its sign-off. The worst point is the largest error of any delay or transition table against its interpolation, as a share of 5% or 2 ps, over the points that the refinement judges on the final grid: every one-axis midpoint and cell centre, and the four inside points of each cell whose centre or edge midpoints read above 0.8. The kit median is the sign-off's median error against the kit's tables of that corner on plain netlists, bounded at 25%. The worst arc is the largest delay or slew entry against the sign-off's ngspice run, as a share of 5% or 2 ps of the nearest side state.
 
-========== ====== =========================================== =========== =========================================== ============== ===================================================
-kit        corner grids (transitions x loads)                 worst point worst point at                              kit median (%) worst arc
-========== ====== =========================================== =========== =========================================== ============== ===================================================
-sky130A    tt     buf_8 8 x 7, clkinv_4 9 x 11, dfxtp_1 5 x 6 0.850       clkinv_4 cell_fall                          13.16          0.599 (dfxtp_1 CLK-Q fall, between)
-sky130A    ss     buf_8 5 x 6, clkinv_4 9 x 10, dfxtp_1 5 x 6 0.997       buf_8 fall_transition                       19.22          0.302 (clkinv_4 slew A-Y fall, between)
-sky130A    ff     buf_8 8 x 8, clkinv_4 9 x 12, dfxtp_1 5 x 6 0.987       clkinv_4 cell_fall                          8.99           0.721 (clkinv_4 delay A-Y fall, between)
-ihp-sg13g2 typ    buf_8 8 x 7, inv_4 9 x 11, dfrbp_1 5 x 7    0.992       dfrbp_1 CLK-Q_N cell_fall                   5.28           0.756 (dfrbp_1 delay CLK-Q rise)
-ihp-sg13g2 slow   buf_8 7 x 7, inv_4 9 x 11, dfrbp_1 5 x 7    0.977       buf_8 rise_transition                       4.76           0.628 (dfrbp_1 RESET_B-Q_N when !CLK rise, between)
-ihp-sg13g2 fast   buf_8 8 x 7, inv_4 9 x 11, dfrbp_1 5 x 7    0.959       dfrbp_1 RESET_B-Q_N with CLK high cell_rise 5.06           0.861 (dfrbp_1 CLK-Q_N rise, between)
-========== ====== =========================================== =========== =========================================== ============== ===================================================
+========== ====== =========================================== =========== ========================= ============== ===================================================
+kit        corner grids (transitions x loads)                 worst point worst point at            kit median (%) worst arc
+========== ====== =========================================== =========== ========================= ============== ===================================================
+sky130A    tt     buf_8 8 x 7, clkinv_4 9 x 11, dfxtp_1 5 x 6 0.850       clkinv_4 cell_fall        13.16          0.599 (dfxtp_1 CLK-Q fall, between)
+sky130A    ss     buf_8 5 x 6, clkinv_4 9 x 10, dfxtp_1 5 x 6 0.994       buf_8 cell_rise           19.22          0.302 (clkinv_4 slew A-Y fall, between)
+sky130A    ff     buf_8 8 x 8, clkinv_4 9 x 12, dfxtp_1 5 x 6 0.987       clkinv_4 cell_fall        8.99           0.721 (clkinv_4 delay A-Y fall, between)
+ihp-sg13g2 typ    buf_8 8 x 7, inv_4 9 x 11, dfrbp_1 5 x 7    0.992       dfrbp_1 CLK-Q_N cell_fall 5.28           0.756 (dfrbp_1 delay CLK-Q rise)
+ihp-sg13g2 slow   buf_8 7 x 7, inv_4 9 x 11, dfrbp_1 5 x 7    0.966       buf_8 rise_transition     4.76           0.628 (dfrbp_1 RESET_B-Q_N when !CLK rise, between)
+ihp-sg13g2 fast   buf_8 8 x 6, inv_4 9 x 11, dfrbp_1 5 x 7    0.966       buf_8 rise_transition     4.91           0.861 (dfrbp_1 CLK-Q_N rise, between)
+========== ====== =========================================== =========== ========================= ============== ===================================================
 
-At the worst points of the sky130A ss and ff rows and the ihp-sg13g2 slow row, and at ``sg13g2_inv_4`` cell_rise of the typ row (0.976 at 80 ps and 9.5 fF), a converged run (a largest step of 0.5 ps, as in the tests) gave 0.959, 0.987, 0.997 and 0.977 of the allowance, against the refinement's 0.997, 0.987, 0.977 and 0.976. The worst points of the ihp-sg13g2 typ and fast rows lie in flip-flop tables, and no converged run was made there. The driver libraries of CI give the same grids and, for their cells, the same worst points, and kit medians of 18.32% (sky130A ss), 8.25% (ff), 7.32% (ihp-sg13g2 slow) and 7.51% (fast), because their medians cover the drivers alone. The load axis of ``sky130_fd_sc_hd__clkinv_4`` at ff is full at 12 points, so a cell that needs more there would be left out.
+At the worst points of the sky130A rows at ss and ff and the ihp-sg13g2 rows at slow and fast, and at ``sg13g2_inv_4`` cell_rise of the typ row (0.976 at 80 ps and 9.5 fF), a converged run (a largest step of 0.5 ps, as in the tests) gave 0.993, 0.987, 0.981, 1.060 and 0.977 of the allowance, against the refinement's 0.994, 0.987, 0.966, 0.966 and 0.976. So ``sg13g2_buf_8`` rise_transition at fast misses at its worst point, 320 ps and 125 fF, and by 1.110 at 440 ps in the same cell, where the characterization's own run reads 1.041, because its runs there lie about 0.2 ps above converged runs. The worst point of the ihp-sg13g2 typ row lies in a flip-flop table, and no converged run was made there. The driver libraries of CI give the same grids and, for their cells, the same worst points, and kit medians of 18.32% (sky130A ss), 8.25% (ff), 7.32% (ihp-sg13g2 slow) and 7.78% (fast), because their medians cover the drivers alone. The load axis of ``sky130_fd_sc_hd__clkinv_4`` at ff is full at 12 points, so a cell that needs more there would be left out.
 
 The Johnson counter's paths and the clock-to-Q check below are from ``make release`` at commit 2ed6c24 (2026-12-21), on the libraries of that commit, and were not run again on the libraries above. The Johnson counter's paths at each corner, OpenSTA's arrival at D against ngspice on the kit netlists:
 
