@@ -856,13 +856,12 @@ def refine(xs, ys, simulate, max_points: int, figures=None, share: float = REFIN
             continue
 
         # inside the cells that come close, once no midpoint or centre adds a point
-        close = []
+        inside = []
         for (low_x, high_x, low_y, high_y), (mid_x, mid_y) in zip(boxes, centres):
             edges = ((mid_x, mid_y), (mid_x, low_y), (mid_x, high_y), (low_x, mid_y), (high_x, mid_y))
             if max(read[point] for point in edges) > CLOSE_SHARE:
-                close.append(((low_x, high_x, low_y, high_y), (mid_x, mid_y)))
-        inside = [(box, centre, (box[0] + u * (box[1] - box[0]), box[2] + v * (box[3] - box[2])))
-                  for box, centre in close for u, v in INSIDE]
+                inside += [((low_x, high_x, low_y, high_y), (mid_x, mid_y),
+                            (low_x + u * (high_x - low_x), low_y + v * (high_y - low_y))) for u, v in INSIDE]
         if inside:
             fill([point for _, _, point in inside], names)
         for box, centre, point in inside:
